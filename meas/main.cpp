@@ -1,0 +1,264 @@
+// pllmeas command line
+#include "pllmeas.h"
+
+#include <charconv>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <map>
+#include <set>
+
+using namespace pllmeas;
+
+namespace {
+
+const char* const usage_text =
+    "usage:\n"
+    "  pllmeas lock FILE --ref NAME --fb NAME --threshold V --start NS [--vtune NAME]\n"
+    "               [--supply NAME:VOLTS ...] [--tail NS]\n"
+    "  pllmeas step FILE --ref NAME --fb NAME --threshold V --at NS [--vtune NAME] [--tail NS]\n"
+    "  pllmeas edge FILE --signal NAME --threshold V --after NS [--falling]\n"
+    "  pllmeas freq FILE --signal NAME [--minus NAME] --from NS --to NS [--threshold V]\n"
+    "\n"
+    "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
+    "A NAME is a vector of the header. A bare node name also finds v(NAME), and a\n"
+    "bare supply name finds i(NAME) or NAME#branch. --tail defaults to 100 ns and\n"
+    "--threshold of freq to 0 V.\n";
+
+class UsageError : public MeasError {
+public:
+    using MeasError::MeasError;
+};
+
+enum class Kind { value, list, flag };
+
+struct Arguments {
+    std::string command;
+    std::string file;
+    std::map<std::string, std::vector<std::string>> values;
+    std::set<std::string> flags;
+
+    bool has(const std::string& name) const { return values.count(name) > 0; }
+
+    std::string text(const std::string& name) const
+    {
+        if (!has(name))
+            throw UsageError(command + " needs --" + name);
+        return values.at(name).front();
+    }
+
+    std::optional<std::string> optional_text(const std::string& name) const
+    {
+        if (!has(name))
+            return std::nullopt;
+        return values.at(name).front();
+    }
+
+    double number(const std::string& name) const { return parse(name, text(name)); }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return has(name) ? number(name) : fallback;
+    }
+
+    static double parse(const std::string& name, const std::string& word)
+    {
+        double value = 0.0;
+        const char* begin = word.data();
+        const char* end = begin + word.size();
+        if (begin != end && *begin == '+')
+            ++begin;
+        auto [next, error] = std::from_chars(begin, end, value);
+        if (begin == end || error != std::errc() || next != end || !std::isfinite(value))
+            throw UsageError("--" + name + " needs a number, not '" + word + "'");
+        return value;
+    }
+};
+
+Arguments parse_arguments(int argc, char** argv, const std::map<std::string, Kind>& options)
+{
+    Arguments arguments;
+    arguments.command = argv[1];
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) != 0) {
+            if (!arguments.file.empty())
+                throw UsageError("more than one FILE: " + arguments.file + " and " + word);
+            arguments.file = word;
+            continue;
+        }
+
+        std::string name = word.substr(2);
+        auto option = options.find(name);
+        if (option == options.end())
+            throw UsageError("unknown option " + word + " for " + arguments.command);
+        if (option->second == Kind::flag) {
+            arguments.flags.insert(name);
+            continue;
+        }
+
+        // Take the next word as the value, even if it starts with a minus sign
+        if (i + 1 >= argc)
+            throw UsageError(word + " needs a value");
+        auto& slot = arguments.values[name];
+        if (option->second == Kind::value && !slot.empty())
+            throw UsageError(word + " is given twice");
+        slot.push_back(argv[++i]);
+    }
+
+    if (arguments.file.empty())
+        throw UsageError(arguments.command + " needs a FILE");
+    return arguments;
+}
+
+// Split NAME:VOLTS at the last colon
+Supply parse_supply(const std::string& word)
+{
+    auto colon = word.rfind(':');
+    if (colon == std::string::npos || colon == 0)
+        throw UsageError("--supply needs NAME:VOLTS, not '" + word + "'");
+    return {word.substr(0, colon), Arguments::parse("supply", word.substr(colon + 1))};
+}
+
+void print(const char* name, double value, int decimals)
+{
+    std::printf("%s = %.*f\n", name, decimals, value);
+}
+
+int run_lock(int argc, char** argv)
+{
+    auto arguments = parse_arguments(argc, argv,
+                                     {{"ref", Kind::value}, {"fb", Kind::value}, {"threshold", Kind::value},
+                                      {"start", Kind::value}, {"vtune", Kind::value}, {"supply", Kind::list},
+                                      {"tail", Kind::value}});
+    LockSetup setup;
+    setup.ref = arguments.text("ref");
+    setup.fb = arguments.text("fb");
+    setup.threshold = arguments.number("threshold");
+    setup.start = arguments.number("start") * 1e-9;
+    setup.tail = arguments.number("tail", 100.0) * 1e-9;
+    setup.vtune = arguments.optional_text("vtune");
+    if (arguments.has("supply"))
+        for (const auto& word : arguments.values.at("supply"))
+            setup.supplies.push_back(parse_supply(word));
+    if (setup.tail <= 0.0)
+        throw UsageError("--tail must be positive");
+
+    // Read only the vectors in use
+    std::vector<ColumnRequest> requests{{setup.ref, Quantity::voltage}, {setup.fb, Quantity::voltage}};
+    if (setup.vtune)
+        requests.push_back({*setup.vtune, Quantity::voltage});
+    for (const auto& supply : setup.supplies)
+        requests.push_back({supply.current, Quantity::current});
+    Table table = read_table(arguments.file, requests);
+
+    LockFigures figures = measure_lock(table, setup);
+    print("settle_ns", figures.settle * 1e9, 3);
+    print("phase_error_ps", figures.phase_error * 1e12, 3);
+    print("freq_ghz", figures.frequency * 1e-9, 6);
+    if (figures.vtune)
+        print("vtune_v", *figures.vtune, 5);
+    if (figures.power)
+        print("power_mw", *figures.power * 1e3, 4);
+    return 0;
+}
+
+int run_step(int argc, char** argv)
+{
+    auto arguments = parse_arguments(argc, argv,
+                                     {{"ref", Kind::value}, {"fb", Kind::value}, {"threshold", Kind::value},
+                                      {"at", Kind::value}, {"vtune", Kind::value}, {"tail", Kind::value}});
+    StepSetup setup;
+    setup.ref = arguments.text("ref");
+    setup.fb = arguments.text("fb");
+    setup.threshold = arguments.number("threshold");
+    setup.at = arguments.number("at") * 1e-9;
+    setup.tail = arguments.number("tail", 100.0) * 1e-9;
+    setup.vtune = arguments.optional_text("vtune");
+    if (setup.tail <= 0.0)
+        throw UsageError("--tail must be positive");
+
+    std::vector<ColumnRequest> requests{{setup.ref, Quantity::voltage}, {setup.fb, Quantity::voltage}};
+    if (setup.vtune)
+        requests.push_back({*setup.vtune, Quantity::voltage});
+    Table table = read_table(arguments.file, requests);
+
+    StepFigures figures = measure_step(table, setup);
+    print("peak_phase_ps", figures.peak_phase * 1e12, 3);
+    print("peak_time_ns", figures.peak_time * 1e9, 3);
+    if (figures.vtune_excursion)
+        print("vtune_excursion_v", *figures.vtune_excursion, 5);
+    print("resettle_ns", figures.resettle * 1e9, 3);
+    return 0;
+}
+
+int run_edge(int argc, char** argv)
+{
+    auto arguments = parse_arguments(argc, argv,
+                                     {{"signal", Kind::value}, {"threshold", Kind::value}, {"after", Kind::value},
+                                      {"falling", Kind::flag}});
+    std::string signal = arguments.text("signal");
+    double threshold = arguments.number("threshold");
+    double after = arguments.number("after") * 1e-9;
+    Slope slope = arguments.flags.count("falling") ? Slope::falling : Slope::rising;
+
+    Table table = read_table(arguments.file, {{signal, Quantity::voltage}});
+    print("edge_ns", measure_edge(table, signal, threshold, after, slope) * 1e9, 4);
+    return 0;
+}
+
+int run_freq(int argc, char** argv)
+{
+    auto arguments = parse_arguments(argc, argv,
+                                     {{"signal", Kind::value}, {"minus", Kind::value}, {"from", Kind::value},
+                                      {"to", Kind::value}, {"threshold", Kind::value}});
+    std::string signal = arguments.text("signal");
+    auto minus = arguments.optional_text("minus");
+    double from = arguments.number("from") * 1e-9;
+    double to = arguments.number("to") * 1e-9;
+    double threshold = arguments.number("threshold", 0.0);
+
+    std::vector<ColumnRequest> requests{{signal, Quantity::voltage}};
+    if (minus)
+        requests.push_back({*minus, Quantity::voltage});
+    Table table = read_table(arguments.file, requests);
+    print("freq_ghz", measure_frequency(table, signal, minus, from, to, threshold) * 1e-9, 6);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fputs(usage_text, stderr);
+        return 2;
+    }
+
+    std::string command = argv[1];
+    if (command == "help" || command == "--help" || command == "-h") {
+        std::fputs(usage_text, stdout);
+        return 0;
+    }
+
+    try {
+        if (command == "lock")
+            return run_lock(argc, argv);
+        if (command == "step")
+            return run_step(argc, argv);
+        if (command == "edge")
+            return run_edge(argc, argv);
+        if (command == "freq")
+            return run_freq(argc, argv);
+        throw UsageError("unknown subcommand " + command);
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "pllmeas: %s\n%s", error.what(), usage_text);
+        return 2;
+    } catch (const MeasError& error) {
+        std::fprintf(stderr, "pllmeas: %s\n", error.what());
+        return 1;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "pllmeas: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,113 @@
+// Loop measurement types
+#pragma once
+
+#include <map>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace pllmeas {
+
+// Loop constants
+constexpr double divide_ratio = 32.0;
+constexpr double settle_band = 10e-12;
+constexpr double hold_after_settle = 300e-9;
+constexpr double step_baseline = 50e-9;
+
+// Bad input or a measurement that cannot be made
+class MeasError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// Waveform file
+enum class Quantity { voltage, current };
+
+struct ColumnRequest {
+    std::string name;
+    Quantity quantity;
+};
+
+struct Table {
+    std::string path;
+    std::vector<double> time;
+    std::map<std::string, std::vector<double>> columns;
+
+    const std::vector<double>& column(const std::string& name) const;
+    double start() const { return time.front(); }
+    double end() const { return time.back(); }
+};
+
+Table read_table(const std::string& path, const std::vector<ColumnRequest>& requests);
+
+// Edges and averages
+enum class Slope { rising, falling };
+
+struct PhaseSample {
+    double time;
+    double error;
+};
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& values,
+                              double threshold, Slope slope);
+std::vector<double> edges_between(const std::vector<double>& edges, double from, double to);
+std::vector<PhaseSample> pair_edges(const std::vector<double>& ref_edges,
+                                    const std::vector<double>& fb_edges);
+double value_at(const std::vector<double>& time, const std::vector<double>& values, double t);
+double time_average(const std::vector<double>& time, const std::vector<double>& values,
+                    double from, double to);
+double mean_phase_error(const std::vector<PhaseSample>& samples, double from, double to);
+double edge_frequency(const std::vector<double>& edges);
+double settling_point(const std::vector<PhaseSample>& samples, double from, double final_error,
+                      double band);
+
+// Figures, in seconds, volts, hertz and watts
+struct Supply {
+    std::string current;
+    double volts;
+};
+
+struct LockSetup {
+    std::string ref;
+    std::string fb;
+    double threshold = 0.0;
+    double start = 0.0;
+    double tail = 100e-9;
+    std::optional<std::string> vtune;
+    std::vector<Supply> supplies;
+};
+
+struct LockFigures {
+    double settle;
+    double phase_error;
+    double frequency;
+    std::optional<double> vtune;
+    std::optional<double> power;
+};
+
+struct StepSetup {
+    std::string ref;
+    std::string fb;
+    double threshold = 0.0;
+    double at = 0.0;
+    double tail = 100e-9;
+    std::optional<std::string> vtune;
+};
+
+struct StepFigures {
+    double peak_phase;
+    double peak_time;
+    double resettle;
+    std::optional<double> vtune_excursion;
+};
+
+LockFigures measure_lock(const Table& table, const LockSetup& setup);
+StepFigures measure_step(const Table& table, const StepSetup& setup);
+double measure_edge(const Table& table, const std::string& signal, double threshold, double after,
+                    Slope slope);
+double measure_frequency(const Table& table, const std::string& signal,
+                         const std::optional<std::string>& minus, double from, double to,
+                         double threshold);
+
+}  // namespace pllmeas

@@ -1,0 +1,603 @@
+// pllmeas tests on synthetic waveforms
+#include "pllmeas.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <optional>
+#include <random>
+#include <sstream>
+#include <string>
+#include <sys/wait.h>
+#include <unistd.h>
+#include <vector>
+
+namespace {
+
+constexpr double ns = 1e-9;
+constexpr double ps = 1e-12;
+constexpr double pi = 3.14159265358979323846;
+
+// Clock shape of the synthetic loop
+constexpr double ref_period = 2 * ns;
+constexpr double ref_first = 0.5 * ns;
+constexpr double ref_high = 1.0 * ns;
+constexpr double fb_high = 0.8 * ns;
+constexpr double edge_time = 50 * ps;
+constexpr double logic_high = 1.2;
+
+int passed = 0;
+int failed = 0;
+std::string folder;
+std::string pllmeas_path = "build/bin/pllmeas";
+
+// Result bookkeeping
+void check(bool ok, const std::string& label, const std::string& detail)
+{
+    std::printf("  %s  %s: %s\n", ok ? "pass" : "FAIL", label.c_str(), detail.c_str());
+    std::fflush(stdout);
+    ++(ok ? passed : failed);
+}
+
+void check_near(const std::string& label, std::optional<double> measured, double expected, double tolerance)
+{
+    char detail[160];
+    if (!measured) {
+        std::snprintf(detail, sizeof detail, "no value (expected %.6g)", expected);
+        check(false, label, detail);
+        return;
+    }
+    std::snprintf(detail, sizeof detail, "%.6g (expected %.6g within %.3g)", *measured, expected, tolerance);
+    check(std::fabs(*measured - expected) <= tolerance, label, detail);
+}
+
+void begin_case(const std::string& name)
+{
+    std::printf("case %s\n", name.c_str());
+    std::fflush(stdout);
+}
+
+// Piecewise-linear waveform
+struct Pwl {
+    std::vector<double> time;
+    std::vector<double> value;
+
+    void add(double t, double v)
+    {
+        time.push_back(t);
+        value.push_back(v);
+    }
+
+    double at(double t) const
+    {
+        if (t <= time.front())
+            return value.front();
+        if (t >= time.back())
+            return value.back();
+        auto upper = std::upper_bound(time.begin(), time.end(), t);
+        std::size_t i = static_cast<std::size_t>(upper - time.begin());
+        double fraction = (t - time[i - 1]) / (time[i] - time[i - 1]);
+        return value[i - 1] + fraction * (value[i] - value[i - 1]);
+    }
+};
+
+// Build a clock whose ramps are centered on the given rising edges
+Pwl clock_wave(const std::vector<double>& rising, double high_time)
+{
+    Pwl wave;
+    for (double edge : rising) {
+        wave.add(edge - edge_time / 2, 0.0);
+        wave.add(edge + edge_time / 2, logic_high);
+        wave.add(edge + high_time - edge_time / 2, logic_high);
+        wave.add(edge + high_time + edge_time / 2, 0.0);
+    }
+    return wave;
+}
+
+std::vector<double> ref_edges(double end)
+{
+    std::vector<double> edges;
+    for (double t = ref_first; t < end + ref_period; t += ref_period)
+        edges.push_back(t);
+    return edges;
+}
+
+// Make an uneven time grid that is four times denser while ref is low, so
+// a mean that ignores the step widths lands well away from the true one.
+// Every ramp corner is kept as a grid point, so the data is exactly linear
+// between points.
+std::vector<double> loop_grid(double end, const Pwl& ref, const std::vector<const Pwl*>& waves)
+{
+    // Collect the ramp corners
+    std::vector<double> corners;
+    for (const Pwl* wave : waves)
+        for (double t : wave->time)
+            if (t > 0.0 && t < end)
+                corners.push_back(t);
+    std::sort(corners.begin(), corners.end());
+
+    // Keep points at least 1 ps apart, which the 9-digit format can tell apart
+    auto clear_of = [](const std::vector<double>& sorted, double t) {
+        auto next = std::lower_bound(sorted.begin(), sorted.end(), t);
+        bool after_clear = next == sorted.end() || *next - t >= 1 * ps;
+        bool before_clear = next == sorted.begin() || t - *(next - 1) >= 1 * ps;
+        return after_clear && before_clear;
+    };
+    std::vector<double> grid;
+    for (double t : corners)
+        if (grid.empty() || t - grid.back() >= 1 * ps)
+            grid.push_back(t);
+    std::vector<double> kept_corners = grid;
+
+    // Add the uneven base steps between the corners
+    std::mt19937 random(1234);
+    std::uniform_real_distribution<double> jitter(0.7, 1.3);
+    for (double t = 0.0; t < end; t += (ref.at(t) < logic_high / 2 ? 10 * ps : 40 * ps) * jitter(random))
+        if (clear_of(kept_corners, t))
+            grid.push_back(t);
+    if (clear_of(kept_corners, end))
+        grid.push_back(end);
+    std::sort(grid.begin(), grid.end());
+    return grid;
+}
+
+struct Column {
+    std::string name;
+    std::function<double(double)> value;
+};
+
+// Write a file the way ngspice wrdata does
+void write_wrdata(const std::string& path, const std::vector<double>& time, const std::vector<Column>& columns)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) {
+        std::perror(path.c_str());
+        std::exit(2);
+    }
+    std::fprintf(file, " %-15s", "time");
+    for (const auto& column : columns)
+        std::fprintf(file, " %-15s", column.name.c_str());
+    std::fputs("\n", file);
+    for (double t : time) {
+        std::fprintf(file, "% .8e ", t);
+        for (const auto& column : columns)
+            std::fprintf(file, "% .8e ", column.value(t));
+        std::fputs("\n", file);
+    }
+    std::fclose(file);
+}
+
+// Write a loop run with a given fb phase error at each ref edge
+std::string write_loop(const std::string& name, double end, std::function<double(double)> phase,
+                    std::function<double(double)> vtune = nullptr)
+{
+    auto rising = ref_edges(end);
+    std::vector<double> fb_rising;
+    for (double edge : rising)
+        fb_rising.push_back(edge + phase(edge));
+    Pwl ref = clock_wave(rising, ref_high);
+    Pwl fb = clock_wave(fb_rising, fb_high);
+
+    // Draw 10 mA from vdd plus 10 mA while ref is high, and 20 mA from vcca
+    if (!vtune)
+        vtune = [ref](double t) { return 1.0 + ref.at(t) / 6.0; };
+    std::vector<Column> columns{
+        {"v(ref)", [ref](double t) { return ref.at(t); }},
+        {"v(fb)", [fb](double t) { return fb.at(t); }},
+        {"v(vtune)", vtune},
+        {"i(vdd)", [ref](double t) { return -10e-3 - 10e-3 * ref.at(t) / logic_high; }},
+        {"i(vcca)", [](double) { return -20e-3; }},
+    };
+
+    std::string path = folder + "/" + name + ".txt";
+    write_wrdata(path, loop_grid(end, ref, {&ref, &fb}), columns);
+    return path;
+}
+
+// Find the settling point of a continuous phase error by a backward scan
+double expected_settle(const std::function<double(double)>& phase, double final_error, double from, double end)
+{
+    for (double t = end; t > from; t -= 1 * ps)
+        if (std::fabs(phase(t) - final_error) > 10 * ps)
+            return t;
+    return from;
+}
+
+double bump(double t, double centre, double width, double height)
+{
+    double x = (t - centre) / width;
+    return height * std::exp(-x * x);
+}
+
+// Run the real binary and collect its output
+struct Run {
+    int status;
+    std::string out;
+    std::string err;
+};
+
+std::string quote(const std::string& word)
+{
+    std::string quoted = "'";
+    for (char c : word)
+        quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return quoted + "'";
+}
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+Run run_pllmeas(const std::vector<std::string>& arguments)
+{
+    std::string command = quote(pllmeas_path);
+    for (const auto& argument : arguments)
+        command += " " + quote(argument);
+    command += " >" + quote(folder + "/out") + " 2>" + quote(folder + "/err");
+    int status = std::system(command.c_str());
+    Run run{WIFEXITED(status) ? WEXITSTATUS(status) : -1, slurp(folder + "/out"), slurp(folder + "/err")};
+    return run;
+}
+
+std::optional<double> figure(const Run& run, const std::string& name)
+{
+    std::istringstream lines(run.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::string prefix = name + " = ";
+        if (line.rfind(prefix, 0) == 0)
+            return std::strtod(line.c_str() + prefix.size(), nullptr);
+    }
+    return std::nullopt;
+}
+
+void check_runs(const std::string& label, const Run& run)
+{
+    std::string first_line = run.err.substr(0, run.err.find('\n'));
+    check(run.status == 0, label + " exits 0",
+          "status " + std::to_string(run.status) + (first_line.empty() ? "" : ", " + first_line));
+}
+
+void check_fails(const std::string& label, const std::vector<std::string>& arguments, const std::string& keyword)
+{
+    Run run = run_pllmeas(arguments);
+    std::string first_line = run.err.substr(0, run.err.find('\n'));
+    bool ok = run.status != 0 && run.out.empty() && run.err.find(keyword) != std::string::npos;
+    check(ok, label, "status " + std::to_string(run.status) + ", " + first_line);
+}
+
+std::vector<std::string> lock_arguments(const std::string& path, double start)
+{
+    return {"lock", path, "--ref", "v(ref)", "--fb", "v(fb)",
+            "--threshold", "0.6", "--start", std::to_string(start)};
+}
+
+std::vector<std::string> step_arguments(const std::string& path, double at)
+{
+    return {"step", path, "--ref", "ref", "--fb", "fb", "--threshold", "0.6", "--at", std::to_string(at),
+            "--vtune", "vtune"};
+}
+
+// Library cases
+void test_crossings()
+{
+    begin_case("crossings of a triangle, rising and falling");
+    std::vector<double> time{0, 1, 2, 3, 4};
+    std::vector<double> values{0, 1, 0, 1, 0};
+    auto rising = pllmeas::crossings(time, values, 0.25, pllmeas::Slope::rising);
+    auto falling = pllmeas::crossings(time, values, 0.25, pllmeas::Slope::falling);
+    check(rising == std::vector<double>{0.25, 2.25}, "rising", std::to_string(rising.size()) + " crossings");
+    check(falling == std::vector<double>{1.75, 3.75}, "falling", std::to_string(falling.size()) + " crossings");
+}
+
+void test_time_average()
+{
+    begin_case("time average on an uneven grid");
+    std::vector<double> time{0, 1, 3};
+    std::vector<double> values{0, 2, 2};
+    check_near("whole range", pllmeas::time_average(time, values, 0, 3), 5.0 / 3.0, 1e-12);
+    check_near("inner window", pllmeas::time_average(time, values, 0.5, 2), 2.75 / 1.5, 1e-12);
+}
+
+void test_pairing()
+{
+    begin_case("pairing with the nearest fb edge");
+    auto samples = pllmeas::pair_edges({1.0, 3.0, 5.0, 7.0}, {1.2, 2.7, 5.4});
+    check(samples.size() == 2, "ref edges outside the fb span dropped",
+          std::to_string(samples.size()) + " samples");
+    if (samples.size() == 2) {
+        check_near("leading fb", samples[0].error, -0.3, 1e-12);
+        check_near("lagging fb", samples[1].error, 0.4, 1e-12);
+    }
+}
+
+// Lock cases
+void test_lock_lagging()
+{
+    // 200 ps exp(-t/100 ns) falls to 10 ps at 100 ns ln(20) = 299.57 ns
+    begin_case("lock, fb lagging with a decaying phase error");
+    auto phase = [](double t) { return 200 * ps * std::exp(-t / (100 * ns)) + 3 * ps; };
+    auto path = write_loop("lock_lagging", 1200 * ns, phase);
+    Run run = run_pllmeas(lock_arguments(path, 0));
+    check_runs("lock", run);
+    check_near("settle_ns", figure(run, "settle_ns"), 100 * std::log(20.0), 1.0);
+    check_near("phase_error_ps", figure(run, "phase_error_ps"), 3.0, 0.5);
+    check_near("freq_ghz", figure(run, "freq_ghz"), 16.0, 1e-4);
+
+    run = run_pllmeas({"lock", path, "--ref", "ref", "--fb", "fb", "--threshold", "0.6", "--start", "0",
+                       "--vtune", "vtune"});
+    check_near("vtune_v, time weighted", figure(run, "vtune_v"), 1.1, 5e-4);
+}
+
+void test_lock_leading()
+{
+    begin_case("lock, fb leading, settling counted from 20 ns");
+    auto phase = [](double t) { return -(200 * ps * std::exp(-t / (100 * ns)) + 3 * ps); };
+    auto path = write_loop("lock_leading", 1200 * ns, phase);
+    Run run = run_pllmeas(lock_arguments(path, 20));
+    check_runs("lock", run);
+    check_near("settle_ns", figure(run, "settle_ns"), 100 * std::log(20.0) - 20, 1.0);
+    check_near("phase_error_ps", figure(run, "phase_error_ps"), -3.0, 0.5);
+}
+
+void test_lock_last_excursion(const std::string& name, const std::string& file_name,
+                              std::function<double(double)> phase)
+{
+    begin_case("lock, " + name);
+    auto path = write_loop(file_name, 1200 * ns, phase);
+    Run run = run_pllmeas(lock_arguments(path, 0));
+    check_runs("lock", run);
+    double expected = expected_settle(phase, 3 * ps, 0, 1200 * ns) / ns;
+    check_near("settle_ns", figure(run, "settle_ns"), expected, 1.0);
+    check_near("phase_error_ps", figure(run, "phase_error_ps"), 3.0, 0.5);
+}
+
+void test_lock_power()
+{
+    // A tail of 101 ns is not a whole number of 2 ns ref periods
+    begin_case("lock, power of two supplies over whole ref periods");
+    auto phase = [](double) { return 3 * ps; };
+    auto path = write_loop("lock_power", 1201.3 * ns, phase);
+    auto arguments = lock_arguments(path, 0);
+    for (const char* extra : {"--supply", "vdd:1.2", "--supply", "i(vcca):2.5", "--tail", "101"})
+        arguments.push_back(extra);
+    Run run = run_pllmeas(arguments);
+    check_runs("lock", run);
+    check_near("power_mw, 1.2 V x 15 mA + 2.5 V x 20 mA", figure(run, "power_mw"), 68.0, 0.005);
+
+    arguments = lock_arguments(path, 0);
+    for (const char* extra : {"--supply", "vcca:2.5"})
+        arguments.push_back(extra);
+    run = run_pllmeas(arguments);
+    check_near("power_mw positive for a delivering source", figure(run, "power_mw"), 50.0, 0.005);
+}
+
+void test_lock_hold_rule()
+{
+    begin_case("lock, 300 ns of run after settling");
+    auto phase = [](double t) { return 200 * ps * std::exp(-t / (100 * ns)) + 3 * ps; };
+    auto short_file = write_loop("lock_short", 560 * ns, phase);
+    check_fails("260 ns after settling fails", lock_arguments(short_file, 0), "300");
+
+    auto long_file = write_loop("lock_long", 640 * ns, phase);
+    Run run = run_pllmeas(lock_arguments(long_file, 0));
+    check_runs("320 ns after settling", run);
+}
+
+// Step cases
+void test_step(const std::string& name, const std::string& file_name, double first_height,
+               double second_height, double first_vtune, double second_vtune)
+{
+    begin_case("step, " + name);
+    const double at = 400 * ns;
+    const double first = 440.5 * ns;
+    const double second = 550.5 * ns;
+
+    // Settle from 200 ps before the step, so the largest error of the run comes before it
+    auto phase = [=](double t) {
+        return 200 * ps * std::exp(-t / (50 * ns)) + 3 * ps + bump(t, first, 10 * ns, first_height * ps) +
+               bump(t, second, 10 * ns, second_height * ps);
+    };
+    auto vtune = [=](double t) {
+        return 1.1 + bump(t, first - 10 * ns, 10 * ns, first_vtune) +
+               bump(t, second - 10 * ns, 10 * ns, second_vtune);
+    };
+    auto path = write_loop(file_name, 1000 * ns, phase, vtune);
+
+    Run run = run_pllmeas(step_arguments(path, at / ns));
+    check_runs("step", run);
+    bool first_worse = std::fabs(first_height) > std::fabs(second_height);
+    double peak = first_worse ? first : second;
+    check_near("peak_phase_ps", figure(run, "peak_phase_ps"), phase(peak) / ps, 0.05);
+    check_near("peak_time_ns", figure(run, "peak_time_ns"), (peak - at) / ns, 0.01);
+    double worst_vtune = std::fabs(first_vtune) > std::fabs(second_vtune) ? first_vtune : second_vtune;
+    check_near("vtune_excursion_v", figure(run, "vtune_excursion_v"), worst_vtune, 1e-4);
+    double resettle = expected_settle(phase, 3 * ps, at, 1000 * ns) - at;
+    check_near("resettle_ns", figure(run, "resettle_ns"), resettle / ns, 1.0);
+}
+
+// Edge and frequency cases
+void test_edge()
+{
+    begin_case("edge, rising and falling after a time");
+    std::vector<double> rising;
+    for (double t = 0.7 * ns; t < 40 * ns; t += ref_period)
+        rising.push_back(t);
+    Pwl clock = clock_wave(rising, fb_high);
+    std::string path = folder + "/edge.txt";
+    write_wrdata(path, loop_grid(40 * ns, clock, {&clock}),
+                 {{"v(clk)", [clock](double t) { return clock.at(t); }}});
+
+    auto edge = [&](const char* threshold, bool falling) {
+        std::vector<std::string> arguments{"edge", path, "--signal", "clk",
+                                           "--threshold", threshold, "--after", "10.1"};
+        if (falling)
+            arguments.push_back("--falling");
+        return figure(run_pllmeas(arguments), "edge_ns");
+    };
+    check_near("rising at 0.6 V", edge("0.6", false), 10.7, 1e-3);
+    check_near("falling at 0.6 V", edge("0.6", true), 11.5, 1e-3);
+    check_near("rising at 0.3 V", edge("0.3", false), 10.6875, 1e-3);
+    check_near("falling at 0.3 V", edge("0.3", true), 11.5125, 1e-3);
+}
+
+void test_freq()
+{
+    begin_case("freq of sines, single-ended and differential");
+    const double single = 16.0e9;
+    const double pair = 15.7e9;
+    std::mt19937 random(99);
+    std::uniform_real_distribution<double> jitter(0.6, 1.4);
+    std::vector<double> time;
+    for (double t = 0.0; t < 20 * ns; t += 1.0 / single / 50 * jitter(random))
+        time.push_back(t);
+
+    std::string path = folder + "/freq.txt";
+    write_wrdata(path, time,
+                 {{"v(osc)", [=](double t) { return 1.25 + 0.3 * std::sin(2 * pi * single * t + 0.3); }},
+                  {"v(out_p)", [=](double t) { return 2.3 + 0.2 * std::sin(2 * pi * pair * t); }},
+                  {"v(out_n)", [=](double t) { return 2.3 - 0.2 * std::sin(2 * pi * pair * t); }}});
+
+    Run run = run_pllmeas({"freq", path, "--signal", "osc", "--threshold", "1.25", "--from", "2", "--to", "18"});
+    check_runs("single-ended", run);
+    check_near("single-ended freq_ghz", figure(run, "freq_ghz"), 16.0, 1e-3);
+    run = run_pllmeas({"freq", path, "--signal", "out_p", "--minus", "out_n", "--from", "2", "--to", "18"});
+    check_runs("differential", run);
+    check_near("differential freq_ghz", figure(run, "freq_ghz"), 15.7, 1e-3);
+}
+
+// Bad input
+void test_bad_input()
+{
+    begin_case("bad input fails with a message");
+    auto phase = [](double) { return 3 * ps; };
+    auto good = write_loop("good", 400 * ns, phase);
+    Run run = run_pllmeas(lock_arguments(good, 0));
+    check_runs("unaltered file", run);
+    run = run_pllmeas({"lock", good, "--ref", "ref", "--fb", "v(ref)", "--threshold", "0.6", "--start", "0"});
+    check_near("one vector under two names", figure(run, "phase_error_ps"), 0.0, 1e-3);
+
+    std::vector<std::string> lines;
+    {
+        std::ifstream file(good);
+        std::string line;
+        while (std::getline(file, line))
+            lines.push_back(line);
+    }
+    auto variant = [&](const std::string& name, std::vector<std::string> changed) {
+        std::string path = folder + "/" + name + ".txt";
+        std::ofstream file(path);
+        for (const auto& line : changed)
+            file << line << '\n';
+        return path;
+    };
+
+    std::vector<std::string> changed = lines;
+    changed.erase(changed.begin());
+    std::string no_header = variant("no_header", changed);
+
+    changed = lines;
+    changed[500].replace(changed[500].find('e'), 1, "q");
+    std::string garbled = variant("garbled", changed);
+
+    changed = lines;
+    changed[700] = changed[700].substr(0, changed[700].rfind(' ', changed[700].size() - 2));
+    std::string short_row = variant("short_row", changed);
+
+    changed = lines;
+    std::swap(changed[900], changed[901]);
+    std::string backwards = variant("backwards", changed);
+
+    std::string empty = variant("empty", {});
+
+    check_fails("missing file", lock_arguments(folder + "/absent.txt", 0), "cannot open");
+    check_fails("empty file", lock_arguments(empty, 0), "empty");
+    check_fails("missing header", lock_arguments(no_header, 0), "header");
+    check_fails("garbled number", lock_arguments(garbled, 0), "line 501");
+    check_fails("row with a field missing", lock_arguments(short_row, 0), "line 701");
+    check_fails("time going backwards", lock_arguments(backwards, 0), "line 902");
+
+    auto arguments = lock_arguments(good, 0);
+    arguments[5] = "v(nosuch)";
+    check_fails("missing column", arguments, "nosuch");
+
+    arguments = lock_arguments(good, 0);
+    arguments[5] = "v(vtune)";
+    check_fails("too few edges", arguments, "crossings");
+
+    check_fails("start outside the data", lock_arguments(good, 500), "outside the data");
+    check_fails("freq window outside the data",
+                {"freq", good, "--signal", "ref", "--threshold", "0.6", "--from", "10", "--to", "450"},
+                "outside the data");
+
+    arguments = lock_arguments(good, 0);
+    arguments.push_back("--bogus");
+    arguments.push_back("1");
+    check_fails("unknown option", arguments, "unknown option");
+    check_fails("unknown subcommand", {"settle", good}, "unknown subcommand");
+    check_fails("threshold not a number", {"edge", good, "--signal", "ref", "--threshold", "0.6V", "--after", "1"},
+                "number");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        pllmeas_path = argv[1];
+    if (access(pllmeas_path.c_str(), X_OK) != 0) {
+        std::fprintf(stderr, "meas_test: cannot run %s\n", pllmeas_path.c_str());
+        return 2;
+    }
+
+    // Keep every synthetic file in a fresh temporary folder
+    const char* temporary = std::getenv("TMPDIR");
+    std::string pattern = std::string(temporary && *temporary ? temporary : "/tmp") + "/meas_test.XXXXXX";
+    if (!mkdtemp(pattern.data())) {
+        std::perror("meas_test: mkdtemp");
+        return 2;
+    }
+    folder = pattern;
+    std::printf("meas_test: files in %s\n", folder.c_str());
+
+    test_crossings();
+    test_time_average();
+    test_pairing();
+
+    test_lock_lagging();
+    test_lock_leading();
+    test_lock_last_excursion("largest excursion early, a smaller one last", "lock_early", [](double t) {
+        return 200 * ps * std::exp(-t / (100 * ns)) + 3 * ps + bump(t, 600 * ns, 20 * ns, -30 * ps);
+    });
+    test_lock_last_excursion("small excursion early, the largest one last", "lock_late", [](double t) {
+        return 40 * ps * std::exp(-t / (50 * ns)) + 3 * ps + bump(t, 500 * ns, 20 * ns, 120 * ps);
+    });
+    test_lock_power();
+    test_lock_hold_rule();
+
+    test_step("negative peak first and larger", "step_negative_first", -60, 40, -0.08, 0.05);
+    test_step("negative peak last and larger", "step_negative_last", 40, -60, 0.05, -0.08);
+    test_step("positive peak first and larger", "step_positive_first", 60, -40, 0.08, -0.05);
+    test_step("positive peak last and larger", "step_positive_last", -40, 60, -0.05, 0.08);
+
+    test_edge();
+    test_freq();
+    test_bad_input();
+
+    // Keep the files of a failed run for inspection
+    if (failed == 0)
+        std::filesystem::remove_all(folder);
+    else
+        std::printf("meas_test: files kept in %s\n", folder.c_str());
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,47 @@
+# pllmeas
+
+pllmeas reads the waveforms of an ngspice transient and prints loop figures as lines of the form `name = number`. The file must be written by `wrdata` after `set wr_singlescale` and `set wr_vecnames`, so that it holds one header line of vector names, with time first, and one row of numbers for each time point. Build it with `make all` and test it with `make test`.
+
+## Usage
+
+```
+pllmeas lock FILE --ref NAME --fb NAME --threshold V --start NS [--vtune NAME]
+             [--supply NAME:VOLTS ...] [--tail NS]
+pllmeas step FILE --ref NAME --fb NAME --threshold V --at NS [--vtune NAME] [--tail NS]
+pllmeas edge FILE --signal NAME --threshold V --after NS [--falling]
+pllmeas freq FILE --signal NAME [--minus NAME] --from NS --to NS [--threshold V]
+```
+
+A NAME is a vector of the header, such as `v(fb)`. You can also give a bare node name (`fb` finds `v(fb)`), and a bare source name after `--supply` (`vdd` finds `i(vdd)` or `vdd#branch`). Times are given in ns and thresholds in volts. `--tail` defaults to 100 ns and the threshold of `freq` to 0 V.
+
+## Figures
+
+The phase error of a cycle is t_fb - t_ref, where each rising ref crossing of the threshold is paired with the nearest rising fb crossing. It is positive when fb lags. Crossing times are interpolated linearly between time points. A ref edge outside the span of the fb edges is not paired.
+
+| Subcommand | Figure | Definition |
+|---|---|---|
+| lock | settle_ns | time from --start until the phase error stays within 10 ps of its final value |
+| lock | phase_error_ps | final value, the mean phase error over the last --tail ns |
+| lock | freq_ghz | 32 times the mean fb frequency over the tail |
+| lock | vtune_v | time average of --vtune over the tail |
+| lock | power_mw | sum over supplies of VOLTS times the magnitude of the mean current, averaged over whole ref periods in the tail |
+| step | peak_phase_ps | phase error of largest magnitude after --at, with its sign |
+| step | peak_time_ns | time from --at to that peak |
+| step | vtune_excursion_v | departure of --vtune of largest magnitude after --at, with its sign, from its time average over the 50 ns before --at |
+| step | resettle_ns | time from --at until the phase error stays within 10 ps of its final value |
+| edge | edge_ns | first crossing after --after, rising unless --falling is given |
+| freq | freq_ghz | (crossings - 1) / (t_last - t_first) over the rising crossings in the window, of the signal or of signal minus --minus |
+
+The settling point is interpolated between the last cycle outside the 10 ps band and the next one. The run must go on for at least 300 ns after it, or lock and step fail. Averages of vtune and of supply currents are weighted by time, because ngspice time steps are uneven.
+
+## Errors
+
+Bad input makes pllmeas print a message on stderr, print no figures and exit with a non-zero status. The status is 2 when the command line is wrong and 1 for any of these:
+
+- a missing, unreadable or empty file, or one without a header line
+- a vector name that is not in the header
+- a row with the wrong number of fields or a field that is not a number
+- time that does not increase from row to row
+- too few edges for the measurement
+- a window outside the data
+- a run that ends less than 300 ns after settling
