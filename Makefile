@@ -12,7 +12,7 @@ MEAS_OBJECTS = $(MEAS_LIBRARY:%.cpp=$(BUILD)/%.o)
 PLLMEAS_OBJECTS = $(MEAS_OBJECTS) $(BUILD)/meas/main.o
 MEAS_TEST_OBJECTS = $(MEAS_OBJECTS) $(BUILD)/tests/meas_test.o
 
-.PHONY: all test clean check signoff pending loop bank-step loop-linear
+.PHONY: all test clean check signoff pending loop bank-step loop-full loop-linear
 .DELETE_ON_ERROR:
 
 all: $(BIN)/pllmeas
@@ -54,7 +54,11 @@ loop: all
 
 # One-code bank step while locked, at typical
 bank-step: all
-	LOOP_BANK_STEP=1 signoff sim signoff/pll16g.toml loop --corner tt
+	LOOP_MODE=step signoff sim signoff/pll16g.toml loop --corner tt --out build/signoff/pll16g.bank-step
+
+# Settling run with every block on transistors, at typical (hours)
+loop-full: all
+	LOOP_MODE=full signoff sim signoff/pll16g.toml loop --corner tt --out build/signoff/pll16g.loop-full
 
 # Linear loop response on the filter netlist, at typical
 loop-linear:

@@ -6,122 +6,216 @@ root=$(pwd)
 meas="$root/build/bin/pllmeas"
 run="${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}"
 vdd="${SIGNOFF_VDD:?}"
+vcca="${SIGNOFF_VCCA:?}"
 corner="${SIGNOFF_CORNER:?}"
+mode="${LOOP_MODE:-signoff}"
 threshold=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
 
 [ -x "$meas" ] || { echo "loop: $meas is missing, run make first" >&2; exit 1; }
 command -v ngspice >/dev/null || { echo "loop: ngspice is not installed" >&2; exit 1; }
+case "$mode" in
+  signoff|step|full) ;;
+  *) echo "loop: unknown LOOP_MODE $mode (signoff, step or full)" >&2; exit 1 ;;
+esac
 
-# stage the deck and its includes in the run folder
+# stage the decks and their includes in the run folder
 cd "$run"
 sed "s|\$PDK_ROOT/\$PDK|$PDK_ROOT/ihp-sg13g2|g" "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" > .spiceinit
-cp "${SIGNOFF_HEADER:?}" header.spice
-cp "${SIGNOFF_NETLIST:?}" cells.spice
+[ "${SIGNOFF_HEADER:?}" -ef header.spice ] || cp "$SIGNOFF_HEADER" header.spice
+[ "${SIGNOFF_NETLIST:?}" -ef cells.spice ] || cp "$SIGNOFF_NETLIST" cells.spice
 cp "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" stdcells.spice
-cp "$root/circuits/pll16g.sp" "$root/benches/loop.sp" .
+cp "$root/circuits/pll16g.sp" "$root/benches/loop.sp" "$root/benches/loop_fit.sp" "$root/benches/loop_settle.sp" .
 
-# starting band for each corner, refined by counting below
+# starting band for each corner, refined by the fit below
 case "$corner" in
-  tt) code=${LOOP_CODE:-16} ;;
-  slow) code=${LOOP_CODE:-16} ;;
-  fast) code=${LOOP_CODE:-16} ;;
+  tt|slow|fast) code=${LOOP_CODE:-16} ;;
   *) echo "loop: unknown corner $corner" >&2; exit 1 ;;
 esac
 
-enable_ns=40
 kvco_nominal=0.16
+transistor_enable_ns=8
 
-# write the run parameters: code, start code after step_time, vtune, reference delay, times
-write_params() {
-  local code=$1 step_code=$2 vtune=$3 ref_delay_ns=$4 stop_ns=$5 step_ns=$6
-  {
-    echo "* written by benches/loop.sh"
-    for bit in 0 1 2 3 4; do
-      echo ".param bit$bit=$(( (code >> bit) & 1 )) step$bit=$(( (step_code >> bit) & 1 ))"
-    done
-    echo ".param ref_delay=${ref_delay_ns}n enable_time=${enable_ns}n stop_time=${stop_ns}n step_time=${step_ns}n"
-    echo ".ic v(xpll.vtune)=$vtune v(xpll.pump_out)=$vtune"
-    awk -v v="$SIGNOFF_VCCA" 'BEGIN { printf ".ic v(xpll.tank_p)=%.4f v(xpll.tank_n)=%.4f\n", v + 0.05, v - 0.05 }'
-  } > loop_params.spice
+# write the bank bits of the code before and after the step
+bank_params() {
+  local code=$1 step_code=$2
+  for bit in 0 1 2 3 4; do
+    echo ".param bit$bit=$(( (code >> bit) & 1 )) step$bit=$(( (step_code >> bit) & 1 ))"
+  done
 }
 
-# run one transient and keep its data under a name
+# run one deck and keep its log, and its data if it writes any, under a name
 simulate() {
-  local name=$1
+  local deck=$1 name=$2
   echo "loop: $name run at $corner" >&2
   local start=$SECONDS
-  if ! ngspice -b loop.sp > "$name.log" 2>&1; then
+  rm -f loop.data
+  if ! ngspice -b "$deck" > "$name.log" 2>&1; then
     echo "loop: ngspice failed in the $name run, see $run/$name.log" >&2
     exit 1
   fi
-  grep -q "rror" "$name.log" && { echo "loop: ngspice reported an error in the $name run, see $run/$name.log" >&2; exit 1; }
-  [ -s loop.data ] || { echo "loop: the $name run wrote no data" >&2; exit 1; }
-  mv loop.data "$name.data"
+  if grep -qE "^Error|[Ss]imulation interrupted|[Tt]imestep too small" "$name.log"; then
+    echo "loop: ngspice reported an error in the $name run, see $run/$name.log" >&2
+    exit 1
+  fi
+  [ ! -e loop.data ] || mv loop.data "$name.data"
   echo "loop: $name run took $((SECONDS - start)) s" >&2
 }
 
-# read one figure that pllmeas printed
+# read one figure that ngspice or pllmeas printed as "name = number"
 figure() {
-  awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }'
+  awk -v key="$1" '$1 == key && $2 == "=" { value = $3; found = 1 } END { if (!found) exit 1; print value }'
 }
 
-# measure the free-running feedback frequency in GHz at the output (32 times fb)
-free_running() {
+# measure the oscillator at one code and tuning voltage
+fit_point() {
   local code=$1 vtune=$2 name=$3
-  write_params "$code" "$code" "$vtune" 0 $((enable_ns + 30)) 100000
-  simulate "$name"
-  "$meas" freq "$name.data" --signal "v(fb)" --threshold "$threshold" --from $((enable_ns - 10)) --to $((enable_ns + 30)) | figure freq_ghz | awk '{ printf "%.6f", $1 * 32 }'
+  { bank_params "$code" "$code"; echo ".param fit_vtune=$vtune fit_stop=7.5n"
+    awk -v v="$vcca" 'BEGIN { printf ".ic v(xoscillator.tank_p)=%.4f v(xoscillator.tank_n)=%.4f\n", v + 0.04, v - 0.04 }'
+  } > fit_params.spice
+  simulate loop_fit.sp "$name"
+  figure freq_ghz < "$name.log" || { echo "loop: no oscillator frequency in the $name run" >&2; exit 1; }
 }
 
 # find a band whose 16.0 GHz point lies near the middle of vtune
-vtune_a=1.15
+v_middle=1.15
 for attempt in 1 2 3 4; do
-  f_a=$(free_running "$code" "$vtune_a" "band$attempt")
-  offset=$(awk -v f="$f_a" 'BEGIN { printf "%d", (f - 16.0) / 0.08 + ((f > 16.0) ? 0.5 : -0.5) }')
-  echo "loop: code $code gives $f_a GHz at $vtune_a V" >&2
-  v_b=$(awk -v f="$f_a" -v v="$vtune_a" -v k="$kvco_nominal" 'BEGIN { printf "%.4f", v + (16.0 - f) / k }')
-  if awk -v v="$v_b" 'BEGIN { exit !(v > 0.6 && v < 1.7) }'; then break; fi
+  f_middle=$(fit_point "$code" "$v_middle" "fit_band$attempt")
+  echo "loop: code $code gives $f_middle GHz at $v_middle V" >&2
+  v_estimate=$(awk -v f="$f_middle" -v v="$v_middle" -v k="$kvco_nominal" 'BEGIN { printf "%.4f", v + (16.0 - f) / k }')
+  if awk -v v="$v_estimate" 'BEGIN { exit !(v > 0.8 && v < 1.5) }'; then break; fi
   [ "$attempt" -lt 4 ] || { echo "loop: no band holds 16.0 GHz near mid-range" >&2; exit 1; }
-  code=$(( code + offset ))
+  code=$(awk -v f="$f_middle" -v c="$code" 'BEGIN { d = (f - 16.0) / 0.08; printf "%d", c + (d > 0 ? int(d + 0.5) : -int(0.5 - d)) }')
   (( code >= 0 && code <= 31 )) || { echo "loop: band search left the bank at code $code" >&2; exit 1; }
 done
+fit_log=fit_band$attempt.log
+c2c_delay_ps=$(figure c2c_delay_ps < "$fit_log") || { echo "loop: no converter delay in $fit_log" >&2; exit 1; }
+div_high=$(figure div32_high_v < "$fit_log") || { echo "loop: no divider level in $fit_log" >&2; exit 1; }
+div_low=$(figure div32_low_v < "$fit_log") || { echo "loop: no divider level in $fit_log" >&2; exit 1; }
 
-# estimate the locked tuning voltage from two points
-f_b=$(free_running "$code" "$v_b" "slope")
-v_lock=$(awk -v fa="$f_a" -v fb="$f_b" -v va="$vtune_a" -v vb="$v_b" -v k="$kvco_nominal" 'BEGIN {
-  slope = (vb - va) > 0.02 || (va - vb) > 0.02 ? (fb - fa) / (vb - va) : k
-  printf "%.4f", vb + (16.0 - fb) / slope }')
-v_start=$(awk -v v="$v_lock" 'BEGIN { printf "%.4f", v + 0.04 }')
-echo "loop: code $code, locked vtune about $v_lock V, start at $v_start V" >&2
+# fit a quadratic through three points around the estimate
+v_low=$(awk -v v="$v_estimate" 'BEGIN { printf "%.4f", v - 0.2 }')
+v_high=$(awk -v v="$v_estimate" 'BEGIN { printf "%.4f", v + 0.2 }')
+f_low=$(fit_point "$code" "$v_low" fit_low)
+f_high=$(fit_point "$code" "$v_high" fit_high)
+read -r f_slope f_curve v_lock < <(awk -v vc="$v_middle" -v fc="$f_middle" -v v1="$v_low" -v f1="$f_low" \
+  -v v3="$v_high" -v f3="$f_high" 'BEGIN {
+  d1 = v1 - vc; d3 = v3 - vc; g1 = f1 - fc; g3 = f3 - fc
+  q = (g1 * d3 - g3 * d1) / (d1 * d1 * d3 - d3 * d3 * d1)
+  s = (g1 - q * d1 * d1) / d1
+  if (q * q < 1e-12) x = (16.0 - fc) / s
+  else {
+    disc = s * s - 4 * q * (fc - 16.0)
+    if (disc < 0) exit 1
+    r1 = (-s + sqrt(disc)) / (2 * q); r2 = (-s - sqrt(disc)) / (2 * q)
+    x = (r1 * r1 < r2 * r2) ? r1 : r2
+  }
+  printf "%.6f %.6f %.4f\n", s, q, vc + x }') || { echo "loop: the fitted curve does not reach 16.0 GHz" >&2; exit 1; }
+echo "loop: code $code, Kvco $f_slope GHz/V at $v_middle V, locked vtune about $v_lock V" >&2
 
-# place the reference 200 ps ahead of the feedback edge at enable
-write_params "$code" "$code" "$v_start" 0 $((enable_ns + 4)) 100000
-simulate align
-fb_edge=$("$meas" edge align.data --signal "v(fb)" --threshold "$threshold" --after "$enable_ns" | figure edge_ns)
-ref_delay=$(awk -v e="$fb_edge" 'BEGIN { d = e - 0.2; while (d > 2) d -= 2; while (d < 0) d += 2; printf "%.4f", d - 0.015 }')
-
-# settle from the preset, optionally step the bank by one code
-if [ "${LOOP_BANK_STEP:-0}" = 1 ]; then
+# one band step for the step run
+step_code=$code
+f_band=0
+if [ "$mode" = step ]; then
   step_code=$(awk -v v="$v_lock" -v c="$code" 'BEGIN { print (v > 1.15) ? c - 1 : c + 1 }')
-  step_ns=$((enable_ns + 900))
-  stop_ns=$((step_ns + 1100))
-else
-  step_code=$code
-  step_ns=100000
-  stop_ns=$((enable_ns + 1300))
+  f_step=$(fit_point "$step_code" "$v_lock" fit_step)
+  f_lock=$(awk -v fc="$f_middle" -v s="$f_slope" -v q="$f_curve" -v x="$v_lock" -v vc="$v_middle" \
+    'BEGIN { d = x - vc; printf "%.6f", fc + s * d + q * d * d }')
+  f_band=$(awk -v a="$f_lock" -v b="$f_step" -v c="$code" -v n="$step_code" 'BEGIN { printf "%.6f", (a - b) / (n - c) }')
+  echo "loop: one band step from code $code to $step_code moves $f_band GHz at the locked vtune" >&2
 fi
-write_params "$code" "$step_code" "$v_start" "$ref_delay" "$stop_ns" "$step_ns"
-simulate settle
 
-# figures
-"$meas" lock settle.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start "$enable_ns" \
-  --vtune "v(vtune)" --supply "i(vvcca):$SIGNOFF_VCCA" --supply "i(vvdd):$vdd" > lock.txt
-if [ "${LOOP_BANK_STEP:-0}" = 1 ]; then
+v_start=$(awk -v v="$v_lock" 'BEGIN { printf "%.4f", v + 0.04 }')
+
+# full-length run with every block on transistors
+if [ "$mode" = full ]; then
+  enable_ns=$transistor_enable_ns
+  write_transistor_params() {
+    { bank_params "$code" "$code"
+      echo ".param ref_delay=$1 enable_time=${enable_ns}n stop_time=$2 step_time=1"
+      echo ".ic v(vtune)=$v_start v(xpll.xloop.pump_out)=$v_start v(xpll.xloop.xfilter.zero)=$v_start"
+      echo ".ic v(xpll.xloop.up)=0 v(xpll.xloop.dn)=0 v(xpll.xloop.up_n)=$vdd v(xpll.xloop.dn_n)=$vdd"
+      awk -v v="$vcca" 'BEGIN { printf ".ic v(xpll.xoscillator.tank_p)=%.4f v(xpll.xoscillator.tank_n)=%.4f\n", v + 0.04, v - 0.04 }'
+    } > loop_params.spice
+  }
+  write_transistor_params 0 "$((enable_ns + 3))n"
+  simulate loop.sp full_align
+  fb_edge=$("$meas" edge full_align.data --signal "v(fb)" --threshold "$threshold" --after "$enable_ns" | figure edge_ns)
+  ref_delay=$(awk -v e="$fb_edge" 'BEGIN { d = e - 0.2 - 0.015; while (d > 2) d -= 2; while (d < 0) d += 2; printf "%.4fn", d }')
+  write_transistor_params "$ref_delay" "$((enable_ns + 1300))n"
+  simulate loop.sp full
+  "$meas" lock full.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start "$enable_ns" \
+    --vtune "v(vtune)" --supply "i(vvcca):$vcca" --supply "i(vvdd):$vdd"
+  echo "lock_code = $code"
+  exit 0
+fi
+
+# settling run: model oscillator, every other block on transistors
+# The detector's outputs start low, as after a long idle time. At the operating point its dynamic
+# nodes would hold up and dn high, which charges the pump's gate coupling wrongly for 0.5 us.
+# The loop is closed from the start, and the reference is placed so that fb lags it by 200 ps at the
+# first reference edge.
+settle_stop_ns=1300
+step_ns=100000
+if [ "$mode" = step ]; then
+  step_ns=900
+  settle_stop_ns=$((step_ns + 1100))
+fi
+f_start=$(awk -v fc="$f_middle" -v s="$f_slope" -v q="$f_curve" -v x="$v_start" -v vc="$v_middle" \
+  'BEGIN { d = x - vc; printf "%.6f", fc + s * d + q * d * d }')
+ref_delay=$(awk -v f="$f_start" -v d="$c2c_delay_ps" 'BEGIN { printf "%.5fn", 16 / f + d / 1000 - 0.2 - 0.015 }')
+{ bank_params "$code" "$step_code"
+  echo ".param ref_delay=$ref_delay stop_time=${settle_stop_ns}n step_time=${step_ns}n"
+  echo ".param f_centre=$f_middle f_slope=$f_slope f_curve=$f_curve v_centre=$v_middle"
+  echo ".param f_band=$f_band code_fitted=$code"
+  awk -v h="$div_high" -v l="$div_low" 'BEGIN { printf ".param div_centre=%.4f div_half_swing=%.4f\n", (h + l) / 2, (h - l) / 2 }'
+  echo ".ic v(vtune)=$v_start v(xloop.pump_out)=$v_start v(xloop.xfilter.zero)=$v_start v(vtune_model)=$v_start"
+  echo ".ic v(phase)=-3.14159265"
+  echo ".ic v(xloop.up)=0 v(xloop.dn)=0 v(xloop.up_n)=$vdd v(xloop.dn_n)=$vdd"
+} > settle_params.spice
+simulate loop_settle.sp settle
+
+if [ "$mode" = step ]; then
+  awk -v t="$step_ns" 'NR == 1 || $1 < t * 1e-9' settle.data > before_step.data
+  "$meas" lock before_step.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
+    --vtune "v(vtune)" > lock.txt
   "$meas" step settle.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --at "$step_ns" --vtune "v(vtune)" > step.txt
   echo "bank_step_from = $code"
   echo "bank_step_to = $step_code"
+  echo "band_step_mhz = $(awk -v f="$f_band" 'BEGIN { printf "%.2f", f * 1000 }')"
+  sed 's/^/before_step_/' lock.txt
   sed 's/^/step_/' step.txt
+  exit 0
 fi
+
+"$meas" lock settle.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
+  --vtune "v(vtune)" > lock.txt
+v_settled=$(figure vtune_v < lock.txt)
+phase_settled=$(figure phase_error_ps < lock.txt)
+
+# ten reference cycles on transistors, started in lock with fb 50 ps later than its settled phase
+enable_ns=$transistor_enable_ns
+write_transistor_run() {
+  { bank_params "$code" "$code"
+    echo ".param ref_delay=$1 enable_time=${enable_ns}n stop_time=$2 step_time=1"
+    echo ".ic v(vtune)=$v_settled v(xpll.xloop.pump_out)=$v_settled v(xpll.xloop.xfilter.zero)=$v_settled"
+    echo ".ic v(xpll.xloop.up)=0 v(xpll.xloop.dn)=0 v(xpll.xloop.up_n)=$vdd v(xpll.xloop.dn_n)=$vdd"
+    awk -v v="$vcca" 'BEGIN { printf ".ic v(xpll.xoscillator.tank_p)=%.4f v(xpll.xoscillator.tank_n)=%.4f\n", v + 0.04, v - 0.04 }'
+  } > loop_params.spice
+}
+write_transistor_run 0 "$((enable_ns + 3))n"
+simulate loop.sp align
+fb_edge=$("$meas" edge align.data --signal "v(fb)" --threshold "$threshold" --after "$enable_ns" | figure edge_ns)
+ref_delay=$(awk -v e="$fb_edge" -v p="$phase_settled" 'BEGIN {
+  d = e - (p + 50) / 1000 - 0.015; while (d > 2) d -= 2; while (d < 0) d += 2; printf "%.4fn", d }')
+write_transistor_run "$ref_delay" "$((enable_ns + 21))n"
+simulate loop.sp transistor
+"$meas" inlock transistor.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start "$enable_ns" \
+  --tank "v(xpll.xoscillator.tank_p)" --tank-minus "v(xpll.xoscillator.tank_n)" --vtune "v(vtune)" \
+  --supply "i(vvcca):$vcca" --supply "i(vvdd):$vdd" > inlock.txt
+
+# figures: settling from the model run, count, sign and power from the transistor run
 echo "lock_code = $code"
 echo "start_vtune_v = $v_start"
+echo "kvco_mhz_v = $(awk -v s="$f_slope" 'BEGIN { printf "%.1f", s * 1000 }')"
 cat lock.txt
+grep -E "^(count|correction_sign|initial_phase_ps|final_phase_ps|vtune_change_v|power_mw) =" inlock.txt

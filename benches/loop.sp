@@ -1,6 +1,6 @@
 pll16g closed loop on transistors
 
-* run setup from benches/loop.sh
+* run setup from benches/loop.sh, which also places the reference and the start
 .include header.spice
 .include cells.spice
 .include stdcells.spice
@@ -55,15 +55,16 @@ Cfb_logic fb 0 5f
 Cvt_hi vt_hi 0 3f
 Cvt_lo vt_lo 0 3f
 
-.options method=trap
+* a 10 Gohm shunt on every node lets the operating point converge; it leaks 0.25 nA at most
+.options method=trap rshunt=1e10
 .tran 1.25p {stop_time} 0 1.25p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vtune) i(vvcca) i(vvdd)
+save v(ref) v(fb) v(vtune) i(vvcca) i(vvdd) v(xpll.xoscillator.tank_p) v(xpll.xoscillator.tank_n)
 run
-wrdata loop.data v(ref) v(fb) v(vtune) i(vvcca) i(vvdd)
+wrdata loop.data v(ref) v(fb) v(vtune) i(vvcca) i(vvdd) v(xpll.xoscillator.tank_p) v(xpll.xoscillator.tank_n)
 .endc
 .end

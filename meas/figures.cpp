@@ -1,6 +1,7 @@
-// Lock, step, edge and frequency figures
+// Lock, step, in-lock, edge and frequency figures
 #include "pllmeas.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 
@@ -12,6 +13,20 @@ std::string nanoseconds(double seconds)
 {
     char text[64];
     std::snprintf(text, sizeof text, "%.3f ns", seconds * 1e9);
+    return text;
+}
+
+std::string picoseconds(double seconds)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.3f ps", seconds * 1e12);
+    return text;
+}
+
+std::string millivolts(double volts)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.4f mV", volts * 1e3);
     return text;
 }
 
@@ -48,6 +63,31 @@ double checked_settling(const Table& table, const std::vector<PhaseSample>& samp
     return settled;
 }
 
+// Form the difference of a differential pair
+std::vector<double> difference(const Table& table, const std::string& signal,
+                               const std::optional<std::string>& minus)
+{
+    std::vector<double> values = table.column(signal);
+    if (minus) {
+        const auto& other = table.column(*minus);
+        for (std::size_t i = 0; i < values.size(); ++i)
+            values[i] -= other[i];
+    }
+    return values;
+}
+
+// Take the magnitude of the mean, because ngspice gives a source that
+// delivers power a negative current.
+double supply_power(const Table& table, const std::vector<Supply>& supplies, double from, double to)
+{
+    double power = 0.0;
+    for (const auto& supply : supplies) {
+        double current = time_average(table.time, table.column(supply.current), from, to);
+        power += supply.volts * std::fabs(current);
+    }
+    return power;
+}
+
 }  // namespace
 
 LockFigures measure_lock(const Table& table, const LockSetup& setup)
@@ -75,16 +115,7 @@ LockFigures measure_lock(const Table& table, const LockSetup& setup)
         auto periods = edges_between(ref_edges, tail_from, table.end());
         if (periods.size() < 2)
             throw MeasError("too few ref edges in the tail to average the supply currents");
-
-        // Take the magnitude of the mean, because ngspice gives a source
-        // that delivers power a negative current.
-        double power = 0.0;
-        for (const auto& supply : setup.supplies) {
-            const auto& currents = table.column(supply.current);
-            double current = time_average(table.time, currents, periods.front(), periods.back());
-            power += supply.volts * std::fabs(current);
-        }
-        figures.power = power;
+        figures.power = supply_power(table, setup.supplies, periods.front(), periods.back());
     }
     return figures;
 }
@@ -125,6 +156,66 @@ StepFigures measure_step(const Table& table, const StepSetup& setup)
     return figures;
 }
 
+InlockFigures measure_inlock(const Table& table, const InlockSetup& setup)
+{
+    check_inside(table, setup.start, table.end(), "in-lock window");
+
+    // Take the clock edges after the start
+    auto ref_edges = crossings(table.time, table.column(setup.ref), setup.threshold, Slope::rising);
+    auto fb_edges = crossings(table.time, table.column(setup.fb), setup.threshold, Slope::rising);
+    auto ref_after = edges_between(ref_edges, setup.start, table.end());
+    auto fb_after = edges_between(fb_edges, setup.start, table.end());
+    if (fb_after.size() < 3)
+        throw MeasError(setup.fb + " has " + std::to_string(fb_after.size()) + " rising crossings after " +
+                        nanoseconds(setup.start) + ", at least 3 are needed to count oscillator cycles");
+
+    // Require four ref edges, so the first and last vtune windows do not overlap
+    if (ref_after.size() < 4)
+        throw MeasError(setup.ref + " has " + std::to_string(ref_after.size()) + " rising crossings after " +
+                        nanoseconds(setup.start) + ", at least 4 are needed to compare vtune");
+
+    // Count oscillator cycles per fb cycle
+    auto tank = difference(table, setup.tank, setup.tank_minus);
+    auto tank_edges = crossings(table.time, tank, 0.0, Slope::rising);
+    auto first = std::lower_bound(tank_edges.begin(), tank_edges.end(), fb_after.front());
+    auto last = std::lower_bound(first, tank_edges.end(), fb_after.back());
+    InlockFigures figures{};
+    figures.count = static_cast<double>(last - first) / static_cast<double>(fb_after.size() - 1);
+
+    // Take the first and last paired cycles
+    auto samples = pair_edges(ref_edges, fb_edges);
+    auto paired = std::lower_bound(samples.begin(), samples.end(), setup.start,
+                                   [](const PhaseSample& sample, double t) { return sample.time < t; });
+    if (paired == samples.end())
+        throw MeasError("no paired ref and fb edges after the start time");
+    figures.initial_phase = paired->error;
+    figures.final_phase = samples.back().error;
+
+    // Compare vtune at the end with the first ref period
+    const auto& vtune = table.column(setup.vtune);
+    std::size_t last_edge = ref_after.size() - 1;
+    double early = time_average(table.time, vtune, ref_after[0], ref_after[1]);
+    double late = time_average(table.time, vtune, ref_after[last_edge - 2], ref_after[last_edge]);
+    figures.vtune_change = late - early;
+
+    // Refuse a run too close to lock to show the sign
+    if (std::fabs(figures.initial_phase) < sign_phase_floor)
+        throw MeasError("initial phase error of " + picoseconds(figures.initial_phase) + " is under " +
+                        picoseconds(sign_phase_floor) + ", so the run does not test the correction sign");
+    if (std::fabs(figures.vtune_change) < sign_vtune_floor)
+        throw MeasError("vtune change of " + millivolts(figures.vtune_change) + " is under " +
+                        millivolts(sign_vtune_floor) + ", so the run does not test the correction sign");
+
+    // A lagging fb must raise vtune, since a higher vtune gives a higher frequency
+    bool raised = figures.vtune_change > 0.0;
+    bool lagging = figures.initial_phase > 0.0;
+    figures.correction_sign = raised == lagging ? 1 : -1;
+
+    if (!setup.supplies.empty())
+        figures.power = supply_power(table, setup.supplies, ref_after.front(), ref_after.back());
+    return figures;
+}
+
 double measure_edge(const Table& table, const std::string& signal, double threshold, double after,
                     Slope slope)
 {
@@ -142,15 +233,7 @@ double measure_frequency(const Table& table, const std::string& signal,
                          double threshold)
 {
     check_inside(table, from, to, "frequency window");
-
-    // Form the difference of a differential pair
-    std::vector<double> values = table.column(signal);
-    if (minus) {
-        const auto& other = table.column(*minus);
-        for (std::size_t i = 0; i < values.size(); ++i)
-            values[i] -= other[i];
-    }
-
+    auto values = difference(table, signal, minus);
     auto edges = edges_between(crossings(table.time, values, threshold, Slope::rising), from, to);
     if (edges.size() < 2)
         throw MeasError("fewer than two rising crossings of " + signal + " in the frequency window");

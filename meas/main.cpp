@@ -17,6 +17,8 @@ const char* const usage_text =
     "  pllmeas lock FILE --ref NAME --fb NAME --threshold V --start NS [--vtune NAME]\n"
     "               [--supply NAME:VOLTS ...] [--tail NS]\n"
     "  pllmeas step FILE --ref NAME --fb NAME --threshold V --at NS [--vtune NAME] [--tail NS]\n"
+    "  pllmeas inlock FILE --ref NAME --fb NAME --threshold V --start NS --tank NAME\n"
+    "                 --tank-minus NAME --vtune NAME [--supply NAME:VOLTS ...]\n"
     "  pllmeas edge FILE --signal NAME --threshold V --after NS [--falling]\n"
     "  pllmeas freq FILE --signal NAME [--minus NAME] --from NS --to NS [--threshold V]\n"
     "\n"
@@ -192,6 +194,44 @@ int run_step(int argc, char** argv)
     return 0;
 }
 
+int run_inlock(int argc, char** argv)
+{
+    auto arguments = parse_arguments(argc, argv,
+                                     {{"ref", Kind::value}, {"fb", Kind::value}, {"threshold", Kind::value},
+                                      {"start", Kind::value}, {"tank", Kind::value}, {"tank-minus", Kind::value},
+                                      {"vtune", Kind::value}, {"supply", Kind::list}});
+    InlockSetup setup;
+    setup.ref = arguments.text("ref");
+    setup.fb = arguments.text("fb");
+    setup.threshold = arguments.number("threshold");
+    setup.start = arguments.number("start") * 1e-9;
+    setup.tank = arguments.text("tank");
+    setup.tank_minus = arguments.text("tank-minus");
+    setup.vtune = arguments.text("vtune");
+    if (arguments.has("supply"))
+        for (const auto& word : arguments.values.at("supply"))
+            setup.supplies.push_back(parse_supply(word));
+
+    std::vector<ColumnRequest> requests{{setup.ref, Quantity::voltage},
+                                        {setup.fb, Quantity::voltage},
+                                        {setup.tank, Quantity::voltage},
+                                        {setup.tank_minus, Quantity::voltage},
+                                        {setup.vtune, Quantity::voltage}};
+    for (const auto& supply : setup.supplies)
+        requests.push_back({supply.current, Quantity::current});
+    Table table = read_table(arguments.file, requests);
+
+    InlockFigures figures = measure_inlock(table, setup);
+    print("count", figures.count, 3);
+    print("initial_phase_ps", figures.initial_phase * 1e12, 3);
+    print("final_phase_ps", figures.final_phase * 1e12, 3);
+    print("vtune_change_v", figures.vtune_change, 6);
+    std::printf("correction_sign = %+d\n", figures.correction_sign);
+    if (figures.power)
+        print("power_mw", *figures.power * 1e3, 4);
+    return 0;
+}
+
 int run_edge(int argc, char** argv)
 {
     auto arguments = parse_arguments(argc, argv,
@@ -246,6 +286,8 @@ int main(int argc, char** argv)
             return run_lock(argc, argv);
         if (command == "step")
             return run_step(argc, argv);
+        if (command == "inlock")
+            return run_inlock(argc, argv);
         if (command == "edge")
             return run_edge(argc, argv);
         if (command == "freq")

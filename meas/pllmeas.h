@@ -14,6 +14,8 @@ constexpr double divide_ratio = 32.0;
 constexpr double settle_band = 10e-12;
 constexpr double hold_after_settle = 300e-9;
 constexpr double step_baseline = 50e-9;
+constexpr double sign_phase_floor = 5e-12;
+constexpr double sign_vtune_floor = 0.1e-3;
 
 // Bad input or a measurement that cannot be made
 class MeasError : public std::runtime_error {
@@ -102,8 +104,29 @@ struct StepFigures {
     std::optional<double> vtune_excursion;
 };
 
+struct InlockSetup {
+    std::string ref;
+    std::string fb;
+    double threshold = 0.0;
+    double start = 0.0;
+    std::string tank;
+    std::string tank_minus;
+    std::string vtune;
+    std::vector<Supply> supplies;
+};
+
+struct InlockFigures {
+    double count;
+    double initial_phase;
+    double final_phase;
+    double vtune_change;
+    int correction_sign;
+    std::optional<double> power;
+};
+
 LockFigures measure_lock(const Table& table, const LockSetup& setup);
 StepFigures measure_step(const Table& table, const StepSetup& setup);
+InlockFigures measure_inlock(const Table& table, const InlockSetup& setup);
 double measure_edge(const Table& table, const std::string& signal, double threshold, double after,
                     Slope slope);
 double measure_frequency(const Table& table, const std::string& signal,

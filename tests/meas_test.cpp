@@ -110,7 +110,8 @@ std::vector<double> ref_edges(double end)
 // a mean that ignores the step widths lands well away from the true one.
 // Every ramp corner is kept as a grid point, so the data is exactly linear
 // between points.
-std::vector<double> loop_grid(double end, const Pwl& ref, const std::vector<const Pwl*>& waves)
+std::vector<double> loop_grid(double end, const Pwl& ref, const std::vector<const Pwl*>& waves,
+                              double step = 10 * ps)
 {
     // Collect the ramp corners
     std::vector<double> corners;
@@ -136,7 +137,7 @@ std::vector<double> loop_grid(double end, const Pwl& ref, const std::vector<cons
     // Add the uneven base steps between the corners
     std::mt19937 random(1234);
     std::uniform_real_distribution<double> jitter(0.7, 1.3);
-    for (double t = 0.0; t < end; t += (ref.at(t) < logic_high / 2 ? 10 * ps : 40 * ps) * jitter(random))
+    for (double t = 0.0; t < end; t += (ref.at(t) < logic_high / 2 ? step : 4 * step) * jitter(random))
         if (clear_of(kept_corners, t))
             grid.push_back(t);
     if (clear_of(kept_corners, end))
@@ -195,6 +196,36 @@ std::string write_loop(const std::string& name, double end, std::function<double
 
     std::string path = folder + "/" + name + ".txt";
     write_wrdata(path, loop_grid(end, ref, {&ref, &fb}), columns);
+    return path;
+}
+
+// Write a short run near lock, with fb from the phase error at each ref edge
+std::string write_inlock(const std::string& name, double end, double tank_frequency,
+                         std::function<double(double)> phase, std::function<double(double)> vtune)
+{
+    auto rising = ref_edges(end);
+    std::vector<double> fb_rising;
+    for (double edge : rising)
+        fb_rising.push_back(edge + phase(edge));
+    Pwl ref = clock_wave(rising, ref_high);
+    Pwl fb = clock_wave(fb_rising, fb_high);
+
+    // Start the tank half a cycle late, so its crossings keep clear of the fb edges
+    auto swing = [=](double t) { return 0.15 * std::sin(2 * pi * tank_frequency * t + pi); };
+
+    // Add a ripple on vtune that repeats every ref period
+    std::vector<Column> columns{
+        {"v(ref)", [ref](double t) { return ref.at(t); }},
+        {"v(fb)", [fb](double t) { return fb.at(t); }},
+        {"v(tank_p)", [swing](double t) { return 2.5 + swing(t); }},
+        {"v(tank_n)", [swing](double t) { return 2.5 - swing(t); }},
+        {"v(vtune)", [ref, vtune](double t) { return vtune(t) + ref.at(t) / 120.0; }},
+        {"i(vdd)", [ref](double t) { return -10e-3 - 10e-3 * ref.at(t) / logic_high; }},
+        {"i(vcca)", [](double) { return -20e-3; }},
+    };
+
+    std::string path = folder + "/" + name + ".txt";
+    write_wrdata(path, loop_grid(end, ref, {&ref, &fb}, 1 * ps), columns);
     return path;
 }
 
@@ -284,6 +315,12 @@ std::vector<std::string> step_arguments(const std::string& path, double at)
 {
     return {"step", path, "--ref", "ref", "--fb", "fb", "--threshold", "0.6", "--at", std::to_string(at),
             "--vtune", "vtune"};
+}
+
+std::vector<std::string> inlock_arguments(const std::string& path, double start)
+{
+    return {"inlock", path, "--ref", "ref", "--fb", "fb", "--threshold", "0.6", "--start",
+            std::to_string(start), "--tank", "tank_p", "--tank-minus", "tank_n", "--vtune", "vtune"};
 }
 
 // Library cases
@@ -422,6 +459,95 @@ void test_step(const std::string& name, const std::string& file_name, double fir
     check_near("vtune_excursion_v", figure(run, "vtune_excursion_v"), worst_vtune, 1e-4);
     double resettle = expected_settle(phase, 3 * ps, at, 1000 * ns) - at;
     check_near("resettle_ns", figure(run, "resettle_ns"), resettle / ns, 1.0);
+}
+
+// In-lock cases
+//
+// The run starts at 2 ns, so the first ref edge after it is at 2.5 ns and the
+// last one at 22.5 ns. It ends 10 ps before the ref edge at 24.5 ns, so a
+// leading fb edge there is still in the data and the ref edge at 22.5 ns is
+// paired whichever way fb leans.
+constexpr double inlock_start = 2 * ns;
+constexpr double inlock_end = 24.49 * ns;
+constexpr double inlock_first_edge = 2.5 * ns;
+constexpr double inlock_last_edge = 22.5 * ns;
+
+// Move the phase error in a straight line from the first to the last ref edge
+std::function<double(double)> phase_ramp(double initial, double final)
+{
+    return [=](double t) {
+        double fraction = (t - inlock_first_edge) / (inlock_last_edge - inlock_first_edge);
+        return initial + fraction * (final - initial);
+    };
+}
+
+// Ramp vtune so that its means over the first ref period (centre 3.5 ns) and
+// over the last two (centre 20.5 ns) differ by the given change.
+std::function<double(double)> vtune_ramp(double change)
+{
+    return [=](double t) { return 1.1 + change * (t - 3.5 * ns) / (17 * ns); };
+}
+
+void test_inlock_count(double tank_ghz, double expected)
+{
+    char name[80];
+    std::snprintf(name, sizeof name, "inlock, count of a %.1f GHz tank against a 500 MHz fb", tank_ghz);
+    begin_case(name);
+    std::snprintf(name, sizeof name, "inlock_count_%.0f", tank_ghz * 10);
+    auto path = write_inlock(name, inlock_end, tank_ghz * 1e9, phase_ramp(20 * ps, 20 * ps), vtune_ramp(0.02));
+    Run run = run_pllmeas(inlock_arguments(path, inlock_start / ns));
+    check_runs("inlock", run);
+    check_near("count", figure(run, "count"), expected, 0.01);
+}
+
+void test_inlock_sign(const std::string& name, const std::string& file_name, double initial, double final,
+                      double change, int sign)
+{
+    begin_case("inlock, " + name);
+    auto path = write_inlock(file_name, inlock_end, 16e9, phase_ramp(initial * ps, final * ps), vtune_ramp(change));
+    Run run = run_pllmeas(inlock_arguments(path, inlock_start / ns));
+    check_runs("inlock", run);
+    check_near("initial_phase_ps", figure(run, "initial_phase_ps"), initial, 0.5);
+    check_near("final_phase_ps", figure(run, "final_phase_ps"), final, 0.5);
+    check_near("vtune_change_v", figure(run, "vtune_change_v"), change, 1e-5);
+    check_near("correction_sign", figure(run, "correction_sign"), sign, 0.0);
+}
+
+void test_inlock_power()
+{
+    // The whole ref periods run from 2.5 to 22.5 ns, a window of 2 to 24.49 ns reads 67.87 mW
+    begin_case("inlock, power of two supplies over whole ref periods");
+    auto path = write_inlock("inlock_power", inlock_end, 16e9, phase_ramp(30 * ps, 10 * ps), vtune_ramp(0.01));
+    auto arguments = inlock_arguments(path, inlock_start / ns);
+    for (const char* extra : {"--supply", "vdd:1.2", "--supply", "i(vcca):2.5"})
+        arguments.push_back(extra);
+    Run run = run_pllmeas(arguments);
+    check_runs("inlock", run);
+    check_near("power_mw, 1.2 V x 15 mA + 2.5 V x 20 mA", figure(run, "power_mw"), 68.0, 0.005);
+}
+
+void test_inlock_bad_input()
+{
+    begin_case("inlock, bad input fails with a message");
+    auto good = write_inlock("inlock_good", inlock_end, 16e9, phase_ramp(50 * ps, 20 * ps), vtune_ramp(0.02));
+    check_runs("unaltered file", run_pllmeas(inlock_arguments(good, inlock_start / ns)));
+    check_fails("two fb edges after the start", inlock_arguments(good, 19), "at least 3");
+
+    auto close = write_inlock("inlock_close", inlock_end, 16e9, phase_ramp(1 * ps, 1 * ps), vtune_ramp(0.02));
+    check_fails("1 ps initial error leaves the sign untested", inlock_arguments(close, inlock_start / ns),
+                "initial phase error");
+
+    auto flat = write_inlock("inlock_flat", inlock_end, 16e9, phase_ramp(50 * ps, 20 * ps), vtune_ramp(0.05e-3));
+    check_fails("0.05 mV vtune change leaves the sign untested", inlock_arguments(flat, inlock_start / ns),
+                "vtune change");
+
+    auto arguments = inlock_arguments(good, inlock_start / ns);
+    arguments[11] = "v(tank_x)";
+    check_fails("missing tank column", arguments, "tank_x");
+
+    arguments = inlock_arguments(good, inlock_start / ns);
+    arguments.erase(arguments.begin() + 10, arguments.begin() + 12);
+    check_fails("no --tank option", arguments, "needs --tank");
 }
 
 // Edge and frequency cases
@@ -587,6 +713,14 @@ int main(int argc, char** argv)
     test_step("negative peak last and larger", "step_negative_last", 40, -60, 0.05, -0.08);
     test_step("positive peak first and larger", "step_positive_first", 60, -40, 0.08, -0.05);
     test_step("positive peak last and larger", "step_positive_last", -40, 60, -0.05, 0.08);
+
+    test_inlock_count(16.0, 32.0);
+    test_inlock_count(15.5, 31.0);
+    test_inlock_sign("fb lagging 50 ps, vtune rising", "inlock_lagging_rising", 50, 20, 0.02, 1);
+    test_inlock_sign("fb leading 50 ps, vtune falling", "inlock_leading_falling", -50, -20, -0.02, 1);
+    test_inlock_sign("fb lagging 50 ps, vtune falling", "inlock_lagging_falling", 50, 80, -0.02, -1);
+    test_inlock_power();
+    test_inlock_bad_input();
 
     test_edge();
     test_freq();

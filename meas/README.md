@@ -8,6 +8,8 @@ pllmeas reads the waveforms of an ngspice transient and prints loop figures as l
 pllmeas lock FILE --ref NAME --fb NAME --threshold V --start NS [--vtune NAME]
              [--supply NAME:VOLTS ...] [--tail NS]
 pllmeas step FILE --ref NAME --fb NAME --threshold V --at NS [--vtune NAME] [--tail NS]
+pllmeas inlock FILE --ref NAME --fb NAME --threshold V --start NS --tank NAME
+               --tank-minus NAME --vtune NAME [--supply NAME:VOLTS ...]
 pllmeas edge FILE --signal NAME --threshold V --after NS [--falling]
 pllmeas freq FILE --signal NAME [--minus NAME] --from NS --to NS [--threshold V]
 ```
@@ -29,8 +31,16 @@ The phase error of a cycle is t_fb - t_ref, where each rising ref crossing of th
 | step | peak_time_ns | time from --at to that peak |
 | step | vtune_excursion_v | departure of --vtune of largest magnitude after --at, with its sign, from its time average over the 50 ns before --at |
 | step | resettle_ns | time from --at until the phase error stays within 10 ps of its final value |
+| inlock | count | rising zero crossings of --tank minus --tank-minus from the first fb edge after --start up to, but not including, the last fb edge, divided by the number of fb periods between them |
+| inlock | initial_phase_ps | phase error of the first paired cycle after --start |
+| inlock | final_phase_ps | phase error of the last paired cycle |
+| inlock | vtune_change_v | time average of --vtune over the last two whole ref periods before the last ref edge, less its time average over the first whole ref period after --start |
+| inlock | correction_sign | +1 when vtune_change_v has the sign of initial_phase_ps, -1 when it has the opposite sign |
+| inlock | power_mw | as for lock, averaged over the whole ref periods after --start |
 | edge | edge_ns | first crossing after --after, rising unless --falling is given |
 | freq | freq_ghz | (crossings - 1) / (t_last - t_first) over the rising crossings in the window, of the signal or of signal minus --minus |
+
+The inlock subcommand judges a short run of the synthesizer on transistors, about ten ref cycles started near lock with a small phase error. A healthy divider gives a count of exactly 32. A lagging fb (positive phase error) must raise vtune, because a higher vtune gives a higher frequency, so a working loop gives a correction_sign of +1. The sign is only judged when the initial phase error is at least 5 ps and vtune moves by at least 0.1 mV, and a run that moves less fails.
 
 The settling point is interpolated between the last cycle outside the 10 ps band and the next one. The run must go on for at least 300 ns after it, or lock and step fail. Averages of vtune and of supply currents are weighted by time, because ngspice time steps are uneven.
 
@@ -45,3 +55,5 @@ Bad input makes pllmeas print a message on stderr, print no figures and exit wit
 - too few edges for the measurement
 - a window outside the data
 - a run that ends less than 300 ns after settling
+- an inlock run with fewer than 3 fb edges or 4 ref edges after --start
+- an inlock run whose initial phase error is under 5 ps or whose vtune change is under 0.1 mV
