@@ -43,6 +43,22 @@ bank_params() {
   done
 }
 
+# start the tank with a kick and every divider latch in a set state
+# A symmetric start lets each latch resolve on numerical noise, so two runs that differ only in the
+# reference could start fb 1 ns apart.
+oscillator_ic() {
+  local prefix=$1
+  awk -v v="$vcca" -v p="$prefix" 'BEGIN {
+    printf ".ic v(%s.tank_p)=%.4f v(%s.tank_n)=%.4f\n", p, v + 0.04, p, v - 0.04
+    split("xdiv16.master xdiv8.master xdiv32.xfirst.master xdiv32.xsecond.master xdiv32.xthird.master", masters, " ")
+    split("div8 div4 xdiv32.half xdiv32.quarter div32", outputs, " ")
+    for (stage = 1; stage <= 5; stage++) {
+      printf ".ic v(%s.%s_p)=%.4f v(%s.%s_n)=%.4f\n", p, masters[stage], v, p, masters[stage], v - 0.3
+      printf ".ic v(%s.%s_p)=%.4f v(%s.%s_n)=%.4f\n", p, outputs[stage], v, p, outputs[stage], v - 0.3
+    }
+  }'
+}
+
 # run one deck and keep its log, and its data if it writes any, under a name
 simulate() {
   local deck=$1 name=$2
@@ -70,7 +86,7 @@ figure() {
 fit_point() {
   local code=$1 vtune=$2 name=$3
   { bank_params "$code" "$code"; echo ".param fit_vtune=$vtune fit_stop=7.5n"
-    awk -v v="$vcca" 'BEGIN { printf ".ic v(xoscillator.tank_p)=%.4f v(xoscillator.tank_n)=%.4f\n", v + 0.04, v - 0.04 }'
+    oscillator_ic xoscillator
   } > fit_params.spice
   simulate loop_fit.sp "$name"
   figure freq_ghz < "$name.log" || { echo "loop: no oscillator frequency in the $name run" >&2; exit 1; }
@@ -134,7 +150,7 @@ if [ "$mode" = full ]; then
       echo ".param ref_delay=$1 enable_time=${enable_ns}n stop_time=$2 step_time=1"
       echo ".ic v(vtune)=$v_start v(xpll.xloop.pump_out)=$v_start v(xpll.xloop.xfilter.zero)=$v_start"
       echo ".ic v(xpll.xloop.up)=0 v(xpll.xloop.dn)=0 v(xpll.xloop.up_n)=$vdd v(xpll.xloop.dn_n)=$vdd"
-      awk -v v="$vcca" 'BEGIN { printf ".ic v(xpll.xoscillator.tank_p)=%.4f v(xpll.xoscillator.tank_n)=%.4f\n", v + 0.04, v - 0.04 }'
+      oscillator_ic xpll.xoscillator
     } > loop_params.spice
   }
   write_transistor_params 0 "$((enable_ns + 3))n"
@@ -199,7 +215,7 @@ write_transistor_run() {
     echo ".param ref_delay=$1 enable_time=${enable_ns}n stop_time=$2 step_time=1"
     echo ".ic v(vtune)=$v_settled v(xpll.xloop.pump_out)=$v_settled v(xpll.xloop.xfilter.zero)=$v_settled"
     echo ".ic v(xpll.xloop.up)=0 v(xpll.xloop.dn)=0 v(xpll.xloop.up_n)=$vdd v(xpll.xloop.dn_n)=$vdd"
-    awk -v v="$vcca" 'BEGIN { printf ".ic v(xpll.xoscillator.tank_p)=%.4f v(xpll.xoscillator.tank_n)=%.4f\n", v + 0.04, v - 0.04 }'
+    oscillator_ic xpll.xoscillator
   } > loop_params.spice
 }
 write_transistor_run 0 "$((enable_ns + 3))n"

@@ -76,7 +76,6 @@ vhold static_out 0 {hold}
 * A detector that wakes with dn high leaves the coupled switch gates a volt off their bias for the 0.14 us of the gate resistors.
 .ic v(xpfd.ref_hold)={vdd} v(xpfd.fb_hold)={vdd}
 
-
 .control
 set num_threads=1
 let supply = @vsupply_vdd[dc]
@@ -224,7 +223,8 @@ while point lt 3
 end
 
 * Oscillator gain
-* kvco is provisional, 160 MHz/V plus 20%, until the oscillator reports its lock code at slow.
+* kvco stays at 192 MHz/V, the top of the Kvco rows, because an oscillator in this deck would force 1.25 ps steps on every run.
+* The oscillator testbench at slow and 125 C gives lock code 6 and about 145 MHz/V near 1.15 V, so the spur printed here is about 2.4 dB pessimistic.
 let kvco = 192e6
 let beta = kvco*lock[2]/500e6
 let spur_dbc = 20*log10(beta/2)
