@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # pll16g closed-loop run
 set -euo pipefail
+shopt -s inherit_errexit
 
 root=$(pwd)
 meas="$root/build/bin/pllmeas"
@@ -45,17 +46,20 @@ bank_params() {
 
 # start the tank with a kick and every divider latch in a set state
 # A symmetric start lets each latch resolve on numerical noise, so two runs that differ only in the
-# reference could start fb 1 ns apart.
+# reference could start fb 1 ns apart. The converter's coupling capacitors start at the charge that
+# the set output state gives in steady state, because they settle with a 13 ns time constant.
 oscillator_ic() {
-  local prefix=$1
-  awk -v v="$vcca" -v p="$prefix" 'BEGIN {
+  local oscillator=$1 output=$2 converter=$3
+  awk -v v="$vcca" -v low="$vdd" -v p="$oscillator" -v out="$output" -v c2c="$converter" 'BEGIN {
     printf ".ic v(%s.tank_p)=%.4f v(%s.tank_n)=%.4f\n", p, v + 0.04, p, v - 0.04
     split("xdiv16.master xdiv8.master xdiv32.xfirst.master xdiv32.xsecond.master xdiv32.xthird.master", masters, " ")
-    split("div8 div4 xdiv32.half xdiv32.quarter div32", outputs, " ")
-    for (stage = 1; stage <= 5; stage++) {
+    split("div8 div4 xdiv32.half xdiv32.quarter", outputs, " ")
+    for (stage = 1; stage <= 5; stage++)
       printf ".ic v(%s.%s_p)=%.4f v(%s.%s_n)=%.4f\n", p, masters[stage], v, p, masters[stage], v - 0.3
+    for (stage = 1; stage <= 4; stage++)
       printf ".ic v(%s.%s_p)=%.4f v(%s.%s_n)=%.4f\n", p, outputs[stage], v, p, outputs[stage], v - 0.3
-    }
+    printf ".ic v(%s_p)=%.4f v(%s_n)=%.4f\n", out, v, out, v - 0.3
+    printf ".ic v(%s.gate_p)=%.4f v(%s.gate_n)=%.4f\n", c2c, 0.8 * low + 0.15, c2c, 0.8 * low - 0.15
   }'
 }
 
@@ -86,7 +90,7 @@ figure() {
 fit_point() {
   local code=$1 vtune=$2 name=$3
   { bank_params "$code" "$code"; echo ".param fit_vtune=$vtune fit_stop=7.5n"
-    oscillator_ic xoscillator
+    oscillator_ic xoscillator div32 xc2c
   } > fit_params.spice
   simulate loop_fit.sp "$name"
   figure freq_ghz < "$name.log" || { echo "loop: no oscillator frequency in the $name run" >&2; exit 1; }
@@ -108,9 +112,9 @@ c2c_delay_ps=$(figure c2c_delay_ps < "$fit_log") || { echo "loop: no converter d
 div_high=$(figure div32_high_v < "$fit_log") || { echo "loop: no divider level in $fit_log" >&2; exit 1; }
 div_low=$(figure div32_low_v < "$fit_log") || { echo "loop: no divider level in $fit_log" >&2; exit 1; }
 
-# fit a quadratic through three points around the estimate
-v_low=$(awk -v v="$v_estimate" 'BEGIN { printf "%.4f", v - 0.2 }')
-v_high=$(awk -v v="$v_estimate" 'BEGIN { printf "%.4f", v + 0.2 }')
+# fit a quadratic through three points that span the estimate, each 0.2 V or more apart
+v_low=$(awk -v v="$v_estimate" -v m="$v_middle" 'BEGIN { printf "%.4f", (v < m ? v : m) - 0.2 }')
+v_high=$(awk -v v="$v_estimate" -v m="$v_middle" 'BEGIN { printf "%.4f", (v > m ? v : m) + 0.2 }')
 f_low=$(fit_point "$code" "$v_low" fit_low)
 f_high=$(fit_point "$code" "$v_high" fit_high)
 read -r f_slope f_curve v_lock < <(awk -v vc="$v_middle" -v fc="$f_middle" -v v1="$v_low" -v f1="$f_low" \
@@ -142,24 +146,35 @@ fi
 
 v_start=$(awk -v v="$v_lock" 'BEGIN { printf "%.4f", v + 0.04 }')
 
+# write a transistor run's parameters: reference delay, stop time and starting vtune
+transistor_params() {
+  local ref_delay=$1 stop=$2 vtune=$3
+  { bank_params "$code" "$code"
+    echo ".param ref_delay=$ref_delay enable_time=${transistor_enable_ns}n stop_time=$stop step_time=1"
+    echo ".ic v(vtune)=$vtune v(xpll.xloop.pump_out)=$vtune v(xpll.xloop.xfilter.zero)=$vtune"
+    echo ".ic v(xpll.xloop.up)=0 v(xpll.xloop.dn)=0 v(xpll.xloop.up_n)=$vdd v(xpll.xloop.dn_n)=$vdd"
+    oscillator_ic xpll.xoscillator xpll.div32 xpll.xloop.xc2c
+  } > loop_params.spice
+}
+
+# find the reference delay that puts fb a given time behind the reference at enable
+# A short run with the pump off finds the first fb edge after enable; the runs are deterministic.
+reference_delay() {
+  local lag_ps=$1 vtune=$2 name=$3
+  transistor_params 0 "$((transistor_enable_ns + 3))n" "$vtune"
+  simulate loop.sp "$name"
+  local edge
+  edge=$("$meas" edge "$name.data" --signal "v(fb)" --threshold "$threshold" --after "$transistor_enable_ns" | figure edge_ns)
+  awk -v e="$edge" -v lag="$lag_ps" 'BEGIN {
+    d = e - lag / 1000 - 0.015; while (d > 2) d -= 2; while (d < 0) d += 2; printf "%.4fn", d }'
+}
+
 # full-length run with every block on transistors
 if [ "$mode" = full ]; then
-  enable_ns=$transistor_enable_ns
-  write_transistor_params() {
-    { bank_params "$code" "$code"
-      echo ".param ref_delay=$1 enable_time=${enable_ns}n stop_time=$2 step_time=1"
-      echo ".ic v(vtune)=$v_start v(xpll.xloop.pump_out)=$v_start v(xpll.xloop.xfilter.zero)=$v_start"
-      echo ".ic v(xpll.xloop.up)=0 v(xpll.xloop.dn)=0 v(xpll.xloop.up_n)=$vdd v(xpll.xloop.dn_n)=$vdd"
-      oscillator_ic xpll.xoscillator
-    } > loop_params.spice
-  }
-  write_transistor_params 0 "$((enable_ns + 3))n"
-  simulate loop.sp full_align
-  fb_edge=$("$meas" edge full_align.data --signal "v(fb)" --threshold "$threshold" --after "$enable_ns" | figure edge_ns)
-  ref_delay=$(awk -v e="$fb_edge" 'BEGIN { d = e - 0.2 - 0.015; while (d > 2) d -= 2; while (d < 0) d += 2; printf "%.4fn", d }')
-  write_transistor_params "$ref_delay" "$((enable_ns + 1300))n"
+  ref_delay=$(reference_delay 200 "$v_start" full_align) || exit 1
+  transistor_params "$ref_delay" "$((transistor_enable_ns + 1300))n" "$v_start"
   simulate loop.sp full
-  "$meas" lock full.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start "$enable_ns" \
+  "$meas" lock full.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start "$transistor_enable_ns" \
     --vtune "v(vtune)" --supply "i(vvcca):$vcca" --supply "i(vvdd):$vdd"
   echo "lock_code = $code"
   exit 0
@@ -209,29 +224,17 @@ v_settled=$(figure vtune_v < lock.txt)
 phase_settled=$(figure phase_error_ps < lock.txt)
 
 # ten reference cycles on transistors, started in lock with fb 50 ps later than its settled phase
-enable_ns=$transistor_enable_ns
-write_transistor_run() {
-  { bank_params "$code" "$code"
-    echo ".param ref_delay=$1 enable_time=${enable_ns}n stop_time=$2 step_time=1"
-    echo ".ic v(vtune)=$v_settled v(xpll.xloop.pump_out)=$v_settled v(xpll.xloop.xfilter.zero)=$v_settled"
-    echo ".ic v(xpll.xloop.up)=0 v(xpll.xloop.dn)=0 v(xpll.xloop.up_n)=$vdd v(xpll.xloop.dn_n)=$vdd"
-    oscillator_ic xpll.xoscillator
-  } > loop_params.spice
-}
-write_transistor_run 0 "$((enable_ns + 3))n"
-simulate loop.sp align
-fb_edge=$("$meas" edge align.data --signal "v(fb)" --threshold "$threshold" --after "$enable_ns" | figure edge_ns)
-ref_delay=$(awk -v e="$fb_edge" -v p="$phase_settled" 'BEGIN {
-  d = e - (p + 50) / 1000 - 0.015; while (d > 2) d -= 2; while (d < 0) d += 2; printf "%.4fn", d }')
-write_transistor_run "$ref_delay" "$((enable_ns + 21))n"
+lag_ps=$(awk -v p="$phase_settled" 'BEGIN { printf "%.3f", p + 50 }')
+ref_delay=$(reference_delay "$lag_ps" "$v_settled" align) || exit 1
+transistor_params "$ref_delay" "$((transistor_enable_ns + 21))n" "$v_settled"
 simulate loop.sp transistor
-"$meas" inlock transistor.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start "$enable_ns" \
+"$meas" inlock transistor.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start "$transistor_enable_ns" \
   --tank "v(xpll.xoscillator.tank_p)" --tank-minus "v(xpll.xoscillator.tank_n)" --vtune "v(vtune)" \
   --supply "i(vvcca):$vcca" --supply "i(vvdd):$vdd" > inlock.txt
 
 # figures: settling from the model run, count, sign and power from the transistor run
 echo "lock_code = $code"
 echo "start_vtune_v = $v_start"
-echo "kvco_mhz_v = $(awk -v s="$f_slope" 'BEGIN { printf "%.1f", s * 1000 }')"
+echo "kvco_mhz_v = $(awk -v s="$f_slope" -v q="$f_curve" -v x="$v_lock" -v vc="$v_middle" 'BEGIN { printf "%.1f", (s + 2 * q * (x - vc)) * 1000 }')"
 cat lock.txt
 grep -E "^(count|correction_sign|initial_phase_ps|final_phase_ps|vtune_change_v|power_mw) =" inlock.txt

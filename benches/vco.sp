@@ -38,8 +38,12 @@ xcore tank_p tank_n vtune b0 b1 b2 b3 b4 ibias vcca 0 vco_core
 * Tank loads as in the loop, on their own supply
 vload_supply load_vcca 0 {vcca}
 xdivider tank_p tank_n divided_p divided_n idiv load_vcca 0 cml_div2
+
+* Divider output, next stage estimated
 cdivided_p divided_p 0 10f
 cdivided_n divided_n 0 10f
+
+* Buffer output into its 100 fF load
 xbuffer tank_p tank_n out_p out_n ibuf load_vcca 0 buffer
 cout_p out_p 0 100f
 cout_n out_n 0 100f

@@ -73,7 +73,7 @@ xladder_decouple_6 tap_6 gnd cap_cmim w=10u l=10u
 * Slices 1 to 6 sit on vtune and slices 7 to 12 on the follower, which staggers their
 * transitions by about 0.18 V from 0.3 to 2.0 V. Wider spacing left a 30% Kvco ripple.
 * The coupling caps are about eight times the varactor, so nearly the whole tank swing reaches
-* the gate, which widens each transition. Gate to channel stays below 2.5 V against the 3.3 V rating.
+* the gate, which widens each transition. Gate to channel stays below 2.6 V against the 3.3 V rating.
 xslice_cap_1p tank_p gate_1p cap_cmim w=4.5u l=4.5u    $ about 32 fF
 xslice_cap_1n tank_n gate_1n cap_cmim w=4.5u l=4.5u
 xslice_bias_1p gate_1p ladder_foot gnd rhigh w=0.5u l=8u    $ 22 kOhm, isolates the gate at 16 GHz
@@ -92,15 +92,15 @@ xslice_cap_3p tank_p gate_3p cap_cmim w=4.5u l=4.5u
 xslice_cap_3n tank_n gate_3n cap_cmim w=4.5u l=4.5u
 xslice_bias_3p gate_3p tap_2 gnd rhigh w=0.5u l=8u
 xslice_bias_3n gate_3n tap_2 gnd rhigh w=0.5u l=8u
-xslice_var_3p tune_local gate_3p tune_local gnd sg13_hv_nmos w=1u l=0.45u ng=2 rfmode=1
-xslice_var_3n tune_local gate_3n tune_local gnd sg13_hv_nmos w=1u l=0.45u ng=2 rfmode=1
+xslice_var_3p tune_local gate_3p tune_local gnd sg13_hv_nmos w=0.95u l=0.45u ng=2 rfmode=1
+xslice_var_3n tune_local gate_3n tune_local gnd sg13_hv_nmos w=0.95u l=0.45u ng=2 rfmode=1
 
 xslice_cap_4p tank_p gate_4p cap_cmim w=4.5u l=4.5u
 xslice_cap_4n tank_n gate_4n cap_cmim w=4.5u l=4.5u
 xslice_bias_4p gate_4p tap_3 gnd rhigh w=0.5u l=8u
 xslice_bias_4n gate_4n tap_3 gnd rhigh w=0.5u l=8u
-xslice_var_4p tune_local gate_4p tune_local gnd sg13_hv_nmos w=0.98u l=0.45u ng=2 rfmode=1
-xslice_var_4n tune_local gate_4n tune_local gnd sg13_hv_nmos w=0.98u l=0.45u ng=2 rfmode=1
+xslice_var_4p tune_local gate_4p tune_local gnd sg13_hv_nmos w=0.93u l=0.45u ng=2 rfmode=1
+xslice_var_4n tune_local gate_4n tune_local gnd sg13_hv_nmos w=0.93u l=0.45u ng=2 rfmode=1
 
 xslice_cap_5p tank_p gate_5p cap_cmim w=4.5u l=4.5u
 xslice_cap_5n tank_n gate_5n cap_cmim w=4.5u l=4.5u
@@ -155,12 +155,12 @@ xslice_cap_12p tank_p gate_12p cap_cmim w=4.5u l=4.5u
 xslice_cap_12n tank_n gate_12n cap_cmim w=4.5u l=4.5u
 xslice_bias_12p gate_12p tap_6 gnd rhigh w=0.5u l=8u
 xslice_bias_12n gate_12n tap_6 gnd rhigh w=0.5u l=8u
-xslice_var_12p tune_shifted gate_12p tune_shifted gnd sg13_hv_nmos w=2u l=0.45u ng=2 rfmode=1    $ beyond the window at tt, holds Kvco up to 1.745 V at fast and 125 C
-xslice_var_12n tune_shifted gate_12n tune_shifted gnd sg13_hv_nmos w=2u l=0.45u ng=2 rfmode=1
+xslice_var_12p tune_shifted gate_12p tune_shifted gnd sg13_hv_nmos w=1.75u l=0.45u ng=2 rfmode=1    $ beyond the window at tt, holds Kvco up to 1.745 V at fast and 125 C
+xslice_var_12n tune_shifted gate_12n tune_shifted gnd sg13_hv_nmos w=1.75u l=0.45u ng=2 rfmode=1
 
 * Fixed tank capacitance
 * The 0.5 nH coil needs about 400 fF per side at 16 GHz, well above the parasitics.
-xfixed tank_p tank_n cap_cmim w=8.35u l=8.35u    $ 106 fF across the tank
+xfixed tank_p tank_n cap_cmim w=8.2u l=8.2u    $ 102 fF across the tank
 
 * Capacitor bank
 * Off-state switch nodes are held at the ladder foot (0.6 to 0.8 V) through 49 kOhm, which keeps the

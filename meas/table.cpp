@@ -201,9 +201,16 @@ Table read_table(const std::string& path, const std::vector<ColumnRequest>& requ
         if (field == width && table.time.size() > 1) {
             double now = table.time.back();
             double before = table.time[table.time.size() - 2];
-            if (!(now > before))
+            if (now < before)
                 throw MeasError(path + ": line " + std::to_string(line_number) + ": time " + nanoseconds(now) +
                                 " does not increase");
+
+            // Keep the last of rows that print the same time
+            // wrdata prints nine digits, so ngspice's smallest steps after a step cut read as equal times.
+            if (now == before)
+                for (auto* target : targets)
+                    if (target)
+                        target->erase(target->end() - 2);
         }
         p = line_end < end ? line_end + 1 : end;
     }

@@ -172,16 +172,21 @@ void write_wrdata(const std::string& path, const std::vector<double>& time, cons
     std::fclose(file);
 }
 
-// Write a loop run with a given fb phase error at each ref edge
-std::string write_loop(const std::string& name, double end, std::function<double(double)> phase,
-                    std::function<double(double)> vtune = nullptr)
+// Draw ref and fb with a given fb phase error at each ref edge
+std::pair<Pwl, Pwl> loop_clocks(double end, const std::function<double(double)>& phase)
 {
     auto rising = ref_edges(end);
     std::vector<double> fb_rising;
     for (double edge : rising)
         fb_rising.push_back(edge + phase(edge));
-    Pwl ref = clock_wave(rising, ref_high);
-    Pwl fb = clock_wave(fb_rising, fb_high);
+    return {clock_wave(rising, ref_high), clock_wave(fb_rising, fb_high)};
+}
+
+// Write a loop run with a given fb phase error at each ref edge
+std::string write_loop(const std::string& name, double end, std::function<double(double)> phase,
+                    std::function<double(double)> vtune = nullptr)
+{
+    auto [ref, fb] = loop_clocks(end, phase);
 
     // Draw 10 mA from vdd plus 10 mA while ref is high, and 20 mA from vcca
     if (!vtune)
@@ -203,12 +208,7 @@ std::string write_loop(const std::string& name, double end, std::function<double
 std::string write_inlock(const std::string& name, double end, double tank_frequency,
                          std::function<double(double)> phase, std::function<double(double)> vtune)
 {
-    auto rising = ref_edges(end);
-    std::vector<double> fb_rising;
-    for (double edge : rising)
-        fb_rising.push_back(edge + phase(edge));
-    Pwl ref = clock_wave(rising, ref_high);
-    Pwl fb = clock_wave(fb_rising, fb_high);
+    auto [ref, fb] = loop_clocks(end, phase);
 
     // Start the tank half a cycle late, so its crossings keep clear of the fb edges
     auto swing = [=](double t) { return 0.15 * std::sin(2 * pi * tank_frequency * t + pi); };
@@ -642,6 +642,10 @@ void test_bad_input()
     std::swap(changed[900], changed[901]);
     std::string backwards = variant("backwards", changed);
 
+    changed = lines;
+    changed[601].replace(0, changed[601].find(' ', 1), changed[600].substr(0, changed[600].find(' ', 1)));
+    std::string repeated = variant("repeated", changed);
+
     std::string empty = variant("empty", {});
 
     check_fails("missing file", lock_arguments(folder + "/absent.txt", 0), "cannot open");
@@ -650,6 +654,9 @@ void test_bad_input()
     check_fails("garbled number", lock_arguments(garbled, 0), "line 501");
     check_fails("row with a field missing", lock_arguments(short_row, 0), "line 701");
     check_fails("time going backwards", lock_arguments(backwards, 0), "line 902");
+    run = run_pllmeas(lock_arguments(repeated, 0));
+    check_runs("a repeated time point", run);
+    check_near("a repeated time point keeps the phase error", figure(run, "phase_error_ps"), 3.0, 0.5);
 
     auto arguments = lock_arguments(good, 0);
     arguments[5] = "v(nosuch)";
