@@ -34,7 +34,6 @@ case "$corner" in
 esac
 
 kvco_nominal=0.16
-transistor_enable_ns=8
 
 # write the bank bits of the code before and after the step
 bank_params() {
@@ -61,6 +60,14 @@ oscillator_ic() {
     printf ".ic v(%s_p)=%.4f v(%s_n)=%.4f\n", out, v, out, v - 0.3
     printf ".ic v(%s.gate_p)=%.4f v(%s.gate_n)=%.4f\n", c2c, 0.8 * low + 0.15, c2c, 0.8 * low - 0.15
   }'
+}
+
+# start the detector's outputs low, as after a long idle time
+# At the operating point its dynamic nodes would hold up and dn high, which charges the pump's gate
+# coupling wrongly for 0.5 us.
+detector_ic() {
+  local outputs=$1
+  echo ".ic v($outputs.up)=0 v($outputs.dn)=0 v($outputs.up_n)=$vdd v($outputs.dn_n)=$vdd"
 }
 
 # run one deck and keep its log, and its data if it writes any, under a name
@@ -150,39 +157,40 @@ v_start=$(awk -v v="$v_lock" 'BEGIN { printf "%.4f", v + 0.04 }')
 transistor_params() {
   local ref_delay=$1 stop=$2 vtune=$3
   { bank_params "$code" "$code"
-    echo ".param ref_delay=$ref_delay enable_time=${transistor_enable_ns}n stop_time=$stop step_time=1"
+    echo ".param ref_delay=$ref_delay stop_time=$stop step_time=1"
     echo ".ic v(vtune)=$vtune v(xpll.xloop.pump_out)=$vtune v(xpll.xloop.xfilter.zero)=$vtune"
-    echo ".ic v(xpll.xloop.up)=0 v(xpll.xloop.dn)=0 v(xpll.xloop.up_n)=$vdd v(xpll.xloop.dn_n)=$vdd"
+    detector_ic xpll.xloop
     oscillator_ic xpll.xoscillator xpll.div32 xpll.xloop.xc2c
   } > loop_params.spice
 }
 
-# find the reference delay that puts fb a given time behind the reference at enable
-# A short run with the pump off finds the first fb edge after enable; the runs are deterministic.
+# find the reference delay that puts fb a given time behind the first reference edge
+# The pump is on from the start, so a short run with the reference held low finds the first fb edge,
+# which nothing before it can move; the runs are deterministic.
 reference_delay() {
   local lag_ps=$1 vtune=$2 name=$3
-  transistor_params 0 "$((transistor_enable_ns + 3))n" "$vtune"
+  transistor_params 100n 4n "$vtune"
   simulate loop.sp "$name"
   local edge
-  edge=$("$meas" edge "$name.data" --signal "v(fb)" --threshold "$threshold" --after "$transistor_enable_ns" | figure edge_ns)
+  edge=$("$meas" edge "$name.data" --signal "v(fb)" --threshold "$threshold" --after 0 | figure edge_ns)
   awk -v e="$edge" -v lag="$lag_ps" 'BEGIN {
-    d = e - lag / 1000 - 0.015; while (d > 2) d -= 2; while (d < 0) d += 2; printf "%.4fn", d }'
+    d = e - lag / 1000 - 0.015
+    if (d < 0.05) { print "loop: the first fb edge at " e " ns leaves no room for the reference" > "/dev/stderr"; exit 1 }
+    printf "%.4fn", d }'
 }
 
 # full-length run with every block on transistors
 if [ "$mode" = full ]; then
   ref_delay=$(reference_delay 200 "$v_start" full_align) || exit 1
-  transistor_params "$ref_delay" "$((transistor_enable_ns + 1300))n" "$v_start"
+  transistor_params "$ref_delay" 1300n "$v_start"
   simulate loop.sp full
-  "$meas" lock full.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start "$transistor_enable_ns" \
+  "$meas" lock full.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
     --vtune "v(vtune)" --supply "i(vvcca):$vcca" --supply "i(vvdd):$vdd"
   echo "lock_code = $code"
   exit 0
 fi
 
 # settling run: model oscillator, every other block on transistors
-# The detector's outputs start low, as after a long idle time. At the operating point its dynamic
-# nodes would hold up and dn high, which charges the pump's gate coupling wrongly for 0.5 us.
 # The loop is closed from the start, and the reference is placed so that fb lags it by 200 ps at the
 # first reference edge.
 settle_stop_ns=1300
@@ -201,7 +209,7 @@ ref_delay=$(awk -v f="$f_start" -v d="$c2c_delay_ps" 'BEGIN { printf "%.5fn", 16
   awk -v h="$div_high" -v l="$div_low" 'BEGIN { printf ".param div_centre=%.4f div_half_swing=%.4f\n", (h + l) / 2, (h - l) / 2 }'
   echo ".ic v(vtune)=$v_start v(xloop.pump_out)=$v_start v(xloop.xfilter.zero)=$v_start v(vtune_model)=$v_start"
   echo ".ic v(phase)=-3.14159265"
-  echo ".ic v(xloop.up)=0 v(xloop.dn)=0 v(xloop.up_n)=$vdd v(xloop.dn_n)=$vdd"
+  detector_ic xloop
 } > settle_params.spice
 simulate loop_settle.sp settle
 
@@ -226,9 +234,9 @@ phase_settled=$(figure phase_error_ps < lock.txt)
 # ten reference cycles on transistors, started in lock with fb 50 ps later than its settled phase
 lag_ps=$(awk -v p="$phase_settled" 'BEGIN { printf "%.3f", p + 50 }')
 ref_delay=$(reference_delay "$lag_ps" "$v_settled" align) || exit 1
-transistor_params "$ref_delay" "$((transistor_enable_ns + 21))n" "$v_settled"
+transistor_params "$ref_delay" 21n "$v_settled"
 simulate loop.sp transistor
-"$meas" inlock transistor.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start "$transistor_enable_ns" \
+"$meas" inlock transistor.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
   --tank "v(xpll.xoscillator.tank_p)" --tank-minus "v(xpll.xoscillator.tank_n)" --vtune "v(vtune)" \
   --supply "i(vvcca):$vcca" --supply "i(vvdd):$vdd" > inlock.txt
 

@@ -28,9 +28,9 @@ Xbuf_trim0 trim0 trim_source vdd 0 sg13g2_buf_1
 Xbuf_trim1 trim1 trim_source vdd 0 sg13g2_buf_1
 Vtrim trim_source 0 0
 
-* pump enable, released once the oscillator has settled
+* pump enabled from the start, as after preset in ACQUIRE
 Xbuf_cp cp_en cp_source vdd 0 sg13g2_buf_1
-Vcp cp_source 0 pwl(0 0 {enable_time} 0 {enable_time+100p} {vdd})
+Vcp cp_source 0 {vdd}
 
 * bank code, each bit may change once at step_time
 Xbuf_b0 b0 b0_source vdd 0 sg13g2_buf_2

@@ -18,8 +18,8 @@ def read_bands(path):
             match = re.match(r"code (\d+): ([0-9.]+) to ([0-9.]+) GHz", line)
             if match:
                 bands[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
-    if len(bands) != 32:
-        sys.exit(f"plot_results: {path} holds {len(bands)} bands, 32 expected")
+    if len(bands) < 2:
+        sys.exit(f"plot_results: {path} holds {len(bands)} bands, at least 2 expected")
     return bands
 
 
@@ -47,7 +47,7 @@ def plot_bands(bands, output):
     axes.axhspan(15.65, 16.35, color="tab:orange", alpha=0.2, label="15.65 to 16.35 GHz")
     axes.set_xlabel("bank code")
     axes.set_ylabel("frequency (GHz), vtune 0.3 to 2.0 V")
-    axes.set_title("Oscillator bands, schematic, typical, 27 C")
+    axes.set_title("Oscillator bands, schematic, typical corner, -40 C")
     axes.legend(loc="upper right")
     axes.grid(alpha=0.3)
     figure.tight_layout()

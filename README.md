@@ -14,7 +14,47 @@ The loop's distinguishing measures are in the first loop. The varactor is split 
 
 ## Results
 
-RESULTS_TABLE
+Unless a row says otherwise, every figure below comes from one sign-off run of `make check` on a fresh clone with 8 cores. The buffer row comes from `signoff sim signoff/pll16g.toml buffer` at each corner, because that run had not reached the buffer bench when these figures were taken, and the loop rows come from the loop bench in that run before its transistor start was last changed. Block figures come from the schematic netlists of their benches. The loop figures come from the loop bench's two runs at each corner, described below. No figure comes from an extracted layout, and none from the loop model, which is not built yet.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| vco_low_edge | at most 15.65 GHz | 15.50 GHz | fast, -40 C | VCO bench, schematic | met |
+| vco_high_edge | at least 16.35 GHz | 16.55 GHz | slow, 125 C | VCO bench, schematic | met |
+| vco_band_overlap | at least 1 MHz | 138.7 MHz | slow, 125 C | VCO bench, schematic | met |
+| vco_kvco_low (own) | at least 128 MHz/V | 134.3 MHz/V | slow, 125 C | VCO bench, schematic | met |
+| vco_kvco_high (own) | at most 192 MHz/V | 192.8 MHz/V | fast, -40 C | VCO bench, schematic | pending |
+| static_phase_error | at most 25 ps | 26.6 ps (mean 12.8, sigma 4.5) | slow, 20 samples | pump bench with the detector, schematic | pending |
+| reference_spur | at most -45 dBc | -86.4 dBc | slow | pump bench, schematic | met |
+| divider_range | at least 20 GHz | 26 GHz, the top of the sweep | every corner | divider bench, schematic | met |
+| buffer_swing | at least 300 mV | 404 mV | slow | buffer bench, schematic | met |
+| window_low_threshold | at least 0.555 V | 0.697 V | fast | window bench with the bias cell, schematic | met |
+| window_high_threshold | at most 1.745 V | 1.610 V | slow | window bench with the bias cell, schematic | met |
+| pfd_overlap (own) | at most 250 ps | 224 ps | slow | PFD bench, schematic | met |
+| pfd_blind_time (own) | at most 600 ps | 513 ps | slow | PFD bench, schematic | met |
+| cml2cmos_duty (own) | 45 to 55% | 49.7 to 50.7% | every corner | converter bench, schematic | met |
+| bias_preset (own) | 1.104 to 1.196 V | 1.146 to 1.157 V | every corner | bias bench, schematic | met |
+| lock_typical | at most 1000 ns | 383 ns | tt | settling run, fitted oscillator model and schematic blocks | met |
+| lock_every_corner | at most 1000 ns | 417 ns (383 tt, 383 fast) | slow | settling run, fitted oscillator model and schematic blocks | met |
+| power | at most 80 mW | 49.0 mW | tt | ten-cycle run, every block on transistors | met |
+| loop_transistor_count (own) | 31.9 to 32.1 | 32.000 | every corner | ten-cycle run, every block on transistors | met |
+| loop_transistor_correction (own) | 1 | -1 | tt | ten-cycle run, every block on transistors | pending |
+| bandwidth, peaking, jitter, ramp, lock time, model agreement | | not measured | | loop model, not built yet | pending |
+| logic, reset, bring-up, flow | | not measured | | not built yet | pending |
+
+The settled phase error in the loop is -22.7 ps at tt, -43.2 ps at slow and -7.5 ps at fast (settling runs). The locked band is code 12 at tt, 3 at slow and 23 at fast, and Kvco at the locked point is 160.5 MHz/V at tt and 144.2 MHz/V at slow, from the fit runs.
+
+A one-code bank step in lock (`make bank-step`, settling run at tt with the fitted oscillator model, code 12 to 13, a 64.4 MHz band step driven through a kit buffer with 100 ps edges) gives a peak phase error of 132 ps at the detector after 147 ns, a vtune excursion of +0.476 V, and settles again to within 10 ps in 768 ns. The lock detector must ride through less than 1 ns, so the step leaves a wide margin. The same run settled in 269 ns before the step.
+
+The linear loop on the filter netlist (`make loop-linear`, tt, 300 uA and 160 MHz/V as constants) gives a closed-loop bandwidth of 4.59 MHz with 1.05 dB of peaking.
+
+Random jitter and phase noise are not given yet. They will be estimates from simulated sensitivities and device noise in the loop model, which is not built.
+
+![Tuning curves](doc/plots/tuning_curves.png)
+
+![Lock transient](doc/plots/lock_transient.png)
+
+The plots are drawn by doc/plots/plot_results.py from the VCO bench log and the loop's settling run of the sign-off run above.
+
 
 ## Setting up and running
 
@@ -43,7 +83,9 @@ The all-transistor loop runs at about 40 time points a second on this machine, s
 
 1. Fit runs put the real bias, oscillator, dividers and converter on transistors at the corner, with the tank loaded as in the synthesizer. They find the bank code whose 16.0 GHz point lies near the middle of vtune, and fit the frequency as a quadratic in vtune through three points.
 2. The settling run (benches/loop_settle.sp) keeps bias, converter, detector, pump, filter and window on transistors and replaces the oscillator and dividers by a phase integrator of the fitted frequency. It starts at that code with vtune 40 mV above its locked value and fb 200 ps behind the reference, with the loop closed. It gives settle_ns, the final phase error, frequency and vtune.
-3. The transistor run (benches/loop.sp) puts every block on transistors for ten reference cycles, started at the settled vtune with fb 50 ps later than its settled phase. It gives the divide ratio (count, oscillator cycles per fb cycle), the sign of the correction, and power_mw from both supplies with the buffer loaded by 100 fF per side.
+3. The transistor run (benches/loop.sp) puts every block on transistors for ten reference cycles, with the pump on from the start, vtune at its settled value and fb 50 ps later than its settled phase at the first reference edge. It gives the divide ratio (count, oscillator cycles per fb cycle), the sign of the correction, and power_mw from both supplies with the buffer loaded by 100 fF per side.
+
+One corner of the loop bench took 35 to 40 minutes in the sign-off run on the shared 8-core machine: about 1.5 minutes for each fit run, 17 to 20 minutes for the settling run and about 12 minutes for the transistor runs. The all-transistor settling run (`make loop-full`) was not run to its end, because a 2 ns stretch of it took 45 s.
 
 ## Repository
 
