@@ -1,13 +1,23 @@
 * Output buffer bench
 
 .include ../circuits/buffer.sp
-.param vcca=2.5
+.param vcca=2.5 vdd=1.2
 .param frequency=16.35e9 amplitude=0.4
 
 * Supplies
 vsupply vcca 0 {vcca}
 vbias_supply vcca_bias 0 {vcca}
-ibias vcca_bias ibias 100u
+vlogic pd_n 0 {vdd}
+
+* Bias cell on its own supply, its other outputs into their receivers' levels
+xbias pd_n ivco idiv16 idiv8 idiv32 ibias ic2c icp iwin vref_lo vref_hi vpreset vcca_bias 0 bias
+vivco ivco 0 1.0
+vidiv16 idiv16 0 1.0
+vidiv8 idiv8 0 1.0
+vidiv32 idiv32 0 1.0
+vic2c ic2c 0 1.0
+vicp icp 0 1.0
+viwin iwin 0 1.0
 
 * Drive as the tank does
 * The ac terms give the input admittance at the bias point, the sine the large-signal run.

@@ -14,7 +14,7 @@ The loop's distinguishing measures are in the first loop. The varactor is split 
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from one sign-off run of `make check` on a fresh clone with 8 cores. The buffer row comes from `signoff sim signoff/pll16g.toml buffer` at each corner, because that run had not reached the buffer bench when these figures were taken, and the loop rows come from the loop bench in that run before its transistor start was last changed. Block figures come from the schematic netlists of their benches. The loop figures come from the loop bench's two runs at each corner, described below. No figure comes from an extracted layout, and none from the loop model, which is not built yet.
+Unless a row says otherwise, every figure below comes from one sign-off run of `make check` on a fresh clone with 8 cores. The buffer row comes from `signoff sim signoff/pll16g.toml buffer` at each corner with the bias cell feeding the buffer, because the buffer bench of that run did not use vdd and gave no figure, and the loop rows come from the loop bench in that run before its transistor start was last changed. Block figures come from the schematic netlists of their benches. The loop figures come from the loop bench's two runs at each corner, described below. No figure comes from an extracted layout, and none from the loop model, which is not built yet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Unless a row says otherwise, every figure below comes from one sign-off run of `
 | static_phase_error | at most 25 ps | 26.6 ps (mean 12.8, sigma 4.5) | slow, 20 samples | pump bench with the detector, schematic | pending |
 | reference_spur | at most -45 dBc | -86.4 dBc | slow | pump bench, schematic | met |
 | divider_range | at least 20 GHz | 26 GHz, the top of the sweep | every corner | divider bench, schematic | met |
-| buffer_swing | at least 300 mV | 404 mV | slow | buffer bench, schematic | met |
+| buffer_swing | at least 300 mV | 356 mV (458 tt, 531 fast) | slow | buffer bench with the bias cell, schematic | met |
 | window_low_threshold | at least 0.555 V | 0.697 V | fast | window bench with the bias cell, schematic | met |
 | window_high_threshold | at most 1.745 V | 1.610 V | slow | window bench with the bias cell, schematic | met |
 | pfd_overlap (own) | at most 250 ps | 224 ps | slow | PFD bench, schematic | met |
