@@ -14,7 +14,7 @@ The loop's distinguishing measures are in the first loop. The varactor is split 
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from one sign-off run of `make check` on a fresh clone with 8 cores. The buffer row comes from `signoff sim signoff/pll16g.toml buffer` at each corner with the bias cell feeding the buffer, because the buffer bench of that run did not use vdd and gave no figure, and the loop rows come from the loop bench in that run before its transistor start was last changed. Block figures come from the schematic netlists of their benches. The loop figures come from the loop bench's two runs at each corner, described below. No figure comes from an extracted layout, and none from the loop model, which is not built yet.
+Unless a row says otherwise, every figure below comes from one sign-off run of `make check` on a fresh clone with 8 cores. The buffer row comes from `signoff sim signoff/pll16g.toml buffer` at each corner with the bias cell feeding the buffer, because the buffer bench of that run did not use vdd and gave no figure, and the loop rows come from the loop bench in that run before its transistor start was last changed. That run ended SIGNOFF FAIL, on the buffer bench that did not use vdd and on the ten-cycle correction row, which is now pending. Block figures come from the schematic netlists of their benches. The loop figures come from the loop bench's two runs at each corner, described below. No figure comes from an extracted layout, and none from the loop model, which is not built yet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
