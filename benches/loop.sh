@@ -139,14 +139,19 @@ read -r f_slope f_curve v_lock < <(awk -v vc="$v_middle" -v fc="$f_middle" -v v1
   printf "%.6f %.6f %.4f\n", s, q, vc + x }') || { echo "loop: the fitted curve does not reach 16.0 GHz" >&2; exit 1; }
 echo "loop: code $code, Kvco $f_slope GHz/V at $v_middle V, locked vtune about $v_lock V" >&2
 
+# evaluate the fitted frequency in GHz at one tuning voltage
+fitted_ghz() {
+  awk -v fc="$f_middle" -v s="$f_slope" -v q="$f_curve" -v x="$1" -v vc="$v_middle" \
+    'BEGIN { d = x - vc; printf "%.6f", fc + s * d + q * d * d }'
+}
+
 # one band step for the step run
 step_code=$code
 f_band=0
 if [ "$mode" = step ]; then
   step_code=$(awk -v v="$v_lock" -v c="$code" 'BEGIN { print (v > 1.15) ? c - 1 : c + 1 }')
   f_step=$(fit_point "$step_code" "$v_lock" fit_step)
-  f_lock=$(awk -v fc="$f_middle" -v s="$f_slope" -v q="$f_curve" -v x="$v_lock" -v vc="$v_middle" \
-    'BEGIN { d = x - vc; printf "%.6f", fc + s * d + q * d * d }')
+  f_lock=$(fitted_ghz "$v_lock")
   f_band=$(awk -v a="$f_lock" -v b="$f_step" -v c="$code" -v n="$step_code" 'BEGIN { printf "%.6f", (a - b) / (n - c) }')
   echo "loop: one band step from code $code to $step_code moves $f_band GHz at the locked vtune" >&2
 fi
@@ -199,8 +204,7 @@ if [ "$mode" = step ]; then
   step_ns=900
   settle_stop_ns=$((step_ns + 1100))
 fi
-f_start=$(awk -v fc="$f_middle" -v s="$f_slope" -v q="$f_curve" -v x="$v_start" -v vc="$v_middle" \
-  'BEGIN { d = x - vc; printf "%.6f", fc + s * d + q * d * d }')
+f_start=$(fitted_ghz "$v_start")
 ref_delay=$(awk -v f="$f_start" -v d="$c2c_delay_ps" 'BEGIN { printf "%.5fn", 16 / f + d / 1000 - 0.2 - 0.015 }')
 { bank_params "$code" "$step_code"
   echo ".param ref_delay=$ref_delay stop_time=${settle_stop_ns}n step_time=${step_ns}n"

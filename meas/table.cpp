@@ -201,7 +201,7 @@ Table read_table(const std::string& path, const std::vector<ColumnRequest>& requ
         if (field == width && table.time.size() > 1) {
             double now = table.time.back();
             double before = table.time[table.time.size() - 2];
-            if (now < before)
+            if (!(now >= before))
                 throw MeasError(path + ": line " + std::to_string(line_number) + ": time " + nanoseconds(now) +
                                 " does not increase");
 
