@@ -53,17 +53,12 @@ loop: all
 	signoff sim signoff/pll16g.toml loop --corner tt
 
 # One-code bank step while locked, at typical
-# signoff sim also reports the loop rows, which a step run does not measure, so the target passes on
-# the step figures themselves.
 bank-step: all
-	@mkdir -p $(BUILD)
-	LOOP_MODE=step signoff sim signoff/pll16g.toml loop --corner tt --out build/signoff/pll16g.bank-step \
-	  | tee $(BUILD)/bank-step.txt
-	@grep -q 'step_resettle_ns=' $(BUILD)/bank-step.txt || { echo "bank-step: the run printed no step figures" >&2; exit 1; }
+	signoff sim signoff/pll16g.toml bank_step --corner tt
 
 # Settling run with every block on transistors, at typical (hours)
 loop-full: all
-	LOOP_MODE=full signoff sim signoff/pll16g.toml loop --corner tt --out build/signoff/pll16g.loop-full
+	signoff sim signoff/pll16g.toml loop_full --corner tt
 
 # Linear loop response on the filter netlist, at typical
 loop-linear:

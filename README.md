@@ -14,7 +14,7 @@ The loop's distinguishing measures are in the first loop. The varactor is split 
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from one sign-off run of `make check` on a fresh clone with 8 cores. The buffer row comes from `signoff sim signoff/pll16g.toml buffer` at each corner with the bias cell feeding the buffer, because the buffer bench of that run did not use vdd and gave no figure, and the loop rows come from the loop bench in that run before its transistor start was last changed. That run ended SIGNOFF FAIL, on the buffer bench that did not use vdd and on the ten-cycle correction row, which is now pending. Block figures come from the schematic netlists of their benches. The loop figures come from the loop bench's two runs at each corner, described below. No figure comes from an extracted layout, and none from the loop model, which is not built yet.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 1e12a42 with an empty HOME on 8 cores, which ran `signoff run signoff/pll16g.toml` whole and ended SIGNOFF OPEN. The circuits and bench decks have not changed since. Block figures come from the schematic netlists of their benches, and the loop figures from the loop bench's two runs at each corner, described below. No figure comes from an extracted layout, and none from the loop model, which is not built yet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -23,8 +23,8 @@ Unless a row says otherwise, every figure below comes from one sign-off run of `
 | vco_band_overlap | at least 1 MHz | 138.7 MHz | slow, 125 C | VCO bench, schematic | met |
 | vco_kvco_low (own) | at least 128 MHz/V | 134.3 MHz/V | slow, 125 C | VCO bench, schematic | met |
 | vco_kvco_high (own) | at most 192 MHz/V | 192.8 MHz/V | fast, -40 C | VCO bench, schematic | pending |
-| static_phase_error | at most 25 ps | 26.6 ps (mean 12.8, sigma 4.5) | slow, 20 samples | pump bench with the detector, schematic | pending |
-| reference_spur | at most -45 dBc | -86.4 dBc | slow | pump bench, schematic | met |
+| static_phase_error | at most 25 ps | 26.6 ps (mean 12.8, sigma 4.6) | slow, 20 samples | pump bench with the detector, schematic | pending |
+| reference_spur | at most -45 dBc | -91.8 dBc | slow | pump bench, schematic | met |
 | divider_range | at least 20 GHz | 26 GHz, the top of the sweep | every corner | divider bench, schematic | met |
 | buffer_swing | at least 300 mV | 356 mV (458 tt, 531 fast) | slow | buffer bench with the bias cell, schematic | met |
 | window_low_threshold | at least 0.555 V | 0.697 V | fast | window bench with the bias cell, schematic | met |
@@ -35,15 +35,17 @@ Unless a row says otherwise, every figure below comes from one sign-off run of `
 | bias_preset (own) | 1.104 to 1.196 V | 1.146 to 1.157 V | every corner | bias bench, schematic | met |
 | lock_typical | at most 1000 ns | 383 ns | tt | settling run, fitted oscillator model and schematic blocks | met |
 | lock_every_corner | at most 1000 ns | 417 ns (383 tt, 383 fast) | slow | settling run, fitted oscillator model and schematic blocks | met |
-| power | at most 80 mW | 49.0 mW | tt | ten-cycle run, every block on transistors | met |
+| power | at most 80 mW | 50.4 mW | tt | ten-cycle run, every block on transistors | met |
 | loop_transistor_count (own) | 31.9 to 32.1 | 32.000 | every corner | ten-cycle run, every block on transistors | met |
-| loop_transistor_correction (own) | 1 | -1 | tt | ten-cycle run, every block on transistors | pending |
+| loop_transistor_correction (own) | 1 | -1 (+1 slow, -1 fast) | tt | ten-cycle run, every block on transistors | pending |
 | bandwidth, peaking, jitter, ramp, lock time, model agreement | | not measured | | loop model, not built yet | pending |
 | logic, reset, bring-up, flow | | not measured | | not built yet | pending |
 
-The settled phase error in the loop is -22.7 ps at tt, -43.2 ps at slow and -7.5 ps at fast (settling runs). The locked band is code 12 at tt, 3 at slow and 23 at fast, and Kvco at the locked point is 160.5 MHz/V at tt and 144.2 MHz/V at slow, from the fit runs.
+The settled phase error in the loop is -22.7 ps at tt, -43.2 ps at slow and -7.5 ps at fast (settling runs). The locked band is code 12 at tt, 3 at slow and 23 at fast, and Kvco at the locked point is 160.5 MHz/V at tt, 144.2 MHz/V at slow and 171.5 MHz/V at fast, from the fit runs. Power in the ten-cycle runs is 39.5 mW at slow and 61.2 mW at fast.
 
-A one-code bank step in lock (`make bank-step`, settling run at tt with the fitted oscillator model, code 12 to 13, a 64.4 MHz band step driven through a kit buffer with 100 ps edges) gives a peak phase error of 132 ps at the detector after 147 ns, a vtune excursion of +0.476 V, and settles again to within 10 ps in 768 ns. The lock detector must ride through less than 1 ns, so the step leaves a wide margin. The same run settled in 269 ns before the step.
+The ten-cycle runs give the wrong correction sign at tt and fast. In every corner fb moved against the change of vtune (at tt from 25.7 ps late to 41.7 ps early while vtune fell 83 mV, at slow from 22.3 to 38.4 ps late while it rose 205 mV), so the oscillator frequency or the converter delay drifts during the run, and the row stays pending until its cause is found.
+
+A one-code bank step in lock (`make bank-step` on commit 1e12a42, settling run at tt with the fitted oscillator model, code 12 to 13, a 64.4 MHz band step driven through a kit buffer with 100 ps edges) gives a peak phase error of 132 ps at the detector after 147 ns, a vtune excursion of +0.476 V, and settles again to within 10 ps in 768 ns. The lock detector must ride through less than 1 ns, so the step leaves a wide margin. The same run settled in 269 ns before the step.
 
 The linear loop on the filter netlist (`make loop-linear`, tt, 300 uA and 160 MHz/V as constants) gives a closed-loop bandwidth of 4.59 MHz with 1.05 dB of peaking.
 
@@ -53,7 +55,7 @@ Random jitter and phase noise are not given yet. They will be estimates from sim
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plots are drawn by doc/plots/plot_results.py from the VCO bench log and the loop's settling run of the sign-off run above.
+The plots are drawn by doc/plots/plot_results.py from the VCO bench log at tt and -40 C and the loop's settling run at tt of the run above (`python3 doc/plots/plot_results.py VCO_RUN_LOG SETTLE_DATA doc/plots`, which needs matplotlib).
 
 
 ## Setting up and running
@@ -85,7 +87,9 @@ The all-transistor loop runs at about 40 time points a second on this machine, s
 2. The settling run (benches/loop_settle.sp) keeps bias, converter, detector, pump, filter and window on transistors and replaces the oscillator and dividers by a phase integrator of the fitted frequency. It starts at that code with vtune 40 mV above its locked value and fb 200 ps behind the reference, with the loop closed. It gives settle_ns, the final phase error, frequency and vtune.
 3. The transistor run (benches/loop.sp) puts every block on transistors for ten reference cycles, with the pump on from the start, vtune at its settled value and fb 50 ps later than its settled phase at the first reference edge. It gives the divide ratio (count, oscillator cycles per fb cycle), the sign of the correction, and power_mw from both supplies with the buffer loaded by 100 fF per side.
 
-One corner of the loop bench took 35 to 40 minutes in the sign-off run on the shared 8-core machine: about 1.5 minutes for each fit run, 17 to 20 minutes for the settling run and about 12 minutes for the transistor runs. The all-transistor settling run (`make loop-full`) was not run to its end, because a 2 ns stretch of it took 45 s.
+In the run above the whole of `.ci/run` took 3327 s (55 min 27 s), with another one-core loop run of `make bank-step` sharing the machine for 44 of its 55 minutes. The block benches took the first 18 minutes, the longest being the VCO runs at -40 C with 15 to 17 minutes each, and the loop bench the remaining 37. One corner of the loop bench took 31 to 37 minutes: 1.3 to 2 minutes for each fit run, 15 to 17 minutes for the settling run and 9 to 12 minutes for the transistor runs. The all-transistor settling run (`make loop-full`) was not run to its end, because a 2 ns stretch of it took 45 s.
+
+`make bank-step` and `make loop-full` run the benches bank_step and loop_full, which are the loop script in its step and full modes. They have no rows, so `signoff run` leaves them out.
 
 ## Repository
 
