@@ -87,7 +87,7 @@ The all-transistor loop runs at about 40 time points a second on this machine, s
 2. The settling run (benches/loop_settle.sp) keeps bias, converter, detector, pump, filter and window on transistors and replaces the oscillator and dividers by a phase integrator of the fitted frequency. It starts at that code with vtune 40 mV above its locked value and fb 200 ps behind the reference, with the loop closed. It gives settle_ns, the final phase error, frequency and vtune.
 3. The transistor run (benches/loop.sp) puts every block on transistors for ten reference cycles, with the pump on from the start, vtune at its settled value and fb 50 ps later than its settled phase at the first reference edge. It gives the divide ratio (count, oscillator cycles per fb cycle), the sign of the correction, and power_mw from both supplies with the buffer loaded by 100 fF per side.
 
-In the run above the whole of `.ci/run` took 3327 s (55 min 27 s), with another one-core loop run of `make bank-step` sharing the machine for 44 of its 55 minutes. The block benches took the first 18 minutes, the longest being the VCO runs at -40 C with 15 to 17 minutes each, and the loop bench the remaining 37. One corner of the loop bench took 31 to 37 minutes: 1.3 to 2 minutes for each fit run, 15 to 17 minutes for the settling run and 9 to 12 minutes for the transistor runs. The all-transistor settling run (`make loop-full`) was not run to its end, because a 2 ns stretch of it took 45 s.
+In the run above the whole of `.ci/run` took 3327 s (55 min 27 s), with another one-core loop run of `make bank-step` sharing the machine for 44 of its 55 minutes. The block benches took the first 18 minutes, the longest being the VCO runs at -40 C with 15 to 17 minutes each, and the loop bench the remaining 37. One corner of the loop bench took 31 to 37 minutes: 1.3 to 2 minutes for each fit run, 15 to 17 minutes for the settling run and 9 to 12 minutes for the transistor runs. A second fresh-clone run, of commit b5e6074, gave the same figures in 3883 s (64 min 43 s), its loop corners taking 41 to 46 minutes, with a `make bank-step` run sharing the machine for its first 25 minutes. The all-transistor settling run (`make loop-full`) was not run to its end, because a 2 ns stretch of it took 45 s.
 
 `make bank-step` and `make loop-full` run the benches bank_step and loop_full, which are the loop script in its step and full modes. They have no rows, so `signoff run` leaves them out.
 
