@@ -25,10 +25,11 @@ cwire_in_n in_n 0 4f
 * Converter
 xconverter in_p in_n fb ibias vcca vdd 0 cml2cmos
 
-* Load with the PFD and a flip-flop clock pin
+* Load as in the loop, with the PFD, the fb wire and the logic clock pin
 vreference reference_source 0 pulse(0 {vdd} 0.15n 30p 30p {period/2-30p} {period})
 rreference reference_source ref 100
 xpfd ref fb up up_n dn dn_n vdd_load 0 pfd
+cwire_fb fb 0 8f
 cclock_pin fb 0 5f
 
 .control
@@ -36,7 +37,8 @@ set noaskquit
 
 * Run 26 cycles
 * The coupling caps settle with a 13 ns time constant, so 17 cycles pass before the first measurement.
-tran 10p 52n 0 10p
+* Steps of 2 ps put 10 to 20 points on each 10 to 90% fb edge.
+tran 2p 52n 0 2p
 let half = v(vdd)[0] / 2
 let in_diff = v(in_p) - v(in_n)
 let failures = 0
@@ -61,7 +63,26 @@ repeat 8
   let t_start = t_next
 end
 
-* Time the edges and the currents
+* Time the fb edges at the detector pin
+let low_level = v(vdd)[0] * 0.1
+let high_level = v(vdd)[0] * 0.9
+let rise_start = -1
+let rise_end = -1
+let fall_start = -1
+let fall_end = -1
+meas tran rise_start when v(fb)=$&low_level rise=1 td=34n
+meas tran rise_end when v(fb)=$&high_level rise=1 td=$&rise_start
+meas tran fall_start when v(fb)=$&high_level fall=1 td=34n
+meas tran fall_end when v(fb)=$&low_level fall=1 td=$&fall_start
+if rise_start < 0 or rise_end < rise_start or fall_start < 0 or fall_end < fall_start
+  let failures = failures + 1
+end
+let fb_edge_ps = (rise_end - rise_start) * 1e12
+if fall_end - fall_start > rise_end - rise_start
+  let fb_edge_ps = (fall_end - fall_start) * 1e12
+end
+
+* Time the delays and the currents
 let delay_rise = -1
 let delay_fall = -1
 let supply_vdd = 1
@@ -83,12 +104,17 @@ let i_vcca_ua = abs(supply_vcca) * 1e6
 let ibias_v = v(ibias)[0]
 if failures = 0
   echo "duty_pct = $&duty_pct"
+  echo "fb_edge_ps = $&fb_edge_ps"
   echo "delay_ps = $&delay_ps"
   echo "delay_fall_ps = $&delay_fall_ps"
   echo "i_vdd_ua = $&i_vdd_ua"
   echo "i_vcca_ua = $&i_vcca_ua"
   echo "ibias_v = $&ibias_v"
+else
+  echo "error: $&failures measurements failed, so no figure is printed"
+  quit 1
 end
+rusage totalcputime
 .endc
 
 .end

@@ -9,6 +9,7 @@ run="${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}"
 vdd="${SIGNOFF_VDD:?}"
 vcca="${SIGNOFF_VCCA:?}"
 corner="${SIGNOFF_CORNER:?}"
+temperature="${SIGNOFF_TEMP:?}"
 mode="${LOOP_MODE:-signoff}"
 threshold=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
 
@@ -26,6 +27,18 @@ sed "s|\$PDK_ROOT/\$PDK|$PDK_ROOT/ihp-sg13g2|g" "$PDK_ROOT/ihp-sg13g2/libs.tech/
 [ "${SIGNOFF_NETLIST:?}" -ef cells.spice ] || cp "$SIGNOFF_NETLIST" cells.spice
 cp "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" stdcells.spice
 cp "$root/circuits/pll16g.sp" "$root/benches/loop.sp" "$root/benches/loop_fit.sp" "$root/benches/loop_settle.sp" .
+rm -f fit_points.txt step_start.txt ./*.pid
+
+# stop every simulation that this script started and that still runs
+stop_simulations() {
+  local file
+  for file in ./*.pid; do
+    [ -e "$file" ] || continue
+    kill "$(cat "$file")" 2>/dev/null || true
+    rm -f "$file"
+  done
+}
+trap stop_simulations EXIT
 
 # starting band for each corner, refined by the fit below
 case "$corner" in
@@ -62,30 +75,64 @@ oscillator_ic() {
   }'
 }
 
-# start the detector's outputs low, as after a long idle time
-# At the operating point its dynamic nodes would hold up and dn high, which charges the pump's gate
-# coupling wrongly for 0.5 us.
+# start the detector as just after a reset, with both outputs low
+# Its hold nodes float while the clocks are low, so the operating point may leave one of them in the
+# fired state. Holding only the outputs low let up rise again as soon as the transient started, which
+# gave a 2.7 ns up pulse before the first fb edge. Both hold nodes start high and both arm nodes low,
+# and each arm precharges once its clock is low.
 detector_ic() {
-  local outputs=$1
-  echo ".ic v($outputs.up)=0 v($outputs.dn)=0 v($outputs.up_n)=$vdd v($outputs.dn_n)=$vdd"
+  local block=$1
+  echo ".ic v($block.up)=0 v($block.dn)=0 v($block.up_n)=$vdd v($block.dn_n)=$vdd"
+  echo ".ic v($block.xpfd.ref_hold)=$vdd v($block.xpfd.fb_hold)=$vdd v($block.xpfd.ref_arm)=0 v($block.xpfd.fb_arm)=0"
 }
 
 # run one deck and keep its log, and its data if it writes any, under a name
+# A deck run in a folder of its own can run beside another, since every deck writes loop.data.
 simulate() {
-  local deck=$1 name=$2
+  local deck=$1 name=$2 folder=${3:-.}
   echo "loop: $name run at $corner" >&2
-  local start=$SECONDS
-  rm -f loop.data
-  if ! ngspice -b "$deck" > "$name.log" 2>&1; then
+  local start=$SECONDS status=0
+  rm -f "$folder/loop.data"
+  (cd "$folder" && exec ngspice -b "$deck") > "$name.log" 2>&1 &
+  echo $! > "$name.pid"
+  wait $! || status=$?
+  rm -f "$name.pid"
+  if [ "$status" -ne 0 ]; then
     echo "loop: ngspice failed in the $name run, see $run/$name.log" >&2
     exit 1
   fi
+
   if grep -qE "^Error|[Ss]imulation interrupted|[Tt]imestep too small" "$name.log"; then
     echo "loop: ngspice reported an error in the $name run, see $run/$name.log" >&2
     exit 1
   fi
-  [ ! -e loop.data ] || mv loop.data "$name.data"
+  [ ! -e "$folder/loop.data" ] || mv "$folder/loop.data" "$name.data"
   echo "loop: $name run took $((SECONDS - start)) s" >&2
+}
+
+# run two decks at once, each in its own folder, and stop both at the first failure
+simulate_pair() {
+  local deck=$1 first=$2 second=$3
+  simulate "$deck" "$first" "$first" &
+  simulate "$deck" "$second" "$second" &
+  local finished
+  for finished in 1 2; do
+    if ! wait -n; then
+      echo "loop: stopping the other run after a failure" >&2
+      stop_simulations
+      wait || true
+      exit 1
+    fi
+  done
+}
+
+# stage the transistor deck in a folder of its own
+stage_folder() {
+  local folder=$1
+  mkdir -p "$folder"
+  for file in .spiceinit header.spice cells.spice stdcells.spice pll16g.sp loop.sp; do
+    ln -sf "../$file" "$folder/$file"
+  done
 }
 
 # read one figure that ngspice or pllmeas printed as "name = number"
@@ -100,19 +147,29 @@ fit_point() {
     oscillator_ic xoscillator div32 xc2c
   } > fit_params.spice
   simulate loop_fit.sp "$name"
-  figure freq_ghz < "$name.log" || { echo "loop: no oscillator frequency in the $name run" >&2; exit 1; }
+  local frequency
+  frequency=$(figure freq_ghz < "$name.log") || { echo "loop: no oscillator frequency in the $name run" >&2; exit 1; }
+  awk -v t="$temperature" -v c="$code" -v v="$vtune" -v f="$frequency" \
+    'BEGIN { printf "vco %s %d %s %.6e\n", t, c, v, f * 1e9 }' >> fit_points.txt
+  echo "$frequency"
 }
 
 # find a band whose 16.0 GHz point lies near the middle of vtune
+# A code that was tried before means the search is circling, so it stops there.
 v_middle=1.15
+tried=" "
 for attempt in 1 2 3 4; do
   f_middle=$(fit_point "$code" "$v_middle" "fit_band$attempt")
+  tried="$tried$code "
   echo "loop: code $code gives $f_middle GHz at $v_middle V" >&2
   v_estimate=$(awk -v f="$f_middle" -v v="$v_middle" -v k="$kvco_nominal" 'BEGIN { printf "%.4f", v + (16.0 - f) / k }')
   if awk -v v="$v_estimate" 'BEGIN { exit !(v > 0.8 && v < 1.5) }'; then break; fi
-  [ "$attempt" -lt 4 ] || { echo "loop: no band holds 16.0 GHz near mid-range" >&2; exit 1; }
+  [ "$attempt" -lt 4 ] || { echo "loop: no band holds 16.0 GHz near mid-range after codes$tried" >&2; exit 1; }
   code=$(awk -v f="$f_middle" -v c="$code" 'BEGIN { d = (f - 16.0) / 0.08; printf "%d", c + (d > 0 ? int(d + 0.5) : -int(0.5 - d)) }')
   (( code >= 0 && code <= 31 )) || { echo "loop: band search left the bank at code $code" >&2; exit 1; }
+  case "$tried" in
+    *" $code "*) echo "loop: band search came back to code $code, no band holds 16.0 GHz near mid-range" >&2; exit 1 ;;
+  esac
 done
 fit_log=fit_band$attempt.log
 c2c_delay_ps=$(figure c2c_delay_ps < "$fit_log") || { echo "loop: no converter delay in $fit_log" >&2; exit 1; }
@@ -161,33 +218,47 @@ v_start=$(awk -v v="$v_lock" 'BEGIN { printf "%.4f", v + 0.04 }')
 # write a transistor run's parameters: reference delay, stop time and starting vtune
 transistor_params() {
   local ref_delay=$1 stop=$2 vtune=$3
-  { bank_params "$code" "$code"
-    echo ".param ref_delay=$ref_delay stop_time=$stop step_time=1"
-    echo ".ic v(vtune)=$vtune v(xpll.xloop.pump_out)=$vtune v(xpll.xloop.xfilter.zero)=$vtune"
-    detector_ic xpll.xloop
-    oscillator_ic xpll.xoscillator xpll.div32 xpll.xloop.xc2c
-  } > loop_params.spice
+  bank_params "$code" "$code"
+  echo ".param ref_delay=$ref_delay stop_time=$stop step_time=1"
+  echo ".ic v(vtune)=$vtune v(xpll.xloop.pump_out)=$vtune v(xpll.xloop.xfilter.zero)=$vtune"
+  detector_ic xpll.xloop
+  oscillator_ic xpll.xoscillator xpll.div32 xpll.xloop.xc2c
 }
 
-# find the reference delay that puts fb a given time behind the first reference edge
-# The pump is on from the start, so a short run with the reference held low finds the first fb edge,
-# which nothing before it can move; the runs are deterministic.
-reference_delay() {
-  local lag_ps=$1 vtune=$2 name=$3
-  transistor_params 100n 4n "$vtune"
+# find the first fb edge in ns, with the reference held low
+# The pump is on from the start, so nothing before that edge can move it, and the runs are deterministic.
+first_fb_edge() {
+  local vtune=$1 name=$2
+  transistor_params 100n 4n "$vtune" > loop_params.spice
   simulate loop.sp "$name"
-  local edge
-  edge=$("$meas" edge "$name.data" --signal "v(fb)" --threshold "$threshold" --after 0 | figure edge_ns)
+  "$meas" edge "$name.data" --signal "v(fb)" --threshold "$threshold" --after 0 | figure edge_ns
+}
+
+# place the reference so that fb is a given time behind it at the first edge
+reference_delay() {
+  local edge=$1 lag_ps=$2
   awk -v e="$edge" -v lag="$lag_ps" 'BEGIN {
     d = e - lag / 1000 - 0.015
     if (d < 0.05) { print "loop: the first fb edge at " e " ns leaves no room for the reference" > "/dev/stderr"; exit 1 }
     printf "%.4fn", d }'
 }
 
+# print the detector, tank and converter of each cycle of a transistor run
+cycle_table() {
+  local name=$1
+  "$meas" cycles "$name.data" --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
+    --tank "v(xpll.xoscillator.tank_p)" --tank-minus "v(xpll.xoscillator.tank_n)" \
+    --divider "v(xpll.div32_p)" --divider-minus "v(xpll.div32_n)" \
+    --up "v(xpll.xloop.up)" --dn "v(xpll.xloop.dn)" --node "v(xpll.xloop.xfilter.zero)" > "cycles_$name.txt"
+  echo "loop: cycles of the $name run" >&2
+  sed 's/^/loop:   /' "cycles_$name.txt" >&2
+}
+
 # full-length run with every block on transistors
 if [ "$mode" = full ]; then
-  ref_delay=$(reference_delay 200 "$v_start" full_align) || exit 1
-  transistor_params "$ref_delay" 1300n "$v_start"
+  edge=$(first_fb_edge "$v_start" full_align)
+  ref_delay=$(reference_delay "$edge" 200)
+  transistor_params "$ref_delay" 1300n "$v_start" > loop_params.spice
   simulate loop.sp full
   "$meas" lock full.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
     --vtune "v(vtune)" --supply "i(vvcca):$vcca" --supply "i(vvdd):$vdd"
@@ -197,15 +268,18 @@ fi
 
 # settling run: model oscillator, every other block on transistors
 # The loop is closed from the start, and the reference is placed so that fb lags it by 200 ps at the
-# first reference edge.
-settle_stop_ns=1300
+# first reference edge. The run stops at 800 ns, which leaves the 300 ns that the lock figure needs
+# after a settling time of up to 500 ns.
+settle_lag_ps=200
+settle_stop_ns=800
 step_ns=100000
 if [ "$mode" = step ]; then
   step_ns=900
   settle_stop_ns=$((step_ns + 1100))
 fi
 f_start=$(fitted_ghz "$v_start")
-ref_delay=$(awk -v f="$f_start" -v d="$c2c_delay_ps" 'BEGIN { printf "%.5fn", 16 / f + d / 1000 - 0.2 - 0.015 }')
+ref_delay=$(awk -v f="$f_start" -v d="$c2c_delay_ps" -v lag="$settle_lag_ps" \
+  'BEGIN { printf "%.5fn", 16 / f + d / 1000 - lag / 1000 - 0.015 }')
 { bank_params "$code" "$step_code"
   echo ".param ref_delay=$ref_delay stop_time=${settle_stop_ns}n step_time=${step_ns}n"
   echo ".param f_centre=$f_middle f_slope=$f_slope f_curve=$f_curve v_centre=$v_middle"
@@ -230,23 +304,48 @@ if [ "$mode" = step ]; then
   exit 0
 fi
 
-"$meas" lock settle.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
-  --vtune "v(vtune)" > lock.txt
+if ! "$meas" lock settle.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
+  --vtune "v(vtune)" > lock.txt; then
+  echo "loop: the settling run at $corner did not hold its phase error for 300 ns before its end at ${settle_stop_ns} ns" >&2
+  exit 1
+fi
 v_settled=$(figure vtune_v < lock.txt)
 phase_settled=$(figure phase_error_ps < lock.txt)
 
-# ten reference cycles on transistors, started in lock with fb 50 ps later than its settled phase
-lag_ps=$(awk -v p="$phase_settled" 'BEGIN { printf "%.3f", p + 50 }')
-ref_delay=$(reference_delay "$lag_ps" "$v_settled" align) || exit 1
-transistor_params "$ref_delay" 21n "$v_settled"
-simulate loop.sp transistor
-"$meas" inlock transistor.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
-  --tank "v(xpll.xoscillator.tank_p)" --tank-minus "v(xpll.xoscillator.tank_n)" --vtune "v(vtune)" \
-  --supply "i(vvcca):$vcca" --supply "i(vvdd):$vdd" > inlock.txt
+# start of the settling run and its phase step, for the model comparison
+{ echo "code $code"
+  echo "vtune_v $v_start"
+  echo "lag_ps $settle_lag_ps"
+  awk -v d="${ref_delay%n}" 'BEGIN { printf "ref_delay_s %.6e\n", d * 1e-9 }'
+  echo "peak_ps $(figure peak_phase_ps < lock.txt)"
+  echo "peak_ns $(figure peak_time_ns < lock.txt)"
+  echo "settle_ns $(figure settle_ns < lock.txt)"
+} > step_start.txt
 
-# figures: settling from the model run, count, sign and power from the transistor run
+# two runs of ten reference cycles on transistors from one start, fb 50 ps behind and 50 ps ahead
+# of its settled phase
+# Both runs stop 18.5 ns after the later first reference edge, so each holds ten reference edges.
+edge=$(first_fb_edge "$v_settled" align)
+lagging_delay=$(reference_delay "$edge" "$(awk -v p="$phase_settled" 'BEGIN { printf "%.3f", p + 50 }')")
+leading_delay=$(reference_delay "$edge" "$(awk -v p="$phase_settled" 'BEGIN { printf "%.3f", p - 50 }')")
+transistor_stop=$(awk -v d="${leading_delay%n}" 'BEGIN { printf "%.2fn", d + 18.5 }')
+stage_folder lagging
+transistor_params "$lagging_delay" "$transistor_stop" "$v_settled" > lagging/loop_params.spice
+stage_folder leading
+transistor_params "$leading_delay" "$transistor_stop" "$v_settled" > leading/loop_params.spice
+simulate_pair loop.sp lagging leading
+cycle_table lagging
+cycle_table leading
+"$meas" inlock lagging.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
+  --tank "v(xpll.xoscillator.tank_p)" --tank-minus "v(xpll.xoscillator.tank_n)" \
+  --supply "i(vvcca):$vcca" --supply "i(vvdd):$vdd" > inlock.txt
+"$meas" correction lagging.data leading.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
+  --node "v(xpll.xloop.xfilter.zero)" > correction.txt
+
+# figures: settling from the model run, count and power from the lagging run, sign from both
 echo "lock_code = $code"
 echo "start_vtune_v = $v_start"
 echo "kvco_mhz_v = $(awk -v s="$f_slope" -v q="$f_curve" -v x="$v_lock" -v vc="$v_middle" 'BEGIN { printf "%.1f", (s + 2 * q * (x - vc)) * 1000 }')"
 cat lock.txt
-grep -E "^(count|correction_sign|initial_phase_ps|final_phase_ps|vtune_change_v|power_mw) =" inlock.txt
+grep -E "^(count|initial_phase_ps|final_phase_ps|power_mw) =" inlock.txt
+cat correction.txt

@@ -63,8 +63,19 @@ Cvt_lo vt_lo 0 3f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* clocks, supplies, tank and divider
 save v(ref) v(fb) v(vtune) i(vvcca) i(vvdd) v(xpll.xoscillator.tank_p) v(xpll.xoscillator.tank_n)
++ v(xpll.div32_p) v(xpll.div32_n)
+
+* detector outputs, the pump's switch gates and the filter
+save v(xpll.xloop.up) v(xpll.xloop.dn) v(xpll.xloop.xpump.gate_up_out) v(xpll.xloop.xpump.gate_up_idle)
++ v(xpll.xloop.xpump.gate_down_out) v(xpll.xloop.xpump.gate_down_idle) v(xpll.xloop.pump_out)
++ v(xpll.xloop.xfilter.zero)
 run
 wrdata loop.data v(ref) v(fb) v(vtune) i(vvcca) i(vvdd) v(xpll.xoscillator.tank_p) v(xpll.xoscillator.tank_n)
++ v(xpll.div32_p) v(xpll.div32_n) v(xpll.xloop.up) v(xpll.xloop.dn) v(xpll.xloop.xpump.gate_up_out)
++ v(xpll.xloop.xpump.gate_up_idle) v(xpll.xloop.xpump.gate_down_out) v(xpll.xloop.xpump.gate_down_idle)
++ v(xpll.xloop.pump_out) v(xpll.xloop.xfilter.zero)
 .endc
 .end

@@ -1,4 +1,4 @@
-VCO bench
+VCO tuning range bench
 
 * Supplies
 vsupply vcca 0 {vcca}
@@ -58,54 +58,43 @@ cout_n out_n 0 100f
 .control
 set num_threads=1
 
-* Timing window
-* The 1.0 ns run leaves room for 8 periods after the 0.3 ns settle down to 13.8 GHz.
-let settle = 0.3n
-let stop = 1.0n
-let periods = 8
+* Timing windows
+* The two range extremes keep the 0.3 ns settle and 8 periods. Each band edge of the walk reads
+* 4 periods after 0.2 ns, which stops at 0.55 ns and takes about 60% of the steps of the long run.
+* At fast and -40 C such edges read 0.1 to 2 MHz above the long window and the overlap 0.3 MHz below.
+let long_settle = 0.3n
+let long_stop = 1.0n
+let long_periods = 8
+let short_settle = 0.2n
+let short_stop = 0.55n
+let short_periods = 4
 
 * Results, made before the first tran so that they outlive each tran plot
+* A band edge of 0 has not been simulated yet, since a point that does not oscillate ends the run.
 let f_low = vector(32)*0
 let f_high = vector(32)*0
-let f_middle = vector(32)*0
-let sweep = vector(8)*0.17 + 0.555
-let f_sweep = vector(8)*0
-let amplitude_sweep = vector(8)*0
-let current_sweep = vector(8)*0
-let failures = 0
 let runs = 0
 let frequency = 0
-let peak = 0
-let current = 0
+let settle = 0
+let stop = 0
+let periods = 0
+let last_rise = 0
 let fmin_ghz = 0
 let fmax_ghz = 0
 let overlap_min_mhz = 1e6
-let lock_code = -1
-let lock_vtune_v = 1.15
-let kvco_min_mhz_v = 1e6
-let kvco_max_mhz_v = 0
-let tank_peak_v = 0
-let core_current_ma = 0
 let varactor_stress_v = 0
 let hbt_vce_min_v = 10
 let hbt_vce_max_v = 0
 
 * Point sequence
-* Phase 0 takes the band extremes, phase 1 bisects for the lock code at 1.15 V,
-* phase 2 walks the band edges outwards from it, phase 3 sweeps Kvco.
-let phase = 0
+* Stage 0 takes the range extremes. Stage 1 walks from the band estimated to hold 16 GHz towards
+* code 0 and stage 2 from it towards code 31, each until a band lies wholly outside 15.65 to 16.35 GHz.
+let stage = 0
 let code = 31
 let tune = 0.3
-let low = 0
-let high = 31
-let walk = 0
-let edge = 0
-let point = 0
-let upper = 0
-let lower = 0
-let bottom = 0
+let start = 0
 
-while phase < 4
+while stage < 3
 
   * Set the bank code and the tuning voltage
   let level = 1.2*(floor(code/1)%2)
@@ -120,23 +109,26 @@ while phase < 4
   alter vbit4 dc = $&level
   alter vtune_source dc = $&tune
 
-  * Time 8 periods of the differential tank voltage
+  * Time the differential tank voltage
+  let settle = short_settle
+  let stop = short_stop
+  let periods = short_periods
+  if stage = 0
+    let settle = long_settle
+    let stop = long_stop
+    let periods = long_periods
+  end
+  let last_rise = periods + 1
   tran 0.1p $&stop 0 1.25p
   let runs = runs + 1
   let differential = v(tank_p) - v(tank_n)
   let span = 0
-  meas tran span trig differential val=0 td=$&settle rise=1 targ differential val=0 td=$&settle rise=9
-  meas tran amplitude max differential from=$&settle to=$&stop
-  meas tran supply avg i(vsupply) from=$&settle to=$&stop
-  if span > 0
-    let frequency = periods/span/1e9
-  else
-    let frequency = 0
-    let failures = failures + 1
-    echo "no oscillation at code $&code, $&tune V"
+  meas tran span trig differential val=0 td=$&settle rise=1 targ differential val=0 td=$&settle rise=$&last_rise
+  if span <= 0
+    echo "error: no oscillation measured at code $&code, $&tune V, so the run stops here"
+    quit 1
   end
-  let peak = amplitude
-  let current = -supply*1e3
+  let frequency = periods/span/1e9
 
   * Track varactor and HBT stress
   foreach gate gate_1p gate_1n gate_2p gate_2n gate_3p gate_3n gate_4p gate_4n gate_5p gate_5n gate_6p gate_6n
@@ -162,161 +154,117 @@ while phase < 4
   end
   destroy all
 
-  * Store the point and choose the next one
-  if phase = 0
+  * Store the band edge
+  if tune < 1
+    let f_low[code] = frequency
+  else
+    let f_high[code] = frequency
+  end
+  echo "point $&runs: code $&code, $&tune V, $&frequency GHz"
+
+  * Take the range extremes, then pick the start band
+  * The bands are taken as evenly spaced between the two extremes, which lands within a few codes.
+  if stage = 0
     if code = 31
-      let f_low[31] = frequency
-      let fmin_ghz = frequency
       let code = 0
       let tune = 2.0
     else
-      let f_high[0] = frequency
-      let fmax_ghz = frequency
-      let phase = 1
-      let code = floor((low + high)/2)
-      let tune = 1.15
+      let fmin_ghz = f_low[31]
+      let fmax_ghz = f_high[0]
+      if fmin_ghz > 16.35 | fmax_ghz < 15.65
+        echo "fmin_ghz = $&fmin_ghz"
+        echo "fmax_ghz = $&fmax_ghz"
+        echo "error: no band reaches 15.65 to 16.35 GHz, so there is no overlap to measure"
+        quit 1
+      end
+      let start = floor(31*(fmax_ghz - 16.0)/(fmax_ghz - fmin_ghz) + 0.5)
+      let stage = 1
+      let code = start
+      let tune = 0
     end
   else
-    if phase = 1
-      let f_middle[code] = frequency
-      echo "code $&code: $&frequency GHz at 1.15 V"
-      if frequency >= 16.0
-        let low = code
+    let tune = 0
+  end
+
+  * Choose the next point, skipping edges already known
+  while stage > 0 & stage < 3 & tune = 0
+    if stage = 1
+      if f_low[code] = 0
+        let tune = 0.3
       else
-        let high = code
-      end
-      let code = floor((low + high)/2)
-      if high - low <= 1
-        if f_middle[low] = 0
-          let code = low
+        if f_low[code] > 16.35 | code = 0
+          let stage = 2
+          let code = start + 1
         else
-          if f_middle[high] = 0
-            let code = high
+          if f_high[code] = 0
+            let tune = 2.0
           else
-            let lock_code = high
-            if f_middle[low] - 16.0 < 16.0 - f_middle[high]
-              let lock_code = low
-            end
-            let phase = 2
-            let code = lock_code
-            let walk = -1
-            let edge = 0
-            let tune = 0.3
+            let code = code - 1
           end
         end
       end
     else
-      if phase = 2
-        if edge = 0
-          let f_low[code] = frequency
-          let edge = 1
+      if code > 31
+        let stage = 3
+      else
+        if f_high[code] = 0
           let tune = 2.0
         else
-          let f_high[code] = frequency
-          let bottom = f_low[code]
-          echo "code $&code: $&bottom to $&frequency GHz"
-          let edge = 0
-          let tune = 0.3
-          * A band wholly above 16.35 GHz ends the downward walk, one wholly below 15.65 GHz the upward one.
-          if walk < 0
-            if f_low[code] > 16.35 | code = 0
-              let walk = 1
-              let code = lock_code
-            end
+          if f_high[code] < 15.65
+            let stage = 3
           else
-            if f_high[code] < 15.65 | code = 31
-              let walk = 0
+            if f_low[code] = 0
+              let tune = 0.3
+            else
+              let code = code + 1
             end
           end
-          if walk = 0
-            let phase = 3
-            let code = lock_code
-            let point = 0
-            let tune = sweep[0]
-          else
-            let code = code + walk
-          end
-        end
-      else
-        let f_sweep[point] = frequency
-        let amplitude_sweep[point] = peak
-        let current_sweep[point] = current
-        let point = point + 1
-        if point < 8
-          let tune = sweep[point]
-        else
-          let phase = 4
         end
       end
     end
   end
 end
 
-* Overlap of the bands near 16 GHz
-* Band c+1 lies below band c, so their overlap is f_high[c+1] - f_low[c].
+* List the bands with both edges
 let code = 0
-while code < 31
-  let next = code + 1
-  if f_high[code] > 0 & f_low[next] > 0 & f_high[next] > 0 & f_low[code] > 0
-    if f_high[code] >= 15.65 & f_low[next] <= 16.35
-      let overlap = (f_high[next] - f_low[code])*1e3
-      if overlap < overlap_min_mhz
-        let overlap_min_mhz = overlap
-      end
-    end
+while code < 32
+  if f_low[code] > 0 & f_high[code] > 0
+    let bottom = f_low[code]
+    let top = f_high[code]
+    echo "code $&code: $&bottom to $&top GHz"
   end
   let code = code + 1
 end
 
-* Kvco and lock voltage at the lock code
-echo "Kvco against vtune at code $&lock_code"
-echo "vtune_v kvco_mhz_v"
-let point = 0
-while point < 7
-  let next = point + 1
-  let kvco = (f_sweep[next] - f_sweep[point])/0.17*1e3
-  let centre = (sweep[next] + sweep[point])/2
-  echo "$&centre $&kvco"
-  let lower = f_sweep[point]
-  let upper = f_sweep[next]
-  if lower <= 16.0 & upper > 16.0
-    let lock_vtune_v = sweep[point] + 0.17*(16.0 - lower)/(upper - lower)
+* Overlap of the bands near 16 GHz
+* Band c+1 lies below band c, so their overlap is f_high[c+1] - f_low[c]. The walk leaves out the
+* far edge of its last band on each side, so a band's reach is judged from whichever edge is known.
+let code = 0
+while code < 31
+  let next = code + 1
+  let upper_reaches = (f_high[code] ge 15.65) | (f_low[code] ge 15.65)
+  let lower_reaches = (f_low[next] gt 0 & f_low[next] le 16.35) | (f_high[next] gt 0 & f_high[next] le 16.35)
+  if f_low[code] > 0 & f_high[next] > 0 & upper_reaches & lower_reaches
+    let overlap = (f_high[next] - f_low[code])*1e3
+    if overlap < overlap_min_mhz
+      let overlap_min_mhz = overlap
+    end
   end
-  if kvco < kvco_min_mhz_v
-    let kvco_min_mhz_v = kvco
-  end
-  if kvco > kvco_max_mhz_v
-    let kvco_max_mhz_v = kvco
-  end
-  let point = point + 1
+  let code = code + 1
 end
-let nearest = floor((lock_vtune_v - 0.555)/0.17 + 0.5)
-if nearest < 0
-  let nearest = 0
+if overlap_min_mhz > 1e5
+  echo "error: no adjacent bands with both edges inside the walk"
+  quit 1
 end
-if nearest > 7
-  let nearest = 7
-end
-let tank_peak_v = amplitude_sweep[nearest]
-let core_current_ma = current_sweep[nearest]
 
-* Figures, printed only when every point oscillated
+* Figures
 echo "transients: $&runs"
-if failures = 0 & lock_code >= 0
-  echo "fmin_ghz = $&fmin_ghz"
-  echo "fmax_ghz = $&fmax_ghz"
-  echo "overlap_min_mhz = $&overlap_min_mhz"
-  echo "kvco_min_mhz_v = $&kvco_min_mhz_v"
-  echo "kvco_max_mhz_v = $&kvco_max_mhz_v"
-  echo "lock_code = $&lock_code"
-  echo "lock_vtune_v = $&lock_vtune_v"
-  echo "tank_peak_v = $&tank_peak_v"
-  echo "core_current_ma = $&core_current_ma"
-  echo "varactor_stress_v = $&varactor_stress_v"
-  echo "hbt_vce_min_v = $&hbt_vce_min_v"
-  echo "hbt_vce_max_v = $&hbt_vce_max_v"
-else
-  echo "failed points: $&failures, lock code $&lock_code"
-end
+echo "fmin_ghz = $&fmin_ghz"
+echo "fmax_ghz = $&fmax_ghz"
+echo "overlap_min_mhz = $&overlap_min_mhz"
+echo "varactor_stress_v = $&varactor_stress_v"
+echo "hbt_vce_min_v = $&hbt_vce_min_v"
+echo "hbt_vce_max_v = $&hbt_vce_max_v"
+rusage totalcputime
 .endc
 .end

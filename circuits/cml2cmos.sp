@@ -28,10 +28,18 @@ xmirror   mirror mirror vdd vdd sg13_lv_pmos w=3u l=0.13u
 xload     stage  mirror vdd vdd sg13_lv_pmos w=3u l=0.13u   $ 3 um sources the whole tail, so rise matches fall
 
 * Square up to rail
-xsquare_p stage_n stage   vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsquare_p stage_n stage   vdd vdd sg13_lv_pmos w=1u l=0.13u   $ small, so the mirror node stays fast
 xsquare_n stage_n stage   gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xdrive_p  out     stage_n vdd vdd sg13_lv_pmos w=2u l=0.13u   $ PFD fb input and a flip-flop clock pin
-xdrive_n  out     stage_n gnd gnd sg13_lv_nmos w=1u l=0.13u
+
+* Taper up to the fb load
+* The detector pin, 8 fF of wire and a 5 fF clock pin make about 20 fF. A single 2u/1u inverter gave a
+* 108 ps edge at slow, which the detector, switching above vdd/2, turns into phase error.
+xtaper_p  taper   stage_n vdd vdd sg13_lv_pmos w=2.5u l=0.13u  $ steps of about 2.5 from the squaring inverter
+xtaper_n  taper   stage_n gnd gnd sg13_lv_nmos w=1.25u l=0.13u
+xpredrive_p predrive taper vdd vdd sg13_lv_pmos w=6u l=0.13u
+xpredrive_n predrive taper gnd gnd sg13_lv_nmos w=3.5u l=0.13u  $ wide, its fall sets the rising fb edge
+xdrive_p  out     predrive vdd vdd sg13_lv_pmos w=14u l=0.13u  $ 40 ps 10 to 90% at slow into the fb load
+xdrive_n  out     predrive gnd gnd sg13_lv_nmos w=6u l=0.13u
 
 * Wire estimates
 cwire_gate_p gate_p gnd 2f

@@ -27,13 +27,37 @@ XNb y b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * Drive a switch gate
 * All four gates use this chain, each from one PFD pin, so the up and down pairs see the same edges.
 .subckt pump_driver a y vdd gnd
-XPa first a vdd vdd sg13_lv_pmos w=2u l=0.13u $ about 10 fF on the PFD pin
-XNa first a gnd gnd sg13_lv_nmos w=1u l=0.13u
-XPb second first vdd vdd sg13_lv_pmos w=8u l=0.13u
+XPa first a vdd vdd sg13_lv_pmos w=3u l=0.13u $ about 10 fF on the PFD pin
+XNa first a gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XPb second first vdd vdd sg13_lv_pmos w=8u l=0.13u $ fan-out under 3, at 4 a 200 ps pulse is swallowed at slow
 XNb second first gnd gnd sg13_lv_nmos w=4u l=0.13u
-XPc y second vdd vdd sg13_lv_pmos w=32u l=0.13u $ about 0.15 pF through the coupling capacitor
-XNc y second gnd gnd sg13_lv_nmos w=16u l=0.13u
+XPc y second vdd vdd sg13_lv_pmos w=22u l=0.13u $ about 0.15 pF through the level shift
+XNc y second gnd gnd sg13_lv_nmos w=11u l=0.13u
 .ends pump_driver
+
+* Shift a pin onto an up gate
+* The resistors hold the gate at 0.375 vcca plus five eighths of the driver output, so both levels are set at DC.
+* The capacitors divide the edge in about the same ratio. The switch gate charge is far from linear, so the
+* pad is trimmed for the net charge of a 10% duty at slow, and the divider is kept low enough in resistance
+* (5.6 ns with the gate) that what the nonlinear charge leaves on the gate has gone within three cycles.
+.subckt pump_level_up a gate vcca vdd gnd
+XIdrive a kick vdd gnd pump_driver
+XRs kick gate gnd rhigh w=0.5u l=5.51u $ 15 kohm, 9.4 kohm from the gate to either side
+XRb vcca gate gnd rhigh w=0.5u l=9.19u $ 25 kohm
+XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
+XCp gate gnd cap_cmim w=8u l=8u $ 96 fF
+.ends pump_level_up
+
+* Shift a pin onto a down gate
+* A third resistor to ground sets the gate at 0.225 vcca plus five eighths of the driver output.
+.subckt pump_level_down a gate vcca vdd gnd
+XIdrive a kick vdd gnd pump_driver
+XRs kick gate gnd rhigh w=0.5u l=5.51u $ 15 kohm
+XRb vcca gate gnd rhigh w=0.5u l=15.31u $ 41.7 kohm
+XRg gate gnd gnd rhigh w=0.5u l=22.98u $ 62.5 kohm, 9.4 kohm in parallel as on the up side
+XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
+XCp gate gnd cap_cmim w=7u l=7u $ 74 fF, trimmed at slow like the up pad
+.ends pump_level_down
 
 * Shift static bits to vcca
 * Only static control bits go through it, because its rising edge takes about 0.5 ns at slow.
@@ -108,30 +132,18 @@ XMdn ndown ngate gnd gnd sg13_hv_nmos w=432u l=2u ng=36 $ 300 uA
 Cndown_wire ndown gnd 3f
 
 * Steer the down current
-* The down gates are coupled like the up gates, so both switches turn on at mid-swing and the pulse widths match.
 * The out gate is driven from dn_n and the idle gate from dn, the mirror of the up pair, so each pair crosses where one rising and one falling chain meet.
-XSdo out gate_down_out ndown gnd sg13_hv_nmos w=40u l=0.45u $ Vgs near 1 V at 300 uA
+XSdo out gate_down_out ndown gnd sg13_hv_nmos w=40u l=0.45u $ Vgs near 1 V at 300 uA, ndown near 0.27 V at slow
 XSdi vbuf gate_down_idle ndown gnd sg13_hv_nmos w=40u l=0.45u
-XIdo dn_n kick_down_out vdd gnd pump_driver
-XIdi dn kick_down_idle vdd gnd pump_driver
-XKdo kick_down_out gate_down_out cap_cmim w=20u l=20u $ 0.6 pF, the same as the up side
-XKdi kick_down_idle gate_down_idle cap_cmim w=20u l=20u
-XRgdo down_bias_low gate_down_out gnd rhigh w=0.5u l=73.5u $ 200 kohm
-XRgdi down_bias_high gate_down_idle gnd rhigh w=0.5u l=73.5u
+XLdo dn_n gate_down_out vcca vdd gnd pump_level_down
+XLdi dn gate_down_idle vcca vdd gnd pump_level_down
 Cgdo_wire gate_down_out gnd 5f
 Cgdi_wire gate_down_idle gnd 5f
 
-* Bias the down gates at 0.57 and 0.18 of vcca
-XRd1 vcca down_bias_high gnd rhigh w=0.5u l=79.1u
-XRd2 down_bias_high down_bias_low gnd rhigh w=0.5u l=71.7u
-XRd3 down_bias_low gnd gnd rhigh w=0.5u l=33.1u
-XCdh down_bias_high gnd cap_cmim w=18u l=18u
-XCdl down_bias_low gnd cap_cmim w=18u l=18u
-
 * Hold the down source on
-* The coupled gates cannot hold a level, so force_down has its own switch and clamps the idle gate.
+* force_down has its own switch and grounds the idle gate, so the detector pins need not move.
 XSdf out force_down ndown gnd sg13_hv_nmos w=40u l=0.45u $ passes 300 uA down to about 0.3 V
-XNfi gate_down_idle force_down gnd gnd sg13_hv_nmos w=2u l=0.45u $ against 200 kohm
+XNfi gate_down_idle force_down gnd gnd sg13_hv_nmos w=8u l=0.45u $ against 9.4 kohm
 
 * Source the up current
 XMup nup gate_up vcca vcca sg13_hv_pmos w=480u l=1u ng=30 $ 300 uA
@@ -140,41 +152,45 @@ Cnup_wire nup gnd 3f
 Cgup_wire gate_up gnd 5f
 
 * Steer the up current
-* Thick-oxide logic takes about 0.3 ns a stage at slow, so the 1.2 V edges reach the gates through capacitors.
-* Each gate swings about 0.95 V from its own bias, and the two biases sit 0.42 vcca apart, so the pair steers fully.
-XSuo out gate_up_out nup nup sg13_hv_pmos w=40u l=0.45u $ Vsg near 1 V at 300 uA, own well
+XSuo out gate_up_out nup nup sg13_hv_pmos w=40u l=0.45u $ Vsg near 1.1 V at 300 uA, leaves XMup 0.4 V at slow, own well
 XSui vbuf gate_up_idle nup nup sg13_hv_pmos w=40u l=0.45u
-XIuo up kick_out vdd gnd pump_driver
-XIui up_n kick_idle vdd gnd pump_driver
-XKo kick_out gate_up_out cap_cmim w=20u l=20u $ 0.6 pF against about 0.1 pF of gate
-XKi kick_idle gate_up_idle cap_cmim w=20u l=20u
-XRgo bias_high gate_up_out gnd rhigh w=0.5u l=73.5u $ 200 kohm, 0.14 us against duty changes
-XRgi bias_low gate_up_idle gnd rhigh w=0.5u l=73.5u
+XLuo up gate_up_out vcca vdd gnd pump_level_up
+XLui up_n gate_up_idle vcca vdd gnd pump_level_up
 Cguo_wire gate_up_out gnd 5f
 Cgui_wire gate_up_idle gnd 5f
 
-* Bias the up gates at 0.80 and 0.38 of vcca
-XRb1 vcca bias_high gnd rhigh w=0.5u l=18.4u
-XRb2 bias_high bias_low gnd rhigh w=0.5u l=38.6u
-XRb3 bias_low gnd gnd rhigh w=0.5u l=34.9u
-XCbh bias_high gnd cap_cmim w=18u l=18u
-XCbl bias_low gnd cap_cmim w=18u l=18u
+* Copy the on levels
+* Each divider is a gate's own with its driver held at the on level, for the replica switches.
+XRuh vcca up_on gnd rhigh w=0.5u l=9.19u
+XRul up_on gnd gnd rhigh w=0.5u l=5.51u
+XCuo up_on gnd cap_cmim w=18u l=18u
+XRdh vcca down_on gnd rhigh w=0.5u l=15.31u
+XRdv vdd down_on gnd rhigh w=0.5u l=5.51u
+XRdl down_on gnd gnd rhigh w=0.5u l=22.98u
+XCdo down_on gnd cap_cmim w=18u l=18u
 
 * Copy the branch at one third
 XMdr rdown icp gnd gnd sg13_hv_nmos w=144u l=2u ng=12 $ 100 uA
-XSdr vrep down_bias_high rdown gnd sg13_hv_nmos w=13.3u l=0.45u $ down_bias_high is the on level
+XSdr vrep down_on rdown gnd sg13_hv_nmos w=13.3u l=0.45u
 XMur rup gate_up vcca vcca sg13_hv_pmos w=160u l=1u ng=10 $ one third of XMup
-XSur vrep bias_low rup rup sg13_hv_pmos w=13.3u l=0.45u $ bias_low is close to the on level
+XSur vrep up_on rup rup sg13_hv_pmos w=13.3u l=0.45u
 Cvrep_wire vrep gnd 3f
+
+* Sense out through a low-pass
+* A long pulse into the filter moves out by about 0.5 V within the cycle, and the servo fed from out directly
+* turned that into a 25 to 45% error of the up current, so the servo and the idle buffer see out through 20 ns.
+XRsense out out_sense gnd rhigh w=0.5u l=7.35u $ 20 kohm
+XCsense out_sense gnd cap_cmim w=25.8u l=25.8u $ 1 pF
 
 * Servo up to down
 * The Miller capacitor splits the poles of the amplifier and the replica PMOS, which gains about 40 dB on its own.
-XAservo vrep out gate_up icp pbias vcca gnd pump_amp units=3
+XAservo vrep out_sense gate_up icp pbias vcca gnd pump_amp units=3
 XCmiller gate_up vrep cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * Hold the idle branch at out
-XAbuf out vbuf vbuf icp pbias vcca gnd pump_amp units=6
-XCvb vbuf gnd cap_cmim w=25.8u l=25.8u $ 1 pF holds vbuf through a pulse
+* At a long up or down duty it carries most of the idle current of the other side, so each tail takes 167 uA.
+XAbuf out_sense vbuf vbuf icp pbias vcca gnd pump_amp units=20
+XCvb vbuf gnd cap_cmim w=47u l=47u $ 3.3 pF keeps the bandwidth that units=6 had with 1 pF
 Cvbuf_wire vbuf gnd 5f
 
 * Preset the filter

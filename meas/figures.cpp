@@ -63,6 +63,18 @@ double checked_settling(const Table& table, const std::vector<PhaseSample>& samp
     return settled;
 }
 
+// Find the phase error of largest magnitude from a time on
+const PhaseSample& largest_error(const std::vector<PhaseSample>& samples, double from)
+{
+    const PhaseSample* peak = nullptr;
+    for (const auto& sample : samples)
+        if (sample.time >= from && (!peak || std::fabs(sample.error) > std::fabs(peak->error)))
+            peak = &sample;
+    if (!peak)
+        throw MeasError("no paired ref and fb edges after " + nanoseconds(from));
+    return *peak;
+}
+
 // Form the difference of a differential pair
 std::vector<double> difference(const Table& table, const std::string& signal,
                                const std::optional<std::string>& minus)
@@ -101,6 +113,9 @@ LockFigures measure_lock(const Table& table, const LockSetup& setup)
     LockFigures figures{};
     figures.phase_error = mean_phase_error(samples, tail_from, table.end());
     figures.settle = checked_settling(table, samples, setup.start, figures.phase_error) - setup.start;
+    const PhaseSample& peak = largest_error(samples, setup.start);
+    figures.peak_phase = peak.error;
+    figures.peak_time = peak.time - setup.start;
 
     // Scale the fb frequency to the oscillator
     auto fb_edges = crossings(table.time, table.column(setup.fb), setup.threshold, Slope::rising);
@@ -129,14 +144,9 @@ StepFigures measure_step(const Table& table, const StepSetup& setup)
     // Find the peak phase error after the step
     auto samples = phase_samples(table, setup.ref, setup.fb, setup.threshold);
     StepFigures figures{};
-    const PhaseSample* peak = nullptr;
-    for (const auto& sample : samples)
-        if (sample.time >= setup.at && (!peak || std::fabs(sample.error) > std::fabs(peak->error)))
-            peak = &sample;
-    if (!peak)
-        throw MeasError("no paired ref and fb edges after the step");
-    figures.peak_phase = peak->error;
-    figures.peak_time = peak->time - setup.at;
+    const PhaseSample& peak = largest_error(samples, setup.at);
+    figures.peak_phase = peak.error;
+    figures.peak_time = peak.time - setup.at;
 
     // Time the resettling to the final value
     double final_error = mean_phase_error(samples, tail_from, table.end());
@@ -191,29 +201,147 @@ InlockFigures measure_inlock(const Table& table, const InlockSetup& setup)
     figures.initial_phase = paired->error;
     figures.final_phase = samples.back().error;
 
+    if (!setup.supplies.empty())
+        figures.power = supply_power(table, setup.supplies, ref_after.front(), ref_after.back());
+    if (!setup.vtune)
+        return figures;
+
     // Compare vtune at the end with the first ref period
-    const auto& vtune = table.column(setup.vtune);
+    const auto& vtune = table.column(*setup.vtune);
     std::size_t last_edge = ref_after.size() - 1;
     double early = time_average(table.time, vtune, ref_after[0], ref_after[1]);
     double late = time_average(table.time, vtune, ref_after[last_edge - 2], ref_after[last_edge]);
-    figures.vtune_change = late - early;
+    double change = late - early;
+    figures.vtune_change = change;
 
     // Refuse a run too close to lock to show the sign
     if (std::fabs(figures.initial_phase) < sign_phase_floor)
         throw MeasError("initial phase error of " + picoseconds(figures.initial_phase) + " is under " +
                         picoseconds(sign_phase_floor) + ", so the run does not test the correction sign");
-    if (std::fabs(figures.vtune_change) < sign_vtune_floor)
-        throw MeasError("vtune change of " + millivolts(figures.vtune_change) + " is under " +
-                        millivolts(sign_vtune_floor) + ", so the run does not test the correction sign");
+    if (std::fabs(change) < sign_vtune_floor)
+        throw MeasError("vtune change of " + millivolts(change) + " is under " + millivolts(sign_vtune_floor) +
+                        ", so the run does not test the correction sign");
 
     // A lagging fb must raise vtune, since a higher vtune gives a higher frequency
-    bool raised = figures.vtune_change > 0.0;
+    bool raised = change > 0.0;
     bool lagging = figures.initial_phase > 0.0;
     figures.correction_sign = raised == lagging ? 1 : -1;
-
-    if (!setup.supplies.empty())
-        figures.power = supply_power(table, setup.supplies, ref_after.front(), ref_after.back());
     return figures;
+}
+
+namespace {
+
+RunCorrection measure_run_correction(const Table& table, const CorrectionSetup& setup)
+{
+    check_inside(table, setup.start, table.end(), "correction window");
+
+    // Number the ref periods from the first edge after the start
+    auto ref_edges = crossings(table.time, table.column(setup.ref), setup.threshold, Slope::rising);
+    auto fb_edges = crossings(table.time, table.column(setup.fb), setup.threshold, Slope::rising);
+    auto ref_after = edges_between(ref_edges, setup.start, table.end());
+    std::size_t needed = correction_last_cycle + 1;
+    if (ref_after.size() < needed)
+        throw MeasError(table.path + ": " + setup.ref + " has " + std::to_string(ref_after.size()) +
+                        " rising crossings after " + nanoseconds(setup.start) + ", at least " +
+                        std::to_string(needed) + " are needed to reach the end of cycle " +
+                        std::to_string(correction_last_cycle));
+
+    auto samples = pair_edges(ref_edges, fb_edges);
+    auto paired = std::lower_bound(samples.begin(), samples.end(), setup.start,
+                                   [](const PhaseSample& sample, double t) { return sample.time < t; });
+    if (paired == samples.end())
+        throw MeasError(table.path + ": no paired ref and fb edges after the start time");
+
+    // Average the node over the first and last cycles of the span
+    const auto& node = table.column(setup.node);
+    auto cycle_mean = [&](int cycle) {
+        std::size_t begin = static_cast<std::size_t>(cycle - 1);
+        return time_average(table.time, node, ref_after[begin], ref_after[begin + 1]);
+    };
+    return {paired->error, cycle_mean(correction_last_cycle) - cycle_mean(correction_first_cycle)};
+}
+
+}  // namespace
+
+CorrectionFigures measure_correction(const Table& lagging, const Table& leading, const CorrectionSetup& setup)
+{
+    CorrectionFigures figures{};
+    figures.lagging = measure_run_correction(lagging, setup);
+    figures.leading = measure_run_correction(leading, setup);
+
+    // Refuse runs whose start phases do not differ in the stated order
+    double separation = figures.lagging.initial_phase - figures.leading.initial_phase;
+    if (separation < sign_phase_floor)
+        throw MeasError("the lagging run starts " + picoseconds(separation) + " later than the leading run, at least " +
+                        picoseconds(sign_phase_floor) + " are needed to test the correction sign");
+
+    figures.difference = figures.lagging.rise - figures.leading.rise;
+    if (std::fabs(figures.difference) < sign_vtune_floor)
+        throw MeasError("the two runs move " + setup.node + " by " + millivolts(figures.difference) +
+                        " apart, under " + millivolts(sign_vtune_floor) + ", so they do not test the correction sign");
+
+    // The later fb must charge the filter more
+    figures.correction_sign = figures.difference > 0.0 ? 1 : -1;
+    return figures;
+}
+
+std::vector<Cycle> measure_cycles(const Table& table, const CycleSetup& setup)
+{
+    check_inside(table, setup.start, table.end(), "cycle window");
+    auto ref_edges = crossings(table.time, table.column(setup.ref), setup.threshold, Slope::rising);
+    auto fb_edges = crossings(table.time, table.column(setup.fb), setup.threshold, Slope::rising);
+    auto tank_edges = crossings(table.time, difference(table, setup.tank, setup.tank_minus), 0.0, Slope::rising);
+    auto divider_edges =
+        crossings(table.time, difference(table, setup.divider, setup.divider_minus), 0.0, Slope::rising);
+    auto samples = pair_edges(ref_edges, fb_edges);
+    auto first_ref = std::lower_bound(ref_edges.begin(), ref_edges.end(), setup.start);
+
+    // Take a pulse width as the area of a logic pulse over its full level
+    double logic_high = 2.0 * setup.threshold;
+    auto pulse_width = [&](const std::string& name, double from) {
+        double to = std::min(from + 2e-9, table.end());
+        from = std::max(from, table.start());
+        return time_average(table.time, table.column(name), from, to) * (to - from) / logic_high;
+    };
+
+    std::vector<Cycle> cycles;
+    for (const auto& sample : samples) {
+        if (sample.time < setup.start)
+            continue;
+        double fb_edge = sample.time + sample.error;
+        // Number the cycle by its ref edge, counted from the first after the start
+        Cycle cycle{};
+        cycle.number = static_cast<int>(std::lower_bound(first_ref, ref_edges.end(), sample.time) - first_ref) + 1;
+        cycle.ref_edge = sample.time;
+        cycle.phase_error = sample.error;
+
+        // Count the tank over the fb period that ends at this edge
+        auto previous = std::lower_bound(fb_edges.begin(), fb_edges.end(), fb_edge);
+        double from = previous == fb_edges.begin() ? setup.start : std::max(setup.start, *(previous - 1));
+        auto tank = edges_between(tank_edges, from, fb_edge);
+        if (tank.size() < 2)
+            throw MeasError("fewer than two tank crossings in the fb period ending at " + nanoseconds(fb_edge));
+        cycle.tank_frequency = edge_frequency(tank);
+
+        // Time the converter from the last divider crossing
+        auto divider = std::lower_bound(divider_edges.begin(), divider_edges.end(), fb_edge);
+        if (divider == divider_edges.begin())
+            throw MeasError("no divider crossing before the fb edge at " + nanoseconds(fb_edge));
+        cycle.converter_delay = fb_edge - *(divider - 1);
+
+        // Integrate the detector outputs from just before the earlier edge
+        double pulse_from = std::min(sample.time, fb_edge) - 0.5e-9;
+        if (setup.up)
+            cycle.up_width = pulse_width(*setup.up, pulse_from);
+        if (setup.dn)
+            cycle.dn_width = pulse_width(*setup.dn, pulse_from);
+        if (setup.node)
+            cycle.node = value_at(table.time, table.column(*setup.node), sample.time);
+        cycles.push_back(cycle);
+    }
+    if (cycles.empty())
+        throw MeasError("no paired ref and fb edges after " + nanoseconds(setup.start));
+    return cycles;
 }
 
 double measure_edge(const Table& table, const std::string& signal, double threshold, double after,

@@ -18,11 +18,17 @@ const char* const usage_text =
     "               [--supply NAME:VOLTS ...] [--tail NS]\n"
     "  pllmeas step FILE --ref NAME --fb NAME --threshold V --at NS [--vtune NAME] [--tail NS]\n"
     "  pllmeas inlock FILE --ref NAME --fb NAME --threshold V --start NS --tank NAME\n"
-    "                 --tank-minus NAME --vtune NAME [--supply NAME:VOLTS ...]\n"
+    "                 --tank-minus NAME [--vtune NAME] [--supply NAME:VOLTS ...]\n"
+    "  pllmeas correction LAGGING LEADING --ref NAME --fb NAME --threshold V --start NS\n"
+    "                     --node NAME\n"
+    "  pllmeas cycles FILE --ref NAME --fb NAME --threshold V --start NS --tank NAME\n"
+    "                 --tank-minus NAME --divider NAME --divider-minus NAME [--up NAME]\n"
+    "                 [--dn NAME] [--node NAME]\n"
     "  pllmeas edge FILE --signal NAME --threshold V --after NS [--falling]\n"
     "  pllmeas freq FILE --signal NAME [--minus NAME] --from NS --to NS [--threshold V]\n"
     "\n"
-    "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
+    "FILE, LAGGING and LEADING are ngspice wrdata output written with wr_singlescale\n"
+    "and wr_vecnames.\n"
     "A NAME is a vector of the header. A bare node name also finds v(NAME), and a\n"
     "bare supply name finds i(NAME) or NAME#branch. --tail defaults to 100 ns and\n"
     "--threshold of freq to 0 V.\n";
@@ -36,7 +42,7 @@ enum class Kind { value, list, flag };
 
 struct Arguments {
     std::string command;
-    std::string file;
+    std::vector<std::string> files;
     std::map<std::string, std::vector<std::string>> values;
     std::set<std::string> flags;
 
@@ -77,16 +83,18 @@ struct Arguments {
     }
 };
 
-Arguments parse_arguments(int argc, char** argv, const std::map<std::string, Kind>& options)
+Arguments parse_arguments(int argc, char** argv, const std::map<std::string, Kind>& options,
+                          std::size_t file_count = 1)
 {
     Arguments arguments;
     arguments.command = argv[1];
     for (int i = 2; i < argc; ++i) {
         std::string word = argv[i];
         if (word.rfind("--", 0) != 0) {
-            if (!arguments.file.empty())
-                throw UsageError("more than one FILE: " + arguments.file + " and " + word);
-            arguments.file = word;
+            if (arguments.files.size() == file_count)
+                throw UsageError(arguments.command + " takes " + std::to_string(file_count) +
+                                 (file_count == 1 ? " FILE" : " files") + ", '" + word + "' is one too many");
+            arguments.files.push_back(word);
             continue;
         }
 
@@ -108,8 +116,8 @@ Arguments parse_arguments(int argc, char** argv, const std::map<std::string, Kin
         slot.push_back(argv[++i]);
     }
 
-    if (arguments.file.empty())
-        throw UsageError(arguments.command + " needs a FILE");
+    if (arguments.files.size() < file_count)
+        throw UsageError(arguments.command + (file_count == 1 ? " needs a FILE" : " needs two files"));
     return arguments;
 }
 
@@ -152,10 +160,12 @@ int run_lock(int argc, char** argv)
         requests.push_back({*setup.vtune, Quantity::voltage});
     for (const auto& supply : setup.supplies)
         requests.push_back({supply.current, Quantity::current});
-    Table table = read_table(arguments.file, requests);
+    Table table = read_table(arguments.files.front(), requests);
 
     LockFigures figures = measure_lock(table, setup);
     print("settle_ns", figures.settle * 1e9, 3);
+    print("peak_phase_ps", figures.peak_phase * 1e12, 3);
+    print("peak_time_ns", figures.peak_time * 1e9, 3);
     print("phase_error_ps", figures.phase_error * 1e12, 3);
     print("freq_ghz", figures.frequency * 1e-9, 6);
     if (figures.vtune)
@@ -183,7 +193,7 @@ int run_step(int argc, char** argv)
     std::vector<ColumnRequest> requests{{setup.ref, Quantity::voltage}, {setup.fb, Quantity::voltage}};
     if (setup.vtune)
         requests.push_back({*setup.vtune, Quantity::voltage});
-    Table table = read_table(arguments.file, requests);
+    Table table = read_table(arguments.files.front(), requests);
 
     StepFigures figures = measure_step(table, setup);
     print("peak_phase_ps", figures.peak_phase * 1e12, 3);
@@ -207,7 +217,7 @@ int run_inlock(int argc, char** argv)
     setup.start = arguments.number("start") * 1e-9;
     setup.tank = arguments.text("tank");
     setup.tank_minus = arguments.text("tank-minus");
-    setup.vtune = arguments.text("vtune");
+    setup.vtune = arguments.optional_text("vtune");
     if (arguments.has("supply"))
         for (const auto& word : arguments.values.at("supply"))
             setup.supplies.push_back(parse_supply(word));
@@ -215,20 +225,101 @@ int run_inlock(int argc, char** argv)
     std::vector<ColumnRequest> requests{{setup.ref, Quantity::voltage},
                                         {setup.fb, Quantity::voltage},
                                         {setup.tank, Quantity::voltage},
-                                        {setup.tank_minus, Quantity::voltage},
-                                        {setup.vtune, Quantity::voltage}};
+                                        {setup.tank_minus, Quantity::voltage}};
+    if (setup.vtune)
+        requests.push_back({*setup.vtune, Quantity::voltage});
     for (const auto& supply : setup.supplies)
         requests.push_back({supply.current, Quantity::current});
-    Table table = read_table(arguments.file, requests);
+    Table table = read_table(arguments.files.front(), requests);
 
     InlockFigures figures = measure_inlock(table, setup);
     print("count", figures.count, 3);
     print("initial_phase_ps", figures.initial_phase * 1e12, 3);
     print("final_phase_ps", figures.final_phase * 1e12, 3);
-    print("vtune_change_v", figures.vtune_change, 6);
-    std::printf("correction_sign = %+d\n", figures.correction_sign);
+    if (figures.vtune_change)
+        print("vtune_change_v", *figures.vtune_change, 6);
+    if (figures.correction_sign)
+        std::printf("correction_sign = %+d\n", *figures.correction_sign);
     if (figures.power)
         print("power_mw", *figures.power * 1e3, 4);
+    return 0;
+}
+
+int run_correction(int argc, char** argv)
+{
+    auto arguments = parse_arguments(argc, argv,
+                                     {{"ref", Kind::value}, {"fb", Kind::value}, {"threshold", Kind::value},
+                                      {"start", Kind::value}, {"node", Kind::value}},
+                                     2);
+    CorrectionSetup setup;
+    setup.ref = arguments.text("ref");
+    setup.fb = arguments.text("fb");
+    setup.threshold = arguments.number("threshold");
+    setup.start = arguments.number("start") * 1e-9;
+    setup.node = arguments.text("node");
+
+    std::vector<ColumnRequest> requests{{setup.ref, Quantity::voltage},
+                                        {setup.fb, Quantity::voltage},
+                                        {setup.node, Quantity::voltage}};
+    Table lagging = read_table(arguments.files[0], requests);
+    Table leading = read_table(arguments.files[1], requests);
+
+    CorrectionFigures figures = measure_correction(lagging, leading, setup);
+    print("lagging_phase_ps", figures.lagging.initial_phase * 1e12, 3);
+    print("leading_phase_ps", figures.leading.initial_phase * 1e12, 3);
+    print("lagging_rise_v", figures.lagging.rise, 6);
+    print("leading_rise_v", figures.leading.rise, 6);
+    print("correction_v", figures.difference, 6);
+    std::printf("correction_sign = %+d\n", figures.correction_sign);
+    return 0;
+}
+
+int run_cycles(int argc, char** argv)
+{
+    auto arguments = parse_arguments(argc, argv,
+                                     {{"ref", Kind::value}, {"fb", Kind::value}, {"threshold", Kind::value},
+                                      {"start", Kind::value}, {"tank", Kind::value}, {"tank-minus", Kind::value},
+                                      {"divider", Kind::value}, {"divider-minus", Kind::value},
+                                      {"up", Kind::value}, {"dn", Kind::value}, {"node", Kind::value}});
+    CycleSetup setup;
+    setup.ref = arguments.text("ref");
+    setup.fb = arguments.text("fb");
+    setup.threshold = arguments.number("threshold");
+    setup.start = arguments.number("start") * 1e-9;
+    setup.tank = arguments.text("tank");
+    setup.tank_minus = arguments.text("tank-minus");
+    setup.divider = arguments.text("divider");
+    setup.divider_minus = arguments.text("divider-minus");
+    setup.up = arguments.optional_text("up");
+    setup.dn = arguments.optional_text("dn");
+    setup.node = arguments.optional_text("node");
+    if (setup.threshold <= 0.0)
+        throw UsageError("--threshold must be positive, it is half the logic level");
+
+    std::vector<ColumnRequest> requests{{setup.ref, Quantity::voltage},     {setup.fb, Quantity::voltage},
+                                        {setup.tank, Quantity::voltage},    {setup.tank_minus, Quantity::voltage},
+                                        {setup.divider, Quantity::voltage}, {setup.divider_minus, Quantity::voltage}};
+    for (const auto& name : {setup.up, setup.dn, setup.node})
+        if (name)
+            requests.push_back({*name, Quantity::voltage});
+    Table table = read_table(arguments.files.front(), requests);
+
+    // Print one row a cycle, with a dash for a column not asked for
+    auto optional = [](const std::optional<double>& value, double scale, int decimals) {
+        char text[32];
+        if (value)
+            std::snprintf(text, sizeof text, "%.*f", decimals, *value * scale);
+        else
+            std::snprintf(text, sizeof text, "-");
+        return std::string(text);
+    };
+    std::printf("%5s %10s %9s %10s %9s %8s %8s %10s\n", "cycle", "ref_ns", "phase_ps", "tank_ghz", "delay_ps",
+                "up_ps", "dn_ps", "node_v");
+    for (const auto& cycle : measure_cycles(table, setup))
+        std::printf("%5d %10.4f %9.3f %10.5f %9.3f %8s %8s %10s\n", cycle.number, cycle.ref_edge * 1e9,
+                    cycle.phase_error * 1e12, cycle.tank_frequency * 1e-9, cycle.converter_delay * 1e12,
+                    optional(cycle.up_width, 1e12, 2).c_str(), optional(cycle.dn_width, 1e12, 2).c_str(),
+                    optional(cycle.node, 1.0, 6).c_str());
     return 0;
 }
 
@@ -242,7 +333,7 @@ int run_edge(int argc, char** argv)
     double after = arguments.number("after") * 1e-9;
     Slope slope = arguments.flags.count("falling") ? Slope::falling : Slope::rising;
 
-    Table table = read_table(arguments.file, {{signal, Quantity::voltage}});
+    Table table = read_table(arguments.files.front(), {{signal, Quantity::voltage}});
     print("edge_ns", measure_edge(table, signal, threshold, after, slope) * 1e9, 4);
     return 0;
 }
@@ -261,7 +352,7 @@ int run_freq(int argc, char** argv)
     std::vector<ColumnRequest> requests{{signal, Quantity::voltage}};
     if (minus)
         requests.push_back({*minus, Quantity::voltage});
-    Table table = read_table(arguments.file, requests);
+    Table table = read_table(arguments.files.front(), requests);
     print("freq_ghz", measure_frequency(table, signal, minus, from, to, threshold) * 1e-9, 6);
     return 0;
 }
@@ -288,6 +379,10 @@ int main(int argc, char** argv)
             return run_step(argc, argv);
         if (command == "inlock")
             return run_inlock(argc, argv);
+        if (command == "correction")
+            return run_correction(argc, argv);
+        if (command == "cycles")
+            return run_cycles(argc, argv);
         if (command == "edge")
             return run_edge(argc, argv);
         if (command == "freq")

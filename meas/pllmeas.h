@@ -16,6 +16,8 @@ constexpr double hold_after_settle = 300e-9;
 constexpr double step_baseline = 50e-9;
 constexpr double sign_phase_floor = 5e-12;
 constexpr double sign_vtune_floor = 0.1e-3;
+constexpr int correction_first_cycle = 2;
+constexpr int correction_last_cycle = 9;
 
 // Bad input or a measurement that cannot be made
 class MeasError : public std::runtime_error {
@@ -82,6 +84,8 @@ struct LockSetup {
 
 struct LockFigures {
     double settle;
+    double peak_phase;
+    double peak_time;
     double phase_error;
     double frequency;
     std::optional<double> vtune;
@@ -111,7 +115,7 @@ struct InlockSetup {
     double start = 0.0;
     std::string tank;
     std::string tank_minus;
-    std::string vtune;
+    std::optional<std::string> vtune;
     std::vector<Supply> supplies;
 };
 
@@ -119,14 +123,61 @@ struct InlockFigures {
     double count;
     double initial_phase;
     double final_phase;
-    double vtune_change;
-    int correction_sign;
+    std::optional<double> vtune_change;
+    std::optional<int> correction_sign;
     std::optional<double> power;
+};
+
+struct CorrectionSetup {
+    std::string ref;
+    std::string fb;
+    double threshold = 0.0;
+    double start = 0.0;
+    std::string node;
+};
+
+struct RunCorrection {
+    double initial_phase;
+    double rise;
+};
+
+struct CorrectionFigures {
+    RunCorrection lagging;
+    RunCorrection leading;
+    double difference;
+    int correction_sign;
 };
 
 LockFigures measure_lock(const Table& table, const LockSetup& setup);
 StepFigures measure_step(const Table& table, const StepSetup& setup);
 InlockFigures measure_inlock(const Table& table, const InlockSetup& setup);
+struct CycleSetup {
+    std::string ref;
+    std::string fb;
+    double threshold = 0.0;
+    double start = 0.0;
+    std::string tank;
+    std::string tank_minus;
+    std::string divider;
+    std::string divider_minus;
+    std::optional<std::string> up;
+    std::optional<std::string> dn;
+    std::optional<std::string> node;
+};
+
+struct Cycle {
+    int number;
+    double ref_edge;
+    double phase_error;
+    double tank_frequency;
+    double converter_delay;
+    std::optional<double> up_width;
+    std::optional<double> dn_width;
+    std::optional<double> node;
+};
+
+std::vector<Cycle> measure_cycles(const Table& table, const CycleSetup& setup);
+CorrectionFigures measure_correction(const Table& lagging, const Table& leading, const CorrectionSetup& setup);
 double measure_edge(const Table& table, const std::string& signal, double threshold, double after,
                     Slope slope);
 double measure_frequency(const Table& table, const std::string& signal,

@@ -366,6 +366,11 @@ void test_lock_lagging()
     Run run = run_pllmeas(lock_arguments(path, 0));
     check_runs("lock", run);
     check_near("settle_ns", figure(run, "settle_ns"), 100 * std::log(20.0), 1.0);
+
+    // The first ref edge comes before any fb edge, so the peak is at the second
+    const double first_paired = ref_first + ref_period;
+    check_near("peak_phase_ps at the first paired edge", figure(run, "peak_phase_ps"), phase(first_paired) / ps, 0.05);
+    check_near("peak_time_ns", figure(run, "peak_time_ns"), first_paired / ns, 0.01);
     check_near("phase_error_ps", figure(run, "phase_error_ps"), 3.0, 0.5);
     check_near("freq_ghz", figure(run, "freq_ghz"), 16.0, 1e-4);
 
@@ -382,7 +387,22 @@ void test_lock_leading()
     Run run = run_pllmeas(lock_arguments(path, 20));
     check_runs("lock", run);
     check_near("settle_ns", figure(run, "settle_ns"), 100 * std::log(20.0) - 20, 1.0);
+    check_near("peak_phase_ps, first ref edge after the start", figure(run, "peak_phase_ps"),
+               phase(20.5 * ns) / ps, 0.05);
+    check_near("peak_time_ns from the start", figure(run, "peak_time_ns"), 0.5, 0.01);
     check_near("phase_error_ps", figure(run, "phase_error_ps"), -3.0, 0.5);
+}
+
+void test_lock_late_peak()
+{
+    begin_case("lock, the largest phase error well after the start");
+    const double peak = 500.5 * ns;
+    auto phase = [=](double t) { return 40 * ps * std::exp(-t / (50 * ns)) + 3 * ps + bump(t, peak, 20 * ns, -120 * ps); };
+    auto path = write_loop("lock_late_peak", 1200 * ns, phase);
+    Run run = run_pllmeas(lock_arguments(path, 10));
+    check_runs("lock", run);
+    check_near("peak_phase_ps with its sign", figure(run, "peak_phase_ps"), phase(peak) / ps, 0.05);
+    check_near("peak_time_ns from the start", figure(run, "peak_time_ns"), (peak - 10 * ns) / ns, 0.01);
 }
 
 void test_lock_last_excursion(const std::string& name, const std::string& file_name,
@@ -550,6 +570,156 @@ void test_inlock_bad_input()
     check_fails("no --tank option", arguments, "needs --tank");
 }
 
+void test_inlock_without_vtune()
+{
+    begin_case("inlock, count and power without --vtune");
+    auto path = write_inlock("inlock_no_vtune", inlock_end, 16e9, phase_ramp(1 * ps, 1 * ps), vtune_ramp(0.0));
+    auto arguments = inlock_arguments(path, inlock_start / ns);
+    arguments.erase(arguments.end() - 2, arguments.end());
+    for (const char* extra : {"--supply", "vdd:1.2", "--supply", "vcca:2.5"})
+        arguments.push_back(extra);
+    Run run = run_pllmeas(arguments);
+    check_runs("inlock", run);
+    check_near("count", figure(run, "count"), 32.0, 0.01);
+    check_near("power_mw", figure(run, "power_mw"), 68.0, 0.005);
+    check(!figure(run, "correction_sign") && !figure(run, "vtune_change_v"), "no sign without --vtune",
+          run.out.find("correction_sign") == std::string::npos ? "none printed" : "printed");
+}
+
+// Correction cases
+//
+// Cycle 2 runs from the ref edge at 4.5 ns to the one at 6.5 ns and cycle 9
+// from 18.5 to 20.5 ns, so a node rising at a steady rate moves by 14 ns of
+// that rate between their means.
+std::string write_correction_run(const std::string& name, double initial, double rise)
+{
+    auto [ref, fb] = loop_clocks(inlock_end, phase_ramp(initial, initial / 2));
+
+    // Add a ripple on the node that repeats every ref period
+    auto node = [ref, rise](double t) { return 1.1 + rise * (t - 5.5 * ns) / (14 * ns) + ref.at(t) / 100.0; };
+    std::vector<Column> columns{
+        {"v(ref)", [ref](double t) { return ref.at(t); }},
+        {"v(fb)", [fb](double t) { return fb.at(t); }},
+        {"v(zero)", node},
+    };
+    std::string path = folder + "/" + name + ".txt";
+    write_wrdata(path, loop_grid(inlock_end, ref, {&ref, &fb}, 1 * ps), columns);
+    return path;
+}
+
+std::vector<std::string> correction_arguments(const std::string& lagging, const std::string& leading, double start)
+{
+    return {"correction", lagging, leading, "--ref", "ref", "--fb", "fb", "--threshold", "0.6",
+            "--start", std::to_string(start), "--node", "zero"};
+}
+
+void test_correction(const std::string& name, const std::string& file_name, double lagging_rise,
+                     double leading_rise, int sign)
+{
+    begin_case("correction, " + name);
+    auto lagging = write_correction_run(file_name + "_lagging", 30 * ps, lagging_rise);
+    auto leading = write_correction_run(file_name + "_leading", -70 * ps, leading_rise);
+    Run run = run_pllmeas(correction_arguments(lagging, leading, inlock_start / ns));
+    check_runs("correction", run);
+    check_near("lagging_phase_ps", figure(run, "lagging_phase_ps"), 30.0, 0.5);
+    check_near("leading_phase_ps", figure(run, "leading_phase_ps"), -70.0, 0.5);
+    check_near("lagging_rise_v", figure(run, "lagging_rise_v"), lagging_rise, 2e-6);
+    check_near("leading_rise_v", figure(run, "leading_rise_v"), leading_rise, 2e-6);
+    check_near("correction_v", figure(run, "correction_v"), lagging_rise - leading_rise, 2e-6);
+    check_near("correction_sign", figure(run, "correction_sign"), sign, 0.0);
+}
+
+void test_correction_bad_input()
+{
+    begin_case("correction, runs that cannot show the sign fail");
+    auto lagging = write_correction_run("correction_bad_lagging", 30 * ps, 0.012);
+    auto leading = write_correction_run("correction_bad_leading", -70 * ps, 0.004);
+    auto level = write_correction_run("correction_bad_level", -70 * ps, 0.01205);
+    check_runs("unaltered pair", run_pllmeas(correction_arguments(lagging, leading, inlock_start / ns)));
+    check_fails("files in the wrong order", correction_arguments(leading, lagging, inlock_start / ns),
+                "later than the leading run");
+    check_fails("rises 0.05 mV apart", correction_arguments(lagging, level, inlock_start / ns), "apart");
+    check_fails("nine ref edges after the start", correction_arguments(lagging, leading, 6), "at least 10");
+
+    auto arguments = correction_arguments(lagging, leading, inlock_start / ns);
+    arguments.erase(arguments.begin() + 2);
+    check_fails("one file", arguments, "needs two files");
+    arguments = correction_arguments(lagging, leading, inlock_start / ns);
+    arguments.insert(arguments.begin() + 3, leading);
+    check_fails("three files", arguments, "one too many");
+    arguments = correction_arguments(lagging, leading, inlock_start / ns);
+    arguments.back() = "v(nosuch)";
+    check_fails("missing node column", arguments, "nosuch");
+}
+
+// Cycle cases
+void test_cycles()
+{
+    // The divider output crosses 150 ps before each fb edge, up is high for 100 ps
+    // from each ref edge and dn for 60 ps from each fb edge.
+    begin_case("cycles, tank frequency, converter delay, pulse widths and node");
+    const double lag = 20 * ps;
+    const double delay = 150 * ps;
+    auto [ref, fb] = loop_clocks(inlock_end, [=](double) { return lag; });
+    auto rising = ref_edges(inlock_end);
+    std::vector<double> fb_rising;
+    for (double edge : rising)
+        fb_rising.push_back(edge + lag);
+    Pwl up = clock_wave(rising, 100 * ps);
+    Pwl dn = clock_wave(fb_rising, 60 * ps);
+    auto swing = [](double t) { return 0.15 * std::sin(2 * pi * 15.9e9 * t + pi); };
+    auto divided = [=](double t) { return 0.16 * std::sin(2 * pi * (t - ref_first - lag + delay) / ref_period); };
+    std::vector<Column> columns{
+        {"v(ref)", [ref = ref](double t) { return ref.at(t); }},
+        {"v(fb)", [fb = fb](double t) { return fb.at(t); }},
+        {"v(tank_p)", [swing](double t) { return 2.5 + swing(t); }},
+        {"v(tank_n)", [swing](double t) { return 2.5 - swing(t); }},
+        {"v(div_p)", [divided](double t) { return 2.35 + divided(t); }},
+        {"v(div_n)", [divided](double t) { return 2.35 - divided(t); }},
+        {"v(up)", [up](double t) { return up.at(t); }},
+        {"v(dn)", [dn](double t) { return dn.at(t); }},
+        {"v(zero)", [](double t) { return 1.1 + 1e6 * t; }},
+    };
+    std::string path = folder + "/cycles.txt";
+    write_wrdata(path, loop_grid(inlock_end, ref, {&ref, &fb, &up, &dn}, 1 * ps), columns);
+
+    std::vector<std::string> arguments{"cycles", path, "--ref", "ref", "--fb", "fb", "--threshold", "0.6",
+                                       "--start", "2", "--tank", "tank_p", "--tank-minus", "tank_n",
+                                       "--divider", "div_p", "--divider-minus", "div_n",
+                                       "--up", "up", "--dn", "dn", "--node", "zero"};
+    Run run = run_pllmeas(arguments);
+    check_runs("cycles", run);
+
+    // Read the rows after the header
+    std::istringstream lines(run.out);
+    std::string line;
+    std::getline(lines, line);
+    int rows = 0;
+    bool all_near = true;
+    std::string worst;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        double number, ref_ns, phase_ps, tank_ghz, delay_ps, up_ps, dn_ps, node_v;
+        fields >> number >> ref_ns >> phase_ps >> tank_ghz >> delay_ps >> up_ps >> dn_ps >> node_v;
+        ++rows;
+        bool near = fields && number == rows && std::fabs(phase_ps - 20) < 0.5 && std::fabs(tank_ghz - 15.9) < 0.01 &&
+                    std::fabs(delay_ps - 150) < 0.5 && std::fabs(up_ps - 100) < 0.5 && std::fabs(dn_ps - 60) < 0.5 &&
+                    std::fabs(node_v - (1.1 + ref_ns * 1e-3)) < 1e-5;
+        if (!near && worst.empty())
+            worst = line;
+        all_near = all_near && near;
+    }
+    check(rows == 11, "one row for each ref edge from 2.5 to 22.5 ns, numbered from 1", std::to_string(rows) + " rows");
+    check(all_near, "every row within tolerance", worst.empty() ? "all rows" : worst);
+
+    arguments.resize(arguments.size() - 6);
+    run = run_pllmeas(arguments);
+    check_runs("cycles without the optional columns", run);
+    check(run.out.find(" - ") != std::string::npos, "dashes for the columns not asked for", "");
+    arguments.erase(arguments.begin() + 14, arguments.begin() + 16);
+    check_fails("no --divider option", arguments, "needs --divider");
+}
+
 // Edge and frequency cases
 void test_edge()
 {
@@ -713,6 +883,7 @@ int main(int argc, char** argv)
     test_lock_last_excursion("small excursion early, the largest one last", "lock_late", [](double t) {
         return 40 * ps * std::exp(-t / (50 * ns)) + 3 * ps + bump(t, 500 * ns, 20 * ns, 120 * ps);
     });
+    test_lock_late_peak();
     test_lock_power();
     test_lock_hold_rule();
 
@@ -728,6 +899,13 @@ int main(int argc, char** argv)
     test_inlock_sign("fb lagging 50 ps, vtune falling", "inlock_lagging_falling", 50, 80, -0.02, -1);
     test_inlock_power();
     test_inlock_bad_input();
+    test_inlock_without_vtune();
+
+    test_correction("lagging run charges more", "correction_plus", 0.012, 0.004, 1);
+    test_correction("leading run charges more", "correction_minus", -0.003, 0.006, -1);
+    test_correction_bad_input();
+
+    test_cycles();
 
     test_edge();
     test_freq();

@@ -1,0 +1,546 @@
+#!/usr/bin/env bash
+# pll16g loop model bench
+set -euo pipefail
+shopt -s inherit_errexit
+
+root=$(pwd)
+model="$root/build/bin/pllmodel"
+run="${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}"
+corner="${SIGNOFF_CORNER:?}"
+vdd="${SIGNOFF_VDD:?}"
+vcca="${SIGNOFF_VCCA:?}"
+corner_temp="${SIGNOFF_TEMP:?}"
+mode="${MODEL_MODE:-model}"
+params="$run/params.txt"
+
+case "$mode" in
+  model|loop) ;;
+  *) echo "model: unknown MODEL_MODE $mode (model or loop)" >&2; exit 1 ;;
+esac
+[ -x "$model" ] || { echo "model: $model is missing, run make first" >&2; exit 1; }
+command -v ngspice >/dev/null || { echo "model: ngspice is not installed" >&2; exit 1; }
+
+# stage the decks and their includes in a folder of their own
+# The loop run stages its decks in the run folder itself, so these stay apart from its files.
+work="$run/blocks"
+mkdir -p "$work"
+cd "$work"
+sed "s|\$PDK_ROOT/\$PDK|$PDK_ROOT/ihp-sg13g2|g" "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" > .spiceinit
+cp "${SIGNOFF_HEADER:?}" header.spice
+cp "${SIGNOFF_NETLIST:?}" cells.spice
+cp "$root/circuits/pll16g.sp" .
+for deck in model_vco model_window model_divider model_pump model_detector; do
+  cp "$root/benches/$deck.sp" .
+done
+bench_start=$SECONDS
+
+# run one deck and keep its log under a name
+simulate() {
+  local deck=$1 name=$2
+  echo "model: $name run at $corner" >&2
+  local start=$SECONDS
+  if ! ngspice -b "$deck" > "$name.log" 2>&1; then
+    echo "model: ngspice failed in the $name run, see $work/$name.log" >&2
+    exit 1
+  fi
+  if grep -qE "^Error|[Ss]imulation interrupted|[Tt]imestep too small|doAnalyses: " "$name.log"; then
+    echo "model: ngspice reported an error in the $name run, see $work/$name.log" >&2
+    exit 1
+  fi
+  echo "model: $name run took $((SECONDS - start)) s" >&2
+}
+
+# read one figure that a deck printed as "name = number", and fail when it is missing
+figure() {
+  local key=$1 file=$2 value
+  value=$(awk -v key="$key" '$1 == key && $2 == "=" { value = $3; found = 1 } END { if (!found) exit 1; print value }' "$file") || {
+    echo "model: no $key in $work/$file" >&2; exit 1; }
+  awk -v x="$value" 'BEGIN { exit !(x == x + 0 && x - x == 0) }' || {
+    echo "model: $key in $work/$file is not a number: $value" >&2; exit 1; }
+  printf '%s\n' "$value"
+}
+
+# report a stage's run time
+stage_done() {
+  echo "model: stage $1 took $(( SECONDS - $2 )) s" >&2
+}
+
+# derive every code from code 0 and the bank bits
+# Each bit adds its change of 1/f^2 against code 0 at 1.15 V. The bits add less in the low bands than
+# they do alone, by up to 50 MHz at code 31, and the shortfall moves with vtune. So each bit's share
+# scales as 1 + a f^2 with the band's own frequency, where a is fitted to code 31 at each end of the
+# tuning range and taken linear in vtune between them.
+derive_codes() {
+  local temp=$1 log=$2
+  awk -v temp="$temp" '
+    function inverse_square(v,   i) {
+      for (i = 1; i < count; i++) if (v >= grid[i] - 1e-9 && v <= grid[i + 1] + 1e-9)
+        return base[i] + (base[i + 1] - base[i]) * (v - grid[i]) / (grid[i + 1] - grid[i])
+      return -1
+    }
+    function derived(code, v, a,   x, f, b, sum, step) {
+      x = inverse_square(v)
+      f = 1 / sqrt(x)
+      for (step = 0; step < 40; step++) {
+        sum = 0
+        for (b = 0; b < 5; b++) if (int(code / 2 ^ b) % 2) sum += bit[b] * (1 + a * f * f) / (1 + a * bit_f[b] * bit_f[b])
+        f = 1 / sqrt(x + sum)
+      }
+      return f
+    }
+    function scaling(v) { return a_low + (a_high - a_low) * (v - grid[1]) / (grid[count] - grid[1]) }
+    function fit(v, target,   low, high, middle, step) {
+      low = -2e-21; high = 2e-20
+      if ((derived(31, v, low) - target) * (derived(31, v, high) - target) > 0) {
+        print "model: no bank scaling fits code 31 at " v " V, " temp " C" > "/dev/stderr"; exit 1 }
+      for (step = 0; step < 80; step++) {
+        middle = (low + high) / 2
+        if ((derived(31, v, low) - target) * (derived(31, v, middle) - target) > 0) low = middle; else high = middle
+      }
+      return (low + high) / 2
+    }
+    $1 == "vco_failed" { print "model: no oscillation at code " $2 ", " $3 " V, " temp " C" > "/dev/stderr"; failed = 1 }
+    $1 == "vco_point" { n++; code[n] = $2; tune[n] = $3; freq[n] = $4 }
+    END {
+      if (failed || n == 0) exit 1
+      count = 0
+      for (i = 1; i <= n; i++) if (code[i] == 0) { count++; grid[count] = tune[i]; base[count] = 1 / freq[i] ^ 2 }
+      if (count < 2) { print "model: too few code 0 points at " temp " C" > "/dev/stderr"; exit 1 }
+      reference = inverse_square(1.15)
+      for (i = 1; i <= n; i++) {
+        for (b = 0; b < 5; b++) if (code[i] == 2 ^ b && tune[i] == 1.15) { bit[b] = 1 / freq[i] ^ 2 - reference; bit_f[b] = freq[i]; found[b] = 1; used[i] = 1 }
+        if (code[i] == 31 && tune[i] == grid[1]) { full_low = freq[i]; used[i] = 1 }
+        if (code[i] == 31 && tune[i] == grid[count]) { full_high = freq[i]; used[i] = 1 }
+      }
+      for (b = 0; b < 5; b++) if (!found[b]) { print "model: bank bit " b " was not measured at " temp " C" > "/dev/stderr"; exit 1 }
+      if (!full_low || !full_high) { print "model: code 31 was not measured at both ends at " temp " C" > "/dev/stderr"; exit 1 }
+      a_low = fit(grid[1], full_low)
+      a_high = fit(grid[count], full_high)
+
+      # check the derivation against the direct runs
+      worst = 0; checks = 0
+      for (i = 1; i <= n; i++) {
+        if (code[i] == 0 || used[i]) continue
+        estimate = derived(code[i], tune[i], scaling(tune[i]))
+        error = (estimate - freq[i]) / 1e6
+        if (error < 0) error = -error
+        printf "model: %s C, code %d at %s V: measured %.1f MHz, derived %.1f MHz\n", temp, code[i], tune[i], freq[i] / 1e6, estimate / 1e6 > "/dev/stderr"
+        if (error > worst) worst = error
+        checks++
+      }
+      if (checks == 0) { print "model: no check points at " temp " C" > "/dev/stderr"; exit 1 }
+      printf "derive_error %s %.3f\n", temp, worst
+      for (c = 0; c < 32; c++) for (i = 1; i <= count; i++) printf "vco %s %d %s %.6e\n", temp, c, grid[i], derived(c, grid[i], scaling(grid[i]))
+    }' "$log"
+}
+
+# Oscillator against code, vtune and temperature
+# One process for each temperature, run one after another beside the block runs below, the nearest
+# to the corner's own first. A later .temp in the deck overrides the header's.
+run_oscillator() {
+  local temp
+  for temp in "$@"; do
+    echo ".temp $temp" > temperature.spice
+    simulate model_vco.sp "vco_${temp}"
+    derive_codes "$temp" "vco_${temp}.log" > "vco_${temp}.part" || {
+      echo "model: the oscillator points at $temp C are incomplete, see $work/vco_${temp}.log" >&2; exit 1; }
+    mv "vco_${temp}.part" "vco_${temp}.txt"
+  done
+}
+
+# stop the oscillator runs if the bench ends first
+stop_oscillator() {
+  if [ -n "${oscillator_pid:-}" ] && kill -0 "$oscillator_pid" 2>/dev/null; then
+    pkill -P "$oscillator_pid" 2>/dev/null || true
+    kill "$oscillator_pid" 2>/dev/null || true
+  fi
+}
+
+if [ "$mode" = model ]; then
+  oscillator_start=$SECONDS
+  first_temp=$(awk -v t="$corner_temp" 'BEGIN { split("-40 27 125", list, " "); best = 1
+    for (i = 2; i <= 3; i++) if ((list[i] - t) ^ 2 < (list[best] - t) ^ 2) best = i; print list[best] }')
+  temperatures=("$first_temp")
+  for temp in -40 27 125; do [ "$temp" = "$first_temp" ] || temperatures+=("$temp"); done
+  rm -f vco_*.txt vco_*.part
+  run_oscillator "${temperatures[@]}" &
+  oscillator_pid=$!
+  trap stop_oscillator EXIT
+fi
+
+# Filter
+# Each device of loop_filter is copied from the netlist into a deck of its own nodes, so the kit gives
+# its value at this corner. Resistors are read at 10 mV across them and capacitors at 1 MHz, both with
+# the non-ground pins at 1.15 V, where vtune sits near lock.
+stage_start=$SECONDS
+awk '
+  /^\.subckt[ \t]+loop_filter[ \t]/ { inside = 1; next }
+  inside && /^\.ends/ { inside = 0; next }
+  inside { sub(/[ \t]+[$;].*/, "") }
+  inside && /^\+/ { line = line " " substr($0, 2); next }
+  inside && /^[^*]/ && NF > 0 { if (line != "") print line; line = $0; next }
+  END { if (line != "") print line }
+' cells.spice > filter_devices.txt
+[ -s filter_devices.txt ] || { echo "model: no loop_filter subcircuit in the netlist" >&2; exit 1; }
+
+# name each device's role from its nodes: ports in, vtune, gnd and one inner node
+awk '
+  function role(kind, a, b,   pair) {
+    pair = (a < b) ? a "," b : b "," a
+    if (kind == "r" && pair == "in,zero") return "r1"
+    if (kind == "r" && pair == "in,vtune") return "r3"
+    if (kind == "c" && pair == "gnd,zero") return "c1"
+    if (kind == "c" && pair == "gnd,in") return "c2"
+    if (kind == "c" && pair == "gnd,vtune") return "c3"
+    return ""
+  }
+  {
+    name = tolower($1); first = substr(name, 1, 1)
+    if (first == "x") {
+      model = ""; for (i = 2; i <= NF; i++) if ($i !~ /=/) model = tolower($i)
+      if (model ~ /^(rppd|rhigh|rsil)$/) kind = "r"; else if (model ~ /^cap_/) kind = "c"; else kind = ""
+      a = $2; b = $3
+    } else if (first == "r" || first == "c") { kind = first; a = $2; b = $3 }
+    else kind = ""
+    if (kind == "") { print "model: loop_filter device " $1 " is neither a resistor nor a capacitor" > "/dev/stderr"; exit 1 }
+    r = role(kind, a, b)
+    if (r == "") { print "model: loop_filter device " $1 " sits where the filter has no element" > "/dev/stderr"; exit 1 }
+    print r, kind, $0
+  }' filter_devices.txt > filter_roles.txt
+
+# write a deck with every device between a driven pin and its own return
+awk '
+  BEGIN {
+    print "pll16g filter devices at the corner"
+    print ".include header.spice"
+  }
+  {
+    role = $1; kind = $2; $1 = ""; $2 = ""; $0 = $0
+    k = NR; drive = ""; back = ""
+    for (i = 2; i <= 3; i++) {
+      if ($i == "gnd") $i = "0"
+      else if (drive == "") { drive = "drive" k; $i = drive }
+      else { back = "return" k; $i = back }
+    }
+    for (i = 4; i <= NF; i++) if ($i == "gnd") $i = "0"
+    $1 = $1 "_" k
+    print $0
+    bias = (back == "") ? 1.15 : 0.01
+    print "vdrive" k, drive, (back == "") ? "0" : back, "dc", bias, "ac 1"
+    if (back != "") print "vreturn" k, back, "0 1.15"
+    devices[k] = role " " kind " " bias
+  }
+  END {
+    print ".control"
+    print "set num_threads=1"
+    print "op"
+    for (k = 1; k <= NR; k++) {
+      split(devices[k], part, " ")
+      if (part[2] == "r") { print "let value = -" part[3] "/i(vdrive" k ")"; print "echo \"filter_device " part[1] " $&value\"" }
+    }
+    print "ac lin 1 1meg 1meg"
+    for (k = 1; k <= NR; k++) {
+      split(devices[k], part, " ")
+      if (part[2] == "c") { print "let value = imag(-i(vdrive" k "))/(2*pi*1e6)"; print "echo \"filter_device " part[1] " $&value\"" }
+    }
+    print ".endc"
+    print ".end"
+  }' filter_roles.txt > model_filter.sp
+simulate model_filter.sp filter
+
+# sum each role of the filter and check that all five are there
+read -r filter_r1 filter_c1 filter_c2 filter_r3 filter_c3 < <(awk '
+  $1 == "filter_device" { sum[$2] += $3; seen[$2] = 1 }
+  END {
+    split("r1 c1 c2 r3 c3", roles, " ")
+    for (i = 1; i <= 5; i++) if (!seen[roles[i]] || !(sum[roles[i]] > 0)) { print "model: no value for filter element " roles[i] > "/dev/stderr"; exit 1 }
+    printf "%.6g %.6g %.6g %.6g %.6g\n", sum["r1"], sum["c1"], sum["c2"], sum["r3"], sum["c3"]
+  }' filter.log)
+echo "model: filter R1 $filter_r1 ohm, C1 $filter_c1 F, C2 $filter_c2 F, R3 $filter_r3 ohm, C3 $filter_c3 F" >&2
+stage_done filter "$stage_start"
+
+# Window, preset and tuning load
+stage_start=$SECONDS
+simulate model_window.sp window
+vpreset=$(figure vpreset_v window.log)
+tune_load=$(figure tune_load_f window.log)
+window_high=$(figure window_high_v window.log)
+window_high_release=$(figure window_high_release_v window.log)
+window_low=$(figure window_low_v window.log)
+window_low_release=$(figure window_low_release_v window.log)
+window_hysteresis=$(awk -v hs="$window_high" -v hc="$window_high_release" -v ls="$window_low" -v lc="$window_low_release" \
+  'BEGIN { printf "%.6g", ((hs - hc) + (lc - ls)) / 2 }')
+echo "model: vpreset $vpreset V, window $window_low to $window_high V, hysteresis $window_hysteresis V" >&2
+stage_done window "$stage_start"
+
+# Divider chain delay
+# The band nearest 16.0 GHz at the preset voltage, from the derived rows nearest this corner's
+# temperature, so this run waits for those; the loop run takes the loop's starting band.
+stage_start=$SECONDS
+if [ "$mode" = model ]; then
+  while [ ! -s "vco_${first_temp}.txt" ]; do
+    if ! kill -0 "$oscillator_pid" 2>/dev/null && [ ! -s "vco_${first_temp}.txt" ]; then
+      echo "model: the oscillator runs stopped before the rows at $first_temp C" >&2
+      exit 1
+    fi
+    sleep 2
+  done
+  divider_code=$(awk -v v="$vpreset" '
+    $1 == "vco" {
+      d = $4 - v; if (d < 0) d = -d
+      if (!($3 in nearest) || d < nearest[$3]) { nearest[$3] = d; frequency[$3] = $5 }
+    }
+    END {
+      best = -1
+      for (c in frequency) { d = frequency[c] - 16e9; if (d < 0) d = -d; if (best < 0 || d < best) { best = d; code = c } }
+      if (best < 0) exit 1
+      print code
+    }' "vco_${first_temp}.txt") || { echo "model: no oscillator rows at $first_temp C" >&2; exit 1; }
+else
+  divider_code=${LOOP_CODE:-16}
+fi
+
+# write the bank bits, the tuning voltage and a start with every divider latch set
+# A symmetric start lets each latch resolve on numerical noise. The converter's coupling capacitors
+# start at the charge of the set state, because they settle with a 13 ns time constant.
+{ for bit in 0 1 2 3 4; do echo ".param bit$bit=$(( (divider_code >> bit) & 1 ))"; done
+  echo ".param tune=$vpreset"
+  awk -v v="$vcca" -v low="$vdd" 'BEGIN {
+    printf ".ic v(xoscillator.tank_p)=%.4f v(xoscillator.tank_n)=%.4f\n", v + 0.04, v - 0.04
+    split("xdiv16.master xdiv8.master xdiv32.xfirst.master xdiv32.xsecond.master xdiv32.xthird.master", masters, " ")
+    split("div8 div4 xdiv32.half xdiv32.quarter", outputs, " ")
+    for (stage = 1; stage <= 5; stage++)
+      printf ".ic v(xoscillator.%s_p)=%.4f v(xoscillator.%s_n)=%.4f\n", masters[stage], v, masters[stage], v - 0.3
+    for (stage = 1; stage <= 4; stage++)
+      printf ".ic v(xoscillator.%s_p)=%.4f v(xoscillator.%s_n)=%.4f\n", outputs[stage], v, outputs[stage], v - 0.3
+    printf ".ic v(div32_p)=%.4f v(div32_n)=%.4f\n", v, v - 0.3
+    printf ".ic v(xc2c.gate_p)=%.4f v(xc2c.gate_n)=%.4f\n", 0.8 * low + 0.15, 0.8 * low - 0.15
+  }'
+} > divider_params.spice
+simulate model_divider.sp divider
+div32_high=$(figure div32_high_v divider.log)
+div32_low=$(figure div32_low_v divider.log)
+
+# trace the last fb edge back to the tank edge that started it
+# Every stage toggles on a falling edge of its input, so each step back takes the last falling crossing
+# of the stage before. The divider output's plateaus and its slope at the crossing shape the drive
+# of the detector run.
+read -r divider_delay c2c_delay div_half sharpness < <(awk '
+  NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
+  {
+    t = $1; samples++; sample_t[samples] = t; sample_d[samples] = $(column["divided"])
+    for (s = 1; s <= 7; s++) {
+      name = (s == 1) ? "tank" : (s == 2) ? "div8" : (s == 3) ? "div4" : (s == 4) ? "half" : (s == 5) ? "quarter" : (s == 6) ? "divided" : "fb_centred"
+      x = $(column[name])
+      if (samples > 1) {
+        if (previous[s] < 0 && x >= 0) { rises[s]++; rise_at[s, rises[s]] = last_t + (t - last_t) * previous[s] / (previous[s] - x) }
+        if (previous[s] >= 0 && x < 0) { falls[s]++; fall_at[s, falls[s]] = last_t + (t - last_t) * previous[s] / (previous[s] - x) }
+      }
+      previous[s] = x
+    }
+    last_t = t
+  }
+  function last_before(kind, s, limit,   k, found) {
+    found = -1
+    if (kind == "rise") { for (k = 1; k <= rises[s]; k++) if (rise_at[s, k] < limit) found = rise_at[s, k] }
+    else { for (k = 1; k <= falls[s]; k++) if (fall_at[s, k] < limit) found = fall_at[s, k] }
+    return found
+  }
+  END {
+    if (rises[7] < 1) exit 1
+    fb = rise_at[7, rises[7]]
+    edge = last_before("rise", 6, fb)
+    if (edge < 0 || fb - edge > 1e-9) exit 1
+    divided = edge
+    for (s = 5; s >= 1; s--) { edge = last_before("fall", s, edge); if (edge < 0) exit 1 }
+
+    # plateaus 0.3 to 0.8 ns either side of the divider crossing, and the slope 8 ps either side
+    for (k = 1; k <= samples; k++) {
+      offset = sample_t[k] - divided
+      if (offset > 0.3e-9 && offset < 0.8e-9) { high_sum += sample_d[k]; high_count++ }
+      if (offset < -0.3e-9 && offset > -0.8e-9) { low_sum += sample_d[k]; low_count++ }
+      if (offset <= -8e-12) before = k
+      if (offset >= 8e-12 && !after) after = k
+    }
+    if (!high_count || !low_count || !before || !after) exit 1
+    half = (high_sum / high_count - low_sum / low_count) / 4
+    slope = (sample_d[after] - sample_d[before]) / (sample_t[after] - sample_t[before])
+    sharp = slope / (2 * half * 2 * 3.14159265 * 500e6)
+    if (!(half > 0) || sharp < 1) exit 1
+    printf "%.6e %.6e %.5f %.4f\n", fb - edge, fb - divided, half, sharp
+  }' divider.data) || { echo "model: the fb edge could not be traced back to the tank, see $work/divider.data" >&2; exit 1; }
+echo "model: code $divider_code, divider delay $divider_delay s, converter $c2c_delay s" >&2
+stage_done divider "$stage_start"
+
+# Detector and pump near lock
+# fb comes through the real converter from a drive with the divider's measured levels and edge.
+stage_start=$SECONDS
+div_centre=$(awk -v h="$div32_high" -v l="$div32_low" 'BEGIN { printf "%.5f", (h + l) / 2 }')
+{ echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$vpreset settle=150n"
+  echo ".csparam supply=$vdd"
+  echo ".csparam settle=150e-9"
+  echo ".csparam c2c_delay=$c2c_delay"
+} > detector_params.spice
+simulate model_detector.sp detector
+pump_gain=$(figure pump_gain_a detector.log)
+pump_offset=$(figure pump_offset_s detector.log)
+pump_drift=$(figure pump_drift_c detector.log)
+pfd_overlap=$(figure pfd_overlap_s detector.log)
+pfd_blind=$(figure pfd_blind_s detector.log)
+echo "model: pump gain $pump_gain A, offset $pump_offset s, overlap $pfd_overlap s, blind $pfd_blind s" >&2
+
+# hold the figures to a settled pump: 2 fC a cycle over the last 50 ns, about 5 ps of phase
+# A ten-cycle reading near the null scatters by about 1 fC, so a tighter bound would judge that scatter.
+if awk -v d="$pump_drift" 'BEGIN { exit !(d > 2e-15 || d < -2e-15) }'; then
+  echo "model: the net charge near lock still moved by $pump_drift C a cycle at the end of settling" >&2
+  exit 1
+fi
+stage_done detector "$stage_start"
+
+# Pump currents and charge against duty
+stage_start=$SECONDS
+{ echo ".param hold=$vpreset"
+  echo ".csparam supply=$vdd"
+  echo ".csparam hold_level=$vpreset"
+  echo ".csparam overlap=$pfd_overlap"
+  echo ".csparam pump_stop=160e-9"
+  echo ".csparam duty_runs=$([ "$mode" = model ] && echo 1 || echo 0)"
+} > pump_params.spice
+simulate model_pump.sp pump
+grep '^pump_current ' pump.log > pump_current.txt || true
+grep '^pump_duty ' pump.log > pump_duty.txt || true
+[ "$(wc -l < pump_current.txt)" -eq 18 ] || { echo "model: the pump run gave $(wc -l < pump_current.txt) of 18 current points" >&2; exit 1; }
+duty_points=$([ "$mode" = model ] && echo 6 || echo 0)
+[ "$(wc -l < pump_duty.txt)" -eq "$duty_points" ] || { echo "model: the pump run gave $(wc -l < pump_duty.txt) of $duty_points duty points" >&2; exit 1; }
+awk -v v="$vpreset" '
+  { d = $2 - v; if (d < 0) d = -d; if (best == "" || d < best) { best = d; up = $3; down = $4 } }
+  END { if (!(up > 30e-6 && down > 30e-6)) { print "model: the pump gives " up " A up and " down " A down with static inputs near " v " V" > "/dev/stderr"; exit 1 } }' pump_current.txt
+duty_drift=$(awk '{ d = $5; if (d < 0) d = -d; if (d > worst) worst = d } END { printf "%.4g", worst + 0 }' pump_duty.txt)
+
+# hold the duty points to a settled pump: 2 fC or 2% a cycle over the last 40 ns
+awk '{ q = $4 < 0 ? -$4 : $4; d = $5 < 0 ? -$5 : $5; if (d > 2e-15 && d > 0.02 * q) { print "model: the " $2 " charge at duty " $3 " still moved by " $5 " C a cycle" > "/dev/stderr"; bad = 1 } }
+  END { exit bad }' pump_duty.txt
+stage_done pump "$stage_start"
+
+# Collect the oscillator rows
+if [ "$mode" = model ]; then
+  wait "$oscillator_pid" || { echo "model: an oscillator run failed" >&2; exit 1; }
+  : > vco_rows.txt
+  for temp in -40 27 125; do grep '^vco ' "vco_${temp}.txt" >> vco_rows.txt; done
+  derive_error=$(awk '$1 == "derive_error" && $3 > worst { worst = $3 } END { printf "%.3f", worst }' vco_-40.txt vco_27.txt vco_125.txt)
+  echo "model: worst derivation error $derive_error MHz" >&2
+  if awk -v e="$derive_error" 'BEGIN { exit !(e > 15) }'; then
+    echo "model: the derived codes miss the direct runs by $derive_error MHz, more than 15" >&2
+    exit 1
+  fi
+  stage_done oscillator "$oscillator_start"
+fi
+
+# Closed-loop runs on transistors
+# The loop run stages its own decks in the run folder and prints its figures, which pass through.
+if [ "$mode" = loop ]; then
+  stage_start=$SECONDS
+  rm -f "$run/fit_points.txt" "$run/step_start.txt"
+  cd "$root"
+  bash benches/loop.sh | tee "$work/loop_figures.txt"
+  cd "$work"
+  [ -s "$run/fit_points.txt" ] || { echo "model: the loop run left no fit_points.txt" >&2; exit 1; }
+  [ -s "$run/step_start.txt" ] || { echo "model: the loop run left no step_start.txt" >&2; exit 1; }
+
+  # keep the codes that the fits measured at two tuning voltages or more, as the model needs
+  awk 'NF == 0 || /^#/ { next } $1 == "vco" && NF == 5 { n++; line[n] = $0; key[n] = $2 " " $3; count[$2 " " $3]++; next } { bad = 1 }
+    END { if (bad) exit 1; for (i = 1; i <= n; i++) if (count[key[i]] >= 2) print line[i] }' "$run/fit_points.txt" > vco_rows.txt || {
+    echo "model: fit_points.txt holds a line that is not a vco row" >&2; exit 1; }
+  stage_done loop "$stage_start"
+fi
+
+# Parameter file
+{ echo "# pll16g loop model parameters at corner $corner, written by benches/model.sh ($mode run)"
+  echo "corner $corner"
+  echo "temperature_c $corner_temp"
+  echo "filter_r1_ohm $filter_r1"
+  echo "filter_c1_f $filter_c1"
+  echo "filter_c2_f $filter_c2"
+  echo "filter_r3_ohm $filter_r3"
+  echo "filter_c3_f $filter_c3"
+  echo "tune_load_f $tune_load"
+  cat vco_rows.txt
+  awk '{ print "pump_current", $2, $3, $4 }' pump_current.txt
+  awk '{ print "pump_duty", $2, $3, $4 }' pump_duty.txt
+  echo "pump_gain_a $pump_gain"
+  echo "pump_offset_s $pump_offset"
+  echo "pfd_overlap_s $pfd_overlap"
+  echo "pfd_blind_s $pfd_blind"
+  echo "divider_delay_s $divider_delay"
+  echo "vpreset_v $vpreset"
+  echo "window_low_v $window_low"
+  echo "window_high_v $window_high"
+  echo "window_hysteresis_v $window_hysteresis"
+  echo "vtune_min_v 0.3"
+  echo "vtune_max_v 2.0"
+} > "$params"
+echo "model: wrote $params" >&2
+
+# Block figures
+awk -v r1="$filter_r1" -v c1="$filter_c1" -v c2="$filter_c2" -v r3="$filter_r3" -v c3="$filter_c3" -v load="$tune_load" \
+  -v gain="$pump_gain" -v offset="$pump_offset" -v drift="$pump_drift" -v duty_drift="$duty_drift" \
+  -v overlap="$pfd_overlap" -v blind="$pfd_blind" -v divider="$divider_delay" -v c2c="$c2c_delay" \
+  -v preset="$vpreset" -v low="$window_low" -v high="$window_high" -v hysteresis="$window_hysteresis" 'BEGIN {
+  printf "filter_r1_kohm = %.4f\nfilter_c1_pf = %.4f\nfilter_c2_pf = %.4f\nfilter_r3_kohm = %.4f\nfilter_c3_pf = %.4f\n", r1 / 1e3, c1 * 1e12, c2 * 1e12, r3 / 1e3, c3 * 1e12
+  printf "tune_load_pf = %.4f\n", load * 1e12
+  printf "pump_gain_ua = %.2f\npump_offset_ps = %.2f\npump_drift_fc = %.3f\npump_duty_drift_fc = %.3f\n", gain * 1e6, offset * 1e12, drift * 1e15, duty_drift * 1e15
+  printf "pfd_overlap_ps = %.1f\npfd_blind_ps = %.1f\ndivider_delay_ps = %.1f\nc2c_delay_ps = %.1f\n", overlap * 1e12, blind * 1e12, divider * 1e12, c2c * 1e12
+  printf "vpreset_v = %.4f\nwindow_low_v = %.4f\nwindow_high_v = %.4f\nwindow_hysteresis_mv = %.2f\n", preset, low, high, hysteresis * 1e3
+}'
+
+# Loop model rows
+if [ "$mode" = model ]; then
+  echo "derive_error_mhz = $derive_error"
+  echo "divider_code = $divider_code"
+  stage_start=$SECONDS
+  "$model" "$params" rows > model_rows.txt || { echo "model: pllmodel rows failed on $params" >&2; exit 1; }
+  grep -E '^[A-Za-z0-9_]+ = ' model_rows.txt || { echo "model: pllmodel rows printed no figures" >&2; exit 1; }
+  stage_done rows "$stage_start"
+  echo "model: bench took $((SECONDS - bench_start)) s" >&2
+  exit 0
+fi
+
+# Phase step on the model against the settling run
+# step_start.txt holds one "name value" line for each item of the settling run's start and result.
+read -r step_code step_vtune step_lag step_peak step_peak_time step_settle < <(awk '
+  /^#/ || NF == 0 { next }
+  { key = $1; number = ($2 == "=") ? $3 : $2; value[key] = number }
+  END {
+    split("code vtune_v lag_ps peak_ps peak_ns settle_ns", keys, " ")
+    for (i = 1; i <= 6; i++) {
+      if (!(keys[i] in value) || value[keys[i]] != value[keys[i]] + 0) { print "model: step_start.txt has no number for " keys[i] > "/dev/stderr"; exit 1 }
+      printf "%s%s", value[keys[i]], (i < 6 ? " " : "\n")
+    }
+  }' "$run/step_start.txt")
+awk -v code="$step_code" '$3 == code { n++ } END { exit !(n >= 2) }' vco_rows.txt || {
+  echo "model: the loop run's fits hold fewer than two points of code $step_code" >&2; exit 1; }
+step_stop=$(awk -v s="$step_settle" 'BEGIN { t = s + 300; printf "%d", (t > 1300 ? t : 1300) }')
+stage_start=$SECONDS
+"$model" "$params" step --code "$step_code" --vtune "$step_vtune" --lag-ps "$step_lag" --stop-ns "$step_stop" \
+  --out step_model.txt > step_figures.txt || { echo "model: pllmodel step failed on $params" >&2; exit 1; }
+model_peak=$(figure peak_ps step_figures.txt)
+model_peak_time=$(figure peak_ns step_figures.txt)
+model_settle=$(figure settle_ns step_figures.txt)
+stage_done step "$stage_start"
+# Each difference is taken against the transistor figure, but against no less than 10 ps for the peak
+# and one reference cycle for the times, because the peak often falls on the first comparison, at 0 ns.
+awk -v mp="$model_peak" -v mt="$model_peak_time" -v ms="$model_settle" -v tp="$step_peak" -v tt="$step_peak_time" -v ts="$step_settle" '
+  function error(model, transistor, floor,   base, e) {
+    base = transistor < 0 ? -transistor : transistor
+    if (base < floor) base = floor
+    e = (model - transistor) / base * 100
+    return e < 0 ? -e : e
+  }
+  BEGIN {
+    worst = error(mp, tp, 10)
+    if (error(mt, tt, 2) > worst) worst = error(mt, tt, 2)
+    if (error(ms, ts, 2) > worst) worst = error(ms, ts, 2)
+    printf "model_peak_ps = %.2f\nmodel_peak_ns = %.2f\nmodel_settle_ns = %.2f\n", mp, mt, ms
+    printf "step_error_pct = %.2f\n", worst
+  }'
+echo "model: bench took $((SECONDS - bench_start)) s" >&2

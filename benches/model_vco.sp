@@ -1,0 +1,110 @@
+pll16g oscillator points for the loop model
+
+* run setup from benches/model.sh
+.include header.spice
+.include cells.spice
+.include temperature.spice
+.param tune=1.15 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+
+* supplies
+vsupply vcca 0 {vcca}
+vlogic vdd 0 {vdd}
+
+* bias from the bias cell, with the outputs that no block here takes held at a receiver's level
+renable vdd pd_n 1k
+xbias pd_n ivco idiv16 ihold ihold ibuf ihold ihold ihold vref_lo vref_hi vpreset vcca 0 bias
+vhold ihold 0 1.0
+cwire_ivco ivco 0 20f
+cwire_idiv16 idiv16 0 20f
+cwire_ibuf ibuf 0 20f
+
+* held tuning voltage through the filter's output resistance
+vtune_source tune_drive 0 {tune}
+rtune tune_drive vtune 4k
+
+* bank code from the logic's 1.2 V levels
+vbit0 b0 0 {vdd*bit0}
+vbit1 b1 0 {vdd*bit1}
+vbit2 b2 0 {vdd*bit2}
+vbit3 b3 0 {vdd*bit3}
+vbit4 b4 0 {vdd*bit4}
+
+* oscillator
+xcoil tank_p tank_n vcca coil
+xcore tank_p tank_n vtune b0 b1 b2 b3 b4 ivco vcca 0 vco_core
+cwire_tank_p tank_p 0 6f
+cwire_tank_n tank_n 0 6f
+
+* tank loads: the 16 GHz divider into the next one's input estimate, and the buffer into 100 fF a side
+xdivider tank_p tank_n div8_p div8_n idiv16 vcca 0 cml_div2
+cdiv8_p div8_p 0 10f
+cdiv8_n div8_n 0 10f
+xbuffer tank_p tank_n out_p out_n ibuf vcca 0 buffer
+cout_p out_p 0 100f
+cout_n out_n 0 100f
+
+* start-up kick near the steady peak current
+.ic v(tank_p)={vcca+0.04} v(tank_n)={vcca-0.04}
+
+.options method=trap rshunt=1e10
+
+.control
+set num_threads=1
+
+* Point list
+* Code 0 over the tuning range, each bank bit alone at 1.15 V, code 31 at both ends of the range, then
+* codes that check the derivation.
+compose grid_tune values 0.3 0.47 0.64 0.81 0.98 1.15 1.32 1.49 1.66 1.83 2.0
+compose extra_code values 1 2 4 8 16 31 31 31 15 21 10
+compose extra_tune values 1.15 1.15 1.15 1.15 1.15 0.3 2.0 1.15 1.15 0.64 1.66
+let grid_count = length(grid_tune)
+let total = grid_count + length(extra_code)
+let codes = vector(total)*0
+let tunes = vector(total)*0
+let index = 0
+while index < total
+  if index < grid_count
+    let tunes[index] = grid_tune[index]
+  else
+    let codes[index] = extra_code[index - grid_count]
+    let tunes[index] = extra_tune[index - grid_count]
+  end
+  let index = index + 1
+end
+
+* Time ten periods after the start-up
+* The varactor gates settle within the first 0.3 ns, and the next 7 ns move the frequency by about 4 MHz.
+let point = 0
+while point < total
+  setplot const
+  let code = codes[point]
+  let tune = tunes[point]
+  alterparam tune = $&tune
+  let level = floor(code/1)%2
+  alterparam bit0 = $&level
+  let level = floor(code/2)%2
+  alterparam bit1 = $&level
+  let level = floor(code/4)%2
+  alterparam bit2 = $&level
+  let level = floor(code/8)%2
+  alterparam bit3 = $&level
+  let level = floor(code/16)%2
+  alterparam bit4 = $&level
+  reset
+  tran 1.25p 1.2n 0 1.25p
+  let differential = v(tank_p) - v(tank_n)
+  let first_rise = -1
+  let last_rise = -1
+  meas tran first_rise when differential=0 rise=4
+  meas tran last_rise when differential=0 rise=14
+  if first_rise > 0 & last_rise > first_rise
+    let frequency = 10/(last_rise - first_rise)
+    echo "vco_point $&code $&tune $&frequency"
+  else
+    echo "vco_failed $&code $&tune"
+  end
+  destroy all
+  let point = point + 1
+end
+.endc
+.end

@@ -1,0 +1,231 @@
+VCO Kvco bench
+
+* Supplies
+vsupply vcca 0 {vcca}
+vlogic vdd 0 {vdd}
+
+* Bias from the real bias cell, on its own supply
+* Its output is the bandgap voltage over an rppd resistor, which holds the varactor taps (ibias
+* times rppd) to the bandgap voltage. An ideal 100 uA source moved them 10% with the resistor corner.
+vbias_supply bias_vcca 0 {vcca}
+renable vdd pd_n 1k
+xbias pd_n ibias idiv ibias_unused ibias_unused ibuf ibias_unused ibias_unused ibias_unused vref_lo vref_hi vpreset bias_vcca 0 bias
+vhold ibias_unused 0 1.0
+cload_lo vref_lo 0 1p
+cload_hi vref_hi 0 1p
+cload_preset vpreset 0 1p
+
+* Tuning voltage through the loop filter resistance
+vtune_source tune_drive 0 1.15
+rtune tune_drive vtune 1k
+
+* Bank bits through 1 kOhm drivers
+vbit0 bit0_drive 0 0
+vbit1 bit1_drive 0 0
+vbit2 bit2_drive 0 0
+vbit3 bit3_drive 0 0
+vbit4 bit4_drive 0 0
+rbit0 bit0_drive b0 1k
+rbit1 bit1_drive b1 1k
+rbit2 bit2_drive b2 1k
+rbit3 bit3_drive b3 1k
+rbit4 bit4_drive b4 1k
+
+* Oscillator
+xcoil tank_p tank_n vcca coil
+xcore tank_p tank_n vtune b0 b1 b2 b3 b4 ibias vcca 0 vco_core
+
+* Tank loads as in the loop, on their own supply
+vload_supply load_vcca 0 {vcca}
+xdivider tank_p tank_n divided_p divided_n idiv load_vcca 0 cml_div2
+
+* Divider output, next stage estimated
+cdivided_p divided_p 0 10f
+cdivided_n divided_n 0 10f
+
+* Buffer output into its 100 fF load
+xbuffer tank_p tank_n out_p out_n ibuf load_vcca 0 buffer
+cout_p out_p 0 100f
+cout_n out_n 0 100f
+
+* Start-up kick
+* 40 mV on each side of the coil starts it near its steady peak current.
+.ic v(tank_p)={vcca+0.04} v(tank_n)={vcca-0.04}
+
+* Without rshunt and the tighter reltol, some slow-corner points stop in their first steps.
+.options num_threads=1 method=trap klu rshunt=1e9 reltol=1e-4
+
+.control
+set num_threads=1
+
+* Timing window
+* The 1.0 ns run leaves room for 8 periods after the 0.3 ns settle down to 13.8 GHz.
+let settle = 0.3n
+let stop = 1.0n
+let periods = 8
+
+* Results, made before the first tran so that they outlive each tran plot
+* A frequency of 0 has not been simulated yet, since a point that does not oscillate ends the run.
+let f_middle = vector(32)*0
+let sweep = vector(8)*0.17 + 0.555
+let f_sweep = vector(8)*0
+let amplitude_sweep = vector(8)*0
+let current_sweep = vector(8)*0
+let runs = 0
+let frequency = 0
+let peak = 0
+let current = 0
+let lock_code = -1
+let lock_vtune_v = 0
+let kvco_min_mhz_v = 1e6
+let kvco_max_mhz_v = 0
+
+* Point sequence
+* Stage 0 bisects for the lock code at 1.15 V, stage 1 sweeps vtune in that band.
+* The bisection keeps code low at or above 16.0 GHz and code high below it. Codes 0 and 31 are
+* taken as such until the bisection reaches them, and then simulated once to check.
+let stage = 0
+let low = 0
+let high = 31
+let code = 15
+let tune = 1.15
+let point = 0
+
+while stage < 2
+
+  * Set the bank code and the tuning voltage
+  let level = 1.2*(floor(code/1)%2)
+  alter vbit0 dc = $&level
+  let level = 1.2*(floor(code/2)%2)
+  alter vbit1 dc = $&level
+  let level = 1.2*(floor(code/4)%2)
+  alter vbit2 dc = $&level
+  let level = 1.2*(floor(code/8)%2)
+  alter vbit3 dc = $&level
+  let level = 1.2*(floor(code/16)%2)
+  alter vbit4 dc = $&level
+  alter vtune_source dc = $&tune
+
+  * Time 8 periods of the differential tank voltage
+  tran 0.1p $&stop 0 1.25p
+  let runs = runs + 1
+  let differential = v(tank_p) - v(tank_n)
+  let span = 0
+  meas tran span trig differential val=0 td=$&settle rise=1 targ differential val=0 td=$&settle rise=9
+  if span <= 0
+    echo "error: no oscillation measured at code $&code, $&tune V, so the run stops here"
+    quit 1
+  end
+  let frequency = periods/span/1e9
+  meas tran amplitude max differential from=$&settle to=$&stop
+  meas tran supply avg i(vsupply) from=$&settle to=$&stop
+  let peak = amplitude
+  let current = -supply*1e3
+  destroy all
+  echo "point $&runs: code $&code, $&tune V, $&frequency GHz"
+
+  * Narrow the search
+  if stage = 0
+    let f_middle[code] = frequency
+    if frequency >= 16.0
+      let low = code
+    else
+      let high = code
+    end
+    if high - low > 1
+      let code = floor((low + high)/2)
+    else
+      if f_middle[low] = 0
+        let code = low
+      else
+        if f_middle[high] = 0
+          let code = high
+        else
+
+          * End at once when 16.0 GHz lies outside the bank
+          let edge_frequency = f_middle[low]
+          if edge_frequency < 16.0
+            echo "error: code $&low gives $&edge_frequency GHz at 1.15 V, no band holds 16.0 GHz there"
+            quit 1
+          end
+          let edge_frequency = f_middle[high]
+          if edge_frequency >= 16.0
+            echo "error: code $&high gives $&edge_frequency GHz at 1.15 V, no band holds 16.0 GHz there"
+            quit 1
+          end
+
+          * Take the nearer of the two codes
+          let lock_code = high
+          if f_middle[low] - 16.0 < 16.0 - f_middle[high]
+            let lock_code = low
+          end
+          let stage = 1
+          let code = lock_code
+          let tune = sweep[0]
+        end
+      end
+    end
+
+  * Store the sweep point
+  else
+    let f_sweep[point] = frequency
+    let amplitude_sweep[point] = peak
+    let current_sweep[point] = current
+    let point = point + 1
+    if point < 8
+      let tune = sweep[point]
+    else
+      let stage = 2
+    end
+  end
+end
+
+* Kvco and lock voltage at the lock code
+echo "Kvco against vtune at code $&lock_code"
+echo "vtune_v kvco_mhz_v"
+let point = 0
+while point < 7
+  let next = point + 1
+  let kvco = (f_sweep[next] - f_sweep[point])/0.17*1e3
+  let centre = (sweep[next] + sweep[point])/2
+  echo "$&centre $&kvco"
+  let lower = f_sweep[point]
+  let upper = f_sweep[next]
+  if lower <= 16.0 & upper > 16.0
+    let lock_vtune_v = sweep[point] + 0.17*(16.0 - lower)/(upper - lower)
+  end
+  if kvco < kvco_min_mhz_v
+    let kvco_min_mhz_v = kvco
+  end
+  if kvco > kvco_max_mhz_v
+    let kvco_max_mhz_v = kvco
+  end
+  let point = point + 1
+end
+
+* Tank swing and core current at the sweep point nearest lock
+let nearest = floor((lock_vtune_v - 0.555)/0.17 + 0.5)
+if nearest < 0
+  let nearest = 0
+end
+if nearest > 7
+  let nearest = 7
+end
+let tank_peak_v = amplitude_sweep[nearest]
+let core_current_ma = current_sweep[nearest]
+
+* Figures
+echo "transients: $&runs"
+echo "kvco_min_mhz_v = $&kvco_min_mhz_v"
+echo "kvco_max_mhz_v = $&kvco_max_mhz_v"
+echo "lock_code = $&lock_code"
+echo "tank_peak_v = $&tank_peak_v"
+echo "core_current_ma = $&core_current_ma"
+if lock_vtune_v > 0
+  echo "lock_vtune_v = $&lock_vtune_v"
+else
+  echo "16.0 GHz lies outside 0.555 to 1.745 V at code $&lock_code, so no lock voltage is printed"
+end
+rusage totalcputime
+.endc
+.end

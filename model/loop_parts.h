@@ -1,0 +1,150 @@
+// Loop model parts
+#pragma once
+
+#include "loop_model.h"
+
+#include <array>
+#include <ostream>
+#include <vector>
+
+namespace pllmodel {
+
+// Loop constants
+constexpr double reference_hz = 500e6;
+constexpr double reference_period = 1.0 / reference_hz;
+constexpr double divide_ratio = 32.0;
+constexpr double pi = 3.14159265358979323846;
+constexpr int band_count = 32;
+
+// Parameter file writer, the inverse of read_parameters
+void write_parameters(std::ostream& out, const Parameters& parameters);
+
+// Monotone cubic through the points, straight beyond the ends
+class MonotoneCurve {
+public:
+    MonotoneCurve() = default;
+    MonotoneCurve(std::vector<double> x, std::vector<double> y);
+    double value(double x) const { return combine(basis(x)); }
+    double slope(double x) const;
+
+    // Weights of y[i], d[i], y[i+1] and d[i+1] at x, which curves on the same knots can share
+    struct Basis {
+        std::size_t index;
+        std::array<double, 4> weight;
+    };
+    Basis basis(double x) const;
+    double combine(const Basis& basis) const;
+    bool same_knots(const MonotoneCurve& other) const { return x_ == other.x_; }
+
+private:
+    std::size_t segment(double x) const;
+
+    std::vector<double> x_;
+    std::vector<double> y_;
+    std::vector<double> d_;
+};
+
+// f(code, vtune, T) from the vco rows
+class Oscillator {
+public:
+    explicit Oscillator(const Parameters& parameters);
+
+    bool has_code(int code) const;
+    double frequency(int code, double vtune, double temperature_c) const;
+    double slope(int code, double vtune, double temperature_c) const;
+
+    // Curves of one code combined at one temperature, for the event loop
+    struct Tuning {
+        std::array<const MonotoneCurve*, 3> curves{};
+        std::array<double, 3> weights{};
+        int count = 0;
+        bool shared_knots = false;
+        double value(double vtune) const;
+    };
+    Tuning tuning(int code, double temperature_c) const;
+
+private:
+    std::vector<double> temperatures_;
+    std::vector<std::vector<MonotoneCurve>> curves_;
+    std::vector<bool> shared_knots_;
+};
+
+// Pump currents against the voltage at the pump output
+class PumpTable {
+public:
+    explicit PumpTable(const Parameters& parameters);
+    double up(double volts) const;
+    double down(double volts) const;
+
+private:
+    static double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
+
+    std::vector<double> volts_;
+    std::vector<double> up_;
+    std::vector<double> down_;
+};
+
+// Third-order filter, solved exactly for a constant input current
+class LoopFilter {
+public:
+    enum Node { input = 0, zero = 1, tune = 2 };
+
+    // vtune(tau) = constant + linear tau + sum of amplitude exp(-rate tau)
+    struct Trajectory {
+        double constant = 0.0;
+        double linear = 0.0;
+        std::array<double, 3> amplitude{};
+        std::array<double, 3> rate{};
+        double vtune(double tau) const;
+    };
+
+    LoopFilter(const Parameters& parameters, double preset_ohm);
+
+    void set_all(double volts);
+    double voltage(Node node) const { return voltages_[node]; }
+
+    // current flows into the input node; preset ties it to vpreset through preset_ohm
+    Trajectory trajectory(double current, bool preset) const;
+    void advance(double tau, double current, bool preset);
+
+private:
+    struct Mode {
+        std::array<double, 3> rate{};
+        std::array<std::array<double, 3>, 3> vectors{};
+        std::array<double, 3> input_weight{};
+    };
+
+    std::array<double, 3> modal_start(const Mode& mode) const;
+    double source(double current, bool preset) const;
+
+    std::array<double, 3> root_capacitance_{};
+    Mode open_;
+    Mode preset_;
+    double preset_conductance_;
+    double vpreset_;
+    std::array<double, 3> voltages_{};
+};
+
+// Linearised loop
+struct ClosedLoop {
+    double bandwidth_hz;
+    double peaking_db;
+};
+
+ClosedLoop closed_loop(const Parameters& parameters, double kvco_hz_per_v);
+
+struct LoopPoint {
+    int code;
+    double temperature_c;
+    double vtune;
+    double kvco;
+};
+
+// Every band that reaches frequency with vtune inside [low, high]
+std::vector<LoopPoint> loop_points(const Oscillator& oscillator, double frequency, double temperature_c, double low,
+                                   double high);
+
+// Phase error of the linear loop after a start lag, at each reference rising edge
+std::vector<double> linear_step(const Parameters& parameters, double kvco_hz_per_v, double lag_s, int cycles);
+
+}  // namespace pllmodel

@@ -1,0 +1,346 @@
+// Loop model tests with known answers
+#include "loop_parts.h"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <string>
+#include <sys/wait.h>
+#include <vector>
+
+using namespace pllmodel;
+
+namespace {
+
+constexpr double ns = 1e-9;
+constexpr double ps = 1e-12;
+
+int passed = 0;
+int failed = 0;
+std::string pllmodel_path = "build/bin/pllmodel";
+const std::string cases = "tests/cases/";
+
+// Result bookkeeping
+void check(bool ok, const std::string& label, const std::string& detail)
+{
+    std::printf("  %s  %s: %s\n", ok ? "pass" : "FAIL", label.c_str(), detail.c_str());
+    std::fflush(stdout);
+    ++(ok ? passed : failed);
+}
+
+void check_near(const std::string& label, double measured, double expected, double tolerance)
+{
+    char detail[160];
+    std::snprintf(detail, sizeof detail, "%.9g (expected %.9g within %.3g)", measured, expected, tolerance);
+    check(std::fabs(measured - expected) <= tolerance, label, detail);
+}
+
+void begin_case(const std::string& name)
+{
+    std::printf("case %s\n", name.c_str());
+    std::fflush(stdout);
+}
+
+// With C3 and the load near zero the filter is C2 beside R1 and C1, whose step response is known
+void filter_second_order()
+{
+    begin_case("filter step response, second order");
+    Parameters p = nominal_parameters();
+    p.filter_c3_f = 1e-20;
+    p.tune_load_f = 0.0;
+    LoopFilter filter(p, 900.0);
+    filter.set_all(0.0);
+
+    const double current = 300e-6;
+    double c1 = p.filter_c1_f;
+    double c2 = p.filter_c2_f;
+    double r1 = p.filter_r1_ohm;
+    double tau = r1 * c1 * c2 / (c1 + c2);
+    double t = 0.0;
+    for (double next : {0.5 * ns, 2 * ns, 10 * ns, 40 * ns}) {
+        filter.advance(next - t, current, false);
+        t = next;
+        double expected = current * t / (c1 + c2) +
+                          current * r1 * std::pow(c1 / (c1 + c2), 2) * (1 - std::exp(-t / tau));
+        char label[64];
+        std::snprintf(label, sizeof label, "filter input at %g ns (V)", t / ns);
+        check_near(label, filter.voltage(LoopFilter::input), expected, 1e-7 * expected);
+    }
+}
+
+// The full filter keeps its charge and ramps with fixed offsets once its modes have died away
+void filter_third_order()
+{
+    begin_case("filter step response, third order");
+    Parameters p = nominal_parameters();
+    LoopFilter filter(p, 900.0);
+    filter.set_all(1.0);
+
+    const double current = -250e-6;
+    double c1 = p.filter_c1_f;
+    double c2 = p.filter_c2_f;
+    double c3 = p.filter_c3_f + p.tune_load_f;
+    double total = c1 + c2 + c3;
+    double slope = current / total;
+
+    // Advance in uneven steps that add up to 300 ns
+    double t = 0.0;
+    for (double step : {0.3 * ns, 1.7 * ns, 8 * ns, 90 * ns, 200 * ns}) {
+        filter.advance(step, current, false);
+        t += step;
+        double charge = c2 * filter.voltage(LoopFilter::input) + c1 * filter.voltage(LoopFilter::zero) +
+                        c3 * filter.voltage(LoopFilter::tune) - total * 1.0;
+        char label[64];
+        std::snprintf(label, sizeof label, "charge after %g ns (fC)", t / ns);
+        check_near(label, charge * 1e15, current * t * 1e15, 1e-6);
+    }
+
+    // In the ramp, C3 draws c3 slope through R3 and C1 draws c1 slope through R1
+    double input_over_tune = p.filter_r3_ohm * c3 * slope;
+    double input_over_zero = p.filter_r1_ohm * c1 * slope;
+    double tune = (total * 1.0 + current * t - c2 * input_over_tune - c1 * (input_over_tune - input_over_zero)) / total;
+    check_near("vtune in the ramp", filter.voltage(LoopFilter::tune), tune, 1e-9);
+    check_near("input above vtune", filter.voltage(LoopFilter::input) - filter.voltage(LoopFilter::tune),
+               input_over_tune, 1e-9);
+
+    // One long step gives the same state as many short ones
+    LoopFilter once(p, 900.0);
+    once.set_all(1.0);
+    once.advance(t, current, false);
+    check_near("one step against five", once.voltage(LoopFilter::tune), filter.voltage(LoopFilter::tune), 1e-12);
+
+    // The preset pulls every node to vpreset
+    filter.advance(20e-6, 0.0, true);
+    check_near("preset after 20 us", filter.voltage(LoopFilter::tune), p.vpreset_v, 1e-9);
+}
+
+// With the pump off, fb runs at f / 32 with the divider delay
+void open_loop_period()
+{
+    begin_case("fb period at a fixed vtune");
+    Parameters p = nominal_parameters();
+    const int code = 14;
+    const double vtune = 1.2;
+    LoopModel model(p, 27.0);
+    Controls controls;
+    controls.bank = code;
+    controls.pd_n = true;
+    model.override_controls(controls);
+    std::vector<PhaseSample> samples;
+    model.log_phase(&samples);
+    double edge = model.set_loop_state(vtune, 30 * ps);
+    model.run_for(edge - model.time() + 400 * ns);
+
+    double expected = divide_ratio / oscillator_frequency(p, code, vtune, 27.0);
+    std::size_t n = samples.size();
+    check(n >= 150, "comparisons", std::to_string(n));
+    if (n < 2)
+        return;
+    double period = reference_period + (samples[n - 1].error - samples[0].error) / static_cast<double>(n - 1);
+    check_near("fb period (ps)", period / ps, expected / ps, 1e-3);
+    check_near("first fb lag (ps)", samples[0].error / ps, 30.0, 1e-3);
+    check_near("vtune held (V)", model.vtune(), vtune, 1e-12);
+}
+
+// fb edges while force_down pulls vtune, against a fine integration of the same trajectory
+void falling_vtune_edges()
+{
+    begin_case("fb edges while vtune falls");
+
+    // A tenth of the pump current keeps the filter input far above the down source's compliance
+    Parameters p = nominal_parameters();
+    for (PumpPoint& row : p.pump_current) {
+        row.up *= 0.1;
+        row.down *= 0.1;
+    }
+    p.pump_gain_a *= 0.1;
+    const int code = 14;
+    const double start_vtune = 1.3;
+    const double down_current = 30e-6;
+    LoopModel model(p, 27.0);
+    Controls controls;
+    controls.bank = code;
+    controls.pd_n = true;
+    controls.force_down = true;
+    model.override_controls(controls);
+    std::vector<PhaseSample> samples;
+    model.log_phase(&samples);
+    double start = model.time();
+    double first_ref = model.set_loop_state(start_vtune, 0.0);
+    double stop = first_ref + 40 * ns;
+    model.run_for(stop - start);
+
+    // Integrate the fb phase by Simpson's rule in 0.5 ps steps
+    Oscillator oscillator(p);
+    LoopFilter reference(p, 900.0);
+    reference.set_all(start_vtune);
+    LoopFilter::Trajectory path = reference.trajectory(-down_current, false);
+    auto rate = [&](double t) { return oscillator.frequency(code, path.vtune(t - start), 27.0) / divide_ratio; };
+    double phase = 1.0 - (first_ref - p.divider_delay_s - start) * rate(start);
+    const double dt = 0.5 * ps;
+    std::vector<double> edges;
+    for (double t = start; t < stop; t += dt) {
+        double gain = dt / 6 * (rate(t) + 4 * rate(t + dt / 2) + rate(t + dt));
+        if (phase + gain >= 1.0) {
+            edges.push_back(t + (1.0 - phase) / gain * dt + p.divider_delay_s);
+            phase -= 1.0;
+        }
+        phase += gain;
+    }
+
+    // Compare every paired fb edge
+    double worst = 0.0;
+    std::size_t count = std::min(edges.size(), samples.size());
+    for (std::size_t k = 0; k < count; ++k)
+        worst = std::max(worst, std::fabs(samples[k].time + samples[k].error - edges[k]));
+    check(count >= 18, "paired edges", std::to_string(count));
+    check_near("largest edge difference (ps)", worst / ps, 0.0, 1e-3);
+    check_near("vtune after 40 ns (V)", model.vtune(), path.vtune(stop - start), 1e-9);
+    check(model.vtune() < start_vtune - 0.3 && model.vtune() > 0.3, "vtune fell inside the rows",
+          std::to_string(model.vtune()) + " V");
+}
+
+// Closed-loop bandwidth of the linearised loop
+void linear_bandwidth()
+{
+    begin_case("linear loop bandwidth");
+    Parameters p = nominal_parameters();
+    ClosedLoop nominal = closed_loop(p, 160e6);
+    check_near("plan values, 160 MHz/V (MHz)", nominal.bandwidth_hz / 1e6, 4.55, 0.05 * 4.55);
+    check(nominal.peaking_db > 0.5 && nominal.peaking_db < 1.5, "plan values, peaking",
+          std::to_string(nominal.peaking_db) + " dB");
+
+    // The filter netlist as drawn, which the ngspice linear loop puts at 4.59 MHz and 1.05 dB
+    p.filter_r1_ohm = 14e3;
+    p.tune_load_f = 0.0;
+    ClosedLoop drawn = closed_loop(p, 160e6);
+    check_near("drawn filter (MHz)", drawn.bandwidth_hz / 1e6, 4.59, 0.02 * 4.59);
+    check_near("drawn filter peaking (dB)", drawn.peaking_db, 1.05, 0.05);
+}
+
+// The event model settles at pump_offset_s whatever the pump mismatch
+void static_offset(double up_gain, double down_gain, double offset)
+{
+    char name[120];
+    std::snprintf(name, sizeof name, "static phase error, up x%.2f, down x%.2f, pump_offset_s %g ps", up_gain,
+                  down_gain, offset / ps);
+    begin_case(name);
+    Parameters p = nominal_parameters();
+    for (PumpPoint& row : p.pump_current) {
+        row.up *= up_gain;
+        row.down *= down_gain;
+    }
+    p.pump_offset_s = offset;
+    LoopModel model(p, 27.0);
+    Oscillator oscillator(p);
+    std::vector<LoopPoint> points = loop_points(oscillator, 16e9, 27.0, 0.555, 1.745);
+    check(!points.empty(), "a band holds 16 GHz", std::to_string(points.size()) + " bands");
+    if (points.empty())
+        return;
+    Controls controls;
+    controls.bank = static_cast<unsigned>(points[0].code);
+    controls.pd_n = true;
+    controls.cp_en = true;
+    model.override_controls(controls);
+    std::vector<PhaseSample> samples;
+    model.log_phase(&samples);
+    model.set_loop_state(points[0].vtune, 100 * ps);
+    model.run_for(4e-6);
+    check_near("settled phase error (ps)", model.phase_error_s() / ps, offset / ps, 0.1);
+    double drift = samples.back().error - samples[samples.size() - 200].error;
+    check_near("drift over the last 200 cycles (ps)", drift / ps, 0.0, 0.01);
+}
+
+// Three temperatures give a quadratic in temperature, straight lines in vtune stay straight
+void oscillator_interpolation()
+{
+    begin_case("oscillator interpolation");
+    Parameters p = nominal_parameters();
+    p.vco.clear();
+    auto law = [](double t, double v) { return 16e9 + 150e6 * (v - 1.15) - 1e6 * t + 2e3 * t * t; };
+    for (double t : {-40.0, 27.0, 125.0})
+        for (double v : {0.3, 0.9, 1.4, 2.0})
+            p.vco.push_back({t, 5, v, law(t, v)});
+    Oscillator oscillator(p);
+    check_near("f at 80 C, 1.05 V (Hz)", oscillator.frequency(5, 1.05, 80.0), law(80.0, 1.05), 1e-3);
+    check_near("Kvco at 0 C (MHz/V)", oscillator.slope(5, 1.7, 0.0) / 1e6, 150.0, 1e-9);
+    bool refused = false;
+    try {
+        oscillator.frequency(6, 1.0, 27.0);
+    } catch (const ModelError&) {
+        refused = true;
+    }
+    check(refused, "a code without rows", refused ? "refused" : "accepted");
+}
+
+// Bad parameter files are refused with the reason
+void expect_refusal(const std::string& file, const std::string& words)
+{
+    try {
+        read_parameters(file);
+        check(false, file, "read without an error");
+    } catch (const ModelError& error) {
+        std::string message = error.what();
+        check(message.find(words) != std::string::npos, file, message);
+    }
+}
+
+int run_program(const std::string& arguments, std::string& output)
+{
+    std::string command = pllmodel_path + " " + arguments + " 2>/dev/null";
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return -1;
+    char buffer[256];
+    output.clear();
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        output += buffer;
+    int status = pclose(pipe);
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+void parameter_files()
+{
+    begin_case("parameter files");
+    Parameters small = read_parameters(cases + "model_params_small.txt");
+    check(small.vco.size() == 4 && small.corner == "small", "small file", std::to_string(small.vco.size()) + " vco rows");
+    expect_refusal(cases + "model_params_unknown_key.txt", "unknown key 'pump_gain_amps'");
+    expect_refusal(cases + "model_params_missing_key.txt", "missing key 'pfd_blind_s'");
+    expect_refusal(cases + "model_params_bad_number.txt", "'21p' is not a number for filter_c1_f");
+    expect_refusal(cases + "model_params_absent.txt", "cannot open");
+
+    // The program stops with no figures
+    std::string output;
+    int status = run_program(cases + "model_params_bad_number.txt rows", output);
+    check(status == 1 && output.empty(), "pllmodel on a garbled file",
+          "exit " + std::to_string(status) + ", " + std::to_string(output.size()) + " bytes of figures");
+    status = run_program(cases + "model_params_absent.txt step --code 3 --vtune 1 --lag-ps 1 --stop-ns 9 --out /dev/null",
+                         output);
+    check(status == 1 && output.empty(), "pllmodel on a missing file", "exit " + std::to_string(status));
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        pllmodel_path = argv[1];
+
+    try {
+        filter_second_order();
+        filter_third_order();
+        open_loop_period();
+        falling_vtune_edges();
+        linear_bandwidth();
+        static_offset(1.08, 1.0, 12 * ps);
+        static_offset(1.0, 1.05, -30 * ps);
+        static_offset(1.0, 1.0, 250 * ps);
+        oscillator_interpolation();
+        parameter_files();
+    } catch (const std::exception& error) {
+        check(false, "unexpected error", error.what());
+    }
+
+    std::printf("model tests: %d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

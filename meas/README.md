@@ -9,7 +9,12 @@ pllmeas lock FILE --ref NAME --fb NAME --threshold V --start NS [--vtune NAME]
              [--supply NAME:VOLTS ...] [--tail NS]
 pllmeas step FILE --ref NAME --fb NAME --threshold V --at NS [--vtune NAME] [--tail NS]
 pllmeas inlock FILE --ref NAME --fb NAME --threshold V --start NS --tank NAME
-               --tank-minus NAME --vtune NAME [--supply NAME:VOLTS ...]
+               --tank-minus NAME [--vtune NAME] [--supply NAME:VOLTS ...]
+pllmeas correction LAGGING LEADING --ref NAME --fb NAME --threshold V --start NS
+                   --node NAME
+pllmeas cycles FILE --ref NAME --fb NAME --threshold V --start NS --tank NAME
+               --tank-minus NAME --divider NAME --divider-minus NAME [--up NAME]
+               [--dn NAME] [--node NAME]
 pllmeas edge FILE --signal NAME --threshold V --after NS [--falling]
 pllmeas freq FILE --signal NAME [--minus NAME] --from NS --to NS [--threshold V]
 ```
@@ -23,6 +28,8 @@ The phase error of a cycle is t_fb - t_ref, where each rising ref crossing of th
 | Subcommand | Figure | Definition |
 |---|---|---|
 | lock | settle_ns | time from --start until the phase error stays within 10 ps of its final value |
+| lock | peak_phase_ps | phase error of largest magnitude after --start, with its sign |
+| lock | peak_time_ns | time from --start to that peak |
 | lock | phase_error_ps | final value, the mean phase error over the last --tail ns |
 | lock | freq_ghz | 32 times the mean fb frequency over the tail |
 | lock | vtune_v | time average of --vtune over the tail |
@@ -37,10 +44,20 @@ The phase error of a cycle is t_fb - t_ref, where each rising ref crossing of th
 | inlock | vtune_change_v | time average of --vtune over the last two whole ref periods before the last ref edge, less its time average over the first whole ref period after --start |
 | inlock | correction_sign | +1 when vtune_change_v has the sign of initial_phase_ps, -1 when it has the opposite sign |
 | inlock | power_mw | as for lock, averaged over the whole ref periods after --start |
+| correction | lagging_phase_ps, leading_phase_ps | phase error of the first paired cycle after --start in each run |
+| correction | lagging_rise_v, leading_rise_v | time average of --node over cycle 9 less its time average over cycle 2, in each run |
+| correction | correction_v | lagging_rise_v less leading_rise_v |
+| correction | correction_sign | +1 when correction_v is positive, -1 when it is negative |
 | edge | edge_ns | first crossing after --after, rising unless --falling is given |
 | freq | freq_ghz | (crossings - 1) / (t_last - t_first) over the rising crossings in the window, of the signal or of signal minus --minus |
 
+vtune_change_v and the inlock correction_sign are printed only when --vtune is given.
+
 The inlock subcommand judges a short run of the synthesizer on transistors, about ten ref cycles started near lock with a small phase error. A healthy divider gives a count of exactly 32. A lagging fb (positive phase error) must raise vtune, because a higher vtune gives a higher frequency, so a working loop gives a correction_sign of +1. The sign is only judged when the initial phase error is at least 5 ps and vtune moves by at least 0.1 mV, and a run that moves less fails.
+
+The correction subcommand compares two such runs that start from the same state, the first (LAGGING) with fb later than the second (LEADING). Cycle k is the ref period from the k-th ref edge after --start to the next one. A working loop charges the filter more in the lagging run, so with --node on the filter's integrating capacitor it gives a correction_sign of +1. Anything that both runs share, such as a frequency error left from the start, cancels in the difference. The lagging run must start at least 5 ps later than the leading run, and the two rises must differ by at least 0.1 mV.
+
+The cycles subcommand prints a table rather than figures, one row for each paired cycle after --start, numbered as above. It gives the ref edge, the phase error, the tank frequency over the fb period that ends at the cycle's fb edge, the converter delay from the last rising crossing of --divider minus --divider-minus to the fb edge, the widths of the --up and --dn pulses (their area over twice the threshold, from 0.5 ns before the earlier of the two edges to 2 ns later), and --node at the ref edge. A column not asked for shows a dash.
 
 The settling point is interpolated between the last cycle outside the 10 ps band and the next one. The run must go on for at least 300 ns after it, or lock and step fail. Averages of vtune and of supply currents are weighted by time, because ngspice time steps are uneven.
 
@@ -56,4 +73,6 @@ Bad input makes pllmeas print a message on stderr, print no figures and exit wit
 - a window outside the data
 - a run that ends less than 300 ns after settling
 - an inlock run with fewer than 3 fb edges or 4 ref edges after --start
-- an inlock run whose initial phase error is under 5 ps or whose vtune change is under 0.1 mV
+- an inlock run whose initial phase error is under 5 ps or whose vtune change is under 0.1 mV, when --vtune is given
+- a correction pair with fewer than 10 ref edges after --start in either run, a lagging run that starts less than 5 ps later than the leading run, or rises less than 0.1 mV apart
+- a cycle with fewer than two tank crossings in its fb period or no divider crossing before its fb edge

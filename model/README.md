@@ -1,0 +1,95 @@
+# Loop model
+
+The loop model simulates pll16g event by event around the Verilated pll_ctrl, so that the loop dynamics, the band search, the lock detector and drift tracking are judged together. Its parameters come from the block benches at one corner. `make` builds the program `build/bin/pllmodel` and the library that the logic bench links, and `make test` runs the model's tests. The library's calls are listed in `model/loop_model.h`.
+
+## Events
+
+Time moves from one event to the next. The events are both edges of the 500 MHz reference, the fb edges, the detector reset and the clk125 edges, which fall on reference edges because pll_ctrl divides ref by four. pll_ctrl is evaluated at every reference and fb edge, and its analog controls take effect from that instant.
+
+The detector is tri-state. up rises at a rising reference edge and dn at a rising fb edge, and both are cleared pfd_overlap_s after the later of the two. An edge that arrives within pfd_blind_s after a reset is lost. The phase error of a comparison is the fb edge less the reference edge, positive when fb is late.
+
+Between events the pump current is constant. The up and down currents are read from the pump_current rows at the voltage of the filter input and scaled by one factor, so that their mean at vpreset_v equals pump_gain_a. cp_trim scales them by 12/12, 12/11, 12/13 or 12/10, after the mirror fingers of the pump. With cp_en low the detector drives no current, force_down holds the down source on, and vt_preset ties the filter input to vpreset_v through 900 Ω. With pd_n low the pump, the window and the oscillator are off.
+
+The static phase error pump_offset_s is applied as a timing offset at the detector's inputs. The pump's own up/down mismatch during the overlap already offsets the loop by
+
+    e_mismatch = pfd_overlap_s (Idn - Iup) / min(Iup, Idn)     (at vpreset_v)
+
+so the detector sees fb delayed by e_mismatch - pump_offset_s when that is positive, and the reference delayed by the opposite otherwise, and the loop settles with fb late by pump_offset_s. A delay is used rather than an advance so that no detector event comes before the edge that causes it. pll_ctrl and the phase error figures see the edges themselves.
+
+## Filter
+
+The filter nodes are the input (C2), the zero node (C1 behind R1) and vtune (C3 and tune_load_f behind R3):
+
+    C2 dv_in/dt = i - (v_in - v_zero)/R1 - (v_in - v_tune)/R3 [+ (vpreset - v_in)/R_preset]
+    C1 dv_zero/dt = (v_in - v_zero)/R1
+    (C3 + C_load) dv_tune/dt = (v_in - v_tune)/R3
+
+For a constant current the state is advanced exactly. The system matrix is made symmetric as C^-1/2 G C^-1/2 and diagonalised once for the open filter and once with the preset switch, and each mode then follows its own exponential. Within an interval vtune is known in closed form as a constant, a ramp and three exponentials.
+
+## Oscillator and fb
+
+The fb phase, in fb cycles, grows as
+
+    dphi/dt = (f(code, vtune(t), T) + frequency offset) / 32
+
+and an fb edge leaves the divider divider_delay_s after phi passes a whole cycle. The phase over an interval is a four-point Gauss-Legendre integral along the exact vtune trajectory, and the crossing is found by Newton steps inside a bracket to 0.01 fs. f interpolates the vco rows with a monotone cubic in vtune, straight beyond the end rows, and by a Lagrange quadratic through the three row temperatures (or takes the single temperature given). A code without rows is an error.
+
+The window comparators are checked at every event. vt_hi rises above window_high_v and falls below window_high_v less the hysteresis, and vt_lo rises below window_low_v and falls above window_low_v plus the hysteresis.
+
+## Linearised loop
+
+The bandwidth rows use
+
+    G(s) = (pump_gain_a / 2 pi) Z(s) 2 pi Kvco / (32 s),    H = G / (1 + G)
+
+where Z is the transimpedance from the filter input current to vtune, and Kvco is the slope of f at the point where the band reaches 16.0 GHz. The -3 dB point and the peak of |H| are found on a sweep from 10 kHz to 1 GHz and refined.
+
+## Parameter file
+
+The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
+
+| Item | Meaning |
+|---|---|
+| corner NAME, temperature_c T | corner and its own temperature |
+| filter_r1_ohm, filter_c1_f, filter_c2_f, filter_r3_ohm, filter_c3_f | loop_filter values |
+| tune_load_f | capacitance of the oscillator and the window on vtune |
+| vco TEMP CODE VTUNE FREQ | one oscillator point, one or three temperatures |
+| pump_current VTUNE IUP IDN | settled static pump currents |
+| pump_duty up\|down DUTY CHARGE | net charge per cycle at a duty, not used |
+| pump_gain_a | settled charge per unit time of phase error near lock |
+| pump_offset_s | settled phase error, positive when fb is late |
+| pfd_overlap_s, pfd_blind_s | detector reset overlap and blind time |
+| divider_delay_s | oscillator edge to fb edge |
+| vpreset_v, window_low_v, window_high_v, window_hysteresis_v | preset and window |
+| vtune_min_v, vtune_max_v | tuning range, 0.3 and 2.0 V |
+
+## Commands
+
+```
+pllmodel PARAMS rows
+pllmodel PARAMS step --code C --vtune V --lag-ps P --stop-ns T --out FILE
+pllmodel PARAMS parameters
+```
+
+PARAMS is a parameter file or `--nominal`, which takes the plan's values at 27 C: the filter of the plan with a 20 fF load, a 300 µA pump with 200 ps overlap and 400 ps blind time, 150 ps of divider delay, and a 0.5 nH tank whose 32 bands step by 80 MHz and tune by 160 MHz/V at 16.0 GHz, with -50 ppm/°C. `parameters` prints the parameter file. Figures go to stdout as `name = number` and progress to stderr. Any error gives a message and a non-zero exit, and no figures.
+
+| Command | Figure | Definition |
+|---|---|---|
+| rows | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db | closed-loop -3 dB bandwidth and peaking of the linearised loop over every band that reaches 16.0 GHz with vtune in the middle 70% of its range, at -40 and 125 °C |
+| rows | time_check_pct | largest difference between the event model and the linearised loop after the same 50 ps start lag, over 750 reference cycles in the band of the widest bandwidth, as a share of the lag |
+| rows | lock_us | from the entry to CALIBRATE until lock is flagged and the phase error stays within 10 ps of its final value, worse of starts at -40 and 125 °C |
+| rows | ramp_lol_flags | lol rising edges during a 10 ms ramp from -40 to 125 °C after calibration at -40 °C, and back after calibration at 125 °C, with track_en set and auto_recal clear |
+| rows | ramp_vtune_min_pct, ramp_vtune_max_pct | lowest and highest vtune during both ramps, as a share of vtune_min_v to vtune_max_v |
+| rows | cpu_10ms_s, cpu_step_s, cpu_ratio | CPU time of the first ramp, of the time-domain check and CPU seconds per simulated second of the ramp, for information |
+| step | peak_ps, peak_ns | phase error of largest magnitude, with its sign, and its time after the first reference edge |
+| step | settle_ns | time after the first reference edge until the phase error stays within 10 ps of its final value, the mean over the last 100 ns |
+
+The step command repeats the settling run of the transistor loop. pll_ctrl is first brought to ACQUIRE in manual band C, which turns the pump on. Then every filter node is set to V and the oscillator phase is set so that the first fb edge comes P ps after the next reference edge, and the loop runs closed from there. FILE receives the phase error of every comparison, in ns and ps after that edge. The run must go on for at least 300 ns after settling.
+
+## Tests
+
+`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, the interpolation must reproduce a quadratic in temperature, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, and a file that does not exist, must be refused by the reader and by pllmodel.
+
+## Limits of the model
+
+The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. The static phase error follows pump_offset_s at vpreset_v only, and pump currents, the detector and the divider delay do not change with temperature. Noise and jitter are not modelled.
