@@ -7,7 +7,7 @@ DEPFLAGS = -MMD -MP
 BUILD = build
 BIN = $(BUILD)/bin
 
-MEAS_LIBRARY = meas/table.cpp meas/signal.cpp meas/figures.cpp
+MEAS_LIBRARY = meas/table.cpp meas/signal.cpp meas/figures.cpp meas/response.cpp
 MEAS_OBJECTS = $(MEAS_LIBRARY:%.cpp=$(BUILD)/%.o)
 PLLMEAS_OBJECTS = $(MEAS_OBJECTS) $(BUILD)/meas/main.o
 MEAS_TEST_OBJECTS = $(MEAS_OBJECTS) $(BUILD)/tests/meas_test.o

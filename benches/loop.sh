@@ -27,7 +27,7 @@ sed "s|\$PDK_ROOT/\$PDK|$PDK_ROOT/ihp-sg13g2|g" "$PDK_ROOT/ihp-sg13g2/libs.tech/
 [ "${SIGNOFF_NETLIST:?}" -ef cells.spice ] || cp "$SIGNOFF_NETLIST" cells.spice
 cp "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" stdcells.spice
 cp "$root/circuits/pll16g.sp" "$root/benches/loop.sp" "$root/benches/loop_fit.sp" "$root/benches/loop_settle.sp" .
-rm -f fit_points.txt step_start.txt ./*.pid
+rm -f fit_points.txt step_start.txt settle_phase.txt ./*.pid
 
 # stop every simulation that this script started and that still runs
 stop_simulations() {
@@ -130,7 +130,7 @@ simulate_pair() {
 stage_folder() {
   local folder=$1
   mkdir -p "$folder"
-  for file in .spiceinit header.spice cells.spice stdcells.spice pll16g.sp loop.sp; do
+  for file in .spiceinit header.spice cells.spice stdcells.spice pll16g.sp loop.sp loop_fit.sp; do
     ln -sf "../$file" "$folder/$file"
   done
 }
@@ -140,18 +140,29 @@ figure() {
   awk -v key="$1" '$1 == key && $2 == "=" { value = $3; found = 1 } END { if (!found) exit 1; print value }'
 }
 
-# measure the oscillator at one code and tuning voltage
-fit_point() {
-  local code=$1 vtune=$2 name=$3
+# write the parameters of an oscillator fit at one code and tuning voltage into a folder
+fit_params() {
+  local code=$1 vtune=$2 folder=$3
   { bank_params "$code" "$code"; echo ".param fit_vtune=$vtune fit_stop=7.5n"
     oscillator_ic xoscillator div32 xc2c
-  } > fit_params.spice
-  simulate loop_fit.sp "$name"
-  local frequency
+  } > "$folder/fit_params.spice"
+}
+
+# add a fit run's point to fit_points.txt and print its frequency in GHz
+fit_record() {
+  local code=$1 vtune=$2 name=$3 frequency
   frequency=$(figure freq_ghz < "$name.log") || { echo "loop: no oscillator frequency in the $name run" >&2; exit 1; }
   awk -v t="$temperature" -v c="$code" -v v="$vtune" -v f="$frequency" \
     'BEGIN { printf "vco %s %d %s %.6e\n", t, c, v, f * 1e9 }' >> fit_points.txt
   echo "$frequency"
+}
+
+# measure the oscillator at one code and tuning voltage
+fit_point() {
+  local code=$1 vtune=$2 name=$3
+  fit_params "$code" "$vtune" .
+  simulate loop_fit.sp "$name"
+  fit_record "$code" "$vtune" "$name"
 }
 
 # find a band whose 16.0 GHz point lies near the middle of vtune
@@ -179,8 +190,15 @@ div_low=$(figure div32_low_v < "$fit_log") || { echo "loop: no divider level in 
 # fit a quadratic through three points that span the estimate, each 0.2 V or more apart
 v_low=$(awk -v v="$v_estimate" -v m="$v_middle" 'BEGIN { printf "%.4f", (v < m ? v : m) - 0.2 }')
 v_high=$(awk -v v="$v_estimate" -v m="$v_middle" 'BEGIN { printf "%.4f", (v > m ? v : m) + 0.2 }')
-f_low=$(fit_point "$code" "$v_low" fit_low)
-f_high=$(fit_point "$code" "$v_high" fit_high)
+
+# run the two outer points side by side, each in a folder of its own
+stage_folder fit_low
+stage_folder fit_high
+fit_params "$code" "$v_low" fit_low
+fit_params "$code" "$v_high" fit_high
+simulate_pair loop_fit.sp fit_low fit_high
+f_low=$(fit_record "$code" "$v_low" fit_low)
+f_high=$(fit_record "$code" "$v_high" fit_high)
 read -r f_slope f_curve v_lock < <(awk -v vc="$v_middle" -v fc="$f_middle" -v v1="$v_low" -v f1="$f_low" \
   -v v3="$v_high" -v f3="$f_high" 'BEGIN {
   d1 = v1 - vc; d3 = v3 - vc; g1 = f1 - fc; g3 = f3 - fc
@@ -312,14 +330,18 @@ fi
 v_settled=$(figure vtune_v < lock.txt)
 phase_settled=$(figure phase_error_ps < lock.txt)
 
-# start of the settling run and its phase step, for the model comparison
+# list the settling run's phase error by cycle and note its start, for the model comparison
+# The model starts from the lag measured at the first reference edge, because the placement of the
+# reference rests on a fitted frequency and misses the aimed lag by tens of ps.
+"$meas" phase settle.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 > settle_phase.txt
+lag_measured=$(awk '!/^#/ && $1 != "time_ns" { print $2; exit }' settle_phase.txt)
+[ -n "$lag_measured" ] || { echo "loop: no phase error at the first reference edge of the settling run" >&2; exit 1; }
+echo "loop: fb lags the first reference edge by $lag_measured ps, $settle_lag_ps ps were aimed at" >&2
 { echo "code $code"
   echo "vtune_v $v_start"
-  echo "lag_ps $settle_lag_ps"
+  echo "lag_ps $lag_measured"
+  echo "target_lag_ps $settle_lag_ps"
   awk -v d="${ref_delay%n}" 'BEGIN { printf "ref_delay_s %.6e\n", d * 1e-9 }'
-  echo "peak_ps $(figure peak_phase_ps < lock.txt)"
-  echo "peak_ns $(figure peak_time_ns < lock.txt)"
-  echo "settle_ns $(figure settle_ns < lock.txt)"
 } > step_start.txt
 
 # two runs of ten reference cycles on transistors from one start, fb 50 ps behind and 50 ps ahead

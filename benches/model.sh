@@ -5,6 +5,7 @@ shopt -s inherit_errexit
 
 root=$(pwd)
 model="$root/build/bin/pllmodel"
+meas="$root/build/bin/pllmeas"
 run="${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}"
 corner="${SIGNOFF_CORNER:?}"
 vdd="${SIGNOFF_VDD:?}"
@@ -18,6 +19,7 @@ case "$mode" in
   *) echo "model: unknown MODEL_MODE $mode (model or loop)" >&2; exit 1 ;;
 esac
 [ -x "$model" ] || { echo "model: $model is missing, run make first" >&2; exit 1; }
+[ -x "$meas" ] || { echo "model: $meas is missing, run make first" >&2; exit 1; }
 command -v ngspice >/dev/null || { echo "model: ngspice is not installed" >&2; exit 1; }
 
 # stage the decks and their includes in a folder of their own
@@ -35,11 +37,16 @@ done
 bench_start=$SECONDS
 
 # run one deck and keep its log under a name
+# ngspice runs as a background job, so that a signal reaches this shell's traps at once.
 simulate() {
   local deck=$1 name=$2
   echo "model: $name run at $corner" >&2
-  local start=$SECONDS
-  if ! ngspice -b "$deck" > "$name.log" 2>&1; then
+  local start=$SECONDS status=0
+  ngspice -b "$deck" > "$name.log" 2>&1 &
+  simulation_pid=$!
+  wait "$simulation_pid" || status=$?
+  simulation_pid=
+  if [ "$status" -ne 0 ]; then
     echo "model: ngspice failed in the $name run, see $work/$name.log" >&2
     exit 1
   fi
@@ -156,6 +163,27 @@ stop_oscillator() {
   fi
 }
 
+# stop the loop run if the bench ends first
+# loop.sh stops its own simulations on its way out, so it is signalled and waited for.
+stop_loop() {
+  if [ -n "${loop_pid:-}" ] && kill -0 "$loop_pid" 2>/dev/null; then
+    echo "model: stopping the loop run" >&2
+    pkill -TERM -P "$loop_pid" 2>/dev/null || true
+    wait "$loop_pid" 2>/dev/null || true
+  fi
+}
+
+# stop everything that this bench started and that still runs
+stop_background() {
+  trap '' USR1
+  if [ -n "${simulation_pid:-}" ]; then
+    kill "$simulation_pid" 2>/dev/null || true
+  fi
+  stop_oscillator
+  stop_loop
+}
+trap stop_background EXIT
+
 if [ "$mode" = model ]; then
   oscillator_start=$SECONDS
   first_temp=$(awk -v t="$corner_temp" 'BEGIN { split("-40 27 125", list, " "); best = 1
@@ -165,7 +193,27 @@ if [ "$mode" = model ]; then
   rm -f vco_*.txt vco_*.part
   run_oscillator "${temperatures[@]}" &
   oscillator_pid=$!
-  trap stop_oscillator EXIT
+fi
+
+# Closed-loop runs on transistors, beside the block runs
+# loop.sh stages its own decks in the run folder and needs nothing from the runs below, so it starts
+# first. Its failure signals this shell, which stops the block runs rather than finish them.
+if [ "$mode" = loop ]; then
+  loop_start=$SECONDS
+  rm -f "$run/fit_points.txt" "$run/step_start.txt" "$run/settle_phase.txt" loop_status.txt
+  trap 'echo "model: the loop run failed, stopping the bench" >&2; exit 1' USR1
+  (
+    status=0
+    cd "$root"
+    bash benches/loop.sh > "$work/loop_figures.txt" || status=$?
+    echo "$status" > "$work/loop_status.txt"
+    if [ "$status" -ne 0 ]; then
+      kill -USR1 $$
+    fi
+    exit "$status"
+  ) &
+  loop_pid=$!
+  echo "model: loop run started beside the block runs" >&2
 fi
 
 # Filter
@@ -436,14 +484,17 @@ if [ "$mode" = model ]; then
   stage_done oscillator "$oscillator_start"
 fi
 
-# Closed-loop runs on transistors
-# The loop run stages its own decks in the run folder and prints its figures, which pass through.
+# Wait for the loop run
 if [ "$mode" = loop ]; then
-  stage_start=$SECONDS
-  rm -f "$run/fit_points.txt" "$run/step_start.txt"
-  cd "$root"
-  bash benches/loop.sh | tee "$work/loop_figures.txt"
-  cd "$work"
+  echo "model: block runs done after $((SECONDS - bench_start)) s, waiting for the loop run" >&2
+  loop_status=0
+  wait "$loop_pid" || loop_status=$?
+  loop_pid=
+  if [ "$loop_status" -ne 0 ] || [ "$(cat loop_status.txt 2>/dev/null)" != 0 ]; then
+    echo "model: the loop run failed, see its messages above" >&2
+    exit 1
+  fi
+  cat "$work/loop_figures.txt"
   [ -s "$run/fit_points.txt" ] || { echo "model: the loop run left no fit_points.txt" >&2; exit 1; }
   [ -s "$run/step_start.txt" ] || { echo "model: the loop run left no step_start.txt" >&2; exit 1; }
 
@@ -451,7 +502,7 @@ if [ "$mode" = loop ]; then
   awk 'NF == 0 || /^#/ { next } $1 == "vco" && NF == 5 { n++; line[n] = $0; key[n] = $2 " " $3; count[$2 " " $3]++; next } { bad = 1 }
     END { if (bad) exit 1; for (i = 1; i <= n; i++) if (count[key[i]] >= 2) print line[i] }' "$run/fit_points.txt" > vco_rows.txt || {
     echo "model: fit_points.txt holds a line that is not a vco row" >&2; exit 1; }
-  stage_done loop "$stage_start"
+  stage_done loop "$loop_start"
 fi
 
 # Parameter file
@@ -506,41 +557,30 @@ if [ "$mode" = model ]; then
 fi
 
 # Phase step on the model against the settling run
-# step_start.txt holds one "name value" line for each item of the settling run's start and result.
-read -r step_code step_vtune step_lag step_peak step_peak_time step_settle < <(awk '
+# step_start.txt holds one "name value" line for each item of the settling run's start. The model
+# runs as long after its first reference edge as the settling run's comparisons do, and pllmeas
+# takes the same figures from both tables.
+stage_start=$SECONDS
+[ -s "$run/settle_phase.txt" ] || { echo "model: the loop run left no settle_phase.txt" >&2; exit 1; }
+read -r step_code step_vtune step_lag < <(awk '
   /^#/ || NF == 0 { next }
-  { key = $1; number = ($2 == "=") ? $3 : $2; value[key] = number }
+  { value[$1] = $2 }
   END {
-    split("code vtune_v lag_ps peak_ps peak_ns settle_ns", keys, " ")
-    for (i = 1; i <= 6; i++) {
+    split("code vtune_v lag_ps", keys, " ")
+    for (i = 1; i <= 3; i++) {
       if (!(keys[i] in value) || value[keys[i]] != value[keys[i]] + 0) { print "model: step_start.txt has no number for " keys[i] > "/dev/stderr"; exit 1 }
-      printf "%s%s", value[keys[i]], (i < 6 ? " " : "\n")
+      printf "%s%s", value[keys[i]], (i < 3 ? " " : "\n")
     }
   }' "$run/step_start.txt")
 awk -v code="$step_code" '$3 == code { n++ } END { exit !(n >= 2) }' vco_rows.txt || {
   echo "model: the loop run's fits hold fewer than two points of code $step_code" >&2; exit 1; }
-step_stop=$(awk -v s="$step_settle" 'BEGIN { t = s + 300; printf "%d", (t > 1300 ? t : 1300) }')
-stage_start=$SECONDS
+step_stop=$(awk '!/^#/ && $1 != "time_ns" { last = $1 } END { if (last == "") exit 1; printf "%.4f", last + 1 }' "$run/settle_phase.txt") || {
+  echo "model: settle_phase.txt holds no comparisons" >&2; exit 1; }
 "$model" "$params" step --code "$step_code" --vtune "$step_vtune" --lag-ps "$step_lag" --stop-ns "$step_stop" \
-  --out step_model.txt > step_figures.txt || { echo "model: pllmodel step failed on $params" >&2; exit 1; }
-model_peak=$(figure peak_ps step_figures.txt)
-model_peak_time=$(figure peak_ns step_figures.txt)
-model_settle=$(figure settle_ns step_figures.txt)
+  --out step_model.txt > step_run.txt || { echo "model: pllmodel step failed on $params" >&2; exit 1; }
+"$meas" compare "$run/settle_phase.txt" step_model.txt > step_compare.txt || {
+  echo "model: the step responses could not be compared, see the pllmeas message above" >&2; exit 1; }
+grep -E '^step_error_pct = ' step_compare.txt > /dev/null || { echo "model: pllmeas compare printed no step_error_pct" >&2; exit 1; }
+cat step_compare.txt
 stage_done step "$stage_start"
-# Each difference is taken against the transistor figure, but against no less than 10 ps for the peak
-# and one reference cycle for the times, because the peak often falls on the first comparison, at 0 ns.
-awk -v mp="$model_peak" -v mt="$model_peak_time" -v ms="$model_settle" -v tp="$step_peak" -v tt="$step_peak_time" -v ts="$step_settle" '
-  function error(model, transistor, floor,   base, e) {
-    base = transistor < 0 ? -transistor : transistor
-    if (base < floor) base = floor
-    e = (model - transistor) / base * 100
-    return e < 0 ? -e : e
-  }
-  BEGIN {
-    worst = error(mp, tp, 10)
-    if (error(mt, tt, 2) > worst) worst = error(mt, tt, 2)
-    if (error(ms, ts, 2) > worst) worst = error(ms, ts, 2)
-    printf "model_peak_ps = %.2f\nmodel_peak_ns = %.2f\nmodel_settle_ns = %.2f\n", mp, mt, ms
-    printf "step_error_pct = %.2f\n", worst
-  }'
 echo "model: bench took $((SECONDS - bench_start)) s" >&2

@@ -35,8 +35,11 @@ cload_low vt_lo 0 5f
 vbit_low bit_low 0 0
 vbit_high bit_high 0 {vdd}
 xcoil tank_p tank_n vcca coil
-xcore tank_p tank_n tune_pin bit_low bit_low bit_low bit_low bit_high ivco vcca 0 vco_core
+xcore tank_p tank_n oscillator_tune bit_low bit_low bit_low bit_low bit_high ivco vcca 0 vco_core
 rtank_short tank_p tank_n 1e9
+rtune_link tune_pin oscillator_tune 1m
+rtune_hold oscillator_tune tune_hold 1e12
+vtune_hold tune_hold 0 1.15
 
 .options method=trap rshunt=1e12
 
@@ -56,7 +59,11 @@ destroy all
 * Run the triangle
 * 1.7 V/ms across both thresholds and back. The tank is shorted first, because a 16 GHz oscillator
 * would hold the run to picosecond steps. A 0.2 us step limit holds the trip points to about 0.1 mV.
+* The oscillator's tuning pin moves from vtune to a fixed 1.15 V for this run. At the fast corner the
+* varactors' non-quasi-static model diverged at a comparator edge and stopped the run.
 alter rtank_short = 0.1
+alter rtune_link = 1e12
+alter rtune_hold = 1m
 alter @vtune_source[pwl] = [ 0 0.45 20u 0.45 820u 1.81 840u 1.81 1640u 0.45 ]
 tran 0.1u 1640u 0 0.2u
 let half = v(vdd)[0]/2
@@ -77,10 +84,14 @@ if high_set > 0 & high_clear > 0 & low_set > 0 & low_clear > 0
   meas tran high_clear_v find v(tune_drive) at=$&high_clear
   meas tran low_set_v find v(tune_drive) at=$&low_set
   meas tran low_clear_v find v(tune_drive) at=$&low_clear
-  echo "window_high_v = $&high_set_v"
-  echo "window_high_release_v = $&high_clear_v"
-  echo "window_low_v = $&low_set_v"
-  echo "window_low_release_v = $&low_clear_v"
+  if high_set_v > 0 & high_clear_v > 0 & low_set_v > 0 & low_clear_v > 0
+    echo "window_high_v = $&high_set_v"
+    echo "window_high_release_v = $&high_clear_v"
+    echo "window_low_v = $&low_set_v"
+    echo "window_low_release_v = $&low_clear_v"
+  else
+    echo "window: the drive voltage at a trip point could not be read"
+  end
 else
   echo "window: a comparator did not trip on the triangle"
 end

@@ -4,23 +4,13 @@ Charge pump testbench
 .param vstart=1.15
 .param lead=0.7n
 .param drift=10p
-.param duty=0.1
-.param sink_up=0
-.param sink_down=0
-.param hold=1.15
-.param up_static=0
-.param down_static=0
 
 * Supplies
-* Each pump has its own sources, so the figures read its currents apart from the PFD and the converter.
+* The pump has its own sources, so the supply figures read its currents apart from the PFD and the converter.
 vsupply_pfd vdd_pfd 0 {vdd}
 vsupply_vdd vdd 0 {vdd}
 vsupply_vcca vcca 0 {vcca}
 vsupply_converter vdd_converter 0 {vdd}
-vsupply_duty_vdd vdd_duty 0 {vdd}
-vsupply_duty_vcca vcca_duty 0 {vcca}
-vsupply_static_vdd vdd_static 0 {vdd}
-vsupply_static_vcca vcca_static 0 {vcca}
 
 * Bias block outputs
 ibias_cp vcca icp 100u
@@ -73,76 +63,8 @@ cvco_tune vco_tune 0 0.3p
 * Window comparator input estimate
 cwindow vtune 0 5f
 
-* Copy the detector output stage
-* Drive and output inverters of the same size as in the pfd, with its weak ties, so the duty pumps see its edges.
-.subckt detector_copy a a_n y y_n vdd gnd
-XPa drive a vdd vdd sg13_lv_pmos w=4.8u l=0.13u
-XNa drive a gnd gnd sg13_lv_nmos w=2.4u l=0.13u
-XPy y drive vdd vdd sg13_lv_pmos w=3u l=0.13u
-XNy y drive gnd gnd sg13_lv_nmos w=1.5u l=0.13u
-XPb drive_n a_n vdd vdd sg13_lv_pmos w=4.8u l=0.13u
-XNb drive_n a_n gnd gnd sg13_lv_nmos w=2.4u l=0.13u
-XPyn y_n drive_n vdd vdd sg13_lv_pmos w=3u l=0.13u
-XNyn y_n drive_n gnd gnd sg13_lv_nmos w=1.5u l=0.13u
-XPt y_n y vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XNt y_n y gnd gnd sg13_lv_nmos w=0.15u l=0.13u
-XPtn y y_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XNtn y y_n gnd gnd sg13_lv_nmos w=0.15u l=0.13u
-.ends detector_copy
-
-* Copy the pump load
-* The bench current takes the mean pump current expected from the static current, so vtune stays near 1.15 V.
-* The first cycles, while the pump settles, leave it up to 0.2 V off at 90% duty.
-.subckt pump_load in gnd params: drain=0
-xfilter in tune gnd loop_filter
-cwire_in in gnd 10f
-cwire_tune tune gnd 15f
-rvco tune vco 900
-cvco vco gnd 0.3p
-cwindow tune gnd 5f
-idrain in gnd pwl(0 0 1n 0 1.05n {drain})
-.ends pump_load
-
-* Pump at a fixed up duty
-* Pulses start at 1 ns, in step with the reference, so the runs share their time steps.
-vduty_up duty_up_a 0 pulse(0 {vdd} 1n 30p 30p {duty*2n-30p} 2n)
-vduty_up_n duty_up_a_n 0 pulse({vdd} 0 1n 30p 30p {duty*2n-30p} 2n)
-xdrive_up duty_up_a duty_up_a_n up_duty up_n_duty vdd_duty 0 detector_copy
-vdn_idle dn_idle 0 0
-vdn_n_idle dn_n_idle 0 {vdd}
-xpump_up_duty up_duty up_n_duty dn_idle dn_n_idle cp_en force_down vt_preset trim0 trim1
-+ icp_up_duty vpreset up_duty_out vcca_duty vdd_duty 0 pump
-ibias_up_duty vcca_duty icp_up_duty 100u
-vsense_up_duty up_duty_out up_duty_load 0
-xload_up_duty up_duty_load 0 pump_load drain={sink_up}
-
-* Pump at a fixed down duty
-vduty_down duty_down_a 0 pulse(0 {vdd} 1n 30p 30p {duty*2n-30p} 2n)
-vduty_down_n duty_down_a_n 0 pulse({vdd} 0 1n 30p 30p {duty*2n-30p} 2n)
-xdrive_down duty_down_a duty_down_a_n dn_duty dn_n_duty vdd_duty 0 detector_copy
-vup_idle up_idle 0 0
-vup_n_idle up_n_idle 0 {vdd}
-xpump_down_duty up_idle up_n_idle dn_duty dn_n_duty cp_en force_down vt_preset trim0 trim1
-+ icp_down_duty vpreset down_duty_out vcca_duty vdd_duty 0 pump
-ibias_down_duty vcca_duty icp_down_duty 100u
-vsense_down_duty down_duty_out down_duty_load 0
-xload_down_duty down_duty_load 0 pump_load drain={-sink_down}
-
-* Pump with static inputs
-* Its gate levels are set at DC, so the operating point is its settled state.
-vup_static up_static 0 {up_static}
-vup_n_static up_n_static 0 {vdd-up_static}
-vdn_static dn_static 0 {down_static}
-vdn_n_static dn_n_static 0 {vdd-down_static}
-ibias_static vcca_static icp_static 100u
-xpump_static up_static up_n_static dn_static dn_n_static cp_en force_down vt_preset trim0 trim1
-+ icp_static vpreset static_out vcca_static vdd_static 0 pump
-vhold static_out 0 {hold}
-
-* Start the filters at their tuning voltages
+* Start the filter at its tuning voltage
 .ic v(filter_in)={vstart} v(vtune)={vstart} v(xfilter.zero)={vstart} v(vco_tune)={vstart}
-.ic v(up_duty_load)=1.15 v(xload_up_duty.tune)=1.15 v(xload_up_duty.xfilter.zero)=1.15 v(xload_up_duty.vco)=1.15
-.ic v(down_duty_load)=1.15 v(xload_down_duty.tune)=1.15 v(xload_down_duty.xfilter.zero)=1.15 v(xload_down_duty.vco)=1.15
 
 * Start the PFD in its reset state
 .ic v(xpfd.ref_hold)={vdd} v(xpfd.fb_hold)={vdd}
@@ -159,59 +81,16 @@ let runs = 0
 
 * Keep results in vectors made here
 * Vectors made after an analysis belong to its plot, which is destroyed before the next one.
-let tunes = vector(4)
+let tunes = vector(3)
 let tunes[0] = 1.15
 let tunes[1] = 0.555
 let tunes[2] = 1.745
-let tunes[3] = 2.0
-let up_currents = 0*vector(4)
-let down_currents = 0*vector(4)
 let offsets = 0*vector(3)
 let gains = 0*vector(3)
-let duties = vector(3)
-let duties[0] = 0.1
-let duties[1] = 0.5
-let duties[2] = 0.9
-let up_ratios = 0*vector(3)
-let down_ratios = 0*vector(3)
 let lock = 0*vector(3)
 let result = 0*vector(2)
 let converter_delay = 0
 let limits = 0*vector(2)
-
-* Read the static currents at each tuning voltage
-* Each reading is the starting point of a 2 ps transient, because a plain operating point has no .ic and the filters float.
-* Idn is Iup less the net current with both sources on, which leaves the idle buffer unloaded.
-let point = 0
-while point lt 4
-  let tune = tunes[point]
-  alter vhold dc = $&tune
-  alter vup_static dc = $&supply
-  alter vup_n_static dc = 0
-  alter vdn_static dc = 0
-  alter vdn_n_static dc = $&supply
-  tran 1p 2p
-  let held = i(vhold)
-  let result[0] = held[0]
-  destroy
-  alter vdn_static dc = $&supply
-  alter vdn_n_static dc = 0
-  tran 1p 2p
-  let held = i(vhold)
-  let result[1] = held[0]
-  destroy
-  let up_currents[point] = result[0]
-  let down_currents[point] = result[0] - result[1]
-  if (up_currents[point] lt 100u) | (up_currents[point] gt 600u) | (down_currents[point] lt 100u) | (down_currents[point] gt 600u)
-    echo "error: static pump currents out of range at $&tune V"
-    quit 1
-  end
-  let point = point + 1
-end
-let iup_ua = 1e6*up_currents[0]
-let idn_ua = 1e6*down_currents[0]
-rusage totalcputime
-echo "pump: static currents at 1.15 V, up $&iup_ua uA, down $&idn_ua uA"
 
 * Time the converter
 * A short run finds the delay from the divider crossing to fb at the detector, which places the phase sweeps.
@@ -236,10 +115,13 @@ rusage totalcputime
 echo "pump: converter delay $&delay_ps ps to the detector pin"
 
 * Sweep the phase at each tuning voltage
-* The 16 ns before first_cycle settle the pump, whose gate dividers take 5.6 ns, and the duty pumps.
-* The sweep at 1.15 V covers -65 to +35 ps, and the other two run from 60 ps before its balance point to 20 ps after,
-* because mismatch moves the balance point at 0.555 V up to 40 ps from the one at 1.15 V.
+* The 16 ns before first_cycle settle the pump, whose gate dividers take 5.6 ns.
+* The sweep at 1.15 V covers about -55 to +62 ps, since mismatch samples at slow put its balance point anywhere
+* from -19 to +36 ps. The other two run from about 50 ps before that balance point to 28 ps after, and in the same
+* samples their balance points lay 3 to 26 ps below it.
 * Each cycle's net charge is read from 0.5 ns before the reference edge for one period.
+* The step is capped at 5 ps. At 20 ps the net charge near balance moved by up to 1.5 fC, about 2 ps of offset,
+* when other devices were added to the deck, and a 10 ps cap still leaves the offsets 0.5 ps from those at 5 ps.
 let drift = 10p
 let first_cycle = 9
 let point = 0
@@ -247,23 +129,17 @@ while point lt 3
   let tune = tunes[point]
   if point eq 0
     let start_phase = -65p
-    let last_cycle = 19
+    let last_cycle = 21
   else
     let start_phase = offsets[0] - 60p
     let last_cycle = 17
   end
   let lead = start_phase + 1n - 25p - converter_delay - (first_cycle - 1)*drift
   let stop = last_cycle*2n + 0.6n
-  let share = duties[point]
-  let sink_up_now = share*up_currents[0]
-  let sink_down_now = share*down_currents[0]
   alterparam vstart = $&tune
   alterparam lead = $&lead
-  alterparam duty = $&share
-  alterparam sink_up = $&sink_up_now
-  alterparam sink_down = $&sink_down_now
   reset
-  tran 20p $&stop
+  tran 20p $&stop 0 5p
   if time[length(time) - 1] lt stop - 1p
     echo "error: transient at $&tune V stopped early"
     quit 1
@@ -301,30 +177,52 @@ while point lt 3
 
   * Find the balance point
   * A sign change between two cycles gives a first estimate, and a straight line through the cycles within 25 ps of it gives the figure.
-  let estimate = 1
+  let crossings = 0
+  let estimate = 0
   let index = 0
   while index lt count - 1
-    if (charges[index] le 0) & (charges[index + 1] gt 0)
+    if (charges[index] le 0) ne (charges[index + 1] le 0)
+      let crossings = crossings + 1
       let estimate = phases[index] - charges[index]*(phases[index + 1] - phases[index])/(charges[index + 1] - charges[index])
     end
     let index = index + 1
   end
-  if estimate gt 0.5n
-    echo "error: no balance point in the sweep at $&tune V"
-    quit 1
-  end
   let used = 0
+  let below = 0
+  let above = 0
   let sum_phase = 0
   let sum_charge = 0
   let index = 0
   while index lt count
     if abs(phases[index] - estimate) le 25p
       let used = used + 1
+      let below = below + (phases[index] lt estimate)
+      let above = above + (phases[index] gt estimate)
       let sum_phase = sum_phase + phases[index]
       let sum_charge = sum_charge + charges[index]
     end
     let index = index + 1
   end
+
+  * Refuse a balance point the sweep does not bracket
+  * A line fitted to cycles on one side only extrapolates, so two cycles are needed on each side of the crossing.
+  let sweep_first_ps = 1e12*phases[0]
+  let sweep_last_ps = 1e12*phases[count - 1]
+  if crossings eq 0
+    echo "error: no balance point at $&tune V, the net charge keeps one sign from $&sweep_first_ps to $&sweep_last_ps ps"
+    quit 1
+  end
+  let estimate_ps = 1e12*estimate
+  if crossings gt 1
+    echo "error: the net charge at $&tune V changes sign $&crossings times between $&sweep_first_ps and $&sweep_last_ps ps"
+    quit 1
+  end
+  if (charges[0] gt 0) | (below lt 2) | (above lt 2)
+    echo "error: the sweep at $&tune V from $&sweep_first_ps to $&sweep_last_ps ps does not bracket its balance point near $&estimate_ps ps"
+    quit 1
+  end
+
+  * Fit the cycles near balance
   let mean_phase = sum_phase/used
   let mean_charge = sum_charge/used
   let covariance = 0
@@ -337,35 +235,13 @@ while point lt 3
     end
     let index = index + 1
   end
-  if (used lt 4) | (covariance le 0)
-    echo "error: too few cycles or a wrong slope near balance at $&tune V"
+  if covariance le 0
+    echo "error: a wrong slope near balance at $&tune V"
     quit 1
   end
   let slope = covariance/variance
   let offsets[point] = mean_phase - mean_charge/slope
   let gains[point] = slope
-
-  * Read the duty pumps over the last four cycles
-  let window_start = (last_cycle - 4)*2n + 0.5n
-  let window_end = last_cycle*2n + 0.5n
-  let duty_up_charge = 1
-  let duty_down_charge = -1
-  meas tran duty_up_charge integ i(vsense_up_duty) from=$&window_start to=$&window_end
-  meas tran duty_down_charge integ i(vsense_down_duty) from=$&window_start to=$&window_end
-  if (duty_up_charge le 0) | (duty_up_charge ge 4p) | (duty_down_charge ge 0) | (duty_down_charge le -4p)
-    echo "error: duty pump charge out of range at duty $&share"
-    quit 1
-  end
-  let up_load = 0
-  let down_load = 0
-  meas tran up_load avg v(up_duty_load) from=$&window_start to=$&window_end
-  meas tran down_load avg v(down_duty_load) from=$&window_start to=$&window_end
-  if (abs(up_load - 1.15) gt 0.25) | (abs(down_load - 1.15) gt 0.25)
-    echo "error: duty pump loads left 1.15 V by more than 0.25 V at duty $&share"
-    quit 1
-  end
-  let up_ratios[point] = duty_up_charge/4/(up_currents[0]*share*2n)
-  let down_ratios[point] = -duty_down_charge/4/(down_currents[0]*share*2n)
 
   * Take the ripple and the supply currents at the cycle nearest balance
   * linearize makes a plot of its own, so the window is kept in vectors made before the first analysis.
@@ -424,10 +300,8 @@ while point lt 3
 
   let error_ps = 1e12*offsets[point]
   let gain = gains[point]/300u
-  let up_ratio = up_ratios[point]
-  let down_ratio = down_ratios[point]
   rusage totalcputime
-  echo "pump: vtune $&tune V, offset $&error_ps ps, charge slope $&gain times 300 uA, duty $&share up $&up_ratio down $&down_ratio of ideal"
+  echo "pump: vtune $&tune V, offset $&error_ps ps, charge slope $&gain times 300 uA"
   let point = point + 1
 end
 
@@ -446,21 +320,8 @@ let offset_high_ps = 1e12*offsets[2]
 let gain_a = gains[0]
 let ripple_mv = 1e3*lock[2]
 let kvco_mhz_v = kvco/1e6
-let icp_up_ua = 1e6*up_currents[0]
-let icp_down_ua = 1e6*down_currents[0]
-let mismatches = 200*(up_currents - down_currents)/(up_currents + down_currents)
-let mismatch_low_pct = mismatches[1]
-let mismatch_mid_pct = mismatches[0]
-let mismatch_high_pct = mismatches[2]
-let mismatch_top_pct = mismatches[3]
 let ivcca_ua = -1e6*lock[0]
 let ivdd_ua = -1e6*lock[1]
-let duty_up10_ratio = up_ratios[0]
-let duty_up50_ratio = up_ratios[1]
-let duty_up90_ratio = up_ratios[2]
-let duty_down10_ratio = down_ratios[0]
-let duty_down50_ratio = down_ratios[1]
-let duty_down90_ratio = down_ratios[2]
 echo "static_phase_error_ps = $&static_phase_error_ps"
 echo "offset_low_ps = $&offset_low_ps"
 echo "offset_mid_ps = $&offset_mid_ps"
@@ -469,21 +330,9 @@ echo "gain_a = $&gain_a"
 echo "ripple_mv = $&ripple_mv"
 echo "kvco_mhz_v = $&kvco_mhz_v"
 echo "spur_dbc = $&spur_dbc"
-echo "icp_up_ua = $&icp_up_ua"
-echo "icp_down_ua = $&icp_down_ua"
-echo "mismatch_low_pct = $&mismatch_low_pct"
-echo "mismatch_mid_pct = $&mismatch_mid_pct"
-echo "mismatch_high_pct = $&mismatch_high_pct"
-echo "mismatch_top_pct = $&mismatch_top_pct"
 echo "ivcca_ua = $&ivcca_ua"
 echo "ivdd_ua = $&ivdd_ua"
-echo "duty_up10_ratio = $&duty_up10_ratio"
-echo "duty_up50_ratio = $&duty_up50_ratio"
-echo "duty_up90_ratio = $&duty_up90_ratio"
-echo "duty_down10_ratio = $&duty_down10_ratio"
-echo "duty_down50_ratio = $&duty_down50_ratio"
-echo "duty_down90_ratio = $&duty_down90_ratio"
-echo "pump: $&runs transient runs after 8 static operating points"
+echo "pump: $&runs transient runs"
 rusage totalcputime
 .endc
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of pll16g was reviewed before any circuit was designed, by working concrete cases through it and by hand arithmetic from the kit's model cards and Liberty files. A second review of the plan and the specification followed. Each finding below names the case that fails, how serious it is, what the design does about it, and the bench or run that covers it. A finding whose cover is still to be built says so, and its row stands in ``signoff/pending``.
+The plan of pll16g was reviewed before any circuit was designed, by working concrete cases through it and by hand arithmetic from the kit's model cards and Liberty files. A second review of the plan and the specification followed, and a third read the first loop on transistors with short runs of its own (rows 13 to 17). Each finding below names the case that fails, how serious it is, what the design does about it, and the bench or run that covers it. A finding whose cover is still to be built says so, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
      - The plan's filter was sized for a 4.6 MHz crossover, but the rows measure the closed-loop -3 dB bandwidth, which came to 7.1 to 7.4 MHz and broke the 7 MHz limit at nominal gain.
      - serious
      - R1 = 13.5 kOhm, C1 = 21 pF and C2 = 0.45 pF, which place the closed-loop bandwidth near 4.5 MHz and keep it inside 3 to 7 MHz with under 2 dB of peaking for loop gains from 0.7 to 1.3 times nominal.
-     - benches/loop_linear.sp on the filter netlist at typical. The bandwidth and peaking rows of the loop model are still to be built.
+     - The bandwidth_low, bandwidth_high and peaking rows of the loop model at every corner, over every band that holds 16.0 GHz at -40 and 125 C; benches/loop_linear.sp on the filter netlist at typical.
    * - 3
      - A pump gain scaled by the band code compensates nothing, because at 16.0 GHz the tank capacitance and therefore Kvco are the same in every band. A corner that moves the lock code across a gain boundary changes the loop gain by 13 to 18 %.
      - serious
      - A fixed pump current with a 2-bit trim, and staggered-bias varactor slices that hold Kvco within 20 % over the middle 70 % of the tuning range.
-     - VCO bench at both temperature ends (rows vco_kvco_low and vco_kvco_high). The bandwidth rows over every band are still to be built.
+     - Kvco bench at both temperature ends (rows vco_kvco_low and vco_kvco_high); the bandwidth rows of the loop model over every band.
    * - 4
      - Window thresholds taken from a vcca ladder move with the supply, and at vcca = 2.625 V the upper trip point lands 12.5 mV under the 1.745 V limit before offset and hysteresis.
      - moderate
@@ -36,22 +36,22 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
      - Calibration samples an asynchronous binary counter. Out of lock the sample can land on a carry and lose 8 counts, which is two or three bands, and a Verilated model always reads a clean value.
      - serious
      - A 4-bit Gray counter in the fb domain, two resynchronising flip-flops on the falling edge of ref, and differences taken modulo 16.
-     - Logic bench, still to be built.
+     - Logic bench case with a free-running fb whose samples land on counter edges.
    * - 6
      - A lock detector that counts off cycles in a window of 16 never flags an error under 260 MHz, and flags a single late sample.
      - serious
      - A running slip count since lock, with loss of lock when it is non-zero for two consecutive cycles.
-     - Logic bench and the ramp rows of the model, still to be built.
+     - Logic bench cases with a 4 MHz residual error (flagged) and one late sample (not flagged); ramp_no_loss_of_lock row of the model.
    * - 7
      - A calibration that cannot succeed is never flagged, and a count window other than 128 cycles is compared against a constant, so a healthy die fails.
      - serious
      - ACQUIRE times out after 1024 cycles, calibrates once more and then sets cal_fail. The expected count is 4W with W latched on entry to CALIBRATE.
-     - Logic bench and bring-up run, still to be built.
+     - Logic bench cases for a calibration that cannot succeed, an ACQUIRE timeout and count windows of 64 and 256; the bring-up run is still to be built.
    * - 8
      - With the pump off the filter holds vtune, so the oscillator stays locked and a forced loss of lock never shows.
      - moderate
      - force_down holds the down source on and pulls vtune to the bottom of its range.
-     - Pump bench; the bring-up run is still to be built.
+     - Logic bench case with force_down, a loss of lock and its recovery; the bring-up run is still to be built.
    * - 9
      - A CML latch with emitter followers inside its loop needs 2.69 V at -40 C against 2.625 V available.
      - serious
@@ -66,9 +66,34 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
      - The search takes 5 x (16 + 128) + 2 x (16 + 256) = 1264 cycles, 10.1 us, not 8 us.
      - moderate
      - The lock budget is restated as 13.6 us.
-     - Lock-time row of the model, still to be built.
+     - lock_time row of the model at every corner, from starts at -40 and 125 C.
    * - 12
      - After a loss of lock with auto_recal set, the state table goes from LOCKED straight to CALIBRATE with the pump still on and vt_preset off, because only POWER_UP sets them. The loop then pulls every trial code towards 16.0 GHz, the search keeps the highest code that the loop can pull in, and lock lands with vtune near 2.0 V, outside the middle 70 %. The retry from ACQUIRE has the same fault.
      - serious
      - CALIBRATE turns the pump off and vt_preset on at every entry, and waits for the preset to settle before the first count.
-     - Logic bench cases entering CALIBRATE from LOCKED and from ACQUIRE, checking the final code and vtune, still to be built (the logic is not written yet).
+     - Logic bench cases entering CALIBRATE from LOCKED and from ACQUIRE, which check the preset and pump at entry, the final code and vtune in the middle 70 %.
+   * - 13
+     - Each pump switch gate was AC coupled into 200 kOhm to a bias, so its on level moved by about 1.05 V times the duty. At slow, with the gates settled, a fixed up duty of 60 % gave -9 fC a cycle against an ideal 294 fC, so above about 50 % duty the pump pushed the wrong way and pull-in after calibration could fail.
+     - serious
+     - Each gate hangs on a resistive divider from its 1.2 V driver to vcca, so its levels are set at DC, with a capacitive divider in the same ratio for the edge. The servo and the idle buffer see the pump output through a 20 ns low-pass.
+     - Pump duty rows at every corner (pump_duty_up_10 to pump_duty_down_90): net charge per cycle at 10, 50 and 90 % duty, up and down, within 10 % of ideal after settling.
+   * - 14
+     - The converter's 2u/1u output inverter drove the detector, 8 fF of wire and the logic clock pin with a 107 ps fb edge at slow, against 41 ps from the pump bench's source. The detector's fb input switches above vdd/2, so the balance point at slow moved from -5.8 to -33.1 ps.
+     - serious
+     - A tapered four-inverter output (up to 14u/6u), 40 ps at slow. The pump bench drives fb through the real converter with its real load.
+     - cml2cmos_fb_edge row at every corner; static_phase_error measured again with the real converter.
+   * - 15
+     - The pump bench read its figures within 9 ns of the operating point. At slow the charge moved per unit of phase fell from 2.27 to 1.22 times 300 uA as the pump settled, so a model fitted to the start state predicted 8.7 to 11.4 MHz of bandwidth.
+     - moderate
+     - Every pump figure, and every pump figure of the model bench, is read after the gates, the servo and the buffers have settled.
+     - Bandwidth rows of the model; model_agreement row.
+   * - 16
+     - The ten-cycle transistor run corrected with the wrong sign at typical and fast. The detector's floating hold node started in its fired state, so up went high at once and put about 0.8 pC into the filter, the tank ran 90 MHz fast, and the loop's later pull-back read as a wrong sign.
+     - serious
+     - The loop decks start the detector as just after a reset. The sign comes from two runs from one start, fb at the settled phase plus and minus 50 ps, by the difference of the C1 node over cycles 2 to 9.
+     - loop_transistor_correction row at every corner.
+   * - 17
+     - A clean-clone CI run had a VCO run at fast and -40 C pass signoff's 30-minute limit, and a loop corner took 35 to 40 minutes, 20 of them in a 1.3 us settling run that locks near 400 ns.
+     - moderate
+     - The VCO bench is split into a range bench and a Kvco bench. The settling run stops at 800 ns, and fails if the error has not held for 300 ns by then. The pump bench's mismatch runs leave out the duty runs. A failed point stops a search at once.
+     - The CI log prints each bench's time; the README records the whole run.

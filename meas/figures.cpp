@@ -7,8 +7,6 @@
 
 namespace pllmeas {
 
-namespace {
-
 std::string nanoseconds(double seconds)
 {
     char text[64];
@@ -22,6 +20,8 @@ std::string picoseconds(double seconds)
     std::snprintf(text, sizeof text, "%.3f ps", seconds * 1e12);
     return text;
 }
+
+namespace {
 
 std::string millivolts(double volts)
 {
@@ -166,6 +166,24 @@ StepFigures measure_step(const Table& table, const StepSetup& setup)
     return figures;
 }
 
+// Count tank cycles up to a time, with the fraction of the cycle under way
+// The converter's delay drifts by a few ps in the first cycles, so a whole-edge count between two fb edges can
+// take in one tank edge too many; the fractional count follows the divider itself.
+static double tank_cycles(const std::vector<double>& tank_edges, double time)
+{
+    if (tank_edges.size() < 2)
+        throw MeasError("the tank has fewer than two rising crossings");
+
+    // Extrapolate by one period at either end of the data
+    auto next = std::lower_bound(tank_edges.begin(), tank_edges.end(), time);
+    if (next == tank_edges.begin())
+        ++next;
+    else if (next == tank_edges.end())
+        --next;
+    auto index = static_cast<double>(next - tank_edges.begin()) - 1.0;
+    return index + (time - *(next - 1)) / (*next - *(next - 1));
+}
+
 InlockFigures measure_inlock(const Table& table, const InlockSetup& setup)
 {
     check_inside(table, setup.start, table.end(), "in-lock window");
@@ -187,10 +205,9 @@ InlockFigures measure_inlock(const Table& table, const InlockSetup& setup)
     // Count oscillator cycles per fb cycle
     auto tank = difference(table, setup.tank, setup.tank_minus);
     auto tank_edges = crossings(table.time, tank, 0.0, Slope::rising);
-    auto first = std::lower_bound(tank_edges.begin(), tank_edges.end(), fb_after.front());
-    auto last = std::lower_bound(first, tank_edges.end(), fb_after.back());
     InlockFigures figures{};
-    figures.count = static_cast<double>(last - first) / static_cast<double>(fb_after.size() - 1);
+    figures.count = (tank_cycles(tank_edges, fb_after.back()) - tank_cycles(tank_edges, fb_after.front())) /
+                    static_cast<double>(fb_after.size() - 1);
 
     // Take the first and last paired cycles
     auto samples = pair_edges(ref_edges, fb_edges);
@@ -342,6 +359,33 @@ std::vector<Cycle> measure_cycles(const Table& table, const CycleSetup& setup)
     if (cycles.empty())
         throw MeasError("no paired ref and fb edges after " + nanoseconds(setup.start));
     return cycles;
+}
+
+std::vector<PhaseSample> measure_phase(const Table& table, const PhaseSetup& setup)
+{
+    check_inside(table, setup.start, table.end(), "phase window");
+    auto ref_edges = edges_between(crossings(table.time, table.column(setup.ref), setup.threshold, Slope::rising),
+                                   setup.start, table.end());
+    auto fb_edges = crossings(table.time, table.column(setup.fb), setup.threshold, Slope::rising);
+    if (ref_edges.size() < 2)
+        throw MeasError(setup.ref + " has fewer than two rising crossings after " + nanoseconds(setup.start));
+    if (fb_edges.empty())
+        throw MeasError(setup.fb + " has no rising crossing of the threshold");
+    auto samples = pair_edges(ref_edges, fb_edges);
+
+    // Pair a first ref edge that comes before every fb edge with the first fb edge, when that edge follows
+    // within half a ref period. The loop starts with fb idle, so that fb edge answers the first comparison.
+    double half_period = (ref_edges[1] - ref_edges[0]) / 2;
+    double first_gap = fb_edges.front() - ref_edges.front();
+    if (first_gap > 0.0 && first_gap < half_period)
+        samples.insert(samples.begin(), PhaseSample{ref_edges.front(), first_gap});
+
+    if (samples.empty())
+        throw MeasError("no paired ref and fb edges after " + nanoseconds(setup.start));
+    if (samples.front().time != ref_edges.front())
+        throw MeasError("the first ref edge after the start, at " + nanoseconds(ref_edges.front()) +
+                        ", has no fb edge within half a ref period");
+    return samples;
 }
 
 double measure_edge(const Table& table, const std::string& signal, double threshold, double after,

@@ -24,11 +24,15 @@ const char* const usage_text =
     "  pllmeas cycles FILE --ref NAME --fb NAME --threshold V --start NS --tank NAME\n"
     "                 --tank-minus NAME --divider NAME --divider-minus NAME [--up NAME]\n"
     "                 [--dn NAME] [--node NAME]\n"
+    "  pllmeas phase FILE --ref NAME --fb NAME --threshold V --start NS\n"
+    "  pllmeas response TABLE [--tail NS]\n"
+    "  pllmeas compare TRANSISTOR MODEL [--tail NS]\n"
     "  pllmeas edge FILE --signal NAME --threshold V --after NS [--falling]\n"
     "  pllmeas freq FILE --signal NAME [--minus NAME] --from NS --to NS [--threshold V]\n"
     "\n"
     "FILE, LAGGING and LEADING are ngspice wrdata output written with wr_singlescale\n"
-    "and wr_vecnames.\n"
+    "and wr_vecnames. TABLE, TRANSISTOR and MODEL are phase tables as phase writes\n"
+    "them, with the header time_ns phase_error_ps.\n"
     "A NAME is a vector of the header. A bare node name also finds v(NAME), and a\n"
     "bare supply name finds i(NAME) or NAME#branch. --tail defaults to 100 ns and\n"
     "--threshold of freq to 0 V.\n";
@@ -323,6 +327,81 @@ int run_cycles(int argc, char** argv)
     return 0;
 }
 
+int run_phase(int argc, char** argv)
+{
+    auto arguments = parse_arguments(argc, argv,
+                                     {{"ref", Kind::value}, {"fb", Kind::value}, {"threshold", Kind::value},
+                                      {"start", Kind::value}});
+    PhaseSetup setup;
+    setup.ref = arguments.text("ref");
+    setup.fb = arguments.text("fb");
+    setup.threshold = arguments.number("threshold");
+    setup.start = arguments.number("start") * 1e-9;
+
+    Table table = read_table(arguments.files.front(),
+                             {{setup.ref, Quantity::voltage}, {setup.fb, Quantity::voltage}});
+    auto samples = measure_phase(table, setup);
+
+    // Count the times from the first ref edge
+    std::printf("# first ref edge at %.4f ns\n", samples.front().time * 1e9);
+    std::printf("time_ns phase_error_ps\n");
+    for (const auto& sample : samples)
+        std::printf("%.4f %.4f\n", (sample.time - samples.front().time) * 1e9, sample.error * 1e12);
+    return 0;
+}
+
+double tail_option(const Arguments& arguments)
+{
+    double tail = arguments.number("tail", 100.0) * 1e-9;
+    if (tail <= 0.0)
+        throw UsageError("--tail must be positive");
+    return tail;
+}
+
+void print_response(const std::string& prefix, const ResponseFigures& figures)
+{
+    auto line = [&](const char* name, double value, int decimals) {
+        std::printf("%s%s = %.*f\n", prefix.c_str(), name, decimals, value);
+    };
+    line("initial_ps", figures.initial * 1e12, 3);
+    line("final_ps", figures.final_value * 1e12, 3);
+    line("peak_ps", figures.peak * 1e12, 3);
+    if (figures.peak_time)
+        line("peak_ns", *figures.peak_time * 1e9, 3);
+    line("settle_ns", figures.settle * 1e9, 3);
+}
+
+int run_response(int argc, char** argv)
+{
+    auto arguments = parse_arguments(argc, argv, {{"tail", Kind::value}});
+    double tail = tail_option(arguments);
+    auto figures = measure_response(read_phase_table(arguments.files.front()), tail);
+    if (!figures.peak_time)
+        std::fprintf(stderr, "pllmeas: no overshoot, the phase error stays on the side of its first value\n");
+    print_response("", figures);
+    return 0;
+}
+
+int run_compare(int argc, char** argv)
+{
+    auto arguments = parse_arguments(argc, argv, {{"tail", Kind::value}}, 2);
+    double tail = tail_option(arguments);
+    auto transistor = measure_response(read_phase_table(arguments.files[0]), tail);
+    auto model = measure_response(read_phase_table(arguments.files[1]), tail);
+    auto comparison = compare_responses(transistor, model);
+
+    print_response("transistor_", transistor);
+    print_response("model_", model);
+    print("peak_error_pct", comparison.peak_error, 2);
+    if (comparison.peak_time_error)
+        print("peak_time_error_pct", *comparison.peak_time_error, 2);
+    else
+        std::fprintf(stderr, "pllmeas: the peak times are not compared, an overshoot is under 10 ps\n");
+    print("settle_error_pct", comparison.settle_error, 2);
+    print("step_error_pct", comparison.worst, 2);
+    return 0;
+}
+
 int run_edge(int argc, char** argv)
 {
     auto arguments = parse_arguments(argc, argv,
@@ -383,6 +462,12 @@ int main(int argc, char** argv)
             return run_correction(argc, argv);
         if (command == "cycles")
             return run_cycles(argc, argv);
+        if (command == "phase")
+            return run_phase(argc, argv);
+        if (command == "response")
+            return run_response(argc, argv);
+        if (command == "compare")
+            return run_compare(argc, argv);
         if (command == "edge")
             return run_edge(argc, argv);
         if (command == "freq")

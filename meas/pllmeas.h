@@ -11,6 +11,7 @@ namespace pllmeas {
 
 // Loop constants
 constexpr double divide_ratio = 32.0;
+constexpr double reference_period = 2e-9;
 constexpr double settle_band = 10e-12;
 constexpr double hold_after_settle = 300e-9;
 constexpr double step_baseline = 50e-9;
@@ -20,6 +21,10 @@ constexpr int correction_first_cycle = 2;
 constexpr int correction_last_cycle = 9;
 
 // Bad input or a measurement that cannot be made
+// Format a time for messages
+std::string nanoseconds(double seconds);
+std::string picoseconds(double seconds);
+
 class MeasError : public std::runtime_error {
 public:
     using std::runtime_error::runtime_error;
@@ -108,6 +113,29 @@ struct StepFigures {
     std::optional<double> vtune_excursion;
 };
 
+struct PhaseSetup {
+    std::string ref;
+    std::string fb;
+    double threshold = 0.0;
+    double start = 0.0;
+};
+
+// Step response of the phase error, times from the first comparison
+struct ResponseFigures {
+    double initial;
+    double final_value;
+    double peak;
+    std::optional<double> peak_time;
+    double settle;
+};
+
+struct ResponseComparison {
+    double peak_error;
+    std::optional<double> peak_time_error;
+    double settle_error;
+    double worst;
+};
+
 struct InlockSetup {
     std::string ref;
     std::string fb;
@@ -150,6 +178,10 @@ struct CorrectionFigures {
 
 LockFigures measure_lock(const Table& table, const LockSetup& setup);
 StepFigures measure_step(const Table& table, const StepSetup& setup);
+std::vector<PhaseSample> measure_phase(const Table& table, const PhaseSetup& setup);
+std::vector<PhaseSample> read_phase_table(const std::string& path);
+ResponseFigures measure_response(const std::vector<PhaseSample>& samples, double tail);
+ResponseComparison compare_responses(const ResponseFigures& transistor, const ResponseFigures& model);
 InlockFigures measure_inlock(const Table& table, const InlockSetup& setup);
 struct CycleSetup {
     std::string ref;

@@ -16,7 +16,7 @@ namespace {
 
 bool is_blank(char c) { return c == ' ' || c == '\t' || c == '\r'; }
 
-std::string nanoseconds(double seconds)
+std::string precise_nanoseconds(double seconds)
 {
     char text[64];
     std::snprintf(text, sizeof text, "%.6f ns", seconds * 1e9);
@@ -202,7 +202,7 @@ Table read_table(const std::string& path, const std::vector<ColumnRequest>& requ
             double now = table.time.back();
             double before = table.time[table.time.size() - 2];
             if (!(now >= before))
-                throw MeasError(path + ": line " + std::to_string(line_number) + ": time " + nanoseconds(now) +
+                throw MeasError(path + ": line " + std::to_string(line_number) + ": time " + precise_nanoseconds(now) +
                                 " does not increase");
 
             // Keep the last of rows that print the same time

@@ -330,6 +330,8 @@ int command_step(const Parameters& p, const std::map<std::string, std::string>& 
     progress("step: %zu comparisons in %.3f s of CPU", samples.size(), cpu_seconds() - cpu_start);
 
     // Write the phase error of each reference cycle
+    if (samples.empty() || std::fabs(samples.front().time - start) > 1e-15)
+        throw ModelError("the run made no detector comparison at its first reference edge");
     std::ofstream file(out);
     if (!file)
         throw ModelError("cannot write " + out);
@@ -342,18 +344,7 @@ int command_step(const Parameters& p, const std::map<std::string, std::string>& 
     file.close();
     if (!file)
         throw ModelError("cannot write " + out);
-
-    // Figures
-    if (samples.empty())
-        throw ModelError("no detector comparisons in the run");
-    auto peak = std::max_element(samples.begin(), samples.end(), [](const PhaseSample& a, const PhaseSample& b) {
-        return std::fabs(a.error) < std::fabs(b.error);
-    });
-    double end = start + stop;
-    double settle = settling_time(samples, final_error(samples, end), end);
-    figure("peak_ps", peak->error * 1e12);
-    figure("peak_ns", (peak->time - start) * 1e9);
-    figure("settle_ns", (settle - start) * 1e9);
+    figure("comparisons", static_cast<double>(samples.size()));
     return 0;
 }
 

@@ -520,6 +520,16 @@ void test_inlock_count(double tank_ghz, double expected)
     check_near("count", figure(run, "count"), expected, 0.01);
 }
 
+// A drifting fb delay stretches the fb periods, and the count follows it by a fraction of a tank cycle
+void test_inlock_count_drift()
+{
+    begin_case("inlock, count with fb drifting 40 ps later over ten periods");
+    auto path = write_inlock("inlock_count_drift", inlock_end, 16e9, phase_ramp(20 * ps, 60 * ps), vtune_ramp(0.02));
+    Run run = run_pllmeas(inlock_arguments(path, inlock_start / ns));
+    check_runs("inlock", run);
+    check_near("count", figure(run, "count"), 32.0 + 40e-12 * 16e9 / 10.0, 0.003);
+}
+
 void test_inlock_sign(const std::string& name, const std::string& file_name, double initial, double final,
                       double change, int sign)
 {
@@ -721,6 +731,179 @@ void test_cycles()
 }
 
 // Edge and frequency cases
+// Phase table and step response cases
+//
+// A second-order loop that starts from an error e0 and settles to f follows
+// f + (e0 - f) exp(-a t) (cos w t + a/w sin w t). Its first overshoot beyond f
+// comes at pi/w and measures |e0 - f| exp(-a pi/w).
+std::function<double(double)> damped_step(double initial, double final_value, double damping, double peak_time)
+{
+    double turning = pi / peak_time;
+    double decay = damping / std::sqrt(1 - damping * damping) * turning;
+    return [=](double t) {
+        return final_value +
+               (initial - final_value) * std::exp(-decay * t) * (std::cos(turning * t) + decay / turning * std::sin(turning * t));
+    };
+}
+
+double overshoot(double initial, double final_value, double damping)
+{
+    return std::fabs(initial - final_value) * std::exp(-damping * pi / std::sqrt(1 - damping * damping));
+}
+
+// Write a phase table as pllmodel step writes it, one row for each ref period from 0 ns
+std::string write_phase_table(const std::string& name, double end, const std::function<double(double)>& phase)
+{
+    std::string path = folder + "/" + name + ".txt";
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) {
+        std::perror(path.c_str());
+        std::exit(2);
+    }
+    std::fputs("time_ns phase_error_ps\n", file);
+    for (int k = 0; k * ref_period <= end + 1 * ps; ++k)
+        std::fprintf(file, "%.4f %.4f\n", k * ref_period / ns, phase(k * ref_period) / ps);
+    std::fclose(file);
+    return path;
+}
+
+std::string write_text(const std::string& name, const std::string& text)
+{
+    std::string path = folder + "/" + name + ".txt";
+    std::ofstream file(path);
+    file << text;
+    return path;
+}
+
+void test_phase_table()
+{
+    // fb lags the first ref edge at 0.5 ns before any fb edge exists, and lock pairs
+    // only from the second
+    begin_case("phase, the first ref edge paired with the first fb edge");
+    auto phase = [](double t) { return 200 * ps * std::exp(-t / (100 * ns)) + 3 * ps; };
+    auto path = write_loop("phase_lagging", 1200 * ns, phase);
+    Run run = run_pllmeas({"phase", path, "--ref", "ref", "--fb", "fb", "--threshold", "0.6", "--start", "0"});
+    check_runs("phase", run);
+    std::string opening = run.out.substr(0, run.out.find('\n', 60));
+    std::replace(opening.begin(), opening.end(), '\n', '|');
+    check(run.out.rfind("# first ref edge at 0.5000 ns\ntime_ns phase_error_ps\n0.0000 ", 0) == 0,
+          "first row at the ref edge of 0.5 ns", opening);
+    std::istringstream lines(run.out);
+    std::string line;
+    int rows = 0;
+    double first = 0.0;
+    while (std::getline(lines, line))
+        if (!line.empty() && line[0] != '#' && line[0] != 't' && rows++ == 0)
+            first = std::strtod(line.c_str() + line.find(' '), nullptr);
+    check_near("first phase error", first, phase(ref_first) / ps, 0.05);
+    check(rows == 600, "one row for each ref edge from 0.5 to 1198.5 ns", std::to_string(rows) + " rows");
+
+    // Measure the table, with times from the first ref edge
+    auto table = write_text("phase_lagging_table", run.out);
+    run = run_pllmeas({"response", table});
+    check_runs("response", run);
+    check_near("settle_ns from the first ref edge", figure(run, "settle_ns"), 100 * std::log(20.0) - 0.5, 1.0);
+    check_near("peak_ps, none", figure(run, "peak_ps"), 0.0, 0.0);
+
+    auto far = write_loop("phase_far", 40 * ns, [](double) { return 1.2 * ns; });
+    check_fails("first fb edge 1.2 ns after the first ref edge",
+                {"phase", far, "--ref", "ref", "--fb", "fb", "--threshold", "0.6", "--start", "0"},
+                "within half a ref period");
+}
+
+void test_response(const std::string& name, const std::string& file_name, double initial)
+{
+    begin_case("response, " + name);
+    const double final_value = 3 * ps;
+    const double peak_time = 136 * ns;
+    auto phase = damped_step(initial, final_value, 0.5, peak_time);
+    auto path = write_phase_table(file_name, 1200 * ns, phase);
+    Run run = run_pllmeas({"response", path});
+    check_runs("response", run);
+    check_near("initial_ps", figure(run, "initial_ps"), initial / ps, 1e-3);
+    check_near("final_ps", figure(run, "final_ps"), final_value / ps, 0.01);
+    check_near("peak_ps, the overshoot as a magnitude", figure(run, "peak_ps"),
+               overshoot(initial, final_value, 0.5) / ps, 0.01);
+    check_near("peak_ns", figure(run, "peak_ns"), peak_time / ns, 1e-3);
+
+    // Allow one ref period, the spacing of the rows
+    double settle = expected_settle(phase, final_value, 0, 1200 * ns);
+    check_near("settle_ns", figure(run, "settle_ns"), settle / ns, 2.0);
+}
+
+void test_response_without_overshoot()
+{
+    begin_case("response, a step without overshoot");
+    auto phase = [](double t) { return -200 * ps * std::exp(-t / (100 * ns)) + 3 * ps; };
+    auto path = write_phase_table("response_plain", 1200 * ns, phase);
+    Run run = run_pllmeas({"response", path});
+    check_runs("response", run);
+    check_near("peak_ps", figure(run, "peak_ps"), 0.0, 0.0);
+    check(!figure(run, "peak_ns"), "no peak_ns", run.out.find("peak_ns") == std::string::npos ? "none printed" : "printed");
+    check(run.err.find("no overshoot") != std::string::npos, "says there is no overshoot", run.err);
+    check_near("settle_ns", figure(run, "settle_ns"), 100 * std::log(20.0), 2.0);
+}
+
+void test_compare()
+{
+    begin_case("compare, a model 10% slower than the transistors");
+    const double final_value = 3 * ps;
+    auto transistor = damped_step(200 * ps, final_value, 0.5, 120 * ns);
+    auto slower = damped_step(200 * ps, final_value, 0.5, 132 * ns);
+    auto transistor_path = write_phase_table("compare_transistor", 1200 * ns, transistor);
+    auto slower_path = write_phase_table("compare_slower", 1300 * ns, slower);
+    Run run = run_pllmeas({"compare", transistor_path, slower_path});
+    check_runs("compare", run);
+    check_near("transistor_peak_ns", figure(run, "transistor_peak_ns"), 120.0, 1e-3);
+    check_near("model_peak_ns", figure(run, "model_peak_ns"), 132.0, 1e-3);
+    check_near("peak_error_pct, equal overshoots", figure(run, "peak_error_pct"), 0.0, 0.05);
+    check_near("peak_time_error_pct", figure(run, "peak_time_error_pct"), 10.0, 0.01);
+    check_near("settle_error_pct", figure(run, "settle_error_pct"), 10.0, 1.0);
+    check_near("step_error_pct", figure(run, "step_error_pct"), 10.0, 1.0);
+
+    begin_case("compare, a model starting 20% further out");
+    auto larger = damped_step(3 * ps + 240 * ps, final_value, 0.5, 120 * ns);
+    transistor = damped_step(3 * ps + 200 * ps, final_value, 0.5, 120 * ns);
+    transistor_path = write_phase_table("compare_base", 1200 * ns, transistor);
+    auto larger_path = write_phase_table("compare_larger", 1200 * ns, larger);
+    run = run_pllmeas({"compare", transistor_path, larger_path});
+    check_runs("compare", run);
+    check_near("peak_error_pct", figure(run, "peak_error_pct"), 20.0, 0.05);
+    check_near("peak_time_error_pct", figure(run, "peak_time_error_pct"), 0.0, 1e-3);
+
+    begin_case("compare, a model without overshoot");
+    auto plain = [](double t) { return 200 * ps * std::exp(-t / (100 * ns)) + 3 * ps; };
+    auto plain_path = write_phase_table("compare_plain", 1200 * ns, plain);
+    run = run_pllmeas({"compare", transistor_path, plain_path});
+    check_runs("compare", run);
+    check_near("model_peak_ps", figure(run, "model_peak_ps"), 0.0, 0.0);
+    check_near("peak_error_pct, the whole overshoot", figure(run, "peak_error_pct"), 100.0, 0.01);
+    check(!figure(run, "peak_time_error_pct"), "peak times not compared",
+          run.err.substr(0, run.err.find('\n')));
+    check(figure(run, "step_error_pct").value_or(0) >= 100.0, "step_error_pct at least the peak error",
+          std::to_string(figure(run, "step_error_pct").value_or(-1)));
+}
+
+void test_response_bad_input()
+{
+    begin_case("response and compare, bad input fails with a message");
+    auto good = write_phase_table("response_good", 1200 * ns, damped_step(200 * ps, 3 * ps, 0.5, 136 * ns));
+    check_runs("unaltered table", run_pllmeas({"response", good}));
+    check_fails("missing table", {"response", folder + "/absent.txt"}, "cannot open");
+    check_fails("no header", {"response", write_text("response_no_header", "0 200\n2 190\n")}, "header");
+    check_fails("a row with one number",
+                {"response", write_text("response_short_row", "time_ns phase_error_ps\n0 200\n2\n")}, "line 3");
+    check_fails("time going backwards",
+                {"response", write_text("response_backwards", "time_ns phase_error_ps\n0 200\n4 190\n2 180\n")},
+                "line 4");
+    check_fails("a start within 10 ps of the final value",
+                {"response", write_phase_table("response_flat", 1200 * ns, [](double) { return 8 * ps; })},
+                "holds no step");
+    auto late = [](double t) { return 200 * ps * std::exp(-t / (100 * ns)) + 3 * ps; };
+    check_fails("260 ns after settling", {"response", write_phase_table("response_short", 560 * ns, late)}, "300");
+    check_fails("compare with one table", {"compare", good}, "needs two files");
+}
+
 void test_edge()
 {
     begin_case("edge, rising and falling after a time");
@@ -894,6 +1077,7 @@ int main(int argc, char** argv)
 
     test_inlock_count(16.0, 32.0);
     test_inlock_count(15.5, 31.0);
+    test_inlock_count_drift();
     test_inlock_sign("fb lagging 50 ps, vtune rising", "inlock_lagging_rising", 50, 20, 0.02, 1);
     test_inlock_sign("fb leading 50 ps, vtune falling", "inlock_leading_falling", -50, -20, -0.02, 1);
     test_inlock_sign("fb lagging 50 ps, vtune falling", "inlock_lagging_falling", 50, 80, -0.02, -1);
@@ -906,6 +1090,13 @@ int main(int argc, char** argv)
     test_correction_bad_input();
 
     test_cycles();
+
+    test_phase_table();
+    test_response("fb lagging, overshoot below the final value", "response_lagging", 203 * ps);
+    test_response("fb leading, overshoot above the final value", "response_leading", -197 * ps);
+    test_response_without_overshoot();
+    test_compare();
+    test_response_bad_input();
 
     test_edge();
     test_freq();

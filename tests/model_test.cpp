@@ -4,8 +4,10 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <string>
 #include <sys/wait.h>
+#include <unistd.h>
 #include <vector>
 
 using namespace pllmodel;
@@ -319,6 +321,39 @@ void parameter_files()
     check(status == 1 && output.empty(), "pllmodel on a missing file", "exit " + std::to_string(status));
 }
 
+
+// The step command writes a phase table from the first reference edge, which pllmeas measures
+void step_table()
+{
+    begin_case("step, phase table from the first reference edge");
+    const char* temporary = std::getenv("TMPDIR");
+    std::string path = std::string(temporary && *temporary ? temporary : "/tmp") + "/model_test.XXXXXX";
+    int descriptor = mkstemp(path.data());
+    if (descriptor < 0) {
+        check(false, "temporary file", path);
+        return;
+    }
+    close(descriptor);
+
+    std::string output;
+    int status = run_program("--nominal step --code 16 --vtune 1.15 --lag-ps 50 --stop-ns 100 --out " + path, output);
+    check(status == 0, "pllmodel step exits 0", "exit " + std::to_string(status));
+
+    // Read the header and the rows
+    std::ifstream file(path);
+    std::string header, line, first;
+    std::getline(file, header);
+    int rows = 0;
+    while (std::getline(file, line))
+        if (rows++ == 0)
+            first = line;
+    std::remove(path.c_str());
+    check(header == "time_ns phase_error_ps", "header", header);
+    check(first == "0.0000 50.0000", "first row at the first reference edge with the start lag", first);
+    check(rows == 50, "one row for each 2 ns reference cycle of 100 ns", std::to_string(rows) + " rows");
+    check(output == "comparisons = " + std::to_string(rows) + "\n", "count printed", output);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -337,6 +372,7 @@ int main(int argc, char** argv)
         static_offset(1.0, 1.0, 250 * ps);
         oscillator_interpolation();
         parameter_files();
+        step_table();
     } catch (const std::exception& error) {
         check(false, "unexpected error", error.what());
     }

@@ -81,10 +81,9 @@ PARAMS is a parameter file or `--nominal`, which takes the plan's values at 27 C
 | rows | ramp_lol_flags | lol rising edges during a 10 ms ramp from -40 to 125 °C after calibration at -40 °C, and back after calibration at 125 °C, with track_en set and auto_recal clear |
 | rows | ramp_vtune_min_pct, ramp_vtune_max_pct | lowest and highest vtune during both ramps, as a share of vtune_min_v to vtune_max_v |
 | rows | cpu_10ms_s, cpu_step_s, cpu_ratio | CPU time of the first ramp, of the time-domain check and CPU seconds per simulated second of the ramp, for information |
-| step | peak_ps, peak_ns | phase error of largest magnitude, with its sign, and its time after the first reference edge |
-| step | settle_ns | time after the first reference edge until the phase error stays within 10 ps of its final value, the mean over the last 100 ns |
+| step | comparisons | number of detector comparisons written to FILE |
 
-The step command repeats the settling run of the transistor loop. pll_ctrl is first brought to ACQUIRE in manual band C, which turns the pump on. Then every filter node is set to V and the oscillator phase is set so that the first fb edge comes P ps after the next reference edge, and the loop runs closed from there. FILE receives the phase error of every comparison, in ns and ps after that edge. The run must go on for at least 300 ns after settling.
+The step command repeats the settling run of the transistor loop. pll_ctrl is first brought to ACQUIRE in manual band C, which turns the pump on. Then every filter node is set to V and the oscillator phase is set so that the first fb edge comes P ps after the next reference edge, and the loop runs closed from there. FILE receives the phase error of every comparison as a phase table, in ns after that edge and in ps. The step figures are not taken here. `pllmeas response` or `pllmeas compare` measures the table, so the model and the transistor run are judged by one definition.
 
 ## Tests
 

@@ -20,4 +20,4 @@ The bench now measures the pump as the loop uses it.
 | Duty rows | two more pumps, one pulsed on up and one on dn from a copy of the detector's output stage, into copies of the real filter held near 1.15 V by a bench current, read over four cycles after 22 ns or more |
 | Ripple, spur and supply currents | two cycles at the balance point of the run at 1.15 V |
 
-One run of the bench does four transients after eight static operating points, and takes 5.4 minutes at slow on one core. Before the last widening of the sweeps it took 4.6 at slow, 5.0 at typical and 6.4 at fast, the last two run side by side. The converter's delay is read in a short first transient and used to place the sweeps.
+One run of the bench does four transients after eight static operating points, and takes 5.4 minutes at slow on one core. Before the last widening of the sweeps it took 4.6 at slow, 5.0 at typical and 6.4 at fast, the last two run side by side. The converter's delay is read in a short first transient and used to place the sweeps. The duty rows and the static currents have since moved to a bench of their own (see the note on the pump bench run time).

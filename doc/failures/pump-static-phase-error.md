@@ -9,3 +9,5 @@ Attempt 3. The PFD devices that read slow edges inside the reset loop were widen
 The three attempts were measured with fb driven through 1 kOhm, an edge that the review of the first loop measured at 41 ps from 10 to 90% (attempt 3 quotes about 50 ps for it). The same review (design review, finding 13) showed that in the synthesizer the converter's output inverter drives the detector, the wire and the logic clock pin with 107 ps (10 to 90%) at slow, and the detector's fb input switches above vdd/2. With that edge the balance point at slow moves from -5.8 to -33.1 ps and the settling run locks at -43.2 ps, so by the review's estimate the figure on the product would be near 50 ps. The converter's output stage must be sized for its load, or ref and fb must pass through identical input buffers, and the pump bench must drive fb through the real converter.
 
 Bench repair, not a design attempt. The pump bench now drives fb through the converter with its real load and reads every figure from the settled state (see the note on the pump bench reading before settling), and the switch gates are set at DC (see the note on the pump switch gates). Nominal slow offsets are -18.2, 3.6 and -6.0 ps at 0.555, 1.15 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 2 --out build/work/pump/mc_slow`), 19 give 12.7 to 36.6 ps with a mean of 23.6 ps and a sigma of 8.3 ps, so mean + 3 sigma is 48.5 ps against 25 ps. In the twentieth the balance point at 0.555 V lay outside its sweep, which has since been widened. The largest offset sits at 0.555 V in 15 of the 19 samples, where the down switch has about 0.28 V across it.
+
+Bench step, not a design attempt. The figures of the bench repair above came from 20 ps steps, which left up to 2 ps of numerical error in each offset (see the note on the pump bench run time). With the step capped at 5 ps the nominal slow offsets are -18.6, 3.1 and -1.2 ps at 0.555, 1.15 and 1.745 V. The 20-sample run has not been repeated with the capped step.

@@ -1,0 +1,42 @@
+# Pump bench run time
+
+## What was seen
+
+The pump bench held four pumps in one deck: the one under test behind the PFD and the converter, two pulsed at fixed duties and one with static inputs. A run took 5 to 6.5 minutes on one core, about 7 s for each operating point and 2.3 s for each simulated nanosecond, and it took 5.4 minutes at slow. Sign-off runs it at three corners and for 20 mismatch samples at slow, about 100 CPU minutes, which does not fit in the 45 minutes on 8 cores that CI allows for the whole run.
+
+In the last 20-sample run at slow, sample 11 stopped at 0.555 V with "too few cycles or a wrong slope near balance", because its balance point lay between the first two cycles of the sweep. Sample 8 put the balance point at 1.15 V at 36.4 ps, near the end of that sweep at 42 ps, and the bench printed a figure from a line through three cycles below the crossing and one above it.
+
+Splitting the deck showed that the figures depended on what else the deck held. With the same pump and the same windows, the deck with one pump gave offsets of -19.5, 1.5 and -2.7 ps at slow and a gain of 319 uA, against -17.8, 3.6 and -1.3 ps and 293 uA from the deck with four. The duty ratios at typical moved by up to 1%. Both decks let the step grow to 20 ps, and the other devices changed where the steps fell.
+
+## Cause
+
+Every transient carried all four pumps, although each figure reads only one or two of them. The net charge of a cycle is the difference of two pulses of about 60 fC, so a 1.5 fC error from a coarse step moves the balance point by 2 ps and a duty ratio by 1.5%. The sweep at 1.15 V ran from -55 to +42 ps, while the mismatch samples at slow spread the balance point from -19 to +36 ps.
+
+## Fix
+
+The bench is split in two, and each deck holds only the pumps its figures read.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| pump | the pump behind the PFD and the converter, into the loop filter | static_phase_error_ps, offset_low_ps, offset_mid_ps, offset_high_ps, gain_a, ripple_mv, kvco_mhz_v, spur_dbc, ivcca_ua, ivdd_ua |
+| pump_duty | the two duty pumps with their detector copies and filter copies, and the static pump | icp_up_ua, icp_down_ua, the four mismatch_*_pct, the six duty_*_ratio |
+
+The step in every sweep and duty run is capped at 5 ps. With a 10 ps cap the offsets at slow were 0.5 ps from those at 5 ps, and the gain agreed within 0.1%. The earlier four-pump deck with the same 5 ps cap gave 3.2 and -18.5 ps at 1.15 and 0.555 V and a gain of 312 uA at slow, within 0.1 ps and 0.1% of the pump bench. Its duty ratios at slow were within 0.05% of those of the duty bench at 50 and 90%, so the split itself does not move the figures.
+
+The sweep at 1.15 V now runs to +62 ps. A sweep now stops with an error that gives its span and the balance point, unless the net charge changes sign exactly once and the fit has two cycles on each side of the crossing. All three duties read the last four of 17 cycles, from 26.5 ns. With the 20 ps step at typical, the 10% ratios moved by 0.1% against a read from 30.5 ns.
+
+| Run | Run time | Figures |
+|---|---|---|
+| pump at slow, before the split | 5.4 min | offsets -17.8, 3.6 and -1.3 ps, gain 293 uA, spur -95.9 dBc |
+| pump at slow | 2.5 min | offsets -18.6, 3.1 and -1.2 ps, gain 312 uA, spur -95.3 dBc |
+| pump at typical | 3.1 min | offsets -7.3, 13.7 and 15.5 ps, gain 347 uA, spur -86.1 dBc |
+| pump at fast | 2.7 min | offsets -2.8, 19.7 and 22.0 ps, gain 345 uA, spur -77.8 dBc |
+| pump_duty at slow | 5.8 min | up 1.007, 1.009 and 0.964, down 0.989, 1.005 and 0.994 at 10, 50 and 90% |
+| pump_duty at typical | 5.1 min | up 1.053, 1.011 and 0.936, down 1.138, 1.007 and 0.986 |
+| pump_duty at fast | 6.1 min | up 1.058, 1.012 and 0.917, down 1.171, 1.008 and 0.983 |
+
+The offsets are listed at 0.555, 1.15 and 1.745 V. Each run used one core, from `signoff sim signoff/pll16g.toml pump --corner slow --samples 0 -j 1` and the same for the other benches and corners.
+
+## Still open
+
+The sliding sweep does not give the balance point of a pump held at one phase. At slow and 1.15 V, with the 5 ps step and the fb period equal to the reference, fb held near 3 ps gave 3.2 to 3.4 fC a cycle from 17 to 42 ns, and fb held near 17 ps gave 8.5 to 9.0 fC. A line through the two puts the balance point near -6 ps, where the sweep gives 3.1 ps. With the 20 ps step, a sweep that started 50 ps later gave 3 fC more at the same phase. So the net charge of a cycle depends on the phases of the cycles before it, and the charge at 17 ps was still rising after 40 ns. The 20 ns sense filter in front of the servo is the likely cause, but it has not been shown. The offset figures need runs at a held phase, settled for several of its time constants, before they can stand for the locked loop.
