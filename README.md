@@ -52,7 +52,7 @@ The figures below are from single-bench runs made while the loop controller, the
 | power | at most 80 mW | 51.2 mW | tt | ten-cycle run, every block on transistors | met |
 | loop_transistor_count (own) | 31.9 to 32.1 | 32.035 (32.017 tt, 32.013 fast) | slow | ten-cycle run | met |
 | loop_transistor_correction (own) | 1 | +1 | every corner | two ten-cycle runs at the settled phase plus and minus 50 ps | met |
-| model_agreement | at most 20% | 27.0% (26.7 tt) | slow | model against the settling run on the same step | pending |
+| model_agreement | at most 20% | 29.8% (26.7 tt, 27.0 slow) | fast | model against the settling run on the same step | pending |
 | logic_bench | 0 failures | 0 of 20 cases failed | | logic bench around the model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
@@ -63,7 +63,7 @@ The model's bandwidth is high because the detector and pump move 446 uA of charg
 
 The pump bench reads the balance point from a sweep whose charge still depends on the phase of earlier cycles, so its static phase error of 50.0 ps is not yet the settled figure of the locked loop. Before the time step was capped at 5 ps, the same bench gave 48.5 ps from 19 of 20 samples.
 
-The fresh-clone run (`.ci/run` on commit 0c64997 with an empty HOME on 8 cores, started at 06:28 UTC) had not finished when this README was written, 57 minutes in. The machine ran 12 to 14 simulations at once on its 8 cores, because the loop and model benches each run two or three ngspice processes. By then its loop bench at fast was in its last two runs and no planted fault had started. Its finished runs gave the figures of the table, except a count of 32.017 at tt under the fractional count and a step_error_pct of 27.0% at slow. Its model bench at fast stopped on the derivation check, as above. The VCO range bench gave 15.50 GHz, 16.55 GHz and 137.6 MHz, the Kvco bench 134.3 to 187.6 MHz/V at tt and slow, the logic bench 0 failures and the reset test 0 unknown outputs. Its 20 mismatch samples of the pump bench at slow gave 13.3 to 36.9 ps, a mean of 24.6 ps and a sigma of 8.5 ps, so mean + 3 sigma is 50.0 ps (worked out here from the 20 sample logs, not printed by signoff). No whole-run time is recorded yet. It will be well over the 45 minutes aimed at, because the planted C1 fault reruns the roughly 30-minute model bench at every corner.
+The fresh-clone run (`.ci/run` on commit 0c64997 with an empty HOME on 8 cores, started at 06:28 UTC) had not finished when this README was written, 57 minutes in. The machine ran 12 to 14 simulations at once on its 8 cores, because the loop and model benches each run two or three ngspice processes. By then its loop bench at fast was in its last two runs and no planted fault had started. Its finished runs gave the figures of the table, except a count of 32.017 at tt under the fractional count and a step_error_pct of 27.0% at slow. Its model bench at fast stopped on the derivation check, as above. The VCO range bench gave 15.50 GHz, 16.55 GHz and 137.6 MHz, the Kvco bench 134.3 to 187.6 MHz/V at tt and slow, the logic bench 0 failures and the reset test 0 unknown outputs. Its 20 mismatch samples of the pump bench at slow gave 13.3 to 36.9 ps, a mean of 24.6 ps and a sigma of 8.5 ps, so mean + 3 sigma is 50.0 ps (worked out here from the 20 sample logs, not printed by signoff). Its spec check then ended OPEN after 3624 s, 32 of 48 items passed and every failing item on the pending list, with step_error_pct 29.8% at fast (settle_ns 343.8, count 32.013, power 62.2 mW and a correction sign of +1 there). The planted faults were still running when this was written, so no verdict and no whole-run time are recorded yet. It will be well over the 45 minutes aimed at, because the planted C1 fault reruns the roughly 30-minute model bench at every corner.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
