@@ -125,6 +125,15 @@ Arguments parse_arguments(int argc, char** argv, const std::map<std::string, Kin
     return arguments;
 }
 
+// Read the clock options that the closed-loop subcommands share
+void read_clocks(const Arguments& arguments, ClockSetup& setup)
+{
+    setup.ref = arguments.text("ref");
+    setup.fb = arguments.text("fb");
+    setup.threshold = arguments.number("threshold");
+    setup.start = arguments.number("start") * 1e-9;
+}
+
 // Split NAME:VOLTS at the last colon
 Supply parse_supply(const std::string& word)
 {
@@ -146,10 +155,7 @@ int run_lock(int argc, char** argv)
                                       {"start", Kind::value}, {"vtune", Kind::value}, {"supply", Kind::list},
                                       {"tail", Kind::value}});
     LockSetup setup;
-    setup.ref = arguments.text("ref");
-    setup.fb = arguments.text("fb");
-    setup.threshold = arguments.number("threshold");
-    setup.start = arguments.number("start") * 1e-9;
+    read_clocks(arguments, setup);
     setup.tail = arguments.number("tail", 100.0) * 1e-9;
     setup.vtune = arguments.optional_text("vtune");
     if (arguments.has("supply"))
@@ -215,10 +221,7 @@ int run_inlock(int argc, char** argv)
                                       {"start", Kind::value}, {"tank", Kind::value}, {"tank-minus", Kind::value},
                                       {"vtune", Kind::value}, {"supply", Kind::list}});
     InlockSetup setup;
-    setup.ref = arguments.text("ref");
-    setup.fb = arguments.text("fb");
-    setup.threshold = arguments.number("threshold");
-    setup.start = arguments.number("start") * 1e-9;
+    read_clocks(arguments, setup);
     setup.tank = arguments.text("tank");
     setup.tank_minus = arguments.text("tank-minus");
     setup.vtune = arguments.optional_text("vtune");
@@ -256,10 +259,7 @@ int run_correction(int argc, char** argv)
                                       {"start", Kind::value}, {"node", Kind::value}},
                                      2);
     CorrectionSetup setup;
-    setup.ref = arguments.text("ref");
-    setup.fb = arguments.text("fb");
-    setup.threshold = arguments.number("threshold");
-    setup.start = arguments.number("start") * 1e-9;
+    read_clocks(arguments, setup);
     setup.node = arguments.text("node");
 
     std::vector<ColumnRequest> requests{{setup.ref, Quantity::voltage},
@@ -286,10 +286,7 @@ int run_cycles(int argc, char** argv)
                                       {"divider", Kind::value}, {"divider-minus", Kind::value},
                                       {"up", Kind::value}, {"dn", Kind::value}, {"node", Kind::value}});
     CycleSetup setup;
-    setup.ref = arguments.text("ref");
-    setup.fb = arguments.text("fb");
-    setup.threshold = arguments.number("threshold");
-    setup.start = arguments.number("start") * 1e-9;
+    read_clocks(arguments, setup);
     setup.tank = arguments.text("tank");
     setup.tank_minus = arguments.text("tank-minus");
     setup.divider = arguments.text("divider");
@@ -333,10 +330,7 @@ int run_phase(int argc, char** argv)
                                      {{"ref", Kind::value}, {"fb", Kind::value}, {"threshold", Kind::value},
                                       {"start", Kind::value}});
     PhaseSetup setup;
-    setup.ref = arguments.text("ref");
-    setup.fb = arguments.text("fb");
-    setup.threshold = arguments.number("threshold");
-    setup.start = arguments.number("start") * 1e-9;
+    read_clocks(arguments, setup);
 
     Table table = read_table(arguments.files.front(),
                              {{setup.ref, Quantity::voltage}, {setup.fb, Quantity::voltage}});

@@ -77,11 +77,15 @@ struct Supply {
     double volts;
 };
 
-struct LockSetup {
+// Clock names, crossing threshold and start time that the closed-loop subcommands share
+struct ClockSetup {
     std::string ref;
     std::string fb;
     double threshold = 0.0;
     double start = 0.0;
+};
+
+struct LockSetup : ClockSetup {
     double tail = 100e-9;
     std::optional<std::string> vtune;
     std::vector<Supply> supplies;
@@ -113,12 +117,7 @@ struct StepFigures {
     std::optional<double> vtune_excursion;
 };
 
-struct PhaseSetup {
-    std::string ref;
-    std::string fb;
-    double threshold = 0.0;
-    double start = 0.0;
-};
+struct PhaseSetup : ClockSetup {};
 
 // Step response of the phase error, times from the first comparison
 struct ResponseFigures {
@@ -136,11 +135,7 @@ struct ResponseComparison {
     double worst;
 };
 
-struct InlockSetup {
-    std::string ref;
-    std::string fb;
-    double threshold = 0.0;
-    double start = 0.0;
+struct InlockSetup : ClockSetup {
     std::string tank;
     std::string tank_minus;
     std::optional<std::string> vtune;
@@ -156,11 +151,7 @@ struct InlockFigures {
     std::optional<double> power;
 };
 
-struct CorrectionSetup {
-    std::string ref;
-    std::string fb;
-    double threshold = 0.0;
-    double start = 0.0;
+struct CorrectionSetup : ClockSetup {
     std::string node;
 };
 
@@ -183,11 +174,7 @@ std::vector<PhaseSample> read_phase_table(const std::string& path);
 ResponseFigures measure_response(const std::vector<PhaseSample>& samples, double tail);
 ResponseComparison compare_responses(const ResponseFigures& transistor, const ResponseFigures& model);
 InlockFigures measure_inlock(const Table& table, const InlockSetup& setup);
-struct CycleSetup {
-    std::string ref;
-    std::string fb;
-    double threshold = 0.0;
-    double start = 0.0;
+struct CycleSetup : ClockSetup {
     std::string tank;
     std::string tank_minus;
     std::string divider;
