@@ -372,6 +372,31 @@ std::string residual_error()
     return text("lol %.2f us after a 4 MHz error, then FAILED", result.cycles * clk125_period * 1e6);
 }
 
+// Residual error with auto_recal: three recalibrations, then FAILED
+std::string residual_error_recalibrated()
+{
+    auto model = start(ctrl_enable | ctrl_auto_recal);
+    wait_for_lock(*model, "start-up");
+    model->run_clk125(settle_cycles);
+
+    // Put the band in use 4 MHz above the target at the preset, which each search then finds again
+    int code = static_cast<int>(model->bank());
+    model->set_pump_scale(0.0);
+    model->set_frequency_offset(target_hz + 4e6 - preset_frequency(code, 0.0));
+
+    // Each round is a search, 256 quiet cycles and a slip within 1000 cycles
+    constexpr long limit = 20000;
+    Poll result = poll_state(*model, failed, limit);
+    check(result.reached, text("not FAILED within %ld cycles of a 4 MHz error (%s)", limit, path(result).c_str()));
+    long calibrations = std::count(result.states.begin(), result.states.end(), calibrate);
+    check(calibrations == 3, text("%ld recalibrations before FAILED, expected 3 (%s)", calibrations,
+                                  path(result).c_str()));
+    check(result.status & status_cal_fail, "cal_fail not set");
+    check(result.status & status_lol, "lol not set");
+    check(!model->controls().cp_en && !model->lock(), "pump on or lock set in FAILED");
+    return text("%s in %.1f us", path(result).c_str(), result.cycles * clk125_period * 1e6);
+}
+
 // One sample reads a count late
 std::string late_sample()
 {
@@ -708,6 +733,7 @@ int main()
         {"out_of_range_high", out_of_range_high},
         {"out_of_range_low", out_of_range_low},
         {"residual_error", residual_error},
+        {"residual_error_recalibrated", residual_error_recalibrated},
         {"late_sample", late_sample},
         {"acquire_timeout", acquire_timeout},
         {"force_down_recovery", force_down_recovery},

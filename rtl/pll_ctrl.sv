@@ -61,6 +61,13 @@ module pll_ctrl (
     // the wait brings vtune within about 15 mV (under 3 MHz) of the preset.
     localparam int PRESET_CYCLES = 64;
 
+    // Fail when lock is lost within 8191 cycles (65.5 us) of LOCKED for the fourth time in a row,
+    // after three recalibrations. A residual error that the pump cannot remove, from 0.5 MHz up to
+    // the 15.6 MHz that ACQUIRE rules out, passes ACQUIRE and slips within that time, so auto_recal
+    // would otherwise calibrate without end.
+    localparam logic [12:0] LOCK_HELD_CYCLES = 13'h1fff;
+    localparam logic [1:0] QUICK_LOSS_LIMIT = 2'd3;
+
     // Reset release in the ref domain
     logic [1:0] reset_pipe;
     logic       ref_rst_n;
@@ -346,6 +353,10 @@ module pll_ctrl (
     logic [12:0]   low_count;
     logic [9:0]    timer;
     logic          retried;
+    logic [12:0]   lock_age;
+    logic [1:0]    quick_losses;
+    logic          lock_held;
+    logic          recal_exhausted;
 
     logic [12:0]   count_total;
     logic [12:0]   trial_target;
@@ -406,6 +417,8 @@ module pll_ctrl (
                          timer == 10'(PRESET_CYCLES - 1);
     assign search_done = (final_count && !search_failed) || (preset_done && manual_band);
     assign acquire_timeout = state == ACQUIRE && timer == 10'(ACQUIRE_TIMEOUT_CYCLES - 1);
+    assign lock_held       = lock_age == LOCK_HELD_CYCLES;
+    assign recal_exhausted = !lock_held && quick_losses == QUICK_LOSS_LIMIT;
 
     // Choose the next state
     always_comb begin
@@ -426,8 +439,8 @@ module pll_ctrl (
                     else if (acquire_timeout)            next_state = CALIBRATE;
                 end
                 LOCKED: begin
-                    if (slipped && auto_recal) next_state = CALIBRATE;
-                    else if (slipped)          next_state = FAILED;
+                    if (slipped && auto_recal && !recal_exhausted) next_state = CALIBRATE;
+                    else if (slipped)                              next_state = FAILED;
                 end
                 FAILED:    ;
                 default:   next_state = OFF;
@@ -448,6 +461,8 @@ module pll_ctrl (
             search_window <= 9'd128;
             search_settle <= 7'd16;
             retried       <= 1'b0;
+            lock_age      <= 13'd0;
+            quick_losses  <= 2'd0;
             code          <= MIDDLE_CODE;
             cal_done      <= 1'b0;
             cal_fail      <= 1'b0;
@@ -516,6 +531,14 @@ module pll_ctrl (
             if (state == ACQUIRE && next_state == CALIBRATE) retried <= 1'b1;
             if (state == ACQUIRE && next_state == FAILED) cal_fail <= 1'b1;
             if (next_state == LOCKED || next_state == OFF) retried <= 1'b0;
+
+            // Count losses of lock that come soon after lock
+            if (state != LOCKED)  lock_age <= 13'd0;
+            else if (!lock_held)  lock_age <= lock_age + 13'd1;
+            if (state == LOCKED && next_state == CALIBRATE)
+                quick_losses <= lock_held ? 2'd0 : quick_losses + 2'd1;
+            if (state == LOCKED && next_state == FAILED && auto_recal) cal_fail <= 1'b1;
+            if (next_state == OFF) quick_losses <= 2'd0;
 
             // Flag a loss of lock
             if (state == LOCKED && next_state != LOCKED && slipped) lol_flag <= 1'b1;

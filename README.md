@@ -53,7 +53,7 @@ The figures below are from single-bench runs made while the loop controller, the
 | loop_transistor_count (own) | 31.9 to 32.1 | 32.035 (32.017 tt, 32.013 fast) | slow | ten-cycle run | met |
 | loop_transistor_correction (own) | 1 | +1 | every corner | two ten-cycle runs at the settled phase plus and minus 50 ps | met |
 | model_agreement | at most 20% | 29.8% (26.7 tt, 27.0 slow) | fast | model against the settling run on the same step | pending |
-| logic_bench | 0 failures | 0 of 20 cases failed | | logic bench around the model | met |
+| logic_bench | 0 failures | 0 of 21 cases failed | | logic bench around the model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
 
@@ -106,7 +106,7 @@ The all-transistor loop runs at about 40 time points a second on this machine, s
 
 ## The loop model and the logic
 
-pll_ctrl (rtl/pll_ctrl.sv, described in rtl/README.md) counts fb with a Gray counter resynchronised on the falling edge of ref, searches the band by successive approximation, detects a loss of lock from a running slip count, and steps the band when vt_hi or vt_lo holds for 64 cycles. Every entry to CALIBRATE turns the pump off and the preset on and waits 64 cycles before the first count. The Icarus reset test (rtl/reset_test.sh) checks every output bit for X and Z after reset, and the logic bench (rtl/logic_bench.cpp) closes pll_ctrl around the loop model on the plan's nominal parameters and runs 20 cases, among them a calibration that cannot succeed, a 4 MHz residual error, one late sample, count windows of 64 and 256, the ACQUIRE timeout, force_down with recovery, recalibration from LOCKED and from ACQUIRE, and a bank step in lock.
+pll_ctrl (rtl/pll_ctrl.sv, described in rtl/README.md) counts fb with a Gray counter resynchronised on the falling edge of ref, searches the band by successive approximation, detects a loss of lock from a running slip count, and steps the band when vt_hi or vt_lo holds for 64 cycles. Every entry to CALIBRATE turns the pump off and the preset on and waits 64 cycles before the first count. The Icarus reset test (rtl/reset_test.sh) checks every output bit for X and Z after reset, and the logic bench (rtl/logic_bench.cpp) closes pll_ctrl around the loop model on the plan's nominal parameters and runs 21 cases, among them a calibration that cannot succeed, a 4 MHz residual error with and without auto_recal, one late sample, count windows of 64 and 256, the ACQUIRE timeout, force_down with recovery, recalibration from LOCKED and from ACQUIRE, and a bank step in lock.
 
 The model (model/, described in model/README.md) advances the filter exactly between events, finds each fb edge from the integral of the oscillator frequency, and takes its parameters from bench model, which measures the blocks at the corner: the oscillator at -40, 27 and 125 C (code 0 over vtune and each bank bit, every code derived from them and checked against direct runs), the pump's static currents and its settled gain and offset with fb through the real converter, the detector's overlap and blind time, the divider delay, the window and the filter values read from the netlist. The model's noise and jitter estimate is not built yet.
 

@@ -35,7 +35,7 @@ fb clocks a 4-bit binary counter and a Gray copy of it. Two flip-flops on the fa
 | 1 | POWER_UP | bias and oscillator on, pump off, vt_preset on | 512 cycles have passed |
 | 2 | CALIBRATE | pump off, vt_preset on | the search ends: ACQUIRE, or FAILED with cal_fail |
 | 3 | ACQUIRE | vt_preset off, pump on | the slip count stays at 0 for 256 cycles: LOCKED. After 1024 cycles it calibrates once more, and the second time it goes to FAILED with cal_fail |
-| 4 | LOCKED | lock high, drift tracking on with track_en | a loss of lock: FAILED, or CALIBRATE with auto_recal |
+| 4 | LOCKED | lock high, drift tracking on with track_en | a loss of lock: FAILED, or CALIBRATE with auto_recal. The fourth loss in a row that comes within 8191 cycles of LOCKED goes to FAILED with cal_fail, even with auto_recal |
 | 5 | FAILED | pump off | enable is cleared |
 
 Clearing enable returns to OFF from any state. The times are clk125 cycles of 8 ns.
@@ -49,6 +49,10 @@ The search then sets the bits from the MSB. Each trial code waits the settle tim
 If the search ends at code 0 and code 0 counts low, or at code 31 and code 31 counts high, 16.0 GHz lies outside the bank and the state goes to FAILED. An end code fails only when it misses 8W by more than W/32 counts, about 62 MHz. Within that margin the loop still locks inside the window, and a die whose end band sits at 16.0 GHz is not failed by one count of quantisation.
 
 With manual_band set, the search is skipped. CALIBRATE still waits 64 cycles with the preset on, and the band written to BAND is used.
+
+### Recalibration bound
+
+With auto_recal set, a residual error that the pump cannot remove would pass ACQUIRE, lose lock in LOCKED and calibrate again without end. An error above about 15.6 MHz slips within the 256 quiet cycles of ACQUIRE, but one from about 0.5 to 15.6 MHz slips only after lock is flagged. So pll_ctrl counts the losses of lock that come within 8191 cycles (65.5 µs) of entering LOCKED. After three such recalibrations in a row, the fourth quick loss goes to FAILED with cal_fail. A lock that holds for 8191 cycles clears the count, and so does OFF.
 
 ### Lock detection
 
@@ -87,6 +91,7 @@ The logic bench judges the logic, not the circuits. It runs these cases, each pr
 | search_window_64, search_window_256 | the same with W of 64 and 256 |
 | out_of_range_high, out_of_range_low | 16.0 GHz outside every band: FAILED with cal_fail, no ACQUIRE |
 | residual_error | a 4 MHz error that the pump cannot remove in LOCKED: lol, then FAILED |
+| residual_error_recalibrated | the same error 4 MHz above the band at the preset, with auto_recal: three recalibrations, then FAILED with cal_fail and lol |
 | late_sample | one fb edge 1.3 ns late, past its sample, in lock: no lol |
 | acquire_timeout | no pump current: two ACQUIRE periods of 1024 cycles with a search between, then FAILED with cal_fail |
 | force_down_recovery | force_down in lock: lol, then recovery through CALIBRATE with auto_recal, right code, lol cleared by a write |
