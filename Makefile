@@ -23,7 +23,7 @@ PLLMODEL_OBJECTS = $(MODEL_OBJECTS) $(BUILD)/model/main.o
 MODEL_TEST_OBJECTS = $(MODEL_OBJECTS) $(BUILD)/tests/model_test.o
 LOGIC_BENCH_OBJECTS = $(MODEL_OBJECTS) $(BUILD)/rtl/logic_bench.o
 
-.PHONY: all test clean check signoff pending loop model bank-step loop-full loop-linear logic reset-test
+.PHONY: all test clean check signoff pending times loop model bank-step loop-full loop-linear logic reset-test
 .DELETE_ON_ERROR:
 
 all: $(BIN)/pllmeas $(BIN)/pllmodel $(BIN)/logic_bench
@@ -92,7 +92,12 @@ pending:
 # Continuous integration: tests, then sign-off, then the open items
 check: test
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory times || status=$$((status ? status : 1)); exit $$status
+
+# Run time of every bench run of the last sign-off
+times:
+	@bash benches/times.sh $(BUILD)/signoff/pll16g
 
 # Closed loop at typical, one corner
 loop: all

@@ -125,6 +125,9 @@ if icp_restart_a > -1e8
   let icp_restart_ua = icp_restart_a * 1e6
   echo "icp_restart_ua = $&icp_restart_ua"
 end
+
+* Report the run time
+rusage totalcputime
 .endc
 
 .end

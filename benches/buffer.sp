@@ -63,6 +63,9 @@ if supply_avg < 0
   echo "i_vcca_ma = $&i_vcca_ma"
   echo "power_mw = $&power_mw"
 end
+
+* Report the run time
+rusage totalcputime
 .endc
 
 .end

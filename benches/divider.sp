@@ -229,6 +229,9 @@ if passed[nominal] > 0
 else
   echo "16 GHz does not divide by 32, so no range is printed"
 end
+
+* Report the run time
+rusage totalcputime
 .endc
 
 .end

@@ -174,6 +174,9 @@ if fb_fast_average lt -0.01*supply
 end
 echo "pfd: average up minus dn $&fb_fast_average V"
 echo "fb_fast_sign = $&fb_fast_sign"
+
+* Report the run time
+rusage totalcputime
 .endc
 
 .end

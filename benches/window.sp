@@ -247,6 +247,9 @@ echo "vtune_load_ff = $vtune_load_value"
 echo "vtune_dc_na = $vtune_dc_value"
 echo "kick_enable_mv = $kick_enable_value"
 echo "thin_oxide_max_v = $thin_value"
+
+* Report the run time
+rusage totalcputime
 .endc
 
 .end
