@@ -7,7 +7,7 @@
 * R1 is sized on the detector and pump charge per unit of phase near lock, about 1.5 times the static
 * current, which puts the widest band at fast near 5.8 MHz.
 XR1 in zero gnd rppd w=2u l=77.1u $ 10 kohm
-XC1a zero gnd cap_cmim w=66.1u l=66.1u $ four plates of 6.56 pF, zero near 0.6 MHz for 1.3 dB of peaking
+XC1a zero gnd cap_cmim w=66.1u l=66.1u $ four plates of 6.56 pF, zero near 0.6 MHz for about 1.2 dB of peaking
 XC1b zero gnd cap_cmim w=66.1u l=66.1u
 XC1c zero gnd cap_cmim w=66.1u l=66.1u
 XC1d zero gnd cap_cmim w=66.1u l=66.1u

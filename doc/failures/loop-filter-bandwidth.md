@@ -31,6 +31,6 @@ No ramp raised a loss-of-lock flag at any corner. The model bench at tt on the n
 
 The pump bench at slow on the new filter (`signoff sim signoff/pll16g.toml pump --corner slow --samples 0 -j 1 --out build/sim/pump_slow`) gives a reference spur of -91.9 dBc from 0.133 mV of 500 MHz ripple on vtune, against -95.3 dBc and 0.090 mV with the first filter and the specification's -45 dBc. Its nominal offsets at 0.555, 1.15 and 1.745 V moved from -18.6, 3.1 and -1.2 ps to -15.0, 3.8 and 0.9 ps. The mismatch samples were not run.
 
-The lower bandwidth slows the settling after the loop bench's phase step. The loop model's step from a 200 ps lag, in the band and from the vtune of each corner's settling run, settles in 460, 517 and 388 ns at tt, slow and fast over a 1000 ns run, against 379, 415 and 324 ns with the first filter. Most of that time is the tail in which C1 takes up the 40 mV start offset of vtune, and with a smaller R1 that tail starts larger. With the first filter the model's settling time came within 4 to 8% of the settling runs on transistors (401, 375 and 344 ns at tt, slow and fast, 800 ns runs from a lag of about 236 ps). Scaled by the same ratios, the model's step from those starts gives an estimate of 486, 465 and 410 ns for the new filter in an 800 ns run, and 522, 521 and 425 ns in a 1000 ns run, where the tail has more time to move the final value. An 800 ns run leaves 500 ns for settling, so the settling run needs 1000 ns with this filter.
+The lower bandwidth slows the settling after the loop bench's phase step. The loop model's step from a 200 ps lag, in the band and from the vtune of each corner's settling run, settles in 460, 517 and 388 ns at tt, slow and fast over a 1000 ns run, against 379, 415 and 324 ns with the first filter. Most of that time is the tail in which C1 takes up the 40 mV start offset of vtune, and with a smaller R1 that tail starts larger. With the first filter the model's settling time came within 3 to 7% of the settling runs on transistors (401, 375 and 344 ns at tt, slow and fast, 800 ns runs from a lag of about 236 ps). Scaled by the same ratios, the model's step from those starts gives an estimate of 486, 465 and 410 ns for the new filter in an 800 ns run, and 522, 521 and 425 ns in a 1000 ns run, where the tail has more time to move the final value. An 800 ns run leaves 500 ns for settling, so the settling run needs 1000 ns with this filter.
 
 The planted fault that leaves three of the four C1 plates out now leaves one 6.56 pF plate. The loop model on the tt parameter file with that C1 gives 4.03 dB of peaking against the specification's 2 dB, and the slow and fast files give 3.82 and 4.21 dB.
