@@ -52,6 +52,7 @@ public:
     Parameters parameters;
     Oscillator oscillator;
     PumpTable pump;
+    ChargeCurve charge_curve;
     LoopFilter filter;
     std::unique_ptr<VerilatedContext> context;
     std::unique_ptr<Vpll_ctrl> top;
@@ -81,6 +82,10 @@ public:
     double blind_until = -never;
     double last_error = 0.0;
     std::vector<PhaseSample>* phase_log = nullptr;
+
+    // Charge of the comparison under way, when the pump follows the charge curve
+    double pulse_charge = 0.0;
+    double overlap_current = 0.0;
 
     // Pump and window
     double current_scale = 0.0;
@@ -124,27 +129,35 @@ LoopModel::Engine::Engine(const Parameters& p, double temperature_c)
     : parameters(p),
       oscillator(p),
       pump(p),
+      charge_curve(p.pump_charge),
       filter(p, preset_switch_ohm),
       context(std::make_unique<VerilatedContext>()),
       temperature(temperature_c)
 {
     top = std::make_unique<Vpll_ctrl>(context.get(), "pll_ctrl");
 
-    // Scale the pump so that its mean gain at vpreset is pump_gain_a
     double up_preset = pump.up(p.vpreset_v);
     double down_preset = pump.down(p.vpreset_v);
     if (up_preset <= 0 || down_preset <= 0)
         throw ModelError("pump_current rows give no current at vpreset_v");
-    current_scale = p.pump_gain_a / (0.5 * (up_preset + down_preset));
 
-    // The up/down mismatch during the overlap already offsets the loop by overlap (Idn - Iup) / min(Iup, Idn).
-    // The detector sees fb or ref delayed by the remainder, which puts the settled error at pump_offset_s;
-    // a delay rather than an advance keeps every detector event after the edge that causes it.
-    double mismatch_offset = p.pfd_overlap_s * (down_preset - up_preset) / std::min(up_preset, down_preset);
-    fb_shift = std::max(0.0, mismatch_offset - p.pump_offset_s);
-    ref_shift = std::max(0.0, p.pump_offset_s - mismatch_offset);
-    if (ref_shift >= reference_period)
-        throw ModelError("pump_offset_s is more than a reference period");
+    // Take the static currents as they are when the charge curve sets each comparison's charge
+    // The curve holds the static phase error itself, so the detector sees the edges unshifted.
+    if (!charge_curve.empty()) {
+        current_scale = 1.0;
+    } else {
+        // Scale the pump so that its mean gain at vpreset is pump_gain_a
+        current_scale = p.pump_gain_a / (0.5 * (up_preset + down_preset));
+
+        // The up/down mismatch during the overlap already offsets the loop by overlap (Idn - Iup) / min(Iup, Idn).
+        // The detector sees fb or ref delayed by the remainder, which puts the settled error at pump_offset_s;
+        // a delay rather than an advance keeps every detector event after the edge that causes it.
+        double mismatch_offset = p.pfd_overlap_s * (down_preset - up_preset) / std::min(up_preset, down_preset);
+        fb_shift = std::max(0.0, mismatch_offset - p.pump_offset_s);
+        ref_shift = std::max(0.0, p.pump_offset_s - mismatch_offset);
+        if (ref_shift >= reference_period)
+            throw ModelError("pump_offset_s is more than a reference period");
+    }
 
     watch.vtune_min = watch.vtune_max = filter.voltage(LoopFilter::tune);
     active.bank = 16;
@@ -174,6 +187,10 @@ double LoopModel::Engine::pump_current() const
     bool down_on = (active.cp_en && down) || active.force_down;
     if (!up_on && !down_on)
         return 0.0;
+
+    // Balance the comparison's charge during the overlap when the charge curve is given
+    if (!charge_curve.empty() && active.cp_en && up && down)
+        return overlap_current;
 
     // The pump sees the filter input node
     double volts = filter.voltage(LoopFilter::input);
@@ -273,6 +290,10 @@ double LoopModel::Engine::step_to(double target)
         }
     }
 
+    // Count the charge of a lone up or down pulse
+    if (!charge_curve.empty() && up != down)
+        pulse_charge += current * tau;
+
     filter.advance(tau, current, preset);
     phase = end_phase;
     now = target;
@@ -335,6 +356,15 @@ void LoopModel::Engine::compare(double t)
     last_error = fb_edge - ref_edge;
     if (phase_log)
         phase_log->push_back({ref_edge, last_error});
+
+    // Deliver the rest of the curve's charge for this phase error during the overlap
+    //   q_total = k Q(error),  I_overlap = (q_total - q_pulse) / pfd_overlap_s
+    if (!charge_curve.empty()) {
+        double volts = filter.voltage(LoopFilter::input);
+        double gain = pump_scale * trim_gain[active.cp_trim & 3];
+        double total = gain * charge_curve.net_charge(last_error, pump.up(volts), pump.down(volts));
+        overlap_current = (total - pulse_charge) / parameters.pfd_overlap_s;
+    }
 }
 
 void LoopModel::Engine::detector_ref(double t, double edge)
@@ -397,6 +427,8 @@ void LoopModel::Engine::handle_events()
     // Detector reset
     if (reset_at <= now) {
         up = down = false;
+        pulse_charge = 0.0;
+        overlap_current = 0.0;
         blind_until = reset_at + parameters.pfd_blind_s;
         reset_at = never;
     }
@@ -460,6 +492,8 @@ double LoopModel::Engine::set_loop_state(double vtune, double fb_lag_s)
     evaluate();
     up = down = false;
     reset_at = never;
+    pulse_charge = 0.0;
+    overlap_current = 0.0;
     ref_detect_at = never;
     blind_until = -never;
     extra_delay = 0.0;

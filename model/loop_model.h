@@ -34,6 +34,11 @@ struct DutyPoint {
     double net_charge;
 };
 
+struct ChargePoint {
+    double phase;
+    double net_charge;
+};
+
 struct Parameters {
     std::string corner;
     double temperature_c = 0.0;
@@ -46,6 +51,7 @@ struct Parameters {
     std::vector<VcoPoint> vco;
     std::vector<PumpPoint> pump_current;
     std::vector<DutyPoint> pump_duty;
+    std::vector<ChargePoint> pump_charge;  // none: the pump is pump_gain_a times the phase error
     double pump_gain_a = 0.0;
     double pump_offset_s = 0.0;
     double pfd_overlap_s = 0.0;

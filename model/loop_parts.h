@@ -84,6 +84,20 @@ private:
     std::vector<double> down_;
 };
 
+// Settled net charge of one comparison against its phase error, from the pump_charge rows
+// Beyond the rows the charge goes on at the static currents, up for a late fb and down for an early one.
+class ChargeCurve {
+public:
+    explicit ChargeCurve(const std::vector<ChargePoint>& points);
+    bool empty() const { return phases_.empty(); }
+    double net_charge(double phase, double up_current, double down_current) const;
+
+private:
+    std::vector<double> phases_;
+    std::vector<double> charges_;
+    MonotoneCurve curve_;
+};
+
 // Third-order filter, solved exactly for a constant input current
 class LoopFilter {
 public:

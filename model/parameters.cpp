@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <charconv>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <map>
 #include <set>
@@ -103,6 +104,15 @@ void check_consistency(const std::string& path, const Parameters& p)
         if (!vco_points.insert({point.temperature_c, point.code, point.vtune}).second)
             fail("vco row repeated at " + std::to_string(point.temperature_c) + " C, code " +
                  std::to_string(point.code) + ", " + std::to_string(point.vtune) + " V");
+    if (!p.pump_charge.empty()) {
+        if (p.pump_charge.size() < 3)
+            fail("pump_charge needs at least three rows, not " + std::to_string(p.pump_charge.size()));
+        if (!(p.pump_charge.front().net_charge < 0 && p.pump_charge.back().net_charge > 0))
+            fail("pump_charge rows do not span the null, where the net charge is zero");
+        if (!(p.pfd_overlap_s > 0))
+            fail("pump_charge needs a pfd_overlap_s above zero, which carries each comparison's balance");
+    }
+
     std::set<double> pump_points;
     for (const PumpPoint& point : p.pump_current)
         if (!pump_points.insert(point.vtune).second)
@@ -158,6 +168,25 @@ Parameters read_parameters(const std::string& path)
                 {words[1] == "up", reader.number(key, words[2]), reader.number(key, words[3])});
             continue;
         }
+        if (key == "pump_charge") {
+            reader.expect_count(key, words, 2);
+            double phase = reader.number(key, words[1]);
+            double charge = reader.number(key, words[2]);
+            if (!parameters.pump_charge.empty()) {
+                const ChargePoint& last = parameters.pump_charge.back();
+                if (phase <= last.phase) {
+                    char previous[40];
+                    std::snprintf(previous, sizeof previous, "%g", last.phase);
+                    reader.fail("pump_charge rows must rise in phase, and " + words[1] + " s follows " + previous +
+                                " s");
+                }
+                if (charge <= last.net_charge)
+                    reader.fail("pump_charge must rise with phase, and " + words[2] + " C at " + words[1] +
+                                " s is not above the row before");
+            }
+            parameters.pump_charge.push_back({phase, charge});
+            continue;
+        }
 
         // Single items
         if (!seen.insert(key).second)
@@ -182,7 +211,7 @@ Parameters read_parameters(const std::string& path)
     if (file.bad())
         throw ModelError("cannot read parameter file " + path);
 
-    // Every item is needed except pump_duty, which the model does not use
+    // Every item is needed except pump_duty, which the model does not use, and pump_charge
     std::vector<std::string> needed = {"corner", "vco", "pump_current"};
     for (const Scalar& s : scalars)
         needed.push_back(s.key);
@@ -211,6 +240,8 @@ void write_parameters(std::ostream& out, const Parameters& p)
     for (const DutyPoint& point : p.pump_duty)
         out << "pump_duty " << (point.up ? "up " : "down ") << text(point.duty) << " " << text(point.net_charge)
             << "\n";
+    for (const ChargePoint& point : p.pump_charge)
+        out << "pump_charge " << text(point.phase) << " " << text(point.net_charge) << "\n";
     for (const VcoPoint& point : p.vco)
         out << "vco " << text(point.temperature_c) << " " << point.code << " " << text(point.vtune) << " "
             << text(point.frequency) << "\n";
@@ -476,6 +507,26 @@ double PumpTable::interpolate(const std::vector<double>& x, const std::vector<do
     std::size_t i = static_cast<std::size_t>(upper - x.begin());
     double fraction = (at - x[i - 1]) / (x[i] - x[i - 1]);
     return y[i - 1] + fraction * (y[i] - y[i - 1]);
+}
+
+// Charge curve
+ChargeCurve::ChargeCurve(const std::vector<ChargePoint>& points)
+{
+    for (const ChargePoint& point : points) {
+        phases_.push_back(point.phase);
+        charges_.push_back(point.net_charge);
+    }
+    if (phases_.size() >= 2)
+        curve_ = MonotoneCurve(phases_, charges_);
+}
+
+double ChargeCurve::net_charge(double phase, double up_current, double down_current) const
+{
+    if (phase > phases_.back())
+        return charges_.back() + up_current * (phase - phases_.back());
+    if (phase < phases_.front())
+        return charges_.front() + down_current * (phase - phases_.front());
+    return curve_.value(phase);
 }
 
 double PumpTable::up(double volts) const { return interpolate(volts_, up_, volts); }

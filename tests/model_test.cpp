@@ -1,6 +1,7 @@
 // Loop model tests with known answers
 #include "loop_parts.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -253,6 +254,67 @@ void static_offset(double up_gain, double down_gain, double offset)
     check_near("drift over the last 200 cycles (ps)", drift / ps, 0.0, 0.01);
 }
 
+// Phase error of every comparison after a start lag, in the band that holds 16 GHz nearest the middle
+std::vector<PhaseSample> step_response(const Parameters& p, double lag, double seconds)
+{
+    Oscillator oscillator(p);
+    std::vector<LoopPoint> points = loop_points(oscillator, 16e9, 27.0, 0.555, 1.745);
+    if (points.empty())
+        throw ModelError("no band holds 16 GHz in the middle of the tuning range");
+    LoopModel model(p, 27.0);
+    Controls controls;
+    controls.bank = static_cast<unsigned>(points[0].code);
+    controls.pd_n = true;
+    controls.cp_en = true;
+    model.override_controls(controls);
+    std::vector<PhaseSample> samples;
+    model.log_phase(&samples);
+    model.set_loop_state(points[0].vtune, lag);
+    model.run_for(seconds);
+    return samples;
+}
+
+// A charge curve that is a straight line through zero gives the gain form's step
+// At the static current the two forms deliver the same charge at the same moments, so they agree to
+// rounding. At a higher gain the curve form delivers the excess during the overlap, up to 200 ps later in
+// the cycle, which moves the oscillator by about 0.1 ps a cycle early in the step.
+void straight_charge_curve(double gain, double span, double tolerance)
+{
+    char name[120];
+    std::snprintf(name, sizeof name, "charge curve, straight line of %g uA over %g ps either side", gain * 1e6,
+                  span / ps);
+    begin_case(name);
+    Parameters gain_form = nominal_parameters();
+    gain_form.pump_gain_a = gain;
+    Parameters curve_form = gain_form;
+    for (int k = -4; k <= 4; ++k)
+        curve_form.pump_charge.push_back({k * span / 4, gain * k * span / 4});
+
+    std::vector<PhaseSample> expected = step_response(gain_form, 200 * ps, 1e-6);
+    std::vector<PhaseSample> measured = step_response(curve_form, 200 * ps, 1e-6);
+    check(measured.size() == expected.size() && measured.size() >= 490, "comparisons",
+          std::to_string(measured.size()) + " against " + std::to_string(expected.size()));
+    double worst = 0.0;
+    for (std::size_t k = 0; k < measured.size() && k < expected.size(); ++k)
+        worst = std::max(worst, std::fabs(measured[k].error - expected[k].error));
+    check_near("largest difference in phase error (ps)", worst / ps, 0.0, tolerance / ps);
+}
+
+// The curve interpolates its rows and goes on at the static currents beyond them
+void charge_curve_ends()
+{
+    begin_case("charge curve rows and ends");
+    const double fc = 1e-15;
+    ChargeCurve curve({{-100 * ps, -50 * fc}, {0.0, 2 * fc}, {100 * ps, 40 * fc}});
+    check_near("at a row (fC)", curve.net_charge(0.0, 300e-6, 280e-6) / fc, 2.0, 1e-9);
+    check_near("50 ps beyond the last row, at 300 uA up (fC)", curve.net_charge(150 * ps, 300e-6, 280e-6) / fc,
+               55.0, 1e-9);
+    check_near("60 ps before the first row, at 280 uA down (fC)", curve.net_charge(-160 * ps, 300e-6, 280e-6) / fc,
+               -66.8, 1e-9);
+    double between = curve.net_charge(50 * ps, 300e-6, 280e-6) / fc;
+    check(between > 2.0 && between < 40.0, "between two rows, inside their charges", std::to_string(between) + " fC");
+}
+
 // Three temperatures give a quadratic in temperature, straight lines in vtune stay straight
 void oscillator_interpolation()
 {
@@ -310,6 +372,10 @@ void parameter_files()
     expect_refusal(cases + "model_params_missing_key.txt", "missing key 'pfd_blind_s'");
     expect_refusal(cases + "model_params_bad_number.txt", "'21p' is not a number for filter_c1_f");
     expect_refusal(cases + "model_params_absent.txt", "cannot open");
+    expect_refusal(cases + "model_params_charge_unsorted.txt", "pump_charge rows must rise in phase");
+    expect_refusal(cases + "model_params_charge_falling.txt", "pump_charge must rise with phase");
+    expect_refusal(cases + "model_params_charge_no_null.txt", "do not span the null");
+    expect_refusal(cases + "model_params_charge_short_row.txt", "pump_charge takes 2 values, not 1");
 
     // The program stops with no figures
     std::string output;
@@ -370,6 +436,9 @@ int main(int argc, char** argv)
         static_offset(1.08, 1.0, 12 * ps);
         static_offset(1.0, 1.05, -30 * ps);
         static_offset(1.0, 1.0, 250 * ps);
+        straight_charge_curve(300e-6, 300 * ps, 1e-4 * ps);
+        straight_charge_curve(450e-6, 1000 * ps, 0.5 * ps);
+        charge_curve_ends();
         oscillator_interpolation();
         parameter_files();
         step_table();

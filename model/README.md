@@ -16,6 +16,19 @@ The static phase error pump_offset_s is applied as a timing offset at the detect
 
 so the detector sees fb delayed by e_mismatch - pump_offset_s when that is positive, and the reference delayed by the opposite otherwise, and the loop settles with fb late by pump_offset_s. A delay is used rather than an advance so that no detector event comes before the edge that causes it. pll_ctrl and the phase error figures see the edges themselves.
 
+### Charge curve
+
+When the file holds pump_charge rows, each comparison delivers the settled net charge that the detector and pump gave at that phase error in their own bench, in place of the scaled currents above. The curve Q(e) is a monotone cubic through the rows. Beyond the rows it goes on at the static currents at the voltage of the filter input:
+
+    Q(e) = Q(e_last) + Iup (e - e_last)        for e > e_last
+    Q(e) = Q(e_first) + Idn (e - e_first)      for e < e_first
+
+While only one of up and dn is high, the unscaled static current of that side flows, and its charge q_pulse is counted. At the second edge the phase error e is known, and the rest of the charge flows as a constant current during the overlap:
+
+    I_overlap = (k Q(e) - q_pulse) / pfd_overlap_s
+
+where k is the cp_trim factor times the pump scale. The curve holds the static phase error, so no edge is delayed and pump_offset_s is not used in the event loop. The linearised loop keeps pump_gain_a, the slope of the curve near the null.
+
 ## Filter
 
 The filter nodes are the input (C2), the zero node (C1 behind R1) and vtune (C3 and tune_load_f behind R3):
@@ -46,7 +59,7 @@ where Z is the transimpedance from the filter input current to vtune, and Kvco i
 
 ## Parameter file
 
-The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
+The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use, and pump_charge. The pump_charge rows must rise in phase and in charge, at least three of them, from below zero charge to above it, and they need a pfd_overlap_s above zero. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
 
 | Item | Meaning |
 |---|---|
@@ -56,6 +69,7 @@ The file holds one item a line, with `#` comments and SI units. Every item is ne
 | vco TEMP CODE VTUNE FREQ | one oscillator point, one or three temperatures |
 | pump_current VTUNE IUP IDN | settled static pump currents |
 | pump_duty up\|down DUTY CHARGE | net charge per cycle at a duty, not used |
+| pump_charge PHASE CHARGE | settled net charge per reference cycle at a phase error of fb at the detector pins, positive when fb is late |
 | pump_gain_a | settled charge per unit time of phase error near lock |
 | pump_offset_s | settled phase error, positive when fb is late |
 | pfd_overlap_s, pfd_blind_s | detector reset overlap and blind time |
@@ -87,8 +101,8 @@ The step command repeats the settling run of the transistor loop. pll_ctrl is fi
 
 ## Tests
 
-`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, the interpolation must reproduce a quadratic in temperature, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, and a file that does not exist, must be refused by the reader and by pllmodel.
+`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, the interpolation must reproduce a quadratic in temperature, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, and a file that does not exist, must be refused by the reader and by pllmodel.
 
 ## Limits of the model
 
-The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. The static phase error follows pump_offset_s at vpreset_v only, and pump currents, the detector and the divider delay do not change with temperature. Noise and jitter are not modelled.
+The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. The static phase error follows pump_offset_s, or the charge curve, at vpreset_v only, and pump currents, the detector and the divider delay do not change with temperature. Noise and jitter are not modelled.
