@@ -421,12 +421,14 @@ echo "model: code $divider_code, divider delay $divider_delay s, converter $c2c_
 stage_done divider "$stage_start"
 
 # Detector and pump near lock
-# fb comes through the real converter from a drive with the divider's measured levels and edge.
+# fb comes through the real converter from a drive with the divider's measured levels and edge. The
+# sweep settles 20 ns at no shift and then dwells 16 ns at each of its points.
 stage_start=$SECONDS
 div_centre=$(awk -v h="$div32_high" -v l="$div32_low" 'BEGIN { printf "%.5f", (h + l) / 2 }')
-{ echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$vpreset settle=150n"
+{ echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$vpreset settle=20n dwell=16n"
   echo ".csparam supply=$vdd"
-  echo ".csparam settle=150e-9"
+  echo ".csparam settle=20e-9"
+  echo ".csparam dwell=16e-9"
   echo ".csparam c2c_delay=$c2c_delay"
 } > detector_params.spice
 simulate model_detector.sp detector
@@ -437,10 +439,15 @@ pfd_overlap=$(figure pfd_overlap_s detector.log)
 pfd_blind=$(figure pfd_blind_s detector.log)
 echo "model: pump gain $pump_gain A, offset $pump_offset s, overlap $pfd_overlap s, blind $pfd_blind s" >&2
 
-# hold the figures to a settled pump: 2 fC a cycle over the last 50 ns, about 5 ps of phase
-# A ten-cycle reading near the null scatters by about 1 fC, so a tighter bound would judge that scatter.
+# keep the charge curve, every point a pair of numbers
+awk '$1 == "pump_charge" && NF == 3 && $2 == $2 + 0 && $3 == $3 + 0 { print $1, $2, $3 }' detector.log > pump_charge.txt
+[ "$(wc -l < pump_charge.txt)" -eq 18 ] || { echo "model: the detector run gave $(wc -l < pump_charge.txt) of 18 charge points" >&2; exit 1; }
+
+# hold the points to a settled pump: 2 fC a cycle from the first half of each window to the second
+# The per-cycle charge alternates by about 0.4 fC near the null with the time steps, which the halves of
+# two cycles each average out.
 if awk -v d="$pump_drift" 'BEGIN { exit !(d > 2e-15 || d < -2e-15) }'; then
-  echo "model: the net charge near lock still moved by $pump_drift C a cycle at the end of settling" >&2
+  echo "model: the net charge of a point still moved by $pump_drift C a cycle at the end of its dwell" >&2
   exit 1
 fi
 stage_done detector "$stage_start"
@@ -518,6 +525,7 @@ fi
   cat vco_rows.txt
   awk '{ print "pump_current", $2, $3, $4 }' pump_current.txt
   awk '{ print "pump_duty", $2, $3, $4 }' pump_duty.txt
+  cat pump_charge.txt
   echo "pump_gain_a $pump_gain"
   echo "pump_offset_s $pump_offset"
   echo "pfd_overlap_s $pfd_overlap"

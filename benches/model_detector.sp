@@ -1,11 +1,18 @@
-pll16g detector and pump near lock for the loop model
+pll16g detector and pump charge against phase for the loop model
 
 * run setup from benches/model.sh: the divider output's levels and edge, the converter delay, the held
 * output level and the run lengths
 .include header.spice
 .include cells.spice
 .include detector_params.spice
-.param centre_shift=0 shift1=-80p shift2=-40p shift3=40p shift4=80p test_start=1 gap=500p
+.param test_start=1 gap=500p
+
+* fb shifts of the sweep, 10 ps apart where the nulls of the corners lie
+* The fb phase at the pins runs up to 25 ps beyond the shift at the far ends, so the ends are set at
+* -330 and 280 ps. The sweep steps down through every other point and back up through the rest,
+* which keeps each step within 110 ps.
+.param s1=-15p s2=-45p s3=-115p s4=-240p s5=-330p s6=-170p s7=-75p s8=-25p s9=-5p s10=5p
++ s11=15p s12=25p s13=40p s14=65p s15=100p s16=150p s17=210p s18=280p
 
 * supplies
 vsupply_vcca vcca 0 {vcca}
@@ -30,9 +37,18 @@ rref ref_source ref 50
 
 * last divider stage's output, shaped and levelled as measured, through its load resistance
 * The drive is balanced at time 0 and crosses upwards at 1 ns plus the shift, so the converter's
-* coupling capacitors start at their average charge. The shift steps every 31 ns after the settling time.
-vshift shift 0 pwl(0 {centre_shift} {settle} {centre_shift} {settle+1n} {shift1} {settle+31n} {shift1} {settle+32n} {shift2}
-+ {settle+62n} {shift2} {settle+63n} {shift3} {settle+93n} {shift3} {settle+94n} {shift4})
+* coupling capacitors start at their average charge. After the settling time the shift holds each
+* point of the sweep for one dwell time, with a 1 ns ramp between points.
+vshift shift 0 pwl(0 0 {settle} 0
++ {settle+1n} {s1} {settle+1*dwell} {s1} {settle+1*dwell+1n} {s2} {settle+2*dwell} {s2}
++ {settle+2*dwell+1n} {s3} {settle+3*dwell} {s3} {settle+3*dwell+1n} {s4} {settle+4*dwell} {s4}
++ {settle+4*dwell+1n} {s5} {settle+5*dwell} {s5} {settle+5*dwell+1n} {s6} {settle+6*dwell} {s6}
++ {settle+6*dwell+1n} {s7} {settle+7*dwell} {s7} {settle+7*dwell+1n} {s8} {settle+8*dwell} {s8}
++ {settle+8*dwell+1n} {s9} {settle+9*dwell} {s9} {settle+9*dwell+1n} {s10} {settle+10*dwell} {s10}
++ {settle+10*dwell+1n} {s11} {settle+11*dwell} {s11} {settle+11*dwell+1n} {s12} {settle+12*dwell} {s12}
++ {settle+12*dwell+1n} {s13} {settle+13*dwell} {s13} {settle+13*dwell+1n} {s14} {settle+14*dwell} {s14}
++ {settle+14*dwell+1n} {s15} {settle+15*dwell} {s15} {settle+15*dwell+1n} {s16} {settle+16*dwell} {s16}
++ {settle+16*dwell+1n} {s17} {settle+17*dwell} {s17} {settle+17*dwell+1n} {s18})
 bdrive_p drive_p 0 v = {div_centre} + {div_half}*tanh({sharp}*sin(2*pi*500e6*(time - 1n - v(shift))))
 bdrive_n drive_n 0 v = {div_centre} - {div_half}*tanh({sharp}*sin(2*pi*500e6*(time - 1n - v(shift))))
 rdrive_p drive_p div32_p 1k
@@ -73,170 +89,185 @@ vout held 0 {hold}
 set num_threads=1
 let half = supply/2
 let failures = 0
-let count = 5
-let ends = vector(count)*31n + settle
-let offsets = vector(count)
+let count = 18
+let ends = (vector(count) + 1)*dwell + settle
 let phases = vector(count)
 let charges = vector(count)
-let centre = 0
-let slope = 0
-let null = 0
-let estimate = 0
-let passes = 2
-let pass = 0
-let settled = 0
+let drifts = vector(count)
+let overlaps = vector(count)
+let read_cycles = 4
+let near_span = 20p
 
-* Five fb shifts in one run
-* The run settles at its centre shift and then steps to the other four for 31 ns each. Every point is
-* the net charge per cycle over the last ten cycles at its shift, against the phase read at the pins.
-* The first run spans 160 ps to find the null. The charge is far from linear over that span, so a
-* second run spans 40 ps around the null, and a third one follows if the null still lies outside.
-while pass < passes
+* Sweep of fb shifts in one run
+* Each point is read over the last read_cycles reference cycles of its dwell: the net charge per cycle
+* and the mean phase of fb against ref at the pins, both rising through vdd/2. The change from the
+* first half of that window to the second is the point's drift. The first three cycles of a dwell
+* are left to settle: a sweep at typical with 40 ns at each shift put cycles 5 to 8 after a step
+* within 0.1 fC of the last ten cycles, and cycles 1 to 4 within 0.8 fC.
+let stop = ends[count - 1]
+tran 5p $&stop 0 20p
+set sweep_run = $curplot
+setplot const
+let point = 0
+while point < count
   setplot const
-  let offsets = vector(count)*40p - 80p
-  if pass > 0
-    let offsets = vector(count)*10p - 20p
-  end
-  let shift = centre + offsets[0]
-  alterparam shift1 = $&shift
-  let shift = centre + offsets[1]
-  alterparam shift2 = $&shift
-  let shift = centre + offsets[3]
-  alterparam shift3 = $&shift
-  let shift = centre + offsets[4]
-  alterparam shift4 = $&shift
-  alterparam centre_shift = $&centre
-  reset
-  let stop = ends[count - 1]
-  tran 5p $&stop 0 20p
-  set gain_run = $curplot
+  let segment_end = ends[point]
+  let window_start = segment_end - 2n*read_cycles
+  let window_middle = segment_end - 1n*read_cycles
+  let last_edge = segment_end - 2n
+  set window_start = "$&window_start"
+  set window_middle = "$&window_middle"
+  set segment_end = "$&segment_end"
+  set last_edge = "$&last_edge"
 
-  * Read each shift's phase and charge
-  * The settling segment is the centre shift, so it is read as the middle point.
-  setplot const
-  let point = 0
-  while point < count
-    setplot const
-    let segment = point
-    if point < 2
-      let segment = point + 1
-    end
-    if point = 2
-      let segment = 0
-    end
-    let segment_end = ends[segment]
-    let window_start = segment_end - 20n
-    let edge_from = segment_end - 2n
-    set window_start = "$&window_start"
-    set segment_end = "$&segment_end"
+  * Read the point in the run's own plot, and carry the results back as text
+  setplot $sweep_run
+  let missing = 0
+  let first_half = 0
+  let second_half = 0
+  meas tran first_half integ i(vout) from=$window_start to=$window_middle
+  meas tran second_half integ i(vout) from=$window_middle to=$segment_end
+
+  * Average the phase over the window's reference edges
+  let phase_sum = 0
+  let edge = 0
+  while edge < read_cycles
+    let edge_from = $window_start + edge*2n
     set edge_from = "$&edge_from"
-    setplot $gain_run
     let ref_at = -1
     let fb_at = -1
-    let net = 0
     meas tran ref_at when v(ref)=$&half rise=1 td=$edge_from
     meas tran fb_at when v(fb)=$&half rise=1 td=$edge_from
-    meas tran net integ i(vout) from=$window_start to=$segment_end
     if ref_at < 0 | fb_at < 0
-      let failures = failures + 1
-      echo "detector: no ref or fb edge before $segment_end s"
+      let missing = missing + 1
+      echo "detector: no ref or fb edge after $edge_from s"
     end
-    let phase = fb_at - ref_at
-    let charge = net/10
-    set phase_text = "$&phase"
-    set charge_text = "$&charge"
-    setplot const
-    let phases[point] = $phase_text
-    let charges[point] = $charge_text
-    let point = point + 1
+    let phase_sum = phase_sum + fb_at - ref_at
+    let edge = edge + 1
   end
 
-  * Settling at the centre shift, and the overlap at its end
-  setplot const
-  let drift_start = settle - 70n
-  let drift_stop = settle - 50n
-  let edge_from = settle - 2n
-  set drift_start = "$&drift_start"
-  set drift_stop = "$&drift_stop"
-  set edge_from = "$&edge_from"
-  setplot $gain_run
-  let early = 0
-  meas tran early integ i(vout) from=$drift_start to=$drift_stop
+  * Overlap of the last up and dn pulses
   let up_rise = -1
   let up_fall = -1
   let dn_rise = -1
   let dn_fall = -1
-  meas tran up_rise when v(up)=$&half rise=1 td=$edge_from
-  meas tran up_fall when v(up)=$&half fall=1 td=$edge_from
-  meas tran dn_rise when v(dn)=$&half rise=1 td=$edge_from
-  meas tran dn_fall when v(dn)=$&half fall=1 td=$edge_from
+  meas tran up_rise when v(up)=$&half rise=1 td=$last_edge
+  meas tran up_fall when v(up)=$&half fall=1 td=$last_edge
+  meas tran dn_rise when v(dn)=$&half rise=1 td=$last_edge
+  meas tran dn_fall when v(dn)=$&half fall=1 td=$last_edge
   if up_rise < 0 | up_fall < 0 | dn_rise < 0 | dn_fall < 0
-    let failures = failures + 1
-    echo "detector: no up or dn pulse before the end of the settling segment"
+    let missing = missing + 1
+    echo "detector: no up or dn pulse before $segment_end s"
   end
   let overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+  let phase = phase_sum/read_cycles
+  let charge = (first_half + second_half)/read_cycles
+  let drift = (second_half - first_half)/(read_cycles/2)
+  set phase_text = "$&phase"
+  set charge_text = "$&charge"
+  set drift_text = "$&drift"
   set overlap_text = "$&overlap"
-  set early_text = "$&early"
-  destroy all
+  set missing_text = "$&missing"
   setplot const
-  let drift = $early_text/10 - charges[2]
-  let overlap = $overlap_text
+  let phases[point] = $phase_text
+  let charges[point] = $charge_text
+  let drifts[point] = $drift_text
+  let overlaps[point] = $overlap_text
+  let failures = failures + $missing_text
+  let point = point + 1
+end
+destroy $sweep_run
+setplot const
 
-  * Fit a line of charge against phase
-  let mean_phase = mean(phases)
-  let mean_charge = mean(charges)
-  let spread = mean((phases - mean_phase)*(phases - mean_phase))
-  let slope = 0
-  if spread < 1e-26
-    let failures = failures + 1
-    echo "detector: the shifts gave the same phase"
-  else
-    let slope = mean((phases - mean_phase)*(charges - mean_charge))/spread
-  end
-  if slope <= 0
-    let failures = failures + 1
-    echo "detector: the net charge does not rise with a later fb"
-    let slope = 1
-  end
-  let null = mean_phase - mean_charge/slope
-  let residual = vecmax(abs(charges - mean_charge - slope*(phases - mean_phase)))
-  let slope_ua = slope*1e6
-  let null_ps = null*1e12
-  let residual_fc = residual*1e15
-  let drift_fc = drift*1e15
-  echo "detector: phases $&phases s"
-  echo "detector: charges $&charges C"
-  echo "detector: slope $&slope_ua uA, null $&null_ps ps, largest residual $&residual_fc fC, drift $&drift_fc fC"
-
-  * Take the next centre from the pair that brackets no charge, or else the pair nearest to it
-  let pair = -1
+* Sort the points by phase
+let order = 0
+while order < count - 1
   let k = 0
-  while k < count - 1
-    if charges[k]*charges[k + 1] <= 0
-      let pair = k
+  while k < count - 1 - order
+    if phases[k] > phases[k + 1]
+      let swap = phases[k]
+      let phases[k] = phases[k + 1]
+      let phases[k + 1] = swap
+      let swap = charges[k]
+      let charges[k] = charges[k + 1]
+      let charges[k + 1] = swap
+      let swap = drifts[k]
+      let drifts[k] = drifts[k + 1]
+      let drifts[k + 1] = swap
+      let swap = overlaps[k]
+      let overlaps[k] = overlaps[k + 1]
+      let overlaps[k + 1] = swap
     end
     let k = k + 1
   end
-  if pair < 0
-    let pair = 0
-    if charges[0] < 0
-      let pair = count - 2
-    end
-  end
-  let estimate = phases[pair] - charges[pair]*(phases[pair + 1] - phases[pair])/(charges[pair + 1] - charges[pair])
-  let inside = (null >= phases[0]) & (null <= phases[count - 1])
-  if pass > 0 & inside
-    let settled = 1
-  end
-  if pass = 1 & inside = 0
-    let passes = 3
-  end
-  let centre = centre + estimate - phases[2]
-  let pass = pass + 1
+  let order = order + 1
 end
-if settled = 0
+
+* Check that the charge rises with phase, and find the null in the pair that brackets zero
+let pair = -1
+let k = 0
+while k < count - 1
+  if charges[k + 1] <= charges[k]
+    let failures = failures + 1
+    let at_ps = phases[k + 1]*1e12
+    echo "detector: the net charge does not rise with a later fb at $&at_ps ps"
+  end
+  if charges[k] < 0 & charges[k + 1] >= 0
+    let pair = k
+  end
+  let k = k + 1
+end
+let estimate = 0
+let overlap = 0
+if pair < 0
   let failures = failures + 1
-  echo "detector: the null lies outside the phases read in the last run"
+  echo "detector: no pair of points brackets zero net charge"
+else
+  let estimate = phases[pair] - charges[pair]*(phases[pair + 1] - phases[pair])/(charges[pair + 1] - charges[pair])
+  let overlap = overlaps[pair]
+  if abs(charges[pair + 1]) < abs(charges[pair])
+    let overlap = overlaps[pair + 1]
+  end
+end
+
+* Fit a line of charge against phase over the points within near_span of the null
+let near = abs(phases - estimate) <= near_span
+let used = mean(near)*count
+let slope = 0
+let null = estimate
+if used < 3
+  let failures = failures + 1
+  echo "detector: fewer than three points lie near the null"
+else
+  let mean_phase = mean(near*phases)*count/used
+  let mean_charge = mean(near*charges)*count/used
+  let spread = mean(near*(phases - mean_phase)*(phases - mean_phase))*count/used
+  if spread > 1e-26
+    let slope = mean(near*(phases - mean_phase)*(charges - mean_charge))*count/used/spread
+  end
+  if slope <= 0
+    let failures = failures + 1
+    echo "detector: the net charge does not rise with a later fb near the null"
+    let slope = 1
+  end
+  let null = mean_phase - mean_charge/slope
+  let residual = vecmax(near*abs(charges - mean_charge - slope*(phases - mean_phase)))
+  let slope_ua = slope*1e6
+  let null_ps = null*1e12
+  let residual_fc = residual*1e15
+  echo "detector: $&used points near the null, slope $&slope_ua uA, null $&null_ps ps, largest residual $&residual_fc fC"
+end
+let drift = vecmax(abs(drifts))
+let drift_fc = drift*1e15
+echo "detector: largest drift $&drift_fc fC a cycle from the first half of a window to the second"
+
+* Charge curve, one line a point
+let k = 0
+while k < count
+  let phase = phases[k]
+  let charge = charges[k]
+  echo "pump_charge $&phase $&charge"
+  let k = k + 1
 end
 
 * Blind time by bisection
@@ -249,11 +280,7 @@ let step = 0
 let start = 5n + c2c_delay
 let sample_at = 6.8n + c2c_delay
 let blind_stop = 6.9n + c2c_delay
-alterparam centre_shift = 0
-alterparam shift1 = 0
-alterparam shift2 = 0
-alterparam shift3 = 0
-alterparam shift4 = 0
+alterparam settle = 1
 alterparam test_start = $&start
 while step < 9
   setplot const
