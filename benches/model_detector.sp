@@ -10,7 +10,7 @@ pll16g detector and pump charge against phase for the loop model
 * fb shifts of the sweep, 10 ps apart where the nulls of the corners lie
 * The fb phase at the pins runs up to 25 ps beyond the shift at the far ends, so the ends are set at
 * -330 and 280 ps. The sweep steps down through every other point and back up through the rest,
-* which keeps each step within 110 ps.
+* which keeps each step within 160 ps.
 .param s1=-15p s2=-45p s3=-115p s4=-240p s5=-330p s6=-170p s7=-75p s8=-25p s9=-5p s10=5p
 + s11=15p s12=25p s13=40p s14=65p s15=100p s16=150p s17=210p s18=280p
 
@@ -102,8 +102,9 @@ let near_span = 20p
 * Each point is read over the last read_cycles reference cycles of its dwell: the net charge per cycle
 * and the mean phase of fb against ref at the pins, both rising through vdd/2. The change from the
 * first half of that window to the second is the point's drift. The first three cycles of a dwell
-* are left to settle: a sweep at typical with 40 ns at each shift put cycles 5 to 8 after a step
-* within 0.1 fC of the last ten cycles, and cycles 1 to 4 within 0.8 fC.
+* are left to settle. A sweep at typical with 40 ns at each of 24 shifts up to 50 ps apart put cycles
+* 5 to 8 after a step within 0.1 fC of its last ten cycles, and this sweep's points lie within 1.5 fC
+* of that curve.
 let stop = ends[count - 1]
 tran 5p $&stop 0 20p
 set sweep_run = $curplot
