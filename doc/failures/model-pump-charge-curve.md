@@ -1,0 +1,29 @@
+# Pump taken as one near-lock gain over a large phase step
+
+## What was seen
+
+After the loop bench's 236 ps phase step at typical, the model overshot by 38.0 ps at 106 ns and the transistor settling run by 51.9 ps at 134 ns, which gave step_error_pct = 26.7. The model drove each comparison's charge as pump_gain_a times the phase error, with pump_gain_a = 446 µA read within 20 ps of the null. In the first 24 ns the settling run's phase error fell by 54.7 ps and the model's by 89.1 ps.
+
+## Cause
+
+The settled net charge per cycle is far from a straight line in the phase at the pins. A sweep of 18 shifts at typical, each read over four cycles after three cycles of settling, gave these slopes.
+
+| Span of fb phase | Mean slope of the net charge |
+|---|---|
+| -307 to -91 ps | 299 µA |
+| -91 to -23 ps | 380 µA |
+| -23 to +17 ps, about the null | 480 µA (462 µA fitted within 20 ps of the null) |
+| +17 to +123 ps | 349 µA |
+| +123 to +303 ps | 295 µA |
+
+Beyond about 100 ps the charge rises at about the 293 µA of the static currents, and near the null it rises 1.6 times as fast. One gain of 446 µA therefore gives 36% too much charge at the start of the step, 103 fC a cycle where the curve gives 76 fC.
+
+## Fix
+
+The detector stage now runs one sweep from -307 to +303 ps at the pins, 10 ps apart near the nulls of the corners, in place of the two or three five-point runs. It writes `pump_charge PHASE CHARGE` lines into its log and the parameter file, and it still fits pump_gain_a and pump_offset_s within 20 ps of the null for the bandwidth rows. Each point's drift from the first half of its window to the second stays within 0.9 fC a cycle at typical. The stage took 6 min 51 s at typical on a machine with a load of 12 on 8 cores, against 836 to 930 s before.
+
+When the parameter file holds pump_charge rows, the model delivers each comparison's charge from the curve, and beyond the rows at the static currents.
+
+## What remains
+
+With the curve at typical, the model's early response follows the settling run more closely and its overshoot comes at 120 ns, but the overshoot falls to 33.7 ps, so step_error_pct is 35.0. The pump in the loop does not give the charge that it gives into a held output. A copy of the settling run at typical with the pump output current recorded gave, at the same phase error, 7 to 14 fC less charge a cycle than the curve in the first 10 ns, and 4 to 7 fC more from 65 to 150 ns, through the zero crossing and the overshoot. The pump senses its output through 20 kΩ and 1 pF, and in the step the output runs up to 200 mV above the sensed level and then 100 mV below it. The sense branch alone carries up to 11 fC a cycle, so it is part of the filter that the loop sees, and the model's filter does not have it.
