@@ -105,4 +105,4 @@ The step command repeats the settling run of the transistor loop. pll_ctrl is fi
 
 ## Limits of the model
 
-The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. The static phase error follows pump_offset_s, or the charge curve, at vpreset_v only, and pump currents, the detector and the divider delay do not change with temperature. The charge curve is read into a held output. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through 20 kΩ and 1 pF, a branch that the filter here does not hold, so the pump's charge in a large step differs from the curve by up to 14 fC a cycle. Noise and jitter are not modelled.
+The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. The static phase error follows pump_offset_s, or the charge curve, at vpreset_v only, and pump currents, the detector and the divider delay do not change with temperature. The charge curve is read into a held output. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through 20 kΩ and 1 pF, a branch that the filter here does not hold. In the settling run at typical the charge a cycle differs from the curve by up to 14 fC during a 236 ps step. Noise and jitter are not modelled.
