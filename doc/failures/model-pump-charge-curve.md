@@ -26,7 +26,7 @@ When the parameter file holds pump_charge rows, the model delivers each comparis
 
 ## What remains
 
-With the curve at typical, the model's early response follows the settling run more closely and its overshoot comes at 120 ns, but the overshoot falls to 33.7 ps, so step_error_pct is 35.0. The pump in the loop does not give the charge that it gives into a held output. A copy of the settling run at typical with the pump output current recorded gave, at the same phase error, 7 to 14 fC less charge a cycle than the curve in the first 10 ns, and 4 to 7 fC more from 65 to 150 ns, through the zero crossing and the overshoot. The pump senses its output through 20 kΩ and 1 pF, and in the step the output runs up to 250 mV above the sensed level and then 100 mV below it. That branch is part of the filter that the loop sees, and the model's filter does not have it. It takes 21 fC a cycle from the filter at 17 ns and gives back up to 11 fC a cycle from 80 to 110 ns. At 25 ns the switches themselves give 19 fC a cycle more than the curve, while the servo's gate_up sits 20 mV below its start, so the branch alone does not account for the whole difference.
+With the curve at typical, the model's early response follows the settling run more closely and its overshoot comes at 120 ns, but the overshoot falls to 33.7 ps, so step_error_pct is 35.0. The recorded slow and fast runs with their own curves gave 36.6 and 35.2, against 27.0 and 29.8 with one gain. The pump in the loop does not give the charge that it gives into a held output. A copy of the settling run at typical with the pump output current recorded gave, at the same phase error, 7 to 14 fC less charge a cycle than the curve in the first 10 ns, and 4 to 7 fC more from 65 to 150 ns, through the zero crossing and the overshoot. The pump senses its output through 20 kΩ and 1 pF, and in the step the output runs up to 250 mV above the sensed level and then 100 mV below it. That branch is part of the filter that the loop sees, and the model's filter does not have it. It takes 21 fC a cycle from the filter at 17 ns and gives back up to 11 fC a cycle from 80 to 110 ns. At 25 ns the switches themselves give 19 fC a cycle more than the curve, while the servo's gate_up sits 20 mV below its start, so the branch alone does not account for the whole difference.
 
 | Time after the step | Phase error | Charge in the loop | Curve at that phase | Sense branch |
 |---|---|---|---|---|
@@ -37,4 +37,4 @@ With the curve at typical, the model's early response follows the settling run m
 | 121 ns | -46.6 ps | -17.5 fC | -22.8 fC | +10.3 fC |
 | 153 ns | -45.9 ps | -19.7 fC | -22.5 fC | +5.9 fC |
 
-The settling run's copy was build/work/settle (200 ns, the recorded typical run's deck and start, with a zero-volt source at the pump output). A trial of the model with that branch added to its filter input, and the curve, gave an overshoot of 52.0 ps at 142 ns against 51.9 ps at 134 ns, and step_error_pct = 18.4, set by the settling time (326 against 399 ns). The trial stepped the branch current once a nanosecond and is not part of the model.
+The settling run's copy was build/work/settle (200 ns, the recorded typical run's deck and start, with a zero-volt source at the pump output). A trial of the model with that branch added to its filter input, and the curve, gave an overshoot of 51.9 ps at 142 ns against 51.9 ps at 134 ns, and step_error_pct = 18.6, set by the settling time (325 against 399 ns). With the same branch the recorded slow and fast runs gave 18.2 and 5.6. The trial stepped the branch current once a nanosecond and is not part of the model.
