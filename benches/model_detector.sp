@@ -84,6 +84,8 @@ vout held 0 {hold}
 .ic v(xpfd.ref_hold)={vdd} v(xpfd.fb_hold)={vdd}
 
 .options method=trap rshunt=1e12
+* KLU runs the sweep about 10% faster, and at typical it gave the same points as the default solver to 0.04 fC.
+.options klu
 
 .control
 set num_threads=1
