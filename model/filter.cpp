@@ -9,41 +9,47 @@ namespace pllmodel {
 
 namespace {
 
-using Matrix3 = std::array<std::array<double, 3>, 3>;
+constexpr int nodes = LoopFilter::node_count;
+using Matrix = std::array<std::array<double, nodes>, nodes>;
 
-// Diagonalise a symmetric 3x3 matrix by cyclic Jacobi rotations
-void symmetric_eigen(Matrix3 a, std::array<double, 3>& values, Matrix3& vectors)
+// Diagonalise a symmetric matrix by cyclic Jacobi rotations
+void symmetric_eigen(Matrix a, std::array<double, nodes>& values, Matrix& vectors)
 {
     vectors = {};
-    for (int i = 0; i < 3; ++i)
+    for (int i = 0; i < nodes; ++i)
         vectors[i][i] = 1.0;
 
     for (int sweep = 0; sweep < 50; ++sweep) {
-        double off = std::fabs(a[0][1]) + std::fabs(a[0][2]) + std::fabs(a[1][2]);
-        double scale = std::fabs(a[0][0]) + std::fabs(a[1][1]) + std::fabs(a[2][2]);
+        double off = 0.0;
+        double scale = 0.0;
+        for (int p = 0; p < nodes; ++p) {
+            scale += std::fabs(a[p][p]);
+            for (int q = p + 1; q < nodes; ++q)
+                off += std::fabs(a[p][q]);
+        }
         if (off <= 1e-18 * scale)
             break;
-        for (int p = 0; p < 2; ++p)
-            for (int q = p + 1; q < 3; ++q) {
+        for (int p = 0; p < nodes - 1; ++p)
+            for (int q = p + 1; q < nodes; ++q) {
                 if (a[p][q] == 0.0)
                     continue;
                 double theta = (a[q][q] - a[p][p]) / (2 * a[p][q]);
                 double t = (theta >= 0 ? 1.0 : -1.0) / (std::fabs(theta) + std::sqrt(theta * theta + 1));
                 double c = 1 / std::sqrt(t * t + 1);
                 double s = t * c;
-                for (int k = 0; k < 3; ++k) {
+                for (int k = 0; k < nodes; ++k) {
                     double akp = a[k][p];
                     double akq = a[k][q];
                     a[k][p] = c * akp - s * akq;
                     a[k][q] = s * akp + c * akq;
                 }
-                for (int k = 0; k < 3; ++k) {
+                for (int k = 0; k < nodes; ++k) {
                     double apk = a[p][k];
                     double aqk = a[q][k];
                     a[p][k] = c * apk - s * aqk;
                     a[q][k] = s * apk + c * aqk;
                 }
-                for (int k = 0; k < 3; ++k) {
+                for (int k = 0; k < nodes; ++k) {
                     double vkp = vectors[k][p];
                     double vkq = vectors[k][q];
                     vectors[k][p] = c * vkp - s * vkq;
@@ -51,7 +57,7 @@ void symmetric_eigen(Matrix3 a, std::array<double, 3>& values, Matrix3& vectors)
                 }
             }
     }
-    for (int i = 0; i < 3; ++i)
+    for (int i = 0; i < nodes; ++i)
         values[i] = a[i][i];
 }
 
@@ -63,7 +69,7 @@ double step_integral(double rate, double tau)
     return -std::expm1(-rate * tau) / rate;
 }
 
-// Transimpedance from the filter input current to vtune
+// Transimpedance from the filter input current to vtune, with the pump's sense branch on the input
 std::complex<double> filter_impedance(const Parameters& p, double hz)
 {
     std::complex<double> s(0.0, 2 * pi * hz);
@@ -74,6 +80,8 @@ std::complex<double> filter_impedance(const Parameters& p, double hz)
     std::complex<double> c3 = s * (p.filter_c3_f + p.tune_load_f);
 
     std::complex<double> input_admittance = g1 + g3 + c2 - g1 * g1 / (g1 + c1) - g3 * g3 / (g3 + c3);
+    if (p.pump_sense_r_ohm > 0)
+        input_admittance += 1.0 / (p.pump_sense_r_ohm + 1.0 / (s * p.pump_sense_c_f));
     return g3 / (g3 + c3) / input_admittance;
 }
 
@@ -82,40 +90,47 @@ std::complex<double> filter_impedance(const Parameters& p, double hz)
 LoopFilter::LoopFilter(const Parameters& p, double preset_ohm)
     : preset_conductance_(1.0 / preset_ohm), vpreset_(p.vpreset_v)
 {
-    std::array<double, 3> capacitance = {p.filter_c2_f, p.filter_c1_f, p.filter_c3_f + p.tune_load_f};
-    for (int i = 0; i < 3; ++i)
+    // Leave the sense node on its own when the pump has no sense branch
+    bool branch = p.pump_sense_r_ohm > 0;
+    std::array<double, nodes> capacitance = {p.filter_c2_f, p.filter_c1_f, p.filter_c3_f + p.tune_load_f,
+                                             branch ? p.pump_sense_c_f : 1e-12};
+    for (int i = 0; i < nodes; ++i)
         root_capacitance_[i] = std::sqrt(capacitance[i]);
     double g1 = 1.0 / p.filter_r1_ohm;
     double g3 = 1.0 / p.filter_r3_ohm;
+    double gs = branch ? 1.0 / p.pump_sense_r_ohm : 0.0;
 
     // Nodal conductance, then C^-1/2 G C^-1/2, which is symmetric
     auto build = [&](double preset_g, Mode& mode) {
-        Matrix3 g = {{{g1 + g3 + preset_g, -g1, -g3}, {-g1, g1, 0.0}, {-g3, 0.0, g3}}};
-        Matrix3 s{};
-        for (int r = 0; r < 3; ++r)
-            for (int c = 0; c < 3; ++c)
+        Matrix g = {{{g1 + g3 + gs + preset_g, -g1, -g3, -gs},
+                     {-g1, g1, 0.0, 0.0},
+                     {-g3, 0.0, g3, 0.0},
+                     {-gs, 0.0, 0.0, gs}}};
+        Matrix s{};
+        for (int r = 0; r < nodes; ++r)
+            for (int c = 0; c < nodes; ++c)
                 s[r][c] = g[r][c] / (root_capacitance_[r] * root_capacitance_[c]);
         symmetric_eigen(s, mode.rate, mode.vectors);
 
-        // The open filter has no path to ground, so one rate is zero
+        // The open filter has no path to ground, so one rate is zero, and a lone sense node gives another
         double largest = *std::max_element(mode.rate.begin(), mode.rate.end());
         for (double& rate : mode.rate)
             if (std::fabs(rate) < 1e-9 * largest)
                 rate = 0.0;
-        for (int i = 0; i < 3; ++i)
+        for (int i = 0; i < nodes; ++i)
             mode.input_weight[i] = mode.vectors[input][i] / root_capacitance_[input];
     };
     build(0.0, open_);
     build(preset_conductance_, preset_);
 }
 
-void LoopFilter::set_all(double volts) { voltages_ = {volts, volts, volts}; }
+void LoopFilter::set_all(double volts) { voltages_.fill(volts); }
 
-std::array<double, 3> LoopFilter::modal_start(const Mode& mode) const
+std::array<double, LoopFilter::node_count> LoopFilter::modal_start(const Mode& mode) const
 {
-    std::array<double, 3> z{};
-    for (int i = 0; i < 3; ++i)
-        for (int r = 0; r < 3; ++r)
+    std::array<double, nodes> z{};
+    for (int i = 0; i < nodes; ++i)
+        for (int r = 0; r < nodes; ++r)
             z[i] += mode.vectors[r][i] * root_capacitance_[r] * voltages_[r];
     return z;
 }
@@ -128,11 +143,11 @@ double LoopFilter::source(double current, bool preset) const
 LoopFilter::Trajectory LoopFilter::trajectory(double current, bool preset) const
 {
     const Mode& mode = preset ? preset_ : open_;
-    std::array<double, 3> z = modal_start(mode);
+    std::array<double, nodes> z = modal_start(mode);
     double u = source(current, preset);
 
     Trajectory path;
-    for (int i = 0; i < 3; ++i) {
+    for (int i = 0; i < nodes; ++i) {
         double weight = mode.vectors[tune][i] / root_capacitance_[tune];
         double drive = mode.input_weight[i] * u;
         if (mode.rate[i] == 0.0) {
@@ -151,7 +166,7 @@ LoopFilter::Trajectory LoopFilter::trajectory(double current, bool preset) const
 double LoopFilter::Trajectory::vtune(double tau) const
 {
     double sum = constant + linear * tau;
-    for (int i = 0; i < 3; ++i)
+    for (int i = 0; i < nodes; ++i)
         if (amplitude[i] != 0.0)
             sum += amplitude[i] * std::exp(-rate[i] * tau);
     return sum;
@@ -160,17 +175,17 @@ double LoopFilter::Trajectory::vtune(double tau) const
 void LoopFilter::advance(double tau, double current, bool preset)
 {
     const Mode& mode = preset ? preset_ : open_;
-    std::array<double, 3> z = modal_start(mode);
+    std::array<double, nodes> z = modal_start(mode);
     double u = source(current, preset);
 
     // Advance each mode exactly
-    for (int i = 0; i < 3; ++i)
+    for (int i = 0; i < nodes; ++i)
         z[i] = z[i] * std::exp(-mode.rate[i] * tau) + mode.input_weight[i] * u * step_integral(mode.rate[i], tau);
 
     // Return to node voltages
-    for (int r = 0; r < 3; ++r) {
+    for (int r = 0; r < nodes; ++r) {
         double y = 0.0;
-        for (int i = 0; i < 3; ++i)
+        for (int i = 0; i < nodes; ++i)
             y += mode.vectors[r][i] * z[i];
         voltages_[r] = y / root_capacitance_[r];
     }
@@ -264,26 +279,31 @@ std::vector<LoopPoint> loop_points(const Oscillator& oscillator, double frequenc
 
 std::vector<double> linear_step(const Parameters& p, double kvco, double lag_s, int cycles)
 {
-    using Matrix4 = std::array<std::array<double, 4>, 4>;
+    constexpr int states = 5;
+    using Matrix5 = std::array<std::array<double, states>, states>;
 
-    // States: filter input, zero node, vtune (from lock), phase error in seconds
+    // States: filter input, zero node, vtune, sense node (from lock), phase error in seconds
+    bool branch = p.pump_sense_r_ohm > 0;
     double g1 = 1.0 / p.filter_r1_ohm;
     double g3 = 1.0 / p.filter_r3_ohm;
+    double gs = branch ? 1.0 / p.pump_sense_r_ohm : 0.0;
     double c1 = p.filter_c1_f;
     double c2 = p.filter_c2_f;
     double c3 = p.filter_c3_f + p.tune_load_f;
+    double cs = branch ? p.pump_sense_c_f : 1e-12;
     double pump = p.pump_gain_a / reference_period;
     double oscillator = kvco / (divide_ratio * reference_hz);
-    Matrix4 a = {{{-(g1 + g3) / c2, g1 / c2, g3 / c2, pump / c2},
-                  {g1 / c1, -g1 / c1, 0.0, 0.0},
-                  {g3 / c3, 0.0, -g3 / c3, 0.0},
-                  {0.0, 0.0, -oscillator, 0.0}}};
+    Matrix5 a = {{{-(g1 + g3 + gs) / c2, g1 / c2, g3 / c2, gs / c2, pump / c2},
+                  {g1 / c1, -g1 / c1, 0.0, 0.0, 0.0},
+                  {g3 / c3, 0.0, -g3 / c3, 0.0, 0.0},
+                  {gs / cs, 0.0, 0.0, -gs / cs, 0.0},
+                  {0.0, 0.0, -oscillator, 0.0, 0.0}}};
 
-    auto multiply = [](const Matrix4& x, const Matrix4& y) {
-        Matrix4 product{};
-        for (int i = 0; i < 4; ++i)
-            for (int j = 0; j < 4; ++j)
-                for (int k = 0; k < 4; ++k)
+    auto multiply = [](const Matrix5& x, const Matrix5& y) {
+        Matrix5 product{};
+        for (int i = 0; i < states; ++i)
+            for (int j = 0; j < states; ++j)
+                for (int k = 0; k < states; ++k)
                     product[i][j] += x[i][k] * y[k][j];
         return product;
     };
@@ -293,15 +313,15 @@ std::vector<double> linear_step(const Parameters& p, double kvco, double lag_s, 
     for (const auto& row : a)
         for (double value : row)
             norm = std::max(norm, std::fabs(value) * reference_period);
-    int squarings = std::max(0, static_cast<int>(std::ceil(std::log2(norm * 4 / 0.5))));
+    int squarings = std::max(0, static_cast<int>(std::ceil(std::log2(norm * states / 0.5))));
     double h = reference_period / std::pow(2.0, squarings);
-    Matrix4 scaled{};
-    Matrix4 term{};
-    Matrix4 transition{};
-    for (int i = 0; i < 4; ++i) {
+    Matrix5 scaled{};
+    Matrix5 term{};
+    Matrix5 transition{};
+    for (int i = 0; i < states; ++i) {
         term[i][i] = 1.0;
         transition[i][i] = 1.0;
-        for (int j = 0; j < 4; ++j)
+        for (int j = 0; j < states; ++j)
             scaled[i][j] = a[i][j] * h;
     }
     for (int order = 1; order <= 18; ++order) {
@@ -309,21 +329,21 @@ std::vector<double> linear_step(const Parameters& p, double kvco, double lag_s, 
         for (auto& row : term)
             for (double& value : row)
                 value /= order;
-        for (int i = 0; i < 4; ++i)
-            for (int j = 0; j < 4; ++j)
+        for (int i = 0; i < states; ++i)
+            for (int j = 0; j < states; ++j)
                 transition[i][j] += term[i][j];
     }
     for (int i = 0; i < squarings; ++i)
         transition = multiply(transition, transition);
 
     // Step through the cycles
-    std::array<double, 4> x = {0.0, 0.0, 0.0, lag_s};
+    std::array<double, states> x = {0.0, 0.0, 0.0, 0.0, lag_s};
     std::vector<double> error;
     for (int k = 0; k <= cycles; ++k) {
-        error.push_back(x[3]);
-        std::array<double, 4> next{};
-        for (int i = 0; i < 4; ++i)
-            for (int j = 0; j < 4; ++j)
+        error.push_back(x[4]);
+        std::array<double, states> next{};
+        for (int i = 0; i < states; ++i)
+            for (int j = 0; j < states; ++j)
                 next[i] += transition[i][j] * x[j];
         x = next;
     }

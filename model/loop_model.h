@@ -54,6 +54,8 @@ struct Parameters {
     std::vector<ChargePoint> pump_charge;  // none: the pump is pump_gain_a times the phase error
     double pump_gain_a = 0.0;
     double pump_offset_s = 0.0;
+    double pump_sense_r_ohm = 0.0;  // the pump's sense branch on the filter input, none when 0
+    double pump_sense_c_f = 0.0;
     double pfd_overlap_s = 0.0;
     double pfd_blind_s = 0.0;
     double divider_delay_s = 0.0;

@@ -98,17 +98,19 @@ private:
     MonotoneCurve curve_;
 };
 
-// Third-order filter, solved exactly for a constant input current
+// Third-order filter and the pump's sense branch, solved exactly for a constant input current
+// Without pump_sense_r_ohm the sense node has no conductance to the rest and stays as it is.
 class LoopFilter {
 public:
-    enum Node { input = 0, zero = 1, tune = 2 };
+    enum Node { input = 0, zero = 1, tune = 2, sense = 3 };
+    static constexpr int node_count = 4;
 
     // vtune(tau) = constant + linear tau + sum of amplitude exp(-rate tau)
     struct Trajectory {
         double constant = 0.0;
         double linear = 0.0;
-        std::array<double, 3> amplitude{};
-        std::array<double, 3> rate{};
+        std::array<double, node_count> amplitude{};
+        std::array<double, node_count> rate{};
         double vtune(double tau) const;
     };
 
@@ -123,20 +125,20 @@ public:
 
 private:
     struct Mode {
-        std::array<double, 3> rate{};
-        std::array<std::array<double, 3>, 3> vectors{};
-        std::array<double, 3> input_weight{};
+        std::array<double, node_count> rate{};
+        std::array<std::array<double, node_count>, node_count> vectors{};
+        std::array<double, node_count> input_weight{};
     };
 
-    std::array<double, 3> modal_start(const Mode& mode) const;
+    std::array<double, node_count> modal_start(const Mode& mode) const;
     double source(double current, bool preset) const;
 
-    std::array<double, 3> root_capacitance_{};
+    std::array<double, node_count> root_capacitance_{};
     Mode open_;
     Mode preset_;
     double preset_conductance_;
     double vpreset_;
-    std::array<double, 3> voltages_{};
+    std::array<double, node_count> voltages_{};
 };
 
 // Linearised loop

@@ -196,6 +196,14 @@ Parameters read_parameters(const std::string& path)
             parameters.corner = words[1];
             continue;
         }
+        if (key == "pump_sense_r_ohm" || key == "pump_sense_c_f") {
+            reader.expect_count(key, words, 1);
+            double value = reader.number(key, words[1]);
+            if (value <= 0)
+                reader.fail(key + " must be positive");
+            (key == "pump_sense_r_ohm" ? parameters.pump_sense_r_ohm : parameters.pump_sense_c_f) = value;
+            continue;
+        }
         auto scalar = std::find_if(std::begin(scalars), std::end(scalars),
                                    [&](const Scalar& s) { return key == s.key; });
         if (scalar == std::end(scalars))
@@ -211,7 +219,10 @@ Parameters read_parameters(const std::string& path)
     if (file.bad())
         throw ModelError("cannot read parameter file " + path);
 
-    // Every item is needed except pump_duty, which the model does not use, and pump_charge
+    if ((parameters.pump_sense_r_ohm > 0) != (parameters.pump_sense_c_f > 0))
+        throw ModelError(path + ": pump_sense_r_ohm and pump_sense_c_f go together");
+
+    // Every item is needed except pump_duty, which the model does not use, pump_charge and the sense branch
     std::vector<std::string> needed = {"corner", "vco", "pump_current"};
     for (const Scalar& s : scalars)
         needed.push_back(s.key);
@@ -235,6 +246,8 @@ void write_parameters(std::ostream& out, const Parameters& p)
     out << "corner " << p.corner << "\n";
     for (const Scalar& s : scalars)
         out << s.key << " " << text(p.*(s.field)) << "\n";
+    if (p.pump_sense_r_ohm > 0)
+        out << "pump_sense_r_ohm " << text(p.pump_sense_r_ohm) << "\npump_sense_c_f " << text(p.pump_sense_c_f) << "\n";
     for (const PumpPoint& point : p.pump_current)
         out << "pump_current " << text(point.vtune) << " " << text(point.up) << " " << text(point.down) << "\n";
     for (const DutyPoint& point : p.pump_duty)

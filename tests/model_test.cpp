@@ -117,6 +117,57 @@ void filter_third_order()
     check_near("preset after 20 us", filter.voltage(LoopFilter::tune), p.vpreset_v, 1e-9);
 }
 
+// The pump's sense branch keeps the filter's charge, trails the input by its own time constant in a
+// ramp, and with no resistance acts as more C2
+void filter_sense_branch()
+{
+    begin_case("filter with the pump's sense branch");
+    Parameters p = nominal_parameters();
+    p.pump_sense_r_ohm = 20e3;
+    p.pump_sense_c_f = 1e-12;
+    LoopFilter filter(p, 900.0);
+    filter.set_all(1.0);
+
+    const double current = 200e-6;
+    double c1 = p.filter_c1_f;
+    double c2 = p.filter_c2_f;
+    double c3 = p.filter_c3_f + p.tune_load_f;
+    double cs = p.pump_sense_c_f;
+    double total = c1 + c2 + c3 + cs;
+    double t = 0.0;
+    for (double step : {0.4 * ns, 3 * ns, 25 * ns, 972 * ns}) {
+        filter.advance(step, current, false);
+        t += step;
+        double charge = c2 * filter.voltage(LoopFilter::input) + c1 * filter.voltage(LoopFilter::zero) +
+                        c3 * filter.voltage(LoopFilter::tune) + cs * filter.voltage(LoopFilter::sense) - total;
+        char label[64];
+        std::snprintf(label, sizeof label, "charge after %g ns (fC)", t / ns);
+        check_near(label, charge * 1e15, current * t * 1e15, 1e-6);
+    }
+    double slope = current / total;
+    check_near("input above the sense node in the ramp (mV)",
+               (filter.voltage(LoopFilter::input) - filter.voltage(LoopFilter::sense)) * 1e3,
+               p.pump_sense_r_ohm * cs * slope * 1e3, 1e-6);
+
+    // Without resistance the branch is 0.3 pF more on the input
+    Parameters shorted = nominal_parameters();
+    shorted.pump_sense_r_ohm = 1.0;
+    shorted.pump_sense_c_f = 0.3e-12;
+    Parameters wider = nominal_parameters();
+    wider.filter_c2_f += 0.3e-12;
+    ClosedLoop a = closed_loop(shorted, 160e6);
+    ClosedLoop b = closed_loop(wider, 160e6);
+    check_near("1 ohm branch against a larger C2 (MHz)", a.bandwidth_hz / 1e6, b.bandwidth_hz / 1e6,
+               1e-3 * b.bandwidth_hz / 1e6);
+    check_near("1 ohm branch against a larger C2, peaking (dB)", a.peaking_db, b.peaking_db, 1e-3);
+    std::vector<double> step_a = linear_step(shorted, 160e6, 50 * ps, 200);
+    std::vector<double> step_b = linear_step(wider, 160e6, 50 * ps, 200);
+    double worst = 0.0;
+    for (std::size_t k = 0; k < step_a.size() && k < step_b.size(); ++k)
+        worst = std::max(worst, std::fabs(step_a[k] - step_b[k]));
+    check_near("1 ohm branch against a larger C2, linear step (ps)", worst / ps, 0.0, 1e-3);
+}
+
 // With the pump off, fb runs at f / 32 with the divider delay
 void open_loop_period()
 {
@@ -376,6 +427,7 @@ void parameter_files()
     expect_refusal(cases + "model_params_charge_falling.txt", "pump_charge must rise with phase");
     expect_refusal(cases + "model_params_charge_no_null.txt", "do not span the null");
     expect_refusal(cases + "model_params_charge_short_row.txt", "pump_charge takes 2 values, not 1");
+    expect_refusal(cases + "model_params_sense_alone.txt", "pump_sense_r_ohm and pump_sense_c_f go together");
 
     // The program stops with no figures
     std::string output;
@@ -430,6 +482,7 @@ int main(int argc, char** argv)
     try {
         filter_second_order();
         filter_third_order();
+        filter_sense_branch();
         open_loop_period();
         falling_vtune_edges();
         linear_bandwidth();

@@ -31,13 +31,14 @@ where k is the cp_trim factor times the pump scale. The curve holds the static p
 
 ## Filter
 
-The filter nodes are the input (C2), the zero node (C1 behind R1) and vtune (C3 and tune_load_f behind R3):
+The filter nodes are the input (C2), the zero node (C1 behind R1), vtune (C3 and tune_load_f behind R3) and, when the file gives pump_sense_r_ohm and pump_sense_c_f, the pump's sense node (Cs behind Rs), through which the pump watches its output:
 
-    C2 dv_in/dt = i - (v_in - v_zero)/R1 - (v_in - v_tune)/R3 [+ (vpreset - v_in)/R_preset]
+    C2 dv_in/dt = i - (v_in - v_zero)/R1 - (v_in - v_tune)/R3 - (v_in - v_sense)/Rs [+ (vpreset - v_in)/R_preset]
     C1 dv_zero/dt = (v_in - v_zero)/R1
     (C3 + C_load) dv_tune/dt = (v_in - v_tune)/R3
+    Cs dv_sense/dt = (v_in - v_sense)/Rs
 
-For a constant current the state is advanced exactly. The system matrix is made symmetric as C^-1/2 G C^-1/2 and diagonalised once for the open filter and once with the preset switch, and each mode then follows its own exponential. Within an interval vtune is known in closed form as a constant, a ramp and three exponentials.
+Without the sense items the sense node has no conductance to the others and plays no part. For a constant current the state is advanced exactly. The system matrix is made symmetric as C^-1/2 G C^-1/2 and diagonalised once for the open filter and once with the preset switch, and each mode then follows its own exponential. Within an interval vtune is known in closed form as a constant, a ramp and up to four exponentials.
 
 ## Oscillator and fb
 
@@ -55,11 +56,11 @@ The bandwidth rows use
 
     G(s) = (pump_gain_a / 2 pi) Z(s) 2 pi Kvco / (32 s),    H = G / (1 + G)
 
-where Z is the transimpedance from the filter input current to vtune, and Kvco is the slope of f at the point where the band reaches 16.0 GHz. The -3 dB point and the peak of |H| are found on a sweep from 10 kHz to 1 GHz and refined.
+where Z is the transimpedance from the filter input current to vtune, with the sense branch when it is given, and Kvco is the slope of f at the point where the band reaches 16.0 GHz. The -3 dB point and the peak of |H| are found on a sweep from 10 kHz to 1 GHz and refined.
 
 ## Parameter file
 
-The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use, and pump_charge. The pump_charge rows must rise in phase and in charge, at least three of them, from below zero charge to above it, and they need a pfd_overlap_s above zero. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
+The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use, pump_charge and the pair pump_sense_r_ohm and pump_sense_c_f, which go together. The pump_charge rows must rise in phase and in charge, at least three of them, from below zero charge to above it, and they need a pfd_overlap_s above zero. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
 
 | Item | Meaning |
 |---|---|
@@ -71,6 +72,7 @@ The file holds one item a line, with `#` comments and SI units. Every item is ne
 | pump_duty up\|down DUTY CHARGE | net charge per cycle at a duty, not used |
 | pump_charge PHASE CHARGE | settled net charge per reference cycle at a phase error of fb at the detector pins, positive when fb is late |
 | pump_gain_a | settled charge per unit time of phase error near lock |
+| pump_sense_r_ohm, pump_sense_c_f | resistance and capacitance from the pump output to its sense node |
 | pump_offset_s | settled phase error, positive when fb is late |
 | pfd_overlap_s, pfd_blind_s | detector reset overlap and blind time |
 | divider_delay_s | oscillator edge to fb edge |
@@ -101,8 +103,8 @@ The step command repeats the settling run of the transistor loop. pll_ctrl is fi
 
 ## Tests
 
-`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, the interpolation must reproduce a quadratic in temperature, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, and a file that does not exist, must be refused by the reader and by pllmodel.
+`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp, with and without the sense branch, and a sense branch of 1 Ω must act as that much more C2 in the linearised loop. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, the interpolation must reproduce a quadratic in temperature, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, a sense resistance without its capacitance, and a file that does not exist, must be refused by the reader and by pllmodel.
 
 ## Limits of the model
 
-The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. The static phase error follows pump_offset_s, or the charge curve, at vpreset_v only, and pump currents, the detector and the divider delay do not change with temperature. The charge curve is read into a held output. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through 20 kΩ and 1 pF, a branch that the filter here does not hold. In the settling run at typical the charge a cycle differs from the curve by up to 14 fC during a 236 ps step. Noise and jitter are not modelled.
+The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. The static phase error follows pump_offset_s, or the charge curve, at vpreset_v only, and pump currents, the detector and the divider delay do not change with temperature. The charge curve is read into a held output. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through its sense branch, which the filter holds when the file gives it. In the settling run at typical the pump's charge a cycle, less that branch's, still differs from the curve by up to 19 fC early in a 236 ps step. Noise and jitter are not modelled.

@@ -37,4 +37,14 @@ With the curve at typical, the model's early response follows the settling run m
 | 121 ns | -46.6 ps | -17.5 fC | -22.8 fC | +10.3 fC |
 | 153 ns | -45.9 ps | -19.7 fC | -22.5 fC | +5.9 fC |
 
-The settling run's copy was build/work/settle (200 ns, the recorded typical run's deck and start, with a zero-volt source at the pump output). A trial of the model with that branch added to its filter input, and the curve, gave an overshoot of 51.9 ps at 142 ns against 51.9 ps at 134 ns, and step_error_pct = 18.6, set by the settling time (325 against 399 ns). With the same branch the recorded slow and fast runs gave 18.2 and 5.6. The trial stepped the branch current once a nanosecond and is not part of the model.
+The settling run's copy was build/work/settle (200 ns, the recorded typical run's deck and start, with a zero-volt source at the pump output).
+
+The model's filter can now hold that branch, as pump_sense_r_ohm and pump_sense_c_f, and leaves it out when the file does not give them. The kit gives 24.1 kΩ and 1.00 pF at typical, 23.9 kΩ and 1.10 pF at slow and 21.1 kΩ and 0.90 pF at fast. With those values added to the recorded parameter files, step_error_pct came out as below.
+
+| Corner | One gain | One gain and branch | Curve | Curve and branch |
+|---|---|---|---|---|
+| typical | 26.7 | 9.8 | 35.1 | 15.2 |
+| slow | 27.0 | 8.7 | 36.6 | 15.3 |
+| fast | 29.8 | 11.3 | 35.2 | 8.5 |
+
+With the curve and the branch at typical the model overshoots by 49.0 ps at 142 ns, against 51.9 ps at 134 ns, and settles at 339 ns against 399 ns. The branch also moves the bandwidth rows at typical from 6.78 to 7.22 MHz with 0.92 dB of peaking to 5.50 to 5.78 MHz with 1.39 dB. The bench does not yet write the branch into the parameter file.
