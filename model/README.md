@@ -107,4 +107,4 @@ The step command repeats the settling run of the transistor loop. pll_ctrl is fi
 
 ## Limits of the model
 
-The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. The static phase error follows pump_offset_s, or the charge curve, at vpreset_v only, and pump currents, the detector and the divider delay do not change with temperature. The charge curve is read into a held output. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through its sense branch, which the filter holds when the file gives it. In the settling run at typical the pump's charge a cycle, less that branch's, still differs from the curve by up to 19 fC early in a 236 ps step. Noise and jitter are not modelled.
+The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. The static phase error follows pump_offset_s, or the charge curve, at vpreset_v only, and pump currents, the detector and the divider delay do not change with temperature. The charge curve is read into a held output. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through its sense branch, which the filter holds when the file gives it. In the settling run at typical the pump's charge a cycle, less that branch's, still differs from the curve by up to 16 fC early in a 236 ps step. Noise and jitter are not modelled.

@@ -26,16 +26,16 @@ When the parameter file holds pump_charge rows, the model delivers each comparis
 
 ## What remains
 
-With the curve at typical, the model's early response follows the settling run more closely and its overshoot comes at 120 ns, but the overshoot falls to 33.7 ps, so step_error_pct is 35.0. The recorded slow and fast runs with their own curves gave 36.6 and 35.2, against 27.0 and 29.8 with one gain. The pump in the loop does not give the charge that it gives into a held output. A copy of the settling run at typical with the pump output current recorded gave, at the same phase error, 7 to 14 fC less charge a cycle than the curve in the first 10 ns, and 4 to 7 fC more from 65 to 150 ns, through the zero crossing and the overshoot. The pump senses its output through 20 kΩ and 1 pF, and in the step the output runs up to 250 mV above the sensed level and then 100 mV below it. That branch is part of the filter that the loop sees, and the model's filter does not have it. It takes 21 fC a cycle from the filter at 17 ns and gives back up to 11 fC a cycle from 80 to 110 ns. At 25 ns the switches themselves give 19 fC a cycle more than the curve, while the servo's gate_up sits 20 mV below its start, so the branch alone does not account for the whole difference.
+With the curve at typical, the model's early response follows the settling run more closely and its overshoot comes at 120 ns, but the overshoot falls to 33.7 ps, so step_error_pct is 35.0. The recorded slow and fast runs with their own curves gave 36.6 and 35.2, against 27.0 and 29.8 with one gain. The pump in the loop does not give the charge that it gives into a held output. A copy of the settling run at typical with the pump output current recorded gave, at the same phase error, 7 to 14 fC less charge a cycle than the curve in the first 10 ns, and 4 to 7 fC more from 65 to 150 ns, through the zero crossing and the overshoot. The pump senses its output through a resistor and a capacitor to its sense node, 24.1 kΩ and 1.00 pF from the kit at typical, and in the step the output runs up to 290 mV above the sensed level and then 140 mV below it. That branch is part of the filter that the loop sees, and the model's filter did not have it. It takes up to 18 fC a cycle from the filter in the first 25 ns and gives back up to 9 fC a cycle from 80 to 120 ns. In the first 25 ns the switches themselves give up to 16 fC a cycle more than the curve, while the servo's gate_up sits 20 mV below its start, so the branch alone does not account for the whole difference.
 
-| Time after the step | Phase error | Charge in the loop | Curve at that phase | Sense branch |
-|---|---|---|---|---|
-| 9 ns | 227.9 ps | 60.5 fC | 73.6 fC | -17.8 fC |
-| 25 ns | 181.7 ps | 58.8 fC | 59.9 fC | -20.3 fC |
-| 57 ns | 61.7 ps | 23.9 fC | 22.1 fC | -0.5 fC |
-| 89 ns | -18.1 ps | -4.8 fC | -11.6 fC | +10.5 fC |
-| 121 ns | -46.6 ps | -17.5 fC | -22.8 fC | +10.3 fC |
-| 153 ns | -45.9 ps | -19.7 fC | -22.5 fC | +5.9 fC |
+| Time after the step | Phase error | Charge in the loop | Curve at that phase | Sense branch | Rest |
+|---|---|---|---|---|---|
+| 9 ns | 227.9 ps | 60.5 fC | 73.6 fC | -14.8 fC | +1.7 fC |
+| 25 ns | 181.7 ps | 58.8 fC | 59.9 fC | -16.8 fC | +15.7 fC |
+| 57 ns | 61.7 ps | 23.9 fC | 22.1 fC | -0.4 fC | +2.2 fC |
+| 89 ns | -18.0 ps | -4.8 fC | -11.6 fC | +8.7 fC | -1.9 fC |
+| 121 ns | -46.6 ps | -17.5 fC | -22.8 fC | +8.6 fC | -3.3 fC |
+| 153 ns | -45.9 ps | -19.6 fC | -22.5 fC | +4.9 fC | -2.0 fC |
 
 The settling run's copy was build/work/settle (200 ns, the recorded typical run's deck and start, with a zero-volt source at the pump output).
 
