@@ -231,6 +231,19 @@ awk '
 ' cells.spice > filter_devices.txt
 [ -s filter_devices.txt ] || { echo "model: no loop_filter subcircuit in the netlist" >&2; exit 1; }
 
+# add the pump's sense branch, which hangs on the filter input through the pump's output
+awk '
+  /^\.subckt[ \t]+pump[ \t]/ { inside = 1; next }
+  inside && /^\.ends/ { inside = 0; next }
+  inside { sub(/[ \t]+[$;].*/, "") }
+  inside && /^\+/ { line = line " " substr($0, 2); next }
+  inside && /^[^*]/ && NF > 0 { if (line != "") print line; line = $0; next }
+  END { if (line != "") print line }
+' cells.spice | awk '($2 == "out_sense" || $3 == "out_sense") && ($2 == "out" || $3 == "out" || $2 == "gnd" || $3 == "gnd")' \
+  | sed 's/\bout\b/in/g; s/\bout_sense\b/sense/g' > sense_devices.txt
+[ -s sense_devices.txt ] || { echo "model: no sense branch on the pump output in the netlist" >&2; exit 1; }
+cat sense_devices.txt >> filter_devices.txt
+
 # name each device's role from its nodes: ports in, vtune, gnd and one inner node
 awk '
   function role(kind, a, b,   pair) {
@@ -240,6 +253,8 @@ awk '
     if (kind == "c" && pair == "gnd,zero") return "c1"
     if (kind == "c" && pair == "gnd,in") return "c2"
     if (kind == "c" && pair == "gnd,vtune") return "c3"
+    if (kind == "r" && pair == "in,sense") return "sense_r"
+    if (kind == "c" && pair == "gnd,sense") return "sense_c"
     return ""
   }
   {
@@ -296,15 +311,17 @@ awk '
   }' filter_roles.txt > model_filter.sp
 simulate model_filter.sp filter
 
-# sum each role of the filter and check that all five are there
-read -r filter_r1 filter_c1 filter_c2 filter_r3 filter_c3 < <(awk '
+# sum each role of the filter and check that all seven are there
+# Resistors in series add and capacitors in parallel add, which is how each role is drawn.
+read -r filter_r1 filter_c1 filter_c2 filter_r3 filter_c3 sense_r sense_c < <(awk '
   $1 == "filter_device" { sum[$2] += $3; seen[$2] = 1 }
   END {
-    split("r1 c1 c2 r3 c3", roles, " ")
-    for (i = 1; i <= 5; i++) if (!seen[roles[i]] || !(sum[roles[i]] > 0)) { print "model: no value for filter element " roles[i] > "/dev/stderr"; exit 1 }
-    printf "%.6g %.6g %.6g %.6g %.6g\n", sum["r1"], sum["c1"], sum["c2"], sum["r3"], sum["c3"]
+    split("r1 c1 c2 r3 c3 sense_r sense_c", roles, " ")
+    for (i = 1; i <= 7; i++) if (!seen[roles[i]] || !(sum[roles[i]] > 0)) { print "model: no value for filter element " roles[i] > "/dev/stderr"; exit 1 }
+    printf "%.6g %.6g %.6g %.6g %.6g %.6g %.6g\n", sum["r1"], sum["c1"], sum["c2"], sum["r3"], sum["c3"], sum["sense_r"], sum["sense_c"]
   }' filter.log)
 echo "model: filter R1 $filter_r1 ohm, C1 $filter_c1 F, C2 $filter_c2 F, R3 $filter_r3 ohm, C3 $filter_c3 F" >&2
+echo "model: pump sense branch $sense_r ohm, $sense_c F" >&2
 stage_done filter "$stage_start"
 
 # Window, preset and tuning load
@@ -521,6 +538,8 @@ fi
   echo "filter_c2_f $filter_c2"
   echo "filter_r3_ohm $filter_r3"
   echo "filter_c3_f $filter_c3"
+  echo "pump_sense_r_ohm $sense_r"
+  echo "pump_sense_c_f $sense_c"
   echo "tune_load_f $tune_load"
   cat vco_rows.txt
   awk '{ print "pump_current", $2, $3, $4 }' pump_current.txt
@@ -542,10 +561,12 @@ echo "model: wrote $params" >&2
 
 # Block figures
 awk -v r1="$filter_r1" -v c1="$filter_c1" -v c2="$filter_c2" -v r3="$filter_r3" -v c3="$filter_c3" -v load="$tune_load" \
+  -v sense_r="$sense_r" -v sense_c="$sense_c" \
   -v gain="$pump_gain" -v offset="$pump_offset" -v drift="$pump_drift" -v duty_drift="$duty_drift" \
   -v overlap="$pfd_overlap" -v blind="$pfd_blind" -v divider="$divider_delay" -v c2c="$c2c_delay" \
   -v preset="$vpreset" -v low="$window_low" -v high="$window_high" -v hysteresis="$window_hysteresis" 'BEGIN {
   printf "filter_r1_kohm = %.4f\nfilter_c1_pf = %.4f\nfilter_c2_pf = %.4f\nfilter_r3_kohm = %.4f\nfilter_c3_pf = %.4f\n", r1 / 1e3, c1 * 1e12, c2 * 1e12, r3 / 1e3, c3 * 1e12
+  printf "pump_sense_r_kohm = %.4f\npump_sense_c_pf = %.4f\n", sense_r / 1e3, sense_c * 1e12
   printf "tune_load_pf = %.4f\n", load * 1e12
   printf "pump_gain_ua = %.2f\npump_offset_ps = %.2f\npump_drift_fc = %.3f\npump_duty_drift_fc = %.3f\n", gain * 1e6, offset * 1e12, drift * 1e15, duty_drift * 1e15
   printf "pfd_overlap_ps = %.1f\npfd_blind_ps = %.1f\ndivider_delay_ps = %.1f\nc2c_delay_ps = %.1f\n", overlap * 1e12, blind * 1e12, divider * 1e12, c2c * 1e12
