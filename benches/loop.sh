@@ -3,6 +3,7 @@
 set -euo pipefail
 shopt -s inherit_errexit
 
+bench_start=$SECONDS
 root=$(pwd)
 meas="$root/build/bin/pllmeas"
 run="${SIGNOFF_DIR:?run under signoff, which sets SIGNOFF_DIR}"
@@ -11,6 +12,7 @@ vcca="${SIGNOFF_VCCA:?}"
 corner="${SIGNOFF_CORNER:?}"
 temperature="${SIGNOFF_TEMP:?}"
 mode="${LOOP_MODE:-signoff}"
+jobs="${LOOP_JOBS:-3}"
 threshold=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
 
 [ -x "$meas" ] || { echo "loop: $meas is missing, run make first" >&2; exit 1; }
@@ -18,6 +20,10 @@ command -v ngspice >/dev/null || { echo "loop: ngspice is not installed" >&2; ex
 case "$mode" in
   signoff|step|full) ;;
   *) echo "loop: unknown LOOP_MODE $mode (signoff, step or full)" >&2; exit 1 ;;
+esac
+case "$jobs" in
+  1|2|3) ;;
+  *) echo "loop: LOOP_JOBS $jobs is not 1, 2 or 3" >&2; exit 1 ;;
 esac
 
 # stage the decks and their includes in the run folder
@@ -31,20 +37,31 @@ rm -f fit_points.txt step_start.txt settle_phase.txt ./*.pid
 
 # stop every simulation that this script started and that still runs
 stop_simulations() {
-  local file
+  local file pid
   for file in ./*.pid; do
-    [ -e "$file" ] || continue
-    kill "$(cat "$file")" 2>/dev/null || true
+    pid=$(cat "$file" 2>/dev/null) || continue
+    kill "$pid" 2>/dev/null || true
     rm -f "$file"
   done
 }
-trap stop_simulations EXIT
+# stop the simulations and print the bench's time on the way out
+finish() {
+  stop_simulations
+  echo "loop: bench took $((SECONDS - bench_start)) s" >&2
+}
+trap finish EXIT
 
-# starting band for each corner, refined by the fit below
+# starting band and its estimated 16.0 GHz vtune for each corner, from the last fits
 case "$corner" in
-  tt|slow|fast) code=${LOOP_CODE:-16} ;;
+  tt) code=12; v_guess=1.0583 ;;
+  slow) code=3; v_guess=0.8362 ;;
+  fast) code=23; v_guess=1.0307 ;;
   *) echo "loop: unknown corner $corner" >&2; exit 1 ;;
 esac
+if [ -n "${LOOP_CODE:-}" ]; then
+  code=$LOOP_CODE
+  v_guess=1.15
+fi
 
 kvco_nominal=0.16
 
@@ -102,36 +119,57 @@ simulate() {
     exit 1
   fi
 
-  if grep -qE "^Error|[Ss]imulation interrupted|[Tt]imestep too small" "$name.log"; then
+  if grep -qE "^Error|[Tt]imestep too small|simulation\(s\) aborted|^settle: .*failed" "$name.log"; then
     echo "loop: ngspice reported an error in the $name run, see $run/$name.log" >&2
+    exit 1
+  fi
+
+  # allow one interruption for each pause that the deck reports
+  local interruptions pauses
+  interruptions=$(grep -c "[Ss]imulation interrupted" "$name.log" || true)
+  pauses=$(grep -c "^settle: paused at" "$name.log" || true)
+  if [ "$interruptions" -gt "$pauses" ]; then
+    echo "loop: ngspice interrupted the $name run, see $run/$name.log" >&2
     exit 1
   fi
   [ ! -e "$folder/loop.data" ] || mv "$folder/loop.data" "$name.data"
   echo "loop: $name run took $((SECONDS - start)) s" >&2
 }
 
-# run two decks at once, each in its own folder, and stop both at the first failure
-simulate_pair() {
-  local deck=$1 first=$2 second=$3
-  simulate "$deck" "$first" "$first" &
-  simulate "$deck" "$second" "$second" &
-  local finished
-  for finished in 1 2; do
+# run decks side by side, at most LOOP_JOBS at once, and stop all of them at the first failure
+# Each run is given as deck:name or deck:name:folder, and runs in the folder of its name by default.
+simulate_together() {
+  local item deck name folder running=0 finished
+  wait_one() {
     if ! wait -n; then
-      echo "loop: stopping the other run after a failure" >&2
+      echo "loop: stopping the other runs after a failure" >&2
       stop_simulations
       wait || true
       exit 1
     fi
+  }
+  for item in "$@"; do
+    if [ "$running" -ge "$jobs" ]; then
+      wait_one
+      running=$((running - 1))
+    fi
+    IFS=: read -r deck name folder <<< "$item"
+    simulate "$deck" "$name" "${folder:-$name}" &
+    running=$((running + 1))
+  done
+  for ((finished = 0; finished < running; finished++)); do
+    wait_one
   done
 }
 
-# stage the transistor deck in a folder of its own
+# stage the transistor decks in folders of their own
 stage_folder() {
-  local folder=$1
-  mkdir -p "$folder"
-  for file in .spiceinit header.spice cells.spice stdcells.spice pll16g.sp loop.sp loop_fit.sp; do
-    ln -sf "../$file" "$folder/$file"
+  local folder file
+  for folder in "$@"; do
+    mkdir -p "$folder"
+    for file in .spiceinit header.spice cells.spice stdcells.spice pll16g.sp loop.sp loop_fit.sp; do
+      ln -sf "../$file" "$folder/$file"
+    done
   done
 }
 
@@ -165,22 +203,59 @@ fit_point() {
   fit_record "$code" "$vtune" "$name"
 }
 
+# estimate the 16.0 GHz point from one middle point and the nominal Kvco
+vtune_estimate() {
+  awk -v f="$1" -v v="$v_middle" -v k="$kvco_nominal" 'BEGIN { printf "%.4f", v + (16.0 - f) / k }'
+}
+
+# print the outer points that span both an estimate and the middle, each 0.2 V beyond them
+outer_points() {
+  awk -v low="$1" -v high="$2" -v m="$v_middle" \
+    'BEGIN { printf "%.4f %.4f\n", (low < m ? low : m) - 0.2, (high > m ? high : m) + 0.2 }'
+}
+
+# band check of one middle point
+near_middle() {
+  awk -v v="$1" 'BEGIN { exit !(v > 0.8 && v < 1.5) }'
+}
+
+# run the middle and both outer points of the starting band side by side
+# The outer points are placed for the estimate of the last fits. They are kept if the middle point
+# confirms the band and they still lie 0.2 V or more beyond its estimate. Otherwise the middle point
+# is the first step of the search below, and the outer points are run again.
+v_middle=1.15
+read -r v_low v_high < <(outer_points "$v_guess" "$v_guess")
+stage_folder fit_band1 fit_low fit_high
+fit_params "$code" "$v_middle" fit_band1
+fit_params "$code" "$v_low" fit_low
+fit_params "$code" "$v_high" fit_high
+echo "loop: code $code at $v_low, $v_middle and $v_high V side by side" >&2
+simulate_together loop_fit.sp:fit_band1 loop_fit.sp:fit_low loop_fit.sp:fit_high
+f_middle=$(fit_record "$code" "$v_middle" fit_band1)
+echo "loop: code $code gives $f_middle GHz at $v_middle V" >&2
+v_estimate=$(vtune_estimate "$f_middle")
+outer_kept=0
+if near_middle "$v_estimate" && awk -v e="$v_estimate" -v m="$v_middle" -v low="$v_low" -v high="$v_high" \
+  'BEGIN { exit !(low <= (e < m ? e : m) - 0.2 + 1e-6 && high >= (e > m ? e : m) + 0.2 - 1e-6) }'; then
+  outer_kept=1
+fi
+
 # find a band whose 16.0 GHz point lies near the middle of vtune
 # A code that was tried before means the search is circling, so it stops there.
-v_middle=1.15
-tried=" "
-for attempt in 1 2 3 4; do
-  f_middle=$(fit_point "$code" "$v_middle" "fit_band$attempt")
-  tried="$tried$code "
-  echo "loop: code $code gives $f_middle GHz at $v_middle V" >&2
-  v_estimate=$(awk -v f="$f_middle" -v v="$v_middle" -v k="$kvco_nominal" 'BEGIN { printf "%.4f", v + (16.0 - f) / k }')
-  if awk -v v="$v_estimate" 'BEGIN { exit !(v > 0.8 && v < 1.5) }'; then break; fi
+tried=" $code "
+attempt=1
+while ! near_middle "$v_estimate"; do
   [ "$attempt" -lt 4 ] || { echo "loop: no band holds 16.0 GHz near mid-range after codes$tried" >&2; exit 1; }
   code=$(awk -v f="$f_middle" -v c="$code" 'BEGIN { d = (f - 16.0) / 0.08; printf "%d", c + (d > 0 ? int(d + 0.5) : -int(0.5 - d)) }')
   (( code >= 0 && code <= 31 )) || { echo "loop: band search left the bank at code $code" >&2; exit 1; }
   case "$tried" in
     *" $code "*) echo "loop: band search came back to code $code, no band holds 16.0 GHz near mid-range" >&2; exit 1 ;;
   esac
+  attempt=$((attempt + 1))
+  f_middle=$(fit_point "$code" "$v_middle" "fit_band$attempt")
+  tried="$tried$code "
+  echo "loop: code $code gives $f_middle GHz at $v_middle V" >&2
+  v_estimate=$(vtune_estimate "$f_middle")
 done
 fit_log=fit_band$attempt.log
 c2c_delay_ps=$(figure c2c_delay_ps < "$fit_log") || { echo "loop: no converter delay in $fit_log" >&2; exit 1; }
@@ -188,15 +263,16 @@ div_high=$(figure div32_high_v < "$fit_log") || { echo "loop: no divider level i
 div_low=$(figure div32_low_v < "$fit_log") || { echo "loop: no divider level in $fit_log" >&2; exit 1; }
 
 # fit a quadratic through three points that span the estimate, each 0.2 V or more apart
-v_low=$(awk -v v="$v_estimate" -v m="$v_middle" 'BEGIN { printf "%.4f", (v < m ? v : m) - 0.2 }')
-v_high=$(awk -v v="$v_estimate" -v m="$v_middle" 'BEGIN { printf "%.4f", (v > m ? v : m) + 0.2 }')
-
-# run the two outer points side by side, each in a folder of its own
-stage_folder fit_low
-stage_folder fit_high
-fit_params "$code" "$v_low" fit_low
-fit_params "$code" "$v_high" fit_high
-simulate_pair loop_fit.sp fit_low fit_high
+# The outer points of the first round are run again only if the search moved the band or the
+# estimate fell outside their span.
+if [ "$outer_kept" = 1 ]; then
+  echo "loop: the first round's outer points span the estimate $v_estimate V" >&2
+else
+  read -r v_low v_high < <(outer_points "$v_estimate" "$v_estimate")
+  fit_params "$code" "$v_low" fit_low
+  fit_params "$code" "$v_high" fit_high
+  simulate_together loop_fit.sp:fit_low loop_fit.sp:fit_high
+fi
 f_low=$(fit_record "$code" "$v_low" fit_low)
 f_high=$(fit_record "$code" "$v_high" fit_high)
 read -r f_slope f_curve v_lock < <(awk -v vc="$v_middle" -v fc="$f_middle" -v v1="$v_low" -v f1="$f_low" \
@@ -243,13 +319,27 @@ transistor_params() {
   oscillator_ic xpll.xoscillator xpll.div32 xpll.xloop.xc2c
 }
 
-# find the first fb edge in ns, with the reference held low
+# write the parameters of a run that finds the first fb edge, with the reference held low
 # The pump is on from the start, so nothing before that edge can move it, and the runs are deterministic.
+align_params() {
+  local vtune=$1 folder=$2
+  transistor_params 100n 4n "$vtune" > "$folder/loop_params.spice"
+}
+
+# read the first fb edge in ns from such a run
+fb_edge() {
+  local name=$1 edge
+  edge=$("$meas" edge "$name.data" --signal "v(fb)" --threshold "$threshold" --after 0 | figure edge_ns) || {
+    echo "loop: no fb edge in the $name run" >&2; exit 1; }
+  echo "$edge"
+}
+
+# find the first fb edge in ns at one vtune
 first_fb_edge() {
   local vtune=$1 name=$2
-  transistor_params 100n 4n "$vtune" > loop_params.spice
+  align_params "$vtune" .
   simulate loop.sp "$name"
-  "$meas" edge "$name.data" --signal "v(fb)" --threshold "$threshold" --after 0 | figure edge_ns
+  fb_edge "$name"
 }
 
 # place the reference so that fb is a given time behind it at the first edge
@@ -286,20 +376,27 @@ fi
 
 # settling run: model oscillator, every other block on transistors
 # The loop is closed from the start, and the reference is placed so that fb lags it by 200 ps at the
-# first reference edge. The run stops at 800 ns, which leaves the 300 ns that the lock figure needs
-# after a settling time of up to 500 ns.
+# first reference edge. The run ends at 800 ns if the phase error has held by then, and otherwise
+# at the first check 50 ns apart that finds it held, or at 1000 ns, which leaves the 300 ns that
+# the lock figure needs after a settling time of up to 700 ns. The deck samples the phase error
+# every 10 ns over the last 320 ns and calls it held within 8 ps of its mean over the last 100 ns.
+# It does not check before 800 ns, because the phase error still creeps by about 1 ps in 50 ns
+# there, so the settling time found would shrink with an earlier end.
 settle_lag_ps=200
-settle_stop_ns=800
+settle_stop_ns=1000
+settle_check="check_from=800n check_every=50n hold_time=320n hold_band=8p"
 step_ns=100000
 if [ "$mode" = step ]; then
   step_ns=900
   settle_stop_ns=$((step_ns + 1100))
+  settle_check="check_from=${settle_stop_ns}n check_every=50n hold_time=320n hold_band=8p"
 fi
 f_start=$(fitted_ghz "$v_start")
 ref_delay=$(awk -v f="$f_start" -v d="$c2c_delay_ps" -v lag="$settle_lag_ps" \
   'BEGIN { printf "%.5fn", 16 / f + d / 1000 - lag / 1000 - 0.015 }')
 { bank_params "$code" "$step_code"
   echo ".param ref_delay=$ref_delay stop_time=${settle_stop_ns}n step_time=${step_ns}n"
+  echo ".param $settle_check"
   echo ".param f_centre=$f_middle f_slope=$f_slope f_curve=$f_curve v_centre=$v_middle"
   echo ".param f_band=$f_band code_fitted=$code"
   awk -v h="$div_high" -v l="$div_low" 'BEGIN { printf ".param div_centre=%.4f div_half_swing=%.4f\n", (h + l) / 2, (h - l) / 2 }'
@@ -307,7 +404,18 @@ ref_delay=$(awk -v f="$f_start" -v d="$c2c_delay_ps" -v lag="$settle_lag_ps" \
   echo ".ic v(phase)=-3.14159265"
   detector_ic xloop
 } > settle_params.spice
-simulate loop_settle.sp settle
+
+# find the first fb edge beside the settling run, at the fitted locked vtune
+# The edge comes about 2.7 ns after the start, and a vtune 25 mV higher moved it by 0.6 ps at
+# typical. A miss of more than 10 mV is run again at the settled vtune below.
+if [ "$mode" = step ]; then
+  simulate loop_settle.sp settle
+else
+  v_align=$v_lock
+  stage_folder align
+  align_params "$v_align" align
+  simulate_together loop_settle.sp:settle:. loop.sp:align
+fi
 
 if [ "$mode" = step ]; then
   awk -v t="$step_ns" 'NR == 1 || $1 < t * 1e-9' settle.data > before_step.data
@@ -322,9 +430,11 @@ if [ "$mode" = step ]; then
   exit 0
 fi
 
+settle_end_ns=$(awk 'NR > 1 { last = $1 } END { printf "%.1f", last * 1e9 }' settle.data)
+echo "loop: the settling run ended at $settle_end_ns ns after $(grep -c "^settle: paused at" settle.log || true) checks" >&2
 if ! "$meas" lock settle.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \
   --vtune "v(vtune)" > lock.txt; then
-  echo "loop: the settling run at $corner did not hold its phase error for 300 ns before its end at ${settle_stop_ns} ns" >&2
+  echo "loop: the settling run at $corner did not hold its phase error for 300 ns before its end at $settle_end_ns ns" >&2
   exit 1
 fi
 v_settled=$(figure vtune_v < lock.txt)
@@ -347,7 +457,13 @@ echo "loop: fb lags the first reference edge by $lag_measured ps, $settle_lag_ps
 # two runs of ten reference cycles on transistors from one start, fb 50 ps behind and 50 ps ahead
 # of its settled phase
 # Both runs stop 18.5 ns after the later first reference edge, so each holds ten reference edges.
-edge=$(first_fb_edge "$v_settled" align)
+if awk -v a="$v_align" -v s="$v_settled" 'BEGIN { d = a - s; exit !(d * d <= 0.010 * 0.010) }'; then
+  edge=$(fb_edge align)
+  echo "loop: first fb edge at $edge ns from the run at $v_align V, $v_settled V settled" >&2
+else
+  echo "loop: the settled vtune $v_settled V is over 10 mV from the fitted $v_align V, finding the fb edge again" >&2
+  edge=$(first_fb_edge "$v_settled" align_settled)
+fi
 lagging_delay=$(reference_delay "$edge" "$(awk -v p="$phase_settled" 'BEGIN { printf "%.3f", p + 50 }')")
 leading_delay=$(reference_delay "$edge" "$(awk -v p="$phase_settled" 'BEGIN { printf "%.3f", p - 50 }')")
 transistor_stop=$(awk -v d="${leading_delay%n}" 'BEGIN { printf "%.2fn", d + 18.5 }')
@@ -355,7 +471,7 @@ stage_folder lagging
 transistor_params "$lagging_delay" "$transistor_stop" "$v_settled" > lagging/loop_params.spice
 stage_folder leading
 transistor_params "$leading_delay" "$transistor_stop" "$v_settled" > leading/loop_params.spice
-simulate_pair loop.sp lagging leading
+simulate_together loop.sp:lagging loop.sp:leading
 cycle_table lagging
 cycle_table leading
 "$meas" inlock lagging.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \

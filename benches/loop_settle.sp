@@ -78,13 +78,76 @@ Cvt_lo vt_lo 0 3f
 
 .options method=trap rshunt=1e10
 .tran 5p {stop_time} 0 20p
+.csparam stop_time={stop_time}
+.csparam check_from={check_from}
+.csparam check_every={check_every}
+.csparam hold_time={hold_time}
+.csparam hold_band={hold_band}
+.csparam threshold={vdd/2}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vtune) i(vvcca) i(vvdd)
+
+* pause at check_from and every check_every after it, and end once the phase error has held
+* A pause at a fixed time puts a time point there, so a run that ends at its first check has the
+* same time points as one that stops there. ngspice reports each pause as a convergence failure
+* and an interrupted run, so each pause is echoed for the bench to count.
+let check_time = check_from
+let held = 0
+let pauses = 0
+if check_time lt stop_time
+  stop when time > $&check_time
+end
 run
+let now = time[length(time) - 1]
+dowhile now lt stop_time - 1p
+  let pauses = pauses + 1
+  echo settle: paused at $&now s
+  if now lt check_time - 1p
+    echo settle: paused before its check time, so the run failed
+    quit 1
+  end
+
+* sample the phase error every 10 ns over the hold time, each fb edge against the ref edge before it
+  let samples = floor(hold_time / 10n) + 1
+  let errors = vector(samples)
+  let index = 0
+  dowhile index lt samples
+    let sample_from = now - hold_time + index * 10n - 4n
+    let ref_edge = -1
+    let fb_edge = -1
+    meas tran ref_edge when v(ref)=$&threshold rise=1 td=$&sample_from
+    let fb_from = ref_edge - 1n
+    meas tran fb_edge when v(fb)=$&threshold rise=1 td=$&fb_from
+    if ref_edge lt sample_from or fb_edge lt fb_from
+      echo settle: no ref and fb edge pair after $&sample_from s, so the run failed
+      quit 1
+    end
+    let errors[index] = fb_edge - ref_edge
+    let index = index + 1
+  end
+
+* hold check against the mean of the samples in the last 100 ns, 2 ps inside the lock figure's band
+  let tail_samples = floor(100n / 10n)
+  let final = mean(errors[samples - tail_samples, samples - 1])
+  let spread = vecmax(abs(errors - final))
+  echo settle: phase error $&final s, largest departure $&spread s over the hold time
+  if spread lt hold_band
+    let held = 1
+    break
+  end
+  let check_time = check_time + check_every
+  delete all
+  if check_time lt stop_time
+    stop when time > $&check_time
+  end
+  resume
+  let now = time[length(time) - 1]
+end
+print pauses held now
 wrdata loop.data v(ref) v(fb) v(vtune) i(vvcca) i(vvdd)
 .endc
 .end
