@@ -50,13 +50,14 @@ XCp gate gnd cap_cmim w=8u l=8u $ 96 fF
 
 * Shift a pin onto a down gate
 * A third resistor to ground sets the gate at 0.225 vcca plus five eighths of the driver output.
-.subckt pump_level_down a gate vcca vdd gnd
+* The restore switches in the pump hold the on level of a short pulse, and the pad trims what is left.
+.subckt pump_level_down a gate kick vcca vdd gnd
 XIdrive a kick vdd gnd pump_driver
 XRs kick gate gnd rhigh w=0.5u l=5.51u $ 15 kohm
 XRb vcca gate gnd rhigh w=0.5u l=15.31u $ 41.7 kohm
 XRg gate gnd gnd rhigh w=0.5u l=22.98u $ 62.5 kohm, 9.4 kohm in parallel as on the up side
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
-XCp gate gnd cap_cmim w=7u l=7u $ 74 fF, trimmed at slow like the up pad
+XCp gate gnd cap_cmim w=7u l=7u $ 74 fF, centres the 10% duty charge between slow and typical
 .ends pump_level_down
 
 * Shift static bits to vcca
@@ -135,10 +136,24 @@ Cndown_wire ndown gnd 3f
 * The out gate is driven from dn_n and the idle gate from dn, the mirror of the up pair, so each pair crosses where one rising and one falling chain meet.
 XSdo out gate_down_out ndown gnd sg13_hv_nmos w=40u l=0.45u $ Vgs near 1 V at 300 uA, ndown near 0.27 V at slow
 XSdi vbuf gate_down_idle ndown gnd sg13_hv_nmos w=40u l=0.45u
-XLdo dn_n gate_down_out vcca vdd gnd pump_level_down
-XLdi dn gate_down_idle vcca vdd gnd pump_level_down
+XLdo dn_n gate_down_out kick_down_out vcca vdd gnd pump_level_down
+XLdi dn gate_down_idle kick_down_idle vcca vdd gnd pump_level_down
 Cgdo_wire gate_down_out gnd 5f
 Cgdi_wire gate_down_idle gnd 5f
+
+* Restore the on level of the down gates
+* The capacitive edge left a short pulse's gate up to 0.1 V above the DC on level, and ndown followed it, so the
+* out branch charged the ndown node on every short pulse (17% extra charge at 10% duty at fast). Each gate is tied
+* to one rail while the other gate's kick is low, so both gates sit at the same on level for any pulse width.
+* The restore gates see up to 1.38 V (rail against a grounded kick at fast), a few percent over the thin-oxide rating.
+XRso gate_down_out kick_down_idle out_rail down_rail sg13_lv_pmos w=10u l=0.13u $ twice the width cut the 10% duty charge at slow by about 0.05
+XRsi gate_down_idle kick_down_out idle_rail down_rail sg13_lv_pmos w=10u l=0.13u
+XRsf idle_rail force_down down_rail down_rail sg13_lv_pmos w=20u l=0.13u $ opens at force_down, so XNfi need not fight XRsi
+XRsd out_rail gnd down_rail down_rail sg13_lv_pmos w=20u l=0.13u $ matches XRsf in the out path
+XRrh vcca down_rail gnd rhigh w=0.5u l=15.31u $ the gate divider with its driver held high
+XRrv vdd down_rail gnd rhigh w=0.5u l=5.51u
+XRrl down_rail gnd gnd rhigh w=0.5u l=22.98u
+XCrail down_rail gnd cap_cmim w=36.5u l=36.5u $ 2 pF, about 20 mV dip per edge at slow
 
 * Hold the down source on
 * force_down has its own switch and grounds the idle gate, so the detector pins need not move.
