@@ -38,14 +38,14 @@ XNc y second gnd gnd sg13_lv_nmos w=11u l=0.13u
 * Shift a pin onto an up gate
 * The resistors hold the gate at 0.375 vcca plus five eighths of the driver output, so both levels are set at DC.
 * The capacitors divide the edge in about the same ratio. The switch gate charge is far from linear, so the
-* pad is trimmed for the net charge of a 10% duty at slow, and the divider is kept low enough in resistance
+* pad is trimmed for the charge of a short pulse, and the divider is kept low enough in resistance
 * (5.6 ns with the gate) that what the nonlinear charge leaves on the gate has gone within three cycles.
 .subckt pump_level_up a gate vcca vdd gnd
 XIdrive a kick vdd gnd pump_driver
 XRs kick gate gnd rhigh w=0.5u l=5.51u $ 15 kohm, 9.4 kohm from the gate to either side
 XRb vcca gate gnd rhigh w=0.5u l=9.19u $ 25 kohm
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
-XCp gate gnd cap_cmim w=8u l=8u $ 96 fF
+XCp gate gnd cap_cmim w=9u l=9u $ 121 fF, puts the balance points at slow either side of zero, where 8u left all three below it
 .ends pump_level_up
 
 * Shift a pin onto a down gate

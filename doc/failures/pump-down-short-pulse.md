@@ -32,3 +32,5 @@ The static currents at 1.15 V are 289.78, 292.40 and 294.62 uA down and 289.94, 
 The pump bench at slow (`signoff sim signoff/pll16g.toml pump --corner slow --samples 0 --out build/sim/pump_slow`) moved the other way. The nominal offsets are -22.8, -6.1 and -10.2 ps at 0.555, 1.15 and 1.745 V (before -18.6, 3.1 and -1.2 ps). A short down pulse carries 2% less charge at slow than before, and the offsets moved the way that gives. The spread of the three offsets fell from 21.7 to 16.7 ps. The charge slopes are 0.79, 0.94 and 0.73 times 300 uA (before 0.82, 1.04 and 0.78), `gain_a` is 281 uA (before 312 uA), and the reference spur is -92.0 dBc (before -95.3 dBc).
 
 This is the second design attempt on the down drive.
+
+The up pad was then retrimmed for the static phase error, which moved the up rows (see attempt 4 in the note on the pump static phase error).

@@ -11,3 +11,14 @@ The three attempts were measured with fb driven through 1 kOhm, an edge that the
 Bench repair, not a design attempt. The pump bench now drives fb through the converter with its real load and reads every figure from the settled state (see the note on the pump bench reading before settling), and the switch gates are set at DC (see the note on the pump switch gates). Nominal slow offsets are -18.2, 3.6 and -6.0 ps at 0.555, 1.15 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 2 --out build/work/pump/mc_slow`), 19 give 12.7 to 36.6 ps with a mean of 23.6 ps and a sigma of 8.3 ps, so mean + 3 sigma is 48.5 ps against 25 ps. In the twentieth the balance point at 0.555 V lay outside its sweep, which has since been widened. The largest offset sits at 0.555 V in 15 of the 19 samples, where the down switch has about 0.28 V across it.
 
 Bench step, not a design attempt. The figures of the bench repair above came from 20 ps steps, which left up to 2 ps of numerical error in each offset (see the note on the pump bench run time). With the step capped at 5 ps the nominal slow offsets are -18.6, 3.1 and -1.2 ps at 0.555, 1.15 and 1.745 V. The 20-sample run has not been repeated with the capped step.
+
+Attempt 4. The restore switches on the down gates (see the note on the pump down charge at short pulses) left a short down pulse with 2% less charge at slow, and the nominal slow offsets went to -22.8, -6.1 and -10.2 ps at 0.555, 1.15 and 1.745 V. All three sat below zero, while their spread had fallen from 21.7 to 16.7 ps. The up pads went from 96 to 121 fF, which takes a little charge from every short up pulse. The nominal slow offsets are now -10.1, 8.7 and -0.9 ps (`signoff sim signoff/pll16g.toml pump --corner slow --samples 0 --out build/sim/pump_slow`), with charge slopes of 0.79, 0.94 and 0.72 times 300 uA, `gain_a` of 283 uA and a reference spur of -87.0 dBc. A 150 fF pad gave 2.7, 24.0 and 9.2 ps. The duty rows with both changes are in the table.
+
+| Row | slow | tt | fast |
+|---|---|---|---|
+| up 10% | 0.938 | 0.975 | 0.975 |
+| up 50% | 1.002 | 1.005 | 1.007 |
+| up 90% | 0.974 | 0.953 | 0.942 |
+| down 10% | 0.968 | 1.048 | 1.032 |
+| down 50% | 0.995 | 0.998 | 0.997 |
+| down 90% | 0.985 | 0.990 | 0.993 |
