@@ -12,7 +12,7 @@ Bench repair, not a design attempt. The pump bench now drives fb through the con
 
 Bench step, not a design attempt. The figures of the bench repair above came from 20 ps steps, which left up to 2 ps of numerical error in each offset (see the note on the pump bench run time). With the step capped at 5 ps the nominal slow offsets are -18.6, 3.1 and -1.2 ps at 0.555, 1.15 and 1.745 V. The 20-sample run has not been repeated with the capped step.
 
-Attempt 4. The restore switches on the down gates (see the note on the pump down charge at short pulses) left a short down pulse with 2% less charge at slow, and the nominal slow offsets went to -22.8, -6.1 and -10.2 ps at 0.555, 1.15 and 1.745 V. All three sat below zero, while their spread had fallen from 21.7 to 16.7 ps. The up pads went from 96 to 121 fF, which takes a little charge from every short up pulse. The nominal slow offsets are now -10.1, 8.7 and -0.9 ps (`signoff sim signoff/pll16g.toml pump --corner slow --samples 0 --out build/sim/pump_slow`), with charge slopes of 0.79, 0.94 and 0.72 times 300 uA, `gain_a` of 283 uA and a reference spur of -87.0 dBc. A 150 fF pad gave 2.7, 24.0 and 9.2 ps. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 2 --out build/sim/pump_mc`), the largest offsets run from 9.4 to 47.3 ps with a mean of 19.6 ps and a sigma of 9.65 ps, so mean + 3 sigma is 48.5 ps against 25 ps (50.0 ps before, mean 24.6 and sigma 8.5 ps). The nominal offset halved, but the samples still move all three offsets together by up to 35 ps, and the worst sample (47.3 ps) lies 34 to 47 ps below zero at every tuning voltage. The duty rows with both changes are in the table.
+Attempt 4. The restore switches on the down gates (see the note on the pump down charge at short pulses) left a short down pulse with 2% less charge at slow, and the nominal slow offsets went to -22.8, -6.1 and -10.2 ps at 0.555, 1.15 and 1.745 V. All three sat below zero, while their spread had fallen from 21.7 to 16.7 ps. The up pads went from 96 to 121 fF, which takes a little charge from every short up pulse. The nominal slow offsets are now -10.1, 8.7 and -0.9 ps (`signoff sim signoff/pll16g.toml pump --corner slow --samples 0 --out build/sim/pump_slow`), with charge slopes of 0.79, 0.94 and 0.72 times 300 uA, `gain_a` of 283 uA and a reference spur of -87.0 dBc. A 150 fF pad gave 2.7, 24.0 and 9.2 ps. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 2 --out build/sim/pump_mc`), the largest offsets run from 9.4 to 47.3 ps with a mean of 19.6 ps and a sigma of 9.65 ps, so mean + 3 sigma is 48.5 ps against 25 ps (50.0 ps before, mean 24.6 and sigma 8.5 ps). The nominal offset halved, but mismatch still moves the three offsets of a sample together, and the worst sample (47.3 ps) lies 34 to 47 ps below zero at every tuning voltage, 33 to 43 ps below its nominal figures. The duty rows with both changes are in the table.
 
 | Row | slow | tt | fast |
 |---|---|---|---|
