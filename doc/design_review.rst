@@ -75,7 +75,7 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
    * - 13
      - Each pump switch gate was AC coupled into 200 kOhm to a bias, so its on level moved by about 1.05 V times the duty. At slow, with the gates settled, a fixed up duty of 60 % gave -9 fC a cycle against an ideal 294 fC, so above about 50 % duty the pump pushed the wrong way and pull-in after calibration could fail.
      - serious
-     - Each gate hangs on a resistive divider from its 1.2 V driver to vcca, so its levels are set at DC, with a capacitive divider in the same ratio for the edge. The servo and the idle buffer see the pump output through a 20 ns low-pass.
+     - Each gate hangs on a resistive divider from its 1.2 V driver to vcca, so its levels are set at DC, with a capacitive divider in the same ratio for the edge. The servo and the idle buffer see the pump output through a 20 ns low-pass. The capacitive edge left a short down pulse's gate about 0.1 V above the idle gate's on level, which charged the down source's node on every pulse (1.17 times ideal at 10 % duty at fast), so restore switches now hold whichever down gate is on at one rail that copies the DC on level.
      - Pump duty rows at every corner (pump_duty_up_10 to pump_duty_down_90): net charge per cycle at 10, 50 and 90 % duty, up and down, within 10 % of ideal after settling.
    * - 14
      - The converter's 2u/1u output inverter drove the detector, 8 fF of wire and the logic clock pin with a 107 ps fb edge at slow, against 41 ps from the pump bench's source. The detector's fb input switches above vdd/2, so the balance point at slow moved from -5.8 to -33.1 ps.
@@ -85,7 +85,7 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
    * - 15
      - The pump bench read its figures within 9 ns of the operating point. At slow the charge moved per unit of phase fell from 2.27 to 1.22 times 300 uA as the pump settled, so a model fitted to the start state predicted 8.7 to 11.4 MHz of bandwidth.
      - moderate
-     - Every pump figure, and every pump figure of the model bench, is read after the gates, the servo and the buffers have settled.
+     - Every pump figure, and every pump figure of the model bench, is read after the gates, the servo and the buffers have settled. The model bench's detector stage reads the settled net charge against phase at 18 points from about -300 to +300 ps, which the loop model takes as a curve. The model also lacked the pump's sense branch (about 20 kOhm and 1 pF from the pump output), which the loop sees on the filter input. With both, the model came within 8.5 to 15.3 % of the recorded transistor steps, against 26.7 to 29.8 % before.
      - Bandwidth rows of the model; model_agreement row.
    * - 16
      - The ten-cycle transistor run corrected with the wrong sign at typical and fast. The detector's floating hold node started in its fired state, so up went high at once and put about 0.8 pC into the filter, the tank ran 90 MHz fast, and the loop's later pull-back read as a wrong sign.
@@ -95,5 +95,5 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
    * - 17
      - A clean-clone CI run had a VCO run at fast and -40 C pass signoff's 30-minute limit, and a loop corner took 35 to 40 minutes, 20 of them in a 1.3 us settling run that locks near 400 ns.
      - moderate
-     - The VCO bench is split into a range bench and a Kvco bench. The settling run stops at 800 ns, and fails if the error has not held for 300 ns by then. The pump bench's mismatch runs leave out the duty runs. A failed point stops a search at once.
+     - The VCO bench is split into a range bench and a Kvco bench. The pump bench's mismatch runs leave out the duty runs. A failed point stops a search at once. The loop bench runs its three fit points side by side from each corner's last band and finds the first fb edge beside the settling run, which checks its phase error from 800 ns on in 50 ns steps and ends once it has held, by 1000 ns at the latest. The model bench runs its three oscillator temperatures side by side, and its detector stage is one sweep.
      - The CI log prints each bench's time; the README records the whole run.
