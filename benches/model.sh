@@ -72,94 +72,126 @@ stage_done() {
   echo "model: stage $1 took $(( SECONDS - $2 )) s" >&2
 }
 
-# derive every code from code 0 and the bank bits
-# Each bit adds its change of 1/f^2 against code 0 at 1.15 V. The bits add less in the low bands than
-# they do alone, by up to 50 MHz at code 31, and the shortfall moves with vtune. So each bit's share
-# scales as 1 + a f^2 with the band's own frequency, where a is fitted to code 31 at each end of the
-# tuning range and taken linear in vtune between them.
+# report the bench's run time and the processor time of the runs it waited for
+bench_done() {
+  local cpu
+  cpu=$(times | awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); sum += part[1] * 60 + part[2] } printf "%.0f", sum }')
+  echo "model: bench took $((SECONDS - bench_start)) s, and its runs $cpu s of processor time" >&2
+}
+
+# derive every code from two measured bands and the low bank bits
+# The bank's bias resistors pull the varactor ladder down by up to 0.37 V as bits turn on, so the bits
+# do not add. Codes below 16 are built on code 0 and codes from 16 up on code 16, both measured over
+# vtune. Bits 0 to 3 add their share at 1.15 V, scaled with vtune as bit 4 scales, less a term for
+# each pair of bits on that is fitted to code 15 at 1.15 V below 16 and to code 31 at each of its
+# vtunes above. The remaining direct points check the result.
 derive_codes() {
   local temp=$1 log=$2
   awk -v temp="$temp" '
-    function inverse_square(v,   i) {
-      for (i = 1; i < count; i++) if (v >= grid[i] - 1e-9 && v <= grid[i + 1] + 1e-9)
-        return base[i] + (base[i + 1] - base[i]) * (v - grid[i]) / (grid[i + 1] - grid[i])
-      return -1
+    function fail(message) { print "model: " message " at " temp " C" > "/dev/stderr"; failed = 1; exit 1 }
+    function between(count, xs, ys, v,   i) {
+      if (v <= xs[1]) return ys[1]
+      if (v >= xs[count]) return ys[count]
+      for (i = 1; i < count; i++) if (v <= xs[i + 1]) return ys[i] + (ys[i + 1] - ys[i]) * (v - xs[i]) / (xs[i + 1] - xs[i])
     }
-    function derived(code, v, a,   x, f, b, sum, step) {
-      x = inverse_square(v)
-      f = 1 / sqrt(x)
-      for (step = 0; step < 40; step++) {
-        sum = 0
-        for (b = 0; b < 5; b++) if (int(code / 2 ^ b) % 2) sum += bit[b] * (1 + a * f * f) / (1 + a * bit_f[b] * bit_f[b])
-        f = 1 / sqrt(x + sum)
-      }
-      return f
+    function base(v) { return between(grid_count, grid, grid_x, v) }
+    function band_step(v) { return between(upper_count, upper_v, upper_step, v) }
+    function ones(code,   b, sum) { sum = 0; for (b = 0; b < 5; b++) if (int(code / 2 ^ b) % 2) sum++; return sum }
+    function pairs(code,   k) { k = ones(code); return k * (k - 1) / 2 }
+    function low_bits(code,   b, sum) { sum = 0; for (b = 0; b < 4; b++) if (int(code / 2 ^ b) % 2) sum += bit[b]; return sum }
+    function bare(code, v,   x) {
+      x = base(v) + low_bits(code) * band_step(v) / step_middle
+      if (code >= 16) x += band_step(v)
+      return x
     }
-    function scaling(v) { return a_low + (a_high - a_low) * (v - grid[1]) / (grid[count] - grid[1]) }
-    function fit(v, target,   low, high, middle, step) {
-      low = -2e-21; high = 2e-20
-      if ((derived(31, v, low) - target) * (derived(31, v, high) - target) > 0) {
-        print "model: no bank scaling fits code 31 at " v " V, " temp " C" > "/dev/stderr"; exit 1 }
-      for (step = 0; step < 80; step++) {
-        middle = (low + high) / 2
-        if ((derived(31, v, low) - target) * (derived(31, v, middle) - target) > 0) low = middle; else high = middle
-      }
-      return (low + high) / 2
+    function derived(code, v,   q) {
+      q = (code >= 16) ? between(full_count, full_v, full_q, v) : low_q
+      return 1 / sqrt(bare(code, v) - pairs(code) * q)
     }
-    $1 == "vco_failed" { print "model: no oscillation at code " $2 ", " $3 " V, " temp " C" > "/dev/stderr"; failed = 1 }
+    function sort_points(count, xs, ys,   i, j, t) {
+      for (i = 2; i <= count; i++) for (j = i; j > 1 && xs[j - 1] > xs[j]; j--) {
+        t = xs[j]; xs[j] = xs[j - 1]; xs[j - 1] = t; t = ys[j]; ys[j] = ys[j - 1]; ys[j - 1] = t }
+    }
+    $1 == "vco_failed" { print "model: no oscillation at code " $2 ", " $3 " V, " temp " C" > "/dev/stderr"; bad = 1 }
     $1 == "vco_point" { n++; code[n] = $2; tune[n] = $3; freq[n] = $4 }
     END {
-      if (failed || n == 0) exit 1
-      count = 0
-      for (i = 1; i <= n; i++) if (code[i] == 0) { count++; grid[count] = tune[i]; base[count] = 1 / freq[i] ^ 2 }
-      if (count < 2) { print "model: too few code 0 points at " temp " C" > "/dev/stderr"; exit 1 }
-      reference = inverse_square(1.15)
-      for (i = 1; i <= n; i++) {
-        for (b = 0; b < 5; b++) if (code[i] == 2 ^ b && tune[i] == 1.15) { bit[b] = 1 / freq[i] ^ 2 - reference; bit_f[b] = freq[i]; found[b] = 1; used[i] = 1 }
-        if (code[i] == 31 && tune[i] == grid[1]) { full_low = freq[i]; used[i] = 1 }
-        if (code[i] == 31 && tune[i] == grid[count]) { full_high = freq[i]; used[i] = 1 }
-      }
-      for (b = 0; b < 5; b++) if (!found[b]) { print "model: bank bit " b " was not measured at " temp " C" > "/dev/stderr"; exit 1 }
-      if (!full_low || !full_high) { print "model: code 31 was not measured at both ends at " temp " C" > "/dev/stderr"; exit 1 }
-      a_low = fit(grid[1], full_low)
-      a_high = fit(grid[count], full_high)
+      if (failed) exit 1
+      if (bad || n == 0) exit 1
+
+      # measured bands over vtune
+      for (i = 1; i <= n; i++) if (code[i] == 0) { grid_count++; grid[grid_count] = tune[i]; grid_x[grid_count] = 1 / freq[i] ^ 2; used[i] = 1 }
+      if (grid_count < 2) fail("too few code 0 points")
+      sort_points(grid_count, grid, grid_x)
+      for (i = 1; i <= n; i++) if (code[i] == 16) { upper_count++; upper_v[upper_count] = tune[i]; upper_step[upper_count] = 1 / freq[i] ^ 2 - base(tune[i]); used[i] = 1 }
+      sort_points(upper_count, upper_v, upper_step)
+      if (upper_count < 2 || upper_v[1] > grid[1] || upper_v[upper_count] < grid[grid_count]) fail("code 16 does not span the tuning range")
+      step_middle = band_step(1.15)
+
+      # low bits at 1.15 V
+      for (i = 1; i <= n; i++) for (b = 0; b < 4; b++) if (code[i] == 2 ^ b && tune[i] == 1.15) { bit[b] = 1 / freq[i] ^ 2 - base(1.15); found[b] = 1; used[i] = 1 }
+      for (b = 0; b < 4; b++) if (!found[b]) fail("bank bit " b " was not measured")
+
+      # pair terms from code 15 and code 31
+      for (i = 1; i <= n; i++) if (code[i] == 15 && tune[i] == 1.15) { low_q = (bare(15, 1.15) - 1 / freq[i] ^ 2) / pairs(15); low_found = 1; used[i] = 1 }
+      if (!low_found) fail("code 15 was not measured at 1.15 V")
+      for (i = 1; i <= n; i++) if (code[i] == 31) { full_count++; full_v[full_count] = tune[i]; full_q[full_count] = (bare(31, tune[i]) - 1 / freq[i] ^ 2) / pairs(31); used[i] = 1 }
+      sort_points(full_count, full_v, full_q)
+      if (full_count < 2 || full_v[1] > grid[1] || full_v[full_count] < grid[grid_count]) fail("code 31 does not span the tuning range")
 
       # check the derivation against the direct runs
       worst = 0; checks = 0
       for (i = 1; i <= n; i++) {
-        if (code[i] == 0 || used[i]) continue
-        estimate = derived(code[i], tune[i], scaling(tune[i]))
+        if (used[i]) continue
+        estimate = derived(code[i], tune[i])
         error = (estimate - freq[i]) / 1e6
         if (error < 0) error = -error
         printf "model: %s C, code %d at %s V: measured %.1f MHz, derived %.1f MHz\n", temp, code[i], tune[i], freq[i] / 1e6, estimate / 1e6 > "/dev/stderr"
         if (error > worst) worst = error
         checks++
       }
-      if (checks == 0) { print "model: no check points at " temp " C" > "/dev/stderr"; exit 1 }
+      if (checks == 0) fail("no check points")
       printf "derive_error %s %.3f\n", temp, worst
-      for (c = 0; c < 32; c++) for (i = 1; i <= count; i++) printf "vco %s %d %s %.6e\n", temp, c, grid[i], derived(c, grid[i], scaling(grid[i]))
+      for (c = 0; c < 32; c++) for (i = 1; i <= grid_count; i++) printf "vco %s %d %s %.6e\n", temp, c, grid[i], derived(c, grid[i])
     }' "$log"
 }
 
 # Oscillator against code, vtune and temperature
-# One process for each temperature, run one after another beside the block runs below, the nearest
-# to the corner's own first. A later .temp in the deck overrides the header's.
+# One process for each temperature, each with its own deck, because a later .temp in a deck overrides
+# the header's.
 run_oscillator() {
-  local temp
-  for temp in "$@"; do
-    echo ".temp $temp" > temperature.spice
-    simulate model_vco.sp "vco_${temp}"
-    derive_codes "$temp" "vco_${temp}.log" > "vco_${temp}.part" || {
-      echo "model: the oscillator points at $temp C are incomplete, see $work/vco_${temp}.log" >&2; exit 1; }
-    mv "vco_${temp}.part" "vco_${temp}.txt"
-  done
+  local temp=$1
+  echo ".temp $temp" > "temperature_${temp}.spice"
+  sed "s/^\.include temperature\.spice\$/.include temperature_${temp}.spice/" model_vco.sp > "vco_${temp}.sp"
+  grep -q "^\.include temperature_${temp}\.spice\$" "vco_${temp}.sp" || {
+    echo "model: model_vco.sp has no temperature include" >&2; exit 1; }
+  simulate "vco_${temp}.sp" "vco_${temp}"
+  derive_codes "$temp" "vco_${temp}.log" > "vco_${temp}.part" || {
+    echo "model: the oscillator points at $temp C are incomplete, see $work/vco_${temp}.log" >&2; exit 1; }
+  mv "vco_${temp}.part" "vco_${temp}.txt"
+}
+
+# start one temperature's oscillator run in the background
+start_oscillator() {
+  run_oscillator "$1" &
+  oscillator_pids[$1]=$!
 }
 
 # stop the oscillator runs if the bench ends first
 stop_oscillator() {
-  if [ -n "${oscillator_pid:-}" ] && kill -0 "$oscillator_pid" 2>/dev/null; then
-    pkill -P "$oscillator_pid" 2>/dev/null || true
-    kill "$oscillator_pid" 2>/dev/null || true
+  local pid
+  for pid in "${oscillator_pids[@]}"; do
+    if kill -0 "$pid" 2>/dev/null; then
+      pkill -P "$pid" 2>/dev/null || true
+      kill "$pid" 2>/dev/null || true
+    fi
+  done
+}
+
+# stop the pump current run if the bench ends first
+stop_pump_currents() {
+  if [ -n "${pump_currents_pid:-}" ] && kill -0 "$pump_currents_pid" 2>/dev/null; then
+    pkill -P "$pump_currents_pid" 2>/dev/null || true
+    kill "$pump_currents_pid" 2>/dev/null || true
   fi
 }
 
@@ -180,20 +212,13 @@ stop_background() {
     kill "$simulation_pid" 2>/dev/null || true
   fi
   stop_oscillator
+  stop_pump_currents
   stop_loop
 }
 trap stop_background EXIT
 
-if [ "$mode" = model ]; then
-  oscillator_start=$SECONDS
-  first_temp=$(awk -v t="$corner_temp" 'BEGIN { split("-40 27 125", list, " "); best = 1
-    for (i = 2; i <= 3; i++) if ((list[i] - t) ^ 2 < (list[best] - t) ^ 2) best = i; print list[best] }')
-  temperatures=("$first_temp")
-  for temp in -40 27 125; do [ "$temp" = "$first_temp" ] || temperatures+=("$temp"); done
-  rm -f vco_*.txt vco_*.part
-  run_oscillator "${temperatures[@]}" &
-  oscillator_pid=$!
-fi
+declare -A oscillator_pids=()
+rm -f vco_*.txt vco_*.part pump_charge.txt
 
 # Closed-loop runs on transistors, beside the block runs
 # loop.sh stages its own decks in the run folder and needs nothing from the runs below, so it starts
@@ -308,18 +333,67 @@ echo "model: filter R1 $filter_r1 ohm, C1 $filter_c1 F, C2 $filter_c2 F, R3 $fil
 stage_done filter "$stage_start"
 
 # Window, preset and tuning load
-stage_start=$SECONDS
-simulate model_window.sp window
-vpreset=$(figure vpreset_v window.log)
-tune_load=$(figure tune_load_f window.log)
-window_high=$(figure window_high_v window.log)
-window_high_release=$(figure window_high_release_v window.log)
-window_low=$(figure window_low_v window.log)
-window_low_release=$(figure window_low_release_v window.log)
-window_hysteresis=$(awk -v hs="$window_high" -v hc="$window_high_release" -v ls="$window_low" -v lc="$window_low_release" \
-  'BEGIN { printf "%.6g", ((hs - hc) + (lc - ls)) / 2 }')
-echo "model: vpreset $vpreset V, window $window_low to $window_high V, hysteresis $window_hysteresis V" >&2
-stage_done window "$stage_start"
+# A first run without the triangle gives the preset and the load within seconds, so that the runs that
+# need the preset can start. The triangle run then goes beside them.
+window_start=$SECONDS
+echo ".csparam triangle=0" > window_params.spice
+simulate model_window.sp window_preset
+vpreset=$(figure vpreset_v window_preset.log)
+tune_load=$(figure tune_load_f window_preset.log)
+echo ".csparam triangle=1" > window_params.spice
+echo "model: vpreset $vpreset V, tuning load $tune_load F" >&2
+
+# read the thresholds of the triangle run
+read_window() {
+  window_high=$(figure window_high_v window.log)
+  window_high_release=$(figure window_high_release_v window.log)
+  window_low=$(figure window_low_v window.log)
+  window_low_release=$(figure window_low_release_v window.log)
+  window_hysteresis=$(awk -v hs="$window_high" -v hc="$window_high_release" -v ls="$window_low" -v lc="$window_low_release" \
+    'BEGIN { printf "%.6g", ((hs - hc) + (lc - ls)) / 2 }')
+  echo "model: window $window_low to $window_high V, hysteresis $window_hysteresis V" >&2
+  stage_done window "$window_start"
+}
+
+# write a pump deck and its settings
+# The static currents need only the preset level and the duty runs also the detector's overlap.
+write_pump_run() {
+  local name=$1 currents=$2 duties=$3
+  { echo ".param hold=$vpreset"
+    echo ".csparam supply=$vdd"
+    echo ".csparam hold_level=$vpreset"
+    echo ".csparam current_runs=$currents"
+    echo ".csparam duty_runs=$duties"
+    if [ "$duties" = 1 ]; then
+      echo ".csparam overlap=$pfd_overlap"
+      echo ".csparam pump_stop=100e-9"
+    fi
+  } > "${name}_params.spice"
+  sed "s/^\.include pump_params\.spice\$/.include ${name}_params.spice/" model_pump.sp > "$name.sp"
+  grep -q "^\.include ${name}_params\.spice\$" "$name.sp" || { echo "model: model_pump.sp has no settings include" >&2; exit 1; }
+}
+
+# Oscillator and window runs beside the divider
+# The temperature nearest the corner's own goes first, because the divider run waits for its rows. The
+# window triangle takes the third process until it ends, so that three runs go at once. The loop run
+# takes the triangle and then the pump currents in one process beside the divider and detector.
+if [ "$mode" = model ]; then
+  oscillator_start=$SECONDS
+  first_temp=$(awk -v t="$corner_temp" 'BEGIN { split("-40 27 125", list, " "); best = 1
+    for (i = 2; i <= 3; i++) if ((list[i] - t) ^ 2 < (list[best] - t) ^ 2) best = i; print list[best] }')
+  temperatures=("$first_temp")
+  for temp in -40 27 125; do [ "$temp" = "$first_temp" ] || temperatures+=("$temp"); done
+  start_oscillator "${temperatures[0]}"
+  start_oscillator "${temperatures[1]}"
+  simulate model_window.sp window
+  read_window
+  start_oscillator "${temperatures[2]}"
+else
+  pump_start=$SECONDS
+  write_pump_run pump_currents 1 0
+  { simulate model_window.sp window; simulate pump_currents.sp pump_currents; } &
+  pump_currents_pid=$!
+fi
 
 # Divider chain delay
 # The band nearest 16.0 GHz at the preset voltage, from the derived rows nearest this corner's
@@ -327,7 +401,7 @@ stage_done window "$stage_start"
 stage_start=$SECONDS
 if [ "$mode" = model ]; then
   while [ ! -s "vco_${first_temp}.txt" ]; do
-    if ! kill -0 "$oscillator_pid" 2>/dev/null && [ ! -s "vco_${first_temp}.txt" ]; then
+    if ! kill -0 "${oscillator_pids[$first_temp]}" 2>/dev/null && [ ! -s "vco_${first_temp}.txt" ]; then
       echo "model: the oscillator runs stopped before the rows at $first_temp C" >&2
       exit 1
     fi
@@ -445,18 +519,44 @@ if awk -v d="$pump_drift" 'BEGIN { exit !(d > 2e-15 || d < -2e-15) }'; then
 fi
 stage_done detector "$stage_start"
 
+# Collect the oscillator rows
+if [ "$mode" = model ]; then
+  for temp in "${temperatures[@]}"; do
+    wait "${oscillator_pids[$temp]}" || { echo "model: the oscillator run at $temp C failed" >&2; exit 1; }
+  done
+  : > vco_rows.txt
+  for temp in -40 27 125; do grep '^vco ' "vco_${temp}.txt" >> vco_rows.txt; done
+  derive_error=$(awk '$1 == "derive_error" && $3 > worst { worst = $3 } END { printf "%.3f", worst }' vco_-40.txt vco_27.txt vco_125.txt)
+  echo "model: worst derivation error $derive_error MHz" >&2
+  if awk -v e="$derive_error" 'BEGIN { exit !(e > 15) }'; then
+    echo "model: the derived codes miss the direct runs by $derive_error MHz, more than 15" >&2
+    exit 1
+  fi
+  stage_done oscillator "$oscillator_start"
+fi
+
 # Pump currents and charge against duty
-stage_start=$SECONDS
-{ echo ".param hold=$vpreset"
-  echo ".csparam supply=$vdd"
-  echo ".csparam hold_level=$vpreset"
-  echo ".csparam overlap=$pfd_overlap"
-  echo ".csparam pump_stop=160e-9"
-  echo ".csparam duty_runs=$([ "$mode" = model ] && echo 1 || echo 0)"
-} > pump_params.spice
-simulate model_pump.sp pump
-grep '^pump_current ' pump.log > pump_current.txt || true
-grep '^pump_duty ' pump.log > pump_duty.txt || true
+# The bench runs the currents and the duty points side by side once the oscillator runs are done. The
+# loop run started its currents after the window run and takes no duty points.
+if [ "$mode" = model ]; then
+  pump_start=$SECONDS
+  write_pump_run pump_currents 1 0
+  simulate pump_currents.sp pump_currents &
+  pump_currents_pid=$!
+  write_pump_run pump_duty 0 1
+  simulate pump_duty.sp pump_duty
+fi
+wait "$pump_currents_pid" || { echo "model: the window or pump current run failed" >&2; exit 1; }
+pump_currents_pid=
+if [ "$mode" = loop ]; then
+  read_window
+fi
+grep '^pump_current ' pump_currents.log > pump_current.txt || true
+if [ "$mode" = model ]; then
+  grep '^pump_duty ' pump_duty.log > pump_duty.txt || true
+else
+  : > pump_duty.txt
+fi
 [ "$(wc -l < pump_current.txt)" -eq 18 ] || { echo "model: the pump run gave $(wc -l < pump_current.txt) of 18 current points" >&2; exit 1; }
 duty_points=$([ "$mode" = model ] && echo 6 || echo 0)
 [ "$(wc -l < pump_duty.txt)" -eq "$duty_points" ] || { echo "model: the pump run gave $(wc -l < pump_duty.txt) of $duty_points duty points" >&2; exit 1; }
@@ -468,21 +568,7 @@ duty_drift=$(awk '{ d = $5; if (d < 0) d = -d; if (d > worst) worst = d } END { 
 # hold the duty points to a settled pump: 2 fC or 2% a cycle over the last 40 ns
 awk '{ q = $4 < 0 ? -$4 : $4; d = $5 < 0 ? -$5 : $5; if (d > 2e-15 && d > 0.02 * q) { print "model: the " $2 " charge at duty " $3 " still moved by " $5 " C a cycle" > "/dev/stderr"; bad = 1 } }
   END { exit bad }' pump_duty.txt
-stage_done pump "$stage_start"
-
-# Collect the oscillator rows
-if [ "$mode" = model ]; then
-  wait "$oscillator_pid" || { echo "model: an oscillator run failed" >&2; exit 1; }
-  : > vco_rows.txt
-  for temp in -40 27 125; do grep '^vco ' "vco_${temp}.txt" >> vco_rows.txt; done
-  derive_error=$(awk '$1 == "derive_error" && $3 > worst { worst = $3 } END { printf "%.3f", worst }' vco_-40.txt vco_27.txt vco_125.txt)
-  echo "model: worst derivation error $derive_error MHz" >&2
-  if awk -v e="$derive_error" 'BEGIN { exit !(e > 15) }'; then
-    echo "model: the derived codes miss the direct runs by $derive_error MHz, more than 15" >&2
-    exit 1
-  fi
-  stage_done oscillator "$oscillator_start"
-fi
+stage_done pump "$pump_start"
 
 # Wait for the loop run
 if [ "$mode" = loop ]; then
@@ -506,6 +592,11 @@ if [ "$mode" = loop ]; then
 fi
 
 # Parameter file
+# pump_charge.txt, where the detector stage leaves one, holds pump_charge rows of this run.
+if [ -e pump_charge.txt ]; then
+  awk 'NF == 0 || /^#/ { next } !($1 == "pump_charge" && NF == 3 && $2 == $2 + 0 && $3 == $3 + 0) { bad = 1 } END { exit bad }' pump_charge.txt || {
+    echo "model: pump_charge.txt holds a line that is not a pump_charge row" >&2; exit 1; }
+fi
 { echo "# pll16g loop model parameters at corner $corner, written by benches/model.sh ($mode run)"
   echo "corner $corner"
   echo "temperature_c $corner_temp"
@@ -518,6 +609,7 @@ fi
   cat vco_rows.txt
   awk '{ print "pump_current", $2, $3, $4 }' pump_current.txt
   awk '{ print "pump_duty", $2, $3, $4 }' pump_duty.txt
+  if [ -e pump_charge.txt ]; then cat pump_charge.txt; fi
   echo "pump_gain_a $pump_gain"
   echo "pump_offset_s $pump_offset"
   echo "pfd_overlap_s $pfd_overlap"
@@ -552,7 +644,7 @@ if [ "$mode" = model ]; then
   "$model" "$params" rows > model_rows.txt || { echo "model: pllmodel rows failed on $params" >&2; exit 1; }
   grep -E '^[A-Za-z0-9_]+ = ' model_rows.txt || { echo "model: pllmodel rows printed no figures" >&2; exit 1; }
   stage_done rows "$stage_start"
-  echo "model: bench took $((SECONDS - bench_start)) s" >&2
+  bench_done
   exit 0
 fi
 
@@ -583,4 +675,4 @@ step_stop=$(awk '!/^#/ && $1 != "time_ns" { last = $1 } END { if (last == "") ex
 grep -E '^step_error_pct = ' step_compare.txt > /dev/null || { echo "model: pllmeas compare printed no step_error_pct" >&2; exit 1; }
 cat step_compare.txt
 stage_done step "$stage_start"
-echo "model: bench took $((SECONDS - bench_start)) s" >&2
+bench_done

@@ -59,6 +59,9 @@ alterparam up_low = $&supply
 alterparam up_high = $&supply
 reset
 let vt = 0.3
+if current_runs = 0
+  let vt = 2.1
+end
 while vt < 2.05
   alterparam out_level = $&vt
   alterparam down_low = 0
@@ -119,8 +122,8 @@ while case < 6
     alterparam up_width = $&overlap
     set direction = down
   end
-  reset
   alterparam out_level = $&hold_level
+  reset
   tran 5p $&settle_stop 0 20p
   let late_start = settle_stop - 10n
   let early_start = settle_stop - 50n

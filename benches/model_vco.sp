@@ -52,11 +52,12 @@ cout_n out_n 0 100f
 set num_threads=1
 
 * Point list
-* Code 0 over the tuning range, each bank bit alone at 1.15 V, code 31 at both ends of the range, then
-* codes that check the derivation.
+* Code 0 over the tuning range, code 16 and code 31 at five of its voltages each, bits 0 to 3 and code
+* 15 at 1.15 V, then codes that check the derivation. Code 31 is taken at 1.83 V because the pair term
+* falls by a third between 1.66 and 2.0 V at the fast corner.
 compose grid_tune values 0.3 0.47 0.64 0.81 0.98 1.15 1.32 1.49 1.66 1.83 2.0
-compose extra_code values 1 2 4 8 16 31 31 31 15 21 10
-compose extra_tune values 1.15 1.15 1.15 1.15 1.15 0.3 2.0 1.15 1.15 0.64 1.66
+compose extra_code values 16 16 16 16 16 1 2 4 8 15 31 31 31 31 31 21 10 7 30
+compose extra_tune values 0.3 0.64 1.15 1.66 2.0 1.15 1.15 1.15 1.15 1.15 0.3 1.15 1.66 1.83 2.0 0.64 1.66 1.83 1.83
 let grid_count = length(grid_tune)
 let total = grid_count + length(extra_code)
 let codes = vector(total)*0
@@ -72,8 +73,9 @@ while index < total
   let index = index + 1
 end
 
-* Time ten periods after the start-up
-* The varactor gates settle within the first 0.3 ns, and the next 7 ns move the frequency by about 4 MHz.
+* Time eight periods after the start-up
+* The varactor gates settle within the first 0.3 ns. Periods 4 to 12 read within 2.5 MHz of periods
+* 14 to 30, at the fast corner and -40 C.
 let point = 0
 while point < total
   setplot const
@@ -91,14 +93,14 @@ while point < total
   let level = floor(code/16)%2
   alterparam bit4 = $&level
   reset
-  tran 1.25p 1.2n 0 1.25p
+  tran 1.25p 0.95n 0 1.25p
   let differential = v(tank_p) - v(tank_n)
   let first_rise = -1
   let last_rise = -1
   meas tran first_rise when differential=0 rise=4
-  meas tran last_rise when differential=0 rise=14
+  meas tran last_rise when differential=0 rise=12
   if first_rise > 0 & last_rise > first_rise
-    let frequency = 10/(last_rise - first_rise)
+    let frequency = 8/(last_rise - first_rise)
     echo "vco_point $&code $&tune $&frequency"
   else
     echo "vco_failed $&code $&tune"

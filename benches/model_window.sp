@@ -1,8 +1,9 @@
 pll16g window thresholds, preset and tuning load for the loop model
 
-* run setup from benches/model.sh
+* run setup from benches/model.sh: whether the triangle runs
 .include header.spice
 .include cells.spice
+.include window_params.spice
 
 * supplies
 vsupply_vcca vcca 0 {vcca}
@@ -55,6 +56,9 @@ ac lin 1 1meg 1meg
 let load = imag(i(vtune_sense)/v(tune_pin))/(2*pi*1e6)
 echo "tune_load_f = $&load"
 destroy all
+if triangle = 0
+  quit
+end
 
 * Run the triangle
 * 1.7 V/ms across both thresholds and back. The tank is shorted first, because a 16 GHz oscillator
