@@ -79,12 +79,13 @@ bench_done() {
   echo "model: bench took $((SECONDS - bench_start)) s, and its runs $cpu s of processor time" >&2
 }
 
-# derive every code from two measured bands and the low bank bits
-# The bank's bias resistors pull the varactor ladder down by up to 0.37 V as bits turn on, so the bits
-# do not add. Codes below 16 are built on code 0 and codes from 16 up on code 16, both measured over
-# vtune. Bits 0 to 3 add their share at 1.15 V, scaled with vtune as bit 4 scales, less a term for
-# each pair of bits on that is fitted to code 15 at 1.15 V below 16 and to code 31 at each of its
-# vtunes above. The remaining direct points check the result.
+# derive every code from two measured bands, the low bank bits and the ladder foot
+# The bank's bias resistors hang from the varactor ladder's foot, which falls by up to 0.37 V as bits
+# turn on, so the bits do not add. Codes below 16 are built on code 0 and codes from 16 up on code 16,
+# both measured over vtune. Bits 0 to 3 add their share at 1.15 V, scaled with vtune as bit 4 scales.
+# A last term goes with the part of the foot's fall that the bits' single falls do not add up to. Its
+# weight is fitted to code 31 at each of its vtunes, and below code 16 it is scaled to fit code 15 at
+# 1.15 V. The remaining direct points check the result.
 derive_codes() {
   local temp=$1 log=$2
   awk -v temp="$temp" '
@@ -96,8 +97,11 @@ derive_codes() {
     }
     function base(v) { return between(grid_count, grid, grid_x, v) }
     function band_step(v) { return between(upper_count, upper_v, upper_step, v) }
-    function ones(code,   b, sum) { sum = 0; for (b = 0; b < 5; b++) if (int(code / 2 ^ b) % 2) sum++; return sum }
-    function pairs(code,   k) { k = ones(code); return k * (k - 1) / 2 }
+    function pairs(code,   b, sum) {
+      sum = foot[0] - foot[code]
+      for (b = 0; b < 5; b++) if (int(code / 2 ^ b) % 2) sum -= foot[0] - foot[2 ^ b]
+      return sum
+    }
     function low_bits(code,   b, sum) { sum = 0; for (b = 0; b < 4; b++) if (int(code / 2 ^ b) % 2) sum += bit[b]; return sum }
     function bare(code, v,   x) {
       x = base(v) + low_bits(code) * band_step(v) / step_middle
@@ -105,7 +109,8 @@ derive_codes() {
       return x
     }
     function derived(code, v,   q) {
-      q = (code >= 16) ? between(full_count, full_v, full_q, v) : low_q
+      q = between(full_count, full_v, full_q, v)
+      if (code < 16) q *= low_q / between(full_count, full_v, full_q, 1.15)
       return 1 / sqrt(bare(code, v) - pairs(code) * q)
     }
     function sort_points(count, xs, ys,   i, j, t) {
@@ -114,9 +119,12 @@ derive_codes() {
     }
     $1 == "vco_failed" { print "model: no oscillation at code " $2 ", " $3 " V, " temp " C" > "/dev/stderr"; bad = 1 }
     $1 == "vco_point" { n++; code[n] = $2; tune[n] = $3; freq[n] = $4 }
+    $1 == "vco_foot" { foot[$2] = $3; feet++ }
     END {
       if (failed) exit 1
       if (bad || n == 0) exit 1
+      if (feet != 32) fail("the ladder foot was read at " feet " of 32 codes")
+      if (!(pairs(15) > 0 && pairs(31) > 0)) fail("the ladder foot falls no faster than the single bits add")
 
       # measured bands over vtune
       for (i = 1; i <= n; i++) if (code[i] == 0) { grid_count++; grid[grid_count] = tune[i]; grid_x[grid_count] = 1 / freq[i] ^ 2; used[i] = 1 }
@@ -364,9 +372,9 @@ write_pump_run() {
     echo ".csparam hold_level=$vpreset"
     echo ".csparam current_runs=$currents"
     echo ".csparam duty_runs=$duties"
+    echo ".csparam pump_stop=100e-9"
     if [ "$duties" = 1 ]; then
       echo ".csparam overlap=$pfd_overlap"
-      echo ".csparam pump_stop=100e-9"
     fi
   } > "${name}_params.spice"
   sed "s/^\.include pump_params\.spice\$/.include ${name}_params.spice/" model_pump.sp > "$name.sp"

@@ -52,12 +52,11 @@ cout_n out_n 0 100f
 set num_threads=1
 
 * Point list
-* Code 0 over the tuning range, code 16 and code 31 at five of its voltages each, bits 0 to 3 and code
-* 15 at 1.15 V, then codes that check the derivation. Code 31 is taken at 1.83 V because the pair term
-* falls by a third between 1.66 and 2.0 V at the fast corner.
+* Code 0 over the tuning range, code 16 and code 31 at four of its voltages each, bits 0 to 3 and code
+* 15 at 1.15 V, then codes that check the derivation.
 compose grid_tune values 0.3 0.47 0.64 0.81 0.98 1.15 1.32 1.49 1.66 1.83 2.0
-compose extra_code values 16 16 16 16 16 1 2 4 8 15 31 31 31 31 31 21 10 7 30
-compose extra_tune values 0.3 0.64 1.15 1.66 2.0 1.15 1.15 1.15 1.15 1.15 0.3 1.15 1.66 1.83 2.0 0.64 1.66 1.83 1.83
+compose extra_code values 16 16 16 16 1 2 4 8 15 31 31 31 31 21 10 7 30
+compose extra_tune values 0.3 0.64 1.15 2.0 1.15 1.15 1.15 1.15 1.15 0.3 1.15 1.66 2.0 0.64 1.66 1.83 1.83
 let grid_count = length(grid_tune)
 let total = grid_count + length(extra_code)
 let codes = vector(total)*0
@@ -71,6 +70,31 @@ while index < total
     let tunes[index] = extra_tune[index - grid_count]
   end
   let index = index + 1
+end
+
+* Ladder foot against code
+* The bank's bias resistors hang from the varactor ladder's foot, so each code moves every varactor's
+* bias. The derivation takes the foot's operating point at each code.
+let code = 0
+while code < 32
+  setplot const
+  alterparam tune = 1.15
+  let level = floor(code/1)%2
+  alterparam bit0 = $&level
+  let level = floor(code/2)%2
+  alterparam bit1 = $&level
+  let level = floor(code/4)%2
+  alterparam bit2 = $&level
+  let level = floor(code/8)%2
+  alterparam bit3 = $&level
+  let level = floor(code/16)%2
+  alterparam bit4 = $&level
+  reset
+  op
+  let foot = v(xcore.ladder_foot)
+  echo "vco_foot $&code $&foot"
+  destroy all
+  let code = code + 1
 end
 
 * Time eight periods after the start-up

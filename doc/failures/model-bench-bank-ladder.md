@@ -12,6 +12,14 @@ Each bank bit that is on pulls its two bias resistors to ground, and they hang f
 
 ## Fix
 
-The bench now measures code 16 over the tuning range as well as code 0. Codes below 16 are built on code 0 and codes from 16 up on code 16. Bits 0 to 3 add their single-bit share at 1.15 V, scaled with vtune as bit 4's share scales, less a term for each pair of bits that are on. That term is fitted to code 15 at 1.15 V below 16 and to code 31 at 0.3, 1.15, 1.66, 1.83 and 2.0 V above, linear in vtune between them. The derivation was tried on the dense runs at fast and -40 C with code 31 taken at 0.3, 1.15, 1.66 and 2.0 V. Over 14 codes that it did not use, the largest error was 10.8 MHz, at code 30 and 1.83 V, and the next was 7.3 MHz, at code 7 and 1.83 V. The pair term falls by a third between 1.66 and 2.0 V, which is why code 31 is now also taken at 1.83 V.
+The bench now measures code 16 at 0.3, 1.15 and 2.0 V as well as code 0 over the tuning range, and takes an operating point of the ladder foot at each of the 32 codes. Codes below 16 are built on code 0 and codes from 16 up on code 16. Bits 0 to 3 add their single-bit share at 1.15 V, scaled with vtune as bit 4's share scales. A last term goes with the part of the foot's fall that the single bits' falls do not add up to, which is 0.207 V at code 31 and 0.013 V at code 24. Its weight is fitted to code 15 at 1.15 V below 16 and to code 31 at 0.3, 1.15, 1.66 and 2.0 V above, linear in vtune between them.
+
+On the dense runs at fast and -40 C, over 14 codes that the derivation did not use, the largest error was 5.5 MHz, at code 7 and 1.83 V. The same derivation with the number of bit pairs in place of the foot's fall missed code 30 at 1.83 V by 10.8 MHz.
+
+| Term for the bits' shortfall | Direct points used | Largest error of 14 checks |
+|---|---|---|
+| none, bits scaled with the band's frequency (the old bench) | 18 | 16.9 MHz, code 28 at 0.81 V |
+| number of bit pairs | 25 | 10.8 MHz, code 30 at 1.83 V |
+| the ladder foot's fall beyond the single bits' | 23, and 32 operating points | 5.5 MHz, code 7 at 1.83 V |
 
 The ladder's load is a property of the oscillator, not of the bench. It also shifts each band's tuning curve along vtune with the code.
