@@ -80,12 +80,15 @@ bench_done() {
 }
 
 # derive every code from two measured bands, the low bank bits and the ladder foot
-# The bank's bias resistors hang from the varactor ladder's foot, which falls by up to 0.37 V as bits
+# The bank's bias resistors hang from the varactor ladder's foot, which falls by up to 0.42 V as bits
 # turn on, so the bits do not add. Codes below 16 are built on code 0 and codes from 16 up on code 16,
 # both measured over vtune. Bits 0 to 3 add their share at 1.15 V, scaled with vtune as bit 4 scales.
-# A last term goes with the part of the foot's fall that the bits' single falls do not add up to. Its
-# weight is fitted to code 31 at each of its vtunes, and below code 16 it is scaled to fit code 15 at
-# 1.15 V. The remaining direct points check the result.
+# A last term stands for the shortfall. Its weight is fitted to code 31 at each of its vtunes, and
+# below code 16 it is scaled to fit code 15 at 1.15 V. The remaining direct points check the result.
+# The term is the mean of two measures, each 1 at code 31: the part of the foot's fall that the single
+# bits' falls do not add up to, and the number of bit pairs that are on. At the fast corner the first
+# alone missed code 21 by 28 MHz at 125 C, where the foot flattens near 0.2 V, and the second alone
+# missed code 30 by 13 MHz at 27 C. Their mean missed by 8.5 MHz at most.
 derive_codes() {
   local temp=$1 log=$2
   awk -v temp="$temp" '
@@ -97,10 +100,15 @@ derive_codes() {
     }
     function base(v) { return between(grid_count, grid, grid_x, v) }
     function band_step(v) { return between(upper_count, upper_v, upper_step, v) }
-    function pairs(code,   b, sum) {
+    function fall(code,   b, sum) {
       sum = foot[0] - foot[code]
       for (b = 0; b < 5; b++) if (int(code / 2 ^ b) % 2) sum -= foot[0] - foot[2 ^ b]
       return sum
+    }
+    function pairs(code,   b, k) {
+      k = 0
+      for (b = 0; b < 5; b++) if (int(code / 2 ^ b) % 2) k++
+      return (fall(code) / fall(31) + k * (k - 1) / 20) / 2
     }
     function low_bits(code,   b, sum) { sum = 0; for (b = 0; b < 4; b++) if (int(code / 2 ^ b) % 2) sum += bit[b]; return sum }
     function bare(code, v,   x) {
@@ -124,7 +132,7 @@ derive_codes() {
       if (failed) exit 1
       if (bad || n == 0) exit 1
       if (feet != 32) fail("the ladder foot was read at " feet " of 32 codes")
-      if (!(pairs(15) > 0 && pairs(31) > 0)) fail("the ladder foot falls no faster than the single bits add")
+      if (!(fall(31) > 0)) fail("the ladder foot falls no faster than the single bits add")
 
       # measured bands over vtune
       for (i = 1; i <= n; i++) if (code[i] == 0) { grid_count++; grid[grid_count] = tune[i]; grid_x[grid_count] = 1 / freq[i] ^ 2; used[i] = 1 }
