@@ -12,14 +12,16 @@ Each bank bit that is on pulls its two bias resistors to ground, and they hang f
 
 ## Fix
 
-The bench now measures code 16 at 0.3, 1.15 and 2.0 V as well as code 0 over the tuning range, and takes an operating point of the ladder foot at each of the 32 codes. Codes below 16 are built on code 0 and codes from 16 up on code 16. Bits 0 to 3 add their single-bit share at 1.15 V, scaled with vtune as bit 4's share scales. A last term goes with the part of the foot's fall that the single bits' falls do not add up to, which is 0.207 V at code 31 and 0.013 V at code 24. Its weight is fitted to code 15 at 1.15 V below 16 and to code 31 at 0.3, 1.15, 1.66 and 2.0 V above, linear in vtune between them.
+The bench now measures code 16 at 0.3, 0.64, 1.15 and 2.0 V as well as code 0 over the tuning range, and takes an operating point of the ladder foot at each of the 32 codes. Codes below 16 are built on code 0 and codes from 16 up on code 16. Bits 0 to 3 add their single-bit share at 1.15 V, scaled with vtune as bit 4's share scales. A last term stands for the shortfall. Its weight is fitted to code 31 at 0.3, 1.15, 1.66 and 2.0 V, linear in vtune between them, and below code 16 it is scaled to fit code 15 at 1.15 V.
 
-On the dense runs at fast and -40 C, over 14 codes that the derivation did not use, the largest error was 5.5 MHz, at code 7 and 1.83 V. The same derivation with the number of bit pairs in place of the foot's fall missed code 30 at 1.83 V by 10.8 MHz.
+Three measures of the shortfall were tried, each scaled to 1 at code 31. The number of bit pairs that are on understates it at code 30, which has four bits on. The part of the foot's fall that the single bits' falls do not add up to fits well at -40 C, but at 125 C the foot flattens near 0.2 V, the measure is larger at code 21 than at code 31, and code 21 came out 28 MHz high. The bench takes the mean of the two. The table gives the largest error over the checks (codes 21, 10, 7 and 30) of the fast corner's runs at -40, 27 and 125 C and of a run at typical and 27 C, which had code 16 at three voltages only.
 
-| Term for the bits' shortfall | Direct points used | Largest error of 14 checks |
-|---|---|---|
-| none, bits scaled with the band's frequency (the old bench) | 18 | 16.9 MHz, code 28 at 0.81 V |
-| number of bit pairs | 25 | 10.8 MHz, code 30 at 1.83 V |
-| the ladder foot's fall beyond the single bits' | 23, and 32 operating points | 5.5 MHz, code 7 at 1.83 V |
+| Measure of the shortfall | fast, -40 C | fast, 27 C | fast, 125 C | typical, 27 C |
+|---|---|---|---|---|
+| bit pairs | 10.0 MHz | 12.7 MHz | 11.4 MHz | 14.1 MHz |
+| the foot's extra fall | 3.4 MHz | 7.6 MHz | 27.7 MHz | 6.6 MHz |
+| mean of the two | 6.7 MHz | 8.2 MHz | 8.5 MHz | 9.7 MHz |
 
-The ladder's load is a property of the oscillator, not of the bench. It also shifts each band's tuning curve along vtune with the code.
+The old bench's scaling with the band's frequency, tried on a denser set of direct runs at fast and -40 C, missed 14 other codes by up to 16.9 MHz, at code 28 and 0.81 V.
+
+The ladder's load is a property of the oscillator, not of the bench. It also shifts each band's tuning curve along vtune with the code, and it makes the tuning curves of neighbouring codes differ in shape.
