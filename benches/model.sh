@@ -73,9 +73,11 @@ stage_done() {
 }
 
 # report the bench's run time and the processor time of the runs it waited for
+# times runs in this shell, because in a command substitution it would see only that subshell's children.
 bench_done() {
   local cpu
-  cpu=$(times | awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); sum += part[1] * 60 + part[2] } printf "%.0f", sum }')
+  times > bench_times.txt
+  cpu=$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); sum += part[1] * 60 + part[2] } printf "%.0f", sum }' bench_times.txt)
   echo "model: bench took $((SECONDS - bench_start)) s, and its runs $cpu s of processor time" >&2
 }
 
