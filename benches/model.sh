@@ -73,7 +73,7 @@ stage_done() {
 }
 
 # report the bench's run time and the processor time of the runs it waited for
-# times runs in this shell, because in a command substitution it would see only that subshell's children.
+# times runs in this shell, because in a command substitution it sees only that subshell's children.
 bench_done() {
   local cpu
   times > bench_times.txt
@@ -205,12 +205,15 @@ stop_oscillator() {
   done
 }
 
-# stop the pump current run if the bench ends first
+# stop the pump runs that go in the background if the bench ends first
 stop_pump_currents() {
-  if [ -n "${pump_currents_pid:-}" ] && kill -0 "$pump_currents_pid" 2>/dev/null; then
-    pkill -P "$pump_currents_pid" 2>/dev/null || true
-    kill "$pump_currents_pid" 2>/dev/null || true
-  fi
+  local pid
+  for pid in "${pump_currents_pid:-}" "${pump_duty_pid:-}"; do
+    if [ -n "$pid" ] && kill -0 "$pid" 2>/dev/null; then
+      pkill -P "$pid" 2>/dev/null || true
+      kill "$pid" 2>/dev/null || true
+    fi
+  done
 }
 
 # stop the loop run if the bench ends first
@@ -376,14 +379,15 @@ read_window() {
 # write a pump deck and its settings
 # The static currents need only the preset level and the duty runs also the detector's overlap.
 write_pump_run() {
-  local name=$1 currents=$2 duties=$3
+  local name=$1 currents=$2 first_case=$3 case_count=$4
   { echo ".param hold=$vpreset"
     echo ".csparam supply=$vdd"
     echo ".csparam hold_level=$vpreset"
     echo ".csparam current_runs=$currents"
-    echo ".csparam duty_runs=$duties"
+    echo ".csparam first_case=$first_case"
+    echo ".csparam case_count=$case_count"
     echo ".csparam pump_stop=100e-9"
-    if [ "$duties" = 1 ]; then
+    if [ "$case_count" -gt 0 ]; then
       echo ".csparam overlap=$pfd_overlap"
     fi
   } > "${name}_params.spice"
@@ -408,7 +412,7 @@ if [ "$mode" = model ]; then
   start_oscillator "${temperatures[2]}"
 else
   pump_start=$SECONDS
-  write_pump_run pump_currents 1 0
+  write_pump_run pump_currents 1 0 0
   { simulate model_window.sp window; simulate pump_currents.sp pump_currents; } &
   pump_currents_pid=$!
 fi
@@ -541,6 +545,7 @@ stage_done detector "$stage_start"
 if [ "$mode" = model ]; then
   for temp in "${temperatures[@]}"; do
     wait "${oscillator_pids[$temp]}" || { echo "model: the oscillator run at $temp C failed" >&2; exit 1; }
+    unset "oscillator_pids[$temp]"
   done
   : > vco_rows.txt
   for temp in -40 27 125; do grep '^vco ' "vco_${temp}.txt" >> vco_rows.txt; done
@@ -554,15 +559,20 @@ if [ "$mode" = model ]; then
 fi
 
 # Pump currents and charge against duty
-# The bench runs the currents and the duty points side by side once the oscillator runs are done. The
-# loop run started its currents after the window run and takes no duty points.
+# Once the oscillator runs are done, the currents, the up duty points and the down duty points run
+# side by side. The loop run started its currents after the window run and takes no duty points.
 if [ "$mode" = model ]; then
   pump_start=$SECONDS
-  write_pump_run pump_currents 1 0
+  write_pump_run pump_currents 1 0 0
   simulate pump_currents.sp pump_currents &
   pump_currents_pid=$!
-  write_pump_run pump_duty 0 1
-  simulate pump_duty.sp pump_duty
+  write_pump_run pump_duty_up 0 0 3
+  simulate pump_duty_up.sp pump_duty_up &
+  pump_duty_pid=$!
+  write_pump_run pump_duty_down 0 3 3
+  simulate pump_duty_down.sp pump_duty_down
+  wait "$pump_duty_pid" || { echo "model: the pump up duty run failed" >&2; exit 1; }
+  pump_duty_pid=
 fi
 wait "$pump_currents_pid" || { echo "model: the window or pump current run failed" >&2; exit 1; }
 pump_currents_pid=
@@ -571,7 +581,7 @@ if [ "$mode" = loop ]; then
 fi
 grep '^pump_current ' pump_currents.log > pump_current.txt || true
 if [ "$mode" = model ]; then
-  grep '^pump_duty ' pump_duty.log > pump_duty.txt || true
+  cat pump_duty_up.log pump_duty_down.log | grep '^pump_duty ' > pump_duty.txt || true
 else
   : > pump_duty.txt
 fi

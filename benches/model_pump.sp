@@ -86,16 +86,14 @@ while vt < 2.05
 end
 
 * Net charge per cycle against duty
+* Cases 0 to 2 are up and 3 to 5 down, and the bench gives each run its first case and count.
 * Up at duty d is high for d times 2 ns plus the overlap, and down for the overlap at its end, as the
 * detector drives them; down at duty d is the mirror. Each run is read over its last five cycles and
 * over five cycles 40 ns earlier, which shows whether the switch drive has settled.
 compose duties values 0.1 0.5 0.9
 let settle_stop = pump_stop
-let case = 0
-if duty_runs = 0
-  let case = 6
-end
-while case < 6
+let case = first_case
+while case < first_case + case_count
   setplot const
   let duty = duties[case % 3]
   let long_width = duty*2n + overlap
