@@ -267,25 +267,24 @@ fi
 # its value at this corner. Resistors are read at 10 mV across them and capacitors at 1 MHz, both with
 # the non-ground pins at 1.15 V, where vtune sits near lock.
 stage_start=$SECONDS
-awk '
-  /^\.subckt[ \t]+loop_filter[ \t]/ { inside = 1; next }
-  inside && /^\.ends/ { inside = 0; next }
-  inside { sub(/[ \t]+[$;].*/, "") }
-  inside && /^\+/ { line = line " " substr($0, 2); next }
-  inside && /^[^*]/ && NF > 0 { if (line != "") print line; line = $0; next }
-  END { if (line != "") print line }
-' cells.spice > filter_devices.txt
+
+# print the device lines of one subcircuit of the netlist, each joined with its continuations
+subckt_devices() {
+  awk -v name="$1" '
+    $1 == ".subckt" && $2 == name { inside = 1; next }
+    inside && /^\.ends/ { inside = 0; next }
+    inside { sub(/[ \t]+[$;].*/, "") }
+    inside && /^\+/ { line = line " " substr($0, 2); next }
+    inside && /^[^*]/ && NF > 0 { if (line != "") print line; line = $0; next }
+    END { if (line != "") print line }
+  ' cells.spice
+}
+
+subckt_devices loop_filter > filter_devices.txt
 [ -s filter_devices.txt ] || { echo "model: no loop_filter subcircuit in the netlist" >&2; exit 1; }
 
 # add the pump's sense branch, which hangs on the filter input through the pump's output
-awk '
-  /^\.subckt[ \t]+pump[ \t]/ { inside = 1; next }
-  inside && /^\.ends/ { inside = 0; next }
-  inside { sub(/[ \t]+[$;].*/, "") }
-  inside && /^\+/ { line = line " " substr($0, 2); next }
-  inside && /^[^*]/ && NF > 0 { if (line != "") print line; line = $0; next }
-  END { if (line != "") print line }
-' cells.spice | awk '($2 == "out_sense" || $3 == "out_sense") && ($2 == "out" || $3 == "out" || $2 == "gnd" || $3 == "gnd")' \
+subckt_devices pump | awk '($2 == "out_sense" || $3 == "out_sense") && ($2 == "out" || $3 == "out" || $2 == "gnd" || $3 == "gnd")' \
   | sed 's/\bout\b/in/g; s/\bout_sense\b/sense/g' > sense_devices.txt
 [ -s sense_devices.txt ] || { echo "model: no sense branch on the pump output in the netlist" >&2; exit 1; }
 cat sense_devices.txt >> filter_devices.txt

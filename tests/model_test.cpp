@@ -264,45 +264,12 @@ void linear_bandwidth()
     check(nominal.peaking_db > 0.5 && nominal.peaking_db < 1.5, "plan values, peaking",
           std::to_string(nominal.peaking_db) + " dB");
 
-    // The filter netlist as drawn, which the ngspice linear loop puts at 4.59 MHz and 1.05 dB
+    // The first drawn filter, R1 of 14 kohm, which the ngspice linear loop put at 4.59 MHz and 1.05 dB
     p.filter_r1_ohm = 14e3;
     p.tune_load_f = 0.0;
     ClosedLoop drawn = closed_loop(p, 160e6);
     check_near("drawn filter (MHz)", drawn.bandwidth_hz / 1e6, 4.59, 0.02 * 4.59);
     check_near("drawn filter peaking (dB)", drawn.peaking_db, 1.05, 0.05);
-}
-
-// The event model settles at pump_offset_s whatever the pump mismatch
-void static_offset(double up_gain, double down_gain, double offset)
-{
-    char name[120];
-    std::snprintf(name, sizeof name, "static phase error, up x%.2f, down x%.2f, pump_offset_s %g ps", up_gain,
-                  down_gain, offset / ps);
-    begin_case(name);
-    Parameters p = nominal_parameters();
-    for (PumpPoint& row : p.pump_current) {
-        row.up *= up_gain;
-        row.down *= down_gain;
-    }
-    p.pump_offset_s = offset;
-    LoopModel model(p, 27.0);
-    Oscillator oscillator(p);
-    std::vector<LoopPoint> points = loop_points(oscillator, 16e9, 27.0, 0.555, 1.745);
-    check(!points.empty(), "a band holds 16 GHz", std::to_string(points.size()) + " bands");
-    if (points.empty())
-        return;
-    Controls controls;
-    controls.bank = static_cast<unsigned>(points[0].code);
-    controls.pd_n = true;
-    controls.cp_en = true;
-    model.override_controls(controls);
-    std::vector<PhaseSample> samples;
-    model.log_phase(&samples);
-    model.set_loop_state(points[0].vtune, 100 * ps);
-    model.run_for(4e-6);
-    check_near("settled phase error (ps)", model.phase_error_s() / ps, offset / ps, 0.1);
-    double drift = samples.back().error - samples[samples.size() - 200].error;
-    check_near("drift over the last 200 cycles (ps)", drift / ps, 0.0, 0.01);
 }
 
 // Phase error of every comparison after a start lag, in the band that holds 16 GHz nearest the middle
@@ -323,6 +290,25 @@ std::vector<PhaseSample> step_response(const Parameters& p, double lag, double s
     model.set_loop_state(points[0].vtune, lag);
     model.run_for(seconds);
     return samples;
+}
+
+// The event model settles at pump_offset_s whatever the pump mismatch
+void static_offset(double up_gain, double down_gain, double offset)
+{
+    char name[120];
+    std::snprintf(name, sizeof name, "static phase error, up x%.2f, down x%.2f, pump_offset_s %g ps", up_gain,
+                  down_gain, offset / ps);
+    begin_case(name);
+    Parameters p = nominal_parameters();
+    for (PumpPoint& row : p.pump_current) {
+        row.up *= up_gain;
+        row.down *= down_gain;
+    }
+    p.pump_offset_s = offset;
+    std::vector<PhaseSample> samples = step_response(p, 100 * ps, 4e-6);
+    check_near("settled phase error (ps)", samples.back().error / ps, offset / ps, 0.1);
+    double drift = samples.back().error - samples[samples.size() - 200].error;
+    check_near("drift over the last 200 cycles (ps)", drift / ps, 0.0, 0.01);
 }
 
 // A charge curve that is a straight line through zero gives the gain form's step
