@@ -1,7 +1,8 @@
 Window comparator bench
 
 .param vdd=1.2 vcca=2.5
-.options num_threads=1 method=trap
+* Gear with rshunt, because trap stopped at fast with a collapsed time step at an enable edge
+.options num_threads=1 method=gear rshunt=1e12
 
 * Make the supplies
 vsupply_vcca vcca 0 {vcca}

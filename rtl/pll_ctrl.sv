@@ -57,7 +57,7 @@ module pll_ctrl (
     localparam int TRACK_HOLD_CYCLES = 512;
 
     // Wait 64 cycles (512 ns) on every entry to calibration before the first trial. The preset
-    // switch pulls the filter input at once, but C1 follows through R1 with about 300 ns, and
+    // switch pulls the filter input at once, but C1 follows through R1 with about 260 ns, and
     // the wait brings vtune within about 15 mV (under 3 MHz) of the preset.
     localparam int PRESET_CYCLES = 64;
 

@@ -42,7 +42,7 @@ Clearing enable returns to OFF from any state. The times are clk125 cycles of 8 
 
 ### Band search
 
-Every entry to CALIBRATE turns the pump off and the preset on, latches W and the settle wait from SEARCH, and waits 64 cycles before the first trial. The preset switch pulls the filter input at once, but C1 follows through R1 with a time constant of about 300 ns, and after a loss of lock it may start anywhere from 0 to 2.4 V. The wait brings vtune within about 15 mV of the preset.
+Every entry to CALIBRATE turns the pump off and the preset on, latches W and the settle wait from SEARCH, and waits 64 cycles before the first trial. The preset switch pulls the filter input at once, but C1 follows through R1 with a time constant of about 260 ns, and after a loss of lock it may start anywhere from 0 to 2.4 V. The wait brings vtune within about 15 mV of the preset.
 
 The search then sets the bits from the MSB. Each trial code waits the settle time and counts fb over W cycles, and its bit is kept while the count is at least 4W, that is while the band is still at or above 16.0 GHz. The result and the next code are then counted over 2W, and the count nearer 8W wins. At the default W of 128 and settle of 16, the search takes 1328 cycles (10.6 µs).
 
