@@ -58,7 +58,7 @@ The figures below come from the schematic netlists, and for the model rows from 
 
 ### The fresh-clone run
 
-`.ci/run` was run once on a fresh clone of commit acdbcf5, with an empty HOME, on this machine's 8 cores, from 12:01 UTC. Its spec check ended after 4303 s with an error: 37 of 48 items passed, and every failing row was on the pending list except the four window rows, which gave no value at fast. There the window bench stopped with "timestep too small" at the edge where its enable input rises again (doc/failures/window-bench-timestep.md). The loop filter on vtune had changed the run's time steps; the bench now runs with gear and rshunt and met its rows at every corner in single runs, but no fresh-clone run of the repaired commit was made in this round, so `.ci/run` is not yet shown to pass. Under its planted faults, the logic bench failed 3 cases with the drift step direction swapped, the buffer gave 30 to 35 mV of swing with its tail resistor fault, and the model gave 4.91 dB of peaking at tt and 4.97 dB at slow with C1 at a quarter; the fault run at fast was still going when this was written, so the run's faults verdict and whole time are not recorded here.
+`.ci/run` was run once on a fresh clone of commit acdbcf5, with an empty HOME, on this machine's 8 cores, from 12:01 UTC. Its spec check ended after 4303 s with an error: 37 of 48 items passed, and every failing row was on the pending list except the four window rows, which gave no value at fast. There the window bench stopped with "timestep too small" at the edge where its enable input rises again (doc/failures/window-bench-timestep.md). The loop filter on vtune had changed the run's time steps; the bench now runs with gear and rshunt and met its rows at every corner in single runs, but no fresh-clone run of the repaired commit was made in this round, so `.ci/run` is not yet shown to pass. Its faults check passed, all 3 of 3 planted faults caught, in 2276 s: the logic bench failed 3 cases with the drift step direction swapped, the buffer gave 30 to 35 mV of swing with its tail resistor fault, and the model gave 4.91, 4.97 and 5.14 dB of peaking at tt, slow and fast with C1 at a quarter. The run ended SIGNOFF FAIL on the window rows alone, and `.ci/run` exited 2 after 110 min 52 s.
 
 The run was far over the 45 minutes aimed at. signoff started the loop, model and block benches together, and the machine ran up to 23 simulations at once on its 8 cores, because the loop and model benches each run two or three ngspice processes of their own. The loop bench took 3019 to 3185 s a corner, the model bench 2259 to 2443 s, the divider bench 632 to 1417 s and the 20 pump samples 175 to 216 s each; `make check` lists every run's time after the sign-off. In single runs on a machine with a load of about 5 to 9, the model bench took 1156 s at tt and the loop bench 1255 s. The processor time of all runs together, rather than the longest bench, now sets the run time.
 
