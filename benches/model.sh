@@ -173,15 +173,20 @@ derive_codes() {
     }' "$log"
 }
 
+# copy a deck with one of its includes renamed, so that copies can run side by side
+deck_copy() {
+  local deck=$1 include=$2 renamed=$3 copy=$4
+  sed "s/^\.include ${include//./\\.}\$/.include ${renamed}/" "$deck" > "$copy"
+  grep -q "^\.include ${renamed//./\\.}\$" "$copy" || { echo "model: $deck has no include of $include" >&2; exit 1; }
+}
+
 # Oscillator against code, vtune and temperature
 # One process for each temperature, each with its own deck, because a later .temp in a deck overrides
 # the header's.
 run_oscillator() {
   local temp=$1
   echo ".temp $temp" > "temperature_${temp}.spice"
-  sed "s/^\.include temperature\.spice\$/.include temperature_${temp}.spice/" model_vco.sp > "vco_${temp}.sp"
-  grep -q "^\.include temperature_${temp}\.spice\$" "vco_${temp}.sp" || {
-    echo "model: model_vco.sp has no temperature include" >&2; exit 1; }
+  deck_copy model_vco.sp temperature.spice "temperature_${temp}.spice" "vco_${temp}.sp"
   simulate "vco_${temp}.sp" "vco_${temp}"
   derive_codes "$temp" "vco_${temp}.log" > "vco_${temp}.part" || {
     echo "model: the oscillator points at $temp C are incomplete, see $work/vco_${temp}.log" >&2; exit 1; }
@@ -194,21 +199,10 @@ start_oscillator() {
   oscillator_pids[$1]=$!
 }
 
-# stop the oscillator runs if the bench ends first
-stop_oscillator() {
+# stop background jobs and their simulations if the bench ends first
+stop_jobs() {
   local pid
-  for pid in "${oscillator_pids[@]}"; do
-    if kill -0 "$pid" 2>/dev/null; then
-      pkill -P "$pid" 2>/dev/null || true
-      kill "$pid" 2>/dev/null || true
-    fi
-  done
-}
-
-# stop the pump runs that go in the background if the bench ends first
-stop_pump_currents() {
-  local pid
-  for pid in "${pump_currents_pid:-}" "${pump_duty_pid:-}"; do
+  for pid in "$@"; do
     if [ -n "$pid" ] && kill -0 "$pid" 2>/dev/null; then
       pkill -P "$pid" 2>/dev/null || true
       kill "$pid" 2>/dev/null || true
@@ -232,8 +226,7 @@ stop_background() {
   if [ -n "${simulation_pid:-}" ]; then
     kill "$simulation_pid" 2>/dev/null || true
   fi
-  stop_oscillator
-  stop_pump_currents
+  stop_jobs "${oscillator_pids[@]}" "${pump_currents_pid:-}" "${pump_duty_pid:-}"
   stop_loop
 }
 trap stop_background EXIT
@@ -407,8 +400,7 @@ write_pump_run() {
       echo ".csparam overlap=$pfd_overlap"
     fi
   } > "${name}_params.spice"
-  sed "s/^\.include pump_params\.spice\$/.include ${name}_params.spice/" model_pump.sp > "$name.sp"
-  grep -q "^\.include ${name}_params\.spice\$" "$name.sp" || { echo "model: model_pump.sp has no settings include" >&2; exit 1; }
+  deck_copy model_pump.sp pump_params.spice "${name}_params.spice" "$name.sp"
 }
 
 # Oscillator and window runs beside the divider
