@@ -398,8 +398,8 @@ Oscillator::Oscillator(const Parameters& parameters)
         if (std::find(temperatures_.begin(), temperatures_.end(), point.temperature_c) == temperatures_.end())
             temperatures_.push_back(point.temperature_c);
     std::sort(temperatures_.begin(), temperatures_.end());
-    if (temperatures_.size() != 1 && temperatures_.size() != 3)
-        throw ModelError("vco rows need one temperature or three, not " + std::to_string(temperatures_.size()));
+    if (temperatures_.empty() || temperatures_.size() > 3)
+        throw ModelError("vco rows need one, two or three temperatures, not " + std::to_string(temperatures_.size()));
 
     // Group the rows by code and temperature
     std::map<std::pair<int, std::size_t>, std::map<double, double>> groups;
@@ -455,7 +455,7 @@ Oscillator::Tuning Oscillator::tuning(int code, double temperature_c) const
         throw ModelError("the parameters hold no vco rows for code " + std::to_string(code));
     const auto& curves = curves_[static_cast<std::size_t>(code)];
 
-    // Lagrange weights through the row temperatures
+    // Lagrange weights through the row temperatures, a straight line when there are two
     Tuning tuning;
     tuning.count = static_cast<int>(curves.size());
     tuning.shared_knots = shared_knots_[static_cast<std::size_t>(code)];

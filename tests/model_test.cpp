@@ -374,6 +374,36 @@ void oscillator_interpolation()
     check(refused, "a code without rows", refused ? "refused" : "accepted");
 }
 
+// Two temperatures give a straight line in temperature, also beyond them
+void oscillator_two_temperatures()
+{
+    begin_case("oscillator at two temperatures");
+    Parameters p = nominal_parameters();
+    p.vco.clear();
+    auto law = [](double t, double v) { return 16e9 + 150e6 * (v - 1.15) - 0.8e6 * t; };
+    for (double t : {-40.0, 125.0})
+        for (double v : {0.3, 0.9, 1.4, 2.0})
+            p.vco.push_back({t, 5, v, law(t, v)});
+    Oscillator oscillator(p);
+    check_near("f at 27 C, 1.15 V (Hz)", oscillator.frequency(5, 1.15, 27.0), law(27.0, 1.15), 1e-3);
+    check_near("f at 80 C, 1.05 V (Hz)", oscillator.frequency(5, 1.05, 80.0), law(80.0, 1.05), 1e-3);
+    check_near("f at 140 C, 1.4 V (Hz)", oscillator.frequency(5, 1.4, 140.0), law(140.0, 1.4), 1e-3);
+    check_near("Kvco at 0 C (MHz/V)", oscillator.slope(5, 1.7, 0.0) / 1e6, 150.0, 1e-9);
+
+    // Four temperatures are refused
+    p.vco.push_back({27.0, 5, 1.15, law(27.0, 1.15)});
+    p.vco.push_back({27.0, 5, 2.0, law(27.0, 2.0)});
+    p.vco.push_back({60.0, 5, 1.15, law(60.0, 1.15)});
+    p.vco.push_back({60.0, 5, 2.0, law(60.0, 2.0)});
+    bool refused = false;
+    try {
+        Oscillator four(p);
+    } catch (const ModelError&) {
+        refused = true;
+    }
+    check(refused, "rows at four temperatures", refused ? "refused" : "accepted");
+}
+
 // Bad parameter files are refused with the reason
 void expect_refusal(const std::string& file, const std::string& words)
 {
@@ -479,6 +509,7 @@ int main(int argc, char** argv)
         straight_charge_curve(450e-6, 1000 * ps, 0.5 * ps);
         charge_curve_ends();
         oscillator_interpolation();
+        oscillator_two_temperatures();
         parameter_files();
         step_table();
     } catch (const std::exception& error) {

@@ -46,7 +46,7 @@ The fb phase, in fb cycles, grows as
 
     dphi/dt = (f(code, vtune(t), T) + frequency offset) / 32
 
-and an fb edge leaves the divider divider_delay_s after phi passes a whole cycle. The phase over an interval is a four-point Gauss-Legendre integral along the exact vtune trajectory, and the crossing is found by Newton steps inside a bracket to 0.01 fs. f interpolates the vco rows with a monotone cubic in vtune, straight beyond the end rows, and by a Lagrange quadratic through the three row temperatures (or takes the single temperature given). A code without rows is an error.
+and an fb edge leaves the divider divider_delay_s after phi passes a whole cycle. The phase over an interval is a four-point Gauss-Legendre integral along the exact vtune trajectory, and the crossing is found by Newton steps inside a bracket to 0.01 fs. f interpolates the vco rows with a monotone cubic in vtune, straight beyond the end rows, and by a Lagrange polynomial through the row temperatures: a straight line through two, a quadratic through three, or the single temperature given. A code without rows is an error.
 
 The window comparators are checked at every event. vt_hi rises above window_high_v and falls below window_high_v less the hysteresis, and vt_lo rises below window_low_v and falls above window_low_v plus the hysteresis.
 
@@ -67,7 +67,7 @@ The file holds one item a line, with `#` comments and SI units. Every item is ne
 | corner NAME, temperature_c T | corner and its own temperature |
 | filter_r1_ohm, filter_c1_f, filter_c2_f, filter_r3_ohm, filter_c3_f | loop_filter values |
 | tune_load_f | capacitance of the oscillator and the window on vtune |
-| vco TEMP CODE VTUNE FREQ | one oscillator point, one or three temperatures |
+| vco TEMP CODE VTUNE FREQ | one oscillator point, at one, two or three temperatures |
 | pump_current VTUNE IUP IDN | settled static pump currents |
 | pump_duty up\|down DUTY CHARGE | net charge per cycle at a duty, not used |
 | pump_charge PHASE CHARGE | settled net charge per reference cycle at a phase error of fb at the detector pins, positive when fb is late |
@@ -103,7 +103,7 @@ The step command repeats the settling run of the transistor loop. pll_ctrl is fi
 
 ## Tests
 
-`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp, with and without the sense branch, and a sense branch of 1 Ω must act as that much more C2 in the linearised loop. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, the interpolation must reproduce a quadratic in temperature, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, a sense resistance without its capacitance, and a file that does not exist, must be refused by the reader and by pllmodel.
+`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp, with and without the sense branch, and a sense branch of 1 Ω must act as that much more C2 in the linearised loop. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, the interpolation must reproduce a quadratic in temperature through three row temperatures and a straight line through two, and rows at four temperatures must be refused, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, a sense resistance without its capacitance, and a file that does not exist, must be refused by the reader and by pllmodel.
 
 ## Limits of the model
 
