@@ -193,10 +193,45 @@ run_oscillator() {
   mv "vco_${temp}.part" "vco_${temp}.txt"
 }
 
-# start one temperature's oscillator run in the background
-start_oscillator() {
-  run_oscillator "$1" &
-  oscillator_pids[$1]=$!
+# Runs side by side, at most three at a time
+# Each run is a background job under a name. start_job waits for a free place first, and every job
+# that ends on the way is checked at once, so a failed run stops the bench without waiting for the rest.
+declare -A job_pid=() job_name=() job_done=()
+job_limit=3
+
+# wait for any one running job and check how it ended
+reap_job() {
+  local finished= status=0 name
+  wait -n -p finished "${!job_name[@]}" || status=$?
+  [ -n "$finished" ] || { echo "model: no job was left to wait for" >&2; exit 1; }
+  name=${job_name[$finished]}
+  unset "job_name[$finished]" "job_pid[$name]"
+  if [ "$status" -ne 0 ]; then
+    echo "model: the $name run failed" >&2
+    exit 1
+  fi
+  job_done[$name]=1
+}
+
+# start a command as a named job once fewer than three jobs run
+start_job() {
+  local name=$1
+  shift
+  while [ "${#job_name[@]}" -ge "$job_limit" ]; do
+    reap_job
+  done
+  "$@" &
+  job_pid[$name]=$!
+  job_name[$!]=$name
+}
+
+# wait until the named job has ended
+wait_job() {
+  local name=$1
+  [ -n "${job_pid[$name]:-}${job_done[$name]:-}" ] || { echo "model: no $name job was started" >&2; exit 1; }
+  while [ -z "${job_done[$name]:-}" ]; do
+    reap_job
+  done
 }
 
 # stop background jobs and their simulations if the bench ends first
@@ -226,13 +261,12 @@ stop_background() {
   if [ -n "${simulation_pid:-}" ]; then
     kill "$simulation_pid" 2>/dev/null || true
   fi
-  stop_jobs "${oscillator_pids[@]}" "${pump_currents_pid:-}" "${pump_duty_pid:-}"
+  stop_jobs "${!job_name[@]}"
   stop_loop
 }
 trap stop_background EXIT
 
-declare -A oscillator_pids=()
-rm -f vco_*.txt vco_*.part pump_charge.txt
+rm -f vco_*.txt vco_*.part pump_charge.txt detector_figures.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
 
 # Closed-loop runs on transistors, beside the block runs
 # loop.sh stages its own decks in the run folder and needs nothing from the runs below, so it starts
@@ -365,92 +399,26 @@ stage_done filter "$stage_start"
 # Window, preset and tuning load
 # A first run without the triangle gives the preset and the load within seconds, so that the runs that
 # need the preset can start. The triangle run then goes beside them.
-window_start=$SECONDS
+stage_start=$SECONDS
 echo ".csparam triangle=0" > window_params.spice
 simulate model_window.sp window_preset
 vpreset=$(figure vpreset_v window_preset.log)
 tune_load=$(figure tune_load_f window_preset.log)
 echo ".csparam triangle=1" > window_params.spice
 echo "model: vpreset $vpreset V, tuning load $tune_load F" >&2
+stage_done preset "$stage_start"
 
-# read the thresholds of the triangle run
-read_window() {
-  window_high=$(figure window_high_v window.log)
-  window_high_release=$(figure window_high_release_v window.log)
-  window_low=$(figure window_low_v window.log)
-  window_low_release=$(figure window_low_release_v window.log)
-  window_hysteresis=$(awk -v hs="$window_high" -v hc="$window_high_release" -v ls="$window_low" -v lc="$window_low_release" \
-    'BEGIN { printf "%.6g", ((hs - hc) + (lc - ls)) / 2 }')
-  echo "model: window $window_low to $window_high V, hysteresis $window_hysteresis V" >&2
-  stage_done window "$window_start"
-}
-
-# write a pump deck and its settings
-# The static currents need only the preset level and the duty runs also the detector's overlap.
-write_pump_run() {
-  local name=$1 currents=$2 first_case=$3 case_count=$4
-  { echo ".param hold=$vpreset"
-    echo ".csparam supply=$vdd"
-    echo ".csparam hold_level=$vpreset"
-    echo ".csparam current_runs=$currents"
-    echo ".csparam first_case=$first_case"
-    echo ".csparam case_count=$case_count"
-    echo ".csparam pump_stop=100e-9"
-    if [ "$case_count" -gt 0 ]; then
-      echo ".csparam overlap=$pfd_overlap"
-    fi
-  } > "${name}_params.spice"
-  deck_copy model_pump.sp pump_params.spice "${name}_params.spice" "$name.sp"
-}
-
-# Oscillator and window runs beside the divider
-# The temperature nearest the corner's own goes first, because the divider run waits for its rows. The
-# window triangle takes the third process until it ends, so that three runs go at once. The loop run
-# takes the triangle and then the pump currents in one process beside the divider and detector.
-if [ "$mode" = model ]; then
-  oscillator_start=$SECONDS
-  first_temp=$(awk -v t="$corner_temp" 'BEGIN { split("-40 27 125", list, " "); best = 1
-    for (i = 2; i <= 3; i++) if ((list[i] - t) ^ 2 < (list[best] - t) ^ 2) best = i; print list[best] }')
-  temperatures=("$first_temp")
-  for temp in -40 27 125; do [ "$temp" = "$first_temp" ] || temperatures+=("$temp"); done
-  start_oscillator "${temperatures[0]}"
-  start_oscillator "${temperatures[1]}"
-  simulate model_window.sp window
-  read_window
-  start_oscillator "${temperatures[2]}"
-else
-  pump_start=$SECONDS
-  write_pump_run pump_currents 1 0 0
-  { simulate model_window.sp window; simulate pump_currents.sp pump_currents; } &
-  pump_currents_pid=$!
-fi
-
-# Divider chain delay
-# The band nearest 16.0 GHz at the preset voltage, from the derived rows nearest this corner's
-# temperature, so this run waits for those; the loop run takes the loop's starting band.
-stage_start=$SECONDS
-if [ "$mode" = model ]; then
-  while [ ! -s "vco_${first_temp}.txt" ]; do
-    if ! kill -0 "${oscillator_pids[$first_temp]}" 2>/dev/null && [ ! -s "vco_${first_temp}.txt" ]; then
-      echo "model: the oscillator runs stopped before the rows at $first_temp C" >&2
-      exit 1
-    fi
-    sleep 2
-  done
-  divider_code=$(awk -v v="$vpreset" '
-    $1 == "vco" {
-      d = $4 - v; if (d < 0) d = -d
-      if (!($3 in nearest) || d < nearest[$3]) { nearest[$3] = d; frequency[$3] = $5 }
-    }
-    END {
-      best = -1
-      for (c in frequency) { d = frequency[c] - 16e9; if (d < 0) d = -d; if (best < 0 || d < best) { best = d; code = c } }
-      if (best < 0) exit 1
-      print code
-    }' "vco_${first_temp}.txt") || { echo "model: no oscillator rows at $first_temp C" >&2; exit 1; }
-else
-  divider_code=${LOOP_CODE:-16}
-fi
+# Divider chain delay at the loop's starting band
+# The band is the one that the loop run starts in at this corner, so this run needs no oscillator rows.
+# From code 12 to 16 at typical, 23 to 16 at fast and 4 to 16 at slow the fb delay moved by 0.15,
+# 0.18 and 0.98 ps and the converter's by 0.2 ps at most.
+case "$corner" in
+  tt) divider_code=12 ;;
+  slow) divider_code=3 ;;
+  fast) divider_code=23 ;;
+  *) echo "model: unknown corner $corner" >&2; exit 1 ;;
+esac
+divider_code=${LOOP_CODE:-$divider_code}
 
 # write the bank bits, the tuning voltage and a start with every divider latch set
 # A symmetric start lets each latch resolve on numerical noise. The converter's coupling capacitors
@@ -469,7 +437,24 @@ fi
     printf ".ic v(xc2c.gate_p)=%.4f v(xc2c.gate_n)=%.4f\n", 0.8 * low + 0.15, 0.8 * low - 0.15
   }'
 } > divider_params.spice
-simulate model_divider.sp divider
+
+# write the pump deck's settings
+echo ".csparam supply=$vdd" > pump_params.spice
+
+# Block runs
+# The divider goes first, because the detector runs wait for its edge, and the window triangle and the
+# oscillator runs take the other places. The detector's parts follow the divider as places free up.
+block_start=$SECONDS
+start_job divider simulate model_divider.sp divider
+start_job window simulate model_window.sp window
+if [ "$mode" = model ]; then
+  start_job vco_-40 run_oscillator -40
+  start_job vco_125 run_oscillator 125
+fi
+start_job pump_currents simulate model_pump.sp pump_currents
+
+# Divider edge
+wait_job divider
 div32_high=$(figure div32_high_v divider.log)
 div32_low=$(figure div32_low_v divider.log)
 
@@ -522,30 +507,91 @@ read -r divider_delay c2c_delay div_half sharpness < <(awk '
     printf "%.6e %.6e %.5f %.4f\n", fb - edge, fb - divided, half, sharp
   }' divider.data) || { echo "model: the fb edge could not be traced back to the tank, see $work/divider.data" >&2; exit 1; }
 echo "model: code $divider_code, divider delay $divider_delay s, converter $c2c_delay s" >&2
-stage_done divider "$stage_start"
+stage_done divider "$block_start"
 
 # Detector and pump near lock
-# fb comes through the real converter from a drive with the divider's measured levels and edge. The
-# sweep settles 20 ns at no shift and then dwells 16 ns at each of its points.
-stage_start=$SECONDS
+# fb comes through the real converter from a drive with the divider's measured levels and edge. Each
+# of three parts of the sweep settles 20 ns at no shift and then dwells 16 ns at each of its six
+# points, and a fourth part finds the blind time. The parts run side by side.
 div_centre=$(awk -v h="$div32_high" -v l="$div32_low" 'BEGIN { printf "%.5f", (h + l) / 2 }')
-{ echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$vpreset settle=20n dwell=16n"
-  echo ".csparam supply=$vdd"
-  echo ".csparam settle=20e-9"
-  echo ".csparam dwell=16e-9"
-  echo ".csparam c2c_delay=$c2c_delay"
-} > detector_params.spice
-simulate model_detector.sp detector
-pump_gain=$(figure pump_gain_a detector.log)
-pump_offset=$(figure pump_offset_s detector.log)
-pump_drift=$(figure pump_drift_c detector.log)
-pfd_overlap=$(figure pfd_overlap_s detector.log)
-pfd_blind=$(figure pfd_blind_s detector.log)
-echo "model: pump gain $pump_gain A, offset $pump_offset s, overlap $pfd_overlap s, blind $pfd_blind s" >&2
+for part in 1 0 2 3; do
+  { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$vpreset settle=20n dwell=16n"
+    echo ".param part=$part"
+    echo ".csparam supply=$vdd"
+    echo ".csparam settle=20e-9"
+    echo ".csparam dwell=16e-9"
+    echo ".csparam c2c_delay=$c2c_delay"
+    echo ".csparam part=$part"
+  } > "detector_${part}_params.spice"
+  deck_copy model_detector.sp detector_params.spice "detector_${part}_params.spice" "detector_$part.sp"
+  start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
+done
+for part in 0 1 2; do
+  wait_job "detector_$part"
+done
 
-# keep the charge curve, every point a pair of numbers
-awk '$1 == "pump_charge" && NF == 3 && $2 == $2 + 0 && $3 == $3 + 0 { print $1, $2, $3 }' detector.log > pump_charge.txt
-[ "$(wc -l < pump_charge.txt)" -eq 18 ] || { echo "model: the detector run gave $(wc -l < pump_charge.txt) of 18 charge points" >&2; exit 1; }
+# fit the charge against phase near the null, over the points of the three parts
+# Every point must have been read. The points are sorted by phase, the charge must rise with phase,
+# and a line through the points within 20 ps of the zero crossing gives the gain and the null.
+cat detector_0.log detector_1.log detector_2.log | awk '
+  function fail(message) { print "model: " message > "/dev/stderr"; failed = 1 }
+  $1 == "detector_point" && NF == 5 {
+    for (i = 2; i <= 5; i++) if ($i != $i + 0) bad = 1
+    n++; phase[n] = $2; charge[n] = $3; drift[n] = $4; overlap[n] = $5
+  }
+  END {
+    if (bad) { print "model: a detector point holds a field that is not a number" > "/dev/stderr"; exit 1 }
+    if (n != 18) { print "model: the detector runs gave " n " of 18 points" > "/dev/stderr"; exit 1 }
+    for (i = 2; i <= n; i++) for (j = i; j > 1 && phase[j - 1] > phase[j]; j--) {
+      t = phase[j]; phase[j] = phase[j - 1]; phase[j - 1] = t
+      t = charge[j]; charge[j] = charge[j - 1]; charge[j - 1] = t
+      t = drift[j]; drift[j] = drift[j - 1]; drift[j - 1] = t
+      t = overlap[j]; overlap[j] = overlap[j - 1]; overlap[j - 1] = t
+    }
+
+    # rise with phase, and the pair that brackets zero charge
+    pair = 0
+    for (k = 1; k < n; k++) {
+      if (charge[k + 1] <= charge[k]) fail(sprintf("the net charge does not rise with a later fb at %.2f ps", phase[k + 1] * 1e12))
+      if (charge[k] < 0 && charge[k + 1] >= 0) pair = k
+    }
+    if (!pair) { fail("no pair of detector points brackets zero net charge"); exit 1 }
+    estimate = phase[pair] - charge[pair] * (phase[pair + 1] - phase[pair]) / (charge[pair + 1] - charge[pair])
+    near_overlap = overlap[pair]
+    if ((charge[pair + 1] < 0 ? -charge[pair + 1] : charge[pair + 1]) < (charge[pair] < 0 ? -charge[pair] : charge[pair])) near_overlap = overlap[pair + 1]
+
+    # line through the points near the null
+    used = 0; sum_phase = 0; sum_charge = 0
+    for (k = 1; k <= n; k++) {
+      d = phase[k] - estimate
+      near[k] = (d <= 20e-12 && d >= -20e-12)
+      if (near[k]) { used++; sum_phase += phase[k]; sum_charge += charge[k] }
+    }
+    if (used < 3) { fail("fewer than three detector points lie near the null"); exit 1 }
+    mean_phase = sum_phase / used; mean_charge = sum_charge / used
+    spread = 0; covariance = 0
+    for (k = 1; k <= n; k++) if (near[k]) {
+      spread += (phase[k] - mean_phase) ^ 2; covariance += (phase[k] - mean_phase) * (charge[k] - mean_charge) }
+    slope = (spread > 0) ? covariance / spread : 0
+    if (!(slope > 0)) { fail("the net charge does not rise with a later fb near the null"); exit 1 }
+    null = mean_phase - mean_charge / slope
+    residual = 0; worst_drift = 0
+    for (k = 1; k <= n; k++) {
+      r = charge[k] - mean_charge - slope * (phase[k] - mean_phase); if (r < 0) r = -r
+      if (near[k] && r > residual) residual = r
+      d = drift[k] < 0 ? -drift[k] : drift[k]; if (d > worst_drift) worst_drift = d
+    }
+    if (failed) exit 1
+    printf "model: %d detector points near the null, slope %.3f uA, null %.3f ps, largest residual %.3f fC\n", used, slope * 1e6, null * 1e12, residual * 1e15 > "/dev/stderr"
+    printf "model: largest drift %.3f fC a cycle from the first half of a window to the second\n", worst_drift * 1e15 > "/dev/stderr"
+    for (k = 1; k <= n; k++) printf "pump_charge %.6e %.6e\n", phase[k], charge[k]
+    printf "pump_gain_a = %.6e\npump_offset_s = %.6e\npump_drift_c = %.6e\npfd_overlap_s = %.6e\n", slope, null, worst_drift, near_overlap
+  }' > detector_figures.txt || { echo "model: the detector points do not give a charge curve, see $work/detector_[012].log" >&2; exit 1; }
+pump_gain=$(figure pump_gain_a detector_figures.txt)
+pump_offset=$(figure pump_offset_s detector_figures.txt)
+pump_drift=$(figure pump_drift_c detector_figures.txt)
+pfd_overlap=$(figure pfd_overlap_s detector_figures.txt)
+grep '^pump_charge ' detector_figures.txt > pump_charge.txt
 
 # hold the points to a settled pump: 2 fC a cycle from the first half of each window to the second
 # The per-cycle charge alternates by about 0.4 fC near the null with the time steps, which the halves of
@@ -554,64 +600,59 @@ if awk -v d="$pump_drift" 'BEGIN { exit !(d > 2e-15 || d < -2e-15) }'; then
   echo "model: the net charge of a point still moved by $pump_drift C a cycle at the end of its dwell" >&2
   exit 1
 fi
-stage_done detector "$stage_start"
+
+# hand the predicted settled phase to the loop run at once
+# loop.sh places its ten-cycle runs at this phase while its settling run goes, so the file is written
+# whole under another name and then renamed.
+if [ "$mode" = loop ]; then
+  awk -v offset="$pump_offset" 'BEGIN { printf "pump_offset_ps = %.4f\n", offset * 1e12 }' > "$run/predicted_offset.txt.part"
+  mv "$run/predicted_offset.txt.part" "$run/predicted_offset.txt"
+  echo "model: wrote $run/predicted_offset.txt" >&2
+fi
+
+# blind time
+wait_job detector_3
+pfd_blind=$(figure pfd_blind_s detector_3.log)
+echo "model: pump gain $pump_gain A, offset $pump_offset s, overlap $pfd_overlap s, blind $pfd_blind s" >&2
+stage_done detector "$block_start"
+
+# Window thresholds
+wait_job window
+window_high=$(figure window_high_v window.log)
+window_high_release=$(figure window_high_release_v window.log)
+window_low=$(figure window_low_v window.log)
+window_low_release=$(figure window_low_release_v window.log)
+window_hysteresis=$(awk -v hs="$window_high" -v hc="$window_high_release" -v ls="$window_low" -v lc="$window_low_release" \
+  'BEGIN { printf "%.6g", ((hs - hc) + (lc - ls)) / 2 }')
+echo "model: window $window_low to $window_high V, hysteresis $window_hysteresis V" >&2
+
+# Pump currents
+# The pump's settling near lock is held by the detector points' drift check above. The duty points are
+# not run, because the model does not use them and the pump_duty bench measures them at every corner.
+wait_job pump_currents
+grep '^pump_current ' pump_currents.log > pump_current.txt || true
+[ "$(wc -l < pump_current.txt)" -eq 18 ] || { echo "model: the pump run gave $(wc -l < pump_current.txt) of 18 current points" >&2; exit 1; }
+awk -v v="$vpreset" '
+  { d = $2 - v; if (d < 0) d = -d; if (best == "" || d < best) { best = d; up = $3; down = $4 } }
+  END { if (!(up > 30e-6 && down > 30e-6)) { print "model: the pump gives " up " A up and " down " A down with static inputs near " v " V" > "/dev/stderr"; exit 1 } }' pump_current.txt
 
 # Collect the oscillator rows
+# The rows at -40 and 125 C are all that the model takes, a straight line in temperature between them.
+# At 27 C that line missed the direct rows by 6.1, 4.2 and 8.1 MHz at typical, slow and fast.
 if [ "$mode" = model ]; then
-  for temp in "${temperatures[@]}"; do
-    wait "${oscillator_pids[$temp]}" || { echo "model: the oscillator run at $temp C failed" >&2; exit 1; }
-    unset "oscillator_pids[$temp]"
-  done
+  wait_job vco_-40
+  wait_job vco_125
   : > vco_rows.txt
-  for temp in -40 27 125; do grep '^vco ' "vco_${temp}.txt" >> vco_rows.txt; done
-  derive_error=$(awk '$1 == "derive_error" && $3 > worst { worst = $3 } END { printf "%.3f", worst }' vco_-40.txt vco_27.txt vco_125.txt)
+  for temp in -40 125; do grep '^vco ' "vco_${temp}.txt" >> vco_rows.txt; done
+  derive_error=$(awk '$1 == "derive_error" && $3 > worst { worst = $3 } END { printf "%.3f", worst }' vco_-40.txt vco_125.txt)
   echo "model: worst derivation error $derive_error MHz" >&2
   if awk -v e="$derive_error" 'BEGIN { exit !(e > 15) }'; then
     echo "model: the derived codes miss the direct runs by $derive_error MHz, more than 15" >&2
     exit 1
   fi
-  stage_done oscillator "$oscillator_start"
 fi
-
-# Pump currents and charge against duty
-# Once the oscillator runs are done, the currents, the up duty points and the down duty points run
-# side by side. The loop run started its currents after the window run and takes no duty points.
-if [ "$mode" = model ]; then
-  pump_start=$SECONDS
-  write_pump_run pump_currents 1 0 0
-  simulate pump_currents.sp pump_currents &
-  pump_currents_pid=$!
-  write_pump_run pump_duty_up 0 0 3
-  simulate pump_duty_up.sp pump_duty_up &
-  pump_duty_pid=$!
-  write_pump_run pump_duty_down 0 3 3
-  simulate pump_duty_down.sp pump_duty_down
-  wait "$pump_duty_pid" || { echo "model: the pump up duty run failed" >&2; exit 1; }
-  pump_duty_pid=
-fi
-wait "$pump_currents_pid" || { echo "model: the window or pump current run failed" >&2; exit 1; }
-pump_currents_pid=
-if [ "$mode" = loop ]; then
-  read_window
-fi
-grep '^pump_current ' pump_currents.log > pump_current.txt || true
-if [ "$mode" = model ]; then
-  cat pump_duty_up.log pump_duty_down.log | grep '^pump_duty ' > pump_duty.txt || true
-else
-  : > pump_duty.txt
-fi
-[ "$(wc -l < pump_current.txt)" -eq 18 ] || { echo "model: the pump run gave $(wc -l < pump_current.txt) of 18 current points" >&2; exit 1; }
-duty_points=$([ "$mode" = model ] && echo 6 || echo 0)
-[ "$(wc -l < pump_duty.txt)" -eq "$duty_points" ] || { echo "model: the pump run gave $(wc -l < pump_duty.txt) of $duty_points duty points" >&2; exit 1; }
-awk -v v="$vpreset" '
-  { d = $2 - v; if (d < 0) d = -d; if (best == "" || d < best) { best = d; up = $3; down = $4 } }
-  END { if (!(up > 30e-6 && down > 30e-6)) { print "model: the pump gives " up " A up and " down " A down with static inputs near " v " V" > "/dev/stderr"; exit 1 } }' pump_current.txt
-duty_drift=$(awk '{ d = $5; if (d < 0) d = -d; if (d > worst) worst = d } END { printf "%.4g", worst + 0 }' pump_duty.txt)
-
-# hold the duty points to a settled pump: 2 fC or 2% a cycle over the last 40 ns
-awk '{ q = $4 < 0 ? -$4 : $4; d = $5 < 0 ? -$5 : $5; if (d > 2e-15 && d > 0.02 * q) { print "model: the " $2 " charge at duty " $3 " still moved by " $5 " C a cycle" > "/dev/stderr"; bad = 1 } }
-  END { exit bad }' pump_duty.txt
-stage_done pump "$pump_start"
+[ "${#job_name[@]}" -eq 0 ] || { echo "model: ${#job_name[@]} block runs still going" >&2; exit 1; }
+stage_done blocks "$block_start"
 
 # Wait for the loop run
 if [ "$mode" = loop ]; then
@@ -648,7 +689,6 @@ fi
   echo "tune_load_f $tune_load"
   cat vco_rows.txt
   awk '{ print "pump_current", $2, $3, $4 }' pump_current.txt
-  awk '{ print "pump_duty", $2, $3, $4 }' pump_duty.txt
   cat pump_charge.txt
   echo "pump_gain_a $pump_gain"
   echo "pump_offset_s $pump_offset"
@@ -667,13 +707,13 @@ echo "model: wrote $params" >&2
 # Block figures
 awk -v r1="$filter_r1" -v c1="$filter_c1" -v c2="$filter_c2" -v r3="$filter_r3" -v c3="$filter_c3" -v load="$tune_load" \
   -v sense_r="$sense_r" -v sense_c="$sense_c" \
-  -v gain="$pump_gain" -v offset="$pump_offset" -v drift="$pump_drift" -v duty_drift="$duty_drift" \
+  -v gain="$pump_gain" -v offset="$pump_offset" -v drift="$pump_drift" \
   -v overlap="$pfd_overlap" -v blind="$pfd_blind" -v divider="$divider_delay" -v c2c="$c2c_delay" \
   -v preset="$vpreset" -v low="$window_low" -v high="$window_high" -v hysteresis="$window_hysteresis" 'BEGIN {
   printf "filter_r1_kohm = %.4f\nfilter_c1_pf = %.4f\nfilter_c2_pf = %.4f\nfilter_r3_kohm = %.4f\nfilter_c3_pf = %.4f\n", r1 / 1e3, c1 * 1e12, c2 * 1e12, r3 / 1e3, c3 * 1e12
   printf "pump_sense_r_kohm = %.4f\npump_sense_c_pf = %.4f\n", sense_r / 1e3, sense_c * 1e12
   printf "tune_load_pf = %.4f\n", load * 1e12
-  printf "pump_gain_ua = %.2f\npump_offset_ps = %.2f\npump_drift_fc = %.3f\npump_duty_drift_fc = %.3f\n", gain * 1e6, offset * 1e12, drift * 1e15, duty_drift * 1e15
+  printf "pump_gain_ua = %.2f\npump_offset_ps = %.2f\npump_drift_fc = %.3f\n", gain * 1e6, offset * 1e12, drift * 1e15
   printf "pfd_overlap_ps = %.1f\npfd_blind_ps = %.1f\ndivider_delay_ps = %.1f\nc2c_delay_ps = %.1f\n", overlap * 1e12, blind * 1e12, divider * 1e12, c2c * 1e12
   printf "vpreset_v = %.4f\nwindow_low_v = %.4f\nwindow_high_v = %.4f\nwindow_hysteresis_mv = %.2f\n", preset, low, high, hysteresis * 1e3
 }'

@@ -1,6 +1,6 @@
-pll16g pump currents and charge against duty for the loop model
+pll16g pump currents for the loop model
 
-* run setup from benches/model.sh: the held output level and the detector's overlap
+* run setup from benches/model.sh: the preset level
 .include header.spice
 .include cells.spice
 .include pump_params.spice
@@ -53,88 +53,43 @@ vout held 0 {out_level}
 .control
 set num_threads=1
 
-* Static currents against vtune
-* Idn is read as Iup less the net current with both sources on, as the pump bench does.
+* Static currents against vtune, up alone and then both on
+* Idn is read as Iup less the net current with both sources on, as the pump bench does. Each set is one
+* DC sweep of the held output, which starts every point from the one before, in place of 18 operating
+* points that each reload the circuit.
 alterparam up_low = $&supply
 alterparam up_high = $&supply
 reset
-let vt = 0.3
-if current_runs = 0
-  let vt = 2.1
-end
-while vt < 2.05
-  alterparam out_level = $&vt
-  alterparam down_low = 0
-  alterparam down_high = 0
-  reset
-  op
-  let current = i(vout)
-  set up_text = "$&current"
-  destroy all
-  alterparam down_low = $&supply
-  alterparam down_high = $&supply
-  reset
-  op
-  let current = i(vout)
-  set both_text = "$&current"
-  destroy all
-  setplot const
-  let iup = $up_text
-  let idn = $up_text - $both_text
-  echo "pump_current $&vt $&iup $&idn"
-  let vt = vt + 0.1
-end
+dc vout 0.3 2.0 0.1
+let up_current = i(vout)
+let up_levels = v(held)
+set up_run = $curplot
+alterparam down_low = $&supply
+alterparam down_high = $&supply
+reset
+dc vout 0.3 2.0 0.1
+let both_current = i(vout)
+let both_levels = v(held)
+set both_run = $curplot
 
-* Net charge per cycle against duty
-* Cases 0 to 2 are up and 3 to 5 down, and the bench gives each run its first case and count.
-* Up at duty d is high for d times 2 ns plus the overlap, and down for the overlap at its end, as the
-* detector drives them; down at duty d is the mirror. Each run is read over its last five cycles and
-* over five cycles 40 ns earlier, which shows whether the switch drive has settled.
-compose duties values 0.1 0.5 0.9
-let settle_stop = pump_stop
-let case = first_case
-while case < first_case + case_count
-  setplot const
-  let duty = duties[case % 3]
-  let long_width = duty*2n + overlap
-  let short_delay = duty*2n
-  alterparam up_delay = 0
-  alterparam down_delay = 0
-  if case < 3
-    alterparam up_low = 0
-    alterparam up_high = $&supply
-    alterparam up_width = $&long_width
-    alterparam down_low = 0
-    alterparam down_high = $&supply
-    alterparam down_delay = $&short_delay
-    alterparam down_width = $&overlap
-    set direction = up
-  else
-    alterparam down_low = 0
-    alterparam down_high = $&supply
-    alterparam down_delay = 0
-    alterparam down_width = $&long_width
-    alterparam up_low = 0
-    alterparam up_high = $&supply
-    alterparam up_delay = $&short_delay
-    alterparam up_width = $&overlap
-    set direction = down
+* Points, printed only when both sweeps hold all 18 at the same levels
+setplot const
+let up_current = {$up_run}.up_current
+let up_levels = {$up_run}.up_levels
+let both_current = {$both_run}.both_current
+let both_levels = {$both_run}.both_levels
+let count = length(up_current)
+if count = 18 & length(both_current) = 18 & vecmax(abs(up_levels - both_levels)) < 1e-9
+  let k = 0
+  while k < count
+    let vt = up_levels[k]
+    let iup = up_current[k]
+    let idn = up_current[k] - both_current[k]
+    echo "pump_current $&vt $&iup $&idn"
+    let k = k + 1
   end
-  alterparam out_level = $&hold_level
-  reset
-  tran 5p $&settle_stop 0 20p
-  let late_start = settle_stop - 10n
-  let early_start = settle_stop - 50n
-  let early_stop = settle_stop - 40n
-  let late = 0
-  let early = 0
-  meas tran late integ i(vout) from=$&late_start to=$&settle_stop
-  meas tran early integ i(vout) from=$&early_start to=$&early_stop
-  let charge = late/5
-  let drift = (late - early)/5
-  echo "pump_duty $direction $&duty $&charge $&drift"
-  destroy all
-  let case = case + 1
+else
+  echo "pump: the sweeps gave $&count points, not 18 at matching levels"
 end
 .endc
 .end

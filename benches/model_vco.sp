@@ -72,24 +72,32 @@ while index < total
   let index = index + 1
 end
 
+* Supply of the bank bits
+op
+let level = v(vdd)
+set supply_text = "$&level"
+destroy all
+setplot const
+let supply = $supply_text
+
 * Ladder foot against code
 * The bank's bias resistors hang from the varactor ladder's foot, so each code moves every varactor's
-* bias. The derivation takes the foot's operating point at each code.
+* bias. The derivation takes the foot's operating point at each code. The bits and vtune are set on
+* their sources with alter, because alterparam needs a reset, which reloads the kit for each point.
+alter @vtune_source[dc] = 1.15
 let code = 0
 while code < 32
   setplot const
-  alterparam tune = 1.15
-  let level = floor(code/1)%2
-  alterparam bit0 = $&level
-  let level = floor(code/2)%2
-  alterparam bit1 = $&level
-  let level = floor(code/4)%2
-  alterparam bit2 = $&level
-  let level = floor(code/8)%2
-  alterparam bit3 = $&level
-  let level = floor(code/16)%2
-  alterparam bit4 = $&level
-  reset
+  let level = supply*(floor(code/1)%2)
+  alter @vbit0[dc] = $&level
+  let level = supply*(floor(code/2)%2)
+  alter @vbit1[dc] = $&level
+  let level = supply*(floor(code/4)%2)
+  alter @vbit2[dc] = $&level
+  let level = supply*(floor(code/8)%2)
+  alter @vbit3[dc] = $&level
+  let level = supply*(floor(code/16)%2)
+  alter @vbit4[dc] = $&level
   op
   let foot = v(xcore.ladder_foot)
   echo "vco_foot $&code $&foot"
@@ -97,34 +105,33 @@ while code < 32
   let code = code + 1
 end
 
-* Time eight periods after the start-up
-* The varactor gates settle within the first 0.3 ns. Periods 4 to 12 read within 2.5 MHz of periods
-* 14 to 30, at the fast corner and -40 C.
+* Time four periods after the start-up
+* The varactor gates settle within the first 0.3 ns. Periods 4 to 8, read by 0.56 ns, gave every point
+* at typical and 27 C within 2.8 MHz of periods 4 to 12.
 let point = 0
 while point < total
   setplot const
   let code = codes[point]
   let tune = tunes[point]
-  alterparam tune = $&tune
-  let level = floor(code/1)%2
-  alterparam bit0 = $&level
-  let level = floor(code/2)%2
-  alterparam bit1 = $&level
-  let level = floor(code/4)%2
-  alterparam bit2 = $&level
-  let level = floor(code/8)%2
-  alterparam bit3 = $&level
-  let level = floor(code/16)%2
-  alterparam bit4 = $&level
-  reset
-  tran 1.25p 0.95n 0 1.25p
+  alter @vtune_source[dc] = $&tune
+  let level = supply*(floor(code/1)%2)
+  alter @vbit0[dc] = $&level
+  let level = supply*(floor(code/2)%2)
+  alter @vbit1[dc] = $&level
+  let level = supply*(floor(code/4)%2)
+  alter @vbit2[dc] = $&level
+  let level = supply*(floor(code/8)%2)
+  alter @vbit3[dc] = $&level
+  let level = supply*(floor(code/16)%2)
+  alter @vbit4[dc] = $&level
+  tran 1.25p 0.56n 0 1.25p
   let differential = v(tank_p) - v(tank_n)
   let first_rise = -1
   let last_rise = -1
   meas tran first_rise when differential=0 rise=4
-  meas tran last_rise when differential=0 rise=12
+  meas tran last_rise when differential=0 rise=8
   if first_rise > 0 & last_rise > first_rise
-    let frequency = 8/(last_rise - first_rise)
+    let frequency = 4/(last_rise - first_rise)
     echo "vco_point $&code $&tune $&frequency"
   else
     echo "vco_failed $&code $&tune"

@@ -48,15 +48,15 @@ vtune_hold tune_hold 0 1.15
 set num_threads=1
 
 * Preset voltage and the load on vtune
-* The load is the pin current at 1 MHz over the pin voltage, read beyond the filter.
-op
-let preset = v(vpreset)
-echo "vpreset_v = $&preset"
-ac lin 1 1meg 1meg
-let load = imag(i(vtune_sense)/v(tune_pin))/(2*pi*1e6)
-echo "tune_load_f = $&load"
-destroy all
+* The load is the pin current at 1 MHz over the pin voltage, read beyond the filter. The triangle run
+* leaves them to the first run, which the bench starts alone.
 if triangle = 0
+  op
+  let preset = v(vpreset)
+  echo "vpreset_v = $&preset"
+  ac lin 1 1meg 1meg
+  let load = imag(i(vtune_sense)/v(tune_pin))/(2*pi*1e6)
+  echo "tune_load_f = $&load"
   quit
 end
 

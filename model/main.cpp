@@ -8,8 +8,10 @@
 #include <cstdio>
 #include <ctime>
 #include <fstream>
+#include <future>
 #include <iostream>
 #include <map>
+#include <time.h>
 
 using namespace pllmodel;
 
@@ -46,19 +48,27 @@ public:
 
 void progress(const char* format, ...) __attribute__((format(printf, 1, 2)));
 
+// Write each line in one call, so that lines from the ramp threads do not mix
 void progress(const char* format, ...)
 {
+    char line[400];
     va_list arguments;
     va_start(arguments, format);
-    std::fputs("pllmodel: ", stderr);
-    std::vfprintf(stderr, format, arguments);
-    std::fputc('\n', stderr);
+    std::vsnprintf(line, sizeof line, format, arguments);
     va_end(arguments);
+    std::fprintf(stderr, "pllmodel: %s\n", line);
 }
 
 void figure(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
 
-double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
+// Processor time of the calling thread, since the ramps run in threads of their own
+double cpu_seconds()
+{
+    timespec now{};
+    if (clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now) != 0)
+        throw ModelError("cannot read the thread's processor time");
+    return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
+}
 
 double parse_number(const std::string& option, const std::string& word)
 {
@@ -246,7 +256,8 @@ RampResult temperature_ramp(const Parameters& p, double from, double to)
         model.run_clk125(1);
     }
     model.run_for(5e-6);
-    progress("ramp from %.0f C: locked in band %u at vtune %.3f V", from, model.bank(), model.vtune());
+    const char* name = to > from ? "ramp up" : "ramp down";
+    progress("%s from %.0f C: locked in band %u at vtune %.3f V", name, from, model.bank(), model.vtune());
 
     // Ramp in steps of 1 ms
     model.reset_watch();
@@ -254,7 +265,7 @@ RampResult temperature_ramp(const Parameters& p, double from, double to)
     double cpu_start = cpu_seconds();
     for (int ms = 1; ms <= 10; ++ms) {
         model.run_for(1e-3);
-        progress("  %2d ms: %.1f C, band %u, vtune %.3f V, lock %d, lol flags %ld", ms, model.temperature_c(),
+        progress("%s %2d ms: %.1f C, band %u, vtune %.3f V, lock %d, lol flags %ld", name, ms, model.temperature_c(),
                  model.bank(), model.vtune(), model.lock(), model.watch().lol_rises);
     }
     double cpu = cpu_seconds() - cpu_start;
@@ -268,6 +279,11 @@ int command_rows(const Parameters& p)
     double span = p.vtune_max_v - p.vtune_min_v;
     auto percent = [&](double v) { return 100 * (v - p.vtune_min_v) / span; };
 
+    // Ramps both ways in two threads beside the rest
+    // Each LoopModel has its own Verilator context and no state is shared, so the runs are independent.
+    auto rising_run = std::async(std::launch::async, temperature_ramp, std::cref(p), -40.0, 125.0);
+    auto falling_run = std::async(std::launch::async, temperature_ramp, std::cref(p), 125.0, -40.0);
+
     // Linear loop over the bands
     progress("corner %s: closed-loop response of every band at 16.0 GHz", p.corner.c_str());
     BandwidthRows bandwidth = bandwidth_rows(p, oscillator);
@@ -280,9 +296,9 @@ int command_rows(const Parameters& p)
     for (double temperature : {-40.0, 125.0})
         lock = std::max(lock, lock_time(p, temperature));
 
-    // Ramps both ways
-    RampResult rising = temperature_ramp(p, -40.0, 125.0);
-    RampResult falling = temperature_ramp(p, 125.0, -40.0);
+    // Wait for the ramps
+    RampResult rising = rising_run.get();
+    RampResult falling = falling_run.get();
     progress("benchmark: 10 ms of loop took %.2f s of CPU, the 1.5 us step run %.3f s", rising.cpu, cpu_step);
 
     figure("bandwidth_min_mhz", bandwidth.minimum_hz / 1e6);
