@@ -442,16 +442,19 @@ divider_code=${LOOP_CODE:-$divider_code}
 echo ".csparam supply=$vdd" > pump_params.spice
 
 # Block runs
-# The divider goes first, because the detector runs wait for its edge, and the window triangle and the
-# oscillator runs take the other places. The detector's parts follow the divider as places free up.
+# The divider goes first, because the detector runs wait for its edge. The window triangle and one
+# oscillator run take the other places, and the pump currents and the second oscillator run follow the
+# triangle. The detector's parts take the places that free up after the divider.
 block_start=$SECONDS
 start_job divider simulate model_divider.sp divider
 start_job window simulate model_window.sp window
 if [ "$mode" = model ]; then
   start_job vco_-40 run_oscillator -40
-  start_job vco_125 run_oscillator 125
 fi
 start_job pump_currents simulate model_pump.sp pump_currents
+if [ "$mode" = model ]; then
+  start_job vco_125 run_oscillator 125
+fi
 
 # Divider edge
 wait_job divider

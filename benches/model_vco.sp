@@ -47,6 +47,8 @@ cout_n out_n 0 100f
 .ic v(tank_p)={vcca+0.04} v(tank_n)={vcca-0.04}
 
 .options method=trap rshunt=1e10
+* KLU took 161 s in place of 179 at typical and 27 C, every point within 0.1 MHz and every foot level the same.
+.options klu
 
 .control
 set num_threads=1
