@@ -87,6 +87,8 @@ pllmodel PARAMS step --code C --vtune V --lag-ps P --stop-ns T --out FILE
 pllmodel PARAMS parameters
 ```
 
+rows runs the two ramps in threads of their own beside the other figures, each ramp with its own model and Verilator context, so that the command takes about as long as one ramp.
+
 PARAMS is a parameter file or `--nominal`, which takes the plan's values at 27 C: the filter of the plan with a 20 fF load, a 300 µA pump with 200 ps overlap and 400 ps blind time, 150 ps of divider delay, and a 0.5 nH tank whose 32 bands step by 80 MHz and tune by 160 MHz/V at 16.0 GHz, with -50 ppm/°C. `parameters` prints the parameter file. Figures go to stdout as `name = number` and progress to stderr. Any error gives a message and a non-zero exit, and no figures.
 
 | Command | Figure | Definition |

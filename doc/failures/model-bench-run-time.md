@@ -1,0 +1,41 @@
+# Model bench run time
+
+## What was seen
+
+In the fresh-clone sign-off run the model bench took 2259 to 2443 s a corner and 2386 to 2557 s of processor time. The fault that quarters C1 reruns it at all three corners near the end of the sign-off, so its wall time counts twice. The time went as follows at typical, with about seven simulations at once on the machine.
+
+| Run | Processor time, s |
+|---|---|
+| oscillator at one temperature, 28 points of 0.95 ns and 32 operating points, three temperatures | 333 each |
+| detector sweep, 18 points in one 308 ns run, and the blind time | 346 |
+| pump duty, up and down, points that the model does not use | 132 each |
+| divider chain, 7.5 ns | 106 |
+| window triangle | 84 |
+| pump currents, 36 operating points | 82 |
+| pllmodel rows, two 10 ms ramps one after the other | 72 to 175 |
+
+The divider run waited for the oscillator rows at the corner's temperature to choose its band, so the detector sweep started only after about 20 minutes.
+
+## Cause
+
+Every operating point and transient of the oscillator and pump decks was set with alterparam, which needs a reset, and a reset reloads the kit and the netlist. At typical the 32 ladder-foot points alone took 35 s, and the 36 pump operating points 57 s. The oscillator points read 8 periods after a start-up that takes most of the run. The detector sweep ran its 18 points one after another in one run, and the blind-time runs took the 5 ps print step as their step limit, because ngspice caps the step at the print step when no limit is given.
+
+## Fix
+
+| Change | Effect at typical |
+|---|---|
+| oscillator at -40 and 125 C only, the model taking a straight line in temperature between them | one run of three saved; the line missed the rows at 27 C by 6.1 MHz at most |
+| oscillator bits and vtune set on their sources with alter, no reset | 32 operating points in about 5 s in place of 35 |
+| oscillator points read over 4 periods, run stopped at 0.56 ns | every point within 2.8 MHz at 27 C, 5.0 MHz at slow and 125 C |
+| KLU for the oscillator and divider decks | 161 s in place of 179 and 75 s in place of 100, same figures |
+| pump currents as two DC sweeps | 6 s in place of 57, the same currents to 1 nA |
+| pump duty runs dropped | 264 s saved; the detector points' drift check holds the pump's settling near lock |
+| divider at the loop's starting band for the corner | starts at once; the fb delay moved by 0.98 ps at most from code 4 to 16 |
+| detector sweep in three parts of six points, blind time as a fourth run | 70 to 79 s each, side by side |
+| blind-time runs with the sweep's 20 ps step limit | 65 s in place of 144, the same blind time |
+| at most three runs at a time, the divider first | the detector parts start after about 90 s |
+| pllmodel rows with the two ramps in threads | 47 s in place of 84 |
+
+With these changes the bench took 377 s and 999 s of processor time at typical in its first run, and 385 s and 1003 s at fast, each run alone on a machine that other simulations kept at a load of 5 to 9.
+
+The figures moved little. The split sweep gives each point the same neighbours as before except the first of each part, and the points lie within 0.3 fC of the single run except one at fast, 0.9 fC off at 47 ps, outside the fit. At fast the pump gain still fell from 496.2 to 485.4 uA, because the fit near the null spans only 30 ps, and the bandwidths fell by 2 to 3%.
