@@ -36,6 +36,12 @@ Every operating point and transient of the oscillator and pump decks was set wit
 | at most three runs at a time, the divider first | the detector parts start after about 90 s |
 | pllmodel rows with the two ramps in threads | 47 s in place of 84 |
 
-With these changes the bench took 377 s and 999 s of processor time at typical in its first run, and 385 s and 1003 s at fast, each run alone on a machine that other simulations kept at a load of 5 to 9.
+With these changes the bench gave the following, each corner run alone with `signoff sim`, while other simulations kept the machine at a load of 5 to 8. The fresh-clone run shared the machine with up to 23 simulations.
 
-The figures moved little. The split sweep gives each point the same neighbours as before except the first of each part, and the points lie within 0.3 fC of the single run except one at fast, 0.9 fC off at 47 ps, outside the fit. At fast the pump gain still fell from 496.2 to 485.4 uA, because the fit near the null spans only 30 ps, and the bandwidths fell by 2 to 3%.
+| Corner | Wall time, s | Processor time, s | Fresh-clone run, wall and processor time, s |
+|---|---|---|---|
+| tt | 377 and 433 | 999 and 1001 | 2259 and 2386 |
+| fast | 385 | 1003 | 2413 and 2557 |
+| slow | 324 | 869 | 2443 and 2397 |
+
+The figures moved little. The split sweep gives each point the same neighbours as before except the first of each part, and the points near the null lie within 0.3 fC of the single run, except one at typical that lies 1.1 fC lower. The fit near the null spans only 20 to 30 ps, so the pump gain still moved by -0.2, -2.2 and -1.6% at typical, fast and slow, and the bandwidths by up to 3% with it. The short oscillator reading moved Kvco by up to 1.3%.
