@@ -91,6 +91,9 @@ vout held 0 {hold}
 set num_threads=1
 let half = supply/2
 
+* Keep only the vectors that the measures read, which took 65 s in place of 68 for a part
+save v(ref) v(fb) v(up) v(dn) i(vout)
+
 * Parts 0 to 2 each read six points of the sweep, and part 3 finds the blind time
 if part < 3
   let count = 6

@@ -53,6 +53,9 @@ cout_n out_n 0 100f
 .control
 set num_threads=1
 
+* Keep only the vectors that the measures read, which took 165 s in place of 175 at typical and 27 C
+save v(tank_p) v(tank_n) v(xcore.ladder_foot) v(vdd)
+
 * Point list
 * Code 0 over the tuning range, code 16 and code 31 at four of its voltages each, bits 0 to 3 and code
 * 15 at 1.15 V, then codes that check the derivation.
