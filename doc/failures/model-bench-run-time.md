@@ -28,6 +28,7 @@ Every operating point and transient of the oscillator and pump decks was set wit
 | oscillator bits and vtune set on their sources with alter, no reset | 32 operating points in about 5 s in place of 35 |
 | oscillator points read over 4 periods, run stopped at 0.56 ns | every point within 2.8 MHz at 27 C, 5.0 MHz at slow and 125 C |
 | KLU for the oscillator and divider decks | 161 s in place of 179 and 75 s in place of 100, same figures |
+| only the vectors that the measures read saved in the oscillator and detector runs | 165 s in place of 175 and 65 in place of 68, same figures |
 | pump currents as two DC sweeps | 6 s in place of 57, the same currents to 1 nA |
 | pump duty runs dropped | 264 s saved; the detector points' drift check holds the pump's settling near lock |
 | divider at the loop's starting band for the corner | starts at once; the fb delay moved by 0.98 ps at most from code 4 to 16 |
@@ -40,8 +41,8 @@ With these changes the bench gave the following, each corner run alone with `sig
 
 | Corner | Wall time, s | Processor time, s | Fresh-clone run, wall and processor time, s |
 |---|---|---|---|
-| tt | 377 and 433 | 999 and 1001 | 2259 and 2386 |
+| tt | 377, 433 and 403 | 999, 1001 and 976 | 2259 and 2386 |
 | fast | 385 | 1003 | 2413 and 2557 |
 | slow | 324 | 869 | 2443 and 2397 |
 
-The figures moved little. The split sweep gives each point the same neighbours as before except the first of each part, and the points near the null lie within 0.3 fC of the single run, except one at typical that lies 1.1 fC lower. The fit near the null spans only 20 to 30 ps, so the pump gain still moved by -0.2, -2.2 and -1.6% at typical, fast and slow, and the bandwidths by up to 3% with it. The short oscillator reading moved Kvco by up to 1.3%.
+At a load of 7 to 8 the three runs at a time are bound by their processor time, and the last oscillator run and the blind-time run set the end. The figures moved little. The split sweep gives each point the same neighbours as before except the first of each part, and the points near the null lie within 0.3 fC of the single run, except one at typical that lies 1.1 fC lower. The fit near the null spans only 20 to 30 ps, so the pump gain still moved by -0.2, -2.2 and -1.6% at typical, fast and slow, and the bandwidths by up to 3% with it. The short oscillator reading moved Kvco by up to 1.3%.
