@@ -443,8 +443,8 @@ echo ".csparam supply=$vdd" > pump_params.spice
 
 # Block runs
 # The divider goes first, because the detector runs wait for its edge. The window triangle and one
-# oscillator run take the other places, and the pump currents and the second oscillator run follow the
-# triangle. The detector's parts take the places that free up after the divider.
+# oscillator run take the other places, and the pump currents and the second oscillator run take the
+# first places that free up. The detector's parts follow as places free up after the divider.
 block_start=$SECONDS
 start_job divider simulate model_divider.sp divider
 start_job window simulate model_window.sp window
@@ -517,7 +517,7 @@ stage_done divider "$block_start"
 # of three parts of the sweep settles 20 ns at no shift and then dwells 16 ns at each of its six
 # points, and a fourth part finds the blind time. The parts run side by side.
 div_centre=$(awk -v h="$div32_high" -v l="$div32_low" 'BEGIN { printf "%.5f", (h + l) / 2 }')
-for part in 1 0 2 3; do
+for part in 0 1 2 3; do
   { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$vpreset settle=20n dwell=16n"
     echo ".param part=$part"
     echo ".csparam supply=$vdd"
