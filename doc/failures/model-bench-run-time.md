@@ -41,8 +41,8 @@ With these changes the bench gave the following, each corner run alone with `sig
 
 | Corner | Wall time, s | Processor time, s | Fresh-clone run, wall and processor time, s |
 |---|---|---|---|
-| tt | 377, 433 and 403 | 999, 1001 and 976 | 2259 and 2386 |
-| fast | 385 | 1003 | 2413 and 2557 |
+| tt | 339 to 433 in four runs | 848 to 1001 | 2259 and 2386 |
+| fast | 385 and 457 | 1003 and 1158 | 2413 and 2557 |
 | slow | 324 | 869 | 2443 and 2397 |
 
-At a load of 7 to 8 the three runs at a time are bound by their processor time, and the last oscillator run and the blind-time run set the end. The figures moved little. The split sweep gives each point the same neighbours as before except the first of each part, and the points near the null lie within 0.3 fC of the single run, except one at typical that lies 1.1 fC lower. The fit near the null spans only 20 to 30 ps, so the pump gain still moved by -0.2, -2.2 and -1.6% at typical, fast and slow, and the bandwidths by up to 3% with it. The short oscillator reading moved Kvco by up to 1.3%.
+The last run at typical, with every change, took 339 s and 848 s. In loop mode, with the loop run replaced by a stand-in that waited for the detector's figures, the predicted settled phase was written 157 s after the start at typical. At a load of 7 to 8 the three runs at a time are bound by their processor time, and the last oscillator run and the blind-time run set the end. The figures moved little. The split sweep gives each point the same neighbours as before except the first of each part, and the points near the null lie within 0.3 fC of the single run, except one at typical that lies 1.1 fC lower. The fit near the null spans only 20 to 30 ps, so the pump gain still moved by -0.2, -2.2 and -1.6% at typical, fast and slow, and the bandwidths by up to 3% with it. The short oscillator reading moved Kvco by up to 1.3%.
