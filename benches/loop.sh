@@ -45,9 +45,16 @@ stop_simulations() {
   done
 }
 # stop the simulations and print the bench's time on the way out
+# times runs in this shell and not in a pipe, because a subshell sees only its own children.
 finish() {
+  local pid cpu
+  for pid in $(jobs -p); do
+    kill "$pid" 2>/dev/null || true
+  done
   stop_simulations
-  echo "loop: bench took $((SECONDS - bench_start)) s" >&2
+  times > loop_times.txt
+  cpu=$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); sum += part[1] * 60 + part[2] } printf "%.0f", sum }' loop_times.txt)
+  echo "loop: bench took $((SECONDS - bench_start)) s, and its runs $cpu s of processor time" >&2
 }
 trap finish EXIT
 
@@ -136,8 +143,9 @@ simulate() {
   echo "loop: $name run took $((SECONDS - start)) s" >&2
 }
 
-# run decks side by side, at most LOOP_JOBS at once, and stop all of them at the first failure
+# run decks side by side, at most together_jobs at once, and stop all of them at the first failure
 # Each run is given as deck:name or deck:name:folder, and runs in the folder of its name by default.
+together_jobs=$jobs
 simulate_together() {
   local item deck name folder running=0 finished
   wait_one() {
@@ -149,7 +157,7 @@ simulate_together() {
     fi
   }
   for item in "$@"; do
-    if [ "$running" -ge "$jobs" ]; then
+    if [ "$running" -ge "$together_jobs" ]; then
       wait_one
       running=$((running - 1))
     fi
@@ -405,16 +413,87 @@ ref_delay=$(awk -v f="$f_start" -v d="$c2c_delay_ps" -v lag="$settle_lag_ps" \
   detector_ic xloop
 } > settle_params.spice
 
-# find the first fb edge beside the settling run, at the fitted locked vtune
-# The edge comes about 2.7 ns after the start, and a vtune 25 mV higher moved it by 0.6 ps at
-# typical. A miss of more than 10 mV is run again at the settled vtune below.
-if [ "$mode" = step ]; then
+# run the two ten-cycle runs on transistors from one start, fb 50 ps behind and 50 ps ahead of a phase
+# Both runs stop 18.5 ns after the later first reference edge, so each holds ten reference edges. The
+# start is given as vtune, fb phase in ps and the first fb edge in ns at that vtune.
+ten_cycle_runs() {
+  local vtune=$1 phase=$2 edge=$3 lagging_delay leading_delay stop
+  lagging_delay=$(reference_delay "$edge" "$(awk -v p="$phase" 'BEGIN { printf "%.3f", p + 50 }')")
+  leading_delay=$(reference_delay "$edge" "$(awk -v p="$phase" 'BEGIN { printf "%.3f", p - 50 }')")
+  stop=$(awk -v d="${leading_delay%n}" 'BEGIN { printf "%.2fn", d + 18.5 }')
+  stage_folder lagging leading
+  transistor_params "$lagging_delay" "$stop" "$vtune" > lagging/loop_params.spice
+  transistor_params "$leading_delay" "$stop" "$vtune" > leading/loop_params.spice
+  simulate_together loop.sp:lagging loop.sp:leading
+}
+
+# wait for the settled phase that the loop model predicts, and print it in ps
+# model.sh writes it once its detector stage ends and before that stage's charge curve, so a charge
+# curve without it means that the stage ended without one. The detector stage took up to 1060 s in
+# CI, and the count of polls allows over four times that.
+prediction="$run/predicted_offset.txt"
+prediction_polls=900
+predicted_phase() {
+  local poll value
+  [ -d "$run/blocks" ] || { echo "loop: no model.sh block runs beside this run, which the predicted phase comes from" >&2; exit 1; }
+  for ((poll = 0; poll < prediction_polls; poll++)); do
+    if [ -e "$run/blocks/pump_charge.txt" ] && [ ! -s "$prediction" ]; then
+      echo "loop: model.sh's detector stage ended without writing $prediction" >&2
+      exit 1
+    fi
+    if [ -s "$prediction" ]; then
+      value=$(figure pump_offset_ps < "$prediction") && awk -v x="$value" 'BEGIN { exit !(x == x + 0) }' || {
+        echo "loop: $prediction holds no number for pump_offset_ps" >&2; exit 1; }
+      echo "$value"
+      return
+    fi
+    sleep 5
+  done
+  echo "loop: no $prediction after $prediction_polls polls 5 s apart" >&2
+  exit 1
+}
+
+# ten-cycle runs beside the settling run
+# They start at the fitted locked vtune, where the fb edge is found first, and at the predicted settled
+# phase. Their start is noted for the check against the settling run.
+early_ten_cycle_runs() {
+  local edge phase
+  stage_folder align
+  align_params "$v_lock" align
+  simulate loop.sp align align
+  edge=$(fb_edge align)
+  phase=$(predicted_phase)
+  echo "loop: ten-cycle runs from $v_lock V and the predicted phase $phase ps, first fb edge at $edge ns" >&2
+  ten_cycle_runs "$v_lock" "$phase" "$edge"
+  echo "$v_lock $phase $edge" > ten_cycle_start.txt
+}
+
+# settling run, and the ten-cycle runs beside it when LOOP_JOBS allows
+# The ten-cycle runs take the slots that the settling run leaves. A failure of either job stops both.
+rm -f ten_cycle_start.txt
+if [ "$mode" = step ] || [ "$jobs" = 1 ]; then
   simulate loop_settle.sp settle
 else
-  v_align=$v_lock
-  stage_folder align
-  align_params "$v_align" align
-  simulate_together loop_settle.sp:settle:. loop.sp:align
+  simulate loop_settle.sp settle . &
+  settle_job=$!
+  ( together_jobs=$((jobs - 1)); early_ten_cycle_runs ) &
+  ten_cycle_job=$!
+  running_jobs=("$settle_job" "$ten_cycle_job")
+  while [ "${#running_jobs[@]}" -gt 0 ]; do
+    finished_job=
+    if ! wait -n -p finished_job "${running_jobs[@]}"; then
+      echo "loop: stopping the other runs after a failure" >&2
+      kill "${running_jobs[@]}" 2>/dev/null || true
+      stop_simulations
+      wait || true
+      exit 1
+    fi
+    left=()
+    for job in "${running_jobs[@]}"; do
+      [ "$job" = "$finished_job" ] || left+=("$job")
+    done
+    running_jobs=("${left[@]}")
+  done
 fi
 
 if [ "$mode" = step ]; then
@@ -454,24 +533,29 @@ echo "loop: fb lags the first reference edge by $lag_measured ps, $settle_lag_ps
   awk -v d="${ref_delay%n}" 'BEGIN { printf "ref_delay_s %.6e\n", d * 1e-9 }'
 } > step_start.txt
 
-# two runs of ten reference cycles on transistors from one start, fb 50 ps behind and 50 ps ahead
-# of its settled phase
-# Both runs stop 18.5 ns after the later first reference edge, so each holds ten reference edges.
-if awk -v a="$v_align" -v s="$v_settled" 'BEGIN { d = a - s; exit !(d * d <= 0.010 * 0.010) }'; then
-  edge=$(fb_edge align)
-  echo "loop: first fb edge at $edge ns from the run at $v_align V, $v_settled V settled" >&2
+# check the ten-cycle runs' start against the settled vtune and phase, and run them again on a miss
+# A vtune 10 mV off moves the oscillator by 1.6 MHz, which moves fb by 2 ps over the ten cycles and the
+# count by 0.003. A phase 10 ps off shifts both runs alike, and the charge curve of the detector sweep
+# at typical then changes the difference of their charges by under 2%, so the correction sign holds.
+vtune_bound=0.010
+phase_bound_ps=10
+if [ -s ten_cycle_start.txt ]; then
+  read -r v_ten phase_ten edge < ten_cycle_start.txt
+  echo "loop: ten-cycle runs started at $v_ten V and $phase_ten ps, the settling run settled at $v_settled V and $phase_settled ps" >&2
+  if awk -v a="$v_ten" -v s="$v_settled" -v b="$vtune_bound" -v p="$phase_ten" -v q="$phase_settled" -v c="$phase_bound_ps" \
+    'BEGIN { exit !((a - s) ^ 2 <= b ^ 2 && (p - q) ^ 2 <= c ^ 2) }'; then
+    echo "loop: the ten-cycle runs are kept" >&2
+  else
+    echo "loop: the ten-cycle runs missed the settled vtune by over $vtune_bound V or its phase by over $phase_bound_ps ps, running them again" >&2
+    if ! awk -v a="$v_ten" -v s="$v_settled" -v b="$vtune_bound" 'BEGIN { exit !((a - s) ^ 2 <= b ^ 2) }'; then
+      edge=$(first_fb_edge "$v_settled" align_settled)
+    fi
+    ten_cycle_runs "$v_settled" "$phase_settled" "$edge"
+  fi
 else
-  echo "loop: the settled vtune $v_settled V is over 10 mV from the fitted $v_align V, finding the fb edge again" >&2
-  edge=$(first_fb_edge "$v_settled" align_settled)
+  edge=$(first_fb_edge "$v_settled" align)
+  ten_cycle_runs "$v_settled" "$phase_settled" "$edge"
 fi
-lagging_delay=$(reference_delay "$edge" "$(awk -v p="$phase_settled" 'BEGIN { printf "%.3f", p + 50 }')")
-leading_delay=$(reference_delay "$edge" "$(awk -v p="$phase_settled" 'BEGIN { printf "%.3f", p - 50 }')")
-transistor_stop=$(awk -v d="${leading_delay%n}" 'BEGIN { printf "%.2fn", d + 18.5 }')
-stage_folder lagging
-transistor_params "$lagging_delay" "$transistor_stop" "$v_settled" > lagging/loop_params.spice
-stage_folder leading
-transistor_params "$leading_delay" "$transistor_stop" "$v_settled" > leading/loop_params.spice
-simulate_together loop.sp:lagging loop.sp:leading
 cycle_table lagging
 cycle_table leading
 "$meas" inlock lagging.data --ref "v(ref)" --fb "v(fb)" --threshold "$threshold" --start 0 \

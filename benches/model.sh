@@ -239,7 +239,7 @@ rm -f vco_*.txt vco_*.part pump_charge.txt
 # first. Its failure signals this shell, which stops the block runs rather than finish them.
 if [ "$mode" = loop ]; then
   loop_start=$SECONDS
-  rm -f "$run/fit_points.txt" "$run/step_start.txt" "$run/settle_phase.txt" loop_status.txt
+  rm -f "$run/fit_points.txt" "$run/step_start.txt" "$run/settle_phase.txt" "$run/predicted_offset.txt" loop_status.txt
   trap 'echo "model: the loop run failed, stopping the bench" >&2; exit 1' USR1
   (
     status=0
@@ -542,6 +542,12 @@ pump_drift=$(figure pump_drift_c detector.log)
 pfd_overlap=$(figure pfd_overlap_s detector.log)
 pfd_blind=$(figure pfd_blind_s detector.log)
 echo "model: pump gain $pump_gain A, offset $pump_offset s, overlap $pfd_overlap s, blind $pfd_blind s" >&2
+
+# give the loop run its predicted settled phase, which its ten-cycle runs start from
+if [ "$mode" = loop ]; then
+  awk -v x="$pump_offset" 'BEGIN { printf "pump_offset_ps = %.2f\n", x * 1e12 }' > "$run/predicted_offset.part"
+  mv "$run/predicted_offset.part" "$run/predicted_offset.txt"
+fi
 
 # keep the charge curve, every point a pair of numbers
 awk '$1 == "pump_charge" && NF == 3 && $2 == $2 + 0 && $3 == $3 + 0 { print $1, $2, $3 }' detector.log > pump_charge.txt
