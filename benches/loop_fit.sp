@@ -38,7 +38,9 @@ Cout_p out_p 0 100f
 Cout_n out_n 0 100f
 Cfb fb 0 12f
 
-.options method=trap rshunt=1e10
+* The kit leaves KLU off as unsafe for some runs. Here it gave the default solver's frequency,
+* delay and levels to every printed digit.
+.options method=trap rshunt=1e10 klu
 .tran 1.25p {fit_stop} 0 1.25p
 
 .control
