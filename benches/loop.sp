@@ -56,7 +56,9 @@ Cvt_hi vt_hi 0 3f
 Cvt_lo vt_lo 0 3f
 
 * a 10 Gohm shunt on every node lets the operating point converge; it leaks 0.25 nA at most
-.options method=trap rshunt=1e10
+* The kit leaves KLU off as unsafe for some runs. Here it gave the default solver's fb edge, count,
+* power, correction and cycle table to every printed digit.
+.options method=trap rshunt=1e10 klu
 .tran 1.25p {stop_time} 0 1.25p
 
 .control
