@@ -189,7 +189,7 @@ figure() {
 # write the parameters of an oscillator fit at one code and tuning voltage into a folder
 fit_params() {
   local code=$1 vtune=$2 folder=$3
-  { bank_params "$code" "$code"; echo ".param fit_vtune=$vtune fit_stop=7.5n"
+  { bank_params "$code" "$code"; echo ".param fit_vtune=$vtune fit_stop=5.7n"
     oscillator_ic xoscillator div32 xc2c
   } > "$folder/fit_params.spice"
 }
@@ -329,9 +329,10 @@ transistor_params() {
 
 # write the parameters of a run that finds the first fb edge, with the reference held low
 # The pump is on from the start, so nothing before that edge can move it, and the runs are deterministic.
+# The edge came at 2.52 to 2.97 ns over the corners, so the run stops at 3.5 ns.
 align_params() {
   local vtune=$1 folder=$2
-  transistor_params 100n 4n "$vtune" > "$folder/loop_params.spice"
+  transistor_params 100n 3.5n "$vtune" > "$folder/loop_params.spice"
 }
 
 # read the first fb edge in ns from such a run
@@ -427,12 +428,14 @@ ten_cycle_runs() {
   simulate_together loop.sp:lagging loop.sp:leading
 }
 
-# wait for the settled phase that the loop model predicts, and print it in ps
-# model.sh writes it once its detector stage ends and before that stage's charge curve, so a charge
-# curve without it means that the stage ended without one. The detector stage took up to 1060 s in
-# CI, and the count of polls allows over four times that.
 prediction="$run/predicted_offset.txt"
 prediction_polls=900
+
+# wait for the settled phase that the loop model predicts, and set predicted_ps to it
+# model.sh writes it once its detector stage ends and before that stage's charge curve, so a charge
+# curve without it means that the stage ended without one. The detector stage took up to 1060 s in
+# CI, and the count of polls allows over four times that. The polls run in the job's own shell and
+# not in a command substitution, so that stopping the job stops them.
 predicted_phase() {
   local poll value
   [ -d "$run/blocks" ] || { echo "loop: no model.sh block runs beside this run, which the predicted phase comes from" >&2; exit 1; }
@@ -444,7 +447,7 @@ predicted_phase() {
     if [ -s "$prediction" ]; then
       value=$(figure pump_offset_ps < "$prediction") && awk -v x="$value" 'BEGIN { exit !(x == x + 0) }' || {
         echo "loop: $prediction holds no number for pump_offset_ps" >&2; exit 1; }
-      echo "$value"
+      predicted_ps=$value
       return
     fi
     sleep 5
@@ -457,15 +460,15 @@ predicted_phase() {
 # They start at the fitted locked vtune, where the fb edge is found first, and at the predicted settled
 # phase. Their start is noted for the check against the settling run.
 early_ten_cycle_runs() {
-  local edge phase
+  local edge
   stage_folder align
   align_params "$v_lock" align
   simulate loop.sp align align
   edge=$(fb_edge align)
-  phase=$(predicted_phase)
-  echo "loop: ten-cycle runs from $v_lock V and the predicted phase $phase ps, first fb edge at $edge ns" >&2
-  ten_cycle_runs "$v_lock" "$phase" "$edge"
-  echo "$v_lock $phase $edge" > ten_cycle_start.txt
+  predicted_phase
+  echo "loop: ten-cycle runs from $v_lock V and the predicted phase $predicted_ps ps, first fb edge at $edge ns" >&2
+  ten_cycle_runs "$v_lock" "$predicted_ps" "$edge"
+  echo "$v_lock $predicted_ps $edge" > ten_cycle_start.txt
 }
 
 # settling run, and the ten-cycle runs beside it when LOOP_JOBS allows

@@ -50,9 +50,11 @@ let tank = v(xoscillator.tank_p) - v(xoscillator.tank_n)
 let divided = v(div32_p) - v(div32_n)
 let fb_centred = v(fb) - v(vdd)/2
 
-* oscillator frequency over the last 4 ns
-meas tran first_rise when tank=0 rise=40
-meas tran last_rise when tank=0 rise=104
+* oscillator frequency over 64 periods from 1.5 ns
+* The tank still slows by about 0.2 MHz a nanosecond here, so a window that ends earlier reads a
+* higher frequency. This one read 0.22 to 0.25 MHz above the 64 periods from 2.5 ns at typical.
+meas tran first_rise when tank=0 rise=24
+meas tran last_rise when tank=0 rise=88
 if (last_rise > first_rise)
   let freq_ghz = 64/(last_rise - first_rise)/1e9
   print freq_ghz
