@@ -229,8 +229,9 @@ near_middle() {
 
 # run the middle and both outer points of the starting band side by side
 # The outer points are placed for the estimate of the last fits. They are kept if the middle point
-# confirms the band and they still lie 0.2 V or more beyond its estimate. Otherwise the middle point
-# is the first step of the search below, and the outer points are run again.
+# confirms the band and they still lie 0.19 V or more beyond its estimate, so that an estimate a few mV
+# off the last one does not cost a second round. Otherwise the middle point is the first step of the
+# search below, and the outer points are run again.
 v_middle=1.15
 read -r v_low v_high < <(outer_points "$v_guess" "$v_guess")
 stage_folder fit_band1 fit_low fit_high
@@ -244,7 +245,7 @@ echo "loop: code $code gives $f_middle GHz at $v_middle V" >&2
 v_estimate=$(vtune_estimate "$f_middle")
 outer_kept=0
 if near_middle "$v_estimate" && awk -v e="$v_estimate" -v m="$v_middle" -v low="$v_low" -v high="$v_high" \
-  'BEGIN { exit !(low <= (e < m ? e : m) - 0.2 + 1e-6 && high >= (e > m ? e : m) + 0.2 - 1e-6) }'; then
+  'BEGIN { exit !(low <= (e < m ? e : m) - 0.19 && high >= (e > m ? e : m) + 0.19) }'; then
   outer_kept=1
 fi
 
