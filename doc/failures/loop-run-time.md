@@ -9,3 +9,39 @@ In the last CI run on a loaded machine one corner of the loop bench took 37 to 4
 The settling run must now cover settling times of up to 650 ns. A fixed end at 1000 ns would cost a quarter more time. An end as soon as the phase error has held for 300 ns would shorten the settling time found, because near 800 ns the phase error still creeps by about 1 ps in 50 ns. Cut at 650, 700, 750 and 800 ns, the typical run of the last CI gives 330, 360, 383 and 401 ns. The deck therefore pauses at 800 ns and every 50 ns after it, and ends at the first pause at which the phase error, sampled every 10 ns, has stayed within 8 ps of its mean over the last 100 ns for 320 ns, or at 1000 ns. ngspice reports such a pause as "Too many iterations without convergence" and an interrupted run, which the earlier attempt took for a convergence failure. The time points before a pause are the same as in a run without one, so a run that ends at 800 ns gives the same figures as before. The bench counts the pauses that the deck reports against the interruptions in the log.
 
 With two runs at a time beside the block runs, on a machine that other runs kept at a load of 8 to 10, the loop part took 1995 s at typical and 1970 s at fast, against 2343 and 2696 s in the last CI. Both corners ended the settling run at 800 ns and gave every loop figure of the last CI to its last digit. The settling run and the ten-cycle runs now make up nearly all of the time, and their 20 ps and 1.25 ps maximum steps set their time points.
+
+## Ten-cycle runs waiting for the settling run
+
+In the fresh-clone CI run the loop bench took 3144 s at typical and 3603 s of processor time. Its runs followed one another: three fit points side by side (306 s), the settling run beside the fb edge run (1942 s), and then the lagging and leading runs side by side (893 s). The ten-cycle runs waited for the settling run only for their start, the settled vtune and phase.
+
+They now start beside the settling run. Their vtune is the fitted locked vtune, where the fb edge run also goes, and their phase is the settled phase that the loop model predicts from the detector sweep, which model.sh writes as predicted_offset.txt when its detector stage ends. Once the settling run ends, the bench keeps them if their start lies within 10 mV and 10 ps of the settled vtune and phase, and otherwise runs them again at the settled values. A vtune 10 mV off moves the oscillator by 1.6 MHz, which moves fb by 2 ps over ten cycles and the count by 0.003. A phase 10 ps off shifts both runs alike, and on the typical charge curve of the detector sweep the difference of their charges, which gives the correction sign, then changes by under 2%. The recorded predictions missed the settled phase by 1.0 ps at typical, 5.4 ps at slow and 2.5 ps at fast.
+
+Three other changes were measured on single runs of the recorded typical decks, with the figures compared to the recorded ones.
+
+| Change | Processor time | Figures |
+|---|---|---|
+| KLU on a fit point | 83 s | frequency, converter delay and levels the same to every printed digit |
+| KLU on the fb edge run | 82 s | edge 2.7280 ns, the same |
+| KLU on the lagging run | 397 s, against 547 s without it | count, power, correction and cycle table the same to every printed digit |
+| KLU on the settling run | 794 s, against 819 s without it | settling time 512.009 ns against 511.991, phase error within 0.04 ps in every cycle |
+| KLU and a 30 ps step cap on the settling run | 675 s | settling time 525.8 ns and a fourth check, phase error 3.8 ps off at 4 ns, not taken |
+| Fit read over rises 24 to 88 and stopped at 5.7 ns, with KLU | 60 s | 0.22 to 0.25 MHz higher, fitted vtune 1.4 mV lower, Kvco 160.5 MHz/V the same |
+| Settling run from that fit | 825 s | settling time 511.94 ns, phase error 10.631 ps the same, no cycle more than 1.7 ps off |
+
+The fit window moved earlier, and the tank still slows by about 0.2 MHz a nanosecond there. The first round's outer fit points were then kept only if the estimate lay at or above the last one, so a first bench run with the new window ran both outer points again. They are now kept while they lie 0.19 V or more beyond the estimate.
+
+The fb edge run now stops at 3.5 ns, since the edge came at 2.52 to 2.97 ns over the corners.
+
+With these changes the loop bench took 1110 s at typical and 1156 s at fast, with 2133 and 2315 s of processor time in loop.sh's runs, on a machine that other runs kept at a load of 5 to 7. At typical the fits and the settling run (1006 s) set the time. At fast the ten-cycle runs did, because they started only when the detector stage ended, 568 s in, and took 584 s. The ten-cycle runs were kept at both corners.
+
+| Figure | Typical, before | Typical, after | Fast, before | Fast, after |
+|---|---|---|---|---|
+| settle_ns | 511.991 | 511.937 | 404.747 | 404.842 |
+| phase_error_ps | 10.631 | 10.631 | 12.220 | 12.224 |
+| vtune_v | 1.05612 | 1.05473 | 1.03562 | 1.03419 |
+| count | 32.016 | 32.016 | 32.013 | 32.013 |
+| power_mw | 51.3183 | 51.3185 | 62.3744 | 62.3763 |
+| correction_v | 0.005244 | 0.005239 | 0.007148 | 0.007150 |
+| correction_sign | +1 | +1 | +1 | +1 |
+| step_error_pct | 4.91 | 4.94 | 5.50 | 5.51 |
+| kvco_mhz_v | 160.5 | 160.5 | 171.5 | 171.5 |
