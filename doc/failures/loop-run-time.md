@@ -32,16 +32,16 @@ The fit window moved earlier, and the tank still slows by about 0.2 MHz a nanose
 
 The fb edge run now stops at 3.5 ns, since the edge came at 2.52 to 2.97 ns over the corners.
 
-With these changes the loop bench took 1110 s at typical and 1156 s at fast, with 2133 and 2315 s of processor time in loop.sh's runs, on a machine that other runs kept at a load of 5 to 7. At typical the fits and the settling run (1006 s) set the time. At fast the ten-cycle runs did, because they started only when the detector stage ended, 568 s in, and took 584 s. The ten-cycle runs were kept at both corners.
+With these changes the loop bench took 1110 s at typical, 1156 s at fast and 906 s at slow, with 2133, 2315 and 1810 s of processor time in loop.sh's runs. Other runs kept the machine at a load of 5 to 7 during the first two and near 2 at the end of the third. At typical the fits and the settling run (1006 s) set the time. At fast the ten-cycle runs did, because they started only when the detector stage ended, 568 s in, and took 584 s. The ten-cycle runs were kept at every corner. At slow they started 5.4 ps from the settled phase, which a 5 ps bound would have run again.
 
-| Figure | Typical, before | Typical, after | Fast, before | Fast, after |
-|---|---|---|---|---|
-| settle_ns | 511.991 | 511.937 | 404.747 | 404.842 |
-| phase_error_ps | 10.631 | 10.631 | 12.220 | 12.224 |
-| vtune_v | 1.05612 | 1.05473 | 1.03562 | 1.03419 |
-| count | 32.016 | 32.016 | 32.013 | 32.013 |
-| power_mw | 51.3183 | 51.3185 | 62.3744 | 62.3763 |
-| correction_v | 0.005244 | 0.005239 | 0.007148 | 0.007150 |
-| correction_sign | +1 | +1 | +1 | +1 |
-| step_error_pct | 4.91 | 4.94 | 5.50 | 5.51 |
-| kvco_mhz_v | 160.5 | 160.5 | 171.5 | 171.5 |
+| Figure | Typical, before | Typical, after | Slow, before | Slow, after | Fast, before | Fast, after |
+|---|---|---|---|---|---|---|
+| settle_ns | 511.991 | 511.937 | 532.884 | 532.938 | 404.747 | 404.842 |
+| phase_error_ps | 10.631 | 10.631 | -3.569 | -3.575 | 12.220 | 12.224 |
+| vtune_v | 1.05612 | 1.05473 | 0.79524 | 0.79422 | 1.03562 | 1.03419 |
+| count | 32.016 | 32.016 | 32.035 | 32.035 | 32.013 | 32.013 |
+| power_mw | 51.3183 | 51.3185 | 40.2307 | 40.2302 | 62.3744 | 62.3763 |
+| correction_v | 0.005244 | 0.005239 | 0.003782 | 0.003757 | 0.007148 | 0.007150 |
+| correction_sign | +1 | +1 | +1 | +1 | +1 | +1 |
+| step_error_pct | 4.91 | 4.94 | 4.95 | 4.95 | 5.50 | 5.51 |
+| kvco_mhz_v | 160.5 | 160.5 | 144.2 | 144.1 | 171.5 | 171.5 |
