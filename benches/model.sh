@@ -273,7 +273,7 @@ rm -f vco_*.txt vco_*.part pump_charge.txt detector_figures.txt "$run/predicted_
 # first. Its failure signals this shell, which stops the block runs rather than finish them.
 if [ "$mode" = loop ]; then
   loop_start=$SECONDS
-  rm -f "$run/fit_points.txt" "$run/step_start.txt" "$run/settle_phase.txt" loop_status.txt
+  rm -f "$run/fit_points.txt" "$run/step_start.txt" "$run/settle_phase.txt" "$run/predicted_offset.txt" loop_status.txt
   trap 'echo "model: the loop run failed, stopping the bench" >&2; exit 1' USR1
   (
     status=0
@@ -594,7 +594,6 @@ pump_gain=$(figure pump_gain_a detector_figures.txt)
 pump_offset=$(figure pump_offset_s detector_figures.txt)
 pump_drift=$(figure pump_drift_c detector_figures.txt)
 pfd_overlap=$(figure pfd_overlap_s detector_figures.txt)
-grep '^pump_charge ' detector_figures.txt > pump_charge.txt
 
 # hold the points to a settled pump: 2 fC a cycle from the first half of each window to the second
 # The per-cycle charge alternates by about 0.4 fC near the null with the time steps, which the halves of
@@ -612,6 +611,10 @@ if [ "$mode" = loop ]; then
   mv "$run/predicted_offset.txt.part" "$run/predicted_offset.txt"
   echo "model: wrote $run/predicted_offset.txt" >&2
 fi
+
+# keep the charge curve after the prediction
+# loop.sh takes a curve that comes without a prediction as a failed detector stage.
+grep '^pump_charge ' detector_figures.txt > pump_charge.txt
 
 # blind time
 wait_job detector_3
