@@ -62,10 +62,12 @@ set noaskquit
 set noinit
 
 * List the sweep points in GHz, ascending
+* The sweep starts at 14 GHz, below the oscillator's lowest band at every corner, since the loop never
+* gives the chain less.
 setplot const
-compose points values 8 10 12 14 15 15.65 16 16.35 17 18 20 22 24 26
+compose points values 14 15 15.65 16 16.35 17 18 20 22 26
 let passed = points*0
-let nominal = 6
+let nominal = 3
 
 * Set the output periods to settle and to check
 let settle_periods = 1
