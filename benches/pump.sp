@@ -117,11 +117,12 @@ echo "pump: converter delay $&delay_ps ps to the detector pin"
 * Sweep the phase at each tuning voltage
 * The 16 ns before first_cycle settle the pump, whose gate dividers take 5.6 ns.
 * The sweep at 1.15 V covers about -55 to +62 ps, since mismatch samples at slow put its balance point anywhere
-* from -19 to +36 ps. The other two run from about 50 ps before that balance point to 28 ps after, and in the same
-* samples their balance points lay 3 to 26 ps below it.
+* from -34 to +27 ps. The other two run from about 50 ps before that balance point to 28 ps after, and in the same
+* samples their balance points lay from 18 ps below it to 1 ps above.
 * Each cycle's net charge is read from 0.5 ns before the reference edge for one period.
-* The step is capped at 5 ps. At 20 ps the net charge near balance moved by up to 1.5 fC, about 2 ps of offset,
-* when other devices were added to the deck, and a 10 ps cap still leaves the offsets 0.5 ps from those at 5 ps.
+* The step is capped at 8 ps. At 20 ps the net charge near balance moved by up to 1.5 fC, about 2 ps of offset,
+* when other devices were added to the deck. Against a 5 ps cap at slow, on the nominal run and mismatch samples
+* 4, 11 and 20, an 8 ps cap moved the offsets by 0.2 to 0.32 ps and a 10 ps cap by 0.36 to 0.52 ps.
 let drift = 10p
 let first_cycle = 9
 let point = 0
@@ -139,7 +140,7 @@ while point lt 3
   alterparam vstart = $&tune
   alterparam lead = $&lead
   reset
-  tran 20p $&stop 0 5p
+  tran 20p $&stop 0 8p
   if time[length(time) - 1] lt stop - 1p
     echo "error: transient at $&tune V stopped early"
     quit 1
