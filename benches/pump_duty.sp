@@ -151,9 +151,10 @@ rusage totalcputime
 echo "pump_duty: static currents at 1.15 V, up $&iup_ua uA, down $&idn_ua uA"
 
 * Run the pumps at each duty
-* Every duty reads the last four of 17 cycles, from 26.5 ns, long after the 5.6 ns gate dividers have settled.
-* The step is capped at 5 ps, because at 20 ps the ratios moved by up to 1.5% with the other devices in the deck.
-let last_cycle = 17
+* Every duty reads the last four of 15 cycles, from 22.5 ns, long after the 5.6 ns gate dividers have settled.
+* The step is capped at 10 ps. At 20 ps the ratios moved by up to 1.5% with the other devices in the deck, and
+* at 10 ps they lay within 0.25% of those at 5 ps at slow, tt and fast.
+let last_cycle = 15
 let stop = last_cycle*2n + 0.6n
 let point = 0
 while point lt 3
@@ -164,7 +165,7 @@ while point lt 3
   alterparam sink_up = $&sink_up_now
   alterparam sink_down = $&sink_down_now
   reset
-  tran 20p $&stop 0 5p
+  tran 20p $&stop 0 10p
   if time[length(time) - 1] lt stop - 1p
     echo "error: transient at duty $&share stopped early"
     quit 1
