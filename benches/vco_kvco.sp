@@ -79,11 +79,17 @@ let lock_code = -1
 let lock_vtune_v = 0
 let kvco_min_mhz_v = 1e6
 let kvco_max_mhz_v = 0
+let band_step = 0.078
+let last_code = -1
+let last_frequency = 0
 
 * Point sequence
-* Stage 0 bisects for the lock code at 1.15 V, stage 1 sweeps vtune in that band.
-* The bisection keeps code low at or above 16.0 GHz and code high below it. Codes 0 and 31 are
-* taken as such until the bisection reaches them, and then simulated once to check.
+* Stage 0 searches for the lock code at 1.15 V, stage 1 sweeps vtune in that band.
+* The search keeps code low at or above 16.0 GHz and code high below it. Codes 0 and 31 are
+* taken as such until the search reaches them, and then simulated once to check.
+* The frequency falls as the code rises, so the search ends on the same two codes as a bisection.
+* It steps by the distance to 16.0 GHz over the band step, first 78 MHz, the mean near 16 GHz, and
+* then the slope of the last two points, which takes 2 or 3 runs at the corners in place of 5.
 let stage = 0
 let low = 0
 let high = 31
@@ -132,8 +138,22 @@ while stage < 2
     else
       let high = code
     end
+    if last_code >= 0
+      let band_step = (last_frequency - frequency)/(code - last_code)
+      if band_step < 0.02
+        let band_step = 0.078
+      end
+    end
+    let last_code = code
+    let last_frequency = frequency
     if high - low > 1
-      let code = floor((low + high)/2)
+      let code = code + floor((frequency - 16.0)/band_step + 0.5)
+      if code < low + 1
+        let code = low + 1
+      end
+      if code > high - 1
+        let code = high - 1
+      end
     else
       if f_middle[low] = 0
         let code = low
