@@ -87,9 +87,17 @@ while k < length(points)
   let tstep = tin/50
   let tsettle = settle_periods*32*tin
   let tstop = (settle_periods + check_periods)*32*tin
+
+  * Cap the step at 1/25 of the input period except at 16 GHz
+  * Only the 16 GHz point gives the delays and the input load, which the coarser cap moved by 0.2 ps
+  * and 0.05 fF. At the other points it left the swing and the period mismatch within 0.2 mV at tt.
+  let tmax = tin/25
+  if k eq nominal
+    let tmax = tstep
+  end
   alterparam frequency = $&fin
   reset
-  tran $&tstep $&tstop 0 $&tstep
+  tran $&tstep $&tstop 0 $&tmax
   set transient = $curplot
 
 * Check the last periods for one rising edge each and a repeating waveform
