@@ -152,8 +152,9 @@ echo "pump_duty: static currents at 1.15 V, up $&iup_ua uA, down $&idn_ua uA"
 
 * Run the pumps at each duty
 * Every duty reads the last four of 15 cycles, from 22.5 ns, long after the 5.6 ns gate dividers have settled.
-* The step is capped at 10 ps. At 20 ps the ratios moved by up to 1.5% with the other devices in the deck, and
-* at 10 ps they lay within 0.25% of those at 5 ps at slow, tt and fast.
+* The step is capped at 10 ps. At 20 ps the ratios moved by up to 1.5% with the other devices in the deck. With
+* 10 ps and the read from 22.5 ns they lay within 0.25% of those of a 5 ps cap and a read from 26.5 ns, at slow,
+* tt and fast.
 let last_cycle = 15
 let stop = last_cycle*2n + 0.6n
 let point = 0
