@@ -121,8 +121,9 @@ echo "pump: converter delay $&delay_ps ps to the detector pin"
 * samples their balance points lay from 18 ps below it to 1 ps above.
 * Each cycle's net charge is read from 0.5 ns before the reference edge for one period.
 * The step is capped at 8 ps. At 20 ps the net charge near balance moved by up to 1.5 fC, about 2 ps of offset,
-* when other devices were added to the deck. Against a 5 ps cap at slow, on the nominal run and mismatch samples
-* 4, 11 and 20, an 8 ps cap moved the offsets by 0.2 to 0.32 ps and a 10 ps cap by 0.36 to 0.52 ps.
+* when other devices were added to the deck. Against a 5 ps cap at slow, an 8 ps cap moved the offsets by 0.11 to
+* 0.37 ps over the nominal run and the 20 mismatch samples, and a 10 ps cap by 0.36 to 0.52 ps on the nominal run
+* and samples 4, 11 and 20.
 let drift = 10p
 let first_cycle = 9
 let point = 0
