@@ -36,13 +36,21 @@ for deck in model_vco model_window model_divider model_pump model_detector; do
 done
 bench_start=$SECONDS
 
+# set the priority of the simulations
+# In a sign-off the loop bench's settling runs set the end of the spec check and share the cores with
+# the model bench, which has time to spare there, so the model bench's runs go at a lower priority.
+priority=0
+if [ "$mode" = model ]; then
+  priority=5
+fi
+
 # run one deck and keep its log under a name
 # ngspice runs as a background job, so that a signal reaches this shell's traps at once.
 simulate() {
   local deck=$1 name=$2
   echo "model: $name run at $corner" >&2
   local start=$SECONDS status=0
-  ngspice -b "$deck" > "$name.log" 2>&1 &
+  nice -n "$priority" ngspice -b "$deck" > "$name.log" 2>&1 &
   simulation_pid=$!
   wait "$simulation_pid" || status=$?
   simulation_pid=
@@ -193,11 +201,16 @@ run_oscillator() {
   mv "vco_${temp}.part" "vco_${temp}.txt"
 }
 
-# Runs side by side, at most three at a time
+# Runs side by side, at most six at a time, or three beside the loop run
 # Each run is a background job under a name. start_job waits for a free place first, and every job
 # that ends on the way is checked at once, so a failed run stops the bench without waiting for the rest.
+# Six places let the detector's parts start as soon as the divider run ends, which matters when the
+# planted faults rerun this bench alone at the end of a sign-off.
 declare -A job_pid=() job_name=() job_done=()
-job_limit=3
+job_limit=6
+if [ "$mode" = loop ]; then
+  job_limit=3
+fi
 
 # wait for any one running job and check how it ended
 reap_job() {
@@ -213,7 +226,7 @@ reap_job() {
   job_done[$name]=1
 }
 
-# start a command as a named job once fewer than three jobs run
+# start a command as a named job once a place is free
 start_job() {
   local name=$1
   shift
@@ -442,9 +455,9 @@ divider_code=${LOOP_CODE:-$divider_code}
 echo ".csparam supply=$vdd" > pump_params.spice
 
 # Block runs
-# The divider goes first, because the detector runs wait for its edge. The window triangle and one
-# oscillator run take the other places, and the pump currents and the second oscillator run take the
-# first places that free up. The detector's parts follow as places free up after the divider.
+# The divider goes first, because the detector runs wait for its edge, and the detector's parts take
+# the places that free up after it. In this bench every block run starts at once. Beside the loop run
+# the window triangle and the pump currents take the other two places.
 block_start=$SECONDS
 start_job divider simulate model_divider.sp divider
 start_job window simulate model_window.sp window

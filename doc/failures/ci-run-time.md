@@ -1,0 +1,23 @@
+# Sign-off run time
+
+## What was seen
+
+The fresh-clone run of `.ci/run` on commit acdbcf5 took 110 min 52 s on 8 cores against the 45 minutes aimed at, and 614 minutes of processor time. The spec check took 4303 s and the faults check 2276 s.
+
+## Cause
+
+signoff runs at most 8 bench runs at once, in the order of the rows, and a command bench takes one of them however many simulations it starts. The loop and model benches started three to seven each, so the machine ran up to 23 simulations at once, and the total processor time set the run time rather than the longest bench. The faults check runs only after every row, and the fault that quarters C1 reran the model bench at the three corners two at a time, so the model bench's wall time counted twice at the end.
+
+Most of the processor time went to work that no row needed.
+
+| Bench | Waste |
+|---|---|
+| model | an oscillator run at 27 C between the two temperatures that the rows name, oscillator points read over 8 periods where 4 read within 2.8 MHz, pump duty points that the model does not use, a reset that reloaded the kit for every operating point, and a divider run that waited about 20 minutes for the oscillator rows |
+| loop | align and both ten-cycle runs waiting for the 900 ns settling run, fit runs of 7.5 ns, and no KLU on the all-transistor decks |
+| divider | sweep points from 8 to 12 GHz, below the oscillator's lowest band, and every point at the 16 GHz point's step cap |
+| pump, pump_duty | step caps of 5 ps where 8 and 10 ps moved the offsets by 0.4 ps at most and the ratios by 0.25% at most |
+| vco_kvco | a bisection of five runs for the lock code where a step by the band's slope takes two or three |
+
+## Fix
+
+Each bench was cut where its figures stayed put, as given in model-bench-run-time.md and loop-run-time.md and in the comments of the block decks. Single runs at tt on a machine loaded with other runs then gave the model bench in 339 to 457 s and about 850 to 1000 s of processor time, against 2259 and 2386 s in the fresh-clone run, and the loop bench in 1110 s with 2781 s of processor time, against 3144 and 3603 s.
