@@ -20,7 +20,7 @@ The loop's distinguishing measures are in the first loop. The varactor is split 
 
 ## Results
 
-The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit acdbcf5 described below, except the window rows, which come from `signoff sim signoff/pll16g.toml window --corner C` at every corner after the repair given there. The model, loop, pump and pump duty figures of that run are the same as those of single-bench runs made before it on commits 17b6524 and 0344a53, whose circuits are the same.
+The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit 73228db described below. An earlier fresh-clone run on commit e3683b8, which differs only in how the model bench schedules its simulations, gave every figure the same.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -29,48 +29,46 @@ The figures below come from the schematic netlists, and for the model rows from 
 | vco_band_overlap | at least 1 MHz | 137.6 MHz | slow, 125 C | VCO range bench | met |
 | vco_kvco_low (own) | at least 128 MHz/V | 134.3 MHz/V | slow, 125 C | Kvco bench | met |
 | vco_kvco_high (own) | at most 192 MHz/V | 192.8 MHz/V | fast, -40 C | Kvco bench | pending |
-| static_phase_error | at most 25 ps | 44.4 ps (mean 18.4, sigma 8.65, 20 samples; nominal 9.3 ps) | slow | pump bench, fb through the real converter | pending |
-| reference_spur | at most -45 dBc | -85.5 dBc | slow | pump bench | met |
-| pump_duty_up_10 to _90 (own) | 0.9 to 1.1 | 0.935 (10% at slow) to 1.004 | every corner | pump duty bench | met |
-| pump_duty_down_10 to _90 (own) | 0.9 to 1.1 | 0.966 to 1.050 (10% at tt) | every corner | pump duty bench | met |
+| static_phase_error | at most 25 ps | 44.7 ps (mean 18.4, sigma 8.78, 20 samples; nominal 9.0 ps) | slow | pump bench, fb through the real converter | pending |
+| reference_spur | at most -45 dBc | -85.2 dBc | slow | pump bench | met |
+| pump_duty_up_10 to _90 (own) | 0.9 to 1.1 | 0.936 (10% at slow) to 1.005 | every corner | pump duty bench | met |
+| pump_duty_down_10 to _90 (own) | 0.9 to 1.1 | 0.966 to 1.052 (10% at tt) | every corner | pump duty bench | met |
 | cml2cmos_fb_edge (own) | at most 50 ps | 40.3 ps | slow | converter bench, real detector load | met |
 | cml2cmos_duty (own) | 45 to 55% | 50.5 to 51.2% | every corner | converter bench | met |
 | divider_range | at least 20 GHz | 26 GHz, the top of the sweep | every corner | divider bench | met |
+| divider_low_edge (own) | at most 15 GHz | 14 GHz, the bottom of the sweep | every corner | divider bench | met |
 | buffer_swing | at least 300 mV | 356 mV | slow | buffer bench | met |
-| window_low_threshold, window_high_threshold | 0.555 V, 1.745 V | 0.697 V, 1.610 V | fast, slow | window bench | met (see below) |
+| window_low_threshold, window_high_threshold | 0.555 V, 1.745 V | 0.697 V, 1.610 V | fast, slow | window bench | met |
+| window_hysteresis_low, _high (own) | 10 to 20 mV | 14.3 to 14.7 mV | slow | window bench | met |
 | pfd_overlap, pfd_blind_time (own) | 250 ps, 600 ps | 224 ps, 513 ps | slow | PFD bench | met |
-| bandwidth_low | at least 3 MHz | 3.38 MHz (4.14 tt, 4.75 fast) | slow | loop model | met |
-| bandwidth_high | at most 7 MHz | 5.14 MHz (4.31 tt, 3.69 slow) | fast | loop model | met |
-| peaking | at most 2 dB | 1.53 dB (1.45 tt and slow) | fast | loop model | met |
-| lock_time | at most 20 us | 12.71 us | tt | loop model with pll_ctrl | met |
+| bandwidth_low | at least 3 MHz | 3.31 MHz (4.09 tt, 4.61 fast) | slow | loop model | met |
+| bandwidth_high | at most 7 MHz | 5.04 MHz (4.30 tt, 3.62 slow) | fast | loop model | met |
+| peaking | at most 2 dB | 1.56 dB (1.46 tt, 1.47 slow) | fast | loop model | met |
+| lock_time | at most 20 us | 12.66 us | every corner | loop model with pll_ctrl | met |
 | ramp_no_loss_of_lock | 0 | 0 | every corner | loop model with pll_ctrl | met |
 | ramp_tuning_low, ramp_tuning_high | 15%, 85% | 23.8%, 77.1% | slow | loop model with pll_ctrl | met |
 | jitter | at most 1.5 ps | not estimated | | loop model, noise estimate not built | pending |
-| lock_typical | at most 1000 ns | 512.0 ns | tt | settling run, fitted oscillator and schematic blocks | met |
-| lock_every_corner | at most 1000 ns | 532.9 ns (512.0 tt, 404.7 fast) | slow | settling run | met |
+| lock_typical | at most 1000 ns | 511.9 ns | tt | settling run, fitted oscillator and schematic blocks | met |
+| lock_every_corner | at most 1000 ns | 532.9 ns (511.9 tt, 404.8 fast) | slow | settling run | met |
 | power | at most 80 mW | 51.3 mW | tt | ten-cycle run, every block on transistors | met |
 | loop_transistor_count (own) | 31.9 to 32.1 | 32.035 (32.016 tt, 32.013 fast) | slow | ten-cycle run | met |
 | loop_transistor_correction (own) | 1 | +1 | every corner | two ten-cycle runs at the settled phase plus and minus 50 ps | met |
-| model_agreement | at most 20% | 5.5% (4.91 tt, 4.95 slow) | fast | model against the settling run on the same step | met |
+| model_agreement | at most 20% | 5.32% (3.48 tt, 4.95 slow) | fast | model against the settling run on the same step | met |
 | logic_bench | 0 failures | 0 of 21 cases failed | | logic bench around the model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
 
 ### The fresh-clone run
 
-`.ci/run` was run once on a fresh clone of commit acdbcf5, with an empty HOME, on this machine's 8 cores, from 12:01 UTC. Its spec check ended after 4303 s with an error: 37 of 48 items passed, and every failing row was on the pending list except the four window rows, which gave no value at fast. There the window bench stopped with "timestep too small" at the edge where its enable input rises again (doc/failures/window-bench-timestep.md). The loop filter on vtune had changed the run's time steps; the bench now runs with gear and rshunt and met its rows at every corner in single runs, but no fresh-clone run of the repaired commit was made in this round, so `.ci/run` is not yet shown to pass. Its faults check passed, all 3 of 3 planted faults caught, in 2276 s: the logic bench failed 3 cases with the drift step direction swapped, the buffer gave 30 to 35 mV of swing with its tail resistor fault, and the model gave 4.91, 4.97 and 5.14 dB of peaking at tt, slow and fast with C1 at a quarter. The run ended SIGNOFF FAIL on the window rows alone, and `.ci/run` exited 2 after 110 min 52 s.
+`.ci/run` was run on a fresh clone of commit 73228db, with an empty HOME, on this machine's 8 cores, from 19:09 UTC. It passed: the spec check ended OPEN after 2194 s, 41 of 48 items passed and every failing row is on the pending list, and the faults check passed in 534 s, all 3 of 3 planted faults caught. The logic bench failed 3 cases with the drift step direction swapped, the buffer gave 30 to 35 mV of swing with its tail resistor fault, and the model gave 4.94 to 5.22 dB of peaking with C1 at a quarter. The run ended SIGNOFF OPEN and took 46 min 28 s with 331 minutes of processor time, against 110 min 52 s and 617 minutes in the run of commit acdbcf5 before this round's changes. It is still 1 min 28 s over the 45 minutes aimed at.
 
-The run was far over the 45 minutes aimed at. signoff started the loop, model and block benches together, and the machine ran up to 23 simulations at once on its 8 cores, because the loop and model benches each run two or three ngspice processes of their own. The loop bench took 3019 to 3185 s a corner, the model bench 2259 to 2443 s, the divider bench 632 to 1417 s and the 20 pump samples 175 to 216 s each; `make check` lists every run's time after the sign-off. In single runs on a machine with a load of about 5 to 9, the model bench took 1156 s at tt and the loop bench 1255 s. The processor time of all runs together, rather than the longest bench, now sets the run time.
-
+The spec check ends with the loop bench, whose three corners start about 11 minutes in, after the runs of the rows listed before it, and take 1516 to 1540 s under the load of the other benches. Its settling runs set that time. The faults check reruns the model bench at the three corners two at a time, 255 to 280 s each. The run of commit e3683b8 took 46 min 48 s: its spec check took 2132 s, with the model bench running three simulations at a time at normal priority, and its faults check 596 s. The model bench's lower priority did not shorten the spec check, and its six places shortened the faults check by 62 s. `make check` lists every run's time after the sign-off.
 
 ### What changed in this round
 
-- The loop filter's R1 is now 10 kOhm and C1 four plates of 6.56 pF (26.3 pF). The first filter was sized on the pump's static current of 293 uA, but the detector and pump move about 1.4 to 1.6 times that charge per unit of phase near lock, and the model put the largest bandwidth at 7.2 MHz at tt and 8.8 MHz at fast against the 7 MHz limit.
-- The pump's down gates have restore switches to a rail that copies their DC on level, so a short down pulse no longer charges the down source's node. pump_duty_down_10 went from 1.171 to 1.033 at fast and from 1.138 to 1.050 at tt. The up gate pads were retrimmed at the same time, which moved the nominal static phase error at slow from 18.6 to 10.1 ps; mismatch still sets the row.
-- The loop model takes the detector and pump's settled net charge against phase as a curve of 18 points from about -300 to +300 ps, and it now holds the pump's sense branch (about 24 kOhm and 1 pF at tt, from the pump output), which the loop sees on the filter input. The branch was the difference that mattered: with it the model agrees with the transistors within 4.9 to 5.5 % on the same phase step, against 26.7 to 29.8 % before.
-- The model bench derives codes below 16 from code 0 and codes from 16 up from code 16, with a term for the load that the bank's bias resistors put on the varactor ladder's foot, and now gives its rows at fast. It runs its three oscillator temperatures side by side, splits the window and pump runs, and takes about 19 minutes at tt on a loaded machine against 32 before.
-- With auto_recal set, pll_ctrl now fails after three recalibrations whose lock was lost within 65.5 us, where it calibrated without end before.
-- Every bench prints its time, and `make check` lists every run's time after the sign-off.
+- The sign-off's benches were cut to half their processor time, so that `.ci/run` fits its time (doc/failures/ci-run-time.md). The model bench measures the oscillator at -40 and 125 C only, the loop model taking a straight line in temperature between them, which missed the rows measured at 27 C by 8.1 MHz at most. It reads each oscillator point over 4 periods, runs no pump duty points, which the model does not use, sets its operating points without reloading the kit, runs the detector sweep in three parts side by side and the divider at once, and runs six simulations at a time at a lower priority than the loop bench. The bandwidths moved by up to 3% with the split sweep and the short reading (doc/failures/model-bench-run-time.md).
+- The loop bench's ten-cycle runs go beside the settling run, from the fitted locked vtune and the settled phase that the model predicts, and run again only if the settling run ends more than 10 mV or 10 ps away. Its all-transistor decks run with KLU, and its fit runs stop at 5.7 ns. Every loop figure stayed within 0.1 ns and 0.01 ps of the earlier run (doc/failures/loop-run-time.md).
+- The divider sweep starts at 14 GHz, below the oscillator's lowest band at every corner, and its points away from 16 GHz run with a coarser step. The pump bench's step cap is 8 ps and the pump duty bench's 10 ps, which moved the offsets by 0.4 ps at most and the ratios by 0.25% at most. The Kvco bench finds its lock code by the band's slope in two or three runs in place of five, with the same figures.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 

@@ -21,3 +21,7 @@ Most of the processor time went to work that no row needed.
 ## Fix
 
 Each bench was cut where its figures stayed put, as given in model-bench-run-time.md and loop-run-time.md and in the comments of the block decks. Single runs at tt on a machine loaded with other runs then gave the model bench in 339 to 457 s and about 850 to 1000 s of processor time, against 2259 and 2386 s in the fresh-clone run, and the loop bench in 1110 s with 2781 s of processor time, against 3144 and 3603 s.
+
+## Result
+
+The fresh-clone run of commit e3683b8 passed in 46 min 48 s with 311 minutes of processor time: spec check 2132 s, faults check 596 s. The model bench was then given six places and a lower priority than the loop bench, and the run of commit 73228db passed in 46 min 28 s with 331 minutes: spec check 2194 s, faults check 534 s, every figure the same. The six places shortened the faults check, and the lower priority did not shorten the spec check, which still ends with the loop bench's settling runs about 36 minutes in. Both runs are still over the 45 minutes aimed at.
