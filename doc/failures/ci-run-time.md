@@ -25,3 +25,7 @@ Each bench was cut where its figures stayed put, as given in model-bench-run-tim
 ## Result
 
 The fresh-clone run of commit e3683b8 passed in 46 min 48 s with 311 minutes of processor time: spec check 2132 s, faults check 596 s. The model bench was then given six places and a lower priority than the loop bench, and the run of commit 73228db passed in 46 min 28 s with 331 minutes: spec check 2194 s, faults check 534 s, every figure the same. The six places shortened the faults check, and the lower priority did not shorten the spec check, which still ends with the loop bench's settling runs about 36 minutes in. Both runs are still over the 45 minutes aimed at.
+
+## Where the time went in the run of commit 73228db
+
+The spec check ended with the loop bench, whose three corners started about 11 minutes in, after the runs of the rows listed before it, and took 1516 to 1540 s under the load of the other benches. Its settling runs set that time. The faults check reran the model bench at the three corners two at a time, 255 to 280 s each. The model bench's figures moved by up to 3% with the split detector sweep and the short oscillator reading (model-bench-run-time.md), and every loop figure stayed within 0.1 ns and 0.01 ps of the earlier run (loop-run-time.md).
