@@ -78,85 +78,85 @@ xslice_cap_1p tank_p gate_1p cap_cmim w=4.5u l=4.5u    $ about 32 fF
 xslice_cap_1n tank_n gate_1n cap_cmim w=4.5u l=4.5u
 xslice_bias_1p gate_1p ladder_foot gnd rhigh w=0.5u l=8u    $ 22 kOhm, isolates the gate at 16 GHz
 xslice_bias_1n gate_1n ladder_foot gnd rhigh w=0.5u l=8u
-xslice_var_1p tune_local gate_1p tune_local gnd sg13_hv_nmos w=1.2u l=0.45u ng=2 rfmode=1    $ lowest slices wider, the sum is then flat at 0.555 V
-xslice_var_1n tune_local gate_1n tune_local gnd sg13_hv_nmos w=1.2u l=0.45u ng=2 rfmode=1
+xslice_var_1p tune_local gate_1p tune_local gnd sg13_hv_nmos w=1.18u l=0.45u ng=2 rfmode=1    $ lowest slices wider, the sum is then flat at 0.555 V
+xslice_var_1n tune_local gate_1n tune_local gnd sg13_hv_nmos w=1.18u l=0.45u ng=2 rfmode=1
 
 xslice_cap_2p tank_p gate_2p cap_cmim w=4.5u l=4.5u
 xslice_cap_2n tank_n gate_2n cap_cmim w=4.5u l=4.5u
 xslice_bias_2p gate_2p tap_1 gnd rhigh w=0.5u l=8u
 xslice_bias_2n gate_2n tap_1 gnd rhigh w=0.5u l=8u
-xslice_var_2p tune_local gate_2p tune_local gnd sg13_hv_nmos w=1.15u l=0.45u ng=2 rfmode=1
-xslice_var_2n tune_local gate_2n tune_local gnd sg13_hv_nmos w=1.15u l=0.45u ng=2 rfmode=1
+xslice_var_2p tune_local gate_2p tune_local gnd sg13_hv_nmos w=1.13u l=0.45u ng=2 rfmode=1
+xslice_var_2n tune_local gate_2n tune_local gnd sg13_hv_nmos w=1.13u l=0.45u ng=2 rfmode=1
 
 xslice_cap_3p tank_p gate_3p cap_cmim w=4.5u l=4.5u
 xslice_cap_3n tank_n gate_3n cap_cmim w=4.5u l=4.5u
 xslice_bias_3p gate_3p tap_2 gnd rhigh w=0.5u l=8u
 xslice_bias_3n gate_3n tap_2 gnd rhigh w=0.5u l=8u
-xslice_var_3p tune_local gate_3p tune_local gnd sg13_hv_nmos w=0.95u l=0.45u ng=2 rfmode=1
-xslice_var_3n tune_local gate_3n tune_local gnd sg13_hv_nmos w=0.95u l=0.45u ng=2 rfmode=1
+xslice_var_3p tune_local gate_3p tune_local gnd sg13_hv_nmos w=0.93u l=0.45u ng=2 rfmode=1
+xslice_var_3n tune_local gate_3n tune_local gnd sg13_hv_nmos w=0.93u l=0.45u ng=2 rfmode=1
 
 xslice_cap_4p tank_p gate_4p cap_cmim w=4.5u l=4.5u
 xslice_cap_4n tank_n gate_4n cap_cmim w=4.5u l=4.5u
 xslice_bias_4p gate_4p tap_3 gnd rhigh w=0.5u l=8u
 xslice_bias_4n gate_4n tap_3 gnd rhigh w=0.5u l=8u
-xslice_var_4p tune_local gate_4p tune_local gnd sg13_hv_nmos w=0.93u l=0.45u ng=2 rfmode=1
-xslice_var_4n tune_local gate_4n tune_local gnd sg13_hv_nmos w=0.93u l=0.45u ng=2 rfmode=1
+xslice_var_4p tune_local gate_4p tune_local gnd sg13_hv_nmos w=0.91u l=0.45u ng=2 rfmode=1
+xslice_var_4n tune_local gate_4n tune_local gnd sg13_hv_nmos w=0.91u l=0.45u ng=2 rfmode=1
 
 xslice_cap_5p tank_p gate_5p cap_cmim w=4.5u l=4.5u
 xslice_cap_5n tank_n gate_5n cap_cmim w=4.5u l=4.5u
 xslice_bias_5p gate_5p tap_4 gnd rhigh w=0.5u l=8u
 xslice_bias_5n gate_5n tap_4 gnd rhigh w=0.5u l=8u
-xslice_var_5p tune_local gate_5p tune_local gnd sg13_hv_nmos w=1.05u l=0.45u ng=2 rfmode=1
-xslice_var_5n tune_local gate_5n tune_local gnd sg13_hv_nmos w=1.05u l=0.45u ng=2 rfmode=1
+xslice_var_5p tune_local gate_5p tune_local gnd sg13_hv_nmos w=1.03u l=0.45u ng=2 rfmode=1
+xslice_var_5n tune_local gate_5n tune_local gnd sg13_hv_nmos w=1.03u l=0.45u ng=2 rfmode=1
 
 xslice_cap_6p tank_p gate_6p cap_cmim w=4.5u l=4.5u
 xslice_cap_6n tank_n gate_6n cap_cmim w=4.5u l=4.5u
 xslice_bias_6p gate_6p tap_5 gnd rhigh w=0.5u l=8u
 xslice_bias_6n gate_6n tap_5 gnd rhigh w=0.5u l=8u
-xslice_var_6p tune_local gate_6p tune_local gnd sg13_hv_nmos w=1u l=0.45u ng=2 rfmode=1
-xslice_var_6n tune_local gate_6n tune_local gnd sg13_hv_nmos w=1u l=0.45u ng=2 rfmode=1
+xslice_var_6p tune_local gate_6p tune_local gnd sg13_hv_nmos w=0.98u l=0.45u ng=2 rfmode=1
+xslice_var_6n tune_local gate_6n tune_local gnd sg13_hv_nmos w=0.98u l=0.45u ng=2 rfmode=1
 
 xslice_cap_7p tank_p gate_7p cap_cmim w=4.5u l=4.5u
 xslice_cap_7n tank_n gate_7n cap_cmim w=4.5u l=4.5u
 xslice_bias_7p gate_7p tap_1 gnd rhigh w=0.5u l=8u
 xslice_bias_7n gate_7n tap_1 gnd rhigh w=0.5u l=8u
-xslice_var_7p tune_shifted gate_7p tune_shifted gnd sg13_hv_nmos w=1.1u l=0.45u ng=2 rfmode=1    $ follower slices wider, the follower gain is about 0.85
-xslice_var_7n tune_shifted gate_7n tune_shifted gnd sg13_hv_nmos w=1.1u l=0.45u ng=2 rfmode=1
+xslice_var_7p tune_shifted gate_7p tune_shifted gnd sg13_hv_nmos w=1.08u l=0.45u ng=2 rfmode=1    $ follower slices wider, the follower gain is about 0.85
+xslice_var_7n tune_shifted gate_7n tune_shifted gnd sg13_hv_nmos w=1.08u l=0.45u ng=2 rfmode=1
 
 xslice_cap_8p tank_p gate_8p cap_cmim w=4.5u l=4.5u
 xslice_cap_8n tank_n gate_8n cap_cmim w=4.5u l=4.5u
 xslice_bias_8p gate_8p tap_2 gnd rhigh w=0.5u l=8u
 xslice_bias_8n gate_8n tap_2 gnd rhigh w=0.5u l=8u
-xslice_var_8p tune_shifted gate_8p tune_shifted gnd sg13_hv_nmos w=1.3u l=0.45u ng=2 rfmode=1
-xslice_var_8n tune_shifted gate_8n tune_shifted gnd sg13_hv_nmos w=1.3u l=0.45u ng=2 rfmode=1
+xslice_var_8p tune_shifted gate_8p tune_shifted gnd sg13_hv_nmos w=1.27u l=0.45u ng=2 rfmode=1
+xslice_var_8n tune_shifted gate_8n tune_shifted gnd sg13_hv_nmos w=1.27u l=0.45u ng=2 rfmode=1
 
 xslice_cap_9p tank_p gate_9p cap_cmim w=4.5u l=4.5u
 xslice_cap_9n tank_n gate_9n cap_cmim w=4.5u l=4.5u
 xslice_bias_9p gate_9p tap_3 gnd rhigh w=0.5u l=8u
 xslice_bias_9n gate_9n tap_3 gnd rhigh w=0.5u l=8u
-xslice_var_9p tune_shifted gate_9p tune_shifted gnd sg13_hv_nmos w=1.3u l=0.45u ng=2 rfmode=1
-xslice_var_9n tune_shifted gate_9n tune_shifted gnd sg13_hv_nmos w=1.3u l=0.45u ng=2 rfmode=1
+xslice_var_9p tune_shifted gate_9p tune_shifted gnd sg13_hv_nmos w=1.27u l=0.45u ng=2 rfmode=1
+xslice_var_9n tune_shifted gate_9n tune_shifted gnd sg13_hv_nmos w=1.27u l=0.45u ng=2 rfmode=1
 
 xslice_cap_10p tank_p gate_10p cap_cmim w=4.5u l=4.5u
 xslice_cap_10n tank_n gate_10n cap_cmim w=4.5u l=4.5u
 xslice_bias_10p gate_10p tap_4 gnd rhigh w=0.5u l=8u
 xslice_bias_10n gate_10n tap_4 gnd rhigh w=0.5u l=8u
-xslice_var_10p tune_shifted gate_10p tune_shifted gnd sg13_hv_nmos w=1.4u l=0.45u ng=2 rfmode=1
-xslice_var_10n tune_shifted gate_10n tune_shifted gnd sg13_hv_nmos w=1.4u l=0.45u ng=2 rfmode=1
+xslice_var_10p tune_shifted gate_10p tune_shifted gnd sg13_hv_nmos w=1.37u l=0.45u ng=2 rfmode=1
+xslice_var_10n tune_shifted gate_10n tune_shifted gnd sg13_hv_nmos w=1.37u l=0.45u ng=2 rfmode=1
 
 xslice_cap_11p tank_p gate_11p cap_cmim w=4.5u l=4.5u
 xslice_cap_11n tank_n gate_11n cap_cmim w=4.5u l=4.5u
 xslice_bias_11p gate_11p tap_5 gnd rhigh w=0.5u l=8u
 xslice_bias_11n gate_11n tap_5 gnd rhigh w=0.5u l=8u
-xslice_var_11p tune_shifted gate_11p tune_shifted gnd sg13_hv_nmos w=2.3u l=0.45u ng=2 rfmode=1
-xslice_var_11n tune_shifted gate_11n tune_shifted gnd sg13_hv_nmos w=2.3u l=0.45u ng=2 rfmode=1
+xslice_var_11p tune_shifted gate_11p tune_shifted gnd sg13_hv_nmos w=2.25u l=0.45u ng=2 rfmode=1
+xslice_var_11n tune_shifted gate_11n tune_shifted gnd sg13_hv_nmos w=2.25u l=0.45u ng=2 rfmode=1
 
 xslice_cap_12p tank_p gate_12p cap_cmim w=4.5u l=4.5u
 xslice_cap_12n tank_n gate_12n cap_cmim w=4.5u l=4.5u
 xslice_bias_12p gate_12p tap_6 gnd rhigh w=0.5u l=8u
 xslice_bias_12n gate_12n tap_6 gnd rhigh w=0.5u l=8u
-xslice_var_12p tune_shifted gate_12p tune_shifted gnd sg13_hv_nmos w=1.75u l=0.45u ng=2 rfmode=1    $ beyond the window at tt, holds Kvco up to 1.745 V at fast and 125 C
-xslice_var_12n tune_shifted gate_12n tune_shifted gnd sg13_hv_nmos w=1.75u l=0.45u ng=2 rfmode=1
+xslice_var_12p tune_shifted gate_12p tune_shifted gnd sg13_hv_nmos w=1.71u l=0.45u ng=2 rfmode=1    $ beyond the window at tt, holds Kvco up to 1.745 V at fast and 125 C
+xslice_var_12n tune_shifted gate_12n tune_shifted gnd sg13_hv_nmos w=1.71u l=0.45u ng=2 rfmode=1
 
 * Fixed tank capacitance
 * The 0.5 nH coil needs about 400 fF per side at 16 GHz, well above the parasitics.
