@@ -206,11 +206,14 @@ run_oscillator() {
 # that ends on the way is checked at once, so a failed run stops the bench without waiting for the rest.
 # Six places let the detector's parts start as soon as the divider run ends, which matters when the
 # planted faults rerun this bench alone at the end of a sign-off.
+# MODEL_JOBS lowers the limit for a machine that is shared.
 declare -A job_pid=() job_name=() job_done=()
 job_limit=6
 if [ "$mode" = loop ]; then
   job_limit=3
 fi
+job_limit=${MODEL_JOBS:-$job_limit}
+[[ "$job_limit" =~ ^[1-9][0-9]*$ ]] || { echo "model: MODEL_JOBS must be a positive count, not $job_limit" >&2; exit 1; }
 
 # wait for any one running job and check how it ended
 reap_job() {
@@ -631,6 +634,11 @@ grep '^pump_charge ' detector_figures.txt > pump_charge.txt
 
 # blind time
 wait_job detector_3
+if ! grep -q '^pfd_blind_s = ' detector_3.log; then
+  grep '^detector: ' detector_3.log >&2 || true
+  echo "model: the blind-time search gave no bracketed edge, see $work/detector_3.log" >&2
+  exit 1
+fi
 pfd_blind=$(figure pfd_blind_s detector_3.log)
 echo "model: pump gain $pump_gain A, offset $pump_offset s, overlap $pfd_overlap s, blind $pfd_blind s" >&2
 stage_done detector "$block_start"

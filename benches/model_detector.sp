@@ -182,10 +182,12 @@ end
 * Blind time by bisection
 if part = 3
   * A registered extra edge holds up high until the fb edge 2 ns after the test start, so up is sampled
-  * 200 ps before it.
+  * 200 ps before it. The search counts only when one trial was seen to miss and another to register.
   let missed = 100p
   let caught = 900p
-  let confirmed = 0
+  let seen_miss = 0
+  let seen_catch = 0
+  let failed = 0
   let step = 0
   let start = 5n + c2c_delay
   let sample_at = 6.8n + c2c_delay
@@ -203,24 +205,35 @@ if part = 3
     tran 5p $&blind_stop 0 20p
     let up_late = -1
     meas tran up_late find v(up) at=$&sample_at
-    let registered = up_late > half
+
+    * Compare with gt, because a bare > on a let line redirects its output to a file
+    let registered = up_late gt half
+    let unread = up_late lt -0.5
     set registered = $&registered
+    set unread = $&unread
+    set up_late = $&up_late
     destroy all
     setplot const
+    if $unread
+      let failed = 1
+      echo "detector: up was not read at the sample time for a gap of $&trial s"
+    end
     if $registered
       let caught = trial
-      let confirmed = 1
+      let seen_catch = 1
     else
       let missed = trial
+      let seen_miss = 1
     end
+    echo "detector_trial $&trial $up_late $registered"
     let step = step + 1
   end
 
-  if confirmed = 1
+  if failed = 0 & seen_catch = 1 & seen_miss = 1
     let pfd_blind_s = caught
     echo "pfd_blind_s = $&pfd_blind_s"
   else
-    echo "detector: no gap registered the extra edge"
+    echo "detector: the blind-time search was not bracketed, caught $&seen_catch, missed $&seen_miss"
   end
 end
 .endc
