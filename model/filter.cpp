@@ -191,12 +191,12 @@ void LoopFilter::advance(double tau, double current, bool preset)
     }
 }
 
-ClosedLoop closed_loop(const Parameters& p, double kvco)
+ClosedLoop closed_loop(const Parameters& p, double kvco, double pump_gain)
 {
     // H = G / (1 + G), G = (Ip / 2 pi) Z 2 pi Kvco / (s N)
     auto gain = [&](double hz) {
         std::complex<double> s(0.0, 2 * pi * hz);
-        std::complex<double> open = p.pump_gain_a * filter_impedance(p, hz) * kvco / (s * divide_ratio);
+        std::complex<double> open = pump_gain * filter_impedance(p, hz) * kvco / (s * divide_ratio);
         return std::abs(open / (1.0 + open));
     };
 
@@ -277,7 +277,7 @@ std::vector<LoopPoint> loop_points(const Oscillator& oscillator, double frequenc
     return points;
 }
 
-std::vector<double> linear_step(const Parameters& p, double kvco, double lag_s, int cycles)
+std::vector<double> linear_step(const Parameters& p, double kvco, double pump_gain, double lag_s, int cycles)
 {
     constexpr int states = 5;
     using Matrix5 = std::array<std::array<double, states>, states>;
@@ -291,7 +291,7 @@ std::vector<double> linear_step(const Parameters& p, double kvco, double lag_s, 
     double c2 = p.filter_c2_f;
     double c3 = p.filter_c3_f + p.tune_load_f;
     double cs = branch ? p.pump_sense_c_f : 1e-12;
-    double pump = p.pump_gain_a / reference_period;
+    double pump = pump_gain / reference_period;
     double oscillator = kvco / (divide_ratio * reference_hz);
     Matrix5 a = {{{-(g1 + g3 + gs) / c2, g1 / c2, g3 / c2, gs / c2, pump / c2},
                   {g1 / c1, -g1 / c1, 0.0, 0.0, 0.0},

@@ -52,7 +52,7 @@ public:
     Parameters parameters;
     Oscillator oscillator;
     PumpTable pump;
-    ChargeCurve charge_curve;
+    ChargeCurves charge_curve;
     LoopFilter filter;
     std::unique_ptr<VerilatedContext> context;
     std::unique_ptr<Vpll_ctrl> top;
@@ -129,7 +129,7 @@ LoopModel::Engine::Engine(const Parameters& p, double temperature_c)
     : parameters(p),
       oscillator(p),
       pump(p),
-      charge_curve(p.pump_charge),
+      charge_curve(p.pump_charge, p.vpreset_v),
       filter(p, preset_switch_ohm),
       context(std::make_unique<VerilatedContext>()),
       temperature(temperature_c)
@@ -362,7 +362,7 @@ void LoopModel::Engine::compare(double t)
     if (!charge_curve.empty()) {
         double volts = filter.voltage(LoopFilter::input);
         double gain = pump_scale * trim_gain[active.cp_trim & 3];
-        double total = gain * charge_curve.net_charge(last_error, pump.up(volts), pump.down(volts));
+        double total = gain * charge_curve.net_charge(last_error, volts, pump.up(volts), pump.down(volts));
         overlap_current = (total - pulse_charge) / parameters.pfd_overlap_s;
     }
 }

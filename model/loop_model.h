@@ -1,6 +1,7 @@
 // pll16g loop model
 #pragma once
 
+#include <limits>
 #include <memory>
 #include <stdexcept>
 #include <string>
@@ -34,9 +35,16 @@ struct DutyPoint {
     double net_charge;
 };
 
+// volts is the held pump output; a row without it is taken at vpreset_v
 struct ChargePoint {
     double phase;
     double net_charge;
+    double volts = std::numeric_limits<double>::quiet_NaN();
+};
+
+struct GainPoint {
+    double volts;
+    double gain;
 };
 
 struct Parameters {
@@ -52,6 +60,7 @@ struct Parameters {
     std::vector<PumpPoint> pump_current;
     std::vector<DutyPoint> pump_duty;
     std::vector<ChargePoint> pump_charge;  // none: the pump is pump_gain_a times the phase error
+    std::vector<GainPoint> pump_gain;      // none: pump_gain_a at every voltage
     double pump_gain_a = 0.0;
     double pump_offset_s = 0.0;
     double pump_sense_r_ohm = 0.0;  // the pump's sense branch on the filter input, none when 0
@@ -72,6 +81,9 @@ Parameters read_parameters(const std::string& path);
 
 // The plan's values at 27 C
 Parameters nominal_parameters();
+
+// Pump gain near lock with the filter at volts, straight between the pump_gain rows and level beyond them
+double pump_gain_at(const Parameters& parameters, double volts);
 
 // Oscillator frequency f(code, vtune, T) from the vco rows; throws if the code has no rows
 double oscillator_frequency(const Parameters& parameters, int code, double vtune, double temperature_c);

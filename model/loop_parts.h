@@ -98,6 +98,18 @@ private:
     MonotoneCurve curve_;
 };
 
+// Charge curves at several held output voltages, straight between them and level beyond them
+class ChargeCurves {
+public:
+    ChargeCurves(const std::vector<ChargePoint>& points, double default_volts);
+    bool empty() const { return curves_.empty(); }
+    double net_charge(double phase, double volts, double up_current, double down_current) const;
+
+private:
+    std::vector<double> volts_;
+    std::vector<ChargeCurve> curves_;
+};
+
 // Third-order filter and the pump's sense branch, solved exactly for a constant input current
 // Without pump_sense_r_ohm the sense node has no conductance to the rest and stays as it is.
 class LoopFilter {
@@ -147,7 +159,7 @@ struct ClosedLoop {
     double peaking_db;
 };
 
-ClosedLoop closed_loop(const Parameters& parameters, double kvco_hz_per_v);
+ClosedLoop closed_loop(const Parameters& parameters, double kvco_hz_per_v, double pump_gain);
 
 struct LoopPoint {
     int code;
@@ -161,6 +173,7 @@ std::vector<LoopPoint> loop_points(const Oscillator& oscillator, double frequenc
                                    double high);
 
 // Phase error of the linear loop after a start lag, at each reference rising edge
-std::vector<double> linear_step(const Parameters& parameters, double kvco_hz_per_v, double lag_s, int cycles);
+std::vector<double> linear_step(const Parameters& parameters, double kvco_hz_per_v, double pump_gain, double lag_s,
+                                int cycles);
 
 }  // namespace pllmodel

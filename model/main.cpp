@@ -139,9 +139,11 @@ BandwidthRows bandwidth_rows(const Parameters& p, const Oscillator& oscillator)
             throw ModelError("no band holds 16.0 GHz inside the middle 70% of vtune at " +
                              std::to_string(temperature) + " C");
         for (const LoopPoint& point : points) {
-            ClosedLoop response = closed_loop(p, point.kvco);
-            progress("%.0f C code %d: vtune %.3f V, Kvco %.1f MHz/V, bandwidth %.3f MHz, peaking %.3f dB",
-                     temperature, point.code, point.vtune, point.kvco / 1e6, response.bandwidth_hz / 1e6,
+            double gain = pump_gain_at(p, point.vtune);
+            ClosedLoop response = closed_loop(p, point.kvco, gain);
+            progress("%.0f C code %d: vtune %.3f V, Kvco %.1f MHz/V, pump gain %.1f uA, bandwidth %.3f MHz, "
+                     "peaking %.3f dB",
+                     temperature, point.code, point.vtune, point.kvco / 1e6, gain * 1e6, response.bandwidth_hz / 1e6,
                      response.peaking_db);
             rows.minimum_hz = std::min(rows.minimum_hz, response.bandwidth_hz);
             if (response.bandwidth_hz > rows.maximum_hz) {
@@ -176,7 +178,7 @@ double time_check(const Parameters& p, const LoopPoint& point, double& cpu)
     cpu = cpu_seconds() - start;
 
     // Compare cycle by cycle, the event model measured from its static error
-    std::vector<double> linear = linear_step(p, point.kvco, lag, cycles);
+    std::vector<double> linear = linear_step(p, point.kvco, pump_gain_at(p, point.vtune), lag, cycles);
     double offset = final_error(samples, model.time());
     double worst = 0.0;
     for (std::size_t k = 0; k < samples.size() && k < linear.size(); ++k)

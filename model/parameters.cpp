@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -104,14 +105,25 @@ void check_consistency(const std::string& path, const Parameters& p)
         if (!vco_points.insert({point.temperature_c, point.code, point.vtune}).second)
             fail("vco row repeated at " + std::to_string(point.temperature_c) + " C, code " +
                  std::to_string(point.code) + ", " + std::to_string(point.vtune) + " V");
-    if (!p.pump_charge.empty()) {
-        if (p.pump_charge.size() < 3)
-            fail("pump_charge needs at least three rows, not " + std::to_string(p.pump_charge.size()));
-        if (!(p.pump_charge.front().net_charge < 0 && p.pump_charge.back().net_charge > 0))
-            fail("pump_charge rows do not span the null, where the net charge is zero");
-        if (!(p.pfd_overlap_s > 0))
-            fail("pump_charge needs a pfd_overlap_s above zero, which carries each comparison's balance");
+    // Each voltage's charge rows, which follow each other in the file
+    for (std::size_t first = 0; first < p.pump_charge.size();) {
+        std::size_t end = first + 1;
+        auto same = [&](const ChargePoint& a, const ChargePoint& b) {
+            return a.volts == b.volts || (std::isnan(a.volts) && std::isnan(b.volts));
+        };
+        while (end < p.pump_charge.size() && same(p.pump_charge[end], p.pump_charge[first]))
+            ++end;
+        std::string where = std::isnan(p.pump_charge[first].volts)
+                                ? std::string()
+                                : " at " + std::to_string(p.pump_charge[first].volts) + " V";
+        if (end - first < 3)
+            fail("pump_charge needs at least three rows" + where + ", not " + std::to_string(end - first));
+        if (!(p.pump_charge[first].net_charge < 0 && p.pump_charge[end - 1].net_charge > 0))
+            fail("pump_charge rows" + where + " do not span the null, where the net charge is zero");
+        first = end;
     }
+    if (!p.pump_charge.empty() && !(p.pfd_overlap_s > 0))
+        fail("pump_charge needs a pfd_overlap_s above zero, which carries each comparison's balance");
 
     std::set<double> pump_points;
     for (const PumpPoint& point : p.pump_current)
@@ -169,22 +181,48 @@ Parameters read_parameters(const std::string& path)
             continue;
         }
         if (key == "pump_charge") {
-            reader.expect_count(key, words, 2);
-            double phase = reader.number(key, words[1]);
-            double charge = reader.number(key, words[2]);
-            if (!parameters.pump_charge.empty()) {
-                const ChargePoint& last = parameters.pump_charge.back();
-                if (phase <= last.phase) {
+            if (words.size() != 3 && words.size() != 4)
+                reader.fail("pump_charge takes 2 or 3 values, not " + std::to_string(words.size() - 1));
+            bool held = words.size() == 4;
+            if (!parameters.pump_charge.empty() && held != !std::isnan(parameters.pump_charge.front().volts))
+                reader.fail("pump_charge rows must all give their voltage or none of them");
+            double volts = held ? reader.number(key, words[1]) : std::numeric_limits<double>::quiet_NaN();
+            const std::string& phase_word = words[held ? 2 : 1];
+            const std::string& charge_word = words[held ? 3 : 2];
+            double phase = reader.number(key, phase_word);
+            double charge = reader.number(key, charge_word);
+
+            // Rows of one voltage follow each other, rising in phase and in charge
+            const ChargePoint* last = nullptr;
+            for (const ChargePoint& point : parameters.pump_charge)
+                if (point.volts == volts || (!held && std::isnan(point.volts)))
+                    last = &point;
+            if (last && !parameters.pump_charge.empty() && last != &parameters.pump_charge.back())
+                reader.fail("pump_charge rows at " + words[1] + " V must follow each other");
+            if (last) {
+                if (phase <= last->phase) {
                     char previous[40];
-                    std::snprintf(previous, sizeof previous, "%g", last.phase);
-                    reader.fail("pump_charge rows must rise in phase, and " + words[1] + " s follows " + previous +
+                    std::snprintf(previous, sizeof previous, "%g", last->phase);
+                    reader.fail("pump_charge rows must rise in phase, and " + phase_word + " s follows " + previous +
                                 " s");
                 }
-                if (charge <= last.net_charge)
-                    reader.fail("pump_charge must rise with phase, and " + words[2] + " C at " + words[1] +
+                if (charge <= last->net_charge)
+                    reader.fail("pump_charge must rise with phase, and " + charge_word + " C at " + phase_word +
                                 " s is not above the row before");
             }
-            parameters.pump_charge.push_back({phase, charge});
+            parameters.pump_charge.push_back({phase, charge, volts});
+            continue;
+        }
+        if (key == "pump_gain") {
+            reader.expect_count(key, words, 2);
+            double volts = reader.number(key, words[1]);
+            double gain = reader.number(key, words[2]);
+            if (gain <= 0)
+                reader.fail("pump_gain must be positive");
+            for (const GainPoint& point : parameters.pump_gain)
+                if (point.volts == volts)
+                    reader.fail("pump_gain row repeated at " + words[1] + " V");
+            parameters.pump_gain.push_back({volts, gain});
             continue;
         }
 
@@ -254,7 +292,10 @@ void write_parameters(std::ostream& out, const Parameters& p)
         out << "pump_duty " << (point.up ? "up " : "down ") << text(point.duty) << " " << text(point.net_charge)
             << "\n";
     for (const ChargePoint& point : p.pump_charge)
-        out << "pump_charge " << text(point.phase) << " " << text(point.net_charge) << "\n";
+        out << "pump_charge " << (std::isnan(point.volts) ? "" : text(point.volts) + " ") << text(point.phase) << " "
+            << text(point.net_charge) << "\n";
+    for (const GainPoint& point : p.pump_gain)
+        out << "pump_gain " << text(point.volts) << " " << text(point.gain) << "\n";
     for (const VcoPoint& point : p.vco)
         out << "vco " << text(point.temperature_c) << " " << point.code << " " << text(point.vtune) << " "
             << text(point.frequency) << "\n";
@@ -540,6 +581,47 @@ double ChargeCurve::net_charge(double phase, double up_current, double down_curr
     if (phase < phases_.front())
         return charges_.front() + down_current * (phase - phases_.front());
     return curve_.value(phase);
+}
+
+// Charge curves over voltage
+ChargeCurves::ChargeCurves(const std::vector<ChargePoint>& points, double default_volts)
+{
+    std::map<double, std::vector<ChargePoint>> groups;
+    for (const ChargePoint& point : points)
+        groups[std::isnan(point.volts) ? default_volts : point.volts].push_back(point);
+    for (const auto& [volts, rows] : groups) {
+        volts_.push_back(volts);
+        curves_.emplace_back(rows);
+    }
+}
+
+double ChargeCurves::net_charge(double phase, double volts, double up_current, double down_current) const
+{
+    if (curves_.size() == 1 || volts <= volts_.front())
+        return curves_.front().net_charge(phase, up_current, down_current);
+    if (volts >= volts_.back())
+        return curves_.back().net_charge(phase, up_current, down_current);
+    std::size_t i = static_cast<std::size_t>(std::upper_bound(volts_.begin(), volts_.end(), volts) - volts_.begin());
+    double fraction = (volts - volts_[i - 1]) / (volts_[i] - volts_[i - 1]);
+    return (1 - fraction) * curves_[i - 1].net_charge(phase, up_current, down_current) +
+           fraction * curves_[i].net_charge(phase, up_current, down_current);
+}
+
+double pump_gain_at(const Parameters& parameters, double volts)
+{
+    std::vector<GainPoint> rows = parameters.pump_gain;
+    if (rows.empty())
+        return parameters.pump_gain_a;
+    std::sort(rows.begin(), rows.end(), [](const GainPoint& a, const GainPoint& b) { return a.volts < b.volts; });
+    if (volts <= rows.front().volts)
+        return rows.front().gain;
+    if (volts >= rows.back().volts)
+        return rows.back().gain;
+    std::size_t i = 1;
+    while (rows[i].volts < volts)
+        ++i;
+    double fraction = (volts - rows[i - 1].volts) / (rows[i].volts - rows[i - 1].volts);
+    return rows[i - 1].gain + fraction * (rows[i].gain - rows[i - 1].gain);
 }
 
 double PumpTable::up(double volts) const { return interpolate(volts_, up_, volts); }

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <sstream>
 #include <string>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -155,13 +156,13 @@ void filter_sense_branch()
     shorted.pump_sense_c_f = 0.3e-12;
     Parameters wider = nominal_parameters();
     wider.filter_c2_f += 0.3e-12;
-    ClosedLoop a = closed_loop(shorted, 160e6);
-    ClosedLoop b = closed_loop(wider, 160e6);
+    ClosedLoop a = closed_loop(shorted, 160e6, shorted.pump_gain_a);
+    ClosedLoop b = closed_loop(wider, 160e6, wider.pump_gain_a);
     check_near("1 ohm branch against a larger C2 (MHz)", a.bandwidth_hz / 1e6, b.bandwidth_hz / 1e6,
                1e-3 * b.bandwidth_hz / 1e6);
     check_near("1 ohm branch against a larger C2, peaking (dB)", a.peaking_db, b.peaking_db, 1e-3);
-    std::vector<double> step_a = linear_step(shorted, 160e6, 50 * ps, 200);
-    std::vector<double> step_b = linear_step(wider, 160e6, 50 * ps, 200);
+    std::vector<double> step_a = linear_step(shorted, 160e6, shorted.pump_gain_a, 50 * ps, 200);
+    std::vector<double> step_b = linear_step(wider, 160e6, wider.pump_gain_a, 50 * ps, 200);
     double worst = 0.0;
     for (std::size_t k = 0; k < step_a.size() && k < step_b.size(); ++k)
         worst = std::max(worst, std::fabs(step_a[k] - step_b[k]));
@@ -259,7 +260,7 @@ void linear_bandwidth()
 {
     begin_case("linear loop bandwidth");
     Parameters p = nominal_parameters();
-    ClosedLoop nominal = closed_loop(p, 160e6);
+    ClosedLoop nominal = closed_loop(p, 160e6, p.pump_gain_a);
     check_near("plan values, 160 MHz/V (MHz)", nominal.bandwidth_hz / 1e6, 4.55, 0.05 * 4.55);
     check(nominal.peaking_db > 0.5 && nominal.peaking_db < 1.5, "plan values, peaking",
           std::to_string(nominal.peaking_db) + " dB");
@@ -267,7 +268,7 @@ void linear_bandwidth()
     // The first drawn filter, R1 of 14 kohm, which the ngspice linear loop put at 4.59 MHz and 1.05 dB
     p.filter_r1_ohm = 14e3;
     p.tune_load_f = 0.0;
-    ClosedLoop drawn = closed_loop(p, 160e6);
+    ClosedLoop drawn = closed_loop(p, 160e6, p.pump_gain_a);
     check_near("drawn filter (MHz)", drawn.bandwidth_hz / 1e6, 4.59, 0.02 * 4.59);
     check_near("drawn filter peaking (dB)", drawn.peaking_db, 1.05, 0.05);
 }
@@ -350,6 +351,103 @@ void charge_curve_ends()
                -66.8, 1e-9);
     double between = curve.net_charge(50 * ps, 300e-6, 280e-6) / fc;
     check(between > 2.0 && between < 40.0, "between two rows, inside their charges", std::to_string(between) + " fC");
+}
+
+int run_program(const std::string& arguments, std::string& output);
+
+// Curves at several voltages blend straight between their voltages and stay level beyond them
+void charge_curves_over_voltage()
+{
+    begin_case("charge curves over voltage");
+    const double fc = 1e-15;
+    std::vector<ChargePoint> rows;
+    for (double e : {-50 * ps, 0.0, 50 * ps}) {
+        rows.push_back({e, 200e-6 * e + 1 * fc, 0.5});
+        rows.push_back({e, 400e-6 * e - 3 * fc, 1.5});
+    }
+    ChargeCurves curves(rows, 1.15);
+    check_near("at 0.5 V, 25 ps (fC)", curves.net_charge(25 * ps, 0.5, 300e-6, 300e-6) / fc, 6.0, 1e-6);
+    check_near("at 1.0 V, 25 ps, halfway (fC)", curves.net_charge(25 * ps, 1.0, 300e-6, 300e-6) / fc, 6.5, 1e-6);
+    check_near("at 1.25 V, -25 ps (fC)", curves.net_charge(-25 * ps, 1.25, 300e-6, 300e-6) / fc, -10.75, 1e-6);
+    check_near("at 0.2 V, level with 0.5 V (fC)", curves.net_charge(25 * ps, 0.2, 300e-6, 300e-6) / fc, 6.0, 1e-6);
+    check_near("at 2.0 V, level with 1.5 V (fC)", curves.net_charge(25 * ps, 2.0, 300e-6, 300e-6) / fc, 7.0, 1e-6);
+
+    // Beyond its rows each curve goes on at the static current before the two are blended
+    check_near("at 1.0 V, 150 ps, beyond the rows at 250 uA (fC)",
+               curves.net_charge(150 * ps, 1.0, 250e-6, 300e-6) / fc, 0.5 * 11.0 + 0.5 * 17.0 + 25.0, 1e-6);
+
+    // One voltage, or rows without one, give the single curve at every voltage
+    std::vector<ChargePoint> plain = {{-50 * ps, -9 * fc}, {0.0, 1 * fc}, {50 * ps, 11 * fc}};
+    ChargeCurves single(plain, 1.15);
+    check_near("rows without a voltage, at 0.3 V (fC)", single.net_charge(25 * ps, 0.3, 300e-6, 300e-6) / fc,
+               ChargeCurve(plain).net_charge(25 * ps, 300e-6, 300e-6) / fc, 1e-9);
+}
+
+// The gain rows give the linear loop its gain at each voltage
+void gain_over_voltage()
+{
+    begin_case("pump gain over voltage");
+    Parameters p = nominal_parameters();
+    check_near("no rows: pump_gain_a (uA)", pump_gain_at(p, 0.6) * 1e6, 300.0, 1e-9);
+    p.pump_gain = {{1.745, 230e-6}, {0.555, 250e-6}, {1.15, 300e-6}};
+    check_near("at 0.8525 V, halfway up (uA)", pump_gain_at(p, 0.8525) * 1e6, 275.0, 1e-6);
+    check_near("at 1.5070 V, 40% of the way down (uA)", pump_gain_at(p, 1.507) * 1e6, 258.0, 1e-6);
+    check_near("at 0.3 V, level (uA)", pump_gain_at(p, 0.3) * 1e6, 250.0, 1e-9);
+    check_near("at 2.0 V, level (uA)", pump_gain_at(p, 2.0) * 1e6, 230.0, 1e-9);
+
+    // The bandwidth follows the gain, so 0.78 times the gain narrows the loop
+    ClosedLoop full = closed_loop(p, 160e6, 300e-6);
+    ClosedLoop low = closed_loop(p, 160e6, 0.78 * 300e-6);
+    check(low.bandwidth_hz < 0.9 * full.bandwidth_hz && low.peaking_db > full.peaking_db,
+          "0.78 times the gain: narrower, more peaking",
+          std::to_string(low.bandwidth_hz / 1e6) + " against " + std::to_string(full.bandwidth_hz / 1e6) + " MHz");
+}
+
+// A file with its curve at one voltage reads and runs as before, and the same curve at three voltages
+// gives the same step to the last bit
+void one_voltage_file()
+{
+    begin_case("charge curve at one voltage");
+    Parameters old_form = read_parameters(cases + "model_params_one_voltage.txt");
+    check(old_form.pump_charge.size() == 5 && std::isnan(old_form.pump_charge[0].volts) && old_form.pump_gain.empty(),
+          "rows without a voltage", std::to_string(old_form.pump_charge.size()) + " rows");
+    check_near("gain of the linear loop is pump_gain_a (uA)", pump_gain_at(old_form, 0.555) * 1e6, 300.0, 1e-9);
+
+    Parameters new_form = old_form;
+    new_form.pump_charge.clear();
+    for (double volts : {0.555, 1.15, 1.745})
+        for (const ChargePoint& row : old_form.pump_charge)
+            new_form.pump_charge.push_back({row.phase, row.net_charge, volts});
+    std::vector<PhaseSample> a = step_response(old_form, 150 * ps, 0.5e-6);
+    std::vector<PhaseSample> b = step_response(new_form, 150 * ps, 0.5e-6);
+    bool same = a.size() == b.size() && a.size() > 200;
+    for (std::size_t k = 0; same && k < a.size(); ++k)
+        same = a[k].error == b[k].error && a[k].time == b[k].time;
+    check(same, "same step from one curve and from three equal ones", std::to_string(a.size()) + " comparisons");
+
+    // A steeper curve at the next voltage up changes the step, whose band sits at 0.925 V
+    for (ChargePoint& row : new_form.pump_charge)
+        if (row.volts == 1.15)
+            row.net_charge *= 1.5;
+    std::vector<PhaseSample> c = step_response(new_form, 150 * ps, 0.5e-6);
+    double worst = 0.0;
+    for (std::size_t k = 0; k < a.size() && k < c.size(); ++k)
+        worst = std::max(worst, std::fabs(a[k].error - c[k].error));
+    check(worst > 1 * ps, "a steeper curve at 1.15 V moves the step", std::to_string(worst / ps) + " ps");
+
+    // The program runs on the file as it did
+    std::string output;
+    int status = run_program(cases + "model_params_one_voltage.txt step --code 13 --vtune 1.15 --lag-ps 50 "
+                             "--stop-ns 40 --out /dev/null", output);
+    check(status == 0 && output == "comparisons = 21\n", "pllmodel step on the file", output);
+
+    // The parameters command writes the voltage and the gain rows, and reads them back
+    new_form.pump_gain = {{0.555, 250e-6}, {1.15, 300e-6}};
+    std::ostringstream text;
+    write_parameters(text, new_form);
+    check(text.str().find("pump_charge 1.745 ") != std::string::npos &&
+              text.str().find("pump_gain 0.555 0.00025") != std::string::npos,
+          "written with voltages and gains", "");
 }
 
 // Three temperatures give a quadratic in temperature, straight lines in vtune stay straight
@@ -442,8 +540,15 @@ void parameter_files()
     expect_refusal(cases + "model_params_charge_unsorted.txt", "pump_charge rows must rise in phase");
     expect_refusal(cases + "model_params_charge_falling.txt", "pump_charge must rise with phase");
     expect_refusal(cases + "model_params_charge_no_null.txt", "do not span the null");
-    expect_refusal(cases + "model_params_charge_short_row.txt", "pump_charge takes 2 values, not 1");
+    expect_refusal(cases + "model_params_charge_short_row.txt", "pump_charge takes 2 or 3 values, not 1");
     expect_refusal(cases + "model_params_sense_alone.txt", "pump_sense_r_ohm and pump_sense_c_f go together");
+    expect_refusal(cases + "model_params_charge_mixed.txt", "must all give their voltage or none of them");
+    expect_refusal(cases + "model_params_charge_split.txt", "pump_charge rows at 0.555 V must follow each other");
+    expect_refusal(cases + "model_params_charge_voltage_no_null.txt", "at 1.745000 V do not span the null");
+    Parameters three = read_parameters(cases + "model_params_three_voltages.txt");
+    check(three.pump_charge.size() == 12 && three.pump_gain.size() == 3, "file with three voltages",
+          std::to_string(three.pump_charge.size()) + " charge rows, " + std::to_string(three.pump_gain.size()) +
+              " gain rows");
 
     // The program stops with no figures
     std::string output;
@@ -508,6 +613,9 @@ int main(int argc, char** argv)
         straight_charge_curve(300e-6, 300 * ps, 1e-4 * ps);
         straight_charge_curve(450e-6, 1000 * ps, 0.5 * ps);
         charge_curve_ends();
+        charge_curves_over_voltage();
+        gain_over_voltage();
+        one_voltage_file();
         oscillator_interpolation();
         oscillator_two_temperatures();
         parameter_files();
