@@ -282,7 +282,7 @@ stop_background() {
 }
 trap stop_background EXIT
 
-rm -f vco_*.txt vco_*.part pump_charge.txt detector_figures.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
+rm -f vco_*.txt vco_*.part pump_charge*.txt pump_gain*.txt detector_*figures.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
 
 # Closed-loop runs on transistors, beside the block runs
 # loop.sh stages its own decks in the run folder and needs nothing from the runs below, so it starts
@@ -460,7 +460,8 @@ echo ".csparam supply=$vdd" > pump_params.spice
 # Block runs
 # The divider goes first, because the detector runs wait for its edge, and the detector's parts take
 # the places that free up after it. In this bench every block run starts at once. Beside the loop run
-# the window triangle and the pump currents take the other two places.
+# the window triangle and the pump currents take the other two places, and the oscillator runs follow
+# the detector parts that give the predicted phase.
 block_start=$SECONDS
 start_job divider simulate model_divider.sp divider
 start_job window simulate model_window.sp window
@@ -530,11 +531,19 @@ stage_done divider "$block_start"
 
 # Detector and pump near lock
 # fb comes through the real converter from a drive with the divider's measured levels and edge. Each
-# of three parts of the sweep settles 20 ns at no shift and then dwells 16 ns at each of its six
-# points, and a fourth part finds the blind time. The parts run side by side.
+# part settles 20 ns at no shift and then dwells at each of its six points. Parts 0 to 2 sweep 18
+# points into the output held at vpreset, parts 4 and 5 read six points near the null into 0.555 and
+# 1.745 V, and part 3 finds the blind time. The parts run side by side.
 div_centre=$(awk -v h="$div32_high" -v l="$div32_low" 'BEGIN { printf "%.5f", (h + l) / 2 }')
-for part in 0 1 2 3; do
-  { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$vpreset settle=20n dwell=16n"
+outer_low=0.555
+outer_high=1.745
+for part in 0 1 2 3 4 5; do
+  case $part in
+    4) hold=$outer_low ;;
+    5) hold=$outer_high ;;
+    *) hold=$vpreset ;;
+  esac
+  { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$hold settle=20n dwell=16n"
     echo ".param part=$part"
     echo ".csparam supply=$vdd"
     echo ".csparam settle=20e-9"
@@ -543,24 +552,33 @@ for part in 0 1 2 3; do
     echo ".csparam part=$part"
   } > "detector_${part}_params.spice"
   deck_copy model_detector.sp detector_params.spice "detector_${part}_params.spice" "detector_$part.sp"
-  start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
 done
 for part in 0 1 2; do
-  wait_job "detector_$part"
+  start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
+done
+if [ "$mode" = loop ]; then
+  start_job vco_-40 run_oscillator -40
+  start_job vco_125 run_oscillator 125
+fi
+for part in 4 5 3; do
+  start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
 done
 
-# fit the charge against phase near the null, over the points of the three parts
+# fit the charge against phase near the null, over the points read into one held voltage
 # Every point must have been read. The points are sorted by phase, the charge must rise with phase,
 # and a line through the points within 20 ps of the zero crossing gives the gain and the null.
-cat detector_0.log detector_1.log detector_2.log | awk '
-  function fail(message) { print "model: " message > "/dev/stderr"; failed = 1 }
+charge_curve() {
+  local volts=$1 expected=$2
+  shift 2
+  cat "$@" | awk -v volts="$volts" -v expected="$expected" '
+  function fail(message) { print "model: " message " at " volts " V" > "/dev/stderr"; failed = 1 }
   $1 == "detector_point" && NF == 5 {
     for (i = 2; i <= 5; i++) if ($i != $i + 0) bad = 1
     n++; phase[n] = $2; charge[n] = $3; drift[n] = $4; overlap[n] = $5
   }
   END {
-    if (bad) { print "model: a detector point holds a field that is not a number" > "/dev/stderr"; exit 1 }
-    if (n != 18) { print "model: the detector runs gave " n " of 18 points" > "/dev/stderr"; exit 1 }
+    if (bad) { fail("a detector point holds a field that is not a number"); exit 1 }
+    if (n != expected) { fail("the detector runs gave " n " of " expected " points"); exit 1 }
     for (i = 2; i <= n; i++) for (j = i; j > 1 && phase[j - 1] > phase[j]; j--) {
       t = phase[j]; phase[j] = phase[j - 1]; phase[j - 1] = t
       t = charge[j]; charge[j] = charge[j - 1]; charge[j - 1] = t
@@ -601,23 +619,34 @@ cat detector_0.log detector_1.log detector_2.log | awk '
       d = drift[k] < 0 ? -drift[k] : drift[k]; if (d > worst_drift) worst_drift = d
     }
     if (failed) exit 1
-    printf "model: %d detector points near the null, slope %.3f uA, null %.3f ps, largest residual %.3f fC\n", used, slope * 1e6, null * 1e12, residual * 1e15 > "/dev/stderr"
-    printf "model: largest drift %.3f fC a cycle from the first half of a window to the second\n", worst_drift * 1e15 > "/dev/stderr"
-    for (k = 1; k <= n; k++) printf "pump_charge %.6e %.6e\n", phase[k], charge[k]
+    printf "model: at %s V, %d detector points near the null, slope %.3f uA, null %.3f ps, largest residual %.3f fC\n", volts, used, slope * 1e6, null * 1e12, residual * 1e15 > "/dev/stderr"
+    printf "model: at %s V, largest drift %.3f fC a cycle from the first half of a window to the second\n", volts, worst_drift * 1e15 > "/dev/stderr"
+    for (k = 1; k <= n; k++) printf "pump_charge %s %.6e %.6e\n", volts, phase[k], charge[k]
     printf "pump_gain_a = %.6e\npump_offset_s = %.6e\npump_drift_c = %.6e\npfd_overlap_s = %.6e\n", slope, null, worst_drift, near_overlap
-  }' > detector_figures.txt || { echo "model: the detector points do not give a charge curve, see $work/detector_[012].log" >&2; exit 1; }
-pump_gain=$(figure pump_gain_a detector_figures.txt)
-pump_offset=$(figure pump_offset_s detector_figures.txt)
-pump_drift=$(figure pump_drift_c detector_figures.txt)
-pfd_overlap=$(figure pfd_overlap_s detector_figures.txt)
+  }'
+}
 
 # hold the points to a settled pump: 2 fC a cycle from the first half of each window to the second
 # The per-cycle charge alternates by about 0.4 fC near the null with the time steps, which the halves of
 # two cycles each average out.
-if awk -v d="$pump_drift" 'BEGIN { exit !(d > 2e-15 || d < -2e-15) }'; then
-  echo "model: the net charge of a point still moved by $pump_drift C a cycle at the end of its dwell" >&2
-  exit 1
-fi
+check_drift() {
+  local drift=$1 volts=$2
+  if awk -v d="$drift" 'BEGIN { exit !(d > 2e-15 || d < -2e-15) }'; then
+    echo "model: the net charge of a point at $volts V still moved by $drift C a cycle at the end of its dwell" >&2
+    exit 1
+  fi
+}
+
+for part in 0 1 2; do
+  wait_job "detector_$part"
+done
+charge_curve "$vpreset" 18 detector_0.log detector_1.log detector_2.log > detector_figures.txt || {
+  echo "model: the detector points do not give a charge curve, see $work/detector_[012].log" >&2; exit 1; }
+pump_gain=$(figure pump_gain_a detector_figures.txt)
+pump_offset=$(figure pump_offset_s detector_figures.txt)
+pump_drift=$(figure pump_drift_c detector_figures.txt)
+pfd_overlap=$(figure pfd_overlap_s detector_figures.txt)
+check_drift "$pump_drift" "$vpreset"
 
 # hand the predicted settled phase to the loop run at once
 # loop.sh places its ten-cycle runs at this phase while its settling run goes, so the file is written
@@ -631,6 +660,25 @@ fi
 # keep the charge curve after the prediction
 # loop.sh takes a curve that comes without a prediction as a failed detector stage.
 grep '^pump_charge ' detector_figures.txt > pump_charge.txt
+
+# curves at the outer voltages
+# Their null and slope must come from points on either side of the null, as at vpreset.
+: > pump_gain.txt
+echo "pump_gain $vpreset $pump_gain" >> pump_gain.txt
+for part in 4 5; do
+  wait_job "detector_$part"
+  volts=$( [ "$part" = 4 ] && echo "$outer_low" || echo "$outer_high" )
+  charge_curve "$volts" 6 "detector_$part.log" > "detector_${part}_figures.txt" || {
+    echo "model: the detector points at $volts V do not give a charge curve, see $work/detector_$part.log" >&2; exit 1; }
+  check_drift "$(figure pump_drift_c "detector_${part}_figures.txt")" "$volts"
+  grep '^pump_charge ' "detector_${part}_figures.txt" >> pump_charge.txt
+  echo "pump_gain $volts $(figure pump_gain_a "detector_${part}_figures.txt")" >> pump_gain.txt
+  echo "model: null at $volts V $(figure pump_offset_s "detector_${part}_figures.txt") s" >&2
+done
+
+# order the curves by voltage, each curve's rows kept together
+sort -k2,2g -k3,3g pump_charge.txt > pump_charge_sorted.txt
+sort -k2,2g pump_gain.txt > pump_gain_sorted.txt
 
 # blind time
 wait_job detector_3
@@ -665,18 +713,17 @@ awk -v v="$vpreset" '
 
 # Collect the oscillator rows
 # The rows at -40 and 125 C are all that the model takes, a straight line in temperature between them.
-# At 27 C that line missed the direct rows by 6.1, 4.2 and 8.1 MHz at typical, slow and fast.
-if [ "$mode" = model ]; then
-  wait_job vco_-40
-  wait_job vco_125
-  : > vco_rows.txt
-  for temp in -40 125; do grep '^vco ' "vco_${temp}.txt" >> vco_rows.txt; done
-  derive_error=$(awk '$1 == "derive_error" && $3 > worst { worst = $3 } END { printf "%.3f", worst }' vco_-40.txt vco_125.txt)
-  echo "model: worst derivation error $derive_error MHz" >&2
-  if awk -v e="$derive_error" 'BEGIN { exit !(e > 15) }'; then
-    echo "model: the derived codes miss the direct runs by $derive_error MHz, more than 15" >&2
-    exit 1
-  fi
+# At 27 C that line missed the direct rows by 6.1, 4.2 and 8.1 MHz at typical, slow and fast. The
+# phase step of the loop mode runs on these rows too, so that it checks the oscillator of the rows.
+wait_job vco_-40
+wait_job vco_125
+: > vco_rows.txt
+for temp in -40 125; do grep '^vco ' "vco_${temp}.txt" >> vco_rows.txt; done
+derive_error=$(awk '$1 == "derive_error" && $3 > worst { worst = $3 } END { printf "%.3f", worst }' vco_-40.txt vco_125.txt)
+echo "model: worst derivation error $derive_error MHz" >&2
+if awk -v e="$derive_error" 'BEGIN { exit !(e > 15) }'; then
+  echo "model: the derived codes miss the direct runs by $derive_error MHz, more than 15" >&2
+  exit 1
 fi
 [ "${#job_name[@]}" -eq 0 ] || { echo "model: ${#job_name[@]} block runs still going" >&2; exit 1; }
 stage_done blocks "$block_start"
@@ -695,10 +742,9 @@ if [ "$mode" = loop ]; then
   [ -s "$run/fit_points.txt" ] || { echo "model: the loop run left no fit_points.txt" >&2; exit 1; }
   [ -s "$run/step_start.txt" ] || { echo "model: the loop run left no step_start.txt" >&2; exit 1; }
 
-  # keep the codes that the fits measured at two tuning voltages or more, as the model needs
-  awk 'NF == 0 || /^#/ { next } $1 == "vco" && NF == 5 { n++; line[n] = $0; key[n] = $2 " " $3; count[$2 " " $3]++; next } { bad = 1 }
-    END { if (bad) exit 1; for (i = 1; i <= n; i++) if (count[key[i]] >= 2) print line[i] }' "$run/fit_points.txt" > vco_rows.txt || {
-    echo "model: fit_points.txt holds a line that is not a vco row" >&2; exit 1; }
+  # check the fits, which chose the step's band, though the step runs on the rows' oscillator
+  awk 'NF == 0 || /^#/ { next } $1 == "vco" && NF == 5 && $4 == $4 + 0 && $5 > 0 { next } { bad = 1 } END { exit bad }' \
+    "$run/fit_points.txt" || { echo "model: fit_points.txt holds a line that is not a vco row" >&2; exit 1; }
   stage_done loop "$loop_start"
 fi
 
@@ -716,7 +762,8 @@ fi
   echo "tune_load_f $tune_load"
   cat vco_rows.txt
   awk '{ print "pump_current", $2, $3, $4 }' pump_current.txt
-  cat pump_charge.txt
+  cat pump_charge_sorted.txt
+  cat pump_gain_sorted.txt
   echo "pump_gain_a $pump_gain"
   echo "pump_offset_s $pump_offset"
   echo "pfd_overlap_s $pfd_overlap"
@@ -734,20 +781,23 @@ echo "model: wrote $params" >&2
 # Block figures
 awk -v r1="$filter_r1" -v c1="$filter_c1" -v c2="$filter_c2" -v r3="$filter_r3" -v c3="$filter_c3" -v load="$tune_load" \
   -v sense_r="$sense_r" -v sense_c="$sense_c" \
-  -v gain="$pump_gain" -v offset="$pump_offset" -v drift="$pump_drift" \
-  -v overlap="$pfd_overlap" -v blind="$pfd_blind" -v divider="$divider_delay" -v c2c="$c2c_delay" \
-  -v preset="$vpreset" -v low="$window_low" -v high="$window_high" -v hysteresis="$window_hysteresis" 'BEGIN {
+  -v gain="$pump_gain" -v offset="$pump_offset" -v drift="$pump_drift" 'BEGIN {
   printf "filter_r1_kohm = %.4f\nfilter_c1_pf = %.4f\nfilter_c2_pf = %.4f\nfilter_r3_kohm = %.4f\nfilter_c3_pf = %.4f\n", r1 / 1e3, c1 * 1e12, c2 * 1e12, r3 / 1e3, c3 * 1e12
   printf "pump_sense_r_kohm = %.4f\npump_sense_c_pf = %.4f\n", sense_r / 1e3, sense_c * 1e12
   printf "tune_load_pf = %.4f\n", load * 1e12
   printf "pump_gain_ua = %.2f\npump_offset_ps = %.2f\npump_drift_fc = %.3f\n", gain * 1e6, offset * 1e12, drift * 1e15
+}'
+awk -v low="$outer_low" -v high="$outer_high" '{ name = ($2 == low) ? "low" : ($2 == high) ? "high" : "" }
+  name != "" { printf "pump_gain_%s_ua = %.2f\n", name, $3 * 1e6 }' pump_gain_sorted.txt
+awk -v overlap="$pfd_overlap" -v blind="$pfd_blind" -v divider="$divider_delay" -v c2c="$c2c_delay" \
+  -v preset="$vpreset" -v low="$window_low" -v high="$window_high" -v hysteresis="$window_hysteresis" 'BEGIN {
   printf "pfd_overlap_ps = %.1f\npfd_blind_ps = %.1f\ndivider_delay_ps = %.1f\nc2c_delay_ps = %.1f\n", overlap * 1e12, blind * 1e12, divider * 1e12, c2c * 1e12
   printf "vpreset_v = %.4f\nwindow_low_v = %.4f\nwindow_high_v = %.4f\nwindow_hysteresis_mv = %.2f\n", preset, low, high, hysteresis * 1e3
 }'
 
 # Loop model rows
+echo "derive_error_mhz = $derive_error"
 if [ "$mode" = model ]; then
-  echo "derive_error_mhz = $derive_error"
   echo "divider_code = $divider_code"
   stage_start=$SECONDS
   "$model" "$params" rows > model_rows.txt || { echo "model: pllmodel rows failed on $params" >&2; exit 1; }
@@ -773,8 +823,10 @@ read -r step_code step_vtune step_lag < <(awk '
       printf "%s%s", value[keys[i]], (i < 3 ? " " : "\n")
     }
   }' "$run/step_start.txt")
-awk -v code="$step_code" '$3 == code { n++ } END { exit !(n >= 2) }' vco_rows.txt || {
+awk -v code="$step_code" '$3 == code { n++ } END { exit !(n >= 2) }' "$run/fit_points.txt" || {
   echo "model: the loop run's fits hold fewer than two points of code $step_code" >&2; exit 1; }
+awk -v code="$step_code" '$3 == code { n++ } END { exit !(n >= 2) }' vco_rows.txt || {
+  echo "model: the oscillator rows hold fewer than two points of code $step_code" >&2; exit 1; }
 step_stop=$(awk '!/^#/ && $1 != "time_ns" { last = $1 } END { if (last == "") exit 1; printf "%.4f", last + 1 }' "$run/settle_phase.txt") || {
   echo "model: settle_phase.txt holds no comparisons" >&2; exit 1; }
 "$model" "$params" step --code "$step_code" --vtune "$step_vtune" --lag-ps "$step_lag" --stop-ns "$step_stop" \

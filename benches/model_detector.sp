@@ -16,9 +16,15 @@ pll16g detector and pump charge against phase for the loop model
 
 * six points of the sweep for each of the parts 0 to 2, which run side by side
 * Each part settles at no shift first, and its first step is at most 75 ps.
-.param q1={part == 0 ? s1 : (part == 1 ? s7 : s13)} q2={part == 0 ? s2 : (part == 1 ? s8 : s14)}
-+ q3={part == 0 ? s3 : (part == 1 ? s9 : s15)} q4={part == 0 ? s4 : (part == 1 ? s10 : s16)}
-+ q5={part == 0 ? s5 : (part == 1 ? s11 : s17)} q6={part == 0 ? s6 : (part == 1 ? s12 : s18)}
+.param m1={part == 0 ? s1 : (part == 1 ? s7 : s13)} m2={part == 0 ? s2 : (part == 1 ? s8 : s14)}
++ m3={part == 0 ? s3 : (part == 1 ? s9 : s15)} m4={part == 0 ? s4 : (part == 1 ? s10 : s16)}
++ m5={part == 0 ? s5 : (part == 1 ? s11 : s17)} m6={part == 0 ? s6 : (part == 1 ? s12 : s18)}
+
+* six points near the null for the parts at the outer held voltages, 4 and 5
+* Only the slope and the null are read there, so the points are those of the sweep within 25 ps of
+* no shift, taken down and then up in steps of 30 ps at most.
+.param q1={part > 3 ? s9 : m1} q2={part > 3 ? s1 : m2} q3={part > 3 ? s8 : m3}
++ q4={part > 3 ? s10 : m4} q5={part > 3 ? s11 : m5} q6={part > 3 ? s12 : m6}
 
 * supplies
 vsupply_vcca vcca 0 {vcca}
@@ -94,8 +100,8 @@ let half = supply/2
 * Keep only the vectors that the measures read, which took 65 s in place of 68 for a part
 save v(ref) v(fb) v(up) v(dn) i(vout)
 
-* Parts 0 to 2 each read six points of the sweep, and part 3 finds the blind time
-if part < 3
+* Parts 0 to 2, 4 and 5 each read six points, and part 3 finds the blind time
+if part ne 3
   let count = 6
   let ends = (vector(count) + 1)*dwell + settle
   let read_cycles = 4

@@ -108,13 +108,13 @@ The all-transistor loop runs at about 40 time points a second on this machine, s
 1. Fit runs put the real bias, oscillator, dividers and converter on transistors at the corner, with the tank loaded as in the synthesizer. Each corner starts at the band that its last fits found, and the middle point and both outer points run side by side; the bench falls back to a band search when the middle point does not confirm the band. The frequency is fitted as a quadratic in vtune through the three points.
 2. The settling run (benches/loop_settle.sp) keeps bias, converter, detector, pump, filter and window on transistors and replaces the oscillator and dividers by a phase integrator of the fitted frequency. It starts at that code with vtune 40 mV above its locked value and fb about 200 ps behind the reference, with the loop closed. From 800 ns on it checks every 50 ns whether the phase error has held within 8 ps for 320 ns, and it ends there or at 1000 ns. It gives settle_ns, the final phase error, frequency and vtune, and fails if the phase error has not held for 300 ns by its end. settle_ns depends on where the run ends, because the phase error still creeps by about 1 ps in 50 ns near the end of its band, so a shorter run reads a shorter time.
 3. Two transistor runs (benches/loop.sp) put every block on transistors for ten reference cycles from one start, fb 50 ps later and 50 ps earlier than its settled phase. They go beside the settling run, from the fitted locked vtune and the settled phase that the loop model predicts from the detector's charge curve, after a short run that finds the first fb edge. Once the settling run ends, its settled vtune and phase must lie within 10 mV and 10 ps of what the two runs assumed, or they run again at the settled values. The divide ratio (count) and power_mw come from the lagging run, and the sign of the correction from the difference of the C1 node's rise over cycles 2 to 9 between the two runs, which cancels any drift that both share.
-4. Beside these runs the script measures the pump, the detector, the filter and the divider delay, runs the loop model on the same phase step from the measured starting phase, and compares the two step responses (step_error_pct).
+4. Beside these runs the script measures every block as the model bench does, the oscillator included, runs the loop model on the same phase step from the measured starting phase on the parameters that the model rows use, and compares the two step responses (step_error_pct). The fit points only choose the step's band, so the comparison also sees an error of the model's oscillator rows.
 
 ## The loop model and the logic
 
 pll_ctrl (rtl/pll_ctrl.sv, described in rtl/README.md) counts fb with a Gray counter resynchronised on the falling edge of ref, searches the band by successive approximation, detects a loss of lock from a running slip count, and steps the band when vt_hi or vt_lo holds for 64 cycles. Every entry to CALIBRATE turns the pump off and the preset on and waits 64 cycles before the first count. With auto_recal set, a fourth loss of lock in a row within 65.5 us of LOCKED ends in FAILED with cal_fail. The Icarus reset test (rtl/reset_test.sh) checks every output bit for X and Z after reset, and the logic bench (rtl/logic_bench.cpp) closes pll_ctrl around the loop model on the plan's nominal parameters and runs 21 cases, among them a calibration that cannot succeed, a 4 MHz residual error with and without auto_recal, one late sample, count windows of 64 and 256, the ACQUIRE timeout, force_down with recovery, recalibration from LOCKED and from ACQUIRE, and a bank step in lock.
 
-The model (model/, described in model/README.md) advances the filter and the pump's sense branch exactly between events, finds each fb edge from the integral of the oscillator frequency, and takes its parameters from bench model, which measures the blocks at the corner: the oscillator at -40 and 125 C (code 0 and code 16 over vtune and each bank bit, every code derived from them and checked against direct runs), with a straight line in temperature between the two, which missed the rows measured at 27 C by 8.1 MHz at most, the pump's static currents, the detector and pump's settled net charge against phase with fb through the real converter, the detector's overlap and blind time, the divider delay, the window, and the filter and sense branch values read from the netlist. The bandwidth rows use the slope of the charge curve near its null. The model's noise and jitter estimate is not built yet.
+The model (model/, described in model/README.md) advances the filter and the pump's sense branch exactly between events, finds each fb edge from the integral of the oscillator frequency, and takes its parameters from bench model, which measures the blocks at the corner: the oscillator at -40 and 125 C (code 0 and code 16 over vtune and each bank bit, every code derived from them and checked against direct runs), with a straight line in temperature between the two, which missed the rows measured at 27 C by 8.1 MHz at most, the pump's static currents, the detector and pump's settled net charge against phase with fb through the real converter into an output held at 0.555 V, vpreset and 1.745 V, the detector's overlap and blind time, the divider delay, the window, and the filter and sense branch values read from the netlist. Each band's bandwidth and peaking use the slope of the charge curve near its null at that band's own vtune. The model's noise and jitter estimate is not built yet.
 
 ## Repository
 

@@ -18,16 +18,22 @@ so the detector sees fb delayed by e_mismatch - pump_offset_s when that is posit
 
 ### Charge curve
 
-When the file holds pump_charge rows, each comparison delivers the settled net charge that the detector and pump gave at that phase error in their own bench, in place of the scaled currents above. The curve Q(e) is a monotone cubic through the rows. Beyond the rows it goes on at the static currents at the voltage of the filter input:
+When the file holds pump_charge rows, each comparison delivers the settled net charge that the detector and pump gave at that phase error in their own bench, in place of the scaled currents above. Each row gives the held pump output voltage at which it was read, and a row without one is taken at vpreset_v. The curve Q_k(e) of one voltage v_k is a monotone cubic through its rows. Beyond the rows it goes on at the static currents at the voltage of the filter input:
 
-    Q(e) = Q(e_last) + Iup (e - e_last)        for e > e_last
-    Q(e) = Q(e_first) + Idn (e - e_first)      for e < e_first
+    Q_k(e) = Q_k(e_last) + Iup (e - e_last)        for e > e_last
+    Q_k(e) = Q_k(e_first) + Idn (e - e_first)      for e < e_first
+
+At a comparison the filter input stands at v, and the curves of the two voltages on either side of it are blended in a straight line:
+
+    Q(e, v) = (1 - w) Q_k(e) + w Q_k+1(e),    w = (v - v_k) / (v_k+1 - v_k)
+
+Below the lowest voltage and above the highest the nearest curve is taken as it is.
 
 While only one of up and dn is high, the unscaled static current of that side flows, and its charge q_pulse is counted. At the second edge the phase error e is known, and the rest of the charge flows as a constant current during the overlap:
 
     I_overlap = (k Q(e) - q_pulse) / pfd_overlap_s
 
-where k is the cp_trim factor times the pump scale. The curve holds the static phase error, so no edge is delayed and pump_offset_s is not used in the event loop. The linearised loop keeps pump_gain_a, the slope of the curve near the null.
+where k is the cp_trim factor times the pump scale. The curves hold the static phase error at each voltage, so no edge is delayed and pump_offset_s is not used in the event loop.
 
 ## Filter
 
@@ -54,13 +60,13 @@ The window comparators are checked at every event. vt_hi rises above window_high
 
 The bandwidth rows use
 
-    G(s) = (pump_gain_a / 2 pi) Z(s) 2 pi Kvco / (32 s),    H = G / (1 + G)
+    G(s) = (K(v) / 2 pi) Z(s) 2 pi Kvco / (32 s),    H = G / (1 + G)
 
-where Z is the transimpedance from the filter input current to vtune, with the sense branch when it is given, and Kvco is the slope of f at the point where the band reaches 16.0 GHz. The -3 dB point and the peak of |H| are found on a sweep from 10 kHz to 1 GHz and refined.
+where Z is the transimpedance from the filter input current to vtune, with the sense branch when it is given, v is the vtune at which the band reaches 16.0 GHz and Kvco is the slope of f there. K(v) is the pump's gain near lock, the slope of the charge curve near its null, taken in a straight line between the pump_gain rows and level beyond the first and the last. A file without pump_gain rows gives pump_gain_a at every voltage. In lock every filter node stands at vtune, so the gain at vtune is the gain at the pump output. The -3 dB point and the peak of |H| are found on a sweep from 10 kHz to 1 GHz and refined.
 
 ## Parameter file
 
-The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use, pump_charge and the pair pump_sense_r_ohm and pump_sense_c_f, which go together. The pump_charge rows must rise in phase and in charge, at least three of them, from below zero charge to above it, and they need a pfd_overlap_s above zero. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
+The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use, pump_charge, pump_gain and the pair pump_sense_r_ohm and pump_sense_c_f, which go together. Either every pump_charge row gives its voltage or none does. The rows of one voltage follow each other and must rise in phase and in charge, at least three of them, from below zero charge to above it, and they need a pfd_overlap_s above zero. A voltage may have one pump_gain row at most. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
 
 | Item | Meaning |
 |---|---|
@@ -70,8 +76,9 @@ The file holds one item a line, with `#` comments and SI units. Every item is ne
 | vco TEMP CODE VTUNE FREQ | one oscillator point, at one, two or three temperatures |
 | pump_current VTUNE IUP IDN | settled static pump currents |
 | pump_duty up\|down DUTY CHARGE | net charge per cycle at a duty, not used |
-| pump_charge PHASE CHARGE | settled net charge per reference cycle at a phase error of fb at the detector pins, positive when fb is late |
-| pump_gain_a | settled charge per unit time of phase error near lock |
+| pump_charge [VOLTS] PHASE CHARGE | settled net charge per reference cycle at a phase error of fb at the detector pins, positive when fb is late, into a pump output held at VOLTS (vpreset_v when it is left out) |
+| pump_gain VOLTS GAIN | settled charge per unit time of phase error near the null, into a pump output held at VOLTS |
+| pump_gain_a | settled charge per unit time of phase error near lock at vpreset_v |
 | pump_sense_r_ohm, pump_sense_c_f | resistance and capacitance from the pump output to its sense node |
 | pump_offset_s | settled phase error, positive when fb is late |
 | pfd_overlap_s, pfd_blind_s | detector reset overlap and blind time |
@@ -93,7 +100,7 @@ PARAMS is a parameter file or `--nominal`, which takes the plan's values at 27 C
 
 | Command | Figure | Definition |
 |---|---|---|
-| rows | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db | closed-loop -3 dB bandwidth and peaking of the linearised loop over every band that reaches 16.0 GHz with vtune in the middle 70% of its range, at -40 and 125 °C |
+| rows | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db | closed-loop -3 dB bandwidth and peaking of the linearised loop over every band that reaches 16.0 GHz with vtune in the middle 70% of its range, at -40 and 125 °C, each with the pump gain at its own vtune |
 | rows | time_check_pct | largest difference between the event model and the linearised loop after the same 50 ps start lag, over 750 reference cycles in the band of the widest bandwidth, as a share of the lag |
 | rows | lock_us | from the entry to CALIBRATE until lock is flagged and the phase error stays within 10 ps of its final value, worse of starts at -40 and 125 °C |
 | rows | ramp_lol_flags | lol rising edges during a 10 ms ramp from -40 to 125 °C after calibration at -40 °C, and back after calibration at 125 °C, with track_en set and auto_recal clear |
@@ -105,8 +112,8 @@ The step command repeats the settling run of the transistor loop. pll_ctrl is fi
 
 ## Tests
 
-`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp, with and without the sense branch, and a sense branch of 1 Ω must act as that much more C2 in the linearised loop. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, the interpolation must reproduce a quadratic in temperature through three row temperatures and a straight line through two, and rows at four temperatures must be refused, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, a sense resistance without its capacitance, and a file that does not exist, must be refused by the reader and by pllmodel.
+`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp, with and without the sense branch, and a sense branch of 1 Ω must act as that much more C2 in the linearised loop. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, curves at two voltages must blend to the known charge between them and stay level beyond them, the gain rows must give the known gain between and beyond their voltages, a file with its curve at one voltage and no gain rows must read, give pump_gain_a at every voltage, run the step command, and give exactly the step of the same curve repeated at three voltages, a steeper curve at the next voltage must move that step, the interpolation must reproduce a quadratic in temperature through three row temperatures and a straight line through two, and rows at four temperatures must be refused, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, give a voltage on some lines only, split one voltage's rows or miss the null at one voltage, a sense resistance without its capacitance, and a file that does not exist, must be refused by the reader and by pllmodel.
 
 ## Limits of the model
 
-The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. The static phase error follows pump_offset_s, or the charge curve, at vpreset_v only, and pump currents, the detector and the divider delay do not change with temperature. The charge curve is read into a held output. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through its sense branch, which the filter holds when the file gives it. In the settling run at typical the pump's charge a cycle, less that branch's, still differs from the curve by up to 16 fC early in a 236 ps step. Noise and jitter are not modelled.
+The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. Without charge curves the static phase error follows pump_offset_s at every voltage. With them it follows the curves, which the model bench reads at 0.555, vpreset_v and 1.745 V, and between those voltages the blend is straight. Pump currents, the detector and the divider delay do not change with temperature. The charge curve is read into a held output. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through its sense branch, which the filter holds when the file gives it. In the settling run at typical the pump's charge a cycle, less that branch's, still differs from the curve by up to 16 fC early in a 236 ps step. Noise and jitter are not modelled.
