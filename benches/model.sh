@@ -282,7 +282,7 @@ stop_background() {
 }
 trap stop_background EXIT
 
-rm -f vco_*.txt vco_*.part pump_charge*.txt pump_gain*.txt detector_*figures.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
+rm -f vco_*.txt vco_*.part pump_charge*.txt pump_gain*.txt detector_*figures.txt detector_start_nodes.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
 
 # Closed-loop runs on transistors, beside the block runs
 # loop.sh stages its own decks in the run folder and needs nothing from the runs below, so it starts
@@ -533,18 +533,16 @@ stage_done divider "$block_start"
 # fb comes through the real converter from a drive with the divider's measured levels and edge. Each
 # part settles 20 ns at no shift and then dwells at each of its six points. Parts 0 to 2 sweep 18
 # points into the output held at vpreset, parts 4 and 5 read six points near the null into 0.555 and
-# 1.745 V, and part 3 finds the blind time. The parts run side by side.
+# 1.745 V, part 3 finds the blind time and part 6 writes an operating point. The parts run side by side.
 div_centre=$(awk -v h="$div32_high" -v l="$div32_low" 'BEGIN { printf "%.5f", (h + l) / 2 }')
 outer_low=0.555
 outer_high=1.745
-for part in 0 1 2 3 4 5; do
-  case $part in
-    4) hold=$outer_low ;;
-    5) hold=$outer_high ;;
-    *) hold=$vpreset ;;
-  esac
+
+# write one part's deck, held at a voltage and with its shifts about a centre
+detector_part() {
+  local part=$1 hold=$2 centre=$3
   { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$hold settle=20n dwell=16n"
-    echo ".param part=$part"
+    echo ".param part=$part centre=$centre"
     echo ".csparam supply=$vdd"
     echo ".csparam settle=20e-9"
     echo ".csparam dwell=16e-9"
@@ -552,17 +550,20 @@ for part in 0 1 2 3 4 5; do
     echo ".csparam part=$part"
   } > "detector_${part}_params.spice"
   deck_copy model_detector.sp detector_params.spice "detector_${part}_params.spice" "detector_$part.sp"
+}
+
+for part in 0 1 2 3 6; do
+  detector_part "$part" "$vpreset" 0
 done
 for part in 0 1 2; do
   start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
 done
+start_job detector_6 simulate detector_6.sp detector_6
 if [ "$mode" = loop ]; then
   start_job vco_-40 run_oscillator -40
   start_job vco_125 run_oscillator 125
 fi
-for part in 4 5 3; do
-  start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
-done
+start_job detector_3 simulate detector_3.sp detector_3
 
 # fit the charge against phase near the null, over the points read into one held voltage
 # Every point must have been read. The points are sorted by phase, the charge must rise with phase,
@@ -572,18 +573,20 @@ charge_curve() {
   shift 2
   cat "$@" | awk -v volts="$volts" -v expected="$expected" '
   function fail(message) { print "model: " message " at " volts " V" > "/dev/stderr"; failed = 1 }
-  $1 == "detector_point" && NF == 5 {
-    for (i = 2; i <= 5; i++) if ($i != $i + 0) bad = 1
-    n++; phase[n] = $2; charge[n] = $3; drift[n] = $4; overlap[n] = $5
+  $1 == "detector_point" && NF == 6 {
+    for (i = 2; i <= 6; i++) if ($i != $i + 0) bad = 1
+    if ($6 > 1e-9 || $6 < -1e-9) bad = 1
+    n++; phase[n] = $2; charge[n] = $3; drift[n] = $4; overlap[n] = $5; shift[n] = $6
   }
   END {
-    if (bad) { fail("a detector point holds a field that is not a number"); exit 1 }
+    if (bad) { fail("a detector point holds a field that is not a number, or a shift that was not read"); exit 1 }
     if (n != expected) { fail("the detector runs gave " n " of " expected " points"); exit 1 }
     for (i = 2; i <= n; i++) for (j = i; j > 1 && phase[j - 1] > phase[j]; j--) {
       t = phase[j]; phase[j] = phase[j - 1]; phase[j - 1] = t
       t = charge[j]; charge[j] = charge[j - 1]; charge[j - 1] = t
       t = drift[j]; drift[j] = drift[j - 1]; drift[j - 1] = t
       t = overlap[j]; overlap[j] = overlap[j - 1]; overlap[j - 1] = t
+      t = shift[j]; shift[j] = shift[j - 1]; shift[j - 1] = t
     }
 
     # rise with phase, and the pair that brackets zero charge
@@ -598,11 +601,11 @@ charge_curve() {
     if ((charge[pair + 1] < 0 ? -charge[pair + 1] : charge[pair + 1]) < (charge[pair] < 0 ? -charge[pair] : charge[pair])) near_overlap = overlap[pair + 1]
 
     # line through the points near the null
-    used = 0; sum_phase = 0; sum_charge = 0
+    used = 0; sum_phase = 0; sum_charge = 0; sum_lead = 0
     for (k = 1; k <= n; k++) {
       d = phase[k] - estimate
       near[k] = (d <= 20e-12 && d >= -20e-12)
-      if (near[k]) { used++; sum_phase += phase[k]; sum_charge += charge[k] }
+      if (near[k]) { used++; sum_phase += phase[k]; sum_charge += charge[k]; sum_lead += phase[k] - shift[k] }
     }
     if (used < 3) { fail("fewer than three detector points lie near the null"); exit 1 }
     mean_phase = sum_phase / used; mean_charge = sum_charge / used
@@ -623,6 +626,7 @@ charge_curve() {
     printf "model: at %s V, largest drift %.3f fC a cycle from the first half of a window to the second\n", volts, worst_drift * 1e15 > "/dev/stderr"
     for (k = 1; k <= n; k++) printf "pump_charge %s %.6e %.6e\n", volts, phase[k], charge[k]
     printf "pump_gain_a = %.6e\npump_offset_s = %.6e\npump_drift_c = %.6e\npfd_overlap_s = %.6e\n", slope, null, worst_drift, near_overlap
+    printf "null_shift_s = %.6e\n", null - sum_lead / used
   }'
 }
 
@@ -662,7 +666,23 @@ fi
 grep '^pump_charge ' detector_figures.txt > pump_charge.txt
 
 # curves at the outer voltages
-# Their null and slope must come from points on either side of the null, as at vpreset.
+# Their points lie about the shift that puts fb at the null at vpreset, so that they bracket their own
+# null, which moved by 5 ps at most from vpreset at typical and slow. Their null and slope come from
+# points on either side of the null, as at vpreset. At slow the operating point into 1.745 V did not
+# converge on its own, so these parts start their solution from part 6's at vpreset.
+null_shift=$(figure null_shift_s detector_figures.txt)
+wait_job detector_6
+[ -s detector_start_nodes.txt ] || { echo "model: the detector's start run wrote no operating point, see $work/detector_6.log" >&2; exit 1; }
+awk '$1 == ".ic" { if ($0 ~ /nan/) bad = 1; sub(/^\.ic/, ".nodeset"); print; n++ } END { exit bad || n == 0 }' \
+  detector_start_nodes.txt > detector_nodeset.spice || {
+  echo "model: the detector's start operating point is incomplete, see $work/detector_start_nodes.txt" >&2; exit 1; }
+detector_part 4 "$outer_low" "$null_shift"
+detector_part 5 "$outer_high" "$null_shift"
+cat detector_nodeset.spice >> detector_4_params.spice
+cat detector_nodeset.spice >> detector_5_params.spice
+start_job detector_4 simulate detector_4.sp detector_4
+start_job detector_5 simulate detector_5.sp detector_5
+
 : > pump_gain.txt
 echo "pump_gain $vpreset $pump_gain" >> pump_gain.txt
 for part in 4 5; do

@@ -1,7 +1,7 @@
 pll16g detector and pump charge against phase for the loop model
 
 * run setup from benches/model.sh: the divider output's levels and edge, the converter delay, the held
-* output level, the run lengths and the part of the sweep
+* output level, the run lengths, the part of the sweep and the centre of the outer parts' shifts
 .include header.spice
 .include cells.spice
 .include detector_params.spice
@@ -21,10 +21,10 @@ pll16g detector and pump charge against phase for the loop model
 + m5={part == 0 ? s5 : (part == 1 ? s11 : s17)} m6={part == 0 ? s6 : (part == 1 ? s12 : s18)}
 
 * six points near the null for the parts at the outer held voltages, 4 and 5
-* Only the slope and the null are read there, so the points are those of the sweep within 25 ps of
-* no shift, taken down and then up in steps of 30 ps at most.
-.param q1={part > 3 ? s9 : m1} q2={part > 3 ? s1 : m2} q3={part > 3 ? s8 : m3}
-+ q4={part > 3 ? s10 : m4} q5={part > 3 ? s11 : m5} q6={part > 3 ? s12 : m6}
+* Only the slope and the null are read there, so the points lie 10 ps apart within 25 ps of the shift
+* that puts fb at the null at vpreset, taken down and then up in steps of 30 ps at most.
+.param q1={part > 3 ? centre-5e-12 : m1} q2={part > 3 ? centre-15e-12 : m2} q3={part > 3 ? centre-25e-12 : m3}
++ q4={part > 3 ? centre+5e-12 : m4} q5={part > 3 ? centre+15e-12 : m5} q6={part > 3 ? centre+25e-12 : m6}
 
 * supplies
 vsupply_vcca vcca 0 {vcca}
@@ -98,10 +98,16 @@ set num_threads=1
 let half = supply/2
 
 * Keep only the vectors that the measures read, which took 65 s in place of 68 for a part
-save v(ref) v(fb) v(up) v(dn) i(vout)
+save v(ref) v(fb) v(up) v(dn) i(vout) v(shift)
 
-* Parts 0 to 2, 4 and 5 each read six points, and part 3 finds the blind time
-if part ne 3
+* Parts 0 to 2, 4 and 5 each read six points, part 3 finds the blind time, and part 6 writes the
+* operating point that parts 4 and 5 start their solution from
+if part = 6
+  tran 5p 10p 0 5p
+  wrnodev detector_start_nodes.txt
+end
+
+if part ne 3 & part ne 6
   let count = 6
   let ends = (vector(count) + 1)*dwell + settle
   let read_cycles = 4
@@ -169,13 +175,15 @@ if part ne 3
       echo "detector: no up or dn pulse before $segment_end s"
     end
     let overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    let shift_at = -1
+    meas tran shift_at find v(shift) at=$segment_end
     let phase = phase_sum/read_cycles
     let charge = (first_half + second_half)/read_cycles
     let drift = (second_half - first_half)/(read_cycles/2)
 
     * Print the point only when every edge of it was found
     if missing = 0
-      echo "detector_point $&phase $&charge $&drift $&overlap"
+      echo "detector_point $&phase $&charge $&drift $&overlap $&shift_at"
     else
       echo "detector: the point ending at $segment_end s lacks $&missing measures"
     end
@@ -189,15 +197,16 @@ end
 if part = 3
   * A registered extra edge holds up high until the fb edge 2 ns after the test start, so up is sampled
   * 200 ps before it. The search counts only when one trial was seen to miss and another to register.
+  * A test at 3 ns in place of 5 gave 382.8 ps in place of 384.4 at typical, one step of the search.
   let missed = 100p
   let caught = 900p
   let seen_miss = 0
   let seen_catch = 0
   let failed = 0
   let step = 0
-  let start = 5n + c2c_delay
-  let sample_at = 6.8n + c2c_delay
-  let blind_stop = 6.9n + c2c_delay
+  let start = 3n + c2c_delay
+  let sample_at = 4.8n + c2c_delay
+  let blind_stop = 4.9n + c2c_delay
   alterparam settle = 1
   alterparam test_start = $&start
 

@@ -1,0 +1,13 @@
+# Model comparison on the settling run's own oscillator
+
+## What was seen
+
+In loop mode the model bench replaced its oscillator rows by the loop run's three fit points, the quadratic that the settling run itself integrates. The comparison of the model's phase step with the settling run (step_error_pct) could not then see an error in the oscillator rows that the bandwidth, lock and ramp rows use, and the fit points themselves miss the all-transistor oscillator by about 0.1%.
+
+## Cause
+
+The step needs f(code, vtune, T) for one band, and the fit points were at hand in the loop run. The oscillator runs were left out of loop mode to save their time.
+
+## Fix
+
+Loop mode runs the bench's own oscillator runs at -40 and 125 C beside the loop run, derives every code as the model rows do, holds the derivation to the same 15 MHz check, and runs the step on those rows at the corner's temperature. The oscillator runs start after the three detector parts that give the predicted settled phase, so loop.sh gets its prediction as early as before. fit_points.txt must still exist, hold only vco rows and hold at least two points of the step's code, because the step's band comes from it.
