@@ -22,8 +22,9 @@ pll16g detector and pump charge against phase for the loop model
 
 * six points near the null for the parts at the outer held voltages, 4 and 5
 * Only the slope and the null are read there, so the points lie 10 ps apart within 25 ps of the shift
-* that puts fb at the null at vpreset, taken down and then up in steps of 30 ps at most.
-.param q1={part > 3 ? centre-5e-12 : m1} q2={part > 3 ? centre-15e-12 : m2} q3={part > 3 ? centre-25e-12 : m3}
+* that puts fb at the null at vpreset, taken upwards as in part 1. Taken down and then up, the first
+* point and the one after the 30 ps step back moved the slope at typical from 391 to 362 uA at 0.555 V.
+.param q1={part > 3 ? centre-25e-12 : m1} q2={part > 3 ? centre-15e-12 : m2} q3={part > 3 ? centre-5e-12 : m3}
 + q4={part > 3 ? centre+5e-12 : m4} q5={part > 3 ? centre+15e-12 : m5} q6={part > 3 ? centre+25e-12 : m6}
 
 * supplies

@@ -61,25 +61,24 @@ if triangle = 0
 end
 
 * Run the triangle
-* 1.7 V/ms within 0.1 V of each threshold, and ten times that between, across both thresholds and
-* back. The tank is shorted first, because a 16 GHz oscillator would hold the run to picosecond steps.
-* A 0.2 us step limit holds the trip points to about 0.1 mV. The oscillator's tuning pin moves from
-* vtune to a fixed 1.15 V for this run. At the fast corner the varactors' non-quasi-static model
-* diverged at a comparator edge and stopped the run.
+* 1.7 V/ms across both thresholds and back. The tank is shorted first, because a 16 GHz oscillator
+* would hold the run to picosecond steps. A 0.2 us step limit holds the trip points to about 0.1 mV.
+* The oscillator's tuning pin moves from vtune to a fixed 1.15 V for this run. At the fast corner the
+* varactors' non-quasi-static model diverged at a comparator edge and stopped the run.
 alter rtank_short = 0.1
 alter rtune_link = 1e12
 alter rtune_hold = 1m
-alter @vtune_source[pwl] = [ 0 0.45 20u 0.45 28.824u 0.6 146.471u 0.8 187.647u 1.5 305.294u 1.7 311.765u 1.81 331.765u 1.81 338.235u 1.7 455.882u 1.5 497.059u 0.8 614.706u 0.6 623.529u 0.45 ]
-tran 0.1u 624u 0 0.2u
+alter @vtune_source[pwl] = [ 0 0.45 20u 0.45 820u 1.81 840u 1.81 1640u 0.45 ]
+tran 0.1u 1640u 0 0.2u
 let half = v(vdd)[0]/2
 let high_set = -1
 let high_clear = -1
 let low_set = -1
 let low_clear = -1
-meas tran high_set when v(vt_hi)=$&half rise=1 from=20u to=331.765u
-meas tran low_clear when v(vt_lo)=$&half fall=1 from=20u to=331.765u
-meas tran high_clear when v(vt_hi)=$&half fall=1 from=331.765u to=624u
-meas tran low_set when v(vt_lo)=$&half rise=1 from=331.765u to=624u
+meas tran high_set when v(vt_hi)=$&half rise=1 from=20u to=820u
+meas tran low_clear when v(vt_lo)=$&half fall=1 from=20u to=820u
+meas tran high_clear when v(vt_hi)=$&half fall=1 from=840u to=1640u
+meas tran low_set when v(vt_lo)=$&half rise=1 from=840u to=1640u
 if high_set > 0 & high_clear > 0 & low_set > 0 & low_clear > 0
   let high_set_v = 0
   let high_clear_v = 0
@@ -89,21 +88,13 @@ if high_set > 0 & high_clear > 0 & low_set > 0 & low_clear > 0
   meas tran high_clear_v find v(tune_drive) at=$&high_clear
   meas tran low_set_v find v(tune_drive) at=$&low_set
   meas tran low_clear_v find v(tune_drive) at=$&low_clear
-
-  * Each trip point must fall on a slow part of the triangle, 10 mV in from its start
-  let slow_high = high_set_v gt 1.51 & high_set_v lt 1.7 & high_clear_v gt 1.5 & high_clear_v lt 1.69
-  let slow_low = low_set_v gt 0.6 & low_set_v lt 0.79 & low_clear_v gt 0.61 & low_clear_v lt 0.8
-  if high_set_v <= 0 | high_clear_v <= 0 | low_set_v <= 0 | low_clear_v <= 0
-    echo "window: the drive voltage at a trip point could not be read"
+  if high_set_v > 0 & high_clear_v > 0 & low_set_v > 0 & low_clear_v > 0
+    echo "window_high_v = $&high_set_v"
+    echo "window_high_release_v = $&high_clear_v"
+    echo "window_low_v = $&low_set_v"
+    echo "window_low_release_v = $&low_clear_v"
   else
-    if slow_high = 0 | slow_low = 0
-      echo "window: a trip point lies outside the slow parts of the triangle, $&low_set_v $&low_clear_v $&high_clear_v $&high_set_v V"
-    else
-      echo "window_high_v = $&high_set_v"
-      echo "window_high_release_v = $&high_clear_v"
-      echo "window_low_v = $&low_set_v"
-      echo "window_low_release_v = $&low_clear_v"
-    end
+    echo "window: the drive voltage at a trip point could not be read"
   end
 else
   echo "window: a comparator did not trip on the triangle"

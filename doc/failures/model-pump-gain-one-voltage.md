@@ -10,11 +10,17 @@ One voltage stood for the whole tuning range. The bands that hold 16.0 GHz at -4
 
 ## Fix
 
-The detector stage runs two more parts, each six points within 25 ps of no shift (-3 to +47 ps at the pins at typical) into an output held at 0.555 and 1.745 V. Each voltage's null and slope come from the same line fit within 20 ps of the null as at vpreset, and each curve must bracket its null with at least three points near it, or the bench stops. The parameter file gives `pump_charge VOLTS PHASE CHARGE` rows for the three curves and `pump_gain VOLTS GAIN` rows. The model blends the two curves on either side of the filter input's voltage at each comparison, and gives each band's linear loop the gain at its own lock vtune, straight between the rows and level beyond them. A file whose rows give no voltage reads as before, with its curve at vpreset_v and pump_gain_a at every voltage.
+The detector stage runs two more parts into an output held at 0.555 and 1.745 V. Each reads six points 10 ps apart within 25 ps of the shift that puts fb at the null at vpreset, which the three parts at vpreset give first. Each voltage's null and slope come from the same line fit within 20 ps of the null as at vpreset, and each curve must bracket its null with at least three points near it, or the bench stops. The parameter file gives `pump_charge VOLTS PHASE CHARGE` rows for the three curves and `pump_gain VOLTS GAIN` rows. The model blends the two curves on either side of the filter input's voltage at each comparison, and gives each band's linear loop the gain at its own lock vtune, straight between the rows and level beyond them. A file whose rows give no voltage reads as before, with its curve at vpreset_v and pump_gain_a at every voltage.
 
-| Run (bench model, schematic, pump of this design) | 0.555 V | vpreset | 1.745 V |
-|---|---|---|---|
-| typical, pump gain | 406.09 µA | 404.75 µA | 401.06 µA |
-| typical, null | 6.77 ps | 12.00 ps | 11.59 ps |
+At slow the operating point into 1.745 V did not converge (gmin and source stepping both failed), while 1.70 V did. The outer parts therefore start their solution from the operating point at vpreset, which a 10 ps run writes with wrnodev and the bench passes on as .nodeset lines.
 
-At typical the gain of this pump moves by 1.3% over the range, and bandwidth_min_mhz moved from 4.0881 to 4.0745 MHz, bandwidth_max_mhz from 4.2966 to 4.2915 MHz and peaking_db from 1.4599 to 1.4631 dB.
+Each figure below is from bench model on the schematic blocks with the pump of this design.
+
+| Corner | Pump gain at 0.555 V, vpreset, 1.745 V | Null at the same voltages | bandwidth_min_mhz before, after | bandwidth_max_mhz before, after | peaking_db before, after |
+|---|---|---|---|---|---|
+| typical | 406.09, 404.75, 401.06 µA | 6.77, 12.00, 11.59 ps | 4.0881, 4.0745 | 4.2966, 4.2915 | 1.4599, 1.4631 |
+| slow | 346.30, 327.45, 312.99 µA | -2.12, 1.74, 0.66 ps | BEFORE_SLOW | 3.7520 | 1.4810 |
+
+## What remains
+
+The gain read here near the null, with fb through the converter, moves far less over the tuning range than the pump bench's charge slope (0.835 and 0.766 times 300 µA at 0.555 and 1.745 V at slow). At slow it is 1.058 and 0.956 times its value at vpreset, so bandwidth_min_mhz stays at 3.28 MHz. The two benches read different quantities, and the difference is not explained yet.
