@@ -46,3 +46,32 @@ With these changes the bench gave the following, each corner run alone with `sig
 | slow | 324 | 869 | 2443 and 2397 |
 
 The last run at typical, with every change, took 339 s and 848 s. In loop mode, with the loop run replaced by a stand-in that waited for the detector's figures, the predicted settled phase was written 157 s after the start at typical. At a load of 7 to 8 the three runs at a time are bound by their processor time, and the last oscillator run and the blind-time run set the end. The figures moved little. The split sweep gives each point the same neighbours as before except the first of each part, and the points near the null lie within 0.3 fC of the single run, except one at typical that lies 1.1 fC lower. The fit near the null spans only 20 to 30 ps, so the pump gain still moved by -0.2, -2.2 and -1.6% at typical, fast and slow, and the bandwidths by up to 3% with it. The short oscillator reading moved Kvco by up to 1.3%.
+
+## Charge curves at three voltages
+
+The detector stage now also reads the charge curve into 0.555 and 1.745 V, and the blind-time search was mended (doc/failures/model-pump-gain-one-voltage.md, doc/failures/model-blind-time-search.md). Each run below is bench model alone with `signoff sim` and MODEL_JOBS=2, before on commit f6ee0a7 and after on this design, while other simulations kept the machine at a load of 5 to 6 on 8 cores. The times are in seconds of processor time, each ngspice run's taken from its own wall time at one core, and the pllmodel rows as the rest of the bench's total.
+
+| Run | typical, before | typical, after | slow, before | slow, after | fast, before | fast, after |
+|---|---|---|---|---|---|---|
+| oscillator at -40 and 125 C | 111 | 114 | 120 | 114 | 129 | 136 |
+| detector, three parts at vpreset | 68 | 72 | 73 | 71 | 76 | 81 |
+| detector, start run and two parts at 0.555 and 1.745 V | | 48 | | 47 | | 57 |
+| blind time | 21 | 17 | 23 | 19 | 22 | 19 |
+| divider | 24 | 25 | 29 | 23 | 34 | 31 |
+| window triangle | 24 | 24 | 28 | 25 | 47 | 45 |
+| filter, preset and pump currents | 4 | 6 | 4 | 5 | 7 | 7 |
+| pllmodel rows | 31 | 33 | 26 | 27 | 34 | 36 |
+| bench, processor time | 283 | 339 | 303 | 331 | 349 | 412 |
+| bench, wall time | 142 | 172 | 158 | 174 | 185 | 213 |
+
+The two new parts cost about 48 s at typical, and the blind-time trials, which now start their extra edge at 3 ns in place of 5 ns, save 4 to 5 s. These cuts were tried and not kept:
+
+| Change | Effect | Kept |
+|---|---|---|
+| window triangle at 1.7 V/ms only within 0.1 V of each threshold, ten times faster between | 17 s in place of 24 at typical, thresholds within 0.3 mV, but at fast the run stopped with a time step too small at the low comparator's trip | no |
+| outer detector points dwelling 12 ns in place of 16 | 19 s in place of 24 a part, the gain at 0.555 V moved by 1.2% | no |
+| oscillator points read from period 3 to 7, run stopped at 0.5 ns | 10% less, points moved by up to 3 MHz | no |
+| code 0 read at seven tuning voltages in place of eleven | 8 points fewer, Kvco of code 12 at 125 C moved from 155.6 to 161.2 MHz/V | no |
+| code 0's eleven tuning voltages chained in one transient, vtune stepped through a stiff source | 12 s in place of about 22, but the varactor bias settles slowly and the last point read 63 MHz low | no |
+
+The bench is therefore about 20% above its processor time before these changes, against a target of about a third below it. The oscillator runs, which need an operating point and a start-up for each of their 28 points at each temperature, and the five detector parts are three quarters of the total.

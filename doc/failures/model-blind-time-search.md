@@ -17,5 +17,7 @@ The comparison uses `gt`, as the PFD bench does. A trial whose up level could no
 | typical, before the fix | 101.6 |
 | typical, after the fix, test at 5 ns | 384.4 (trials at 300, 350, 375, 381.3 and 382.8 ps missed) |
 | typical, after the fix, test at 3 ns | 382.8 |
+| slow, test at 3 ns | 526.6 |
+| fast, test at 3 ns | 282.8 |
 
-The trials now start their extra edge at 3 ns in place of 5 ns, which moved the result by one step of the search and took 17 s in place of 23 s.
+The PFD bench gives 373 ps at typical and 513 ps at slow, with fb from an ideal source through 1 kΩ in place of the converter. The trials now start their extra edge at 3 ns in place of 5 ns, which moved the result at typical by one step of the search and took 17 s in place of 23 s.
