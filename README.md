@@ -101,6 +101,8 @@ make check
 | `make check` | tests, sign-off, the pending list and every run's time |
 | `make times` | the time of every bench run of the last sign-off |
 
+On a shared machine you can hold the model bench to fewer simulations at a time with MODEL_JOBS (six in bench model and three beside the loop run unless it is set), and loop.sh with LOOP_JOBS, for example `LOOP_JOBS=1 MODEL_JOBS=1 signoff sim signoff/pll16g.toml loop --corner tt`.
+
 ## The closed-loop bench
 
 The all-transistor loop runs at about 40 time points a second on this machine, so a settling run of 1.3 us takes hours. The loop bench (benches/model.sh in its loop mode, which runs benches/loop.sh) therefore uses two runs at each corner, as the specification allows.
