@@ -1,7 +1,7 @@
 pll16g detector and pump charge against phase for the loop model
 
 * run setup from benches/model.sh: the divider output's levels and edge, the converter delay, the held
-* output level, the run lengths and the part of the sweep
+* output level, the run lengths, the part of the sweep and the centre of the outer parts' shifts
 .include header.spice
 .include cells.spice
 .include detector_params.spice
@@ -16,9 +16,16 @@ pll16g detector and pump charge against phase for the loop model
 
 * six points of the sweep for each of the parts 0 to 2, which run side by side
 * Each part settles at no shift first, and its first step is at most 75 ps.
-.param q1={part == 0 ? s1 : (part == 1 ? s7 : s13)} q2={part == 0 ? s2 : (part == 1 ? s8 : s14)}
-+ q3={part == 0 ? s3 : (part == 1 ? s9 : s15)} q4={part == 0 ? s4 : (part == 1 ? s10 : s16)}
-+ q5={part == 0 ? s5 : (part == 1 ? s11 : s17)} q6={part == 0 ? s6 : (part == 1 ? s12 : s18)}
+.param m1={part == 0 ? s1 : (part == 1 ? s7 : s13)} m2={part == 0 ? s2 : (part == 1 ? s8 : s14)}
++ m3={part == 0 ? s3 : (part == 1 ? s9 : s15)} m4={part == 0 ? s4 : (part == 1 ? s10 : s16)}
++ m5={part == 0 ? s5 : (part == 1 ? s11 : s17)} m6={part == 0 ? s6 : (part == 1 ? s12 : s18)}
+
+* six points near the null for the parts at the outer held voltages, 4 and 5
+* Only the slope and the null are read there, so the points lie 10 ps apart within 25 ps of the shift
+* that puts fb at the null at vpreset, taken upwards as in part 1. Taken down and then up, the first
+* point and the one after the 30 ps step back moved the slope at typical from 391 to 362 uA at 0.555 V.
+.param q1={part > 3 ? centre-25e-12 : m1} q2={part > 3 ? centre-15e-12 : m2} q3={part > 3 ? centre-5e-12 : m3}
++ q4={part > 3 ? centre+5e-12 : m4} q5={part > 3 ? centre+15e-12 : m5} q6={part > 3 ? centre+25e-12 : m6}
 
 * supplies
 vsupply_vcca vcca 0 {vcca}
@@ -92,10 +99,16 @@ set num_threads=1
 let half = supply/2
 
 * Keep only the vectors that the measures read, which took 65 s in place of 68 for a part
-save v(ref) v(fb) v(up) v(dn) i(vout)
+save v(ref) v(fb) v(up) v(dn) i(vout) v(shift)
 
-* Parts 0 to 2 each read six points of the sweep, and part 3 finds the blind time
-if part < 3
+* Parts 0 to 2, 4 and 5 each read six points, part 3 finds the blind time, and part 6 writes the
+* operating point that parts 4 and 5 start their solution from
+if part = 6
+  tran 5p 10p 0 5p
+  wrnodev detector_start_nodes.txt
+end
+
+if part ne 3 & part ne 6
   let count = 6
   let ends = (vector(count) + 1)*dwell + settle
   let read_cycles = 4
@@ -163,13 +176,15 @@ if part < 3
       echo "detector: no up or dn pulse before $segment_end s"
     end
     let overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    let shift_at = -1
+    meas tran shift_at find v(shift) at=$segment_end
     let phase = phase_sum/read_cycles
     let charge = (first_half + second_half)/read_cycles
     let drift = (second_half - first_half)/(read_cycles/2)
 
     * Print the point only when every edge of it was found
     if missing = 0
-      echo "detector_point $&phase $&charge $&drift $&overlap"
+      echo "detector_point $&phase $&charge $&drift $&overlap $&shift_at"
     else
       echo "detector: the point ending at $segment_end s lacks $&missing measures"
     end
@@ -182,14 +197,17 @@ end
 * Blind time by bisection
 if part = 3
   * A registered extra edge holds up high until the fb edge 2 ns after the test start, so up is sampled
-  * 200 ps before it.
+  * 200 ps before it. The search counts only when one trial was seen to miss and another to register.
+  * A test at 3 ns in place of 5 gave 382.8 ps in place of 384.4 at typical, one step of the search.
   let missed = 100p
   let caught = 900p
-  let confirmed = 0
+  let seen_miss = 0
+  let seen_catch = 0
+  let failed = 0
   let step = 0
-  let start = 5n + c2c_delay
-  let sample_at = 6.8n + c2c_delay
-  let blind_stop = 6.9n + c2c_delay
+  let start = 3n + c2c_delay
+  let sample_at = 4.8n + c2c_delay
+  let blind_stop = 4.9n + c2c_delay
   alterparam settle = 1
   alterparam test_start = $&start
 
@@ -203,24 +221,35 @@ if part = 3
     tran 5p $&blind_stop 0 20p
     let up_late = -1
     meas tran up_late find v(up) at=$&sample_at
-    let registered = up_late > half
+
+    * Compare with gt, because a bare > on a let line redirects its output to a file
+    let registered = up_late gt half
+    let unread = up_late lt -0.5
     set registered = $&registered
+    set unread = $&unread
+    set up_late = $&up_late
     destroy all
     setplot const
+    if $unread
+      let failed = 1
+      echo "detector: up was not read at the sample time for a gap of $&trial s"
+    end
     if $registered
       let caught = trial
-      let confirmed = 1
+      let seen_catch = 1
     else
       let missed = trial
+      let seen_miss = 1
     end
+    echo "detector_trial $&trial $up_late $registered"
     let step = step + 1
   end
 
-  if confirmed = 1
+  if failed = 0 & seen_catch = 1 & seen_miss = 1
     let pfd_blind_s = caught
     echo "pfd_blind_s = $&pfd_blind_s"
   else
-    echo "detector: no gap registered the extra edge"
+    echo "detector: the blind-time search was not bracketed, caught $&seen_catch, missed $&seen_miss"
   end
 end
 .endc
