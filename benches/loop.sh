@@ -126,7 +126,7 @@ simulate() {
     exit 1
   fi
 
-  if grep -qE "^Error|[Tt]imestep too small|simulation\(s\) aborted|^settle: .*failed" "$name.log"; then
+  if grep -qE "^Error|[Tt]imestep too small|simulation\(s\) aborted|^(settle|fit): .*failed" "$name.log"; then
     echo "loop: ngspice reported an error in the $name run, see $run/$name.log" >&2
     exit 1
   fi
@@ -134,7 +134,7 @@ simulate() {
   # allow one interruption for each pause that the deck reports
   local interruptions pauses
   interruptions=$(grep -c "[Ss]imulation interrupted" "$name.log" || true)
-  pauses=$(grep -c "^settle: paused at" "$name.log" || true)
+  pauses=$(grep -cE "^(settle|fit): paused at" "$name.log" || true)
   if [ "$interruptions" -gt "$pauses" ]; then
     echo "loop: ngspice interrupted the $name run, see $run/$name.log" >&2
     exit 1
@@ -189,18 +189,46 @@ figure() {
 # write the parameters of an oscillator fit at one code and tuning voltage into a folder
 fit_params() {
   local code=$1 vtune=$2 folder=$3
-  { bank_params "$code" "$code"; echo ".param fit_vtune=$vtune fit_stop=5.7n"
+  { bank_params "$code" "$code"; echo ".param fit_vtune=$vtune fit_stop=5.7n settle_from=0 snapshot_lead=0"
     oscillator_ic xoscillator div32 xc2c
   } > "$folder/fit_params.spice"
 }
 
-# add a fit run's point to fit_points.txt and print its frequency in GHz
+# write the parameters of the settled run, which runs for settled_ns and then stops ahead of an fb edge
+# The converter's coupling capacitors settle with a 13 ns time constant and slow the fb edges by 1 to
+# 13 ps a cycle in the first cycles of a kicked start. From 16 ns the drift is under 0.45 ps a cycle.
+settled_ns=16
+snapshot_lead_ns=0.35
+settled_params() {
+  local code=$1 vtune=$2 folder=$3
+  { bank_params "$code" "$code"
+    echo ".param fit_vtune=$vtune fit_stop=$((settled_ns + 5))n settle_from=${settled_ns}n snapshot_lead=${snapshot_lead_ns}n"
+    oscillator_ic xoscillator div32 xc2c
+  } > "$folder/fit_params.spice"
+}
+
+# note a fit run's point in fit_early.txt and print its frequency in GHz
+# The points are read from 1.5 to 5.7 ns of a kicked start and go to fit_points.txt only once the
+# settled run has given the correction for the oscillator's slower settled frequency.
 fit_record() {
   local code=$1 vtune=$2 name=$3 frequency
   frequency=$(figure freq_ghz < "$name.log") || { echo "loop: no oscillator frequency in the $name run" >&2; exit 1; }
-  awk -v t="$temperature" -v c="$code" -v v="$vtune" -v f="$frequency" \
-    'BEGIN { printf "vco %s %d %s %.6e\n", t, c, v, f * 1e9 }' >> fit_points.txt
+  echo "$code $vtune $frequency" >> fit_early.txt
   echo "$frequency"
+}
+
+# print a frequency in GHz moved by the settled run's correction
+settled_ghz() {
+  awk -v f="$1" -v d="$settle_offset" 'BEGIN { printf "%.6f", f + d }'
+}
+
+# write every fit point so far to fit_points.txt with the correction
+write_fit_points() {
+  local point_code point_vtune point_freq
+  while read -r point_code point_vtune point_freq; do
+    awk -v t="$temperature" -v c="$point_code" -v v="$point_vtune" -v f="$(settled_ghz "$point_freq")" \
+      'BEGIN { printf "vco %s %d %s %.6e\n", t, c, v, f * 1e9 }'
+  done < fit_early.txt > fit_points.txt
 }
 
 # measure the oscillator at one code and tuning voltage
@@ -232,14 +260,19 @@ near_middle() {
 # confirms the band and they still lie 0.19 V or more beyond its estimate, so that an estimate a few mV
 # off the last one does not cost a second round. Otherwise the middle point is the first step of the
 # search below, and the outer points are run again.
+# The settled run goes beside them at the estimate, and first, because it is the longest.
 v_middle=1.15
 read -r v_low v_high < <(outer_points "$v_guess" "$v_guess")
-stage_folder fit_band1 fit_low fit_high
+rm -f fit_early.txt
+stage_folder fit_band1 fit_low fit_high fit_settled
 fit_params "$code" "$v_middle" fit_band1
 fit_params "$code" "$v_low" fit_low
 fit_params "$code" "$v_high" fit_high
-echo "loop: code $code at $v_low, $v_middle and $v_high V side by side" >&2
-simulate_together loop_fit.sp:fit_band1 loop_fit.sp:fit_low loop_fit.sp:fit_high
+settled_params "$code" "$v_guess" fit_settled
+settled_code=$code
+settled_vtune=$v_guess
+echo "loop: code $code at $v_low, $v_middle and $v_high V side by side, and settled at $v_guess V" >&2
+simulate_together loop_fit.sp:fit_settled loop_fit.sp:fit_band1 loop_fit.sp:fit_low loop_fit.sp:fit_high
 f_middle=$(fit_record "$code" "$v_middle" fit_band1)
 echo "loop: code $code gives $f_middle GHz at $v_middle V" >&2
 v_estimate=$(vtune_estimate "$f_middle")
@@ -284,8 +317,10 @@ else
 fi
 f_low=$(fit_record "$code" "$v_low" fit_low)
 f_high=$(fit_record "$code" "$v_high" fit_high)
-read -r f_slope f_curve v_lock < <(awk -v vc="$v_middle" -v fc="$f_middle" -v v1="$v_low" -v f1="$f_low" \
-  -v v3="$v_high" -v f3="$f_high" 'BEGIN {
+
+# fit the quadratic and print its slope and curvature at the middle and its 16.0 GHz point
+fit_quadratic() {
+  awk -v vc="$v_middle" -v fc="$1" -v v1="$v_low" -v f1="$2" -v v3="$v_high" -v f3="$3" 'BEGIN {
   d1 = v1 - vc; d3 = v3 - vc; g1 = f1 - fc; g3 = f3 - fc
   q = (g1 * d3 - g3 * d1) / (d1 * d1 * d3 - d3 * d3 * d1)
   s = (g1 - q * d1 * d1) / d1
@@ -296,7 +331,33 @@ read -r f_slope f_curve v_lock < <(awk -v vc="$v_middle" -v fc="$f_middle" -v v1
     r1 = (-s + sqrt(disc)) / (2 * q); r2 = (-s - sqrt(disc)) / (2 * q)
     x = (r1 * r1 < r2 * r2) ? r1 : r2
   }
-  printf "%.6f %.6f %.4f\n", s, q, vc + x }') || { echo "loop: the fitted curve does not reach 16.0 GHz" >&2; exit 1; }
+  printf "%.6f %.6f %.4f\n", s, q, vc + x }' || { echo "loop: the fitted curve does not reach 16.0 GHz" >&2; exit 1; }
+}
+read -r f_slope f_curve v_lock < <(fit_quadratic "$f_middle" "$f_low" "$f_high")
+
+# run the settled run again if the band moved or the locked vtune lies over 50 mV from it
+if [ "$code" != "$settled_code" ] || ! awk -v a="$v_lock" -v b="$settled_vtune" 'BEGIN { exit !((a - b) ^ 2 <= 0.05 ^ 2) }'; then
+  echo "loop: the settled run at code $settled_code and $settled_vtune V is run again at code $code and $v_lock V" >&2
+  settled_params "$code" "$v_lock" fit_settled
+  settled_code=$code
+  settled_vtune=$v_lock
+  simulate loop_fit.sp fit_settled fit_settled
+fi
+
+# correct every fit point by the difference between the settled frequency and the early one
+# The early window reads the tank while its amplitude and bias still settle. The difference is taken
+# at the settled run's own vtune and applied to every point of the band.
+settled_freq=$(figure settled_freq_ghz < fit_settled.log) || { echo "loop: no settled frequency in the fit_settled run" >&2; exit 1; }
+early_freq=$(figure freq_ghz < fit_settled.log) || { echo "loop: no early frequency in the fit_settled run" >&2; exit 1; }
+first_fb_ns=$(figure first_fb_ns < fit_settled.log) || { echo "loop: no fb edge after the snapshot in the fit_settled run" >&2; exit 1; }
+[ -s fit_settled/settled.ic ] || { echo "loop: the fit_settled run wrote no settled state" >&2; exit 1; }
+settle_offset=$(awk -v s="$settled_freq" -v e="$early_freq" 'BEGIN { printf "%.6f", s - e }')
+echo "loop: settled at $settled_vtune V, $settled_freq GHz after ${settled_ns} ns against $early_freq GHz early, so every fit point moves by $settle_offset GHz" >&2
+write_fit_points
+f_middle=$(settled_ghz "$f_middle")
+f_low=$(settled_ghz "$f_low")
+f_high=$(settled_ghz "$f_high")
+read -r f_slope f_curve v_lock < <(fit_quadratic "$f_middle" "$f_low" "$f_high")
 echo "loop: code $code, Kvco $f_slope GHz/V at $v_middle V, locked vtune about $v_lock V" >&2
 
 # evaluate the fitted frequency in GHz at one tuning voltage
@@ -311,6 +372,8 @@ f_band=0
 if [ "$mode" = step ]; then
   step_code=$(awk -v v="$v_lock" -v c="$code" 'BEGIN { print (v > 1.15) ? c - 1 : c + 1 }')
   f_step=$(fit_point "$step_code" "$v_lock" fit_step)
+  f_step=$(settled_ghz "$f_step")
+  write_fit_points
   f_lock=$(fitted_ghz "$v_lock")
   f_band=$(awk -v a="$f_lock" -v b="$f_step" -v c="$code" -v n="$step_code" 'BEGIN { printf "%.6f", (a - b) / (n - c) }')
   echo "loop: one band step from code $code to $step_code moves $f_band GHz at the locked vtune" >&2
@@ -326,6 +389,47 @@ transistor_params() {
   echo ".ic v(vtune)=$vtune v(xpll.xloop.pump_out)=$vtune v(xpll.xloop.xfilter.zero)=$vtune"
   detector_ic xpll.xloop
   oscillator_ic xpll.xoscillator xpll.div32 xpll.xloop.xc2c
+}
+
+# print the settled run's end state as .ic lines of the synthesizer's hierarchy
+# The tank nodes take the voltage of the coil's series nodes, which holds each half's current at the
+# operating point, and the series nodes are left free. The tank then starts with the coil current and
+# swing of the snapshot: its fb edges came within 0.11 ps of the uninterrupted run at typical. The
+# tuning nodes are left to the run's own vtune, and the pump and window inputs to their receivers.
+settled_ic() {
+  awk -v source="$1" '
+    $1 != ".ic" { next }
+    {
+      node = $2; sub(/^v\(/, "", node); sub(/\)$/, "", node); value = $NF
+      if (node ~ /^xoscillator\.xcoil\.mid_[pn]$/) { sub(/xcoil\.mid_/, "tank_", node); coil["xpll." node] = value; next }
+      if (node ~ /^(vcca|vdd|vtune|tune_source|tank_difference|icp|iwin|b[0-4])$/) next
+      if (node ~ /^xoscillator\.xvco\.(tune_|xtune_|xfollow)/) next
+      if (node ~ /^xoscillator\./) node = "xpll." node
+      else if (node ~ /^(xc2c|xbias)\./) node = "xpll.xloop." node
+      else if (node ~ /^(ivco|idiv16|idiv8|idiv32|ibuf|div32_p|div32_n)$/) node = "xpll." node
+      else if (node ~ /^(ic2c|vref_lo|vref_hi|vpreset)$/) node = "xpll.xloop." node
+      else if (node !~ /^(fb|out_p|out_n)$/) { print "loop: no place in the synthesizer for node " node " of " source > "/dev/stderr"; failed = 1; exit 1 }
+      names[++count] = node; values[node] = value
+    }
+    END {
+      if (failed) exit 1
+      if (!("xpll.xoscillator.tank_p" in coil) || !("xpll.xoscillator.tank_n" in coil) || count < 100) {
+        print "loop: " source " holds no whole settled state" > "/dev/stderr"; exit 1 }
+      for (i = 1; i <= count; i++) {
+        node = names[i]
+        printf ".ic v(%s)=%s\n", node, (node in coil) ? coil[node] : values[node]
+      }
+    }' "$1"
+}
+
+# write a ten-cycle run's parameters: reference delay, stop time and starting vtune, from the settled state
+ten_cycle_params() {
+  local ref_delay=$1 stop=$2 vtune=$3
+  bank_params "$code" "$code"
+  echo ".param ref_delay=$ref_delay stop_time=$stop step_time=1"
+  echo ".ic v(vtune)=$vtune v(xpll.xloop.pump_out)=$vtune v(xpll.xloop.xfilter.zero)=$vtune"
+  detector_ic xpll.xloop
+  settled_ic fit_settled/settled.ic
 }
 
 # write the parameters of a run that finds the first fb edge, with the reference held low
@@ -424,8 +528,8 @@ ten_cycle_runs() {
   leading_delay=$(reference_delay "$edge" "$(awk -v p="$phase" 'BEGIN { printf "%.3f", p - 50 }')")
   stop=$(awk -v d="${leading_delay%n}" 'BEGIN { printf "%.2fn", d + 18.5 }')
   stage_folder lagging leading
-  transistor_params "$lagging_delay" "$stop" "$vtune" > lagging/loop_params.spice
-  transistor_params "$leading_delay" "$stop" "$vtune" > leading/loop_params.spice
+  ten_cycle_params "$lagging_delay" "$stop" "$vtune" > lagging/loop_params.spice
+  ten_cycle_params "$leading_delay" "$stop" "$vtune" > leading/loop_params.spice
   simulate_together loop.sp:lagging loop.sp:leading
 }
 
@@ -458,18 +562,14 @@ predicted_phase() {
 }
 
 # ten-cycle runs beside the settling run
-# They start at the fitted locked vtune, where the fb edge is found first, and at the predicted settled
-# phase. Their start is noted for the check against the settling run.
+# They start from the settled run's end state at the fitted locked vtune and the predicted settled
+# phase, and their first fb edge is the one that the settled run gave after its snapshot. Their start
+# is noted for the check against the settling run.
 early_ten_cycle_runs() {
-  local edge
-  stage_folder align
-  align_params "$v_lock" align
-  simulate loop.sp align align
-  edge=$(fb_edge align)
   predicted_phase
-  echo "loop: ten-cycle runs from $v_lock V and the predicted phase $predicted_ps ps, first fb edge at $edge ns" >&2
-  ten_cycle_runs "$v_lock" "$predicted_ps" "$edge"
-  echo "$v_lock $predicted_ps $edge" > ten_cycle_start.txt
+  echo "loop: ten-cycle runs from the settled state at $v_lock V and the predicted phase $predicted_ps ps, first fb edge at $first_fb_ns ns" >&2
+  ten_cycle_runs "$v_lock" "$predicted_ps" "$first_fb_ns"
+  echo "$v_lock $predicted_ps $first_fb_ns" > ten_cycle_start.txt
 }
 
 # settling run, and the ten-cycle runs beside it when LOOP_JOBS allows
@@ -551,14 +651,10 @@ if [ -s ten_cycle_start.txt ]; then
     echo "loop: the ten-cycle runs are kept" >&2
   else
     echo "loop: the ten-cycle runs missed the settled vtune by over $vtune_bound V or its phase by over $phase_bound_ps ps, running them again" >&2
-    if ! awk -v a="$v_ten" -v s="$v_settled" -v b="$vtune_bound" 'BEGIN { exit !((a - s) ^ 2 <= b ^ 2) }'; then
-      edge=$(first_fb_edge "$v_settled" align_settled)
-    fi
-    ten_cycle_runs "$v_settled" "$phase_settled" "$edge"
+    ten_cycle_runs "$v_settled" "$phase_settled" "$first_fb_ns"
   fi
 else
-  edge=$(first_fb_edge "$v_settled" align)
-  ten_cycle_runs "$v_settled" "$phase_settled" "$edge"
+  ten_cycle_runs "$v_settled" "$phase_settled" "$first_fb_ns"
 fi
 cycle_table lagging
 cycle_table leading

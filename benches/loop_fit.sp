@@ -38,13 +38,26 @@ Cout_p out_p 0 100f
 Cout_n out_n 0 100f
 Cfb fb 0 12f
 
+* tank difference for the snapshot's stop condition
+Btank_difference tank_difference 0 v = v(xoscillator.tank_p) - v(xoscillator.tank_n)
+
 * The kit leaves KLU off as unsafe for some runs. Here it gave the default solver's frequency,
 * delay and levels to every printed digit.
 .options method=trap rshunt=1e10 klu
 .tran 1.25p {fit_stop} 0 1.25p
+.csparam settle_from={settle_from}
+.csparam snapshot_lead={snapshot_lead}
 
 .control
 set num_threads=1
+
+* only what the measures read, since wrnodev takes the state from the circuit and not from the data
+save v(xoscillator.tank_p) v(xoscillator.tank_n) v(div32_p) v(div32_n) v(fb) v(vdd) v(tank_difference)
+
+* pause at the end of the settling time of a long run
+if settle_from > 0
+  stop when time > $&settle_from
+end
 run
 let tank = v(xoscillator.tank_p) - v(xoscillator.tank_n)
 let divided = v(div32_p) - v(div32_n)
@@ -70,6 +83,71 @@ if (fb_rise > divided_rise)
   let div32_high_v = out_high
   let div32_low_v = out_low
   print c2c_delay_ps div32_high_v div32_low_v
+end
+
+if settle_from > 0
+  let now = time[length(time) - 1]
+  echo fit: paused at $&now s
+  if now lt settle_from - 1p
+    echo fit: paused before the end of the settling time, so the run failed
+    quit 1
+  end
+
+* settled frequency over the last 128 periods
+  let window_from = settle_from - 8.2n
+  let settled_first = -1
+  let settled_last = -1
+  meas tran settled_first when tank=0 rise=1 td=$&window_from
+  meas tran settled_last when tank=0 rise=129 td=$&window_from
+  if settled_first lt window_from or settled_last le settled_first
+    echo fit: no 128 tank periods before the end of the settling time, so the run failed
+    quit 1
+  end
+  let settled_freq_ghz = 128/(settled_last - settled_first)/1e9
+
+* stop at a tank crossing snapshot_lead ahead of an fb edge
+* At a crossing the coil holds nearly all of the tank's energy as current, which the snapshot keeps
+* as the voltage of the coil's own series node. The next run starts the tank from it.
+  let fb_from = settle_from - 2.05n
+  let fb_last = -1
+  meas tran fb_last when fb_centred=0 rise=1 td=$&fb_from
+  if fb_last lt fb_from
+    echo fit: no fb edge before the end of the settling time, so the run failed
+    quit 1
+  end
+  let fb_period = 32/(settled_freq_ghz*1e9)
+  let snapshot_from = fb_last + fb_period - snapshot_lead
+  dowhile snapshot_from lt now + 50p
+    let snapshot_from = snapshot_from + fb_period
+  end
+  delete all
+  stop when time > $&snapshot_from when v(tank_difference) > 0 when v(tank_difference) < 0.12
+  resume
+  let snapshot = time[length(time) - 1]
+  echo fit: paused at $&snapshot s
+  if snapshot lt snapshot_from or snapshot gt snapshot_from + 100p
+    echo fit: no tank crossing within 100 ps of $&snapshot_from s, so the run failed
+    quit 1
+  end
+  wrnodev settled.ic
+
+* first fb edge after the snapshot, from the same run
+  let fb_stop = snapshot + snapshot_lead + 300p
+  delete all
+  stop when time > $&fb_stop
+  resume
+  let now = time[length(time) - 1]
+  echo fit: paused at $&now s
+  let fb_centred = v(fb) - v(vdd)/2
+  let fb_next = -1
+  meas tran fb_next when fb_centred=0 rise=1 td=$&snapshot
+  if fb_next lt snapshot
+    echo fit: no fb edge after the snapshot, so the run failed
+    quit 1
+  end
+  let snapshot_ns = snapshot*1e9
+  let first_fb_ns = (fb_next - snapshot)*1e9
+  print settled_freq_ghz snapshot_ns first_fb_ns
 end
 .endc
 .end
