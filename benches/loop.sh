@@ -60,9 +60,9 @@ trap finish EXIT
 
 # starting band and its estimated 16.0 GHz vtune for each corner, from the last fits
 case "$corner" in
-  tt) code=12; v_guess=1.0583 ;;
-  slow) code=3; v_guess=0.8362 ;;
-  fast) code=23; v_guess=1.0307 ;;
+  tt) code=12; v_guess=1.0807 ;;
+  slow) code=3; v_guess=1.0035 ;;
+  fast) code=23; v_guess=0.9899 ;;
   *) echo "loop: unknown corner $corner" >&2; exit 1 ;;
 esac
 if [ -n "${LOOP_CODE:-}" ]; then
@@ -197,8 +197,10 @@ fit_params() {
 # write the parameters of the settled run, which runs for settled_ns and then stops ahead of an fb edge
 # The converter's coupling capacitors settle with a 13 ns time constant and slow the fb edges by 1 to
 # 13 ps a cycle in the first cycles of a kicked start. From 16 ns the drift is under 0.45 ps a cycle.
+# The snapshot leads the fb edge by more than the converter's delay (330 ps at slow), so that the
+# cycle table finds the divider crossing of the first fb edge inside the run.
 settled_ns=16
-snapshot_lead_ns=0.35
+snapshot_lead_ns=0.55
 settled_params() {
   local code=$1 vtune=$2 folder=$3
   { bank_params "$code" "$code"
@@ -395,20 +397,21 @@ transistor_params() {
 # The tank nodes take the voltage of the coil's series nodes, which holds each half's current at the
 # operating point, and the series nodes are left free. The tank then starts with the coil current and
 # swing of the snapshot: its fb edges came within 0.11 ps of the uninterrupted run at typical. The
-# tuning nodes are left to the run's own vtune, and the pump and window inputs to their receivers.
+# tuning nodes are left to the run's own vtune, and the pump and window inputs to their receivers. Both
+# decks drive the bank bits through the same buffers, so their nodes carry over.
 settled_ic() {
   awk -v source="$1" '
     $1 != ".ic" { next }
     {
       node = $2; sub(/^v\(/, "", node); sub(/\)$/, "", node); value = $NF
       if (node ~ /^xoscillator\.xcoil\.mid_[pn]$/) { sub(/xcoil\.mid_/, "tank_", node); coil["xpll." node] = value; next }
-      if (node ~ /^(vcca|vdd|vtune|tune_source|tank_difference|icp|iwin|b[0-4])$/) next
+      if (node ~ /^(vcca|vdd|vtune|tune_source|tank_difference|icp|iwin|b[0-4]_source)$/) next
       if (node ~ /^xoscillator\.xvco\.(tune_|xtune_|xfollow)/) next
       if (node ~ /^xoscillator\./) node = "xpll." node
       else if (node ~ /^(xc2c|xbias)\./) node = "xpll.xloop." node
       else if (node ~ /^(ivco|idiv16|idiv8|idiv32|ibuf|div32_p|div32_n)$/) node = "xpll." node
       else if (node ~ /^(ic2c|vref_lo|vref_hi|vpreset)$/) node = "xpll.xloop." node
-      else if (node !~ /^(fb|out_p|out_n)$/) { print "loop: no place in the synthesizer for node " node " of " source > "/dev/stderr"; failed = 1; exit 1 }
+      else if (node !~ /^(fb|out_p|out_n|b[0-4])$/ && node !~ /^xbuf_b[0-4]\./) { print "loop: no place in the synthesizer for node " node " of " source > "/dev/stderr"; failed = 1; exit 1 }
       names[++count] = node; values[node] = value
     }
     END {

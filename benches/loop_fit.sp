@@ -3,6 +3,7 @@ pll16g oscillator and divider points for the loop model
 * run setup from benches/loop.sh
 .include header.spice
 .include cells.spice
+.include stdcells.spice
 .include pll16g.sp
 .include fit_params.spice
 
@@ -19,12 +20,19 @@ Viwin_load iwin 0 0.92
 Vtune tune_source 0 {fit_vtune}
 Rtune tune_source vtune 4k
 
-* bank code
-Vb0 b0 0 {vdd*bit0}
-Vb1 b1 0 {vdd*bit1}
-Vb2 b2 0 {vdd*bit2}
-Vb3 b3 0 {vdd*bit3}
-Vb4 b4 0 {vdd*bit4}
+* bank code from the logic's buffers
+* The tank couples into the bit lines through the bank switches, and a buffer's output impedance lets
+* their levels move. Ideal sources read 26.7 MHz faster at slow than these buffers.
+Xbuf_b0 b0 b0_source vdd 0 sg13g2_buf_2
+Vb0 b0_source 0 {vdd*bit0}
+Xbuf_b1 b1 b1_source vdd 0 sg13g2_buf_2
+Vb1 b1_source 0 {vdd*bit1}
+Xbuf_b2 b2 b2_source vdd 0 sg13g2_buf_2
+Vb2 b2_source 0 {vdd*bit2}
+Xbuf_b3 b3 b3_source vdd 0 sg13g2_buf_2
+Vb3 b3_source 0 {vdd*bit3}
+Xbuf_b4 b4 b4_source vdd 0 sg13g2_buf_2
+Vb4 b4_source 0 {vdd*bit4}
 
 * oscillator, dividers and converter as in the synthesizer
 Xoscillator vtune b0 b1 b2 b3 b4 div32_p div32_n out_p out_n

@@ -105,7 +105,7 @@ make check
 
 The all-transistor loop runs at about 40 time points a second on this machine, so a settling run of 1.3 us takes hours. The loop bench (benches/model.sh in its loop mode, which runs benches/loop.sh) therefore uses two runs at each corner, as the specification allows.
 
-1. Fit runs put the real bias, oscillator, dividers and converter on transistors at the corner, with the tank loaded as in the synthesizer. Each corner starts at the band that its last fits found, and the middle point and both outer points run side by side; the bench falls back to a band search when the middle point does not confirm the band. A fourth run, the settled run, goes beside them at the band's estimated locked vtune and runs on to 16 ns, when the converter's coupling capacitors and the tank's amplitude have settled. Its frequency over the last 128 periods is slower than the one read from 1.5 to 5.7 ns of a kicked start, and the difference is added to every fit point. The frequency is then fitted as a quadratic in vtune through the three corrected points. The settled run stops at a tank zero crossing 0.35 ns ahead of an fb edge, writes its state, and goes on to that edge.
+1. Fit runs put the real bias, oscillator, dividers and converter on transistors at the corner, with the tank loaded and the bank bits driven as in the synthesizer. Each corner starts at the band that its last fits found, and the middle point and both outer points run side by side; the bench falls back to a band search when the middle point does not confirm the band. A fourth run, the settled run, goes beside them at the band's estimated locked vtune and runs on to 16 ns, when the converter's coupling capacitors and the tank's amplitude have settled. Its frequency over the last 128 periods is slower than the one read from 1.5 to 5.7 ns of a kicked start, and the difference is added to every fit point. The frequency is then fitted as a quadratic in vtune through the three corrected points. The settled run stops at a tank zero crossing 0.55 ns ahead of an fb edge, writes its state, and goes on to that edge.
 2. The settling run (benches/loop_settle.sp) keeps bias, converter, detector, pump, filter and window on transistors and replaces the oscillator and dividers by a phase integrator of the fitted frequency. It starts at that code with vtune 40 mV above its locked value and fb about 200 ps behind the reference, with the loop closed. From 800 ns on it checks every 50 ns whether the phase error has held within 8 ps for 320 ns, and it ends there or at 1000 ns. It gives settle_ns, the final phase error, frequency and vtune, and fails if the phase error has not held for 300 ns by its end. settle_ns depends on where the run ends, because the phase error still creeps by about 1 ps in 50 ns near the end of its band, so a shorter run reads a shorter time.
 3. Two transistor runs (benches/loop.sp) put every block on transistors for ten reference cycles from one start, fb 50 ps later and 50 ps earlier than its settled phase. They go beside the settling run, from the settled run's state at the fitted locked vtune and the settled phase that the loop model predicts from the detector's charge curve, and place the reference against the fb edge that the settled run gave after its snapshot. Once the settling run ends, its settled vtune and phase must lie within 10 mV and 10 ps of what the two runs assumed, or they run again at the settled values. The divide ratio (count) and power_mw come from the lagging run, and the sign of the correction from the difference of the C1 node's rise over cycles 2 to 9 between the two runs, which cancels any drift that both share.
 4. Beside these runs the script measures the pump, the detector, the filter and the divider delay, runs the loop model on the same phase step from the measured starting phase, and compares the two step responses (step_error_pct).

@@ -45,3 +45,21 @@ With these changes the loop bench took 1110 s at typical, 1156 s at fast and 906
 | correction_sign | +1 | +1 | +1 | +1 | +1 | +1 |
 | step_error_pct | 4.91 | 4.94 | 4.95 | 4.95 | 5.50 | 5.51 |
 | kvco_mhz_v | 160.5 | 160.5 | 144.2 | 144.1 | 171.5 | 171.5 |
+
+## Ten-cycle runs from the settled run's state
+
+The ten-cycle runs now start from the end state of the settled run (doc/failures/loop-fit-frequency.md), which goes beside the fit points and stops 0.55 ns ahead of an fb edge. The run that found the first fb edge is gone, because the settled run gives that edge itself, and the ten-cycle runs no longer spend 2.7 ns on the oscillator's start-up. The fit deck saves only the vectors that its measures read, which took the settled run from 61 to 55 s with the same figures and the same state to every digit, since wrnodev reads the circuit and not the saved data.
+
+The runs below are loop bench runs on this machine. The run before the change ran one simulation at a time (LOOP_JOBS=1) and the runs after it two (LOOP_JOBS=2), so only the processor times compare. The fast run after the change shared the machine with more of other runs, and its fit runs took 25 to 33 s.
+
+| Run | Typical, before | Typical, after | Slow, after | Fast, after |
+|---|---|---|---|---|
+| Fit points | 3 runs of 18 s | 21 to 23 s each | 19 to 20 s each | 25 to 33 s each |
+| Settled run | | 64 s | 62 s | 93 s |
+| fb edge run | 33 s | | | |
+| Settling run | 285 s, to 900 ns | 279 s, to 900 ns | 275 s, to 950 ns | 260 s, to 800 ns |
+| Lagging and leading runs | 187 and 159 s | 158 and 149 s | 157 and 149 s | 188 and 176 s |
+| loop.sh's runs, processor time | 715 s | 715 s | 708 s | 786 s |
+| loop.sh, wall time | 718 s | 372 s | 369 s | 457 s |
+
+The settled run costs what the fb edge run and the shorter ten-cycle runs save, so the bench's processor time stays where it was. The settling run and the two ten-cycle runs make up about 80% of it. Their lengths, and the 1.25 ps and 20 ps steps that set their time points, are those that give the loop figures, so a larger cut has to change one of them.
