@@ -24,4 +24,4 @@ At slow the same bench gave step_error_pct = 81.53, against the 20% of model_agr
 | loop bench fit points | 15.9768 GHz (0.6362 V) | 16.0503 GHz | 16.0000 GHz |
 | all-transistor ten-cycle run (count 32.035) | | | 16.0175 GHz |
 
-The rows lie about 11 MHz above the fit, so the model locks about 76 mV below the settling run and starts the step 11 MHz off frequency, which the overshoot shows. The all-transistor oscillator lies above both, 7 MHz above the rows and 17.5 MHz above the fit. At typical, at 27 C between the two row temperatures, the rows and the fit agree within 1.1 MHz. The comparison now sees the oscillator error that finding 20 asked it to see. The miss at slow is mostly in the settling run's oscillator, whose fit must match the all-transistor frequency, and the rows' own 4-period reading adds up to 5 MHz at slow and 125 C.
+The rows lie about 11 MHz above the fit, so the model locks about 76 mV below the settling run and starts the step 11 MHz off frequency, which the overshoot shows. The all-transistor oscillator lies above both, 7 MHz above the rows and 17.5 MHz above the fit. At typical, at 27 C between the two row temperatures, the rows and the fit agree within 1.1 MHz. The comparison now sees the oscillator error. The miss at slow is mostly in the settling run's oscillator, whose fit must match the all-transistor frequency, and the rows' own 4-period reading adds up to 5 MHz at slow and 125 C.
