@@ -635,6 +635,7 @@ lag_measured=$(awk '!/^#/ && $1 != "time_ns" { print $2; exit }' settle_phase.tx
 echo "loop: fb lags the first reference edge by $lag_measured ps, $settle_lag_ps ps were aimed at" >&2
 { echo "code $code"
   echo "vtune_v $v_start"
+  echo "lock_vtune_v $v_lock"
   echo "lag_ps $lag_measured"
   echo "target_lag_ps $settle_lag_ps"
   awk -v d="${ref_delay%n}" 'BEGIN { printf "ref_delay_s %.6e\n", d * 1e-9 }'

@@ -31,6 +31,7 @@ sed "s|\$PDK_ROOT/\$PDK|$PDK_ROOT/ihp-sg13g2|g" "$PDK_ROOT/ihp-sg13g2/libs.tech/
 cp "${SIGNOFF_HEADER:?}" header.spice
 cp "${SIGNOFF_NETLIST:?}" cells.spice
 cp "$root/circuits/pll16g.sp" .
+cp "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" stdcells.spice
 for deck in model_vco model_window model_divider model_pump model_detector; do
   cp "$root/benches/$deck.sp" .
 done
@@ -830,27 +831,33 @@ fi
 # Phase step on the model against the settling run
 # step_start.txt holds one "name value" line for each item of the settling run's start. The model
 # runs as long after its first reference edge as the settling run's comparisons do, and pllmeas
-# takes the same figures from both tables.
+# takes the same figures from both tables. The model starts as far above its own 16.0 GHz point as
+# the settling run starts above the fit's, so that a few MHz between the rows and the fit, which
+# would add a frequency step of their own, leave the comparison to the loop's response.
 stage_start=$SECONDS
 [ -s "$run/settle_phase.txt" ] || { echo "model: the loop run left no settle_phase.txt" >&2; exit 1; }
-read -r step_code step_vtune step_lag < <(awk '
+read -r step_code step_vtune step_lock step_lag < <(awk '
   /^#/ || NF == 0 { next }
   { value[$1] = $2 }
   END {
-    split("code vtune_v lag_ps", keys, " ")
-    for (i = 1; i <= 3; i++) {
+    split("code vtune_v lock_vtune_v lag_ps", keys, " ")
+    for (i = 1; i <= 4; i++) {
       if (!(keys[i] in value) || value[keys[i]] != value[keys[i]] + 0) { print "model: step_start.txt has no number for " keys[i] > "/dev/stderr"; exit 1 }
-      printf "%s%s", value[keys[i]], (i < 3 ? " " : "\n")
+      printf "%s%s", value[keys[i]], (i < 4 ? " " : "\n")
     }
   }' "$run/step_start.txt")
+step_above=$(awk -v v="$step_vtune" -v lock="$step_lock" 'BEGIN { printf "%.5f", v - lock }')
 awk -v code="$step_code" '$3 == code { n++ } END { exit !(n >= 2) }' "$run/fit_points.txt" || {
   echo "model: the loop run's fits hold fewer than two points of code $step_code" >&2; exit 1; }
 awk -v code="$step_code" '$3 == code { n++ } END { exit !(n >= 2) }' vco_rows.txt || {
   echo "model: the oscillator rows hold fewer than two points of code $step_code" >&2; exit 1; }
 step_stop=$(awk '!/^#/ && $1 != "time_ns" { last = $1 } END { if (last == "") exit 1; printf "%.4f", last + 1 }' "$run/settle_phase.txt") || {
   echo "model: settle_phase.txt holds no comparisons" >&2; exit 1; }
-"$model" "$params" step --code "$step_code" --vtune "$step_vtune" --lag-ps "$step_lag" --stop-ns "$step_stop" \
+"$model" "$params" step --code "$step_code" --above-lock "$step_above" --lag-ps "$step_lag" --stop-ns "$step_stop" \
   --out step_model.txt > step_run.txt || { echo "model: pllmodel step failed on $params" >&2; exit 1; }
+model_lock=$(figure lock_vtune_v step_run.txt)
+echo "model: code $step_code reaches 16.0 GHz at $model_lock V on the rows and at $step_lock V on the fit" >&2
+awk -v rows="$model_lock" -v fit="$step_lock" 'BEGIN { printf "lock_vtune_rows_v = %.4f\nlock_vtune_fit_v = %.4f\n", rows, fit }'
 "$meas" compare "$run/settle_phase.txt" step_model.txt > step_compare.txt || {
   echo "model: the step responses could not be compared, see the pllmeas message above" >&2; exit 1; }
 grep -E '^step_error_pct = ' step_compare.txt > /dev/null || { echo "model: pllmeas compare printed no step_error_pct" >&2; exit 1; }

@@ -3,6 +3,7 @@ pll16g oscillator points for the loop model
 * run setup from benches/model.sh
 .include header.spice
 .include cells.spice
+.include stdcells.spice
 .include temperature.spice
 .param tune=1.15 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
 
@@ -22,12 +23,18 @@ cwire_ibuf ibuf 0 20f
 vtune_source tune_drive 0 {tune}
 rtune tune_drive vtune 4k
 
-* bank code from the logic's 1.2 V levels
-vbit0 b0 0 {vdd*bit0}
-vbit1 b1 0 {vdd*bit1}
-vbit2 b2 0 {vdd*bit2}
-vbit3 b3 0 {vdd*bit3}
-vbit4 b4 0 {vdd*bit4}
+* bank code from the logic's buffers
+* The tank couples into the bit lines through the bank switches, so ideal sources read about 27 MHz fast at slow.
+Xbuf_b0 b0 b0_source vdd 0 sg13g2_buf_2
+vbit0 b0_source 0 {vdd*bit0}
+Xbuf_b1 b1 b1_source vdd 0 sg13g2_buf_2
+vbit1 b1_source 0 {vdd*bit1}
+Xbuf_b2 b2 b2_source vdd 0 sg13g2_buf_2
+vbit2 b2_source 0 {vdd*bit2}
+Xbuf_b3 b3 b3_source vdd 0 sg13g2_buf_2
+vbit3 b3_source 0 {vdd*bit3}
+Xbuf_b4 b4 b4_source vdd 0 sg13g2_buf_2
+vbit4 b4_source 0 {vdd*bit4}
 
 * oscillator
 xcoil tank_p tank_n vcca coil

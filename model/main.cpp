@@ -328,7 +328,25 @@ int command_step(const Parameters& p, const std::map<std::string, std::string>& 
     double code = parse_number("--code", need("code"));
     if (code != std::floor(code) || code < 0 || code >= band_count)
         throw UsageError("--code needs an integer from 0 to 31");
-    double vtune = parse_number("--vtune", need("vtune"));
+    // Start at a given vtune, or at a height above this band's own 16.0 GHz point
+    bool given = options.count("vtune") != 0;
+    if (given == (options.count("above-lock") != 0))
+        throw UsageError("step needs one of --vtune and --above-lock");
+    double vtune = 0.0;
+    if (given) {
+        vtune = parse_number("--vtune", need("vtune"));
+    } else {
+        double above = parse_number("--above-lock", need("above-lock"));
+        Oscillator oscillator(p);
+        std::vector<LoopPoint> points = loop_points(oscillator, target_hz, p.temperature_c, p.vtune_min_v, p.vtune_max_v);
+        auto point = std::find_if(points.begin(), points.end(), [&](const LoopPoint& x) { return x.code == code; });
+        if (point == points.end())
+            throw ModelError("code " + std::to_string(static_cast<int>(code)) + " does not reach 16.0 GHz at " +
+                             std::to_string(p.temperature_c) + " C");
+        vtune = point->vtune + above;
+        progress("step: code %.0f reaches 16.0 GHz at %.4f V", code, point->vtune);
+        figure("lock_vtune_v", point->vtune);
+    }
     double lag = parse_number("--lag-ps", need("lag-ps")) * 1e-12;
     double stop = parse_number("--stop-ns", need("stop-ns")) * 1e-9;
     std::string out = need("out");
@@ -382,7 +400,7 @@ int run(int argc, char** argv)
         if (!options.emplace(word.substr(2), argv[i + 1]).second)
             throw UsageError(word + " is given twice");
     }
-    const char* known[] = {"code", "vtune", "lag-ps", "stop-ns", "out"};
+    const char* known[] = {"code", "vtune", "above-lock", "lag-ps", "stop-ns", "out"};
     for (const auto& [name, value] : options)
         if (command != "step" || std::find(std::begin(known), std::end(known), name) == std::end(known))
             throw UsageError("unknown option --" + name + " for " + command);

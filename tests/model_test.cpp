@@ -593,6 +593,36 @@ void step_table()
     check(output == "comparisons = " + std::to_string(rows) + "\n", "count printed", output);
 }
 
+// A step above the band's own lock starts where the band gives 16.0 GHz, plus the height
+void step_above_lock()
+{
+    begin_case("step, start above the band's own 16.0 GHz point");
+    std::string output;
+    int status = run_program("--nominal step --code 14 --above-lock 0.04 --lag-ps 50 --stop-ns 20 --out /dev/null", output);
+    double lock = 0.0;
+    bool read = std::sscanf(output.c_str(), "lock_vtune_v = %lf", &lock) == 1;
+    check(status == 0 && read, "pllmodel step --above-lock prints the lock vtune", output);
+
+    Parameters p = nominal_parameters();
+    Oscillator oscillator(p);
+    check_near("band 14 at the printed vtune (MHz)", oscillator.frequency(14, lock, p.temperature_c) / 1e6, 16000.0,
+               1e-3);
+
+    std::string given;
+    char vtune[32];
+    std::snprintf(vtune, sizeof vtune, "%.12f", lock + 0.04);
+    status = run_program(std::string("--nominal step --code 14 --vtune ") + vtune + " --lag-ps 50 --stop-ns 20 --out /dev/null",
+                         given);
+    check(status == 0 && output.substr(output.find('\n') + 1) == given, "the same step from the same vtune given directly",
+          output + " against " + given);
+
+    status = run_program("--nominal step --code 14 --vtune 1.1 --above-lock 0.04 --lag-ps 50 --stop-ns 20 --out /dev/null",
+                         output);
+    check(status == 2 && output.empty(), "both starts refused", "exit " + std::to_string(status));
+    status = run_program("--nominal step --code 14 --lag-ps 50 --stop-ns 20 --out /dev/null", output);
+    check(status == 2 && output.empty(), "no start refused", "exit " + std::to_string(status));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -620,6 +650,7 @@ int main(int argc, char** argv)
         oscillator_two_temperatures();
         parameter_files();
         step_table();
+        step_above_lock();
     } catch (const std::exception& error) {
         check(false, "unexpected error", error.what());
     }
