@@ -20,7 +20,7 @@ namespace {
 const char* const usage_text =
     "usage:\n"
     "  pllmodel PARAMS rows\n"
-    "  pllmodel PARAMS step --code C --vtune V --lag-ps P --stop-ns T --out FILE\n"
+    "  pllmodel PARAMS step --code C (--vtune V | --above-lock DV) --lag-ps P --stop-ns T --out FILE\n"
     "  pllmodel PARAMS parameters\n"
     "\n"
     "PARAMS is a parameter file written by the model bench, or --nominal for the\n"

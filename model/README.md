@@ -90,7 +90,7 @@ The file holds one item a line, with `#` comments and SI units. Every item is ne
 
 ```
 pllmodel PARAMS rows
-pllmodel PARAMS step --code C --vtune V --lag-ps P --stop-ns T --out FILE
+pllmodel PARAMS step --code C (--vtune V | --above-lock DV) --lag-ps P --stop-ns T --out FILE
 pllmodel PARAMS parameters
 ```
 
@@ -107,8 +107,9 @@ PARAMS is a parameter file or `--nominal`, which takes the plan's values at 27 C
 | rows | ramp_vtune_min_pct, ramp_vtune_max_pct | lowest and highest vtune during both ramps, as a share of vtune_min_v to vtune_max_v |
 | rows | cpu_10ms_s, cpu_step_s, cpu_ratio | CPU time of the first ramp, of the time-domain check and CPU seconds per simulated second of the ramp, for information |
 | step | comparisons | number of detector comparisons written to FILE |
+| step with --above-lock | lock_vtune_v | vtune at which band C reaches 16.0 GHz at the file's temperature |
 
-The step command repeats the settling run of the transistor loop. pll_ctrl is first brought to ACQUIRE in manual band C, which turns the pump on. Then every filter node is set to V and the oscillator phase is set so that the first fb edge comes P ps after the next reference edge, and the loop runs closed from there. FILE receives the phase error of every comparison as a phase table, in ns after that edge and in ps. The step figures are not taken here. `pllmeas response` or `pllmeas compare` measures the table, so the model and the transistor run are judged by one definition.
+The step command repeats the settling run of the transistor loop. pll_ctrl is first brought to ACQUIRE in manual band C, which turns the pump on. Then every filter node is set to V, or with --above-lock to DV above the vtune at which band C gives 16.0 GHz on the file's oscillator rows, and the oscillator phase is set so that the first fb edge comes P ps after the next reference edge, and the loop runs closed from there. FILE receives the phase error of every comparison as a phase table, in ns after that edge and in ps. The step figures are not taken here. `pllmeas response` or `pllmeas compare` measures the table, so the model and the transistor run are judged by one definition.
 
 ## Tests
 
