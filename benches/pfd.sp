@@ -41,6 +41,7 @@ let missed = 100e-12
 let caught = 900e-12
 let step = 0
 let confirmed = 0
+let miss_seen = 0
 
 * Measure in lock
 echo "pfd: lock run"
@@ -105,15 +106,18 @@ while step lt 9
     let confirmed = 1
   else
     let missed = trial
+    let miss_seen = 1
   end
   echo "pfd: gap $&trial s, up at 6.8 ns $up_late V"
   let step = step + 1
 end
+* Keep the result only with a trial seen on each side of the edge
 let blind_ps = 1e12*caught
-if confirmed
+let bracketed = confirmed*miss_seen
+if bracketed
   echo "blind_ps = $&blind_ps"
 else
-  echo "pfd: no extra edge was registered, blind time not measured"
+  echo "pfd: the search saw no miss or no registered edge, blind time not measured"
 end
 
 * Measure the gain near lock
