@@ -51,6 +51,9 @@ xpump up up_n dn dn_n cp_en force_down vt_preset trim0 trim1 icp vpreset pump_ou
 vsense pump_out filter_in 0
 xfilter filter_in vtune 0 loop_filter
 
+* Ground as a node, for the oxide check
+vground ground 0 0
+
 * Wire estimates
 cwire_pump_out pump_out 0 10f
 cwire_vtune vtune 0 15f
@@ -91,6 +94,30 @@ let lock = 0*vector(3)
 let result = 0*vector(2)
 let converter_delay = 0
 let limits = 0*vector(2)
+let oxide_max_v = 0
+set oxide_pair = none
+
+* List the thin-oxide gate pairs
+* Each gate is paired with the source and the drain of its device. The four drivers follow from their input and kick.
+set driver_inputs = ( up up_n dn_n dn )
+set driver_firsts = ( xpump.xluo.xidrive.first xpump.xlui.xidrive.first xpump.xldo.xidrive.first xpump.xldi.xidrive.first )
+set driver_seconds = ( xpump.xluo.xidrive.second xpump.xlui.xidrive.second xpump.xldo.xidrive.second xpump.xldi.xidrive.second )
+set driver_kicks = ( xpump.xluo.kick xpump.xlui.kick xpump.kick_down_out xpump.kick_down_idle )
+set logic_gates = ( trim0 trim0 trim0 trim1 trim1 trim1 trim0 trim0 trim0 force_down force_down force_down )
+set logic_others = ( xpump.trim0_n vdd ground xpump.trim1_n vdd ground xpump.trim_b vdd ground xpump.force_n vdd ground )
+set logic_gates = ( $logic_gates xpump.up_enable_n xpump.up_enable_n xpump.up_enable_n vt_preset vt_preset vt_preset )
+set logic_others = ( $logic_others xpump.up_enable vdd ground xpump.preset_n vdd ground )
+set logic_gates = ( $logic_gates trim0 trim0 trim0 trim1 trim1 trim1 trim1 )
+set logic_others = ( $logic_others xpump.trim_a vdd xpump.xga.mid xpump.trim_a vdd xpump.xga.mid ground )
+set logic_gates = ( $logic_gates cp_en cp_en cp_en xpump.force_n xpump.force_n xpump.force_n xpump.force_n )
+set logic_others = ( $logic_others xpump.up_enable_n vdd xpump.xgup.mid xpump.up_enable_n vdd xpump.xgup.mid ground )
+set logic_gates = ( $logic_gates trim0 trim0 trim0 trim0 xpump.trim1_n xpump.trim1_n xpump.trim1_n )
+set logic_others = ( $logic_others xpump.xgc.mid vdd xpump.trim_c ground xpump.trim_c xpump.xgc.mid ground )
+set logic_gates = ( $logic_gates cp_en cp_en cp_en cp_en force_down force_down force_down )
+set logic_others = ( $logic_others xpump.xgdn.mid vdd xpump.down_disable ground xpump.down_disable xpump.xgdn.mid ground )
+set logic_gates = ( $logic_gates xpump.trim_a xpump.trim_a xpump.trim_b xpump.trim_b xpump.trim_c xpump.trim_c )
+set logic_others = ( $logic_others xpump.sa ground xpump.sb ground xpump.sc ground )
+let logic_pairs = 52
 
 * Time the converter
 * A short run finds the delay from the divider crossing to fb at the detector, which places the phase sweeps.
@@ -145,6 +172,42 @@ while point lt 3
   if time[length(time) - 1] lt stop - 1p
     echo "error: transient at $&tune V stopped early"
     quit 1
+  end
+
+  * Track the thin-oxide stress
+  * Gate to source and gate to drain of every sg13_lv device in the pump, from the first cycle read.
+  let settled = time ge ((first_cycle - 1)*2n)
+  let driver = 1
+  while driver le 4
+    set input = $driver_inputs[$&driver]
+    set kick = $driver_kicks[$&driver]
+    set first = $driver_firsts[$&driver]
+    set second = $driver_seconds[$&driver]
+    set gates = ( $input $input $input $first $first $first $second $second $second )
+    set others = ( $first vdd ground $second vdd ground $kick vdd ground )
+    let pair = 1
+    while pair le 9
+      set gate = $gates[$&pair]
+      set other = $others[$&pair]
+      let stress = vecmax(abs(v($gate) - v($other))*settled)
+      if stress gt oxide_max_v
+        let oxide_max_v = stress
+        set oxide_pair = "$gate to $other"
+      end
+      let pair = pair + 1
+    end
+    let driver = driver + 1
+  end
+  let pair = 1
+  while pair le logic_pairs
+    set gate = $logic_gates[$&pair]
+    set other = $logic_others[$&pair]
+    let stress = vecmax(abs(v($gate) - v($other))*settled)
+    if stress gt oxide_max_v
+      let oxide_max_v = stress
+      set oxide_pair = "$gate to $other"
+    end
+    let pair = pair + 1
   end
 
   * Read phase and net charge cycle by cycle
@@ -320,6 +383,8 @@ let offset_low_ps = 1e12*offsets[1]
 let offset_mid_ps = 1e12*offsets[0]
 let offset_high_ps = 1e12*offsets[2]
 let gain_a = gains[0]
+let slope_low_ratio = gains[1]/gains[0]
+let slope_high_ratio = gains[2]/gains[0]
 let ripple_mv = 1e3*lock[2]
 let kvco_mhz_v = kvco/1e6
 let ivcca_ua = -1e6*lock[0]
@@ -329,11 +394,15 @@ echo "offset_low_ps = $&offset_low_ps"
 echo "offset_mid_ps = $&offset_mid_ps"
 echo "offset_high_ps = $&offset_high_ps"
 echo "gain_a = $&gain_a"
+echo "slope_low_ratio = $&slope_low_ratio"
+echo "slope_high_ratio = $&slope_high_ratio"
 echo "ripple_mv = $&ripple_mv"
 echo "kvco_mhz_v = $&kvco_mhz_v"
 echo "spur_dbc = $&spur_dbc"
 echo "ivcca_ua = $&ivcca_ua"
 echo "ivdd_ua = $&ivdd_ua"
+echo "oxide_max_v = $&oxide_max_v"
+echo "pump: largest thin-oxide stress $&oxide_max_v V, $oxide_pair"
 echo "pump: $&runs transient runs"
 rusage totalcputime
 .endc

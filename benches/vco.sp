@@ -58,6 +58,9 @@ cout_n out_n 0 100f
 .control
 set num_threads=1
 
+* Drive the bank bits at vdd, as the logic does
+let logic_level = @vlogic[dc]
+
 * Timing windows
 * The two range extremes keep the 0.3 ns settle and 8 periods. Each band edge of the walk reads
 * 4 periods after 0.2 ns, which stops at 0.55 ns and takes about 60% of the steps of the long run.
@@ -85,6 +88,7 @@ let overlap_min_mhz = 1e6
 let varactor_stress_v = 0
 let hbt_vce_min_v = 10
 let hbt_vce_max_v = 0
+let bank_switch_stress_v = 0
 
 * Point sequence
 * Stage 0 takes the range extremes. Stage 1 walks from the band estimated to hold 16 GHz towards
@@ -97,15 +101,15 @@ let start = 0
 while stage < 3
 
   * Set the bank code and the tuning voltage
-  let level = 1.2*(floor(code/1)%2)
+  let level = logic_level*(floor(code/1)%2)
   alter vbit0 dc = $&level
-  let level = 1.2*(floor(code/2)%2)
+  let level = logic_level*(floor(code/2)%2)
   alter vbit1 dc = $&level
-  let level = 1.2*(floor(code/4)%2)
+  let level = logic_level*(floor(code/4)%2)
   alter vbit2 dc = $&level
-  let level = 1.2*(floor(code/8)%2)
+  let level = logic_level*(floor(code/8)%2)
   alter vbit3 dc = $&level
-  let level = 1.2*(floor(code/16)%2)
+  let level = logic_level*(floor(code/16)%2)
   alter vbit4 dc = $&level
   alter vtune_source dc = $&tune
 
@@ -130,7 +134,8 @@ while stage < 3
   end
   let frequency = periods/span/1e9
 
-  * Track varactor and HBT stress
+  * Track varactor, bank switch and HBT stress
+  * The bank switches and pulls are thin oxide, so their gate is read against both switch nodes and ground.
   foreach gate gate_1p gate_1n gate_2p gate_2n gate_3p gate_3n gate_4p gate_4n gate_5p gate_5n gate_6p gate_6n
     let stress = vecmax(abs(v(xcore.$gate) - v(xcore.tune_local)))
     if stress > varactor_stress_v
@@ -141,6 +146,18 @@ while stage < 3
     let stress = vecmax(abs(v(xcore.$gate) - v(xcore.tune_shifted)))
     if stress > varactor_stress_v
       let varactor_stress_v = stress
+    end
+  end
+  foreach bit 0 1 2 3 4
+    foreach side p n
+      let stress = vecmax(abs(v(b$bit) - v(xcore.node_$bit$side)))
+      if stress > bank_switch_stress_v
+        let bank_switch_stress_v = stress
+      end
+    end
+    let stress = vecmax(abs(v(b$bit)))
+    if stress > bank_switch_stress_v
+      let bank_switch_stress_v = stress
     end
   end
   foreach collector tank_p tank_n
@@ -265,6 +282,7 @@ echo "overlap_min_mhz = $&overlap_min_mhz"
 echo "varactor_stress_v = $&varactor_stress_v"
 echo "hbt_vce_min_v = $&hbt_vce_min_v"
 echo "hbt_vce_max_v = $&hbt_vce_max_v"
+echo "bank_switch_stress_v = $&bank_switch_stress_v"
 rusage totalcputime
 .endc
 .end
