@@ -42,8 +42,8 @@ XNc y second gnd gnd sg13_lv_nmos w=11u l=0.13u
 * (5.6 ns with the gate) that what the nonlinear charge leaves on the gate has gone within three cycles.
 .subckt pump_level_up a gate vcca vdd gnd
 XIdrive a kick vdd gnd pump_driver
-XRs kick gate gnd rhigh w=0.5u l=5.51u $ 15 kohm, 9.4 kohm from the gate to either side
-XRb vcca gate gnd rhigh w=0.5u l=9.19u $ 25 kohm
+XRs kick gate gnd rhigh w=2.25u l=28.86u $ 18 kohm, 11 kohm from the gate to either side, 65 um2 for 0.5% sigma on the on level
+XRb vcca gate gnd rhigh w=2.25u l=47.88u $ 30 kohm
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
 XCp gate gnd cap_cmim w=9u l=9u $ 121 fF, puts the balance points at slow either side of zero, where 8u left all three below it
 .ends pump_level_up
@@ -53,9 +53,9 @@ XCp gate gnd cap_cmim w=9u l=9u $ 121 fF, puts the balance points at slow either
 * The restore switches in the pump hold the on level of a short pulse, and the pad trims what is left.
 .subckt pump_level_down a gate kick vcca vdd gnd
 XIdrive a kick vdd gnd pump_driver
-XRs kick gate gnd rhigh w=0.5u l=5.51u $ 15 kohm
-XRb vcca gate gnd rhigh w=0.5u l=15.31u $ 41.7 kohm
-XRg gate gnd gnd rhigh w=0.5u l=22.98u $ 62.5 kohm, 9.4 kohm in parallel as on the up side
+XRs kick gate gnd rhigh w=1u l=12.18u $ 18 kohm
+XRb vcca gate gnd rhigh w=1u l=33.65u $ 50 kohm
+XRg gate gnd gnd rhigh w=1u l=50.46u $ 75 kohm, 11 kohm in parallel as on the up side
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
 XCp gate gnd cap_cmim w=7u l=7u $ 74 fF, centres the 10% duty charge between slow and typical
 .ends pump_level_down
@@ -145,14 +145,14 @@ Cgdi_wire gate_down_idle gnd 5f
 * The capacitive edge left a short pulse's gate up to 0.1 V above the DC on level, and ndown followed it, so the
 * out branch charged the ndown node on every short pulse (17% extra charge at 10% duty at fast). Each gate is tied
 * to one rail while the other gate's kick is low, so both gates sit at the same on level for any pulse width.
-* The restore gates see up to 1.38 V (rail against a grounded kick at fast), a few percent over the thin-oxide rating.
-XRso gate_down_out kick_down_idle out_rail down_rail sg13_lv_pmos w=10u l=0.13u $ twice the width cut the 10% duty charge at slow by about 0.05
-XRsi gate_down_idle kick_down_out idle_rail down_rail sg13_lv_pmos w=10u l=0.13u
-XRsf idle_rail force_down down_rail down_rail sg13_lv_pmos w=20u l=0.13u $ opens at force_down, so XNfi need not fight XRsi
-XRsd out_rail gnd down_rail down_rail sg13_lv_pmos w=20u l=0.13u $ matches XRsf in the out path
-XRrh vcca down_rail gnd rhigh w=0.5u l=15.31u $ the gate divider with its driver held high
-XRrv vdd down_rail gnd rhigh w=0.5u l=5.51u
-XRrl down_rail gnd gnd rhigh w=0.5u l=22.98u
+* The rail sits up to 1.38 V above a grounded kick (fast), beyond the thin-oxide rating, so the restore switches are thick oxide.
+XRso gate_down_out kick_down_idle out_rail down_rail sg13_hv_pmos w=30u l=0.45u
+XRsi gate_down_idle kick_down_out idle_rail down_rail sg13_hv_pmos w=30u l=0.45u
+XRsf idle_rail force_down down_rail down_rail sg13_hv_pmos w=60u l=0.45u $ opens at force_down, so XNfi need not fight XRsi
+XRsd out_rail gnd down_rail down_rail sg13_hv_pmos w=60u l=0.45u $ matches XRsf in the out path
+XRrh vcca down_rail gnd rhigh w=2.25u l=79.51u $ the gate divider with its driver held high
+XRrv vdd down_rail gnd rhigh w=2.25u l=28.86u
+XRrl down_rail gnd gnd rhigh w=2.25u l=119.15u
 XCrail down_rail gnd cap_cmim w=36.5u l=36.5u $ 2 pF, about 20 mV dip per edge at slow
 
 * Hold the down source on
@@ -176,12 +176,12 @@ Cgui_wire gate_up_idle gnd 5f
 
 * Copy the on levels
 * Each divider is a gate's own with its driver held at the on level, for the replica switches.
-XRuh vcca up_on gnd rhigh w=0.5u l=9.19u
-XRul up_on gnd gnd rhigh w=0.5u l=5.51u
+XRuh vcca up_on gnd rhigh w=2.25u l=47.88u
+XRul up_on gnd gnd rhigh w=2.25u l=28.86u
 XCuo up_on gnd cap_cmim w=18u l=18u
-XRdh vcca down_on gnd rhigh w=0.5u l=15.31u
-XRdv vdd down_on gnd rhigh w=0.5u l=5.51u
-XRdl down_on gnd gnd rhigh w=0.5u l=22.98u
+XRdh vcca down_on gnd rhigh w=2.25u l=79.51u
+XRdv vdd down_on gnd rhigh w=2.25u l=28.86u
+XRdl down_on gnd gnd rhigh w=2.25u l=119.15u
 XCdo down_on gnd cap_cmim w=18u l=18u
 
 * Copy the branch at one third
