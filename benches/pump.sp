@@ -98,11 +98,12 @@ let oxide_max_v = 0
 set oxide_pair = none
 
 * List the thin-oxide gate pairs
-* Each gate is paired with the source and the drain of its device. The four drivers follow from their input and kick.
+* Each gate is paired with the source and the drain of its device. The four drivers follow from their input and kick,
+* and the restore drivers and switches close the list.
 set driver_inputs = ( up up_n dn_n dn )
 set driver_firsts = ( xpump.xluo.xidrive.first xpump.xlui.xidrive.first xpump.xldo.xidrive.first xpump.xldi.xidrive.first )
-set driver_seconds = ( xpump.xluo.xidrive.second xpump.xlui.xidrive.second xpump.xldo.xidrive.second xpump.xldi.xidrive.second )
-set driver_kicks = ( xpump.xluo.kick xpump.xlui.kick xpump.kick_down_out xpump.kick_down_idle )
+set driver_seconds = ( xpump.xluo.second xpump.xlui.second xpump.xldo.second xpump.xldi.second )
+set driver_kicks = ( xpump.xluo.kick xpump.xlui.kick xpump.xldo.kick xpump.xldi.kick )
 set logic_gates = ( trim0 trim0 trim0 trim1 trim1 trim1 trim0 trim0 trim0 force_down force_down force_down )
 set logic_others = ( xpump.trim0_n vdd ground xpump.trim1_n vdd ground xpump.trim_b vdd ground xpump.force_n vdd ground )
 set logic_gates = ( $logic_gates xpump.up_enable_n xpump.up_enable_n xpump.up_enable_n vt_preset vt_preset vt_preset )
@@ -117,7 +118,11 @@ set logic_gates = ( $logic_gates cp_en cp_en cp_en cp_en force_down force_down f
 set logic_others = ( $logic_others xpump.xgdn.mid vdd xpump.down_disable ground xpump.down_disable xpump.xgdn.mid ground )
 set logic_gates = ( $logic_gates xpump.trim_a xpump.trim_a xpump.trim_b xpump.trim_b xpump.trim_c xpump.trim_c )
 set logic_others = ( $logic_others xpump.sa ground xpump.sb ground xpump.sc ground )
-let logic_pairs = 52
+set logic_gates = ( $logic_gates xpump.xldo.second xpump.xldo.second xpump.xldo.second xpump.xldi.second xpump.xldi.second xpump.xldi.second )
+set logic_others = ( $logic_others xpump.restore_down_out vdd xpump.restore_low xpump.restore_down_idle vdd xpump.restore_low )
+set logic_gates = ( $logic_gates xpump.restore_down_idle xpump.restore_down_idle xpump.restore_down_out xpump.restore_down_out )
+set logic_others = ( $logic_others xpump.gate_down_out xpump.out_rail xpump.gate_down_idle xpump.idle_rail )
+let logic_pairs = 62
 
 * Time the converter
 * A short run finds the delay from the divider crossing to fb at the detector, which places the phase sweeps.

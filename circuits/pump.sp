@@ -26,7 +26,7 @@ XNb y b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * Drive a switch gate
 * All four gates use this chain, each from one PFD pin, so the up and down pairs see the same edges.
-.subckt pump_driver a y vdd gnd
+.subckt pump_driver a y second vdd gnd
 XPa first a vdd vdd sg13_lv_pmos w=3u l=0.13u $ about 10 fF on the PFD pin
 XNa first a gnd gnd sg13_lv_nmos w=1.5u l=0.13u
 XPb second first vdd vdd sg13_lv_pmos w=8u l=0.13u $ fan-out under 3, at 4 a 200 ps pulse is swallowed at slow
@@ -41,7 +41,7 @@ XNc y second gnd gnd sg13_lv_nmos w=11u l=0.13u
 * pad is trimmed for the charge of a short pulse, and the divider is kept low enough in resistance
 * (5.6 ns with the gate) that what the nonlinear charge leaves on the gate has gone within three cycles.
 .subckt pump_level_up a gate vcca vdd gnd
-XIdrive a kick vdd gnd pump_driver
+XIdrive a kick second vdd gnd pump_driver
 XRs kick gate gnd rhigh w=2.25u l=28.86u $ 18 kohm, 11 kohm from the gate to either side, 65 um2 for 0.5% sigma on the on level
 XRb vcca gate gnd rhigh w=2.25u l=47.88u $ 30 kohm
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
@@ -51,8 +51,12 @@ XCp gate gnd cap_cmim w=9u l=9u $ 121 fF, puts the balance points at slow either
 * Shift a pin onto a down gate
 * A third resistor to ground sets the gate at 0.225 vcca plus five eighths of the driver output.
 * The restore switches in the pump hold the on level of a short pulse, and the pad trims what is left.
-.subckt pump_level_down a gate kick vcca vdd gnd
-XIdrive a kick vdd gnd pump_driver
+* The restore output follows the kick, but its low level is restore_low, which keeps the thin-oxide
+* restore switch of the other gate inside its rating against the rail.
+.subckt pump_level_down a gate restore restore_low vcca vdd gnd
+XIdrive a kick second vdd gnd pump_driver
+XPr restore second vdd vdd sg13_lv_pmos w=2u l=0.13u
+XNr restore second restore_low gnd sg13_lv_nmos w=1u l=0.13u
 XRs kick gate gnd rhigh w=1u l=12.18u $ 18 kohm
 XRb vcca gate gnd rhigh w=1u l=33.65u $ 50 kohm
 XRg gate gnd gnd rhigh w=1u l=50.46u $ 75 kohm, 11 kohm in parallel as on the up side
@@ -136,8 +140,8 @@ Cndown_wire ndown gnd 3f
 * The out gate is driven from dn_n and the idle gate from dn, the mirror of the up pair, so each pair crosses where one rising and one falling chain meet.
 XSdo out gate_down_out ndown gnd sg13_hv_nmos w=40u l=0.45u $ Vgs near 1 V at 300 uA, ndown near 0.27 V at slow
 XSdi vbuf gate_down_idle ndown gnd sg13_hv_nmos w=40u l=0.45u
-XLdo dn_n gate_down_out kick_down_out vcca vdd gnd pump_level_down
-XLdi dn gate_down_idle kick_down_idle vcca vdd gnd pump_level_down
+XLdo dn_n gate_down_out restore_down_out restore_low vcca vdd gnd pump_level_down
+XLdi dn gate_down_idle restore_down_idle restore_low vcca vdd gnd pump_level_down
 Cgdo_wire gate_down_out gnd 5f
 Cgdi_wire gate_down_idle gnd 5f
 
@@ -145,11 +149,16 @@ Cgdi_wire gate_down_idle gnd 5f
 * The capacitive edge left a short pulse's gate up to 0.1 V above the DC on level, and ndown followed it, so the
 * out branch charged the ndown node on every short pulse (17% extra charge at 10% duty at fast). Each gate is tied
 * to one rail while the other gate's kick is low, so both gates sit at the same on level for any pulse width.
-* The rail sits up to 1.38 V above a grounded kick (fast), beyond the thin-oxide rating, so the restore switches are thick oxide.
-XRso gate_down_out kick_down_idle out_rail down_rail sg13_hv_pmos w=30u l=0.45u
-XRsi gate_down_idle kick_down_out idle_rail down_rail sg13_hv_pmos w=30u l=0.45u
-XRsf idle_rail force_down down_rail down_rail sg13_hv_pmos w=60u l=0.45u $ opens at force_down, so XNfi need not fight XRsi
-XRsd out_rail gnd down_rail down_rail sg13_hv_pmos w=60u l=0.45u $ matches XRsf in the out path
+* The switches that move stay thin oxide, because a thick-oxide switch has about ten times the channel charge
+* for its resistance and took that charge from the gate it restores. Their gates swing from restore_low,
+* 0.1 vdd, which keeps them under 1.32 V against the 1.38 V rail at fast.
+XRso gate_down_out restore_down_idle out_rail down_rail sg13_lv_pmos w=12u l=0.13u $ restores a 200 ps pulse at slow with the raised low level
+XRsi gate_down_idle restore_down_out idle_rail down_rail sg13_lv_pmos w=12u l=0.13u
+XRsf idle_rail force_down down_rail down_rail sg13_hv_pmos w=120u l=0.45u $ static, thick oxide at 1.38 V, opens at force_down, so XNfi need not fight XRsi
+XRsd out_rail gnd down_rail down_rail sg13_hv_pmos w=120u l=0.45u $ matches XRsf in the out path
+XRlh vdd restore_low gnd rhigh w=1u l=61u $ 90 kohm
+XRll restore_low gnd gnd rhigh w=1u l=6.6u $ 10 kohm
+XClow restore_low gnd cap_cmim w=25.8u l=25.8u $ 1 pF holds the low level through the restore edges
 XRrh vcca down_rail gnd rhigh w=2.25u l=79.51u $ the gate divider with its driver held high
 XRrv vdd down_rail gnd rhigh w=2.25u l=28.86u
 XRrl down_rail gnd gnd rhigh w=2.25u l=119.15u
