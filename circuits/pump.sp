@@ -45,7 +45,7 @@ XIdrive a kick second vdd gnd pump_driver
 XRs kick gate gnd rhigh w=2.25u l=28.86u $ 18 kohm, 11 kohm from the gate to either side, 65 um2 for 0.5% sigma on the on level
 XRb vcca gate gnd rhigh w=2.25u l=47.88u $ 30 kohm
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
-XCp gate gnd cap_cmim w=9u l=9u $ 121 fF, puts the balance points at slow either side of zero, where 8u left all three below it
+XCp gate gnd cap_cmim w=8.8u l=8.8u $ 116 fF, puts the balance points at slow either side of zero
 .ends pump_level_up
 
 * Shift a pin onto a down gate
@@ -61,7 +61,7 @@ XRs kick gate gnd rhigh w=1u l=12.18u $ 18 kohm
 XRb vcca gate gnd rhigh w=1u l=33.65u $ 50 kohm
 XRg gate gnd gnd rhigh w=1u l=50.46u $ 75 kohm, 11 kohm in parallel as on the up side
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
-XCp gate gnd cap_cmim w=7u l=7u $ 74 fF, centres the 10% duty charge between slow and typical
+XCp gate gnd cap_cmim w=6.3u l=6.3u $ 60 fF, centres the balance points at slow with the up pad
 .ends pump_level_down
 
 * Shift static bits to vcca
