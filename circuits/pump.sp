@@ -45,7 +45,7 @@ XIdrive a kick second vdd gnd pump_driver
 XRs kick gate gnd rhigh w=2.25u l=28.86u $ 18 kohm, 11 kohm from the gate to either side, 65 um2 for 0.5% sigma on the on level
 XRb vcca gate gnd rhigh w=2.25u l=47.88u $ 30 kohm
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
-XCp gate gnd cap_cmim w=8.8u l=8.8u $ 116 fF, puts the balance points at slow either side of zero
+XCp gate gnd cap_cmim w=9u l=9u $ 121 fF, puts the balance points at slow either side of zero
 .ends pump_level_up
 
 * Shift a pin onto a down gate
@@ -55,13 +55,13 @@ XCp gate gnd cap_cmim w=8.8u l=8.8u $ 116 fF, puts the balance points at slow ei
 * restore switch of the other gate inside its rating against the rail.
 .subckt pump_level_down a gate restore restore_low vcca vdd gnd
 XIdrive a kick second vdd gnd pump_driver
-XPr restore second vdd vdd sg13_lv_pmos w=2u l=0.13u
-XNr restore second restore_low gnd sg13_lv_nmos w=1u l=0.13u
+XPr restore second vdd vdd sg13_lv_pmos w=1u l=0.13u $ small, so its edge is no faster than the kick
+XNr restore second restore_low gnd sg13_lv_nmos w=0.5u l=0.13u
 XRs kick gate gnd rhigh w=1u l=12.18u $ 18 kohm
 XRb vcca gate gnd rhigh w=1u l=33.65u $ 50 kohm
 XRg gate gnd gnd rhigh w=1u l=50.46u $ 75 kohm, 11 kohm in parallel as on the up side
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
-XCp gate gnd cap_cmim w=6.3u l=6.3u $ 60 fF, centres the balance points at slow with the up pad
+XCp gate gnd cap_cmim w=7u l=7u $ 74 fF, centres the 10% duty charge between slow and fast
 .ends pump_level_down
 
 * Shift static bits to vcca
@@ -148,11 +148,11 @@ Cgdi_wire gate_down_idle gnd 5f
 * Restore the on level of the down gates
 * The capacitive edge left a short pulse's gate up to 0.1 V above the DC on level, and ndown followed it, so the
 * out branch charged the ndown node on every short pulse (17% extra charge at 10% duty at fast). Each gate is tied
-* to one rail while the other gate's kick is low, so both gates sit at the same on level for any pulse width.
+* to one rail while the other gate's restore output is low, so both gates sit at the same on level for any pulse width.
 * The switches that move stay thin oxide, because a thick-oxide switch has about ten times the channel charge
 * for its resistance and took that charge from the gate it restores. Their gates swing from restore_low,
 * 0.1 vdd, which keeps them under 1.32 V against the 1.38 V rail at fast.
-XRso gate_down_out restore_down_idle out_rail down_rail sg13_lv_pmos w=12u l=0.13u $ restores a 200 ps pulse at slow with the raised low level
+XRso gate_down_out restore_down_idle out_rail down_rail sg13_lv_pmos w=12u l=0.13u $ 12u makes up for the raised low level
 XRsi gate_down_idle restore_down_out idle_rail down_rail sg13_lv_pmos w=12u l=0.13u
 XRsf idle_rail force_down down_rail down_rail sg13_hv_pmos w=120u l=0.45u $ static, thick oxide at 1.38 V, opens at force_down, so XNfi need not fight XRsi
 XRsd out_rail gnd down_rail down_rail sg13_hv_pmos w=120u l=0.45u $ matches XRsf in the out path
