@@ -151,11 +151,13 @@ rusage totalcputime
 echo "pump_duty: static currents at 1.15 V, up $&iup_ua uA, down $&idn_ua uA"
 
 * Run the pumps at each duty
-* Every duty reads the last four of 15 cycles, from 22.5 ns, long after the 5.6 ns gate dividers have settled.
+* Every duty reads the last three of 14 cycles, from 22.5 ns, long after the 5.6 ns gate dividers have settled.
+* Against the last four of 15 cycles the ratios moved by 0.07% at most at slow and tt.
 * The step is capped at 10 ps. At 20 ps the ratios moved by up to 1.5% with the other devices in the deck. With
 * 10 ps and the read from 22.5 ns they lay within 0.25% of those of a 5 ps cap and a read from 26.5 ns, at slow,
 * tt and fast.
-let last_cycle = 15
+let last_cycle = 14
+let read_cycles = 3
 let stop = last_cycle*2n + 0.6n
 let point = 0
 while point lt 3
@@ -172,14 +174,14 @@ while point lt 3
     quit 1
   end
 
-  * Read the net charge over four cycles
-  let window_start = (last_cycle - 4)*2n + 0.5n
+  * Read the net charge over the last cycles
+  let window_start = (last_cycle - read_cycles)*2n + 0.5n
   let window_end = last_cycle*2n + 0.5n
   let duty_up_charge = 1
   let duty_down_charge = -1
   meas tran duty_up_charge integ i(vsense_up_duty) from=$&window_start to=$&window_end
   meas tran duty_down_charge integ i(vsense_down_duty) from=$&window_start to=$&window_end
-  if (duty_up_charge le 0) | (duty_up_charge ge 4p) | (duty_down_charge ge 0) | (duty_down_charge le -4p)
+  if (duty_up_charge le 0) | (duty_up_charge ge read_cycles*1p) | (duty_down_charge ge 0) | (duty_down_charge le -read_cycles*1p)
     echo "error: duty pump charge out of range at duty $&share"
     quit 1
   end
@@ -193,8 +195,8 @@ while point lt 3
     echo "error: duty pump loads left 1.15 V by more than 0.25 V at duty $&share"
     quit 1
   end
-  let up_ratios[point] = duty_up_charge/4/(up_currents[0]*share*2n)
-  let down_ratios[point] = -duty_down_charge/4/(down_currents[0]*share*2n)
+  let up_ratios[point] = duty_up_charge/read_cycles/(up_currents[0]*share*2n)
+  let down_ratios[point] = -duty_down_charge/read_cycles/(down_currents[0]*share*2n)
 
   destroy all
   let runs = runs + 1
