@@ -194,7 +194,12 @@ while point lt 3
     while pair le 9
       set gate = $gates[$&pair]
       set other = $others[$&pair]
+      let stress = -1
       let stress = vecmax(abs(v($gate) - v($other))*settled)
+      if stress lt 0
+        echo "error: no oxide stress read from $gate to $other"
+        quit 1
+      end
       if stress gt oxide_max_v
         let oxide_max_v = stress
         set oxide_pair = "$gate to $other"
@@ -207,7 +212,12 @@ while point lt 3
   while pair le logic_pairs
     set gate = $logic_gates[$&pair]
     set other = $logic_others[$&pair]
+    let stress = -1
     let stress = vecmax(abs(v($gate) - v($other))*settled)
+    if stress lt 0
+      echo "error: no oxide stress read from $gate to $other"
+      quit 1
+    end
     if stress gt oxide_max_v
       let oxide_max_v = stress
       set oxide_pair = "$gate to $other"

@@ -150,7 +150,12 @@ while stage < 3
   end
   foreach bit 0 1 2 3 4
     foreach side p n
+      let stress = -1
       let stress = vecmax(abs(v(b$bit) - v(xcore.node_$bit$side)))
+      if stress < 0
+        echo "error: no bank switch stress read at bit $bit"
+        quit 1
+      end
       if stress > bank_switch_stress_v
         let bank_switch_stress_v = stress
       end
