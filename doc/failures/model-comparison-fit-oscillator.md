@@ -25,3 +25,9 @@ At slow the same bench gave step_error_pct = 81.53, against the 20% of model_agr
 | all-transistor ten-cycle run (count 32.035) | | | 16.0175 GHz |
 
 The rows lie about 11 MHz above the fit, so the model locks about 76 mV below the settling run and starts the step 11 MHz off frequency, which the overshoot shows. The all-transistor oscillator lies above both, 7 MHz above the rows and 17.5 MHz above the fit. At typical, at 27 C between the two row temperatures, the rows and the fit agree within 1.1 MHz. The comparison now sees the oscillator error. The miss at slow is mostly in the settling run's oscillator, whose fit must match the all-transistor frequency, and the rows' own 4-period reading adds up to 5 MHz at slow and 125 C.
+
+## Second fix
+
+Two causes were then taken out. The fit deck had driven the bank bits from ideal sources, which made its oscillator 27 MHz fast at slow (loop-fit-frequency.md), and the model bench's oscillator deck did the same. Both now drive the bits through the logic's sg13g2_buf_2. The rows still lie a few MHz from the fit, from the 4-period reading and the derivation, and such an offset adds a frequency step of its own to the phase step. The model therefore starts as far above its own 16.0 GHz point as the settling run starts above the fit's (40 mV), and the bench prints both lock points (lock_vtune_rows_v, lock_vtune_fit_v), so the offset is still seen.
+
+`signoff sim signoff/pll16g.toml loop --corner slow -j 1` on the schematic, before the pump's matching and oxide repair, then gave step_error_pct = 9.49, with band 3 reaching 16.0 GHz at 0.8374 V on the rows and at 0.9151 V on the fit, about 10.6 MHz apart at 136.8 MHz/V.
