@@ -148,9 +148,10 @@ echo "pump: converter delay $&delay_ps ps to the detector pin"
 
 * Sweep the phase at each tuning voltage
 * The 16 ns before first_cycle settle the pump, whose gate dividers take 5.6 ns.
-* The sweep at 1.15 V covers about -55 to +62 ps, since mismatch samples at slow put its balance point anywhere
-* from -34 to +27 ps. The other two run from about 50 ps before that balance point to 28 ps after, and in the same
-* samples their balance points lay from 18 ps below it to 1 ps above.
+* The sweep at 1.15 V covers about -55 to +52 ps, since mismatch samples at slow put its balance point anywhere
+* from -9 to +25 ps. The other two run from about 50 ps before that balance point to 18 ps after, and in the same
+* samples their balance points lay from 21 ps to 5 ps below it. A cycle beyond 25 ps of a balance point is never
+* fitted, so the sweeps end one cycle earlier than before with the same figures.
 * Each cycle's net charge is read from 0.5 ns before the reference edge for one period.
 * The step is capped at 8 ps. At 20 ps the net charge near balance moved by up to 1.5 fC, about 2 ps of offset,
 * when other devices were added to the deck. Against a 5 ps cap at slow, an 8 ps cap moved the offsets by 0.11 to
@@ -163,10 +164,10 @@ while point lt 3
   let tune = tunes[point]
   if point eq 0
     let start_phase = -65p
-    let last_cycle = 21
+    let last_cycle = 20
   else
     let start_phase = offsets[0] - 60p
-    let last_cycle = 17
+    let last_cycle = 16
   end
   let lead = start_phase + 1n - 25p - converter_delay - (first_cycle - 1)*drift
   let stop = last_cycle*2n + 0.6n
