@@ -40,3 +40,18 @@ The offsets are listed at 0.555, 1.15 and 1.745 V. Each run used one core, from 
 ## Still open
 
 The sliding sweep does not give the balance point of a pump held at one phase. At slow and 1.15 V, with the 5 ps step and the fb period equal to the reference, fb held near 3 ps gave 3.2 to 3.4 fC a cycle from 17 to 42 ns, and fb held near 17 ps gave 8.5 to 9.0 fC. A line through the two puts the balance point near -6 ps, where the sweep gives 3.1 ps. With the 20 ps step, a sweep that started 50 ps later gave 3 fC more at the same phase. So the net charge of a cycle depends on the phases of the cycles before it, and the charge at 17 ps was still rising after 40 ns. The 20 ns sense filter in front of the servo is the likely cause, but it has not been shown. The offset figures need runs at a held phase, settled for several of its time constants, before they can stand for the locked loop.
+
+## Oxide rows and the restore drivers
+
+The thin-oxide stress check reads about a hundred node pairs from each sweep, which costs well under a second. The restore drivers added in the oxide fix (see the note on the pump restore switch oxide) first had 2u/1u inverters whose sharp edges lengthened the pump and pump_duty runs by 5 to 24%. At 1u/0.5u their edge is as slow as the kick's. Two cuts pay for the rest. The pump bench's sweeps end one cycle earlier, because that cycle lies more than 25 ps from every balance point and is never fitted, and its figures at slow and tt are the same to the last printed digit. The pump_duty bench reads the last three of 14 cycles in place of the last four of 15, which moved its ratios by 0.07% at most at slow and tt.
+
+Each pair below ran side by side on one core each (`signoff sim signoff/pll16g.toml BENCH --corner C --samples 0 -j 1`), the design before this round against the final one, on a machine shared with other simulations, so single runs vary by about 5%.
+
+| Bench and corner | Before, s | After, s |
+|---|---|---|
+| pump at tt | 46.1 | 47.4 |
+| pump at slow | 50.7 | 47.0 |
+| pump_duty at tt | 71.8 | 72.8 |
+| pump_duty at slow | 58.6 | 59.7 |
+
+Reading from one cycle earlier together with a sweep at 1.15 V that starts one cycle later moved the balance point at 1.15 V by 3 ps at slow, likely because the 20 ns sense filter in front of the servo had not settled (see Still open above), so neither was kept.
