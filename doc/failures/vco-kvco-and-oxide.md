@@ -8,4 +8,4 @@ Attempt 3 feeds the core's ibias from the real bias cell in the bench, so the ta
 
 Attempt 4 trims the fixed tank capacitor from 106 to 102 fF, which raises every band by about 1%, and narrows slices 3, 4 and 12 by 5 to 12% to bring the fast corner below 192 MHz/V. `signoff sim signoff/pll16g.toml vco --corner fast,slow -j 2` then met every row except Kvco at fast -40 C, which reached 192.8 MHz/V in the top interval, and the tt run met every row with Kvco of 143.2 to 187.6 MHz/V. Kvco ran from 161.7 to 192.8 and 159.8 to 184.0 MHz/V at fast -40 and 125 C, and from 136.6 to 178.1 and 134.3 to 173.7 MHz/V at slow. fmin was at most 15.50 GHz and fmax at least 16.55 GHz. Some intervals rose by up to 10 MHz/V from attempt 3 although their slices were narrowed, while the lock code moved by two, so each Kvco figure carries a few percent of band-to-band or settling error from the short 0.3 ns settle. Every varactor stays below 2.6 V gate to channel against the 3.3 V rating. The bank switches (thin oxide) see up to 1.32 V gate to node at fast -40 C with the bits on, because the swing pulls their nodes about 60 mV below ground. If you change the bias cell's output current or its temperature coefficient, you should run the VCO bench again at 125 C, where the top of the Kvco window has the least margin.
 
-The range bench drove the bank bits at 1.2 V at every corner, while the logic drives them at vdd, 1.26 V at fast. It now drives them at vdd and reads the largest gate-to-node and gate-to-ground voltage of every bank switch and pull over each of its runs (row vco_bank_oxide, at most 1.32 V). `signoff sim signoff/pll16g.toml vco --corner fast -j 2` gives 1.340 V at -40 C and 1.330 V at 125 C, so the row is not met. With the bits on, the gate sits at vdd and the swing pulls the switched nodes about 80 mV below ground on every cycle, so this is a steady stress and not a single edge. The range figures at fast -40 C moved by less than 1 MHz at the band edges (fmin 15.501 GHz, fmax 18.203 GHz) and the overlap from 187.10 to 186.44 MHz. At slow (`--corner slow`) the row gives 1.220 and 1.211 V at -40 and 125 C, and fmax at 125 C stays at 16.549 GHz with an overlap of 137.2 MHz. The bank needs switches whose nodes dip less (wider pulls) or a lower on level for the bits before the row can pass at fast.
+The range bench drove the bank bits at 1.2 V at every corner, while the logic drives them at vdd, 1.26 V at fast. It now drives them at vdd and reads the largest gate-to-node and gate-to-ground voltage of every bank switch and pull over each of its runs (row vco_bank_oxide, at most 1.32 V). `signoff sim signoff/pll16g.toml vco --corner fast -j 2` gives 1.340 V at -40 C and 1.330 V at 125 C, so the row is not met. With the bits on, the gate sits at vdd and the swing pulls the switched nodes about 80 mV below ground on every cycle, so this is a steady stress and not a single edge. The range figures at fast -40 C moved by less than 1 MHz at the band edges (fmin 15.501 GHz, fmax 18.203 GHz) and the overlap from 187.10 to 186.44 MHz. At tt the row gives 1.284 and 1.269 V at -40 and 125 C, and at slow 1.220 and 1.211 V, and fmax at 125 C stays at 16.549 GHz with an overlap of 137.2 MHz. The bank needs switches whose nodes dip less (wider pulls) or a lower on level for the bits before the row can pass at fast.
