@@ -152,7 +152,7 @@ echo "pump_duty: static currents at 1.15 V, up $&iup_ua uA, down $&idn_ua uA"
 
 * Run the pumps at each duty
 * Every duty reads the last three of 14 cycles, from 22.5 ns, long after the 5.6 ns gate dividers have settled.
-* Against the last four of 15 cycles the ratios moved by 0.07% at most at slow and tt.
+* Against the last four of 15 cycles the ratios moved by 0.07% at most at slow and tt and 0.12% at fast.
 * The step is capped at 10 ps. At 20 ps the ratios moved by up to 1.5% with the other devices in the deck. With
 * 10 ps and the read from 22.5 ns they lay within 0.25% of those of a 5 ps cap and a read from 26.5 ns, at slow,
 * tt and fast.

@@ -43,7 +43,7 @@ The sliding sweep does not give the balance point of a pump held at one phase. A
 
 ## Oxide rows and the restore drivers
 
-The thin-oxide stress check reads about a hundred node pairs from each sweep, which costs well under a second. The restore drivers added in the oxide fix (see the note on the pump restore switch oxide) first had 2u/1u inverters whose sharp edges lengthened the pump and pump_duty runs by 5 to 24%. At 1u/0.5u their edge is as slow as the kick's. Two cuts pay for the rest. The pump bench's sweeps end one cycle earlier, because that cycle lies more than 25 ps from every balance point and is never fitted, and its figures at slow and tt are the same to the last printed digit. The pump_duty bench reads the last three of 14 cycles in place of the last four of 15, which moved its ratios by 0.07% at most at slow and tt.
+The thin-oxide stress check reads about a hundred node pairs from each sweep, which costs well under a second. The restore drivers added in the oxide fix (see the note on the pump restore switch oxide) first had 2u/1u inverters whose sharp edges lengthened the pump and pump_duty runs by 5 to 24%. At 1u/0.5u their edge is as slow as the kick's. Two cuts pay for the rest. The pump bench's sweeps end one cycle earlier, because that cycle lies more than 25 ps from every balance point and is never fitted, and its figures at slow and tt are the same to the last printed digit. The pump_duty bench reads the last three of 14 cycles in place of the last four of 15, which moved its ratios by 0.07% at most at slow and tt and by 0.12% at fast.
 
 Each pair below ran side by side on one core each (`signoff sim signoff/pll16g.toml BENCH --corner C --samples 0 -j 1`), the design before this round against the final one, on a machine shared with other simulations, so single runs vary by about 5%.
 

@@ -25,4 +25,4 @@ The inverter is 1u/0.5u, so its edge is about as slow as the kick's. At 2u/1u th
 
 ## Oxide row
 
-The pump bench now reads the largest gate-to-source and gate-to-drain voltage of every thin-oxide device in the pump over its three settled phase sweeps (row pump_oxide, at most 1.32 V). At fast the restore switches stay at 1.17 V and their inverters at 1.29 V or below. At fast the figure is 1.351 V (1.292 V at tt and 1.225 V at slow), from the detector's up pin, which rises about 90 mV above vdd for about 15 ps at the start of each falling edge, as its output inverter's gate-to-drain capacitance couples the rising input edge. The pump's first driver stage sees that pin directly. Doubling that stage to 6u/3u halved the bump on the pin but left its own input node at 1.334 V, and it would have doubled the detector's load, so it was not kept. Every 1.2 V gate in the design shows the same kind of bump at fast, where vdd is already 1.26 V.
+The pump bench now reads the largest gate-to-source and gate-to-drain voltage of every thin-oxide device in the pump over its three settled phase sweeps (row pump_oxide, at most 1.32 V). At fast the restore switches stay at 1.17 V and their inverters at 1.29 V or below. At fast the figure is 1.348 V (1.292 V at tt and 1.225 V at slow), from the detector's up pin, which rises about 90 mV above vdd for about 15 ps at the start of each falling edge, as its output inverter's gate-to-drain capacitance couples the rising input edge. The pump's first driver stage sees that pin directly. Doubling that stage to 6u/3u halved the bump on the pin but left its own input node at 1.334 V, and it would have doubled the detector's load, so it was not kept. Every 1.2 V gate in the design shows the same kind of bump at fast, where vdd is already 1.26 V.
