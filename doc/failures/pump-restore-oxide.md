@@ -12,7 +12,7 @@ All four switches were made thick oxide (sg13_hv_pmos, 30u/0.45u for the two tha
 
 The two switches that move (XRso, XRsi) stay thin oxide at 12u/0.13u, but their gates no longer swing to ground. Each down level shift has a small inverter in parallel with its driver's last stage, whose low side is restore_low, a 0.1 vdd rail from a 90/10 kohm rhigh divider with 1 pF. The gate then sees at most the rail less 0.1 vdd, 1.25 V at fast, against 1.38 V before. In lock the restore edges charge restore_low to about 0.23 V, which leaves 1.17 V on the switches at fast. The two static series switches (XRsf, XRsd) carry no edges, so they are thick oxide, 120u/0.45u for about the resistance of the earlier 20u/0.13u devices.
 
-The inverter is 1u/0.5u, so its edge is about as slow as the kick's. At 2u/1u the restore turned on earlier in each short down pulse, the 10% duty ratios at slow fell to 0.913 up and 0.900 down with the earlier pads, and the pump and pump_duty benches ran 5 to 24% longer than before this round, mostly in the time steps of that sharper edge. The up and down pads are 121 and 74 fF as before. The pump_duty figures below come from `signoff sim signoff/pll16g.toml pump_duty --corner C` on the schematic.
+The inverter is 1u/0.5u, so its edge is about as slow as the kick's. At 2u/1u the restore turned on earlier in each short down pulse, the 10% duty ratios at slow fell to 0.913 up and 0.900 down with the earlier pads, and the pump and pump_duty benches ran 5 to 24% longer than before this round, mostly in the time steps of that sharper edge. The up and down pads are 121 and 74 fF as before. The pump_duty figures below come from `signoff sim signoff/pll16g.toml pump_duty --corner C` on the schematic, read over the last four of 15 cycles (the bench now reads three, see the note on the pump bench run time).
 
 | Row | slow | tt | fast |
 |---|---|---|---|
@@ -25,4 +25,4 @@ The inverter is 1u/0.5u, so its edge is about as slow as the kick's. At 2u/1u th
 
 ## Oxide row
 
-The pump bench now reads the largest gate-to-source and gate-to-drain voltage of every thin-oxide device in the pump over its three settled phase sweeps (row pump_oxide, at most 1.32 V). At fast the restore switches stay at 1.17 V and their inverters at 1.29 V or below. At fast the figure is 1.348 V (1.292 V at tt and 1.225 V at slow), from the detector's up pin, which rises about 90 mV above vdd for about 15 ps at the start of each falling edge, as its output inverter's gate-to-drain capacitance couples the rising input edge. The pump's first driver stage sees that pin directly. Doubling that stage to 6u/3u halved the bump on the pin but left its own input node at 1.334 V, and it would have doubled the detector's load, so it was not kept. Every 1.2 V gate in the design shows the same kind of bump at fast, where vdd is already 1.26 V.
+The pump bench now reads the largest gate-to-source and gate-to-drain voltage of every thin-oxide device in the pump over its three settled phase sweeps (row pump_oxide, at most 1.32 V). At fast the restore switches stay at 1.17 V and their inverters at 1.29 V or below. At fast the figure is 1.348 V (1.292 V at tt and 1.224 V at slow), from the detector's up pin, which rises about 90 mV above vdd for about 15 ps at the start of each falling edge, as its output inverter's gate-to-drain capacitance couples the rising input edge. The pump's first driver stage sees that pin directly. Doubling that stage to 6u/3u halved the bump on the pin but left its own input node at 1.334 V, and it would have doubled the detector's load, so it was not kept. Every 1.2 V gate in the design shows the same kind of bump at fast, where vdd is already 1.26 V.
