@@ -417,11 +417,11 @@ stage_done filter "$stage_start"
 # A first run without the triangle gives the preset and the load within seconds, so that the runs that
 # need the preset can start. The triangle run then goes beside them.
 stage_start=$SECONDS
-echo ".csparam triangle=0" > window_params.spice
+printf '.param triangle_run=0\n.csparam triangle=0\n' > window_params.spice
 simulate model_window.sp window_preset
 vpreset=$(figure vpreset_v window_preset.log)
 tune_load=$(figure tune_load_f window_preset.log)
-echo ".csparam triangle=1" > window_params.spice
+printf '.param triangle_run=1\n.csparam triangle=1\n' > window_params.spice
 echo "model: vpreset $vpreset V, tuning load $tune_load F" >&2
 stage_done preset "$stage_start"
 

@@ -1,6 +1,6 @@
 pll16g window thresholds, preset and tuning load for the loop model
 
-* run setup from benches/model.sh: whether the triangle runs
+* run setup from benches/model.sh: whether the triangle runs, as a netlist and a control parameter
 .include header.spice
 .include cells.spice
 .include window_params.spice
@@ -32,17 +32,21 @@ xwindow tune_pin vref_lo vref_hi window_en vt_hi vt_lo iwin vcca vdd 0 window
 cload_high vt_hi 0 5f
 cload_low vt_lo 0 5f
 
-* oscillator at code 16 on the same node, held still at its operating point
+* oscillator at code 16 on the same node for the preset run, which reads its load
+* The triangle run leaves it out and holds its bias input at the mirror's level. With the oscillator
+* in, its varactors' non-quasi-static model, or the bias cell's HBT next to it, stopped the run with a
+* time step too small at one corner or another under every integration setting tried.
+.if (triangle_run == 0)
 vbit_low bit_low 0 0
 vbit_high bit_high 0 {vdd}
 xcoil tank_p tank_n vcca coil
-xcore tank_p tank_n oscillator_tune bit_low bit_low bit_low bit_low bit_high ivco vcca 0 vco_core
+xcore tank_p tank_n tune_pin bit_low bit_low bit_low bit_low bit_high ivco vcca 0 vco_core
 rtank_short tank_p tank_n 1e9
-rtune_link tune_pin oscillator_tune 1m
-rtune_hold oscillator_tune tune_hold 1e12
-vtune_hold tune_hold 0 1.15
+.else
+vhold_ivco ivco 0 1.2
+.endif
 
-.options method=trap rshunt=1e12
+.options method=gear rshunt=1e12
 
 .control
 set num_threads=1
@@ -61,13 +65,7 @@ if triangle = 0
 end
 
 * Run the triangle
-* 1.7 V/ms across both thresholds and back. The tank is shorted first, because a 16 GHz oscillator
-* would hold the run to picosecond steps. A 0.2 us step limit holds the trip points to about 0.1 mV.
-* The oscillator's tuning pin moves from vtune to a fixed 1.15 V for this run. At the fast corner the
-* varactors' non-quasi-static model diverged at a comparator edge and stopped the run.
-alter rtank_short = 0.1
-alter rtune_link = 1e12
-alter rtune_hold = 1m
+* 1.7 V/ms across both thresholds and back. A 0.2 us step limit holds the trip points to about 0.1 mV.
 alter @vtune_source[pwl] = [ 0 0.45 20u 0.45 820u 1.81 840u 1.81 1640u 0.45 ]
 tran 0.1u 1640u 0 0.2u
 let half = v(vdd)[0]/2
