@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of pll16g was reviewed before any circuit was designed, by working concrete cases through it and by hand arithmetic from the kit's model cards and Liberty files. A second review of the plan and the specification followed, and a third read the first loop on transistors with short runs of its own (rows 13 to 17). Each finding below names the case that fails, how serious it is, what the design does about it, and the bench or run that covers it. A finding whose cover is still to be built says so, and its row stands in ``signoff/pending``.
+The plan of pll16g was reviewed before any circuit was designed, by working concrete cases through it and by hand arithmetic from the kit's model cards and Liberty files. A second review of the plan and the specification followed, a third read the first loop on transistors with short runs of its own (rows 13 to 17), and a fourth read the loop with pll_ctrl and the loop model, with one-core pump runs on copies of the design (rows 18 to 22). Each finding below names the case that fails, how serious it is, what the design does about it, and the bench or run that covers it. A finding whose cover is still to be built says so, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,28 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
      - moderate
      - The VCO bench is split into a range bench and a Kvco bench. The pump bench's mismatch runs leave out the duty runs. A failed point stops a search at once. The loop bench runs its three fit points side by side from each corner's last band and finds the first fb edge beside the settling run, which checks its phase error from 800 ns on in 50 ns steps and ends once it has held, by 1000 ns at the latest. The model bench runs its three oscillator temperatures side by side, and its detector stage is one sweep.
      - The CI log prints each bench's time; the README records the whole run.
+   * - 18
+     - The static phase error's spread came from the up-gate dividers. The kit's rhigh has a sheet mismatch of 5 %·um against 1.5 for rppd, so the 0.5 um wide dividers that set each up switch gate's on level had 2.5 to 3.3 % sigma. An 8 % cut of the idle up-gate divider's upper resistor moved the slow offsets by -22.0, -19.2 and -15.5 ps, and a sample's common offset had a sigma of about 13 ps.
+     - serious
+     - Every gate, rail and replica divider of the pump keeps its resistance with about 20 times the area, and the gate pads were trimmed to centre the slow balance points. The mean + 3 sigma of 20 samples at slow fell from 44.7 to 31.8 ps, against 25 ps. The rest comes from the down side's short pulses near the end of its compliance, which put the offset at 0.555 V 14 to 21 ps below the one at 1.15 V in every sample.
+     - static_phase_error row at slow with 20 mismatch samples (pending with its figure).
+   * - 19
+     - The thin-oxide restore switches on the pump's down gates held 1.38 V from gate to source at fast (down_rail is 0.225 vcca + 0.625 vdd), all the time for two of them and for about 89 % of each cycle for a third.
+     - serious
+     - The two static series switches are thick oxide. Thick-oxide switches in place of the two that move put 0.45 um of channel on the down gates and cut the slow 10 % down duty ratio to 0.77, so those stay thin oxide with their gates driven low only to 0.1 vdd, which holds them at 1.25 V at fast. The detector's up pin still overshoots vdd by about 90 mV for 15 ps at fast, 1.35 V at the pump's first driver stage, and the bank switches of the oscillator see 1.34 V at fast and -40 C.
+     - pump_oxide row on the pump bench and vco_bank_oxide on the range bench at every corner (both pending at fast with their figures).
+   * - 20
+     - The bandwidth rows used the pump gain at vpreset for every band, while the pump bench's charge slope at slow is 0.835 and 0.766 times its 1.15 V value at 0.555 and 1.745 V. A linear loop with 0.78 times the gain gives 2.63 MHz at slow, under the 3 MHz row.
+     - serious
+     - The model bench measures the settled charge curve into 0.555 V, vpreset and 1.745 V, the model blends the curves at the filter's voltage and gives each band's linear loop the gain at its own lock vtune. The settled gains near the null at slow are 1.07 and 0.94 times the one at vpreset, so bandwidth_low stays met. The pump bench's own slope rows, read from its phase sweeps, stay under 0.9 at the ends of the range, and the difference between the two measures is not explained yet.
+     - bandwidth_low, bandwidth_high and peaking rows; model tests of the blended curves and gains; pump_slope_low and pump_slope_high rows (pending).
+   * - 21
+     - The model comparison shared its oscillator with the run it checked, because loop mode replaced the model's oscillator rows by the settling run's own fit points. The fit points themselves were 27 MHz fast at slow, because the fit deck drove the bank bits from ideal sources, and the ten-cycle runs' count of 32.035 came from the kicked start of the divider and converter.
+     - moderate
+     - Loop mode runs the model bench's oscillator deck at -40 and 125 C and steps the model on those rows, started as far above their own 16.0 GHz point as the settling run starts above the fit's. The fit and oscillator decks drive the bits through the logic's buffers, a settled run corrects the fit points, and the ten-cycle runs start from its saved state.
+     - model_agreement, loop_transistor_count and loop_transistor_correction rows at every corner.
+   * - 22
+     - The model's blind time was 101.6 ps at every corner, the floor of its 9-step bisection, because a ``>`` on an ngspice ``let`` line redirected the output and every trial counted as a catch. The model then lost no edge after a reset.
+     - moderate
+     - The search compares with ``gt``, and both the model bench and the detector bench keep a result only when one trial missed and one registered. The blind time now reads 383, 527 and 283 ps at typical, slow and fast.
+     - The model bench stops on an unbracketed search; lock_time row; pfd_blind_time row.
