@@ -30,3 +30,15 @@ The deck then ran at all three corners. The thresholds agree with the window ben
 | fast | 0.696874 | 1.59415 | 14.81 | 0.697, 1.594 | 129 s |
 
 If you put the oscillator on a node that a comparator or other switching block drives, expect the same failure at the fast corner.
+
+## Second failure
+
+After the varactor slices were narrowed by 2% (vco-kvco-and-oxide.md, attempt 5), the same triangle run stopped again with "timestep too small" at xq1 of the bias cell, at 0.174 ms at fast with trap and rshunt, and at typical with trap alone, although the oscillator's tuning pin was held off vtune. The oscillator was still in the deck with its tank shorted, and the run depended on where its devices put the time steps. Gear with rshunt then ran, but it covered 2.5 us of the 1640 us in a minute at fast.
+
+The triangle run now leaves the oscillator out altogether. Its netlist is chosen by a .if on a parameter that model.sh writes beside the control parameter, and the bias output that fed the oscillator's tail mirror is held at the mirror's 1.2 V, as the deck already holds the outputs that no block takes. The run is then the window bench's kind of deck and uses its options, gear with rshunt. The preset and load run keeps the oscillator. Run alone in the blocks folders of `signoff sim` model runs on the schematic, the triangle took 13 to 16 s at each corner, against 23 to 52 s before, and gave these thresholds.
+
+| Corner | Low (V) | High (V) | Before, low and high (V) |
+|---|---|---|---|
+| typical | 0.699713 | 1.60009 | 0.6996, 1.6002 |
+| slow | 0.704218 | 1.60993 | 0.7043, 1.6101 |
+| fast | 0.696857 | 1.59410 | 0.696857, 1.59422 (trap alone) |
