@@ -21,3 +21,5 @@ The comparison uses `gt`, as the PFD bench does. A trial whose up level could no
 | fast, test at 3 ns | 282.8 |
 
 The PFD bench gives 373 ps at typical and 513 ps at slow, with fb from an ideal source through 1 kΩ in place of the converter. The trials now start their extra edge at 3 ns in place of 5 ns, which moved the result at typical by one step of the search and took 17 s in place of 23 s.
+
+The detector bench (benches/pfd.sp) bisects its blind time the same way and kept a result once a trial had registered, without asking for a miss. It now keeps the result only when the search saw both. At slow `signoff sim signoff/pll16g.toml pfd --corner slow` on the schematic saw a miss at 500 ps and gave 512.5 ps, the same figure as before.
