@@ -29,3 +29,19 @@ The fresh-clone run of commit e3683b8 passed in 46 min 48 s with 311 minutes of 
 ## Where the time went in the run of commit 73228db
 
 The spec check ended with the loop bench, whose three corners started about 11 minutes in, after the runs of the rows listed before it, and took 1516 to 1540 s under the load of the other benches. Its settling runs set that time. The faults check reran the model bench at the three corners two at a time, 255 to 280 s each. The model bench's figures moved by up to 3% with the split detector sweep and the short oscillator reading (model-bench-run-time.md), and every loop figure stayed within 0.1 ns and 0.01 ps of the earlier run (loop-run-time.md).
+
+## Processor time on this machine
+
+`.ci/run` now prints the processor time of the whole run, user and system time of every process that make waited for, so that a machine with fewer cores can be judged from the log. The run must end inside 120 minutes on 2 cores, so that figure must stay under 240 minutes.
+
+The benches ran about three times faster here than in the runs above. The loop bench's runs at typical took 715 s of processor time alone on a core, against 2133 s in the notes of the earlier round, and the model bench 283 s against 848 s. The fresh-clone run of commit 11669a1 took 1396 s with 160.6 minutes of processor time and ended SIGNOFF OPEN. In that run the charge curves at two more tuning voltages, the model bench's oscillator runs in loop mode and the settled fit run were added, and the window triangle, the blind-time trials, the pump bench's last sweep cycle and one cycle of the pump duty bench's reading were cut (model-bench-run-time.md, loop-run-time.md, pump-bench-run-time.md).
+
+| Bench, processor time of a corner in that run | s |
+|---|---|
+| loop, loop.sh's runs | 973 to 1043 |
+| loop, with its block runs | 1357 to 1470 |
+| model | 428 to 476 |
+| vco, vco_kvco, divider, pump, pump duty and the rest of the block benches | under 200 each |
+| pump, each of the 20 mismatch samples at slow | about 50 |
+
+The loop bench's three corners started first and ended the spec check after 825 to 893 s. The faults check then reran the model bench at the three corners side by side in 222 s.
