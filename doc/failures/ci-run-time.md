@@ -44,4 +44,4 @@ The benches ran about three times faster here than in the runs above. The loop b
 | vco, vco_kvco, divider, pump, pump duty and the rest of the block benches | under 200 each |
 | pump, each of the 20 mismatch samples at slow | about 50 |
 
-The loop bench's three corners started first and ended the spec check after 825 to 893 s. The faults check then reran the model bench at the three corners side by side in 222 s.
+The loop bench's three corners started 240 to 260 s into the spec check, after the runs of the rows listed before them had taken their places, and ended it 825 to 893 s later. The faults check then reran the model bench at the three corners side by side in 222 s.
