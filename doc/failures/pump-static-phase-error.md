@@ -23,6 +23,6 @@ Attempt 4. The restore switches on the down gates (see the note on the pump down
 | down 50% | 0.995 | 0.998 | 0.997 |
 | down 90% | 0.985 | 0.990 | 0.993 |
 
-Attempt 5. The review of the model round (design review, finding 17) traced most of the spread to the up-gate dividers. The kit's rhigh has a sheet mismatch of 5 %·um, so the 0.5 um wide dividers that set each up switch gate's on level had 2.5 to 3.3% sigma, and an 8% cut of the idle gate's upper resistor moved the slow offsets by -22.0, -19.2 and -15.5 ps. Every gate, rail and replica divider of the pump now keeps its resistance with about 20 times the area (2.25 um wide for the up gates, the down rail and the two replicas, 1 um for the down gates), which takes the up on level's sigma from 2.4% to 0.5%. The resistors' own capacitance moved the nominal slow offsets by +2 to +3.6 ps. With the restore switches of the oxide fix (see the note on the pump restore switch oxide), the pads stay at 121 fF up and 74 fF down, and the nominal slow offsets are 8.0, -9.0 and 0.3 ps at 1.15, 0.555 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 2`), the largest offsets run from 8.5 to 24.5 ps with a mean of 16.0 ps and a sigma of 4.72 ps, so mean + 3 sigma is 30.2 ps against 25 ps (44.7 ps before, mean 18.4 and sigma 8.78). The mean of a sample's three offsets now has a sigma of 8.8 ps, against about 13 ps before.
+Attempt 5. The review of the loop with pll_ctrl and the model (design review, row 18) traced most of the spread to the up-gate dividers. The kit's rhigh has a sheet mismatch of 5 %·um, so the 0.5 um wide dividers that set each up switch gate's on level had 2.5 to 3.3% sigma, and an 8% cut of the idle gate's upper resistor moved the slow offsets by -22.0, -19.2 and -15.5 ps. Every gate, rail and replica divider of the pump now keeps its resistance with about 20 times the area (2.25 um wide for the up gates, the down rail and the two replicas, 1 um for the down gates), which takes the up on level's sigma from 2.4% to 0.5%. The resistors' own capacitance moved the nominal slow offsets by +2 to +3.6 ps. With the restore switches of the oxide fix (see the note on the pump restore switch oxide), the pads stay at 121 fF up and 74 fF down, and the nominal slow offsets are 8.0, -9.0 and 0.3 ps at 1.15, 0.555 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 2`), the largest offsets run from 8.5 to 24.5 ps with a mean of 16.0 ps and a sigma of 4.72 ps, so mean + 3 sigma is 30.2 ps against 25 ps (44.7 ps before, mean 18.4 and sigma 8.78). The mean of a sample's three offsets now has a sigma of 8.8 ps, against about 13 ps before.
 
 Two causes remain. In every sample the offset at 0.555 V lies 13.2 to 20.8 ps below the one at 1.15 V, because the down side's short pulses lose charge near the end of its compliance (see the note on the pump charge slope), so even a perfectly centred pump keeps about 8 ps at slow. Of the common shift, runs of six samples at slow with mismatch in one device family only (on this design with a faster restore inverter and 116 and 60 fF pads) moved the offset at 1.15 V by about 5.6 ps rms for the thin-oxide devices, 2.6 ps for the thick-oxide devices and 2.6 ps for the resistors and capacitors. Six more samples with the pump's own thin-oxide devices left without mismatch also gave 5.6 ps rms, so that share comes from the detector and the converter rather than from the pump's drivers. The row needs the detector's input stages sized for matching, and a pump whose balance point moves less over the tuning range.
