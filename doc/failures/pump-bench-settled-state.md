@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The review of the first loop (design review, findings 13 and 14) found two faults in the pump bench. It read every figure within 9 ns of the operating point, while in a 420 ns run at slow the charge moved per unit of phase fell from 2.27 to 1.22 times 300 uA. It also drove fb from a pulse source through 1 kohm, a 41 ps edge, where the converter in the synthesizer gives 107 ps at slow, and that moved the balance point at slow from -5.8 to -33.1 ps.
+The review of the first loop (design review, rows 14 and 15) found two faults in the pump bench. It read every figure within 9 ns of the operating point, while in a 420 ns run at slow the charge moved per unit of phase fell from 2.27 to 1.22 times 300 uA. It also drove fb from a pulse source through 1 kohm, a 41 ps edge, where the converter in the synthesizer gives 107 ps at slow, and that moved the balance point at slow from -5.8 to -33.1 ps.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-Each switch gate was driven from 1.2 V logic through 0.6 pF into 200 kohm to a bias. The review of the first loop (design review, finding 12) ran the pump at slow with a fixed up duty and the gates settled, and got a net charge per cycle of +20 fC at 30% duty (ideal 114 fC), +13 fC at 45%, -9 fC at 60% and -27 fC at 80%. Above about 50% duty the pump pushed the wrong way.
+Each switch gate was driven from 1.2 V logic through 0.6 pF into 200 kohm to a bias. The review of the first loop (design review, row 13) ran the pump at slow with a fixed up duty and the gates settled, and got a net charge per cycle of +20 fC at 30% duty (ideal 114 fC), +13 fC at 45%, -9 fC at 60% and -27 fC at 80%. Above about 50% duty the pump pushed the wrong way.
 
 ## Cause
 

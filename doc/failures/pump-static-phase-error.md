@@ -6,7 +6,7 @@ Attempt 2. Every switch gate now has the same three-inverter chain, the up pair 
 
 Attempt 3. The PFD devices that read slow edges inside the reset loop were widened, because the cross ties and the reset NOR turned out to add almost nothing to the spread. The arm pull-downs, hold devices, sense and drive inverters and pass gates are two to four times wider, the NOR pull-ups went from 1.6 to 2.4 um to keep the overlap, and the arm precharge and NOR pull-downs went to 1 um to keep the blind time (see pfd-timing-mismatch.md). The -6.5 ps offset of the PFD is not inside it. With ref and fb driven alike it gives -0.3 ps, and the rest follows the slower fb edge (50 ps through 1 kohm against 30 ps through 50 ohm), which a pair of skewed input inverters did not remove. Nominal slow offsets are now -12.2, -6.4 and -4.3 ps at 0.555, 1.15 and 1.745 V, and 20 samples give 26.6 ps, mean + 3 sigma, with samples from 6.4 to 19.9 ps and a sigma of 4.59 ps (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 3 --out build/signoff/pll16g.sim.pump_mc3`). The sample offsets moved only 0.4 to 3 ps from attempt 2, so the row will not pass until the offset from up and down current mismatch, which grows with the overlap, is smaller or the fb edge is as sharp as the ref edge.
 
-The three attempts were measured with fb driven through 1 kOhm, an edge that the review of the first loop measured at 41 ps from 10 to 90% (attempt 3 quotes about 50 ps for it). The same review (design review, finding 13) showed that in the synthesizer the converter's output inverter drives the detector, the wire and the logic clock pin with 107 ps (10 to 90%) at slow, and the detector's fb input switches above vdd/2. With that edge the balance point at slow moves from -5.8 to -33.1 ps and the settling run locks at -43.2 ps, so by the review's estimate the figure on the product would be near 50 ps. The converter's output stage must be sized for its load, or ref and fb must pass through identical input buffers, and the pump bench must drive fb through the real converter.
+The three attempts were measured with fb driven through 1 kOhm, an edge that the review of the first loop measured at 41 ps from 10 to 90% (attempt 3 quotes about 50 ps for it). The same review (design review, row 14) showed that in the synthesizer the converter's output inverter drives the detector, the wire and the logic clock pin with 107 ps (10 to 90%) at slow, and the detector's fb input switches above vdd/2. With that edge the balance point at slow moves from -5.8 to -33.1 ps and the settling run locks at -43.2 ps, so by the review's estimate the figure on the product would be near 50 ps. The converter's output stage must be sized for its load, or ref and fb must pass through identical input buffers, and the pump bench must drive fb through the real converter.
 
 Bench repair, not a design attempt. The pump bench now drives fb through the converter with its real load and reads every figure from the settled state (see the note on the pump bench reading before settling), and the switch gates are set at DC (see the note on the pump switch gates). Nominal slow offsets are -18.2, 3.6 and -6.0 ps at 0.555, 1.15 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 2 --out build/work/pump/mc_slow`), 19 give 12.7 to 36.6 ps with a mean of 23.6 ps and a sigma of 8.3 ps, so mean + 3 sigma is 48.5 ps against 25 ps. In the twentieth the balance point at 0.555 V lay outside its sweep, which has since been widened. The largest offset sits at 0.555 V in 15 of the 19 samples, where the down switch has about 0.28 V across it.
 
