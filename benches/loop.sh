@@ -58,11 +58,13 @@ finish() {
 }
 trap finish EXIT
 
-# starting band and its estimated 16.0 GHz vtune for each corner, from the last fits
+# starting band and a vtune about 20 mV under its 16.0 GHz point for each corner, from the last fits
+# The first round's outer points are kept only if the low one lies 0.19 V under the estimate from the
+# middle point, so a guess above the lock point costs a second round and a second settled run.
 case "$corner" in
-  tt) code=12; v_guess=1.0807 ;;
-  slow) code=3; v_guess=1.0035 ;;
-  fast) code=23; v_guess=0.9899 ;;
+  tt) code=12; v_guess=1.0000 ;;
+  slow) code=3; v_guess=0.8950 ;;
+  fast) code=23; v_guess=0.9200 ;;
   *) echo "loop: unknown corner $corner" >&2; exit 1 ;;
 esac
 if [ -n "${LOOP_CODE:-}" ]; then
