@@ -99,8 +99,8 @@ set oxide_pair = none
 
 * List the thin-oxide gate pairs
 * Each gate is paired with the source and the drain of its device. The four drivers follow from their input and kick,
-* and the restore drivers and switches close the list.
-set driver_inputs = ( up up_n dn_n dn )
+* and the restore drivers close the list. The restore switches are thick oxide.
+set driver_inputs = ( xpump.xluo.xidrive.input xpump.xlui.xidrive.input xpump.xldo.xidrive.input xpump.xldi.xidrive.input )
 set driver_firsts = ( xpump.xluo.xidrive.first xpump.xlui.xidrive.first xpump.xldo.xidrive.first xpump.xldi.xidrive.first )
 set driver_seconds = ( xpump.xluo.second xpump.xlui.second xpump.xldo.second xpump.xldi.second )
 set driver_kicks = ( xpump.xluo.kick xpump.xlui.kick xpump.xldo.kick xpump.xldi.kick )
@@ -119,10 +119,8 @@ set logic_others = ( $logic_others xpump.xgdn.mid vdd xpump.down_disable ground 
 set logic_gates = ( $logic_gates xpump.trim_a xpump.trim_a xpump.trim_b xpump.trim_b xpump.trim_c xpump.trim_c )
 set logic_others = ( $logic_others xpump.sa ground xpump.sb ground xpump.sc ground )
 set logic_gates = ( $logic_gates xpump.xldo.second xpump.xldo.second xpump.xldo.second xpump.xldi.second xpump.xldi.second xpump.xldi.second )
-set logic_others = ( $logic_others xpump.restore_down_out vdd xpump.restore_low xpump.restore_down_idle vdd xpump.restore_low )
-set logic_gates = ( $logic_gates xpump.restore_down_idle xpump.restore_down_idle xpump.restore_down_out xpump.restore_down_out )
-set logic_others = ( $logic_others xpump.gate_down_out xpump.out_rail xpump.gate_down_idle xpump.idle_rail )
-let logic_pairs = 62
+set logic_others = ( $logic_others xpump.restore_down_out vdd ground xpump.restore_down_idle vdd ground )
+let logic_pairs = 58
 
 * Time the converter
 * A short run finds the delay from the divider crossing to fb at the detector, which places the phase sweeps.

@@ -26,11 +26,14 @@ XNb y b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * Drive a switch gate
 * All four gates use this chain, each from one PFD pin, so the up and down pairs see the same edges.
+* At fast the PFD pin overshoots vdd by about 90 mV for 15 ps at each falling edge, so the first stage
+* sees it through 1.5 kohm, and the second stage loads the first a little more to hold its own overshoot down.
 .subckt pump_driver a y second vdd gnd
-XPa first a vdd vdd sg13_lv_pmos w=3u l=0.13u $ about 10 fF on the PFD pin
-XNa first a gnd gnd sg13_lv_nmos w=1.5u l=0.13u
-XPb second first vdd vdd sg13_lv_pmos w=8u l=0.13u $ fan-out under 3, at 4 a 200 ps pulse is swallowed at slow
-XNb second first gnd gnd sg13_lv_nmos w=4u l=0.13u
+XRin a input gnd rppd w=0.5u l=2.75u $ 1.5 kohm into about 10 fF
+XPa first input vdd vdd sg13_lv_pmos w=3u l=0.13u
+XNa first input gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+XPb second first vdd vdd sg13_lv_pmos w=10u l=0.13u $ fan-out under 3.5, at 4 a 200 ps pulse is swallowed at slow
+XNb second first gnd gnd sg13_lv_nmos w=5u l=0.13u
 XPc y second vdd vdd sg13_lv_pmos w=22u l=0.13u $ about 0.15 pF through the level shift
 XNc y second gnd gnd sg13_lv_nmos w=11u l=0.13u
 .ends pump_driver
@@ -51,17 +54,16 @@ XCp gate gnd cap_cmim w=9u l=9u $ 121 fF, puts the balance points at slow either
 * Shift a pin onto a down gate
 * A third resistor to ground sets the gate at 0.225 vcca plus five eighths of the driver output.
 * The restore switches in the pump hold the on level of a short pulse, and the pad trims what is left.
-* The restore output follows the kick, but its low level is restore_low, which keeps the thin-oxide
-* restore switch of the other gate inside its rating against the rail.
-.subckt pump_level_down a gate restore restore_low vcca vdd gnd
+* The restore output follows the kick and drives the restore switch of the other gate.
+.subckt pump_level_down a gate restore vcca vdd gnd
 XIdrive a kick second vdd gnd pump_driver
 XPr restore second vdd vdd sg13_lv_pmos w=1u l=0.13u $ small, so its edge is no faster than the kick
-XNr restore second restore_low gnd sg13_lv_nmos w=0.5u l=0.13u
+XNr restore second gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XRs kick gate gnd rhigh w=1u l=12.18u $ 18 kohm
 XRb vcca gate gnd rhigh w=1u l=33.65u $ 50 kohm
 XRg gate gnd gnd rhigh w=1u l=50.46u $ 75 kohm, 11 kohm in parallel as on the up side
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
-XCp gate gnd cap_cmim w=7u l=7u $ 74 fF, centres the 10% duty charge between slow and fast
+XCp gate gnd cap_cmim w=6.5u l=6.5u $ 63 fF, centres the 10% duty charge between slow and fast
 .ends pump_level_down
 
 * Shift static bits to vcca
@@ -140,8 +142,8 @@ Cndown_wire ndown gnd 3f
 * The out gate is driven from dn_n and the idle gate from dn, the mirror of the up pair, so each pair crosses where one rising and one falling chain meet.
 XSdo out gate_down_out ndown gnd sg13_hv_nmos w=40u l=0.45u $ Vgs near 1 V at 300 uA, ndown near 0.27 V at slow
 XSdi vbuf gate_down_idle ndown gnd sg13_hv_nmos w=40u l=0.45u
-XLdo dn_n gate_down_out restore_down_out restore_low vcca vdd gnd pump_level_down
-XLdi dn gate_down_idle restore_down_idle restore_low vcca vdd gnd pump_level_down
+XLdo dn_n gate_down_out restore_down_out vcca vdd gnd pump_level_down
+XLdi dn gate_down_idle restore_down_idle vcca vdd gnd pump_level_down
 Cgdo_wire gate_down_out gnd 5f
 Cgdi_wire gate_down_idle gnd 5f
 
@@ -149,16 +151,12 @@ Cgdi_wire gate_down_idle gnd 5f
 * The capacitive edge left a short pulse's gate up to 0.1 V above the DC on level, and ndown followed it, so the
 * out branch charged the ndown node on every short pulse (17% extra charge at 10% duty at fast). Each gate is tied
 * to one rail while the other gate's restore output is low, so both gates sit at the same on level for any pulse width.
-* The switches that move stay thin oxide, because a thick-oxide switch has about ten times the channel charge
-* for its resistance and took that charge from the gate it restores. Their gates swing from restore_low,
-* 0.1 vdd, which keeps them under 1.32 V against the 1.38 V rail at fast.
-XRso gate_down_out restore_down_idle out_rail down_rail sg13_lv_pmos w=12u l=0.13u $ 12u makes up for the raised low level
-XRsi gate_down_idle restore_down_out idle_rail down_rail sg13_lv_pmos w=12u l=0.13u
-XRsf idle_rail force_down down_rail down_rail sg13_hv_pmos w=120u l=0.45u $ static, thick oxide at 1.38 V, opens at force_down, so XNfi need not fight XRsi
+* Every switch is thick oxide, because the rail is 1.38 V at fast. The two that move take part of their
+* channel charge from the gate they restore, and the down pads are trimmed for it.
+XRso gate_down_out restore_down_idle out_rail down_rail sg13_hv_pmos w=30u l=0.45u $ about 0.7 kohm at slow
+XRsi gate_down_idle restore_down_out idle_rail down_rail sg13_hv_pmos w=30u l=0.45u
+XRsf idle_rail force_down down_rail down_rail sg13_hv_pmos w=120u l=0.45u $ static, opens at force_down, so XNfi need not fight XRsi
 XRsd out_rail gnd down_rail down_rail sg13_hv_pmos w=120u l=0.45u $ matches XRsf in the out path
-XRlh vdd restore_low gnd rhigh w=1u l=61u $ 90 kohm
-XRll restore_low gnd gnd rhigh w=1u l=6.6u $ 10 kohm
-XClow restore_low gnd cap_cmim w=25.8u l=25.8u $ 1 pF holds the low level through the restore edges
 XRrh vcca down_rail gnd rhigh w=2.25u l=79.51u $ the gate divider with its driver held high
 XRrv vdd down_rail gnd rhigh w=2.25u l=28.86u
 XRrl down_rail gnd gnd rhigh w=2.25u l=119.15u
