@@ -26,13 +26,13 @@ XNb y b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * Drive a switch gate
 * All four gates use this chain, each from one PFD pin, so the up and down pairs see the same edges.
-* At fast the PFD pin overshoots vdd by about 90 mV for 15 ps at each falling edge, so the first stage
-* sees it through 1.5 kohm, and the second stage loads the first a little more to hold its own overshoot down.
+* At fast the PFD pin overshoots vdd by about 90 mV for 15 ps at each falling edge. The first stage takes
+* the pin through 1.5 kohm, which filters the overshoot at its gate and slows the edge that couples into its output.
 .subckt pump_driver a y second vdd gnd
-XRin a input gnd rppd w=0.5u l=2.75u $ 1.5 kohm into about 10 fF
-XPa first input vdd vdd sg13_lv_pmos w=3u l=0.13u
-XNa first input gnd gnd sg13_lv_nmos w=1.5u l=0.13u
-XPb second first vdd vdd sg13_lv_pmos w=10u l=0.13u $ fan-out under 3.5, at 4 a 200 ps pulse is swallowed at slow
+XRin a input gnd rppd w=0.5u l=2.75u $ 1.5 kohm into about 12 fF
+XPa first input vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XNa first input gnd gnd sg13_lv_nmos w=1.8u l=0.13u
+XPb second first vdd vdd sg13_lv_pmos w=10u l=0.13u $ fan-out under 3, at 4 a 200 ps pulse is swallowed at slow
 XNb second first gnd gnd sg13_lv_nmos w=5u l=0.13u
 XPc y second vdd vdd sg13_lv_pmos w=22u l=0.13u $ about 0.15 pF through the level shift
 XNc y second gnd gnd sg13_lv_nmos w=11u l=0.13u
