@@ -30,12 +30,12 @@ The figures below come from the schematic netlists, and for the model rows from 
 | vco_kvco_low (own) | at least 128 MHz/V | 131.1 MHz/V | slow, 125 C | Kvco bench | met |
 | vco_kvco_high (own) | at most 192 MHz/V | 189.2 MHz/V | fast, -40 C | Kvco bench | met |
 | vco_bank_oxide (own) | at most 1.32 V | 1.338 V (1.283 tt, 1.219 slow) | fast, -40 C | VCO range bench, bank bits at vdd | pending |
-| static_phase_error | at most 25 ps | 30.15 ps (mean 16.0, sigma 4.72, 20 samples from 8.5 to 24.5 ps; nominal 9.0 ps) | slow | pump bench, fb through the real converter | pending |
+| static_phase_error | at most 25 ps | 25.24 ps (mean 14.2, sigma 3.67, 20 samples from 9.1 to 22.0 ps; nominal 9.6 ps) | slow | pump bench, fb through the real converter | pending |
 | reference_spur | at most -45 dBc | -98.5 dBc | slow | pump bench | met |
-| pump_slope_low, pump_slope_high (own) | 0.9 to 1.1 | 0.695 (fast), 0.787 (slow) | | pump bench, slope of its phase sweep at 0.555 and 1.745 V over 1.15 V | pending |
-| pump_oxide (own) | at most 1.32 V | 1.348 V (1.292 tt, 1.224 slow) | fast | pump bench | pending |
-| pump_duty_up_10 to _90 (own) | 0.9 to 1.1 | 0.913 (10% at slow) to 1.004 | every corner | pump duty bench | met |
-| pump_duty_down_10 to _90 (own) | 0.9 to 1.1 | 0.923 (10% at slow) to 1.064 (10% at fast) | every corner | pump duty bench | met |
+| pump_slope_low, pump_slope_high (own) | 0.9 to 1.1 | 0.696 (fast), 0.776 (slow) | | pump bench, slope of its phase sweep at 0.555 and 1.745 V over 1.15 V | pending |
+| pump_oxide (own) | at most 1.32 V | 1.316 V (1.258 tt, 1.197 slow) | fast | pump bench | met |
+| pump_duty_up_10 to _90 (own) | 0.9 to 1.1 | 0.916 (10% at slow) to 1.003 | every corner | pump duty bench | met |
+| pump_duty_down_10 to _90 (own) | 0.9 to 1.1 | 0.947 (10% at slow) to 1.064 (10% at tt) | every corner | pump duty bench | met |
 | cml2cmos_fb_edge (own) | at most 50 ps | 40.3 ps | slow | converter bench, real detector load | met |
 | cml2cmos_duty (own) | 45 to 55% | 50.5 to 51.2% | every corner | converter bench | met |
 | divider_range | at least 20 GHz | 26 GHz, the top of the sweep | every corner | divider bench | met |
@@ -61,7 +61,7 @@ The figures below come from the schematic netlists, and for the model rows from 
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
 
-The pump bench's slope rows read the charge slope of a phase sweep that moves fb by 10 ps a cycle. The model bench reads the settled charge at fixed phases, and near the null its slope at 0.555 and 1.745 V is 1.07 and 0.94 times the one at vpreset at slow. The bandwidth rows take the model bench's figure. Why the two measures differ is not explained yet, so the slope rows stay pending.
+The pump bench's slope rows read the charge slope of a phase sweep that moves fb by 10 ps a cycle into the real loop filter. The model bench reads the settled charge at fixed phases into an output held through 10 ohm, and near the null its slope at 0.555 and 1.745 V is 1.07 and 0.94 times the one at vpreset at slow. The bandwidth rows take the model bench's figure. Runs at held phases show that most of the difference comes from the held output: into the real filter the low end keeps about 0.75 of the gain at 1.15 V at fast, and into a held output it keeps all of it. The sweep reads about 0.05 lower still, because the pump's 20 ns sense filter makes its charge lag the phase (see the note on the pump charge slope). The slope rows stay pending.
 
 ### The sign-off run
 

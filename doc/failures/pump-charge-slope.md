@@ -8,7 +8,7 @@ The pump bench fits the settled net charge against phase near each balance point
 
 The static currents are flat. The pump_duty bench's static up and down currents match within 0.2% at 0.555, 1.15 and 1.745 V at slow, and an operating point of the pump alone at slow gives 288.2, 289.9 and 290.1 uA up at the three voltages. The sources are in saturation at every point, but with little margin at the ends. At 0.555 V the down source has 258 mV across it against a saturation voltage of 218 mV, and the down switch 297 mV against 273 mV. At 1.745 V the up source has 333 mV against 215 mV.
 
-Near balance the slope is set by pulses of 200 to 300 ps, whose switch gates have not finished their capacitive swing. At 1.15 V the switch has several hundred mV of margin and acts as a cascode, so a gate that is still moving does not change the current. Near either end the switch is at the edge of saturation, and the same gate carries less current for the first part of the pulse. The slope therefore follows the gate edges as much as the DC headroom.
+Near balance the slope is set by pulses of 200 to 300 ps, whose switch gates have not finished their capacitive swing. At 1.15 V the switch has several hundred mV of margin and acts as a cascode, so a gate that is still moving does not change the current. Near either end the switch is at the edge of saturation, and the same gate carries less current for the first part of the pulse. The slope therefore follows the gate edges as much as the DC headroom. The held-phase runs below show that the loop filter at the output takes part as well.
 
 ## What was tried
 
@@ -22,18 +22,61 @@ Each run is `signoff sim signoff/pll16g.toml pump --corner slow --samples 0` on 
 | the same at 80u with a 273 fF up pad | 1.100, 1.034, 0.988 | 0.940 | 0.898 | 7.1, -4.2, -7.1 | 0.629, 0.590 |
 | 60u switches in place of 40u | 1.140, 0.976, 0.861 | 0.856 | 0.755 | 8.8, -5.1, -3.0 | 0.764, 0.803 |
 | thin-oxide restore switches from a raised low level, fast restore inverter, 116 and 60 fF pads | 0.998, 0.822, 0.758 | 0.823 | 0.759 | 7.3, -10.3, -0.2 | 0.926, 0.959 |
-| final design, restore inverter as slow as the kick | 1.077, 0.889, 0.847 | 0.826 | 0.787 | 8.0, -9.0, 0.3 | 0.913, 0.923 |
+| thin-oxide restore switches from restore_low, restore inverter as slow as the kick | 1.077, 0.889, 0.847 | 0.826 | 0.787 | 8.0, -9.0, 0.3 | 0.913, 0.923 |
+| thick-oxide 30u/0.45u restore switches driven from ground, 63 fF down pads, 1.5 kohm driver inputs | 1.059, 0.869, 0.822 | 0.821 | 0.776 | 9.6, -7.9, 2.0 | 0.916, 0.947 |
 
 The ratios came closest to 0.9 with slow, heavily loaded down gates, which flattened the slope because they also took charge from every short pulse. That broke the 10% duty rows at slow by a wide margin. Wider switches lower their saturation voltage, but their larger gates need a new set of pads, and with the old pads the 10% duty rows fell to 0.76 and 0.80.
 
+## Why the model bench reads flatter ends
+
+The model bench's settled charge curves gave 0.88 to 1.07 for the same ratios. Two things differ between the benches. The pump bench slides fb 10 ps later every cycle and fits the cycles within 25 ps of balance, while the model bench holds fb at each phase for eight cycles and reads the last four. The pump bench also drives the real loop filter, while the model bench holds the pump output at its voltage through 10 ohm.
+
+To separate the two, a scratch copy of the pump bench held fb at five phases 10 ps apart near balance, six cycles each, first upwards and then back down, at fast on the schematic (thick-oxide restore switches, 1.5 kohm driver inputs with the 3u/1.5u first stage). It read each cycle's net charge as the pump bench does. One pair of runs kept the real filter, the other held the output at 1.15 or 0.555 V through 10 ohm. The slopes come from the last cycle of the points at about +10 and +30 ps from balance, in units of 300 uA.
+
+| Run at fast | Slope at 1.15 V | Slope at 0.555 V | Ratio |
+|---|---|---|---|
+| pump bench sweep, 10 ps a cycle, real filter | 1.214 | 0.853 | 0.703 |
+| held phase, real filter, taken upwards | 1.28 | 0.94 | 0.73 |
+| held phase, real filter, taken downwards | 1.21 | 0.91 | 0.75 |
+| held phase, output held through 10 ohm | 1.39 | 1.40 | 1.01 |
+
+With the output held, the charge of a point is steady from its first cycle and the slope is the same at both voltages. With the filter, the charge still moves by 0.1 to 0.15 fC a cycle after six cycles, and a point depends on the side it was reached from (5.85 fC upwards against 7.11 fC downwards at 30.6 ps and 1.15 V). The balance point at 1.15 V lies near 14 ps upwards and 12 ps downwards, where the sweep gives 21.4 ps. The slow part is the pump's 20 ns sense filter, which sets the servo and the idle buffer from the mean of out. That mean moves with the net current through the 10 kohm R1 of the loop filter (about 25 mV for 5 fC a cycle).
+
+The sweep therefore reads a lagging curve. Its ratio is about 0.05 below the held figure at fast and its balance point about 8 ps late. The held figure itself is still near 0.75, so most of the loss at the low end is real and the loop will see it. The model bench's held output hides it, because the pump's output conductance then meets no impedance. The likely cause is the down switch. Its gate's on level is 1.38 V at fast (0.225 vcca + 0.625 vdd), and ndown sits near 0.47 V, so at 0.555 V the switch is in triode and no longer isolates ndown from out. Each short pulse steps out by its net charge over the 0.45 pF ripple capacitor, and ndown follows out during the 200 ps overlap of the up and dn pulses. That charge is shared with the idle branch at vbuf when the pair steers back. At slow the on level is 1.25 V, ndown 0.28 V and the switch just saturated, which fits the smaller loss there (0.82).
+
+The same held runs at slow on the final design, with ten cycles at each phase and the real filter, give the figures below next to the sweep's. The balance points are the crossings of the last cycles of the points on either side.
+
+| At slow | Sweep slope | Held slope, upwards and downwards | Sweep balance point, ps | Held balance point, upwards and downwards, ps |
+|---|---|---|---|---|
+| 1.15 V | 1.059 | 1.26, 1.24 | 9.6 | 0.0, -1.3 |
+| 0.555 V | 0.869 | 1.02, 1.04 | -7.9 | -3.1, -6.5 |
+| 1.745 V | 0.822 | 1.08, 1.00 | 2.0 | -0.9, -6.9 |
+
+At slow the held ratios (0.81 to 0.84 low, 0.81 to 0.86 high) are close to the sweep's, although every held slope is about 20% higher. The held balance points lie within about 7 ps of each other, where the sweep spreads them over 17.5 ps, and they still depend on the direction by 1 to 6 ps after 20 ns. A bench that reads what the loop sees in lock has to hold each phase for about three times the 20 ns of the sense filter, which is about three times the transient time of the present sweeps, so the sweep was kept and its lag is stated here.
+
+## Wider sources
+
+Every NMOS mirror finger was made 24u/2u in place of 12u/2u (XDref, XDa to XDc, XBn, XMdn, XMdr) and the up source and its replica 960u/1u and 320u/1u, which keeps every current ratio and the lengths and halves the current density. Each run is `signoff sim signoff/pll16g.toml pump --corner C --samples 0` on a scratch copy of the schematic with the thick-oxide restore switches and the 1.5 kohm driver inputs (3u/1.5u first stage).
+
+| Corner | Sources | Slopes at 1.15, 0.555 and 1.745 V | Low ratio | High ratio |
+|---|---|---|---|---|
+| slow | as designed | 1.107, 0.921, 0.880 | 0.832 | 0.795 |
+| slow | twice as wide | 1.029, 0.921, 0.841 | 0.895 | 0.817 |
+| tt | as designed | 1.212, 0.922, 1.021 | 0.761 | 0.843 |
+| tt | twice as wide | 1.148, 0.911, 0.932 | 0.794 | 0.812 |
+| fast | as designed | 1.214, 0.853, 1.150 | 0.703 | 0.948 |
+| fast | twice as wide | 1.191, 0.827, 1.026 | 0.694 | 0.861 |
+
+The lower saturation voltage helps the low end at slow, where the down source sets the margin, but not at fast, where the switch is in triode, and the larger drains cost the high end at typical and fast. The change was not kept.
+
 ## Status
 
-Holding 10% would need switch gates that finish their swing well inside 200 ps at slow and fast, or a source and switch stack with about 0.1 V more margin at each end, and either one means a new trim of every pad against the duty and offset rows. The rows stay unmet, with the final figures in the table below (pump bench on the schematic, `--samples 0`).
+The rows stay unmet. Holding 10% at the low end needs the down switch to stay saturated down to 0.555 V at every corner, which its on level of 0.225 vcca + 0.625 vdd does not allow at typical and fast, while at slow the down source has only about 40 mV to spare at that level. An on level that follows the switch and source, set from the replica rather than from the supplies, would serve both, and it means a new trim of every down pad against the duty and offset rows. The high end needs the same for the up switch at slow. The final figures are in the table (pump bench on the schematic, `--samples 0`).
 
 | Corner | Slope at 1.15 V | Low ratio | High ratio |
 |---|---|---|---|
-| slow | 1.077 | 0.826 | 0.787 |
-| tt | 1.149 | 0.752 | 0.839 |
-| fast | 1.144 | 0.695 | 0.922 |
+| slow | 1.059 | 0.821 | 0.776 |
+| tt | 1.155 | 0.748 | 0.833 |
+| fast | 1.167 | 0.696 | 0.937 |
 
-The loop should take the pump gain at each band's own lock vtune from the bench, and its bandwidth should be centred so that 0.7 times the gain at 1.15 V still clears the bandwidth rows.
+The loop's own gain at the ends of the range is close to these figures, about 0.05 higher than the sweep at fast, and well below the model bench's, because the model bench holds the pump output through 10 ohm. The bandwidth rows should take the pump gain at each band's vtune from a curve read into the real filter at held phases, settled for several times the 20 ns of the sense filter.

@@ -26,3 +26,7 @@ Attempt 4. The restore switches on the down gates (see the note on the pump down
 Attempt 5. The review of the loop with pll_ctrl and the model (design review, row 18) traced most of the spread to the up-gate dividers. The kit's rhigh has a sheet mismatch of 5 %·um, so the 0.5 um wide dividers that set each up switch gate's on level had 2.5 to 3.3% sigma, and an 8% cut of the idle gate's upper resistor moved the slow offsets by -22.0, -19.2 and -15.5 ps. Every gate, rail and replica divider of the pump now keeps its resistance with about 20 times the area (2.25 um wide for the up gates, the down rail and the two replicas, 1 um for the down gates), which takes the up on level's sigma from 2.4% to 0.5%. The resistors' own capacitance moved the nominal slow offsets by +2 to +3.6 ps. With the restore switches of the oxide fix (see the note on the pump restore switch oxide), the pads stay at 121 fF up and 74 fF down, and the nominal slow offsets are 8.0, -9.0 and 0.3 ps at 1.15, 0.555 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 2`), the largest offsets run from 8.5 to 24.5 ps with a mean of 16.0 ps and a sigma of 4.72 ps, so mean + 3 sigma is 30.2 ps against 25 ps (44.7 ps before, mean 18.4 and sigma 8.78). The mean of a sample's three offsets now has a sigma of 8.8 ps, against about 13 ps before.
 
 Two causes remain. In every sample the offset at 0.555 V lies 13.2 to 20.8 ps below the one at 1.15 V, because the down side's short pulses lose charge near the end of its compliance (see the note on the pump charge slope), so even a perfectly centred pump keeps about 8 ps at slow. Of the common shift, runs of six samples at slow with mismatch in one device family only (on this design with a faster restore inverter and 116 and 60 fF pads) moved the offset at 1.15 V by about 5.6 ps rms for the thin-oxide devices, 2.6 ps for the thick-oxide devices and 2.6 ps for the resistors and capacitors. Six more samples with the pump's own thin-oxide devices left without mismatch also gave 5.6 ps rms, so that share comes from the detector and the converter rather than from the pump's drivers. The row needs the detector's input stages sized for matching, and a pump whose balance point moves less over the tuning range.
+
+Attempt 6. The down-gate restore switches are now thick oxide with 63 fF down pads, and each pump driver takes its detector pin through 1.5 kohm into a 3.6u/1.8u first stage (see the note on the pump restore switch oxide). The nominal slow offsets are 9.6, -7.9 and 2.0 ps at 1.15, 0.555 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 3`), the largest offsets run from 9.1 to 22.0 ps with a mean of 14.2 ps and a sigma of 3.67 ps, so mean + 3 sigma is 25.2 ps against 25 ps (30.2 ps before, mean 16.0 and sigma 4.72). Across the samples the offset at 1.15 V averages +9.2 ps and the one at 0.555 V -8.3 ps, so the pump is centred, and the 17.5 ps between the two, from the charge slope at the low end (see the note on the pump charge slope), sets the floor of the largest offset.
+
+The sweep that gives these offsets moves fb 10 ps later every cycle, and the pump's charge lags the phase through its 20 ns sense filter. Runs held at one phase for ten cycles at slow put the nominal balance points at about -1, -5 and -4 ps at 1.15, 0.555 and 1.745 V (the mean of the crossings reached upwards and downwards), where the sweep gives 9.6, -7.9 and 2.0 ps. At fast the held balance point at 1.15 V lies near 13 ps against the sweep's 21.4 ps. The row's figures therefore carry the lag of the sweep as well as the pump's own offset (see the note on the pump charge slope).
