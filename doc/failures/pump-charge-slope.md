@@ -44,6 +44,14 @@ With the output held, the charge of a point is steady from its first cycle and t
 
 The sweep therefore reads a lagging curve. Its ratio is about 0.05 below the held figure at fast and its balance point about 8 ps late. The held figure itself is still near 0.75, so most of the loss at the low end is real and the loop will see it. The model bench's held output hides it, because the pump's output conductance then meets no impedance. The likely cause is the down switch. Its gate's on level is 1.38 V at fast (0.225 vcca + 0.625 vdd), and ndown sits near 0.47 V, so at 0.555 V the switch is in triode and no longer isolates ndown from out. Each short pulse steps out by its net charge over the 0.45 pF ripple capacitor, and ndown follows out during the 200 ps overlap of the up and dn pulses. That charge is shared with the idle branch at vbuf when the pair steers back. At slow the on level is 1.25 V, ndown 0.28 V and the switch just saturated, which fits the smaller loss there (0.82).
 
+The operating point of the static pump in the pump_duty deck, with both sides on and its output held, gives the levels below on the final design. The down switch has 0.30, 0.20 and 0.11 V across it at 0.555 V at slow, tt and fast, while its gate stands 0.99, 0.96 and 0.94 V above ndown, so it leaves saturation first at fast. The up switch keeps about 0.29 V at 1.745 V at every corner, so the DC levels alone do not explain why the high end is worst at slow.
+
+| Corner | Down gate on level, V | ndown at 0.555 V, V | ndown at 1.15 V, V | Up gate on level, V | nup at 1.745 V, V |
+|---|---|---|---|---|---|
+| slow | 1.248 | 0.258 | 0.278 | 0.896 | 2.042 |
+| tt | 1.313 | 0.351 | 0.374 | 0.943 | 2.042 |
+| fast | 1.379 | 0.441 | 0.480 | 0.990 | 2.031 |
+
 The same held runs at slow on the final design, with ten cycles at each phase and the real filter, give the figures below next to the sweep's. The balance points are the crossings of the last cycles of the points on either side.
 
 | At slow | Sweep slope | Held slope, upwards and downwards | Sweep balance point, ps | Held balance point, upwards and downwards, ps |
