@@ -55,3 +55,16 @@ Each pair below ran side by side on one core each (`signoff sim signoff/pll16g.t
 | pump_duty at slow | 58.6 | 59.7 |
 
 Reading from one cycle earlier together with a sweep at 1.15 V that starts one cycle later moved the balance point at 1.15 V by 3 ps at slow, likely because the 20 ns sense filter in front of the servo had not settled (see Still open above), so neither was kept.
+
+## Thick-oxide restore switches and driver input resistors
+
+The thick-oxide restore switches, the 1.5 kohm driver inputs and the wider first driver stage did not lengthen either bench. Each pair below ran side by side on one core each, from the decks that `signoff sim signoff/pll16g.toml BENCH --corner C --samples 0 -j 1` wrote for the design before and after the change, on a machine shared with other simulations.
+
+| Bench and corner | Before, s | After, s |
+|---|---|---|
+| pump at tt | 58.9 | 54.8 |
+| pump at slow | 65.4 | 65.5 |
+| pump_duty at tt | 106.1 | 106.6 |
+| pump_duty at slow | 74.0 | 75.7 |
+
+The 20-sample run at slow with the nominal run took 1140 s of processor time, 54 s a run.
