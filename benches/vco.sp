@@ -89,6 +89,7 @@ let varactor_stress_v = 0
 let hbt_vce_min_v = 10
 let hbt_vce_max_v = 0
 let bank_switch_stress_v = 0
+let bank_reads = vector(9)*0
 
 * Point sequence
 * Stage 0 takes the range extremes. Stage 1 walks from the band estimated to hold 16 GHz towards
@@ -135,7 +136,6 @@ while stage < 3
   let frequency = periods/span/1e9
 
   * Track varactor, bank switch and HBT stress
-  * The bank switches and pulls are thin oxide, so their gate is read against both switch nodes and ground.
   foreach gate gate_1p gate_1n gate_2p gate_2n gate_3p gate_3n gate_4p gate_4n gate_5p gate_5n gate_6p gate_6n
     let stress = vecmax(abs(v(xcore.$gate) - v(xcore.tune_local)))
     if stress > varactor_stress_v
@@ -148,21 +148,37 @@ while stage < 3
       let varactor_stress_v = stress
     end
   end
+  * Read every thin-oxide gate of the bank
+  * Each bit pin drives an inverter on the bank rail (bank_bar), which drives the switch and pull gates
+  * (bank_gate). A gate is read against ground and the other terminals of its devices, and the PMOS
+  * bodies sit on the rail.
   foreach bit 0 1 2 3 4
+    let reads = vector(9)*0 - 1
+    let reads[0] = vecmax(abs(v(b$bit)))
+    let reads[1] = vecmax(abs(v(b$bit) - v(xcore.bank_bar_$bit)))
+    let reads[2] = vecmax(abs(v(b$bit) - v(xcore.bank_rail)))
+    let reads[3] = vecmax(abs(v(xcore.bank_bar_$bit)))
+    let reads[4] = vecmax(abs(v(xcore.bank_bar_$bit) - v(xcore.bank_gate_$bit)))
+    let reads[5] = vecmax(abs(v(xcore.bank_bar_$bit) - v(xcore.bank_rail)))
+    let reads[6] = vecmax(abs(v(xcore.bank_gate_$bit)))
+    let index = 7
     foreach side p n
-      let stress = -1
-      let stress = vecmax(abs(v(b$bit) - v(xcore.node_$bit$side)))
-      if stress < 0
-        echo "error: no bank switch stress read at bit $bit"
-        quit 1
-      end
-      if stress > bank_switch_stress_v
-        let bank_switch_stress_v = stress
-      end
+      let reads[index] = vecmax(abs(v(xcore.bank_gate_$bit) - v(xcore.node_$bit$side)))
+      let index = index + 1
     end
-    let stress = vecmax(abs(v(b$bit)))
-    if stress > bank_switch_stress_v
-      let bank_switch_stress_v = stress
+    if vecmin(reads) < 0
+      echo "error: a bank gate voltage was not read at bit $bit"
+      quit 1
+    end
+    if vecmax(reads) > bank_switch_stress_v
+      let bank_switch_stress_v = vecmax(reads)
+    end
+    let index = 0
+    while index < 9
+      if reads[index] > bank_reads[index]
+        let bank_reads[index] = reads[index]
+      end
+      let index = index + 1
     end
   end
   foreach collector tank_p tank_n
@@ -288,6 +304,27 @@ echo "varactor_stress_v = $&varactor_stress_v"
 echo "hbt_vce_min_v = $&hbt_vce_min_v"
 echo "hbt_vce_max_v = $&hbt_vce_max_v"
 echo "bank_switch_stress_v = $&bank_switch_stress_v"
+
+* Bank gate voltages by device
+let read = bank_reads[0]
+echo "first inverter, pin to ground: $&read V"
+let read = bank_reads[1]
+echo "first inverter, pin to output: $&read V"
+let read = bank_reads[2]
+echo "first inverter, pin to rail: $&read V"
+let read = bank_reads[3]
+echo "second inverter, input to ground: $&read V"
+let read = bank_reads[4]
+echo "second inverter, input to output: $&read V"
+let read = bank_reads[5]
+echo "second inverter, input to rail: $&read V"
+let read = bank_reads[6]
+echo "switch and pulls, gate to ground: $&read V"
+let read = bank_reads[7]
+if bank_reads[8] > read
+  let read = bank_reads[8]
+end
+echo "switch and pulls, gate to node: $&read V"
 rusage totalcputime
 .endc
 .end

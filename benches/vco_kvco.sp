@@ -58,6 +58,9 @@ cout_n out_n 0 100f
 .control
 set num_threads=1
 
+* Drive the bank bits at vdd, as the logic does
+let logic_level = @vlogic[dc]
+
 * Timing window
 * The 1.0 ns run leaves room for 8 periods after the 0.3 ns settle down to 13.8 GHz.
 let settle = 0.3n
@@ -100,15 +103,15 @@ let point = 0
 while stage < 2
 
   * Set the bank code and the tuning voltage
-  let level = 1.2*(floor(code/1)%2)
+  let level = logic_level*(floor(code/1)%2)
   alter vbit0 dc = $&level
-  let level = 1.2*(floor(code/2)%2)
+  let level = logic_level*(floor(code/2)%2)
   alter vbit1 dc = $&level
-  let level = 1.2*(floor(code/4)%2)
+  let level = logic_level*(floor(code/4)%2)
   alter vbit2 dc = $&level
-  let level = 1.2*(floor(code/8)%2)
+  let level = logic_level*(floor(code/8)%2)
   alter vbit3 dc = $&level
-  let level = 1.2*(floor(code/16)%2)
+  let level = logic_level*(floor(code/16)%2)
   alter vbit4 dc = $&level
   alter vtune_source dc = $&tune
 

@@ -162,46 +162,75 @@ xslice_var_12n tune_shifted gate_12n tune_shifted gnd sg13_hv_nmos w=1.71u l=0.4
 * The 0.5 nH coil needs about 400 fF per side at 16 GHz, well above the parasitics.
 xfixed tank_p tank_n cap_cmim w=8.2u l=8.2u    $ 102 fF across the tank
 
+* Bank gate rail
+* Turn the thin-oxide bank gates on at this rail rather than at vdd. With vdd on the gates, the swing
+* pulled the on switch nodes 80 mV below ground, 1.34 V gate to node at 1.26 V. The rail is the ladder
+* current into rppd, 1.2 V at -40 C and 1.1 V at 125 C at every corner, and carries no DC load.
+xrail_source bank_rail ladder_gate vcca vcca sg13_hv_pmos w=40u l=1u ng=4    $ copies the ladder current
+xrail_load bank_rail gnd gnd rppd w=0.5u l=42.2u    $ 84 squares, 1.2 V at -40 C, so the gates peak no higher than the pins at vdd
+xrail_decouple bank_rail gnd cap_cmim w=36u l=36u    $ 1.9 pF, dips 43 mV as bit 4 turns on at slow
+
 * Capacitor bank
 * Off-state switch nodes are held at the ladder foot (0.6 to 0.8 V) through 49 kOhm, which keeps the
 * drain junctions from conducting under the swing and the thin-oxide gates inside their rating.
+* Each bit passes two inverters on the rail, so its switch and pulls turn on at the rail level.
+xbank_invert_0n bank_bar_0 b0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1    $ small, its load is one 3 um drive stage
+xbank_invert_0p bank_bar_0 b0 bank_rail bank_rail sg13_lv_pmos w=1u l=0.13u ng=1
+xbank_drive_0n bank_gate_0 bank_bar_0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xbank_drive_0p bank_gate_0 bank_bar_0 bank_rail bank_rail sg13_lv_pmos w=2u l=0.13u ng=1    $ takes bit 4 to 90% of the rail in 0.65 ns at slow
 xbank_cap_0p tank_p node_0p cap_cmim w=1.86u l=1.86u    $ 5.5 fF, about 80 MHz a step at 16 GHz
 xbank_cap_0n tank_n node_0n cap_cmim w=1.86u l=1.86u
-xbank_switch_0 node_0p b0 node_0n gnd sg13_lv_nmos w=1.75u l=0.13u ng=2    $ off capacitance about half of the bank cap
-xbank_pull_0p node_0p b0 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1    $ grounds its node when on, which limits the dip below ground
-xbank_pull_0n node_0n b0 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1
+xbank_switch_0 node_0p bank_gate_0 node_0n gnd sg13_lv_nmos w=1.75u l=0.13u ng=2    $ off capacitance about half of the bank cap
+xbank_pull_0p node_0p bank_gate_0 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1    $ grounds its node when on, which limits the dip below ground
+xbank_pull_0n node_0n bank_gate_0 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1
 xbank_bias_0p node_0p ladder_foot gnd rhigh w=0.5u l=18u
 xbank_bias_0n node_0n ladder_foot gnd rhigh w=0.5u l=18u
 
+xbank_invert_1n bank_bar_1 b1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbank_invert_1p bank_bar_1 b1 bank_rail bank_rail sg13_lv_pmos w=1u l=0.13u ng=1
+xbank_drive_1n bank_gate_1 bank_bar_1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xbank_drive_1p bank_gate_1 bank_bar_1 bank_rail bank_rail sg13_lv_pmos w=2u l=0.13u ng=1
 xbank_cap_1p tank_p node_1p cap_cmim w=2.63u l=2.63u
 xbank_cap_1n tank_n node_1n cap_cmim w=2.63u l=2.63u
-xbank_switch_1 node_1p b1 node_1n gnd sg13_lv_nmos w=1.75u l=0.13u ng=2 m=2
-xbank_pull_1p node_1p b1 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=2
-xbank_pull_1n node_1n b1 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=2
+xbank_switch_1 node_1p bank_gate_1 node_1n gnd sg13_lv_nmos w=1.75u l=0.13u ng=2 m=2
+xbank_pull_1p node_1p bank_gate_1 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=2
+xbank_pull_1n node_1n bank_gate_1 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=2
 xbank_bias_1p node_1p ladder_foot gnd rhigh w=0.5u l=18u
 xbank_bias_1n node_1n ladder_foot gnd rhigh w=0.5u l=18u
 
+xbank_invert_2n bank_bar_2 b2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbank_invert_2p bank_bar_2 b2 bank_rail bank_rail sg13_lv_pmos w=1u l=0.13u ng=1
+xbank_drive_2n bank_gate_2 bank_bar_2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xbank_drive_2p bank_gate_2 bank_bar_2 bank_rail bank_rail sg13_lv_pmos w=2u l=0.13u ng=1
 xbank_cap_2p tank_p node_2p cap_cmim w=3.72u l=3.72u
 xbank_cap_2n tank_n node_2n cap_cmim w=3.72u l=3.72u
-xbank_switch_2 node_2p b2 node_2n gnd sg13_lv_nmos w=1.75u l=0.13u ng=2 m=4
-xbank_pull_2p node_2p b2 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=4
-xbank_pull_2n node_2n b2 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=4
+xbank_switch_2 node_2p bank_gate_2 node_2n gnd sg13_lv_nmos w=1.75u l=0.13u ng=2 m=4
+xbank_pull_2p node_2p bank_gate_2 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=4
+xbank_pull_2n node_2n bank_gate_2 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=4
 xbank_bias_2p node_2p ladder_foot gnd rhigh w=0.5u l=18u
 xbank_bias_2n node_2n ladder_foot gnd rhigh w=0.5u l=18u
 
+xbank_invert_3n bank_bar_3 b3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbank_invert_3p bank_bar_3 b3 bank_rail bank_rail sg13_lv_pmos w=1u l=0.13u ng=1
+xbank_drive_3n bank_gate_3 bank_bar_3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xbank_drive_3p bank_gate_3 bank_bar_3 bank_rail bank_rail sg13_lv_pmos w=2u l=0.13u ng=1
 xbank_cap_3p tank_p node_3p cap_cmim w=5.27u l=5.27u
 xbank_cap_3n tank_n node_3n cap_cmim w=5.27u l=5.27u
-xbank_switch_3 node_3p b3 node_3n gnd sg13_lv_nmos w=1.75u l=0.13u ng=2 m=8
-xbank_pull_3p node_3p b3 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=8
-xbank_pull_3n node_3n b3 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=8
+xbank_switch_3 node_3p bank_gate_3 node_3n gnd sg13_lv_nmos w=1.75u l=0.13u ng=2 m=8
+xbank_pull_3p node_3p bank_gate_3 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=8
+xbank_pull_3n node_3n bank_gate_3 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=8
 xbank_bias_3p node_3p ladder_foot gnd rhigh w=0.5u l=18u
 xbank_bias_3n node_3n ladder_foot gnd rhigh w=0.5u l=18u
 
+xbank_invert_4n bank_bar_4 b4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbank_invert_4p bank_bar_4 b4 bank_rail bank_rail sg13_lv_pmos w=1u l=0.13u ng=1
+xbank_drive_4n bank_gate_4 bank_bar_4 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xbank_drive_4p bank_gate_4 bank_bar_4 bank_rail bank_rail sg13_lv_pmos w=2u l=0.13u ng=1
 xbank_cap_4p tank_p node_4p cap_cmim w=7.45u l=7.45u
 xbank_cap_4n tank_n node_4n cap_cmim w=7.45u l=7.45u
-xbank_switch_4 node_4p b4 node_4n gnd sg13_lv_nmos w=1.75u l=0.13u ng=2 m=16
-xbank_pull_4p node_4p b4 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=16
-xbank_pull_4n node_4n b4 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=16
+xbank_switch_4 node_4p bank_gate_4 node_4n gnd sg13_lv_nmos w=1.75u l=0.13u ng=2 m=16
+xbank_pull_4p node_4p bank_gate_4 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=16
+xbank_pull_4n node_4n bank_gate_4 gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1 m=16
 xbank_bias_4p node_4p ladder_foot gnd rhigh w=0.5u l=18u
 xbank_bias_4n node_4n ladder_foot gnd rhigh w=0.5u l=18u
 
