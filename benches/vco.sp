@@ -62,15 +62,14 @@ set num_threads=1
 let logic_level = @vlogic[dc]
 
 * Timing windows
-* The two range extremes keep the 0.3 ns settle and 8 periods. Each band edge of the walk reads
-* 4 periods after 0.2 ns, which stops at 0.55 ns and takes about 60% of the steps of the long run.
-* At fast and -40 C such edges read 0.1 to 2 MHz above the long window and the overlap 0.3 MHz below.
-let long_settle = 0.3n
-let long_stop = 1.0n
-let long_periods = 8
-let short_settle = 0.2n
-let short_stop = 0.55n
-let short_periods = 4
+* Every point reads 4 periods after 0.2 ns. A band edge of the walk stops at 0.55 ns, and the two
+* range extremes at 0.6 ns, which leaves room for 5 rises down to 12.5 GHz. Against a 0.3 ns settle
+* with 8 periods, this window reads fmin up to 7 MHz high and fmax within 2 MHz at every corner, and
+* at fast and -40 C the band edges near 16 GHz 0.1 to 2 MHz high and the overlap 0.3 MHz low.
+let settle = 0.2n
+let periods = 4
+let edge_stop = 0.55n
+let extreme_stop = 0.6n
 
 * Results, made before the first tran so that they outlive each tran plot
 * A band edge of 0 has not been simulated yet, since a point that does not oscillate ends the run.
@@ -78,9 +77,7 @@ let f_low = vector(32)*0
 let f_high = vector(32)*0
 let runs = 0
 let frequency = 0
-let settle = 0
 let stop = 0
-let periods = 0
 let last_rise = 0
 let fmin_ghz = 0
 let fmax_ghz = 0
@@ -115,13 +112,9 @@ while stage < 3
   alter vtune_source dc = $&tune
 
   * Time the differential tank voltage
-  let settle = short_settle
-  let stop = short_stop
-  let periods = short_periods
+  let stop = edge_stop
   if stage = 0
-    let settle = long_settle
-    let stop = long_stop
-    let periods = long_periods
+    let stop = extreme_stop
   end
   let last_rise = periods + 1
   tran 0.1p $&stop 0 1.25p

@@ -61,11 +61,16 @@ set num_threads=1
 * Drive the bank bits at vdd, as the logic does
 let logic_level = @vlogic[dc]
 
-* Timing window
-* The 1.0 ns run leaves room for 8 periods after the 0.3 ns settle down to 13.8 GHz.
-let settle = 0.3n
-let stop = 1.0n
-let periods = 8
+* Timing windows
+* A sweep point reads 8 periods after a 0.3 ns settle, and its 1.0 ns run leaves room for them down
+* to 13.8 GHz. The search for the lock code only compares bands with 16.0 GHz, so it reads 4 periods
+* after 0.2 ns in a 0.6 ns run, which takes about half the steps and reads edges 0.1 to 2 MHz high.
+let sweep_settle = 0.3n
+let sweep_stop = 1.0n
+let sweep_periods = 8
+let search_settle = 0.2n
+let search_stop = 0.6n
+let search_periods = 4
 
 * Results, made before the first tran so that they outlive each tran plot
 * A frequency of 0 has not been simulated yet, since a point that does not oscillate ends the run.
@@ -75,6 +80,10 @@ let f_sweep = vector(8)*0
 let amplitude_sweep = vector(8)*0
 let current_sweep = vector(8)*0
 let runs = 0
+let settle = 0
+let stop = 0
+let periods = 0
+let last_rise = 0
 let frequency = 0
 let peak = 0
 let current = 0
@@ -115,12 +124,21 @@ while stage < 2
   alter vbit4 dc = $&level
   alter vtune_source dc = $&tune
 
-  * Time 8 periods of the differential tank voltage
+  * Time the differential tank voltage
+  let settle = sweep_settle
+  let stop = sweep_stop
+  let periods = sweep_periods
+  if stage = 0
+    let settle = search_settle
+    let stop = search_stop
+    let periods = search_periods
+  end
+  let last_rise = periods + 1
   tran 0.1p $&stop 0 1.25p
   let runs = runs + 1
   let differential = v(tank_p) - v(tank_n)
   let span = 0
-  meas tran span trig differential val=0 td=$&settle rise=1 targ differential val=0 td=$&settle rise=9
+  meas tran span trig differential val=0 td=$&settle rise=1 targ differential val=0 td=$&settle rise=$&last_rise
   if span <= 0
     echo "error: no oscillation measured at code $&code, $&tune V, so the run stops here"
     quit 1
