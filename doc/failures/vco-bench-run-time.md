@@ -20,3 +20,29 @@ Both benches now print their ngspice time at the end of the log. The earlier ben
 | vco_kvco | 13 | 255 | Kvco 161.72 to 192.84 MHz/V |
 
 At every other corner and temperature each run took 106 to 412 s. The overlap at slow and 125 C, the smallest of all, moved from 138.7 MHz in the recorded sign-off run to 137.6 MHz with the short window, and every Kvco figure is as before.
+
+## Bank gate drive
+
+The two inverters a bit that drive the bank gates (see the note on the VCO bank gate oxide) add 21 MOS devices to vco_core. They add no time points, but each time point costs about 15% more. A deck of the range bench's two extremes at fast and -40 C took 16.3 to 17.7 s of processor time with the earlier core and 18.7 to 19.3 s with the new one, in three runs of each side by side.
+
+To pay for part of that, both benches now read their search points in a shorter window. The range extremes read 4 periods after 0.2 ns in a 0.6 ns run instead of 8 periods after 0.3 ns in 1.0 ns, which moved fmin up by 1.9 to 7.4 MHz and fmax by 2.2 MHz at most, and left the walk and the overlap as they were. The Kvco bench's search for the lock code uses the same window, and its sweep keeps the long one. The lock code and every Kvco figure stayed the same at all three corners and both temperatures. The range bench takes about 5% fewer time points and the Kvco bench about 10% fewer.
+
+The table gives the ngspice time that each bench prints. The earlier design and the design with the inverters but the earlier windows ran side by side on one core each. The final benches ran two at a time, while other simulations shared the machine, so their times scatter by about 10%. The time points are the sum over the bench's transients.
+
+| Bench, corner, temperature | Earlier design, s | Inverters, earlier windows, s | Final, s | Time points, earlier and final |
+|---|---|---|---|---|
+| vco, fast, -40 C | 162.4 | 183.6 | 168.3 | 33430, 31588 |
+| vco, fast, 125 C | 108.4 | 116.8 | 123.7 | 18846, 17845 |
+| vco, tt, -40 C | 128.0 | 162.4 | 175.8 | 32933, 31468 |
+| vco, tt, 125 C | 78.1 | 101.7 | 81.6 | 16028, 15186 |
+| vco, slow, -40 C | 135.3 | 153.9 | 152.6 | 30285, 28769 |
+| vco, slow, 125 C | 62.7 | 70.2 | 70.1 | 13531, 12861 |
+| vco_kvco, fast, -40 C | 81.4 | 90.6 | 91.2 | 20616, 18342 |
+| vco_kvco, fast, 125 C | 42.4 | 45.6 | 49.9 | 10360, 9205 |
+| vco_kvco, tt, -40 C | 67.1 | 76.9 | 74.9 | 17635, 16240 |
+| vco_kvco, tt, 125 C | 36.9 | 45.0 | 34.5 | 9868, 8848 |
+| vco_kvco, slow, -40 C | 79.0 | 85.4 | 75.9 | 17976, 16163 |
+| vco_kvco, slow, 125 C | 41.1 | 40.6 | 41.1 | 9708, 8741 |
+| Sum | 1022.8 | 1172.7 | 1139.6 | 231216, 215256 |
+
+From the time points and the cost of a point, the range bench now takes about 9% and the Kvco bench about 4% more processor time than before, about 75 s over both benches at three corners and both temperatures. The model and loop benches also carry the core, where the 21 devices are a smaller share of each deck.
