@@ -64,7 +64,8 @@ let logic_level = @vlogic[dc]
 * Timing windows
 * A sweep point reads 8 periods after a 0.3 ns settle, and its 1.0 ns run leaves room for them down
 * to 13.8 GHz. The search for the lock code only compares bands with 16.0 GHz, so it reads 4 periods
-* after 0.2 ns in a 0.6 ns run, which takes about half the steps and reads edges 0.1 to 2 MHz high.
+* after 0.2 ns in a 0.6 ns run. That takes about half the steps and reads up to 4.3 MHz high, which
+* left the lock code the same at every corner and temperature.
 let sweep_settle = 0.3n
 let sweep_stop = 1.0n
 let sweep_periods = 8

@@ -25,7 +25,7 @@ At every other corner and temperature each run took 106 to 412 s. The overlap at
 
 The two inverters a bit that drive the bank gates (see the note on the VCO bank gate oxide) add 21 MOS devices to vco_core. They add no time points, but each time point costs about 15% more. A deck of the range bench's two extremes at fast and -40 C took 16.3 to 17.7 s of processor time with the earlier core and 18.7 to 19.3 s with the new one, in three runs of each side by side.
 
-To pay for part of that, both benches now read their search points in a shorter window. The range extremes read 4 periods after 0.2 ns in a 0.6 ns run instead of 8 periods after 0.3 ns in 1.0 ns, which moved fmin up by 1.9 to 7.4 MHz and fmax by 2.2 MHz at most, and left the walk and the overlap as they were. The Kvco bench's search for the lock code uses the same window, and its sweep keeps the long one. The lock code and every Kvco figure stayed the same at all three corners and both temperatures. The range bench takes about 5% fewer time points and the Kvco bench about 10% fewer.
+To pay for part of that, both benches now read their search points in a shorter window. The range extremes read 4 periods after 0.2 ns in a 0.6 ns run instead of 8 periods after 0.3 ns in 1.0 ns, which moved fmin up by 1.9 to 7.4 MHz and fmax by 2.2 MHz at most, and left the walk and the overlap as they were. The Kvco bench's search for the lock code uses the same window, which reads its bands up to 4.3 MHz high, and its sweep keeps the long one. The lock code and every Kvco figure stayed the same at all three corners and both temperatures. The range bench takes about 5% fewer time points and the Kvco bench about 10% fewer.
 
 The table gives the ngspice time that each bench prints. The earlier design and the design with the inverters but the earlier windows ran side by side on one core each. The final benches ran two at a time, while other simulations shared the machine, so their times scatter by about 10%. The time points are the sum over the bench's transients.
 
