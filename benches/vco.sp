@@ -62,15 +62,14 @@ set num_threads=1
 let logic_level = @vlogic[dc]
 
 * Timing windows
-* The two range extremes keep the 0.3 ns settle and 8 periods. Each band edge of the walk reads
-* 4 periods after 0.2 ns, which stops at 0.55 ns and takes about 60% of the steps of the long run.
-* At fast and -40 C such edges read 0.1 to 2 MHz above the long window and the overlap 0.3 MHz below.
-let long_settle = 0.3n
-let long_stop = 1.0n
-let long_periods = 8
-let short_settle = 0.2n
-let short_stop = 0.55n
-let short_periods = 4
+* Every point reads 4 periods after 0.2 ns. A band edge of the walk stops at 0.55 ns, and the two
+* range extremes at 0.6 ns, which leaves room for 5 rises down to 12.5 GHz. Against a 0.3 ns settle
+* with 8 periods, this window reads fmin up to 7 MHz high and fmax within 2 MHz at every corner, and
+* at fast and -40 C the band edges near 16 GHz 0.1 to 2 MHz high and the overlap 0.3 MHz low.
+let settle = 0.2n
+let periods = 4
+let edge_stop = 0.55n
+let extreme_stop = 0.6n
 
 * Results, made before the first tran so that they outlive each tran plot
 * A band edge of 0 has not been simulated yet, since a point that does not oscillate ends the run.
@@ -78,9 +77,7 @@ let f_low = vector(32)*0
 let f_high = vector(32)*0
 let runs = 0
 let frequency = 0
-let settle = 0
 let stop = 0
-let periods = 0
 let last_rise = 0
 let fmin_ghz = 0
 let fmax_ghz = 0
@@ -89,6 +86,7 @@ let varactor_stress_v = 0
 let hbt_vce_min_v = 10
 let hbt_vce_max_v = 0
 let bank_switch_stress_v = 0
+let bank_reads = vector(9)*0
 
 * Point sequence
 * Stage 0 takes the range extremes. Stage 1 walks from the band estimated to hold 16 GHz towards
@@ -114,13 +112,9 @@ while stage < 3
   alter vtune_source dc = $&tune
 
   * Time the differential tank voltage
-  let settle = short_settle
-  let stop = short_stop
-  let periods = short_periods
+  let stop = edge_stop
   if stage = 0
-    let settle = long_settle
-    let stop = long_stop
-    let periods = long_periods
+    let stop = extreme_stop
   end
   let last_rise = periods + 1
   tran 0.1p $&stop 0 1.25p
@@ -135,7 +129,6 @@ while stage < 3
   let frequency = periods/span/1e9
 
   * Track varactor, bank switch and HBT stress
-  * The bank switches and pulls are thin oxide, so their gate is read against both switch nodes and ground.
   foreach gate gate_1p gate_1n gate_2p gate_2n gate_3p gate_3n gate_4p gate_4n gate_5p gate_5n gate_6p gate_6n
     let stress = vecmax(abs(v(xcore.$gate) - v(xcore.tune_local)))
     if stress > varactor_stress_v
@@ -148,21 +141,37 @@ while stage < 3
       let varactor_stress_v = stress
     end
   end
+  * Read every thin-oxide gate of the bank
+  * Each bit pin drives an inverter on the bank rail (bank_bar), which drives the switch and pull gates
+  * (bank_gate). A gate is read against ground and the other terminals of its devices, and the PMOS
+  * bodies sit on the rail.
   foreach bit 0 1 2 3 4
+    let reads = vector(9)*0 - 1
+    let reads[0] = vecmax(abs(v(b$bit)))
+    let reads[1] = vecmax(abs(v(b$bit) - v(xcore.bank_bar_$bit)))
+    let reads[2] = vecmax(abs(v(b$bit) - v(xcore.bank_rail)))
+    let reads[3] = vecmax(abs(v(xcore.bank_bar_$bit)))
+    let reads[4] = vecmax(abs(v(xcore.bank_bar_$bit) - v(xcore.bank_gate_$bit)))
+    let reads[5] = vecmax(abs(v(xcore.bank_bar_$bit) - v(xcore.bank_rail)))
+    let reads[6] = vecmax(abs(v(xcore.bank_gate_$bit)))
+    let index = 7
     foreach side p n
-      let stress = -1
-      let stress = vecmax(abs(v(b$bit) - v(xcore.node_$bit$side)))
-      if stress < 0
-        echo "error: no bank switch stress read at bit $bit"
-        quit 1
-      end
-      if stress > bank_switch_stress_v
-        let bank_switch_stress_v = stress
-      end
+      let reads[index] = vecmax(abs(v(xcore.bank_gate_$bit) - v(xcore.node_$bit$side)))
+      let index = index + 1
     end
-    let stress = vecmax(abs(v(b$bit)))
-    if stress > bank_switch_stress_v
-      let bank_switch_stress_v = stress
+    if vecmin(reads) < 0
+      echo "error: a bank gate voltage was not read at bit $bit"
+      quit 1
+    end
+    if vecmax(reads) > bank_switch_stress_v
+      let bank_switch_stress_v = vecmax(reads)
+    end
+    let index = 0
+    while index < 9
+      if reads[index] > bank_reads[index]
+        let bank_reads[index] = reads[index]
+      end
+      let index = index + 1
     end
   end
   foreach collector tank_p tank_n
@@ -288,6 +297,27 @@ echo "varactor_stress_v = $&varactor_stress_v"
 echo "hbt_vce_min_v = $&hbt_vce_min_v"
 echo "hbt_vce_max_v = $&hbt_vce_max_v"
 echo "bank_switch_stress_v = $&bank_switch_stress_v"
+
+* Bank gate voltages by device
+let read = bank_reads[0]
+echo "first inverter, pin to ground: $&read V"
+let read = bank_reads[1]
+echo "first inverter, pin to output: $&read V"
+let read = bank_reads[2]
+echo "first inverter, pin to rail: $&read V"
+let read = bank_reads[3]
+echo "second inverter, input to ground: $&read V"
+let read = bank_reads[4]
+echo "second inverter, input to output: $&read V"
+let read = bank_reads[5]
+echo "second inverter, input to rail: $&read V"
+let read = bank_reads[6]
+echo "switch and pulls, gate to ground: $&read V"
+let read = bank_reads[7]
+if bank_reads[8] > read
+  let read = bank_reads[8]
+end
+echo "switch and pulls, gate to node: $&read V"
 rusage totalcputime
 .endc
 .end
