@@ -21,8 +21,6 @@ Vtune tune_source 0 {fit_vtune}
 Rtune tune_source vtune 4k
 
 * bank code from the logic's buffers
-* The tank couples into the bit lines through the bank switches, and a buffer's output impedance lets
-* their levels move. Ideal sources read 26.7 MHz faster at slow than these buffers.
 Xbuf_b0 b0 b0_source vdd 0 sg13g2_buf_2
 Vb0 b0_source 0 {vdd*bit0}
 Xbuf_b1 b1 b1_source vdd 0 sg13g2_buf_2

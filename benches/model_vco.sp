@@ -24,7 +24,6 @@ vtune_source tune_drive 0 {tune}
 rtune tune_drive vtune 4k
 
 * bank code from the logic's buffers
-* The tank couples into the bit lines through the bank switches, so ideal sources read about 27 MHz fast at slow.
 Xbuf_b0 b0 b0_source vdd 0 sg13g2_buf_2
 vbit0 b0_source 0 {vdd*bit0}
 Xbuf_b1 b1 b1_source vdd 0 sg13g2_buf_2
