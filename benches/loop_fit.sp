@@ -50,6 +50,8 @@ Btank_difference tank_difference 0 v = v(xoscillator.tank_p) - v(xoscillator.tan
 * The kit leaves KLU off as unsafe for some runs. Here it gave the default solver's frequency,
 * delay and levels to every printed digit.
 .options method=trap rshunt=1e10 klu
+* The bank gates' rail can take the operating point past the default 100 iterations, as it did in the model bench.
+.options itl1=400
 .tran 1.25p {fit_stop} 0 1.25p
 .csparam settle_from={settle_from}
 .csparam snapshot_lead={snapshot_lead}

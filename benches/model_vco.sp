@@ -55,6 +55,9 @@ cout_n out_n 0 100f
 .options method=trap rshunt=1e10
 * KLU took 161 s in place of 179 at typical and 27 C, every point within 0.1 MHz and every foot level the same.
 .options klu
+* The operating point at code 0 and 0.64 V at typical and -40 C needed more than the default 100 iterations
+* once the bank gates hung on their rail.
+.options itl1=400
 
 .control
 set num_threads=1
