@@ -35,3 +35,7 @@ The figures below come from `signoff sim signoff/pll16g.toml vco --corner C -j 2
 At fast and -40 C the switch gates reach 1.253 V to their nodes and 1.271 V to ground. Run side by side with the earlier bank on the earlier windows, the new bank moved fmin by 1.6 MHz at most, raised fmax by up to 12.5 MHz (fast, -40 C) and moved the overlaps by 1.2 MHz at most.
 
 The smallest Kvco at slow and 125 C fell from 131.1 to 130.1 MHz/V (1.6% margin). The sweep over 0.555 to 1.745 V at the lock code spans 175.6 to 176.1 MHz with the inverters against 177.0 to 177.3 MHz with the pins on the gates. That held with a rail from an ideal 1.12 V source, with four times the decoupling, with an 11 kohm resistor between the mirror and the rail, and with a drive stage twice as wide, so the drop comes with the inverter drive and not with the rail.
+
+## Operating point of the model bench's oscillator deck
+
+The first loop bench run at typical after the change stopped in the model bench's oscillator deck at -40 C. At code 0 and 0.64 V the transient's operating point failed after gmin and source stepping ("Transient op failed, timestep too small"), right after the point at 0.47 V had solved. A copy of that deck cut to the failing points solved with 400 Newton iterations in place of the default 100 (`itl1`), and also with a nodeset of 1.2 V on the bank rail. Both gave the same frequencies to 0.1 MHz. The oscillator decks of the model and loop benches now allow 400 iterations, which leaves the circuit and its starting guess untouched.
