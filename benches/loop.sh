@@ -62,9 +62,9 @@ trap finish EXIT
 # The first round's outer points are kept only if the low one lies 0.19 V under the estimate from the
 # middle point, so a guess above the lock point costs a second round and a second settled run.
 case "$corner" in
-  tt) code=12; v_guess=1.0000 ;;
-  slow) code=3; v_guess=0.8950 ;;
-  fast) code=23; v_guess=0.9200 ;;
+  tt) code=12; v_guess=1.0250 ;;
+  slow) code=3; v_guess=0.9150 ;;
+  fast) code=23; v_guess=0.9400 ;;
   *) echo "loop: unknown corner $corner" >&2; exit 1 ;;
 esac
 if [ -n "${LOOP_CODE:-}" ]; then

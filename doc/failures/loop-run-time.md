@@ -68,4 +68,4 @@ The settled run costs what the fb edge run and the shorter ten-cycle runs save, 
 
 In the fresh-clone run of commit 11669a1 the starting table put the settled run at 1.0807 V at typical and 1.0035 V at slow, while the loop locked at 1.0226 and 0.9151 V. The estimate from the middle point then lay less than 0.19 V above the low outer point, so the bench ran both outer points again, and the settled run lay over 50 mV from the fitted lock point, so it ran that too. That cost about 60 s for the outer pair and 170 s for the settled run at each of the two corners. At fast the guess of 0.9899 V was 44 mV above the lock point of 0.9457 V, and the outer points ran again there as well.
 
-The table now gives each corner a vtune about 20 mV under its last lock point (1.000, 0.895 and 0.920 V). At slow the loop bench (`LOOP_JOBS=2 MODEL_JOBS=1 signoff sim signoff/pll16g.toml loop --corner slow`, schematic, on an otherwise lightly loaded machine) kept its first round's outer points and its settled run, and loop.sh's runs took 736 s of processor time against 973 s in that CI run, with the same count (32.003), correction (+1) and a lock vtune of 0.9169 V.
+The table gives each corner a vtune about 20 mV under its last lock point. It was first set to 1.000, 0.895 and 0.920 V, and moved up by 20 to 25 mV when the bank gate drive lowered every band by about 3.5 MHz (the loop bench at typical then locked at 1.0443 V). At slow the loop bench (`LOOP_JOBS=2 MODEL_JOBS=1 signoff sim signoff/pll16g.toml loop --corner slow`, schematic, on an otherwise lightly loaded machine) kept its first round's outer points and its settled run, and loop.sh's runs took 736 s of processor time against 973 s in that CI run, with the same count (32.003), correction (+1) and a lock vtune of 0.9169 V.
