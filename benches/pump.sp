@@ -2,8 +2,9 @@ Charge pump testbench
 
 .options num_threads=1 method=trap
 .param vstart=1.15
+.param vsettled=1.15
 .param lead=0.7n
-.param drift=10p
+.param hold_cycles=7
 
 * Supplies
 * The pump has its own sources, so the supply figures read its currents apart from the PFD and the converter.
@@ -32,9 +33,9 @@ rref ref_source ref 50
 
 * Drive the converter as the last divider stage does
 * Its output stage switches 0.3 mA into 1 kohm loads, so each side swings 0.3 V below vcca with 50 ps edges.
-* The period is drift longer than the reference, so fb slides later by drift every cycle and one run sweeps the phase.
-vdivider_p divider_p 0 pulse({vcca-0.3} {vcca} {lead} 50p 50p {1n+drift/2-50p} {2n+drift})
-vdivider_n divider_n 0 pulse({vcca} {vcca-0.3} {lead} 50p 50p {1n+drift/2-50p} {2n+drift})
+* The period equals the reference, so fb holds the phase that lead sets for the whole run.
+vdivider_p divider_p 0 pulse({vcca-0.3} {vcca} {lead} 50p 50p {1n-50p} 2n)
+vdivider_n divider_n 0 pulse({vcca} {vcca-0.3} {lead} 50p 50p {1n-50p} 2n)
 rdivider_p divider_p converter_p 1k
 rdivider_n divider_n converter_n 1k
 cwire_converter_p converter_p 0 4f
@@ -51,6 +52,13 @@ xpump up up_n dn dn_n cp_en force_down vt_preset trim0 trim1 icp vpreset pump_ou
 vsense pump_out filter_in 0
 xfilter filter_in vtune 0 loop_filter
 
+* Cycles each held run settles, passed to the control block as a voltage
+vhold_count hold_count 0 {hold_cycles}
+
+* Copy of R1, whose current sets the start levels
+vr1_copy r1_copy 0 1
+xr1_copy r1_copy 0 0 rppd w=2u l=77.1u
+
 * Ground as a node, for the oxide check
 vground ground 0 0
 
@@ -66,15 +74,21 @@ cvco_tune vco_tune 0 0.3p
 * Window comparator input estimate
 cwindow vtune 0 5f
 
-* Start the filter at its tuning voltage
-.ic v(filter_in)={vstart} v(vtune)={vstart} v(xfilter.zero)={vstart} v(vco_tune)={vstart}
+* Start the filter and the pump's sense node where the held phase leaves them
+* A net charge Q a cycle lifts the filter input by R1 Q/T above the zero node, and the pump's sense filter follows
+* the input through 20 ns. Each run starts both at vsettled, the level predicted from the charge expected at its phase,
+* so the sense node needs no 60 ns of settling.
+.ic v(filter_in)={vsettled} v(vtune)={vsettled} v(xfilter.zero)={vstart} v(vco_tune)={vsettled}
+.ic v(xpump.out_sense)={vsettled}
 
 * Start the PFD in its reset state
 .ic v(xpfd.ref_hold)={vdd} v(xpfd.fb_hold)={vdd}
 
 * Start the converter coupling charged
-* Its inputs start with divider_p low, and the coupling settles with a 13 ns time constant.
-.ic v(xconverter.gate_p)={0.8*vdd-0.14} v(xconverter.gate_n)={0.8*vdd+0.14}
+* Its inputs start with divider_p low, and the coupling settles with a 13 ns time constant. The levels are those
+* read after 100 ns at each corner. The off gate_n sits about 15 mV nearer the bias than gate_p, and starting it at
+* gate_p's distance slid fb by 5 to 6 ps over the first 30 ns.
+.ic v(xconverter.gate_p)={0.8*vdd-0.138} v(xconverter.gate_n)={0.74*vdd+0.196}
 
 .control
 set num_threads=1
@@ -91,11 +105,33 @@ let tunes[2] = 1.745
 let offsets = 0*vector(3)
 let gains = 0*vector(3)
 let lock = 0*vector(3)
-let result = 0*vector(2)
-let converter_delay = 0
-let limits = 0*vector(2)
 let oxide_max_v = 0
 set oxide_pair = none
+
+* Held runs and their results
+* Each run settles for settle_cycles and reads the mean net charge of the read_cycles after it. The first run at
+* 1.15 V only places the others, so it is shorter and never enters a figure.
+let pair_settle = 7
+let pair_read = 2
+let probe_settle = 5
+let probe_read = 1
+let settle_cycles = pair_settle
+let read_cycles = pair_read
+let most_trials = 7
+let start_tolerance = 2m
+let period = 2n
+let step = 6p
+let r1 = 10k
+let trial_phase = 0*vector(8)
+let trial_charge = 0*vector(8)
+let trial_sign = 0*vector(8)
+let trial_start = 0*vector(8)
+let trial_vcca = 0*vector(8)
+let trial_vdd = 0*vector(8)
+let trial_ripple = 0*vector(8)
+let last = 0*vector(4)
+let converter_delay = 0
+let result = 0*vector(3)
 
 * List the thin-oxide gate pairs
 * Each gate is paired with the source and the drain of its device. The four drivers follow from their input and kick,
@@ -123,8 +159,10 @@ set logic_others = ( $logic_others xpump.restore_down_out vdd ground xpump.resto
 let logic_pairs = 58
 
 * Time the converter
-* A short run finds the delay from the divider crossing to fb at the detector, which places the phase sweeps.
+* A short run finds the delay from the divider crossing to fb at the detector, which places the first held run.
+* Every held run then corrects it from the phase it gave.
 alterparam vstart = 1.15
+alterparam vsettled = 1.15
 reset
 tran 20p 8n
 let converter_in = v(converter_p) - v(converter_n)
@@ -137,62 +175,104 @@ if (crossing lt 0) | (fb_edge lt crossing)
   quit 1
 end
 let result[0] = fb_edge - crossing
+let result[1] = -1/i(vr1_copy)[0]
+let result[2] = v(hold_count)[0]
 destroy
 let runs = runs + 1
 let converter_delay = result[0]
+let r1 = result[1]
+let pair_settle = result[2]
+if (pair_settle lt 2) | (pair_settle gt 100)
+  echo "error: hold_cycles must lie from 2 to 100"
+  quit 1
+end
+if (r1 lt 5k) | (r1 gt 20k)
+  echo "error: no R1 read from its copy"
+  quit 1
+end
 let delay_ps = 1e12*converter_delay
 rusage totalcputime
 echo "pump: converter delay $&delay_ps ps to the detector pin"
 
-* Sweep the phase at each tuning voltage
-* The 16 ns before first_cycle settle the pump, whose gate dividers take 5.6 ns.
-* The sweep at 1.15 V covers about -55 to +52 ps, since mismatch samples at slow put its balance point anywhere
-* from -9 to +25 ps. The other two run from about 50 ps before that balance point to 18 ps after, and in the same
-* samples their balance points lay from 21 ps to 5 ps below it. A cycle beyond 25 ps of a balance point is never
-* fitted, so the sweeps end one cycle earlier than before with the same figures.
-* Each cycle's net charge is read from 0.5 ns before the reference edge for one period.
-* The step is capped at 8 ps. At 20 ps the net charge near balance moved by up to 1.5 fC, about 2 ps of offset,
-* when other devices were added to the deck. Against a 5 ps cap at slow, an 8 ps cap moved the offsets by 0.11 to
-* 0.37 ps over the nominal run and the 20 mismatch samples, and a 10 ps cap by 0.36 to 0.52 ps on the nominal run
-* and samples 4, 11 and 20.
-let drift = 10p
-let first_cycle = 9
+* Find the balance point at each tuning voltage with fb held
+* At 1.15 V a first run at a guessed phase gives an estimate from a typical slope. Every later run goes step below or
+* above the latest estimate, on the side that has no confirmed charge yet, and the estimate follows the line through
+* the last two full runs. The figure comes from the closest runs of either sign, when they lie within 2 step + 4 ps.
+* The other two voltages start from the balance point and slope at 1.15 V, and at 0.555 V 5 ps below it, where the
+* three corners put it.
 let point = 0
 while point lt 3
   let tune = tunes[point]
+  let trials = 0
+  let below = -1
+  let above = -1
   if point eq 0
-    let start_phase = -65p
-    let last_cycle = 20
+    let estimate = 5p
+    let slope = 390u
+    let phase = estimate
+    let settle_cycles = probe_settle
+    let read_cycles = probe_read
   else
-    let start_phase = offsets[0] - 60p
-    let last_cycle = 16
+    let estimate = offsets[0] - 5p*(point eq 1)
+    let slope = gains[0]
+    let phase = estimate - step
   end
-  let lead = start_phase + 1n - 25p - converter_delay - (first_cycle - 1)*drift
-  let stop = last_cycle*2n + 0.6n
-  alterparam vstart = $&tune
-  alterparam lead = $&lead
-  reset
-  tran 20p $&stop 0 8p
-  if time[length(time) - 1] lt stop - 1p
-    echo "error: transient at $&tune V stopped early"
-    quit 1
-  end
+  let found = 0
+  while found eq 0
+    if trials ge most_trials
+      echo "error: no balance point bracketed within $&most_trials held runs at $&tune V"
+      quit 1
+    end
 
-  * Track the thin-oxide stress
-  * Gate to source and gate to drain of every sg13_lv device in the pump, from the first cycle read.
-  let settled = time ge ((first_cycle - 1)*2n)
-  let driver = 1
-  while driver le 4
-    set input = $driver_inputs[$&driver]
-    set kick = $driver_kicks[$&driver]
-    set first = $driver_firsts[$&driver]
-    set second = $driver_seconds[$&driver]
-    set gates = ( $input $input $input $first $first $first $second $second $second )
-    set others = ( $first vdd ground $second vdd ground $kick vdd ground )
+    * Start the filter at the level the expected charge gives
+    let expected = slope*(phase - estimate)
+    let settled_level = tune + r1*expected/period
+    let trial_start[trials] = settled_level - tune
+    let lead = phase + 1n - 25p - converter_delay
+    let stop = (settle_cycles + read_cycles)*period + 0.6n
+    alterparam vstart = $&tune
+    alterparam vsettled = $&settled_level
+    alterparam lead = $&lead
+    reset
+    tran 20p $&stop 0 8p
+    if time[length(time) - 1] lt stop - 1p
+      echo "error: transient at $&tune V stopped early"
+      quit 1
+    end
+
+    * Track the thin-oxide stress
+    * Gate to source and gate to drain of every sg13_lv device in the pump, once the gates have settled.
+    let settled = time ge (settle_cycles*period)
+    let driver = 1
+    while driver le 4
+      set input = $driver_inputs[$&driver]
+      set kick = $driver_kicks[$&driver]
+      set first = $driver_firsts[$&driver]
+      set second = $driver_seconds[$&driver]
+      set gates = ( $input $input $input $first $first $first $second $second $second )
+      set others = ( $first vdd ground $second vdd ground $kick vdd ground )
+      let pair = 1
+      while pair le 9
+        set gate = $gates[$&pair]
+        set other = $others[$&pair]
+        let stress = -1
+        let stress = vecmax(abs(v($gate) - v($other))*settled)
+        if stress lt 0
+          echo "error: no oxide stress read from $gate to $other"
+          quit 1
+        end
+        if stress gt oxide_max_v
+          let oxide_max_v = stress
+          set oxide_pair = "$gate to $other"
+        end
+        let pair = pair + 1
+      end
+      let driver = driver + 1
+    end
     let pair = 1
-    while pair le 9
-      set gate = $gates[$&pair]
-      set other = $others[$&pair]
+    while pair le logic_pairs
+      set gate = $logic_gates[$&pair]
+      set other = $logic_others[$&pair]
       let stress = -1
       let stress = vecmax(abs(v($gate) - v($other))*settled)
       if stress lt 0
@@ -205,181 +285,200 @@ while point lt 3
       end
       let pair = pair + 1
     end
-    let driver = driver + 1
-  end
-  let pair = 1
-  while pair le logic_pairs
-    set gate = $logic_gates[$&pair]
-    set other = $logic_others[$&pair]
-    let stress = -1
-    let stress = vecmax(abs(v($gate) - v($other))*settled)
-    if stress lt 0
-      echo "error: no oxide stress read from $gate to $other"
+
+    * Read phase and net charge of the settled cycles
+    * Each cycle's net charge is read from 0.5 ns before the reference edge for one period.
+    let phase_sum = 0
+    let charge_sum = 0
+    let positive = 0
+    let negative = 0
+    let earliest = 1
+    let latest = -1
+    let index = 1
+    while index le read_cycles
+      let cycle = settle_cycles + index
+      let ref_at = -1
+      let fb_at = -1
+      let charge = 1
+      meas tran ref_at when v(ref)=$&half rise=$&cycle
+      meas tran fb_at when v(fb)=$&half rise=$&cycle
+      if (ref_at lt 0) | (fb_at lt 0)
+        echo "error: missing ref or fb edge in cycle $&cycle at $&tune V"
+        quit 1
+      end
+      let window_start = ref_at - 0.5n
+      let window_end = ref_at + 1.5n
+      meas tran charge integ i(vsense) from=$&window_start to=$&window_end
+      if abs(charge) gt 0.5p
+        echo "error: net charge out of range in cycle $&cycle at $&tune V"
+        quit 1
+      end
+      let held = fb_at - ref_at
+      let earliest = (held lt earliest)*held + (held ge earliest)*earliest
+      let latest = (held gt latest)*held + (held le latest)*latest
+      let phase_sum = phase_sum + held
+      let charge_sum = charge_sum + charge
+      let positive = positive + (charge gt 0)
+      let negative = negative + (charge lt 0)
+      let index = index + 1
+    end
+    if latest - earliest gt 1p
+      let wander_ps = 1e12*(latest - earliest)
+      echo "error: fb wandered by $&wander_ps ps while held at $&tune V"
       quit 1
     end
-    if stress gt oxide_max_v
-      let oxide_max_v = stress
-      set oxide_pair = "$gate to $other"
-    end
-    let pair = pair + 1
-  end
+    let trial_phase[trials] = phase_sum/read_cycles
+    let trial_charge[trials] = charge_sum/read_cycles
+    let trial_sign[trials] = ((positive eq read_cycles) - (negative eq read_cycles))*(settle_cycles eq pair_settle)
 
-  * Read phase and net charge cycle by cycle
-  let count = last_cycle - first_cycle + 1
-  let phases = vector(count)
-  let charges = vector(count)
-  let edges = vector(count)
-  let index = 0
-  while index lt count
-    let cycle = first_cycle + index
-    let ref_at = -1
-    let fb_at = -1
-    let charge = 1
-    meas tran ref_at when v(ref)=$&half rise=$&cycle
-    meas tran fb_at when v(fb)=$&half rise=$&cycle
-    if (ref_at lt 0) | (fb_at lt 0)
-      echo "error: missing ref or fb edge in cycle $&cycle at $&tune V"
-      quit 1
+    * Take the ripple and the supply currents over the last two cycles at 1.15 V
+    * linearize makes a plot of its own, so the window is kept in vectors made before the first analysis.
+    if point eq 0
+      let window_start = ref_at - 2.5n
+      let window_end = ref_at + 1.5n
+      let vcca_current = 1
+      let vdd_current = 1
+      meas tran vcca_current avg i(vsupply_vcca) from=$&window_start to=$&window_end
+      meas tran vdd_current avg i(vsupply_vdd) from=$&window_start to=$&window_end
+      if (vcca_current ge 0) | (vdd_current ge 0)
+        echo "error: supply current measurement failed"
+        quit 1
+      end
+      let trial_vcca[trials] = vcca_current
+      let trial_vdd[trials] = vdd_current
+      let last[0] = window_start
+      let last[1] = window_end
+      linearize v(vtune)
+      let first = 0
+      while time[first] lt last[0]
+        let first = first + 1
+      end
+      let span = 0
+      while (first + span lt length(time)) & (time[first + span] lt last[1])
+        let span = span + 1
+      end
+      let window = vector(span)
+      let stamp = vector(span)
+      let index = 0
+      while index lt span
+        let window[index] = v(vtune)[first + index]
+        let stamp[index] = time[first + index] - last[0]
+        let index = index + 1
+      end
+      let mean_time = mean(stamp)
+      let mean_value = mean(window)
+      let trend = mean((stamp - mean_time)*(window - mean_value))/mean((stamp - mean_time)*(stamp - mean_time))
+      let flat = window - mean_value - trend*(stamp - mean_time)
+      let omega = 2*pi*500e6
+      let in_phase = 2*mean(flat*cos(omega*stamp))
+      let quadrature = 2*mean(flat*sin(omega*stamp))
+      let trial_ripple[trials] = sqrt(in_phase*in_phase + quadrature*quadrature)
     end
-    let window_start = ref_at - 0.5n
-    let window_end = ref_at + 1.5n
-    meas tran charge integ i(vsense) from=$&window_start to=$&window_end
-    if abs(charge) gt 0.5p
-      echo "error: net charge out of range in cycle $&cycle at $&tune V"
-      quit 1
-    end
-    let phases[index] = fb_at - ref_at
-    let charges[index] = charge
-    let edges[index] = ref_at
-    let index = index + 1
-  end
+    let last[2] = lead
+    destroy all
+    let runs = runs + 1
 
-  * Find the balance point
-  * A sign change between two cycles gives a first estimate, and a straight line through the cycles within 25 ps of it gives the figure.
-  let crossings = 0
-  let estimate = 0
-  let index = 0
-  while index lt count - 1
-    if (charges[index] le 0) ne (charges[index + 1] le 0)
-      let crossings = crossings + 1
-      let estimate = phases[index] - charges[index]*(phases[index + 1] - phases[index])/(charges[index + 1] - charges[index])
-    end
-    let index = index + 1
-  end
-  let used = 0
-  let below = 0
-  let above = 0
-  let sum_phase = 0
-  let sum_charge = 0
-  let index = 0
-  while index lt count
-    if abs(phases[index] - estimate) le 25p
-      let used = used + 1
-      let below = below + (phases[index] lt estimate)
-      let above = above + (phases[index] gt estimate)
-      let sum_phase = sum_phase + phases[index]
-      let sum_charge = sum_charge + charges[index]
-    end
-    let index = index + 1
-  end
+    * Place the converter from the phase it gave
+    let held_phase = trial_phase[trials]
+    let converter_delay = held_phase - (last[2] + 25p - 1n)
+    let held_ps = 1e12*held_phase
+    let held_fc = 1e15*trial_charge[trials]
+    let settle_cycles = pair_settle
+    let read_cycles = pair_read
+    rusage totalcputime
+    echo "pump: vtune $&tune V, fb held at $&held_ps ps, net charge $&held_fc fC a cycle"
 
-  * Refuse a balance point the sweep does not bracket
-  * A line fitted to cycles on one side only extrapolates, so two cycles are needed on each side of the crossing.
-  let sweep_first_ps = 1e12*phases[0]
-  let sweep_last_ps = 1e12*phases[count - 1]
-  if crossings eq 0
-    echo "error: no balance point at $&tune V, the net charge keeps one sign from $&sweep_first_ps to $&sweep_last_ps ps"
-    quit 1
-  end
-  let estimate_ps = 1e12*estimate
-  if crossings gt 1
-    echo "error: the net charge at $&tune V changes sign $&crossings times between $&sweep_first_ps and $&sweep_last_ps ps"
-    quit 1
-  end
-  if (charges[0] gt 0) | (below lt 2) | (above lt 2)
-    echo "error: the sweep at $&tune V from $&sweep_first_ps to $&sweep_last_ps ps does not bracket its balance point near $&estimate_ps ps"
-    quit 1
-  end
-
-  * Fit the cycles near balance
-  let mean_phase = sum_phase/used
-  let mean_charge = sum_charge/used
-  let covariance = 0
-  let variance = 0
-  let index = 0
-  while index lt count
-    if abs(phases[index] - estimate) le 25p
-      let covariance = covariance + (phases[index] - mean_phase)*(charges[index] - mean_charge)
-      let variance = variance + (phases[index] - mean_phase)^2
-    end
-    let index = index + 1
-  end
-  if covariance le 0
-    echo "error: a wrong slope near balance at $&tune V"
-    quit 1
-  end
-  let slope = covariance/variance
-  let offsets[point] = mean_phase - mean_charge/slope
-  let gains[point] = slope
-
-  * Take the ripple and the supply currents at the cycle nearest balance
-  * linearize makes a plot of its own, so the window is kept in vectors made before the first analysis.
-  if point eq 0
-    let nearest = 0
+    * Pick the closest confirmed run on either side
+    let below = -1
+    let above = -1
     let index = 0
-    while index lt count
-      if abs(phases[index] - offsets[0]) lt abs(phases[nearest] - offsets[0])
-        let nearest = index
+    while index le trials
+      if trial_sign[index] lt 0
+        if below lt 0
+          let below = index
+        else
+          if trial_phase[index] gt trial_phase[below]
+            let below = index
+          end
+        end
+      end
+      if trial_sign[index] gt 0
+        if above lt 0
+          let above = index
+        else
+          if trial_phase[index] lt trial_phase[above]
+            let above = index
+          end
+        end
       end
       let index = index + 1
     end
-    let window_start = edges[nearest] - 0.5n
-    let window_end = edges[nearest] + 3.5n
-    let vcca_current = 1
-    let vdd_current = 1
-    meas tran vcca_current avg i(vsupply_vcca) from=$&window_start to=$&window_end
-    meas tran vdd_current avg i(vsupply_vdd) from=$&window_start to=$&window_end
-    if (vcca_current ge 0) | (vdd_current ge 0)
-      echo "error: supply current measurement failed"
-      quit 1
+    if (below ge 0) & (above ge 0)
+      if (trial_phase[above] gt trial_phase[below]) & (trial_phase[above] - trial_phase[below] le 2*step + 4p)
+        let found = 1
+      end
     end
-    let lock[0] = vcca_current
-    let lock[1] = vdd_current
-    let limits[0] = window_start
-    let limits[1] = window_end
-    linearize v(vtune)
-    let first = 0
-    while time[first] lt limits[0]
-      let first = first + 1
+
+    * Run a bracketing phase again if it started far from the level the final line gives
+    * A start off by 2 mV moves a run's charge by about 0.06 fC after 16 ns, so the two runs must start alike.
+    let repeat = -1
+    if (found eq 1) & (pair_settle lt 30)
+      let slope = (trial_charge[above] - trial_charge[below])/(trial_phase[above] - trial_phase[below])
+      let estimate = trial_phase[below] - trial_charge[below]/slope
+      if abs(trial_start[below] - r1*slope*(trial_phase[below] - estimate)/period) gt start_tolerance
+        let repeat = below
+      end
+      if abs(trial_start[above] - r1*slope*(trial_phase[above] - estimate)/period) gt start_tolerance
+        let repeat = above
+      end
     end
-    let span = 0
-    while time[first + span] lt limits[1]
-      let span = span + 1
+    if repeat ge 0
+      let found = 0
+      let phase = trial_phase[repeat]
+      let trial_sign[repeat] = 0
     end
-    let window = vector(span)
-    let stamp = vector(span)
-    let index = 0
-    while index lt span
-      let window[index] = v(vtune)[first + index]
-      let stamp[index] = time[first + index] - limits[0]
-      let index = index + 1
+
+    * Step to the side that lacks a run
+    if (found eq 0) & (repeat lt 0)
+      if (trials ge 1) & ((point gt 0) | (trials ge 2))
+        let rise = trial_charge[trials] - trial_charge[trials - 1]
+        let run_length = trial_phase[trials] - trial_phase[trials - 1]
+        if (abs(run_length) gt 1p) & (rise*run_length gt 0)
+          let slope = rise/run_length
+        end
+      end
+      let estimate = held_phase - trial_charge[trials]/slope
+      if below lt 0
+        let phase = estimate - step
+      else
+        let phase = estimate + step
+      end
+      if (below ge 0) & (above ge 0)
+        if estimate - trial_phase[below] gt trial_phase[above] - estimate
+          let phase = estimate - step
+        end
+      end
     end
-    let mean_time = mean(stamp)
-    let mean_value = mean(window)
-    let trend = mean((stamp - mean_time)*(window - mean_value))/mean((stamp - mean_time)*(stamp - mean_time))
-    let flat = window - mean_value - trend*(stamp - mean_time)
-    let omega = 2*pi*500e6
-    let in_phase = 2*mean(flat*cos(omega*stamp))
-    let quadrature = 2*mean(flat*sin(omega*stamp))
-    let lock[2] = sqrt(in_phase*in_phase + quadrature*quadrature)
+    let trials = trials + 1
   end
 
-  destroy all
-  let runs = runs + 1
+  * Fit the line through the bracketing runs
+  let span = trial_phase[above] - trial_phase[below]
+  let rise = trial_charge[above] - trial_charge[below]
+  let gains[point] = rise/span
+  let offsets[point] = trial_phase[below] - trial_charge[below]*span/rise
+  if point eq 0
+    let nearest = below
+    if abs(trial_charge[above]) lt abs(trial_charge[below])
+      let nearest = above
+    end
+    let lock[0] = trial_vcca[nearest]
+    let lock[1] = trial_vdd[nearest]
+    let lock[2] = trial_ripple[nearest]
+  end
 
   let error_ps = 1e12*offsets[point]
   let gain = gains[point]/300u
-  rusage totalcputime
   echo "pump: vtune $&tune V, offset $&error_ps ps, charge slope $&gain times 300 uA"
   let point = point + 1
 end
