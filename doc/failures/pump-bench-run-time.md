@@ -68,3 +68,20 @@ The thick-oxide restore switches, the 1.5 kohm driver inputs and the wider first
 | pump_duty at slow | 74.0 | 75.7 |
 
 The 20-sample run at slow with the nominal run took 1140 s of processor time, 54 s a run.
+
+## Held phases
+
+The pump bench now holds fb at each phase (see the note on the pump bench sweep lag). A default run does an 8 ns converter run, a short first run at 1.15 V and two to four held runs of 9 cycles at each voltage, 8 to 12 transients in all. The slope rows run the bench once more at each corner with 48 cycles a hold. The runs below are `signoff sim signoff/pll16g.toml pump --corner C --samples 0 -j 1` on the schematic, three side by side on a machine shared with other simulations, and the sweep figures are from two runs side by side on the design before the change.
+
+| Run | Transients | Time, s |
+|---|---|---|
+| sweep at tt (before) | 4 | 50.1 |
+| sweep at slow (before) | 4 | 49.7 |
+| held, 7 cycles, at tt | 8 | 53.9 |
+| held, 7 cycles, at slow | 10 | 72.0 |
+| held, 7 cycles, at fast | 9 | 65.1 |
+| held, 48 cycles, at tt | 8 | 243.4 |
+| held, 48 cycles, at slow | 8 | 236.4 |
+| held, 48 cycles, at fast | 8 | 228.2 |
+
+The 20 mismatch samples at slow took 1473 s of processor time, 52 to 92 s a run and 74 s on average, against 54 s before. The runs that repeat a held run or take a third side cost the most. The three 48-cycle runs add about 12 minutes of processor time to the sign-off, once for each corner.

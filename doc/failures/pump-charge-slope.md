@@ -60,7 +60,7 @@ The same held runs at slow on the final design, with ten cycles at each phase an
 | 0.555 V | 0.869 | 1.02, 1.04 | -7.9 | -3.1, -6.5 |
 | 1.745 V | 0.822 | 1.08, 1.00 | 2.0 | -0.9, -6.9 |
 
-At slow the held ratios (0.81 to 0.84 low, 0.81 to 0.86 high) are close to the sweep's, although every held slope is about 20% higher. The held balance points lie within about 7 ps of each other, where the sweep spreads them over 17.5 ps, and they still depend on the direction by 1 to 6 ps after 20 ns. A bench that reads what the loop sees in lock has to hold each phase for about three times the 20 ns of the sense filter, which is about three times the transient time of the present sweeps, so the sweep was kept and its lag is stated here.
+At slow the held ratios (0.81 to 0.84 low, 0.81 to 0.86 high) are close to the sweep's, although every held slope is about 20% higher. The held balance points lie within about 7 ps of each other, where the sweep spreads them over 17.5 ps, and they still depend on the direction by 1 to 6 ps after 20 ns. The pump bench now reads both figures at held phases, and the slope rows hold each phase for 48 cycles (see the note on the pump bench sweep lag). The figures below were taken with the sweep.
 
 ## Wider sources
 
@@ -79,12 +79,14 @@ The lower saturation voltage helps the low end at slow, where the down source se
 
 ## Status
 
-The rows stay unmet. Holding 10% at the low end needs the down switch to stay saturated down to 0.555 V at every corner, which its on level of 0.225 vcca + 0.625 vdd does not allow at typical and fast, while at slow the down source has only about 40 mV to spare at that level. An on level that follows the switch and source, set from the replica rather than from the supplies, would serve both, and it means a new trim of every down pad against the duty and offset rows. The high end needs the same for the up switch at slow. The final figures are in the table (pump bench on the schematic, `--samples 0`).
+The rows are read at held phases now (see the note on the pump bench sweep lag), and the high end meets its row at every corner. The figures below come from `signoff sim signoff/pll16g.toml pump --corner C --samples 0 -j 1` on the schematic, whose slope rows hold each phase 48 cycles. The slopes are in units of 300 uA.
 
-| Corner | Slope at 1.15 V | Low ratio | High ratio |
+| Corner | Slopes at 1.15, 0.555 and 1.745 V | Low ratio | High ratio |
 |---|---|---|---|
-| slow | 1.059 | 0.821 | 0.776 |
-| tt | 1.155 | 0.748 | 0.833 |
-| fast | 1.167 | 0.696 | 0.937 |
+| slow | 1.305, 1.147, 1.295 | 0.879 | 0.992 |
+| tt | 1.376, 1.172, 1.348 | 0.852 | 0.980 |
+| fast | 1.419, 1.133, 1.380 | 0.798 | 0.973 |
 
-The loop's own gain at the ends of the range is close to these figures, about 0.05 higher than the sweep at fast, and well below the model bench's, because the model bench holds the pump output through 10 ohm. The bandwidth rows should take the pump gain at each band's vtune from a curve read into the real filter at held phases, settled for several times the 20 ns of the sense filter.
+The sweep read the high ratio 0.15 to 0.22 low at slow and tt because it lagged the phase, so the high row was a bench failure and not the up switch. The low end stays short at every corner, and most at fast, where the down switch has 0.11 V across it at 0.555 V and leaves saturation. At slow the settled low ratio lies near 0.87, since the 48-cycle figure is still falling by about 0.015 every 50 ns there. Holding 10% at the low end needs the down switch to stay saturated down to 0.555 V at every corner, which its on level of 0.225 vcca + 0.625 vdd does not allow at typical and fast. An on level that follows the switch and source, set from a replica rather than from the supplies, would serve, and it means a new trim of every down pad against the duty and offset rows.
+
+The bandwidth rows take the model bench's slopes, which hold the pump output through 10 ohm and read 1.07 and 0.94 of the gain at vpreset at slow. Into the real filter the low end keeps 0.80 to 0.88 of it, and the high end 0.97 to 0.99.

@@ -30,3 +30,5 @@ Two causes remain. In every sample the offset at 0.555 V lies 13.2 to 20.8 ps be
 Attempt 6. The down-gate restore switches are now thick oxide with 63 fF down pads, and each pump driver takes its detector pin through 1.5 kohm into a 3.6u/1.8u first stage (see the note on the pump restore switch oxide). The nominal slow offsets are 9.6, -7.9 and 2.0 ps at 1.15, 0.555 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 3`), the largest offsets run from 9.1 to 22.0 ps with a mean of 14.2 ps and a sigma of 3.67 ps, so mean + 3 sigma is 25.2 ps against 25 ps (30.2 ps before, mean 16.0 and sigma 4.72). Across the samples the offset at 1.15 V averages +9.2 ps and the one at 0.555 V -8.3 ps, so the pump is centred, and the 17.5 ps between the two, from the charge slope at the low end (see the note on the pump charge slope), sets the floor of the largest offset.
 
 The sweep that gives these offsets moves fb 10 ps later every cycle, and the pump's charge lags the phase through its 20 ns sense filter. Runs held at one phase for ten cycles at slow put the nominal balance points at about -1, -5 and -4 ps at 1.15, 0.555 and 1.745 V (the mean of the crossings reached upwards and downwards), where the sweep gives 9.6, -7.9 and 2.0 ps. At fast the held balance point at 1.15 V lies near 13 ps against the sweep's 21.4 ps. The row's figures therefore carry the lag of the sweep as well as the pump's own offset (see the note on the pump charge slope).
+
+Bench repair, not a design attempt. The pump bench now holds fb at each phase and reads the balance point between two held runs of opposite charge (see the note on the pump bench sweep lag), on the design of attempt 6. The nominal slow balance points are -0.67, -5.69 and -2.87 ps at 1.15, 0.555 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 3`), the largest offsets run from 3.4 to 15.1 ps with a mean of 8.53 ps and a sigma of 3.40 ps, so mean + 3 sigma is 18.7 ps against 25 ps, and the row is met. Across the samples the offsets average -0.73, -5.83 and -2.66 ps at 1.15, 0.555 and 1.745 V. The largest offset lies at 0.555 V in 13 samples and at 1.15 V in the other 7. The offsets at 1.15 and 0.555 V now lie about 5 ps apart on average, where the sweep put them 17.5 ps apart. Holding 48 cycles in place of 7 moves the nominal balance points by +1.07, +1.04 and +0.64 ps, so the figure of the short holds is the larger one.
