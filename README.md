@@ -61,7 +61,7 @@ The figures below come from the schematic netlists, and for the model rows from 
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
 
-The pump bench's slope rows read the charge slope of a phase sweep that moves fb by 10 ps a cycle into the real loop filter. The model bench reads the settled charge at fixed phases into an output held through 10 ohm, and near the null its slope at 0.555 and 1.745 V is 1.07 and 0.94 times the one at vpreset at slow. The bandwidth rows take the model bench's figure. Runs at held phases show that most of the difference comes from the held output: into the real filter the low end keeps about 0.75 of the gain at 1.15 V at fast, and into a held output it keeps all of it. The sweep reads about 0.05 lower still, because the pump's 20 ns sense filter makes its charge lag the phase (see the note on the pump charge slope). The slope rows stay pending.
+The pump bench reads its balance points and charge slopes with fb held at one phase on either side of balance, into the real loop filter. The slope rows hold each phase 48 cycles and the other rows 7 (see the notes on the pump bench sweep lag and the pump charge slope). On the schematic the slope rows read 0.879, 0.852 and 0.798 at 0.555 V and 0.992, 0.980 and 0.973 at 1.745 V at slow, tt and fast, and static_phase_error reads 18.7 ps at slow (mean + 3 sigma of 20 samples, nominal 5.7 ps), from `signoff sim signoff/pll16g.toml pump` at each corner. The model bench reads the settled charge at fixed phases into an output held through 10 ohm, and near the null its slope at 0.555 and 1.745 V is 1.07 and 0.94 times the one at vpreset at slow. The bandwidth rows take the model bench's figure. Into the real filter the low end keeps only 0.80 to 0.88 of the gain at 1.15 V, so pump_slope_low stays pending. The loss is largest at fast, where the down switch leaves saturation at 0.555 V.
 
 ### The sign-off run
 

@@ -77,6 +77,20 @@ Every NMOS mirror finger was made 24u/2u in place of 12u/2u (XDref, XDa to XDc, 
 
 The lower saturation voltage helps the low end at slow, where the down source sets the margin, but not at fast, where the switch is in triode, and the larger drains cost the high end at typical and fast. The change was not kept.
 
+## Down on level from a replica
+
+The down rail, and with it the on level of both down gates and the gate of the replica switch XSdr, was taken from a replica in place of the 0.225 vcca + 0.625 vdd divider. A 12-finger PMOS tail copy fed 100 uA into a diode-connected third of a down switch (13.3u/0.45u), whose source sat on 2.6 kohm of rppd (0.26 V, against 0.22 V of saturation for the down source at slow), with the 2 pF rail capacitor kept. The rail's operating point fell from 1.313 to 1.216 V at tt and from 1.379 to 1.166 V at fast, and ndown from 0.48 to 0.32 V at fast. The pads were left at 121 fF up and 63 fF down. Each run is on the schematic with `signoff sim signoff/pll16g.toml BENCH --corner C -j 1`.
+
+| Row | slow | tt | fast |
+|---|---|---|---|
+| pump_duty down 10%, divider rail | 0.947 | 1.064 | 1.061 |
+| pump_duty down 10%, replica rail | 0.911 | 1.266 | 1.447 |
+| pump_duty down 90%, replica rail | 1.002 | 0.974 | 0.958 |
+| balance points at 1.15, 0.555 and 1.745 V, 7-cycle holds, replica rail | | 45.9 at 1.15 V | 91.9, 76.9, 96.7 ps |
+| low and high ratios, 7-cycle holds, replica rail | | | 0.646, 0.815 |
+
+The up rows stayed within 0.01 of their earlier figures. The capacitive edge of each down gate still swings by the supply-based ratio, while the rail that the restore switches clamp it to now sits 0.1 V lower at tt and 0.21 V lower at fast, so a short down pulse carries the overshoot for most of its width. Its charge rose by 21% at tt and 37% at fast, which moved the balance points by 75 to 95 ps at fast and flattened the slope further. No down pad can take this back, because slow needs no change (0.911 already lies near the 0.9 floor, and a larger pad lowers it) while tt and fast need the charge of a short pulse cut by a fifth to a third. The edge divider would have to follow the replica as well, for example with a kick driver whose high level is the rail itself. The change was not kept, and the slope rows were not run with it at the 48-cycle hold.
+
 ## Status
 
 The rows are read at held phases now (see the note on the pump bench sweep lag), and the high end meets its row at every corner. The figures below come from `signoff sim signoff/pll16g.toml pump --corner C --samples 0 -j 1` on the schematic, whose slope rows hold each phase 48 cycles. The slopes are in units of 300 uA.
