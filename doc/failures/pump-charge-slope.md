@@ -86,10 +86,10 @@ The down rail, and with it the on level of both down gates and the gate of the r
 | pump_duty down 10%, divider rail | 0.947 | 1.064 | 1.061 |
 | pump_duty down 10%, replica rail | 0.911 | 1.266 | 1.447 |
 | pump_duty down 90%, replica rail | 1.002 | 0.974 | 0.958 |
-| balance points at 1.15, 0.555 and 1.745 V, 7-cycle holds, replica rail | | 45.9 at 1.15 V | 91.9, 76.9, 96.7 ps |
-| low and high ratios, 7-cycle holds, replica rail | | | 0.646, 0.815 |
+| balance points with the replica rail, ps | not run | 45.9 at 1.15 V (48-cycle holds, run stopped there) | 91.9, 76.9 and 96.7 at 1.15, 0.555 and 1.745 V (7-cycle holds) |
+| low and high ratios with the replica rail, 7-cycle holds | not run | not run | 0.646, 0.815 (0.900, 0.970 with the divider rail) |
 
-The up rows stayed within 0.01 of their earlier figures. The capacitive edge of each down gate still swings by the supply-based ratio, while the rail that the restore switches clamp it to now sits 0.1 V lower at tt and 0.21 V lower at fast, so a short down pulse carries the overshoot for most of its width. Its charge rose by 21% at tt and 37% at fast, which moved the balance points by 75 to 95 ps at fast and flattened the slope further. No down pad can take this back, because slow needs no change (0.911 already lies near the 0.9 floor, and a larger pad lowers it) while tt and fast need the charge of a short pulse cut by a fifth to a third. The edge divider would have to follow the replica as well, for example with a kick driver whose high level is the rail itself. The change was not kept, and the slope rows were not run with it at the 48-cycle hold.
+The up rows stayed within 0.01 of their earlier figures. The capacitive edge of each down gate still swings by the supply-based ratio, while the rail that the restore switches clamp it to now sits 0.1 V lower at tt and 0.21 V lower at fast, so a short down pulse carries the overshoot for most of its width. Its charge rose by 19% at tt and 36% at fast, which moved the balance points by 68 to 81 ps at fast and flattened the slope further. No down pad can take this back, because slow needs no change (0.911 already lies near the 0.9 floor, and a larger pad lowers it) while tt and fast need the charge of a short pulse cut by a fifth to a third. The edge divider would have to follow the replica as well, for example with a kick driver whose high level is the rail itself. The change was not kept, and the slope rows were not run with it at the 48-cycle hold.
 
 ## Status
 
