@@ -75,9 +75,8 @@ cvco_tune vco_tune 0 0.3p
 cwindow vtune 0 5f
 
 * Start the filter and the pump's sense node where the held phase leaves them
-* A net charge Q a cycle lifts the filter input by R1 Q/T above the zero node, and the pump's sense filter follows
-* the input through 20 ns. Each run starts both at vsettled, the level predicted from the charge expected at its phase,
-* so the sense node needs no 60 ns of settling.
+* A net charge Q a cycle lifts the filter input by R1 Q/T above the zero node, and the sense node follows it with
+* (R1 + 20 kohm) 1 pF, about 30 ns. Each run starts both at vsettled, the level of the charge expected at its phase.
 .ic v(filter_in)={vsettled} v(vtune)={vsettled} v(xfilter.zero)={vstart} v(vco_tune)={vsettled}
 .ic v(xpump.out_sense)={vsettled}
 
@@ -109,9 +108,9 @@ let oxide_max_v = 0
 set oxide_pair = none
 
 * Held runs and their results
-* Each run settles for settle_cycles and reads the mean net charge of the read_cycles after it. The first run at
-* 1.15 V only places the others, so it is shorter and never enters a figure.
-let pair_settle = 7
+* A run settles for hold_cycles and reads the mean net charge of the two cycles after it. The first run at 1.15 V
+* only places the others, so it is shorter and never enters a figure.
+let pair_settle = 0
 let pair_read = 2
 let probe_settle = 5
 let probe_read = 1
@@ -121,7 +120,7 @@ let most_trials = 7
 let start_tolerance = 2m
 let period = 2n
 let step = 6p
-let r1 = 10k
+let r1 = 0
 let trial_phase = 0*vector(8)
 let trial_charge = 0*vector(8)
 let trial_sign = 0*vector(8)
@@ -181,6 +180,8 @@ destroy
 let runs = runs + 1
 let converter_delay = result[0]
 let r1 = result[1]
+* Take the hold from the deck
+* The slope rows set 48 cycles, because after 7 the slope at 0.555 V still reads 7 to 9% high.
 let pair_settle = result[2]
 if (pair_settle lt 2) | (pair_settle gt 100)
   echo "error: hold_cycles must lie from 2 to 100"
@@ -420,7 +421,7 @@ while point lt 3
     end
 
     * Run a bracketing phase again if it started far from the level the final line gives
-    * A start off by 2 mV moves a run's charge by about 0.06 fC after 16 ns, so the two runs must start alike.
+    * A start off by 2 mV moves a run's charge by about 0.07 fC after 16 ns. Runs of 30 cycles or more have lost it.
     let repeat = -1
     if (found eq 1) & (pair_settle lt 30)
       let slope = (trial_charge[above] - trial_charge[below])/(trial_phase[above] - trial_phase[below])
