@@ -86,4 +86,4 @@ The pump bench now holds fb at each phase (see the note on the pump bench sweep 
 
 Run again in pairs, the sweep's deck and the held deck that signoff wrote for the same corner side by side on one core each, the held bench took 61.5 s against 47.7 s at tt (1.29 times) and 77.9 s against 55.6 s at slow (1.40 times).
 
-The 20 mismatch samples at slow took 1473 s of processor time, 52 to 92 s a run and 74 s on average, against 54 s before (1.29 times the 1140 s of that run). The runs that repeat a held run or take a third side cost the most. The three 48-cycle runs add about 12 minutes of processor time to the sign-off, once for each corner.
+The 20 mismatch samples at slow took 1473 s of processor time, 52 to 92 s a run, and 1545 s with the nominal run, against 1140 s before (1.36 times). The runs that repeat a held run or take a third side cost the most. The three 48-cycle runs add about 12 minutes of processor time to the sign-off, once for each corner.
