@@ -46,4 +46,4 @@ The reference is a copy of the bench that holds each phase 32 cycles and reads t
 | fast | reference, held 64 ns | 15.88, 9.23, 16.22 | 1.344, 1.064, 1.332 | 0.792 | 0.991 |
 | fast | held 96 cycles | 15.75, 9.54, 16.36 | 1.417, 1.081, 1.387 | 0.763 | 0.979 |
 
-The short holds put every balance point 0.1 to 0.9 ps below the reference's at slow and fast, and 0.3 to 1.1 ps below the 48-cycle holds. At 0.555 V, which sets static_phase_error at slow, that reads about 1 ps more error, not less. The 48-cycle slopes lie 2 to 7% above the reference's, and the low ratios 0.015 above at slow and 0.006 at fast. The reference itself has not settled. At slow and 0.555 V a pair held 148 ns from the tuning voltage gives 1.126, where 72 ns gives 1.107, and a pair started at the settled level gives 1.141 after 98 ns and still falls by about 0.02 every 50 ns. The settled slope there is therefore near 1.13, between the two readings, and the settled low ratio at slow near 0.87. At fast the 48-cycle hold is further from settled. Holding 96 cycles (`--at hold_cycles=96`) takes the slope at 0.555 V from 1.133 to 1.081 and the low ratio from 0.798 to 0.763, while the other slopes and every balance point move by less than 0.6% and 0.05 ps. The 48-cycle low ratio therefore reads about 0.035 high at fast and about 0.01 high at slow. A longer hold only lowers the low ratios, which already miss 0.9 at every corner, and it moved the high ratio by 0.006, so the verdicts of both rows stand. A 96-cycle run took 513 s at fast against 228 s for 48 cycles.
+The short holds put every balance point 0.1 to 0.9 ps below the reference's at slow and fast, and 0.3 to 1.1 ps below the 48-cycle holds. At 0.555 V, which sets static_phase_error at slow, that reads about 1 ps more error, not less. The 48-cycle slopes lie 2 to 7% above the reference's, and the low ratios 0.015 above at slow and 0.006 at fast. The reference itself has not settled. At slow and 0.555 V a pair held 148 ns from the tuning voltage gives 1.126, where 72 ns gives 1.107, and a pair started at the settled level gives 1.141 after 98 ns and still falls by about 0.02 every 50 ns. The settled slope there is therefore near 1.13, between the two readings, and the settled low ratio at slow near 0.87. At fast the 48-cycle hold is further from settled. Holding 96 cycles (`--at hold_cycles=96`) takes the slope at 0.555 V from 1.133 to 1.081 and the low ratio from 0.798 to 0.763, while the other slopes and every balance point move by less than 0.6% and 0.05 ps. The 48-cycle low ratio therefore reads about 0.035 high at fast and about 0.01 high at slow. At fast and slow a longer hold lowers the low ratio, which already misses 0.9 at every corner, and at fast it moved the high ratio by 0.006, so the verdicts of both rows are not expected to change. A 96-cycle run took 513 s at fast against 228 s for 48 cycles.
