@@ -60,7 +60,7 @@ The same held runs at slow on the final design, with ten cycles at each phase an
 | 0.555 V | 0.869 | 1.02, 1.04 | -7.9 | -3.1, -6.5 |
 | 1.745 V | 0.822 | 1.08, 1.00 | 2.0 | -0.9, -6.9 |
 
-At slow the held ratios (0.81 to 0.84 low, 0.81 to 0.86 high) are close to the sweep's, although every held slope is about 20% higher. The held balance points lie within about 7 ps of each other, where the sweep spreads them over 17.5 ps, and they still depend on the direction by 1 to 6 ps after 20 ns. A bench that reads what the loop sees in lock has to hold each phase for about three times the 20 ns of the sense filter, which is about three times the transient time of the present sweeps, so the sweep was kept and its lag is stated here.
+At slow the held ratios (0.81 to 0.84 low, 0.81 to 0.86 high) are close to the sweep's, although every held slope is about 20% higher. The held balance points lie within about 7 ps of each other, where the sweep spreads them over 17.5 ps, and they still depend on the direction by 1 to 6 ps after 20 ns. The pump bench now reads both figures at held phases, and the slope rows hold each phase for 48 cycles (see the note on the pump bench sweep lag). The figures below were taken with the sweep.
 
 ## Wider sources
 
@@ -77,14 +77,30 @@ Every NMOS mirror finger was made 24u/2u in place of 12u/2u (XDref, XDa to XDc, 
 
 The lower saturation voltage helps the low end at slow, where the down source sets the margin, but not at fast, where the switch is in triode, and the larger drains cost the high end at typical and fast. The change was not kept.
 
+## Down on level from a replica
+
+The down rail, and with it the on level of both down gates and the gate of the replica switch XSdr, was taken from a replica in place of the 0.225 vcca + 0.625 vdd divider. A 12-finger PMOS tail copy fed 100 uA into a diode-connected third of a down switch (13.3u/0.45u), whose source sat on 2.6 kohm of rppd (0.26 V, against 0.22 V of saturation for the down source at slow), with the 2 pF rail capacitor kept. The rail's operating point fell from 1.313 to 1.216 V at tt and from 1.379 to 1.166 V at fast, and ndown from 0.48 to 0.32 V at fast. The pads were left at 121 fF up and 63 fF down. Each run is on the schematic with `signoff sim signoff/pll16g.toml BENCH --corner C -j 1`.
+
+| Row | slow | tt | fast |
+|---|---|---|---|
+| pump_duty down 10%, divider rail | 0.947 | 1.064 | 1.061 |
+| pump_duty down 10%, replica rail | 0.911 | 1.266 | 1.447 |
+| pump_duty down 90%, replica rail | 1.002 | 0.974 | 0.958 |
+| balance points with the replica rail, ps | not run | 45.9 at 1.15 V (48-cycle holds, run stopped there) | 91.9, 76.9 and 96.7 at 1.15, 0.555 and 1.745 V (7-cycle holds) |
+| low and high ratios with the replica rail, 7-cycle holds | not run | not run | 0.646, 0.815 (0.900, 0.970 with the divider rail) |
+
+The up rows stayed within 0.01 of their earlier figures. The capacitive edge of each down gate still swings by the supply-based ratio, while the rail that the restore switches clamp it to now sits 0.1 V lower at tt and 0.21 V lower at fast, so a short down pulse carries the overshoot for most of its width. Its charge rose by 19% at tt and 36% at fast, which moved the balance points by 68 to 81 ps at fast and flattened the slope further. No down pad can take this back, because slow needs no change (0.911 already lies near the 0.9 floor, and a larger pad lowers it) while tt and fast need the charge of a short pulse cut by a fifth to a third. The edge divider would have to follow the replica as well, for example with a kick driver whose high level is the rail itself. The change was not kept, and the slope rows were not run with it at the 48-cycle hold.
+
 ## Status
 
-The rows stay unmet. Holding 10% at the low end needs the down switch to stay saturated down to 0.555 V at every corner, which its on level of 0.225 vcca + 0.625 vdd does not allow at typical and fast, while at slow the down source has only about 40 mV to spare at that level. An on level that follows the switch and source, set from the replica rather than from the supplies, would serve both, and it means a new trim of every down pad against the duty and offset rows. The high end needs the same for the up switch at slow. The final figures are in the table (pump bench on the schematic, `--samples 0`).
+The rows are read at held phases now (see the note on the pump bench sweep lag), and the high end meets its row at every corner. The figures below come from `signoff sim signoff/pll16g.toml pump --corner C --samples 0 -j 1` on the schematic, whose slope rows hold each phase 48 cycles. The slopes are in units of 300 uA.
 
-| Corner | Slope at 1.15 V | Low ratio | High ratio |
+| Corner | Slopes at 1.15, 0.555 and 1.745 V | Low ratio | High ratio |
 |---|---|---|---|
-| slow | 1.059 | 0.821 | 0.776 |
-| tt | 1.155 | 0.748 | 0.833 |
-| fast | 1.167 | 0.696 | 0.937 |
+| slow | 1.305, 1.147, 1.295 | 0.879 | 0.992 |
+| tt | 1.376, 1.172, 1.348 | 0.852 | 0.980 |
+| fast | 1.419, 1.133, 1.380 | 0.798 | 0.973 |
 
-The loop's own gain at the ends of the range is close to these figures, about 0.05 higher than the sweep at fast, and well below the model bench's, because the model bench holds the pump output through 10 ohm. The bandwidth rows should take the pump gain at each band's vtune from a curve read into the real filter at held phases, settled for several times the 20 ns of the sense filter.
+At fast a 96-cycle hold gives 0.763 and 0.979, so the 48-cycle low ratio there is about 0.035 above the settled one (see the note on the pump bench sweep lag). The sweep read the high ratio 0.15 to 0.22 low at slow and tt because it lagged the phase, so the high row was a bench failure and not the up switch. The low end stays short at every corner, and most at fast, where the down switch has 0.11 V across it at 0.555 V and leaves saturation. At slow the settled low ratio lies near 0.87, since the 48-cycle figure is still falling by about 0.015 every 50 ns there. Holding 10% at the low end needs the down switch to stay saturated down to 0.555 V at every corner, which its on level of 0.225 vcca + 0.625 vdd does not allow at typical and fast. An on level that follows the switch and source, set from a replica rather than from the supplies, would serve, and it means a new trim of every down pad against the duty and offset rows.
+
+The bandwidth rows take the model bench's slopes, which hold the pump output through 10 ohm and read 1.07 and 0.94 of the gain at vpreset at slow. Into the real filter the low end keeps 0.80 to 0.88 of it, and the high end 0.97 to 0.99.
