@@ -283,7 +283,7 @@ stop_background() {
 }
 trap stop_background EXIT
 
-rm -f vco_*.txt vco_*.part pump_charge*.txt pump_gain*.txt detector_*figures.txt detector_start_nodes.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
+rm -f vco_*.txt vco_*.part pump_charge*.txt pump_gain*.txt vpreset_charge.txt detector_*figures.txt detector_start_nodes.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
 
 # Closed-loop runs on transistors, beside the block runs
 # loop.sh stages its own decks in the run folder and needs nothing from the runs below, so it starts
@@ -532,56 +532,64 @@ stage_done divider "$block_start"
 
 # Detector and pump near lock
 # fb comes through the real converter from a drive with the divider's measured levels and edge. Each
-# part settles 20 ns at no shift and then dwells at each of its six points. Parts 0 to 2 sweep 18
-# points into the output held at vpreset, parts 4 and 5 read six points near the null into 0.555 and
-# 1.745 V, part 3 finds the blind time and part 6 writes an operating point. The parts run side by side.
+# part settles 20 ns and then dwells at each of its points. Parts 0 and 1 sweep 12 points into the
+# output held at vpreset, from the ends to 40 ps about the nulls, part 3 finds the blind time and part 6
+# writes an operating point. Parts 2, 4 and 5 then read four points near the null into the loop filter
+# with its zero node at vpreset, 0.555 and 1.745 V, centred on the null of the held sweep. The parts of
+# each group run side by side.
 div_centre=$(awk -v h="$div32_high" -v l="$div32_low" 'BEGIN { printf "%.5f", (h + l) / 2 }')
 outer_low=0.555
 outer_high=1.745
 
-# write one part's deck, held at a voltage and with its shifts about a centre
+# write one part's deck, at a voltage, with its shifts about a centre, and into the filter or not
+# A point into the held output dwells 12 ns, since these points lie 40 ps or more from the null and
+# only shape the curve, and a point into the filter 40 ns, since out's mean moves with each step there.
 detector_part() {
-  local part=$1 hold=$2 centre=$3
-  { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$hold settle=20n dwell=16n"
-    echo ".param part=$part centre=$centre"
+  local part=$1 hold=$2 centre=$3 filter_load=$4 dwell=12
+  [ "$filter_load" = 1 ] && dwell=40
+  { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$hold settle=20n dwell=${dwell}n"
+    echo ".param part=$part centre=$centre filter_load=$filter_load tune_load=$tune_load"
     echo ".csparam supply=$vdd"
     echo ".csparam settle=20e-9"
-    echo ".csparam dwell=16e-9"
+    echo ".csparam dwell=${dwell}e-9"
     echo ".csparam c2c_delay=$c2c_delay"
     echo ".csparam part=$part"
+    echo ".csparam filter_load=$filter_load"
   } > "detector_${part}_params.spice"
   deck_copy model_detector.sp detector_params.spice "detector_${part}_params.spice" "detector_$part.sp"
 }
 
-for part in 0 1 2 3 6; do
-  detector_part "$part" "$vpreset" 0
+for part in 0 1 3 6; do
+  detector_part "$part" "$vpreset" 0 0
 done
-for part in 0 1 2; do
+for part in 0 1; do
   start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
 done
 start_job detector_6 simulate detector_6.sp detector_6
-if [ "$mode" = loop ]; then
-  start_job vco_-40 run_oscillator -40
-  start_job vco_125 run_oscillator 125
-fi
 start_job detector_3 simulate detector_3.sp detector_3
 
-# fit the charge against phase near the null, over the points read into one held voltage
-# Every point must have been read. The points are sorted by phase, the charge must rise with phase,
-# and a line through the points within 20 ps of the zero crossing gives the gain and the null.
+# read the charge against phase over the points of one voltage, and find the null
+# Every point must have been read. The points are sorted by phase and the charge must rise with phase.
+# With fit set, a line through the points within 20 ps of the zero crossing gives the gain and the
+# null. Without it, the held sweep's pair of points about the zero crossing gives the null by a straight
+# line, which on the earlier 18-point sweeps lay within 2.5 ps of the fitted null. The mean of out must
+# lie within 0.2 V of the voltage, which a filter whose zero node is not held would leave.
 charge_curve() {
-  local volts=$1 expected=$2
-  shift 2
-  cat "$@" | awk -v volts="$volts" -v expected="$expected" '
+  local volts=$1 expected=$2 fit=$3
+  shift 3
+  cat "$@" | awk -v volts="$volts" -v expected="$expected" -v fit="$fit" '
   function fail(message) { print "model: " message " at " volts " V" > "/dev/stderr"; failed = 1 }
-  $1 == "detector_point" && NF == 6 {
-    for (i = 2; i <= 6; i++) if ($i != $i + 0) bad = 1
+  $1 == "detector_point" && NF == 7 {
+    for (i = 2; i <= 7; i++) if ($i != $i + 0) bad = 1
     if ($6 > 1e-9 || $6 < -1e-9) bad = 1
     n++; phase[n] = $2; charge[n] = $3; drift[n] = $4; overlap[n] = $5; shift[n] = $6
+    d = $7 - volts; if (d < 0) d = -d
+    if (d > worst_level) worst_level = d
   }
   END {
     if (bad) { fail("a detector point holds a field that is not a number, or a shift that was not read"); exit 1 }
     if (n != expected) { fail("the detector runs gave " n " of " expected " points"); exit 1 }
+    if (worst_level > 0.2) { fail(sprintf("the mean of out lay %.1f mV from the voltage", worst_level * 1e3)); exit 1 }
     for (i = 2; i <= n; i++) for (j = i; j > 1 && phase[j - 1] > phase[j]; j--) {
       t = phase[j]; phase[j] = phase[j - 1]; phase[j - 1] = t
       t = charge[j]; charge[j] = charge[j - 1]; charge[j - 1] = t
@@ -601,6 +609,17 @@ charge_curve() {
     near_overlap = overlap[pair]
     if ((charge[pair + 1] < 0 ? -charge[pair + 1] : charge[pair + 1]) < (charge[pair] < 0 ? -charge[pair] : charge[pair])) near_overlap = overlap[pair + 1]
 
+    worst_drift = 0
+    for (k = 1; k <= n; k++) { d = drift[k] < 0 ? -drift[k] : drift[k]; if (d > worst_drift) worst_drift = d }
+    if (!fit) {
+      if (failed) exit 1
+      lead = (phase[pair] - shift[pair] + phase[pair + 1] - shift[pair + 1]) / 2
+      printf "model: at %s V, null %.3f ps between the held points, largest drift %.3f fC, mean of out within %.1f mV\n", volts, estimate * 1e12, worst_drift * 1e15, worst_level * 1e3 > "/dev/stderr"
+      for (k = 1; k <= n; k++) printf "pump_charge %s %.6e %.6e\n", volts, phase[k], charge[k]
+      printf "pump_offset_s = %.6e\npump_drift_c = %.6e\nnull_shift_s = %.6e\n", estimate, worst_drift, estimate - lead
+      exit 0
+    }
+
     # line through the points near the null
     used = 0; sum_phase = 0; sum_charge = 0; sum_lead = 0
     for (k = 1; k <= n; k++) {
@@ -616,15 +635,15 @@ charge_curve() {
     slope = (spread > 0) ? covariance / spread : 0
     if (!(slope > 0)) { fail("the net charge does not rise with a later fb near the null"); exit 1 }
     null = mean_phase - mean_charge / slope
-    residual = 0; worst_drift = 0
+    residual = 0
     for (k = 1; k <= n; k++) {
       r = charge[k] - mean_charge - slope * (phase[k] - mean_phase); if (r < 0) r = -r
       if (near[k] && r > residual) residual = r
-      d = drift[k] < 0 ? -drift[k] : drift[k]; if (d > worst_drift) worst_drift = d
     }
     if (failed) exit 1
     printf "model: at %s V, %d detector points near the null, slope %.3f uA, null %.3f ps, largest residual %.3f fC\n", volts, used, slope * 1e6, null * 1e12, residual * 1e15 > "/dev/stderr"
     printf "model: at %s V, largest drift %.3f fC a cycle from the first half of a window to the second\n", volts, worst_drift * 1e15 > "/dev/stderr"
+    printf "model: at %s V, the mean of out within %.1f mV of the voltage\n", volts, worst_level * 1e3 > "/dev/stderr"
     for (k = 1; k <= n; k++) printf "pump_charge %s %.6e %.6e\n", volts, phase[k], charge[k]
     printf "pump_gain_a = %.6e\npump_offset_s = %.6e\npump_drift_c = %.6e\npfd_overlap_s = %.6e\n", slope, null, worst_drift, near_overlap
     printf "null_shift_s = %.6e\n", null - sum_lead / used
@@ -642,11 +661,61 @@ check_drift() {
   fi
 }
 
-for part in 0 1 2; do
+# merge the held sweep's rows with the filter part's rows at the same voltage
+# The held rows within 5 ps of the filter rows' span are left out, and the merged curve must still rise.
+merge_curve() {
+  local held=$1 filtered=$2
+  awk 'FNR == NR { if ($1 == "pump_charge") { held_phase[++held_count] = $3; held_line[held_count] = $0 }; next }
+    $1 == "pump_charge" {
+      rows[++count] = $0
+      if (first == "" || $3 < first) first = $3
+      if (last == "" || $3 > last) last = $3
+    }
+    END {
+      if (held_count == 0 || count == 0) { print "model: a curve to merge has no rows" > "/dev/stderr"; exit 1 }
+      for (k = 1; k <= held_count; k++) if (held_phase[k] < first - 5e-12 || held_phase[k] > last + 5e-12) print held_line[k]
+      for (k = 1; k <= count; k++) print rows[k]
+    }' "$held" "$filtered" | sort -k3,3g | awk '
+    { if (NR > 1 && !($4 > charge)) { printf "model: the merged curve at %s V does not rise at %.2f ps\n", $2, $3 * 1e12 > "/dev/stderr"; bad = 1 }
+      charge = $4; print }
+    END { exit bad }'
+}
+
+# Held sweep at vpreset
+for part in 0 1; do
   wait_job "detector_$part"
 done
-charge_curve "$vpreset" 18 detector_0.log detector_1.log detector_2.log > detector_figures.txt || {
-  echo "model: the detector points do not give a charge curve, see $work/detector_[012].log" >&2; exit 1; }
+charge_curve "$vpreset" 12 0 detector_0.log detector_1.log > detector_held_figures.txt || {
+  echo "model: the held detector points do not give a charge curve, see $work/detector_[01].log" >&2; exit 1; }
+check_drift "$(figure pump_drift_c detector_held_figures.txt)" "$vpreset"
+null_shift=$(figure null_shift_s detector_held_figures.txt)
+
+# Near the null into the loop filter
+# At slow the operating point into 1.745 V did not converge on its own, so these parts start their
+# solution from part 6's at vpreset. The null into the filter lay within 5 ps of the held null at
+# each voltage, and four points 10 ps apart keep three within 20 ps of a null up to 14 ps away.
+wait_job detector_6
+[ -s detector_start_nodes.txt ] || { echo "model: the detector's start run wrote no operating point, see $work/detector_6.log" >&2; exit 1; }
+awk '$1 == ".ic" { if ($0 ~ /nan/) bad = 1; sub(/^\.ic/, ".nodeset"); print; n++ } END { exit bad || n == 0 }' \
+  detector_start_nodes.txt > detector_nodeset.spice || {
+  echo "model: the detector's start operating point is incomplete, see $work/detector_start_nodes.txt" >&2; exit 1; }
+detector_part 2 "$vpreset" "$null_shift" 1
+detector_part 4 "$outer_low" "$null_shift" 1
+detector_part 5 "$outer_high" "$null_shift" 1
+for part in 2 4 5; do
+  cat detector_nodeset.spice >> "detector_${part}_params.spice"
+  start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
+done
+
+# the oscillator runs of the loop mode follow, so that the filter part at vpreset starts first
+if [ "$mode" = loop ]; then
+  start_job vco_-40 run_oscillator -40
+  start_job vco_125 run_oscillator 125
+fi
+
+wait_job detector_2
+charge_curve "$vpreset" 4 1 detector_2.log > detector_figures.txt || {
+  echo "model: the detector points into the filter at $vpreset V do not give a charge curve, see $work/detector_2.log" >&2; exit 1; }
 pump_gain=$(figure pump_gain_a detector_figures.txt)
 pump_offset=$(figure pump_offset_s detector_figures.txt)
 pump_drift=$(figure pump_drift_c detector_figures.txt)
@@ -663,33 +732,21 @@ if [ "$mode" = loop ]; then
 fi
 
 # keep the charge curve after the prediction
-# loop.sh takes a curve that comes without a prediction as a failed detector stage.
-grep '^pump_charge ' detector_figures.txt > pump_charge.txt
-
-# curves at the outer voltages
-# Their points lie about the shift that puts fb at the null at vpreset, so that they bracket their own
-# null, which moved by 5 ps at most from vpreset at typical and slow. Their null and slope come from
-# points on either side of the null, as at vpreset. At slow the operating point into 1.745 V did not
-# converge on its own, so these parts start their solution from part 6's at vpreset.
-null_shift=$(figure null_shift_s detector_figures.txt)
-wait_job detector_6
-[ -s detector_start_nodes.txt ] || { echo "model: the detector's start run wrote no operating point, see $work/detector_6.log" >&2; exit 1; }
-awk '$1 == ".ic" { if ($0 ~ /nan/) bad = 1; sub(/^\.ic/, ".nodeset"); print; n++ } END { exit bad || n == 0 }' \
-  detector_start_nodes.txt > detector_nodeset.spice || {
-  echo "model: the detector's start operating point is incomplete, see $work/detector_start_nodes.txt" >&2; exit 1; }
-detector_part 4 "$outer_low" "$null_shift"
-detector_part 5 "$outer_high" "$null_shift"
-cat detector_nodeset.spice >> detector_4_params.spice
-cat detector_nodeset.spice >> detector_5_params.spice
-start_job detector_4 simulate detector_4.sp detector_4
-start_job detector_5 simulate detector_5.sp detector_5
+# loop.sh takes a curve that comes without a prediction as a failed detector stage. The rows far from
+# the null come from the held sweep and the rows near it from the filter part. The model blends the
+# curves by the voltage of its own filter input and adds R1 times the mean current there itself, so a
+# row far from the null is read with out's mean at vpreset. Into the filter with its zero node held,
+# out's mean would stand up to 0.5 V away at the ends of the sweep.
+merge_curve detector_held_figures.txt detector_figures.txt > vpreset_charge.txt || {
+  echo "model: the held and filter curves at $vpreset V do not join, see $work/detector_held_figures.txt and detector_figures.txt" >&2; exit 1; }
+cp vpreset_charge.txt pump_charge.txt
 
 : > pump_gain.txt
 echo "pump_gain $vpreset $pump_gain" >> pump_gain.txt
 for part in 4 5; do
   wait_job "detector_$part"
   volts=$( [ "$part" = 4 ] && echo "$outer_low" || echo "$outer_high" )
-  charge_curve "$volts" 6 "detector_$part.log" > "detector_${part}_figures.txt" || {
+  charge_curve "$volts" 4 1 "detector_$part.log" > "detector_${part}_figures.txt" || {
     echo "model: the detector points at $volts V do not give a charge curve, see $work/detector_$part.log" >&2; exit 1; }
   check_drift "$(figure pump_drift_c "detector_${part}_figures.txt")" "$volts"
   grep '^pump_charge ' "detector_${part}_figures.txt" >> pump_charge.txt

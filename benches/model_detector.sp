@@ -1,31 +1,33 @@
 pll16g detector and pump charge against phase for the loop model
 
 * run setup from benches/model.sh: the divider output's levels and edge, the converter delay, the held
-* output level, the run lengths, the part of the sweep and the centre of the outer parts' shifts
+* voltage, the run lengths, the part of the sweep, the centre of the filter parts' shifts, whether the
+* pump drives the loop filter, and the tuning load
 .include header.spice
 .include cells.spice
 .include detector_params.spice
 .param test_start=1 gap=500p
 
-* fb shifts of the sweep, 10 ps apart where the nulls of the corners lie
+* fb shifts of the wide sweep into the held output, from the ends to 40 ps about the nulls of the corners
 * The fb phase at the pins runs up to 25 ps beyond the shift at the far ends, so the ends are set at
-* -330 and 280 ps. The sweep steps down through every other point and back up through the rest,
-* which keeps each step within 160 ps.
-.param s1=-15p s2=-45p s3=-115p s4=-240p s5=-330p s6=-170p s7=-75p s8=-25p s9=-5p s10=5p
-+ s11=15p s12=25p s13=40p s14=65p s15=100p s16=150p s17=210p s18=280p
+* -330 and 280 ps. Each part steps out through every other point and back through the rest, which
+* keeps each step within 160 ps, and its first step from no shift is at most 45 ps.
+.param m1={part == 0 ? -45p : 40p} m2={part == 0 ? -115p : 100p} m3={part == 0 ? -240p : 210p}
++ m4={part == 0 ? -330p : 280p} m5={part == 0 ? -170p : 150p} m6={part == 0 ? -75p : 65p}
 
-* six points of the sweep for each of the parts 0 to 2, which run side by side
-* Each part settles at no shift first, and its first step is at most 75 ps.
-.param m1={part == 0 ? s1 : (part == 1 ? s7 : s13)} m2={part == 0 ? s2 : (part == 1 ? s8 : s14)}
-+ m3={part == 0 ? s3 : (part == 1 ? s9 : s15)} m4={part == 0 ? s4 : (part == 1 ? s10 : s16)}
-+ m5={part == 0 ? s5 : (part == 1 ? s11 : s17)} m6={part == 0 ? s6 : (part == 1 ? s12 : s18)}
+* four points near the null for the parts into the loop filter, 2, 4 and 5
+* Only the slope and the null are read there, so the points lie 10 ps apart within 15 ps of the shift
+* that puts fb at the null of the held sweep at vpreset, taken upwards. Taken down and then up, the
+* first point and the one after the 30 ps step back moved the slope at typical from 391 to 362 uA at
+* 0.555 V.
+.param q1={filter_load == 1 ? centre-15e-12 : m1} q2={filter_load == 1 ? centre-5e-12 : m2}
++ q3={filter_load == 1 ? centre+5e-12 : m3} q4={filter_load == 1 ? centre+15e-12 : m4}
++ q5={filter_load == 1 ? centre+25e-12 : m5} q6={filter_load == 1 ? centre+35e-12 : m6}
 
-* six points near the null for the parts at the outer held voltages, 4 and 5
-* Only the slope and the null are read there, so the points lie 10 ps apart within 25 ps of the shift
-* that puts fb at the null at vpreset, taken upwards as in part 1. Taken down and then up, the first
-* point and the one after the 30 ps step back moved the slope at typical from 391 to 362 uA at 0.555 V.
-.param q1={part > 3 ? centre-25e-12 : m1} q2={part > 3 ? centre-15e-12 : m2} q3={part > 3 ? centre-5e-12 : m3}
-+ q4={part > 3 ? centre+5e-12 : m4} q5={part > 3 ? centre+15e-12 : m5} q6={part > 3 ? centre+25e-12 : m6}
+* settling shift, reached 0.5 ns into the run, before the first crossing of the drive
+* The parts into the filter settle one step below their first point, so that the first point is reached
+* by the same step as the others.
+.param start_shift={filter_load == 1 ? centre-25e-12 : 0}
 
 * supplies
 vsupply_vcca vcca 0 {vcca}
@@ -50,9 +52,10 @@ rref ref_source ref 50
 
 * last divider stage's output, shaped and levelled as measured, through its load resistance
 * The drive is balanced at time 0 and crosses upwards at 1 ns plus the shift, so the converter's
-* coupling capacitors start at their average charge. After the settling time the shift holds each
-* point of the sweep for one dwell time, with a 1 ns ramp between points.
-vshift shift 0 pwl(0 0 {settle} 0
+* coupling capacitors start at their average charge. A drive that starts at a shift of 19 ps is not
+* balanced, and at slow its charge then moved from -16 to -5 fC a cycle over the first 20 ns. After the
+* settling time the shift holds each point of the sweep for one dwell time, with a 1 ns ramp between points.
+vshift shift 0 pwl(0 0 0.5n {start_shift} {settle} {start_shift}
 + {settle+1n} {q1} {settle+1*dwell} {q1} {settle+1*dwell+1n} {q2} {settle+2*dwell} {q2}
 + {settle+2*dwell+1n} {q3} {settle+3*dwell} {q3} {settle+3*dwell+1n} {q4} {settle+4*dwell} {q4}
 + {settle+4*dwell+1n} {q5} {settle+5*dwell} {q5} {settle+5*dwell+1n} {q6})
@@ -80,12 +83,46 @@ rvt_preset vt_preset 0 1k
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 
-* pump into a held output
-* The 10 ohm keeps the solver off a pure voltage source at the switch drains, and moves out by 3 mV at most.
+* pump into the loop filter or into a held output
 xpump up up_n dn dn_n cp_en force_down vt_preset trim0 trim1 icp vpreset out vcca vdd 0 pump
 cwire_out out 0 10f
+.if (filter_load == 1)
+
+* The 1 ohm breaks the loop of the ammeter with the capacitance on either side, which stopped the run
+* with a time step too small at a reference edge at slow.
+vout out ammeter 0
+rammeter ammeter filter_in 1
+xfilter filter_in vtune 0 loop_filter
+cwire_vtune vtune 0 15f
+ctune_load vtune 0 {tune_load}
+
+* hold the filter's zero node at the voltage
+* C1 is 11 ohm at 500 MHz beside R1's 10 kohm, so a source in its place leaves the impedance at out
+* unchanged at the reference and its harmonics, and above the loop's zero, where the bandwidth is set,
+* the filter acts as R1 with C2 and the branches of R3 and the pump's sense node, as here. The mean
+* current of a point leaves through R1, so out's mean stands R1 times that current from the voltage, as
+* it does in the loop when the phase rests at that point.
+vzero xfilter.zero zero_drive {hold}
+
+* speed up the pump's sense node after each step
+* The zero node also takes 0.75 times out's mean, through two 1 ns poles, less the sense node, which is
+* zero once the point has settled. The sense node then follows a step four times faster than its 33 ns
+* through R1 and its own resistor. At 500 MHz the poles pass 2.5% of out's ripple, which R1 passes on
+* to out against C2 as under 0.2%. At fast and 0.555 V, 40 ns a point gave a slope 2% under 100 ns a
+* point without it, and 40 ns without it 5% under.
+gmean_first 0 mean_first out 0 1m
+rmean_first mean_first 0 1k
+cmean_first mean_first 0 1p
+gmean_second 0 mean_second mean_first 0 1m
+rmean_second mean_second 0 1k
+cmean_second mean_second 0 1p
+ezero zero_drive 0 mean_second xpump.out_sense 0.75
+.else
+
+* The 10 ohm keeps the solver off a pure voltage source at the switch drains, and moves out by 3 mV at most.
 rout out held 10
 vout held 0 {hold}
+.endif
 
 * start the detector in its reset state
 .ic v(xpfd.ref_hold)={vdd} v(xpfd.fb_hold)={vdd}
@@ -99,10 +136,18 @@ set num_threads=1
 let half = supply/2
 
 * Keep only the vectors that the measures read, which took 65 s in place of 68 for a part
-save v(ref) v(fb) v(up) v(dn) i(vout) v(shift)
+save v(ref) v(fb) v(up) v(dn) i(vout) v(shift) v(out)
 
-* Parts 0 to 2, 4 and 5 each read six points, part 3 finds the blind time, and part 6 writes the
-* operating point that parts 4 and 5 start their solution from
+* use the default solver into the filter
+* With KLU the run into the filter stopped with a time step too small at a reference edge at slow, with
+* the 1 ohm too.
+if filter_load = 1
+  option sparse
+end
+
+* Parts 0 and 1 each read six points into the held output, parts 2, 4 and 5 four points into the
+* filter, part 3 finds the blind time, and part 6 writes the operating point that parts 2, 4 and 5
+* start their solution from
 if part = 6
   tran 5p 10p 0 5p
   wrnodev detector_start_nodes.txt
@@ -110,16 +155,20 @@ end
 
 if part ne 3 & part ne 6
   let count = 6
+  if filter_load = 1
+    let count = 4
+  end
   let ends = (vector(count) + 1)*dwell + settle
   let read_cycles = 4
 
   * Sweep of fb shifts in one run of the part
   * Each point is read over the last read_cycles reference cycles of its dwell: the net charge per cycle
   * and the mean phase of fb against ref at the pins, both rising through vdd/2. The change from the
-  * first half of that window to the second is the point's drift. The first three cycles of a dwell
-  * are left to settle. A sweep at typical with 40 ns at each of 24 shifts up to 50 ps apart put cycles
-  * 5 to 8 after a step within 0.1 fC of its last ten cycles, and this sweep's points lie within 1.5 fC
-  * of that curve.
+  * first half of that window to the second is the point's drift. Into the held output the first two
+  * cycles of a dwell are left to settle. A sweep at typical with 40 ns at each of 24 shifts up to 50 ps
+  * apart put cycles 5 to 8 after a step within 0.1 fC of its last ten cycles. Into the filter each step
+  * moves out's mean by about 20 mV, which the pump's sense node, servo and idle buffer follow over about
+  * 100 ns, so the dwell is longer there.
   let stop = ends[count - 1]
   tran 5p $&stop 0 20p
   set sweep_run = $curplot
@@ -139,10 +188,20 @@ if part ne 3 & part ne 6
     * Read the point in the run's own plot, and carry the results back as text
     setplot $sweep_run
     let missing = 0
-    let first_half = 0
-    let second_half = 0
+    let first_half = 1
+    let second_half = 1
+    let out_mean = -1
     meas tran first_half integ i(vout) from=$window_start to=$window_middle
     meas tran second_half integ i(vout) from=$window_middle to=$segment_end
+    meas tran out_mean avg v(out) from=$window_start to=$segment_end
+    if first_half = 1 | second_half = 1
+      let missing = missing + 1
+      echo "detector: no charge in the window before $segment_end s"
+    end
+    if out_mean < 0
+      let missing = missing + 1
+      echo "detector: no mean of out before $segment_end s"
+    end
 
     * Average the phase over the window's reference edges
     let phase_sum = 0
@@ -184,7 +243,7 @@ if part ne 3 & part ne 6
 
     * Print the point only when every edge of it was found
     if missing = 0
-      echo "detector_point $&phase $&charge $&drift $&overlap $&shift_at"
+      echo "detector_point $&phase $&charge $&drift $&overlap $&shift_at $&out_mean"
     else
       echo "detector: the point ending at $segment_end s lacks $&missing measures"
     end

@@ -18,7 +18,7 @@ so the detector sees fb delayed by e_mismatch - pump_offset_s when that is posit
 
 ### Charge curve
 
-When the file holds pump_charge rows, each comparison delivers the settled net charge that the detector and pump gave at that phase error in their own bench, in place of the scaled currents above. Each row gives the held pump output voltage at which it was read, and a row without one is taken at vpreset_v. The curve Q_k(e) of one voltage v_k is a monotone cubic through its rows. Beyond the rows it goes on at the static currents at the voltage of the filter input:
+When the file holds pump_charge rows, each comparison delivers the settled net charge that the detector and pump gave at that phase error in their own bench, in place of the scaled currents above. Each row gives the voltage at which it was read, and a row without one is taken at vpreset_v. The curve Q_k(e) of one voltage v_k is a monotone cubic through its rows. Beyond the rows it goes on at the static currents at the voltage of the filter input:
 
     Q_k(e) = Q_k(e_last) + Iup (e - e_last)        for e > e_last
     Q_k(e) = Q_k(e_first) + Idn (e - e_first)      for e < e_first
@@ -76,8 +76,8 @@ The file holds one item a line, with `#` comments and SI units. Every item is ne
 | vco TEMP CODE VTUNE FREQ | one oscillator point, at one, two or three temperatures |
 | pump_current VTUNE IUP IDN | settled static pump currents |
 | pump_duty up\|down DUTY CHARGE | net charge per cycle at a duty, not used |
-| pump_charge [VOLTS] PHASE CHARGE | settled net charge per reference cycle at a phase error of fb at the detector pins, positive when fb is late, into a pump output held at VOLTS (vpreset_v when it is left out) |
-| pump_gain VOLTS GAIN | settled charge per unit time of phase error near the null, into a pump output held at VOLTS |
+| pump_charge [VOLTS] PHASE CHARGE | settled net charge per reference cycle at a phase error of fb at the detector pins, positive when fb is late, at VOLTS (vpreset_v when it is left out) |
+| pump_gain VOLTS GAIN | settled charge per unit time of phase error near the null, at VOLTS |
 | pump_gain_a | settled charge per unit time of phase error near lock at vpreset_v |
 | pump_sense_r_ohm, pump_sense_c_f | resistance and capacitance from the pump output to its sense node |
 | pump_offset_s | settled phase error, positive when fb is late |
@@ -117,4 +117,4 @@ The step command repeats the settling run of the transistor loop. pll_ctrl is fi
 
 ## Limits of the model
 
-The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. Without charge curves the static phase error follows pump_offset_s at every voltage. With them it follows the curves, which the model bench reads at 0.555, vpreset_v and 1.745 V, and between those voltages the blend is straight. Pump currents, the detector and the divider delay do not change with temperature. The charge curve is read into a held output. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through its sense branch, which the filter holds when the file gives it. In the settling run at typical the pump's charge a cycle, less that branch's, still differs from the curve by up to 16 fC early in a 236 ps step. Noise and jitter are not modelled.
+The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. Without charge curves the static phase error follows pump_offset_s at every voltage. With them it follows the curves, which the model bench reads at 0.555, vpreset_v and 1.745 V, and between those voltages the blend is straight. Pump currents, the detector and the divider delay do not change with temperature. Near the null the model bench reads each curve into the loop filter with its zero node held at the curve's voltage, so the slope includes the pump's response to its own output moving by R1 times the mean current, as it does above the loop's zero. Far from the null it reads the curve at vpreset_v into an output held there, because the model adds R1 times the mean current through its own filter. The curve has no term for the pump's output conductance beyond the straight blend between voltages. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through its sense branch, which the filter holds when the file gives it. In the settling run at typical the pump's charge a cycle, less that branch's, still differs from the curve by up to 16 fC early in a 236 ps step. Noise and jitter are not modelled.
