@@ -544,6 +544,7 @@ outer_high=1.745
 # write one part's deck, at a voltage, with its shifts about a centre, and into the filter or not
 # A point into the held output dwells 12 ns, since these points lie 40 ps or more from the null and
 # only shape the curve, and a point into the filter 40 ns, since out's mean moves with each step there.
+# The held points after the longest steps drifted by up to 1.8 fC a cycle at fast, against 2 fC allowed.
 detector_part() {
   local part=$1 hold=$2 centre=$3 filter_load=$4 dwell=12
   [ "$filter_load" = 1 ] && dwell=40
@@ -572,7 +573,7 @@ start_job detector_3 simulate detector_3.sp detector_3
 # Every point must have been read. The points are sorted by phase and the charge must rise with phase.
 # With fit set, a line through the points within 20 ps of the zero crossing gives the gain and the
 # null. Without it, the held sweep's pair of points about the zero crossing gives the null by a straight
-# line, which on the earlier 18-point sweeps lay within 2.5 ps of the fitted null. The mean of out must
+# line, which on the earlier 18-point sweeps lay within 2.1 ps of the fitted null. The mean of out must
 # lie within 0.2 V of the voltage, which a filter whose zero node is not held would leave.
 charge_curve() {
   local volts=$1 expected=$2 fit=$3
@@ -692,8 +693,8 @@ null_shift=$(figure null_shift_s detector_held_figures.txt)
 
 # Near the null into the loop filter
 # At slow the operating point into 1.745 V did not converge on its own, so these parts start their
-# solution from part 6's at vpreset. The null into the filter lay within 5 ps of the held null at
-# each voltage, and four points 10 ps apart keep three within 20 ps of a null up to 14 ps away.
+# solution from part 6's at vpreset. The null into the filter lay within 7.2 ps of the held null at
+# each corner and voltage, and four points 10 ps apart keep three within 20 ps of a null up to 14 ps away.
 wait_job detector_6
 [ -s detector_start_nodes.txt ] || { echo "model: the detector's start run wrote no operating point, see $work/detector_6.log" >&2; exit 1; }
 awk '$1 == ".ic" { if ($0 ~ /nan/) bad = 1; sub(/^\.ic/, ".nodeset"); print; n++ } END { exit bad || n == 0 }' \

@@ -108,8 +108,8 @@ vzero xfilter.zero zero_drive {hold}
 * The zero node also takes 0.75 times out's mean, through two 1 ns poles, less the sense node, which is
 * zero once the point has settled. The sense node then follows a step four times faster than its 33 ns
 * through R1 and its own resistor. At 500 MHz the poles pass 2.5% of out's ripple, which R1 passes on
-* to out against C2 as under 0.2%. At fast and 0.555 V, 40 ns a point gave a slope 2% under 100 ns a
-* point without it, and 40 ns without it 5% under.
+* to out against C2 as under 0.2%. At fast and 0.555 V the slope of four points 40 ns apart lay 4% under
+* that of points 100 ns apart without it. Without it, 48 ns gave 4.5% and 32 ns 9%.
 gmean_first 0 mean_first out 0 1m
 rmean_first mean_first 0 1k
 cmean_first mean_first 0 1p
