@@ -543,11 +543,12 @@ outer_high=1.745
 
 # write one part's deck, at a voltage, with its shifts about a centre, and into the filter or not
 # A point into the held output dwells 12 ns, since these points lie 40 ps or more from the null and
-# only shape the curve, and a point into the filter 40 ns, since out's mean moves with each step there.
+# only shape the curve, and a point into the filter 36 ns, since out's mean moves with each step there.
 # The held points after the longest steps drifted by up to 1.8 fC a cycle at fast, against 2 fC allowed.
+# At fast and 0.555 V the filter slope lies 7% under a reading at 100 ns a point, and 40 ns gave 5%.
 detector_part() {
   local part=$1 hold=$2 centre=$3 filter_load=$4 dwell=12
-  [ "$filter_load" = 1 ] && dwell=40
+  [ "$filter_load" = 1 ] && dwell=36
   { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$hold settle=20n dwell=${dwell}n"
     echo ".param part=$part centre=$centre filter_load=$filter_load tune_load=$tune_load"
     echo ".csparam supply=$vdd"

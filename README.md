@@ -61,7 +61,7 @@ The figures below come from the schematic netlists, and for the model rows from 
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
 
-The pump bench's slope rows read the charge slope of a phase sweep that moves fb by 10 ps a cycle into the real loop filter. The model bench reads the settled charge at fixed phases into the loop filter with its zero node held at each voltage, and near the null its slope at 0.555 and 1.745 V is 0.86 and 0.92 times the one at vpreset at slow and 0.77 and 0.92 times at fast. The bandwidth rows take the model bench's figure (see the note on the model bench's held output). The pump bench's sweep reads lower still (0.82 and 0.78 at slow, 0.70 at the low end at fast), because the pump's 20 ns sense filter makes its charge lag the phase (see the note on the pump charge slope). The slope rows stay pending.
+The pump bench's slope rows read the charge slope of a phase sweep that moves fb by 10 ps a cycle into the real loop filter. The model bench reads the settled charge at fixed phases into the loop filter with its zero node held at each voltage, and near the null its slope at 0.555 and 1.745 V is 0.84 and 0.90 times the one at vpreset at slow and 0.76 and 0.92 times at fast. The bandwidth rows take the model bench's figure (see the note on the model bench's held output). The pump bench's sweep reads lower still (0.82 and 0.78 at slow, 0.70 at the low end at fast), because the pump's 20 ns sense filter makes its charge lag the phase (see the note on the pump charge slope). The slope rows stay pending.
 
 ### The sign-off run
 
