@@ -61,7 +61,7 @@ The figures below come from the schematic netlists, and for the model rows from 
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
 
-The pump bench reads its balance points and charge slopes with fb held at one phase on either side of balance, into the real loop filter. The slope rows hold each phase 48 cycles and the other rows 7 (see the notes on the pump bench sweep lag and the pump charge slope). On the schematic the slope rows read 0.879, 0.852 and 0.798 at 0.555 V and 0.992, 0.980 and 0.973 at 1.745 V at slow, tt and fast, and static_phase_error reads 18.7 ps at slow (mean + 3 sigma of 20 samples, nominal 5.7 ps), from `signoff sim signoff/pll16g.toml pump` at each corner. The model bench reads the settled charge at fixed phases into an output held through 10 ohm, and near the null its slope at 0.555 and 1.745 V is 1.07 and 0.94 times the one at vpreset at slow. The bandwidth rows take the model bench's figure. Into the real filter the low end keeps only 0.80 to 0.88 of the gain at 1.15 V, so pump_slope_low stays pending. The loss is largest at fast, where the down switch leaves saturation at 0.555 V.
+The pump bench reads its balance points and charge slopes with fb held at one phase on either side of balance, into the real loop filter. The slope rows hold each phase 48 cycles and the other rows 7 (see the notes on the pump bench sweep lag and the pump charge slope). On the schematic the slope rows read 0.879, 0.852 and 0.798 at 0.555 V and 0.992, 0.980 and 0.973 at 1.745 V at slow, tt and fast, so pump_slope_low stays pending. The loss is largest at fast, where the down switch leaves saturation at 0.555 V. The model bench reads the settled charge near the null into the loop filter with its zero node held at each voltage, and there its slope at 0.555 and 1.745 V is 0.84 and 0.90 times the one at vpreset at slow and 0.76 and 0.92 times at fast. The bandwidth rows take the model bench's figure at each band's own lock vtune (see the note on the model bench's held output).
 
 ### The sign-off run
 
@@ -113,7 +113,7 @@ The all-transistor loop runs at about 40 time points a second on this machine, s
 
 pll_ctrl (rtl/pll_ctrl.sv, described in rtl/README.md) counts fb with a Gray counter resynchronised on the falling edge of ref, searches the band by successive approximation, detects a loss of lock from a running slip count, and steps the band when vt_hi or vt_lo holds for 64 cycles. Every entry to CALIBRATE turns the pump off and the preset on and waits 64 cycles before the first count. With auto_recal set, a fourth loss of lock in a row within 65.5 us of LOCKED ends in FAILED with cal_fail. The Icarus reset test (rtl/reset_test.sh) checks every output bit for X and Z after reset, and the logic bench (rtl/logic_bench.cpp) closes pll_ctrl around the loop model on the plan's nominal parameters and runs 21 cases, among them a calibration that cannot succeed, a 4 MHz residual error with and without auto_recal, one late sample, count windows of 64 and 256, the ACQUIRE timeout, force_down with recovery, recalibration from LOCKED and from ACQUIRE, and a bank step in lock.
 
-The model (model/, described in model/README.md) advances the filter and the pump's sense branch exactly between events, finds each fb edge from the integral of the oscillator frequency, and takes its parameters from bench model, which measures the blocks at the corner: the oscillator at -40 and 125 C (code 0 and code 16 over vtune and each bank bit, every code derived from them and checked against direct runs), with a straight line in temperature between the two, which missed the rows measured at 27 C by 8.1 MHz at most, the pump's static currents, the detector and pump's settled net charge against phase with fb through the real converter into an output held at 0.555 V, vpreset and 1.745 V, the detector's overlap and blind time, the divider delay, the window, and the filter and sense branch values read from the netlist. Each band's bandwidth and peaking use the slope of the charge curve near its null at that band's own vtune. The model's noise and jitter estimate is not built yet.
+The model (model/, described in model/README.md) advances the filter and the pump's sense branch exactly between events, finds each fb edge from the integral of the oscillator frequency, and takes its parameters from bench model, which measures the blocks at the corner: the oscillator at -40 and 125 C (code 0 and code 16 over vtune and each bank bit, every code derived from them and checked against direct runs), with a straight line in temperature between the two, which missed the rows measured at 27 C by 8.1 MHz at most, the pump's static currents, the detector and pump's settled net charge against phase with fb through the real converter, near the null into the loop filter with its zero node held at 0.555 V, vpreset and 1.745 V and far from it into an output held at vpreset, the detector's overlap and blind time, the divider delay, the window, and the filter and sense branch values read from the netlist. Each band's bandwidth and peaking use the slope of the charge curve near its null at that band's own vtune. The model's noise and jitter estimate is not built yet.
 
 ## Repository
 
