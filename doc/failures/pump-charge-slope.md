@@ -103,4 +103,4 @@ The rows are read at held phases now (see the note on the pump bench sweep lag),
 
 At fast a 96-cycle hold gives 0.763 and 0.979, so the 48-cycle low ratio there is about 0.035 above the settled one (see the note on the pump bench sweep lag). The sweep read the high ratio 0.15 to 0.22 low at slow and tt because it lagged the phase, so the high row was a bench failure and not the up switch. The low end stays short at every corner, and most at fast, where the down switch has 0.11 V across it at 0.555 V and leaves saturation. At slow the settled low ratio lies near 0.87, since the 48-cycle figure is still falling by about 0.015 every 50 ns there. Holding 10% at the low end needs the down switch to stay saturated down to 0.555 V at every corner, which its on level of 0.225 vcca + 0.625 vdd does not allow at typical and fast. An on level that follows the switch and source, set from a replica rather than from the supplies, would serve, and it means a new trim of every down pad against the duty and offset rows.
 
-The bandwidth rows take the model bench's slopes, which hold the pump output through 10 ohm and read 1.07 and 0.94 of the gain at vpreset at slow. Into the real filter the low end keeps 0.80 to 0.88 of it, and the high end 0.97 to 0.99.
+The bandwidth rows take the model bench's slopes. They were read into an output held through 10 ohm, which gave 1.07 and 0.94 of the gain at vpreset at slow. The model bench now reads the points near the null into the loop filter with its zero node held, which gives 0.84 and 0.90 at slow and 0.76 and 0.92 at fast (see the note on the model bench's held output), close to this bench's held figures.
