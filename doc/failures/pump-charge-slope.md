@@ -42,7 +42,7 @@ To separate the two, a scratch copy of the pump bench held fb at five phases 10 
 
 With the output held, the charge of a point is steady from its first cycle and the slope is the same at both voltages. With the filter, the charge still moves by 0.1 to 0.15 fC a cycle after six cycles, and a point depends on the side it was reached from (5.85 fC upwards against 7.11 fC downwards at 30.6 ps and 1.15 V). The balance point at 1.15 V lies near 14 ps upwards and 12 ps downwards, where the sweep gives 21.4 ps. The slow part is the pump's 20 ns sense filter, which sets the servo and the idle buffer from the mean of out. That mean moves with the net current through the 10 kohm R1 of the loop filter (about 25 mV for 5 fC a cycle).
 
-The sweep therefore reads a lagging curve. Its ratio is about 0.05 below the held figure at fast and its balance point about 8 ps late. The held figure itself is still near 0.75, so most of the loss at the low end is real and the loop will see it. The model bench's held output hides it, because the pump's output conductance then meets no impedance. The likely cause is the down switch. Its gate's on level is 1.38 V at fast (0.225 vcca + 0.625 vdd), and ndown sits near 0.47 V, so at 0.555 V the switch is in triode and no longer isolates ndown from out. Each short pulse steps out by its net charge over the 0.45 pF ripple capacitor, and ndown follows out during the 200 ps overlap of the up and dn pulses. That charge is shared with the idle branch at vbuf when the pair steers back. At slow the on level is 1.25 V, ndown 0.28 V and the switch just saturated, which fits the smaller loss there (0.82).
+The sweep therefore reads a lagging curve. Its ratio is about 0.05 below the held figure at fast and its balance point about 8 ps late. The held figure itself is still near 0.75, so most of the loss at the low end is real and the loop will see it. The model bench's held output of that time hid it, because the pump's output conductance then met no impedance. The likely cause is the down switch. Its gate's on level is 1.38 V at fast (0.225 vcca + 0.625 vdd), and ndown sits near 0.47 V, so at 0.555 V the switch is in triode and no longer isolates ndown from out. Each short pulse steps out by its net charge over the 0.45 pF ripple capacitor, and ndown follows out during the 200 ps overlap of the up and dn pulses. That charge is shared with the idle branch at vbuf when the pair steers back. At slow the on level is 1.25 V, ndown 0.28 V and the switch just saturated, which fits the smaller loss there (0.82).
 
 The operating point of the static pump in the pump_duty deck, with both sides on and its output held, gives the levels below on the final design. The down switch has 0.30, 0.20 and 0.11 V across it at 0.555 V at slow, tt and fast, while its gate stands 0.99, 0.96 and 0.94 V above ndown, so it leaves saturation first at fast. The up switch keeps about 0.29 V at 1.745 V at every corner, so the DC levels alone do not explain why the high end is worst at slow.
 
