@@ -100,18 +100,18 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
    * - 18
      - The static phase error's spread came from the up-gate dividers. The kit's rhigh has a sheet mismatch of 5 %·um against 1.5 for rppd, so the 0.5 um wide dividers that set each up switch gate's on level had 2.5 to 3.3 % sigma. An 8 % cut of the idle up-gate divider's upper resistor moved the slow offsets by -22.0, -19.2 and -15.5 ps, and a sample's common offset had a sigma of about 13 ps.
      - serious
-     - Every gate, rail and replica divider of the pump keeps its resistance with about 20 times the area, and the gate pads were trimmed to centre the slow balance points. The mean + 3 sigma of 20 samples at slow fell from 44.7 to 31.8 ps, against 25 ps. The rest comes from the down side's short pulses near the end of its compliance, which put the offset at 0.555 V 14 to 21 ps below the one at 1.15 V in every sample.
-     - static_phase_error row at slow with 20 mismatch samples (pending with its figure).
+     - Every gate, rail and replica divider of the pump keeps its resistance with about 20 times the area, and the gate pads were trimmed to centre the slow balance points. The pump bench's phase sweep lagged the pump's 20 ns sense filter and read the balance points up to 10 ps late, so the bench now holds fb at each phase and reads the balance point from a confirmed run on either side. The mean + 3 sigma of 20 samples at slow is 18.7 ps, against 25 ps.
+     - static_phase_error row at slow with 20 mismatch samples.
    * - 19
      - The thin-oxide restore switches on the pump's down gates held 1.38 V from gate to source at fast (down_rail is 0.225 vcca + 0.625 vdd), all the time for two of them and for about 89 % of each cycle for a third.
      - serious
-     - The two static series switches are thick oxide. Thick-oxide switches in place of the two that move put 0.45 um of channel on the down gates and cut the slow 10 % down duty ratio to 0.77, so those stay thin oxide with their gates driven low only to 0.1 vdd, which holds them at 1.25 V at fast. The detector's up pin still overshoots vdd by about 90 mV for 15 ps at fast, 1.35 V at the pump's first driver stage, and the bank switches of the oscillator see 1.34 V at fast and -40 C.
-     - pump_oxide row on the pump bench and vco_bank_oxide on the range bench at every corner (both pending at fast with their figures).
+     - Every restore switch is thick oxide, the two that move 30u/0.45u with their gates driven from ground to vdd, and the down pads were trimmed for their charge. Each pump driver takes its detector pin through 1.5 kOhm, which keeps the pin's 90 mV, 15 ps overshoot at fast off the first stage's gate. The oscillator's bank switches and pulls are driven through two inverters per bit from a rail at about 1.2 V, made from a copy of the varactor ladder's current.
+     - pump_oxide row on the pump bench and vco_bank_oxide on the range bench at every corner.
    * - 20
      - The bandwidth rows used the pump gain at vpreset for every band, while the pump bench's charge slope at slow is 0.835 and 0.766 times its 1.15 V value at 0.555 and 1.745 V. A linear loop with 0.78 times the gain gives 2.63 MHz at slow, under the 3 MHz row.
      - serious
-     - The model bench measures the settled charge curve into 0.555 V, vpreset and 1.745 V, the model blends the curves at the filter's voltage and gives each band's linear loop the gain at its own lock vtune. The settled gains near the null at slow are 1.07 and 0.94 times the one at vpreset, so bandwidth_low stays met. The pump bench's own slope rows, read from its phase sweeps, stay under 0.9 at the ends of the range, and the difference between the two measures is not explained yet.
-     - bandwidth_low, bandwidth_high and peaking rows; model tests of the blended curves and gains; pump_slope_low and pump_slope_high rows (pending).
+     - The model bench measures the settled charge curve near the null at 0.555 V, vpreset and 1.745 V into the loop filter with its zero node held, the model blends the curves at the filter's voltage and gives each band's linear loop the gain at its own lock vtune. A held output through 10 ohm had hidden the loss at the low end, which comes from the pump's output conductance acting through R1 and from the down switch leaving saturation at fast. With fb held 48 cycles at each phase, the pump bench's slope at 1.745 V stays within 10 % of the one at 1.15 V at every corner, and the one at 0.555 V keeps 0.80 to 0.88 of it.
+     - bandwidth_low, bandwidth_high and peaking rows; model tests of the blended curves and gains; pump_slope_low (pending with its figure) and pump_slope_high rows.
    * - 21
      - The model comparison shared its oscillator with the run it checked, because loop mode replaced the model's oscillator rows by the settling run's own fit points. The fit points themselves were 27 MHz fast at slow, because the fit deck drove the bank bits from ideal sources, and the ten-cycle runs' count of 32.035 came from the kicked start of the divider and converter.
      - moderate
