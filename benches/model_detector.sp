@@ -102,7 +102,11 @@ ctune_load vtune 0 {tune_load}
 * the filter acts as R1 with C2 and the branches of R3 and the pump's sense node, as here. The mean
 * current of a point leaves through R1, so out's mean stands R1 times that current from the voltage, as
 * it does in the loop when the phase rests at that point.
-vzero xfilter.zero zero_drive {hold}
+* The 10 ohm keeps the source off the bare plates of C1, whose current through an ideal source stopped
+* a run at slow with a time step too small once C1 was a quarter of its size. At 500 MHz it adds at most
+* 10 ohm to R1's 10 kohm, and it moved the points at slow by under 0.003 fC.
+vzero zero_source zero_drive {hold}
+rzero zero_source xfilter.zero 10
 
 * speed up the pump's sense node after each step
 * The zero node also takes 0.75 times out's mean, through two 1 ns poles, less the sense node, which is
