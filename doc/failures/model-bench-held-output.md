@@ -69,3 +69,7 @@ The detector parts simulate 676 ns in all, against 580 ns before: the filter par
 The filter points still lag. At fast and 0.555 V the slope lies about 7% under a 100 ns reading, which lowers bandwidth_min_mhz and raises peaking_db, and at slow the lowest band's bandwidth (3.263 MHz) lies near the 3 MHz limit partly for that reason. The pump also starts each part from its idle operating point: with 8 ns of settling in place of 20 ns the slopes at slow fell by 4 to 8% (348.4, 292.8 and 307.2 µA), so part of the start still shows in the slopes. A bench that reads the settled gain needs about 100 ns a point, or a start from a settled run's end state, and about twice the processor time of these parts.
 
 The slope is the gain above the loop's zero. Below it the pump's output conductance also works against C1, which the model does not have beyond the straight blend between the curves.
+
+## The planted C1 fault stopped a filter part
+
+In the first fresh-clone run after this change the faults check failed. With C1 patched to a quarter, the filter part at vpreset at slow stopped at 146 ns with a time step too small at the ammeter, so the model bench gave no peaking and the fault was not seen. The zero node was held by an ideal source straight across C1's plates. Its current through C1 at each reference edge is what the solver could not follow, and a changed C1 was enough to trip it. The source now drives the zero node through 10 ohm. A copy of the failing deck then ran to its end, and its points lay within 0.003 fC of the unpatched run at slow. With the 10 ohm, `MODEL_JOBS=2 signoff sim signoff/pll16g.toml model --corner C` on the schematic gave bandwidth_low 3.257, 3.723 and 3.810 MHz, bandwidth_high 3.660, 4.405 and 4.829 MHz and peaking 1.489, 1.554 and 1.787 dB at slow, tt and fast. A method of gear in place of trap also ran the patched deck through, but it moved every point's phase by about 2 ps, so it was not kept.
