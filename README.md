@@ -20,20 +20,21 @@ The loop's distinguishing measures are in the first loop. The varactor is split 
 
 ## Results
 
-The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit 11669a1 described below.
+The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit 022001f described below.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | vco_low_edge | at most 15.65 GHz | 15.51 GHz | fast, -40 C | VCO range bench | met |
 | vco_high_edge | at least 16.35 GHz | 16.56 GHz | slow, 125 C | VCO range bench | met |
-| vco_band_overlap | at least 1 MHz | 134.2 MHz | slow, 125 C | VCO range bench | met |
-| vco_kvco_low (own) | at least 128 MHz/V | 131.1 MHz/V | slow, 125 C | Kvco bench | met |
-| vco_kvco_high (own) | at most 192 MHz/V | 189.2 MHz/V | fast, -40 C | Kvco bench | met |
-| vco_bank_oxide (own) | at most 1.32 V | 1.338 V (1.283 tt, 1.219 slow) | fast, -40 C | VCO range bench, bank bits at vdd | pending |
-| static_phase_error | at most 25 ps | 25.24 ps (mean 14.2, sigma 3.67, 20 samples from 9.1 to 22.0 ps; nominal 9.6 ps) | slow | pump bench, fb through the real converter | pending |
-| reference_spur | at most -45 dBc | -98.5 dBc | slow | pump bench | met |
-| pump_slope_low, pump_slope_high (own) | 0.9 to 1.1 | 0.696 (fast), 0.776 (slow) | | pump bench, slope of its phase sweep at 0.555 and 1.745 V over 1.15 V | pending |
-| pump_oxide (own) | at most 1.32 V | 1.316 V (1.258 tt, 1.197 slow) | fast | pump bench | met |
+| vco_band_overlap | at least 1 MHz | 134.0 MHz | slow, 125 C | VCO range bench | met |
+| vco_kvco_low (own) | at least 128 MHz/V | 130.1 MHz/V | slow, 125 C | Kvco bench | met |
+| vco_kvco_high (own) | at most 192 MHz/V | 189.6 MHz/V | fast, -40 C | Kvco bench | met |
+| vco_bank_oxide (own) | at most 1.32 V | 1.279 V (1.269 tt, 1.259 slow) | fast, 125 C | VCO range bench, bank bits at vdd | met |
+| static_phase_error | at most 25 ps | 18.7 ps (mean + 3 sigma of 20 samples) | slow | pump bench, fb held at each phase through the real converter | met |
+| reference_spur | at most -45 dBc | -86.3 dBc | slow | pump bench | met |
+| pump_slope_low (own) | 0.9 to 1.1 | 0.798 (0.852 tt, 0.879 slow) | fast | pump bench, fb held 48 cycles at each phase | pending |
+| pump_slope_high (own) | 0.9 to 1.1 | 0.973 (0.980 tt, 0.992 slow) | fast | pump bench, fb held 48 cycles at each phase | met |
+| pump_oxide (own) | at most 1.32 V | 1.316 V (1.258 tt, 1.196 slow) | fast | pump bench | met |
 | pump_duty_up_10 to _90 (own) | 0.9 to 1.1 | 0.916 (10% at slow) to 1.003 | every corner | pump duty bench | met |
 | pump_duty_down_10 to _90 (own) | 0.9 to 1.1 | 0.947 (10% at slow) to 1.064 (10% at tt) | every corner | pump duty bench | met |
 | cml2cmos_fb_edge (own) | at most 50 ps | 40.3 ps | slow | converter bench, real detector load | met |
@@ -44,19 +45,19 @@ The figures below come from the schematic netlists, and for the model rows from 
 | window_low_threshold, window_high_threshold | 0.555 V, 1.745 V | 0.697 V, 1.610 V | fast, slow | window bench | met |
 | window_hysteresis_low, _high (own) | 10 to 20 mV | 14.3 to 14.7 mV | slow | window bench | met |
 | pfd_overlap, pfd_blind_time (own) | 250 ps, 600 ps | 224 ps, 513 ps | slow | PFD bench | met |
-| bandwidth_low | at least 3 MHz | 3.57 MHz (4.23 tt, 4.24 fast) | slow | loop model, pump gain at each band's own vtune | met |
-| bandwidth_high | at most 7 MHz | 4.91 MHz (4.60 tt, 3.89 slow) | fast | loop model | met |
-| peaking | at most 2 dB | 1.66 dB (1.43 tt, 1.40 slow) | fast | loop model | met |
-| lock_time | at most 20 us | 12.69 us | tt | loop model with pll_ctrl | met |
+| bandwidth_low | at least 3 MHz | 3.26 MHz (3.72 tt, 3.81 fast) | slow | loop model, pump gain into the loop filter at each band's own vtune | met |
+| bandwidth_high | at most 7 MHz | 4.83 MHz (4.40 tt, 3.66 slow) | fast | loop model | met |
+| peaking | at most 2 dB | 1.79 dB (1.55 tt, 1.49 slow) | fast | loop model | met |
+| lock_time | at most 20 us | 12.72 us | tt | loop model with pll_ctrl | met |
 | ramp_no_loss_of_lock | 0 | 0 | every corner | loop model with pll_ctrl | met |
 | ramp_tuning_low, ramp_tuning_high | 15%, 85% | 23.3% (fast), 77.1% (slow) | | loop model with pll_ctrl | met |
 | jitter | at most 1.5 ps | not estimated | | loop model, noise estimate not built | pending |
-| lock_typical | at most 1000 ns | 470.9 ns | tt | settling run, fitted oscillator and schematic blocks | met |
-| lock_every_corner | at most 1000 ns | 505.9 ns (470.9 tt, 397.1 fast) | slow | settling run | met |
-| power | at most 80 mW | 51.3 mW | tt | ten-cycle run, every block on transistors | met |
-| loop_transistor_count (own) | 31.9 to 32.1 | 32.003 (32.002 slow and fast) | tt | ten-cycle run from the settled oscillator's state | met |
+| lock_typical | at most 1000 ns | 490.6 ns | tt | settling run, fitted oscillator and schematic blocks | met |
+| lock_every_corner | at most 1000 ns | 521.2 ns (490.6 tt, 398.9 fast) | slow | settling run | met |
+| power | at most 80 mW | 51.5 mW | tt | ten-cycle run, every block on transistors | met |
+| loop_transistor_count (own) | 31.9 to 32.1 | 32.003 (32.002 fast) | tt, slow | ten-cycle run from the settled oscillator's state | met |
 | loop_transistor_correction (own) | 1 | +1 | every corner | two ten-cycle runs at the settled phase plus and minus 50 ps | met |
-| model_agreement | at most 20% | 12.96% (7.98 tt, 4.78 fast) | slow | model on the rows' oscillator against the settling run on the same step | met |
+| model_agreement | at most 20% | 18.58% (4.88 tt, 6.44 fast) | slow | model on the rows' oscillator against the settling run on the same step | met |
 | logic_bench | 0 failures | 0 of 21 cases failed | | logic bench around the model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
@@ -65,7 +66,9 @@ The pump bench reads its balance points and charge slopes with fb held at one ph
 
 ### The sign-off run
 
-`.ci/run` was run on a fresh clone of commit 11669a1, with an empty HOME, on this machine's 8 cores. It passed in 1396 s (23 min 16 s) with 160.6 minutes of processor time, which the log prints at its end. The spec check ended OPEN after 1136 s with 42 of 52 items passed, and every failing row is on the pending list. The faults check passed in 223 s, with all 3 of 3 planted faults caught, and the run ended SIGNOFF OPEN. The loop bench set the end of the spec check, with 825 to 893 s a corner and 1357 to 1470 s of processor time, of which its block runs beside loop.sh took about 400 s. The model bench took 649 to 729 s a corner under the same load and 428 to 476 s of processor time. `make check` lists every run's time after the sign-off, and doc/failures/ci-run-time.md says where the time went.
+`.ci/run` was run on a fresh clone of commit 022001f, with an empty HOME, on this machine's 8 cores. It passed in 1670 s (27 min 50 s) with 193.2 minutes of processor time, which the log prints at its end. The spec check ended OPEN after 1381 s with 46 of 52 items passed, and every failing row is on the pending list. The faults check passed in 256 s, with all 3 of 3 planted faults caught, and the run ended SIGNOFF OPEN. The loop bench set the end of the spec check, with 851 to 862 s a corner and 1359 to 1533 s of processor time, of which its block runs beside loop.sh took about 450 to 500 s. The model bench took 793 to 838 s a corner under the same load and 504 to 571 s of processor time. The pump bench's 26 runs took 2498 s in all. `make check` lists every run's time after the sign-off, and doc/failures/ci-run-time.md says where the time went.
+
+The model_agreement row at slow has little margin (18.58% against 20%). The model bench's filter points are read after 36 ns, before the pump's sense node has fully settled, so at slow they give the model a lower pump gain than the transistor loop has (see the note on the model bench's held output).
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 

@@ -45,3 +45,19 @@ The benches ran about three times faster here than in the runs above. The loop b
 | pump, each of the 20 mismatch samples at slow | about 50 |
 
 The loop bench's three corners started 240 to 260 s into the spec check, after the runs of the rows listed before them had taken their places, and ended it 825 to 893 s later. The faults check then reran the model bench at the three corners side by side in 222 s.
+
+## Settled pump reads
+
+The pump bench now holds fb at each phase and reads each balance point from a confirmed run on either side, after the pump's slow nodes have settled, and the slope rows take their own runs with 48 cycles at each phase (pump-bench-sweep-lag.md). The model bench reads its points near the null into the loop filter (model-bench-held-output.md). Both read what the sweeps and the held output had flattered, and both cost processor time. The loop bench's starting points now lie under each corner's lock point, which saves its second round of fits and its second settled run (loop-run-time.md).
+
+The fresh-clone run of commit 022001f passed in 1670 s with 193.2 minutes of processor time and ended SIGNOFF OPEN, against 160.6 minutes for commit 11669a1. An earlier fresh-clone run of the same design without the 10 ohm at the model bench's zero node took 184.8 minutes and failed its faults check (model-bench-held-output.md). The loop bench is 2 to 4% cheaper, and the rest of the rise is in the pump and model benches.
+
+| Bench, in the two runs | Commit 11669a1 | Commit 022001f |
+|---|---|---|
+| loop, loop.sh's runs, processor time a corner | 973 to 1043 s | 910 to 1026 s |
+| loop, with its block runs | 1357 to 1470 s | 1359 to 1533 s |
+| model, processor time a corner | 428 to 476 s | 504 to 571 s |
+| pump, wall time of all its runs | about 1200 s in 23 runs | 2498 s in 26 runs |
+| vco and vco_kvco, wall time of all their runs | 1492 s | 1634 s |
+
+The run still fits the 240 minutes that a 2-core machine allows, but it is 33 minutes over the run before. The pump's 20 mismatch samples take about 36% more each than with the sweep, and the three slope runs about 250 s each. The processor time is not yet back to where it was.
