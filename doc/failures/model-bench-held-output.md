@@ -74,4 +74,4 @@ The slope is the gain above the loop's zero. Below it the pump's output conducta
 
 In the first fresh-clone run after this change the faults check failed. With C1 patched to a quarter, the filter part at vpreset at slow stopped at 146 ns with a time step too small at the ammeter, so the model bench gave no peaking and the fault was not seen. The zero node was held by an ideal source straight across C1's plates. Its current through C1 at each reference edge is what the solver could not follow, and a changed C1 was enough to trip it. The source now drives the zero node through 10 ohm. A copy of the failing deck then ran to its end, and its points lay within 0.003 fC of the unpatched run at slow. With the 10 ohm, `MODEL_JOBS=2 signoff sim signoff/pll16g.toml model --corner C` on the schematic gave bandwidth_low 3.257, 3.723 and 3.810 MHz, bandwidth_high 3.660, 4.405 and 4.829 MHz and peaking 1.489, 1.554 and 1.787 dB at slow, tt and fast. A method of gear in place of trap also ran the patched deck through, but it moved every point's phase by about 2 ps, so it was not kept.
 
-In that fresh-clone run (commit 022001f) the model_agreement row read 4.88, 18.58 and 6.44% at tt, slow and fast, against 4.93, 12.7 and 4.45% in loop bench runs on the held output before this change. The model's step at slow is now slower than the transistor settling run, which fits a gain read before the sense node has settled. The row is met, with 1.4% of margin at slow. Reading the filter points settled (about 100 ns a point) should bring the model and the transistor loop closer.
+In that fresh-clone run (commit 022001f) the model_agreement row read 4.88, 18.58 and 6.44% at tt, slow and fast, against 12.7 and 4.45% at slow and fast in loop bench runs on the held output just before this change (`signoff sim signoff/pll16g.toml loop --corner C`, schematic). The model's step at slow is now slower than the transistor settling run, which fits a gain read before the sense node has settled. The row is met, with 1.4% of margin at slow. Reading the filter points settled (about 100 ns a point) should bring the model and the transistor loop closer.
