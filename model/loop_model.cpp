@@ -20,6 +20,11 @@ constexpr double crossing_tolerance = 1e-17;
 // The preset switch is about 0.9 kohm at 1.15 V
 constexpr double preset_switch_ohm = 900.0;
 
+// CTRL register and its enable and manual band bits
+constexpr unsigned ctrl_register = 0x0;
+constexpr unsigned ctrl_enable_bit = 0x01;
+constexpr unsigned ctrl_manual_bit = 0x08;
+
 // Mirror fingers left by cp_trim codes 0 to 3: 12, 11, 13, 10
 constexpr double trim_gain[4] = {1.0, 12.0 / 11.0, 12.0 / 13.0, 12.0 / 10.0};
 
@@ -305,7 +310,7 @@ void LoopModel::Engine::update_window()
     if (window_forced) {
         hi = forced_hi;
         lo = forced_lo;
-    } else if (!active.pd_n || !active.win_en) {
+    } else if (!active.pd_n || !active.win_en || !parameters.window_given) {
         hi = lo = false;
     } else {
         double v = filter.voltage(LoopFilter::tune);
@@ -557,6 +562,10 @@ double LoopModel::time() const { return engine_->now; }
 
 void LoopModel::write_register(unsigned address, unsigned data, bool& error)
 {
+    // Refuse a loop without window thresholds outside a manual band, where pll_ctrl tracks on the flags
+    if (!engine_->parameters.window_given && address == ctrl_register && (data & ctrl_enable_bit) &&
+        !(data & ctrl_manual_bit))
+        throw ModelError("the parameters give no window thresholds, which pll_ctrl reads outside a manual band");
     unsigned unused = 0;
     engine_->bus_access(address, data, true, unused, error);
 }

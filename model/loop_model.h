@@ -72,6 +72,7 @@ struct Parameters {
     double window_low_v = 0.0;
     double window_high_v = 0.0;
     double window_hysteresis_v = 0.0;
+    bool window_given = true;  // false: the window flags stay low, which only a manual band allows
     double vtune_min_v = 0.0;
     double vtune_max_v = 0.0;
 };

@@ -277,6 +277,8 @@ RampResult temperature_ramp(const Parameters& p, double from, double to)
 
 int command_rows(const Parameters& p)
 {
+    if (!p.window_given)
+        throw ModelError("rows needs window_low_v, window_high_v and window_hysteresis_v, which the ramps track on");
     Oscillator oscillator(p);
     double span = p.vtune_max_v - p.vtune_min_v;
     auto percent = [&](double v) { return 100 * (v - p.vtune_min_v) / span; };

@@ -90,7 +90,7 @@ void check_consistency(const std::string& path, const Parameters& p)
 {
     auto fail = [&](const std::string& message) { throw ModelError(path + ": " + message); };
 
-    if (p.window_low_v >= p.window_high_v)
+    if (p.window_given && p.window_low_v >= p.window_high_v)
         fail("window_low_v must lie below window_high_v");
     if (p.vtune_min_v >= p.vtune_max_v)
         fail("vtune_min_v must lie below vtune_max_v");
@@ -260,10 +260,21 @@ Parameters read_parameters(const std::string& path)
     if ((parameters.pump_sense_r_ohm > 0) != (parameters.pump_sense_c_f > 0))
         throw ModelError(path + ": pump_sense_r_ohm and pump_sense_c_f go together");
 
-    // Every item is needed except pump_duty, which the model does not use, pump_charge and the sense branch
+    // Window items, all three or none
+    const std::vector<std::string> window_keys = {"window_low_v", "window_high_v", "window_hysteresis_v"};
+    std::size_t window_count = 0;
+    for (const std::string& key : window_keys)
+        window_count += seen.count(key);
+    if (window_count != 0 && window_count != window_keys.size())
+        throw ModelError(path + ": window_low_v, window_high_v and window_hysteresis_v go together");
+    parameters.window_given = window_count != 0;
+
+    // Every item is needed except pump_duty, which the model does not use, pump_charge, the sense branch
+    // and the window
     std::vector<std::string> needed = {"corner", "vco", "pump_current"};
     for (const Scalar& s : scalars)
-        needed.push_back(s.key);
+        if (std::find(window_keys.begin(), window_keys.end(), s.key) == window_keys.end())
+            needed.push_back(s.key);
     for (const std::string& key : needed)
         if (!seen.count(key))
             throw ModelError(path + ": missing key '" + key + "'");
@@ -283,7 +294,8 @@ void write_parameters(std::ostream& out, const Parameters& p)
 
     out << "corner " << p.corner << "\n";
     for (const Scalar& s : scalars)
-        out << s.key << " " << text(p.*(s.field)) << "\n";
+        if (p.window_given || std::string(s.key).rfind("window_", 0) != 0)
+            out << s.key << " " << text(p.*(s.field)) << "\n";
     if (p.pump_sense_r_ohm > 0)
         out << "pump_sense_r_ohm " << text(p.pump_sense_r_ohm) << "\npump_sense_c_f " << text(p.pump_sense_c_f) << "\n";
     for (const PumpPoint& point : p.pump_current)
@@ -495,6 +507,11 @@ Oscillator::Tuning Oscillator::tuning(int code, double temperature_c) const
     if (!has_code(code))
         throw ModelError("the parameters hold no vco rows for code " + std::to_string(code));
     const auto& curves = curves_[static_cast<std::size_t>(code)];
+
+    // Rows at one temperature hold at that temperature alone
+    if (curves.size() == 1 && temperature_c != temperatures_.front())
+        throw ModelError("the vco rows are at " + std::to_string(temperatures_.front()) + " C only, not at " +
+                         std::to_string(temperature_c) + " C");
 
     // Lagrange weights through the row temperatures, a straight line when there are two
     Tuning tuning;

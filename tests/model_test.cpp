@@ -354,6 +354,7 @@ void charge_curve_ends()
 }
 
 int run_program(const std::string& arguments, std::string& output);
+void expect_refusal(const std::string& file, const std::string& words);
 
 // Curves at several voltages blend straight between their voltages and stay level beyond them
 void charge_curves_over_voltage()
@@ -502,6 +503,87 @@ void oscillator_two_temperatures()
     check(refused, "rows at four temperatures", refused ? "refused" : "accepted");
 }
 
+// Rows at one temperature hold there and are refused at any other
+void oscillator_one_temperature()
+{
+    begin_case("oscillator at one temperature");
+    Parameters p = nominal_parameters();
+    p.vco.clear();
+    auto law = [](double v) { return 16e9 + 150e6 * (v - 1.15); };
+    for (double v : {0.3, 0.9, 1.4, 2.0})
+        p.vco.push_back({125.0, 5, v, law(v)});
+    Oscillator oscillator(p);
+    check_near("f at 125 C, 1.05 V (Hz)", oscillator.frequency(5, 1.05, 125.0), law(1.05), 1e-3);
+    check_near("Kvco at 125 C (MHz/V)", oscillator.slope(5, 1.7, 125.0) / 1e6, 150.0, 1e-9);
+    bool refused = false;
+    try {
+        oscillator.frequency(5, 1.05, -40.0);
+    } catch (const ModelError&) {
+        refused = true;
+    }
+    check(refused, "the same rows at -40 C", refused ? "refused" : "accepted");
+}
+
+// Without the window the flags stay low, which a manual band ignores, so the step is the same
+std::vector<PhaseSample> manual_step(const Parameters& p, bool& high_flag)
+{
+    LoopModel model(p, p.temperature_c);
+    model.write_register(0x2, 13);
+    model.write_register(0x0, 0x01 | 0x08);
+    for (int i = 0; i < 2000 && !model.controls().cp_en; ++i)
+        model.run_clk125(1);
+    std::vector<PhaseSample> samples;
+    model.log_phase(&samples);
+    model.set_loop_state(1.7, 50 * ps);
+    high_flag = false;
+    for (int k = 0; k < 100; ++k) {
+        model.run_for(2e-9);
+        high_flag = high_flag || model.vt_hi();
+    }
+    return samples;
+}
+
+void file_without_window()
+{
+    begin_case("parameter file without the window");
+    Parameters with = read_parameters(cases + "model_params_one_voltage.txt");
+    Parameters without = read_parameters(cases + "model_params_no_window.txt");
+    check(with.window_given && !without.window_given, "window items read as given and as absent", "");
+    expect_refusal(cases + "model_params_window_partial.txt",
+                   "window_low_v, window_high_v and window_hysteresis_v go together");
+
+    bool high_with = false;
+    bool high_without = true;
+    std::vector<PhaseSample> a = manual_step(with, high_with);
+    std::vector<PhaseSample> b = manual_step(without, high_without);
+    check(high_with && !high_without, "vt_hi from 1.7 V with the window and without it",
+          std::string(high_with ? "high" : "low") + " and " + (high_without ? "high" : "low"));
+    bool same = a.size() == b.size() && a.size() > 90;
+    for (std::size_t k = 0; same && k < a.size(); ++k)
+        same = a[k].error == b[k].error && a[k].time == b[k].time;
+    check(same, "the same step in a manual band", std::to_string(a.size()) + " comparisons");
+
+    // Outside a manual band the loop is refused
+    bool refused = false;
+    try {
+        LoopModel model(without, without.temperature_c);
+        model.write_register(0x0, 0x01 | 0x04);
+    } catch (const ModelError&) {
+        refused = true;
+    }
+    check(refused, "tracking without the window", refused ? "refused" : "accepted");
+
+    std::string output;
+    int status = run_program(cases + "model_params_no_window.txt rows", output);
+    check(status == 1 && output.empty(), "pllmodel rows without the window", "exit " + std::to_string(status));
+    status = run_program(cases + "model_params_no_window.txt step --code 13 --vtune 1.15 --lag-ps 50 "
+                         "--stop-ns 40 --out /dev/null", output);
+    check(status == 0 && output == "comparisons = 21\n", "pllmodel step without the window", output);
+    std::ostringstream text;
+    write_parameters(text, without);
+    check(text.str().find("window_") == std::string::npos, "written without the window", "");
+}
+
 // Bad parameter files are refused with the reason
 void expect_refusal(const std::string& file, const std::string& words)
 {
@@ -648,7 +730,9 @@ int main(int argc, char** argv)
         one_voltage_file();
         oscillator_interpolation();
         oscillator_two_temperatures();
+        oscillator_one_temperature();
         parameter_files();
+        file_without_window();
         step_table();
         step_above_lock();
     } catch (const std::exception& error) {

@@ -52,7 +52,7 @@ The fb phase, in fb cycles, grows as
 
     dphi/dt = (f(code, vtune(t), T) + frequency offset) / 32
 
-and an fb edge leaves the divider divider_delay_s after phi passes a whole cycle. The phase over an interval is a four-point Gauss-Legendre integral along the exact vtune trajectory, and the crossing is found by Newton steps inside a bracket to 0.01 fs. f interpolates the vco rows with a monotone cubic in vtune, straight beyond the end rows, and by a Lagrange polynomial through the row temperatures: a straight line through two, a quadratic through three, or the single temperature given. A code without rows is an error.
+and an fb edge leaves the divider divider_delay_s after phi passes a whole cycle. The phase over an interval is a four-point Gauss-Legendre integral along the exact vtune trajectory, and the crossing is found by Newton steps inside a bracket to 0.01 fs. f interpolates the vco rows with a monotone cubic in vtune, straight beyond the end rows, and by a Lagrange polynomial through the row temperatures: a straight line through two, a quadratic through three, or the single temperature given. Rows at a single temperature hold at that temperature alone, and a run at any other temperature is refused. A code without rows is an error.
 
 The window comparators are checked at every event. vt_hi rises above window_high_v and falls below window_high_v less the hysteresis, and vt_lo rises below window_low_v and falls above window_low_v plus the hysteresis.
 
@@ -66,7 +66,7 @@ where Z is the transimpedance from the filter input current to vtune, with the s
 
 ## Parameter file
 
-The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use, pump_charge, pump_gain and the pair pump_sense_r_ohm and pump_sense_c_f, which go together. Either every pump_charge row gives its voltage or none does. The rows of one voltage follow each other and must rise in phase and in charge, at least three of them, from below zero charge to above it, and they need a pfd_overlap_s above zero. A voltage may have one pump_gain row at most. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
+The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use, pump_charge, pump_gain, the pair pump_sense_r_ohm and pump_sense_c_f, which go together, and the three window items, which also go together. A file without the window serves the step command only. pll_ctrl reads the window flags only outside a manual band, so the flags are held low there, and rows or a CTRL write that leaves the manual band is refused. Either every pump_charge row gives its voltage or none does. The rows of one voltage follow each other and must rise in phase and in charge, at least three of them, from below zero charge to above it, and they need a pfd_overlap_s above zero. A voltage may have one pump_gain row at most. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
 
 | Item | Meaning |
 |---|---|
@@ -113,7 +113,7 @@ The step command repeats the settling run of the transistor loop. pll_ctrl is fi
 
 ## Tests
 
-`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp, with and without the sense branch, and a sense branch of 1 Ω must act as that much more C2 in the linearised loop. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, curves at two voltages must blend to the known charge between them and stay level beyond them, the gain rows must give the known gain between and beyond their voltages, a file with its curve at one voltage and no gain rows must read, give pump_gain_a at every voltage, run the step command, and give exactly the step of the same curve repeated at three voltages, a steeper curve at the next voltage must move that step, the interpolation must reproduce a quadratic in temperature through three row temperatures and a straight line through two, and rows at four temperatures must be refused, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, give a voltage on some lines only, split one voltage's rows or miss the null at one voltage, a sense resistance without its capacitance, and a file that does not exist, must be refused by the reader and by pllmodel.
+`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp, with and without the sense branch, and a sense branch of 1 Ω must act as that much more C2 in the linearised loop. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, curves at two voltages must blend to the known charge between them and stay level beyond them, the gain rows must give the known gain between and beyond their voltages, a file with its curve at one voltage and no gain rows must read, give pump_gain_a at every voltage, run the step command, and give exactly the step of the same curve repeated at three voltages, a steeper curve at the next voltage must move that step, the interpolation must reproduce a quadratic in temperature through three row temperatures and a straight line through two, and rows at four temperatures must be refused, rows at one temperature must hold there and be refused at another, a file without the window must read, give vt_hi low where the same file with it gives vt_hi high, and give exactly the same manual-band step, while rows and a write that turns on tracking are refused, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, give a voltage on some lines only, split one voltage's rows or miss the null at one voltage, a sense resistance without its capacitance, two of the three window items, and a file that does not exist, must be refused by the reader and by pllmodel.
 
 ## Limits of the model
 
