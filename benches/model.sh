@@ -458,14 +458,33 @@ divider_code=${LOOP_CODE:-$divider_code}
 # write the pump deck's settings
 echo ".csparam supply=$vdd" > pump_params.spice
 
+# choose the block runs of the mode
+# The rows take the oscillator at -40 and 125 C and the window thresholds. The phase step of the loop
+# mode reads the oscillator at the corner's own temperature alone, so at slow (125 C) and fast (-40 C)
+# it runs that temperature only. It needs no window thresholds, because pll_ctrl reads the window flags
+# only outside a manual band, and the model refuses a file without them anywhere else.
+oscillator_temperatures="-40 125"
+window_run=1
+if [ "$mode" = loop ]; then
+  window_run=0
+  for temp in -40 125; do
+    if awk -v a="$corner_temp" -v b="$temp" 'BEGIN { exit !(a == b) }'; then
+      oscillator_temperatures=$temp
+    fi
+  done
+fi
+echo "model: oscillator runs at $oscillator_temperatures C, window triangle $( [ "$window_run" = 1 ] && echo run || echo left out)" >&2
+
 # Block runs
 # The divider goes first, because the detector runs wait for its edge, and the detector's parts take
 # the places that free up after it. In this bench every block run starts at once. Beside the loop run
-# the window triangle and the pump currents take the other two places, and the oscillator runs follow
-# the detector parts that give the predicted phase.
+# the pump currents take another place, and the oscillator runs follow the detector parts that give
+# the predicted phase.
 block_start=$SECONDS
 start_job divider simulate model_divider.sp divider
-start_job window simulate model_window.sp window
+if [ "$window_run" = 1 ]; then
+  start_job window simulate model_window.sp window
+fi
 if [ "$mode" = model ]; then
   start_job vco_-40 run_oscillator -40
 fi
@@ -711,8 +730,9 @@ done
 
 # the oscillator runs of the loop mode follow, so that the filter part at vpreset starts first
 if [ "$mode" = loop ]; then
-  start_job vco_-40 run_oscillator -40
-  start_job vco_125 run_oscillator 125
+  for temp in $oscillator_temperatures; do
+    start_job "vco_$temp" run_oscillator "$temp"
+  done
 fi
 
 wait_job detector_2
@@ -772,14 +792,16 @@ echo "model: pump gain $pump_gain A, offset $pump_offset s, overlap $pfd_overlap
 stage_done detector "$block_start"
 
 # Window thresholds
-wait_job window
-window_high=$(figure window_high_v window.log)
-window_high_release=$(figure window_high_release_v window.log)
-window_low=$(figure window_low_v window.log)
-window_low_release=$(figure window_low_release_v window.log)
-window_hysteresis=$(awk -v hs="$window_high" -v hc="$window_high_release" -v ls="$window_low" -v lc="$window_low_release" \
-  'BEGIN { printf "%.6g", ((hs - hc) + (lc - ls)) / 2 }')
-echo "model: window $window_low to $window_high V, hysteresis $window_hysteresis V" >&2
+if [ "$window_run" = 1 ]; then
+  wait_job window
+  window_high=$(figure window_high_v window.log)
+  window_high_release=$(figure window_high_release_v window.log)
+  window_low=$(figure window_low_v window.log)
+  window_low_release=$(figure window_low_release_v window.log)
+  window_hysteresis=$(awk -v hs="$window_high" -v hc="$window_high_release" -v ls="$window_low" -v lc="$window_low_release" \
+    'BEGIN { printf "%.6g", ((hs - hc) + (lc - ls)) / 2 }')
+  echo "model: window $window_low to $window_high V, hysteresis $window_hysteresis V" >&2
+fi
 
 # Pump currents
 # The pump's settling near lock is held by the detector points' drift check above. The duty points are
@@ -795,11 +817,14 @@ awk -v v="$vpreset" '
 # The rows at -40 and 125 C are all that the model takes, a straight line in temperature between them.
 # At 27 C that line missed the direct rows by 6.1, 4.2 and 8.1 MHz at typical, slow and fast. The
 # phase step of the loop mode runs on these rows too, so that it checks the oscillator of the rows.
-wait_job vco_-40
-wait_job vco_125
 : > vco_rows.txt
-for temp in -40 125; do grep '^vco ' "vco_${temp}.txt" >> vco_rows.txt; done
-derive_error=$(awk '$1 == "derive_error" && $3 > worst { worst = $3 } END { printf "%.3f", worst }' vco_-40.txt vco_125.txt)
+vco_files=()
+for temp in $oscillator_temperatures; do
+  wait_job "vco_$temp"
+  grep '^vco ' "vco_${temp}.txt" >> vco_rows.txt
+  vco_files+=("vco_${temp}.txt")
+done
+derive_error=$(awk '$1 == "derive_error" && $3 > worst { worst = $3 } END { printf "%.3f", worst }' "${vco_files[@]}")
 echo "model: worst derivation error $derive_error MHz" >&2
 if awk -v e="$derive_error" 'BEGIN { exit !(e > 15) }'; then
   echo "model: the derived codes miss the direct runs by $derive_error MHz, more than 15" >&2
@@ -850,9 +875,11 @@ fi
   echo "pfd_blind_s $pfd_blind"
   echo "divider_delay_s $divider_delay"
   echo "vpreset_v $vpreset"
-  echo "window_low_v $window_low"
-  echo "window_high_v $window_high"
-  echo "window_hysteresis_v $window_hysteresis"
+  if [ "$window_run" = 1 ]; then
+    echo "window_low_v $window_low"
+    echo "window_high_v $window_high"
+    echo "window_hysteresis_v $window_hysteresis"
+  fi
   echo "vtune_min_v 0.3"
   echo "vtune_max_v 2.0"
 } > "$params"
@@ -869,11 +896,15 @@ awk -v r1="$filter_r1" -v c1="$filter_c1" -v c2="$filter_c2" -v r3="$filter_r3" 
 }'
 awk -v low="$outer_low" -v high="$outer_high" '{ name = ($2 == low) ? "low" : ($2 == high) ? "high" : "" }
   name != "" { printf "pump_gain_%s_ua = %.2f\n", name, $3 * 1e6 }' pump_gain_sorted.txt
-awk -v overlap="$pfd_overlap" -v blind="$pfd_blind" -v divider="$divider_delay" -v c2c="$c2c_delay" \
-  -v preset="$vpreset" -v low="$window_low" -v high="$window_high" -v hysteresis="$window_hysteresis" 'BEGIN {
+awk -v overlap="$pfd_overlap" -v blind="$pfd_blind" -v divider="$divider_delay" -v c2c="$c2c_delay" -v preset="$vpreset" 'BEGIN {
   printf "pfd_overlap_ps = %.1f\npfd_blind_ps = %.1f\ndivider_delay_ps = %.1f\nc2c_delay_ps = %.1f\n", overlap * 1e12, blind * 1e12, divider * 1e12, c2c * 1e12
-  printf "vpreset_v = %.4f\nwindow_low_v = %.4f\nwindow_high_v = %.4f\nwindow_hysteresis_mv = %.2f\n", preset, low, high, hysteresis * 1e3
+  printf "vpreset_v = %.4f\n", preset
 }'
+if [ "$window_run" = 1 ]; then
+  awk -v low="$window_low" -v high="$window_high" -v hysteresis="$window_hysteresis" 'BEGIN {
+    printf "window_low_v = %.4f\nwindow_high_v = %.4f\nwindow_hysteresis_mv = %.2f\n", low, high, hysteresis * 1e3
+  }'
+fi
 
 # Loop model rows
 echo "derive_error_mhz = $derive_error"

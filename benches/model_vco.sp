@@ -58,6 +58,9 @@ cout_n out_n 0 100f
 * The operating point at code 0 and 0.64 V at typical and -40 C needed more than the default 100 iterations
 * once the bank gates hung on their rail.
 .options itl1=400
+* Every operating point of this deck failed its plain Newton solve and went on to gmin stepping, so
+* noopiter starts there. At slow and -40 C the run took 64 s in place of 87, with every foot and point the same.
+.options noopiter
 
 .control
 set num_threads=1
