@@ -69,3 +69,30 @@ The settled run costs what the fb edge run and the shorter ten-cycle runs save, 
 In the fresh-clone run of commit 11669a1 the starting table put the settled run at 1.0807 V at typical and 1.0035 V at slow, while the loop locked at 1.0226 and 0.9151 V. The estimate from the middle point then lay less than 0.19 V above the low outer point, so the bench ran both outer points again, and the settled run lay over 50 mV from the fitted lock point, so it ran that too. That cost about 60 s for the outer pair and 170 s for the settled run at each of the two corners. At fast the guess of 0.9899 V was 44 mV above the lock point of 0.9457 V, and the outer points ran again there as well.
 
 The table gives each corner a vtune about 20 mV under its last lock point. It was first set to 1.000, 0.895 and 0.920 V, and moved up by 20 to 25 mV when the bank gate drive lowered every band by about 3.5 MHz (the loop bench at typical then locked at 1.0443 V). At slow the loop bench (`LOOP_JOBS=2 MODEL_JOBS=1 signoff sim signoff/pll16g.toml loop --corner slow`, schematic, on an otherwise lightly loaded machine) kept its first round's outer points and its settled run, and loop.sh's runs took 736 s of processor time against 973 s in that CI run, with the same count (32.003), correction (+1) and a lock vtune of 0.9169 V.
+
+## Block runs of the loop mode
+
+The loop bench ran every block run of the model bench, although it uses them only for the parameter file of the model's phase step and the figures it prints. The step reads the oscillator at the corner's own temperature, which at slow (125 C) and fast (-40 C) is one of the two oscillator runs. It runs pll_ctrl in a manual band, where the window flags are not read, so the window triangle gave it nothing. The bench now runs the oscillator at the corner's temperature alone at slow and fast, and both runs at typical, where the step takes the straight line between them. The window triangle is left out at every corner. The loop model reads rows at one temperature for that temperature only, and a file without the window thresholds for the step only (model/README.md), so a mode that needs what was left out stops with an error.
+
+The blind time and the detector parts far from the null and at 0.555 and 1.745 V stay. The model applies the blind time at every detector reset of the step. The step's comparisons reach 234 ps at slow, beyond the 40 ps about the null that the parts into the filter cover, and the filter input moves by up to 0.4 V within a step, across the curves at the other two voltages.
+
+The runs below are the loop bench at one corner with `signoff sim signoff/pll16g.toml loop --corner CORNER -j 1`, schematic, before on commit 39a1226 and after on this design, while other runs kept the machine at a load of 5 to 7 on 8 cores. The run before had LOOP_JOBS=1 and MODEL_JOBS=1, and the runs after LOOP_JOBS=2 and MODEL_JOBS=1, so only their processor times compare. The oscillator runs after also take the operating point change of model-bench-run-time.md.
+
+| Run, processor time in s | Slow, before | Slow, after | Fast, after |
+|---|---|---|---|
+| oscillator at -40 C | 77 | | 76 |
+| oscillator at 125 C | 87 | 73 | |
+| window triangle | 10 | | |
+| divider, detector parts, pump currents, preset and filter | 206 | 196 | 229 |
+| loop.sh's runs | 740 | 729 | 861 |
+| bench | 1121 | 998 | 1163 |
+
+The runs after gave every figure of the fresh-clone run of commit 022001f at slow and at fast to its last digit, and the same parameter file apart from the rows and the window lines that were left out. The window figures are no longer printed in loop mode, and derive_error_mhz, which no row reads, now covers the one temperature (1.762 MHz at fast, against 5.658 over both). With LOOP_JOBS=1 the ten-cycle runs start from the settling run's end values and not from the predicted phase, which gave a count of 32.002 and 40.4597 mW at slow in the run before, against 32.003 and 40.4659 mW.
+
+| Figure | Slow, fresh-clone run | Slow, after | Fast, fresh-clone run | Fast, after |
+|---|---|---|---|---|
+| settle_ns | 521.239 | 521.239 | 398.882 | 398.882 |
+| step_error_pct | 18.58 | 18.58 | 6.44 | 6.44 |
+| count | 32.003 | 32.003 | 32.002 | 32.002 |
+| power_mw | 40.4659 | 40.4659 | 62.5126 | 62.5126 |
+| correction_sign | +1 | +1 | +1 | +1 |

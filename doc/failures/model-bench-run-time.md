@@ -75,3 +75,19 @@ The two new parts cost about 48 s at typical, and the blind-time trials, which n
 | code 0's eleven tuning voltages chained in one transient, vtune stepped through a stiff source | 12 s in place of about 22, but the varactor bias settles slowly and the last point read 63 MHz low | no |
 
 The bench is therefore about 20% above its processor time before these changes, against a target of about a third below it. The oscillator runs, which need an operating point and a start-up for each of their 28 points at each temperature, and the five detector parts are three quarters of the total.
+
+## Operating points of the oscillator deck
+
+Every operating point of the oscillator deck failed its plain Newton solve, with a singular matrix at an emitter of the core's pair, and then converged by dynamic gmin stepping. That is 61 solves a run: the supply point, the 32 ladder-foot points and the start of each of the 28 transients. The deck now sets noopiter, which starts at gmin stepping. At slow and -40 C the run alone took 64 s in place of 87, and its foot points 9 s in place of 19, with every foot level and every point the same to its last printed digit. The same option saved 1 s of 20 on a loop fit run and nothing on the blind-time search or the settling run's start, whose plain Newton solves converge, so only this deck takes it.
+
+The runs below are bench model with `signoff sim signoff/pll16g.toml model --corner CORNER -j 1`, schematic, before on commit 39a1226 and after on this design, while other runs kept the machine at a load of 5 to 7 on 8 cores. Times are in seconds, each ngspice run's taken from its own wall time at one core.
+
+| Run | Slow, before | Slow, after | Typical, after |
+|---|---|---|---|
+| oscillator at -40 C | 80 | 60 | 77 |
+| oscillator at 125 C | 100 | 72 | 72 |
+| bench, processor time | 428 | 371 | 392 |
+
+Every figure of the runs after and every line of their parameter files were those of the fresh-clone run of commit 022001f, apart from cpu_step_s and cpu_ratio, which the model prints for information. The loop mode leaves out the block runs that its phase step does not read (loop-run-time.md).
+
+With the planted fault that quarters C1 (tests/faults/loop_filter_c1_quarter.patch) applied to a copy of this design, the model bench at slow gave 5.07 dB of peaking against the 2 dB allowed, so the row still fails on it.
