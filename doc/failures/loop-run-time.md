@@ -76,23 +76,25 @@ The loop bench ran every block run of the model bench, although it uses them onl
 
 The blind time and the detector parts far from the null and at 0.555 and 1.745 V stay. The model applies the blind time at every detector reset of the step. The step's comparisons reach 234 ps at slow, beyond the 40 ps about the null that the parts into the filter cover, and the filter input moves by up to 0.4 V within a step, across the curves at the other two voltages.
 
-The runs below are the loop bench at one corner with `signoff sim signoff/pll16g.toml loop --corner CORNER -j 1`, schematic, before on commit 39a1226 and after on this design, while other runs kept the machine at a load of 5 to 7 on 8 cores. The run before had LOOP_JOBS=1 and MODEL_JOBS=1, and the runs after LOOP_JOBS=2 and MODEL_JOBS=1, so only their processor times compare. The oscillator runs after also take the operating point change of model-bench-run-time.md.
+The runs below are the loop bench at one corner with `signoff sim signoff/pll16g.toml loop --corner CORNER -j 1`, schematic, before on commit 39a1226 and after on this design, while other runs kept the machine at a load of 4 to 7 on 8 cores. The slow run before had LOOP_JOBS=1 and MODEL_JOBS=1, and every other run LOOP_JOBS=2 and MODEL_JOBS=1. The oscillator runs after also take the operating point change of model-bench-run-time.md. Times are in seconds, each ngspice run's taken from its own wall time at one core, and the bench's from its last line.
 
-| Run, processor time in s | Slow, before | Slow, after | Fast, after |
-|---|---|---|---|
-| oscillator at -40 C | 77 | | 76 |
-| oscillator at 125 C | 87 | 73 | |
-| window triangle | 10 | | |
-| divider, detector parts, pump currents, preset and filter | 206 | 196 | 229 |
-| loop.sh's runs | 740 | 729 | 861 |
-| bench | 1121 | 998 | 1163 |
+| Run | Slow, before | Slow, after | Fast, before | Fast, after | Typical, after |
+|---|---|---|---|---|---|
+| oscillator at -40 C | 77 | | 112 | 76 | 69 |
+| oscillator at 125 C | 87 | 73 | 96 | | 65 |
+| window triangle | 10 | | 10 | | |
+| divider, detector parts, pump currents, preset and filter | 206 | 196 | 220 | 229 | 203 |
+| loop.sh's runs, processor time | 740 | 729 | 861 | 861 | 738 |
+| bench, processor time | 1121 | 998 | 1298 | 1163 | 1075 |
 
-The runs after gave every figure of the fresh-clone run of commit 022001f at slow and at fast to its last digit, and the same parameter file apart from the rows and the window lines that were left out. The window figures are no longer printed in loop mode, and derive_error_mhz, which no row reads, now covers the one temperature (1.762 MHz at fast, against 5.658 over both). With LOOP_JOBS=1 the ten-cycle runs start from the settling run's end values and not from the predicted phase, which gave a count of 32.002 and 40.4597 mW at slow in the run before, against 32.003 and 40.4659 mW.
+The bench saves about 125 s of processor time at slow and 135 s at fast. At typical it saves the window triangle and the operating point change, about 30 s. Other runs on the machine move a single run's time by 10 to 15%, which is why the runs that were not changed differ from one column to the next.
 
-| Figure | Slow, fresh-clone run | Slow, after | Fast, fresh-clone run | Fast, after |
-|---|---|---|---|---|
-| settle_ns | 521.239 | 521.239 | 398.882 | 398.882 |
-| step_error_pct | 18.58 | 18.58 | 6.44 | 6.44 |
-| count | 32.003 | 32.003 | 32.002 | 32.002 |
-| power_mw | 40.4659 | 40.4659 | 62.5126 | 62.5126 |
-| correction_sign | +1 | +1 | +1 | +1 |
+The runs after gave every figure of the fresh-clone run of commit 022001f at each corner to its last digit, and the same parameter file apart from the rows and the window lines that were left out. The window figures are no longer printed in loop mode, and derive_error_mhz, which no row reads, now covers the one temperature at slow and fast (1.762 MHz at fast, against 5.658 over both). With LOOP_JOBS=1 the ten-cycle runs start from the settling run's end values and not from the predicted phase, which gave a count of 32.002 and 40.4597 mW at slow in the run before.
+
+| Figure | Slow, fresh-clone run | Slow, after | Fast, fresh-clone run | Fast, after | Typical, fresh-clone run | Typical, after |
+|---|---|---|---|---|---|---|
+| settle_ns | 521.239 | 521.239 | 398.882 | 398.882 | 490.610 | 490.610 |
+| step_error_pct | 18.58 | 18.58 | 6.44 | 6.44 | 4.88 | 4.88 |
+| count | 32.003 | 32.003 | 32.002 | 32.002 | 32.003 | 32.003 |
+| power_mw | 40.4659 | 40.4659 | 62.5126 | 62.5126 | 51.5057 | 51.5057 |
+| correction_sign | +1 | +1 | +1 | +1 | +1 | +1 |

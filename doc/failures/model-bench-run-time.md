@@ -78,16 +78,26 @@ The bench is therefore about 20% above its processor time before these changes, 
 
 ## Operating points of the oscillator deck
 
-Every operating point of the oscillator deck failed its plain Newton solve, with a singular matrix at an emitter of the core's pair, and then converged by dynamic gmin stepping. That is 61 solves a run: the supply point, the 32 ladder-foot points and the start of each of the 28 transients. The deck now sets noopiter, which starts at gmin stepping. At slow and -40 C the run alone took 64 s in place of 87, and its foot points 9 s in place of 19, with every foot level and every point the same to its last printed digit. The same option saved 1 s of 20 on a loop fit run and nothing on the blind-time search or the settling run's start, whose plain Newton solves converge, so only this deck takes it.
+Every operating point of the oscillator deck failed its plain Newton solve, with a singular matrix at an emitter of the core's pair, and then converged by dynamic gmin stepping. That is 61 solves a run: the supply point, the 32 ladder-foot points and the start of each of the 28 transients. The deck now sets noopiter, which starts at gmin stepping. Each pair below ran side by side on the same machine, one deck with the option and one without, and each pair gave the same foot levels and points to their last printed digit.
 
-The runs below are bench model with `signoff sim signoff/pll16g.toml model --corner CORNER -j 1`, schematic, before on commit 39a1226 and after on this design, while other runs kept the machine at a load of 5 to 7 on 8 cores. Times are in seconds, each ngspice run's taken from its own wall time at one core.
+| Oscillator deck, processor time in s | Without noopiter | With noopiter |
+|---|---|---|
+| slow, -40 C, run alone | 87 | 64 |
+| slow, -40 C, ladder-foot points only | 19 | 9 |
+| typical, -40 C | 87 | 70 |
+| typical, 125 C | 67 | 65 |
+| fast, 125 C | 109 | 93 |
 
-| Run | Slow, before | Slow, after | Typical, after |
-|---|---|---|---|
-| oscillator at -40 C | 80 | 60 | 77 |
-| oscillator at 125 C | 100 | 72 | 72 |
-| bench, processor time | 428 | 371 | 392 |
+The gmin steps converge faster at 125 C at typical, so the option saves little there. It saved 1 s of 20 on a loop fit run and nothing on the blind-time search or the settling run's start, whose plain Newton solves converge, so only this deck takes it.
 
-Every figure of the runs after and every line of their parameter files were those of the fresh-clone run of commit 022001f, apart from cpu_step_s and cpu_ratio, which the model prints for information. The loop mode leaves out the block runs that its phase step does not read (loop-run-time.md).
+The runs below are bench model with `signoff sim signoff/pll16g.toml model --corner CORNER -j 1`, schematic, before on commit 39a1226 and after on this design, with MODEL_JOBS=1 at slow before and MODEL_JOBS=2 otherwise, while other runs kept the machine at a load of 5 to 7 on 8 cores. Times are in seconds, each ngspice run's taken from its own wall time at one core.
+
+| Run | Slow, before | Slow, after | Typical, before | Typical, after |
+|---|---|---|---|---|
+| oscillator at -40 C | 80 | 60 | 86 | 77 |
+| oscillator at 125 C | 100 | 72 | 63 | 72 |
+| bench, processor time | 428 | 371 | 383 | 392 |
+
+Other runs on the machine move a single run's time by 10 to 15%, as the oscillator at 125 C at typical shows, so the bench totals at typical do not resolve the change. The pairs above put it at about 20 s a bench run at typical and 25 to 40 s at slow and fast. Every figure of the runs after and every line of their parameter files were those of the fresh-clone run of commit 022001f, apart from cpu_step_s and cpu_ratio, which the model prints for information. The loop mode leaves out the block runs that its phase step does not read (loop-run-time.md).
 
 With the planted fault that quarters C1 (tests/faults/loop_filter_c1_quarter.patch) applied to a copy of this design, the model bench at slow gave 5.07 dB of peaking against the 2 dB allowed, so the row still fails on it.
