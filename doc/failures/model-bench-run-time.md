@@ -84,8 +84,10 @@ Every operating point of the oscillator deck failed its plain Newton solve, with
 |---|---|---|
 | slow, -40 C, run alone | 87 | 64 |
 | slow, -40 C, ladder-foot points only | 19 | 9 |
+| slow, 125 C | 105 | 84 |
 | typical, -40 C | 87 | 70 |
 | typical, 125 C | 67 | 65 |
+| fast, -40 C | 99 | 82 |
 | fast, 125 C | 109 | 93 |
 
 The gmin steps converge faster at 125 C at typical, so the option saves little there. It saved 1 s of 20 on a loop fit run and nothing on the blind-time search or the settling run's start, whose plain Newton solves converge, so only this deck takes it.
@@ -98,6 +100,6 @@ The runs below are bench model with `signoff sim signoff/pll16g.toml model --cor
 | oscillator at 125 C | 100 | 72 | 63 | 72 |
 | bench, processor time | 428 | 371 | 383 | 392 |
 
-Other runs on the machine move a single run's time by 10 to 15%, as the oscillator at 125 C at typical shows, so the bench totals at typical do not resolve the change. The pairs above put it at about 20 s a bench run at typical and 25 to 40 s at slow and fast. Every figure of the runs after and every line of their parameter files were those of the fresh-clone run of commit 022001f, apart from cpu_step_s and cpu_ratio, which the model prints for information. The loop mode leaves out the block runs that its phase step does not read (loop-run-time.md).
+Other runs on the machine move a single run's time by 10 to 15%, as the oscillator at 125 C at typical shows, so the bench totals at typical do not resolve the change. The pairs above put it at about 20 s a bench run at typical, 44 s at slow and 33 s at fast. Every figure of the runs after and every line of their parameter files were those of the fresh-clone run of commit 022001f, apart from cpu_step_s and cpu_ratio, which the model prints for information. The loop mode leaves out the block runs that its phase step does not read (loop-run-time.md).
 
 With the planted fault that quarters C1 (tests/faults/loop_filter_c1_quarter.patch) applied to a copy of this design, the model bench at slow gave 5.07 dB of peaking against the 2 dB allowed, so the row still fails on it.
