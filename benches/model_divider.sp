@@ -54,6 +54,10 @@ cfb fb 0 13f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Keep only the vectors that the edges and levels read, which took 27 s in place of 30 at slow with the same data
+save v(xoscillator.tank_p) v(xoscillator.tank_n) v(xoscillator.div8_p) v(xoscillator.div8_n)
++ v(xoscillator.div4_p) v(xoscillator.div4_n) v(xoscillator.xdiv32.half_p) v(xoscillator.xdiv32.half_n)
++ v(xoscillator.xdiv32.quarter_p) v(xoscillator.xdiv32.quarter_n) v(div32_p) v(div32_n) v(fb) v(vdd)
 run
 
 * Edges of every stage over the last 3.5 ns
