@@ -102,6 +102,6 @@ The runs below are bench model with `signoff sim signoff/pll16g.toml model --cor
 
 Other runs on the machine move a single run's time by 10 to 15%, as the oscillator at 125 C at typical shows, so the bench totals at typical do not resolve the change. The pairs above put it at about 20 s a bench run at typical, 44 s at slow and 33 s at fast. Every figure of the runs after and every line of their parameter files were those of the fresh-clone run of commit 022001f, apart from cpu_step_s and cpu_ratio, which the model prints for information. The loop mode leaves out the block runs that its phase step does not read (loop-run-time.md).
 
-The divider run saved every node of the chain, although its edges and levels read seven differences and two single nodes. It now saves only those, as the oscillator and detector decks do. At slow it took 27 s in place of 30, side by side with the deck before, and wrote the same data to the last byte. Both benches take this run, so it saves about 3 s in each of the nine bench runs of a sign-off that run it.
+The divider run saved every node of the chain, although its edges and levels read seven differences and two single nodes. It now saves only those, as the oscillator and detector decks do. At slow it took 27 s in place of 30, side by side with the deck before, and wrote the same data to the last byte. Both benches take this run, so it saves about 3 s in each of the nine bench runs of a sign-off that run it. At fast, with MODEL_JOBS=3 and every change above, the model bench took 515 s of processor time and gave every figure and every line of the parameter file of the fresh-clone run, and the divider's data to the last byte.
 
 With the planted fault that quarters C1 (tests/faults/loop_filter_c1_quarter.patch) applied to a copy of this design, the model bench at slow gave 5.07 dB of peaking against the 2 dB allowed, so the row still fails on it.
