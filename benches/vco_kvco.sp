@@ -62,10 +62,12 @@ set num_threads=1
 let logic_level = @vlogic[dc]
 
 * Timing windows
-* A sweep point reads 8 periods after a 0.3 ns settle, and its 1.0 ns run leaves room for them down
-* to 13.8 GHz. The search for the lock code only compares bands with 16.0 GHz, so it reads 4 periods
-* after 0.2 ns in a 0.6 ns run. That takes about half the steps and reads up to 4.3 MHz high, which
-* left the lock code the same at every corner and temperature.
+* A sweep point reads 8 periods after a 0.3 ns settle. Its run stops 9.5 periods of the lowest
+* frequency expected in the band after the settle, which leaves out the 0.1 ns or more past the
+* last rise that a fixed 1.0 ns run simulated and never read. The search for the lock code only
+* compares bands with 16.0 GHz, so it reads 4 periods after 0.2 ns in a 0.6 ns run. That takes
+* about half the steps and reads up to 4.3 MHz high, which left the lock code the same at every
+* corner and temperature.
 let sweep_settle = 0.3n
 let sweep_stop = 1.0n
 let sweep_periods = 8
@@ -133,13 +135,37 @@ while stage < 2
     let settle = search_settle
     let stop = search_stop
     let periods = search_periods
+  else
+
+    * Stop the sweep point after the last rise it reads
+    * The point at 0.555 V is taken as at most 3% below the band at 1.15 V, and each later point as at most 1%
+    * below the point before it.
+    let floor_frequency = 0.97e9*f_middle[lock_code]
+    if point > 0
+      let floor_frequency = 0.99e9*f_sweep[point - 1]
+    end
+    let stop = sweep_settle + (sweep_periods + 1.5)/floor_frequency
+    if stop > sweep_stop
+      let stop = sweep_stop
+    end
   end
   let last_rise = periods + 1
-  tran 0.1p $&stop 0 1.25p
-  let runs = runs + 1
-  let differential = v(tank_p) - v(tank_n)
-  let span = 0
-  meas tran span trig differential val=0 td=$&settle rise=1 targ differential val=0 td=$&settle rise=$&last_rise
+  let attempt = 0
+  while attempt < 2
+    tran 0.1p $&stop 0 1.25p
+    let runs = runs + 1
+    let differential = v(tank_p) - v(tank_n)
+    let span = 0
+    meas tran span trig differential val=0 td=$&settle rise=1 targ differential val=0 td=$&settle rise=$&last_rise
+    let attempt = 2
+
+    * Run a sweep point again to 1.0 ns if its last rise came after the shortened stop
+    if span <= 0 & stage = 1 & stop < sweep_stop
+      destroy all
+      let stop = sweep_stop
+      let attempt = 1
+    end
+  end
   if span <= 0
     echo "error: no oscillation measured at code $&code, $&tune V, so the run stops here"
     quit 1
