@@ -163,7 +163,7 @@ let logic_pairs = 58
 alterparam vstart = 1.15
 alterparam vsettled = 1.15
 reset
-tran 20p 8n
+tran 20p 6n
 let converter_in = v(converter_p) - v(converter_n)
 let crossing = -1
 let fb_edge = -1
