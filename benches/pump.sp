@@ -108,15 +108,16 @@ let oxide_max_v = 0
 set oxide_pair = none
 
 * Held runs and their results
-* A run settles for hold_cycles and reads the mean net charge of the two cycles after it. The first run at 1.15 V
-* only places the others, so it is shorter and never enters a figure.
+* A run settles for hold_cycles and reads the mean net charge of the two cycles after it. Probes only place the
+* others, so they are shorter and never enter a figure.
 let pair_settle = 0
 let pair_read = 2
 let probe_settle = 5
 let probe_read = 1
 let settle_cycles = pair_settle
 let read_cycles = pair_read
-let most_trials = 7
+let probing = 1
+let most_trials = 8
 let start_tolerance = 2m
 let period = 2n
 let step = 6p
@@ -128,6 +129,7 @@ let trial_start = 0*vector(8)
 let trial_vcca = 0*vector(8)
 let trial_vdd = 0*vector(8)
 let trial_ripple = 0*vector(8)
+let trial_full = 0*vector(8)
 let last = 0*vector(4)
 let converter_delay = 0
 let result = 0*vector(3)
@@ -191,16 +193,28 @@ if (r1 lt 5k) | (r1 gt 20k)
   echo "error: no R1 read from its copy"
   quit 1
 end
+
+* Place short holds from probes
+* A run of a short hold counts only if it started within start_tolerance of its own level, which needs an estimate
+* within about 1 ps, and a repeat costs a whole run. Probes of 3 cycles started at the tuning voltage read a charge
+* scaled down by their short settling, which leaves the zero of a line through two of them in place.
+let probes_place = pair_settle lt 30
+if probes_place
+  let probe_settle = 3
+end
+let probe_scale = 1
 let delay_ps = 1e12*converter_delay
 rusage totalcputime
 echo "pump: converter delay $&delay_ps ps to the detector pin"
 
 * Find the balance point at each tuning voltage with fb held
-* At 1.15 V a first run at a guessed phase gives an estimate from a typical slope. Every later run goes step below or
+* At 1.15 V a probe at a guessed phase gives an estimate from a typical slope. Every full run goes step below or
 * above the latest estimate, on the side that has no confirmed charge yet, and the estimate follows the line through
 * the last two full runs. The figure comes from the closest runs of either sign, when they lie within 2 step + 4 ps.
 * The other two voltages start from the balance point and slope at 1.15 V, and at 0.555 V 5 ps below it, where the
-* three corners put it.
+* three corners put it. With short holds a probe at that estimate comes first at every voltage, and at 1.15 V a
+* second probe at the first one's estimate when the two lie more than 2.5 ps apart. The first full run then goes
+* step below the probes' estimate, and the second step above it, with the slope of the first.
 let point = 0
 while point lt 3
   let tune = tunes[point]
@@ -213,10 +227,18 @@ while point lt 3
     let phase = estimate
     let settle_cycles = probe_settle
     let read_cycles = probe_read
+    let probing = 1
   else
     let estimate = offsets[0] - 5p*(point eq 1)
     let slope = gains[0]
     let phase = estimate - step
+    let probing = 0
+    if probes_place
+      let phase = estimate
+      let settle_cycles = probe_settle
+      let read_cycles = probe_read
+      let probing = 1
+    end
   end
   let found = 0
   while found eq 0
@@ -330,7 +352,8 @@ while point lt 3
     end
     let trial_phase[trials] = phase_sum/read_cycles
     let trial_charge[trials] = charge_sum/read_cycles
-    let trial_sign[trials] = ((positive eq read_cycles) - (negative eq read_cycles))*(settle_cycles eq pair_settle)
+    let trial_sign[trials] = ((positive eq read_cycles) - (negative eq read_cycles))*(1 - probing)
+    let trial_full[trials] = 1 - probing
 
     * Take the ripple and the supply currents over the last two cycles at 1.15 V
     * linearize makes a plot of its own, so the window is kept in vectors made before the first analysis.
@@ -386,6 +409,7 @@ while point lt 3
     let held_fc = 1e15*trial_charge[trials]
     let settle_cycles = pair_settle
     let read_cycles = pair_read
+    let probing = 0
     rusage totalcputime
     echo "pump: vtune $&tune V, fb held at $&held_ps ps, net charge $&held_fc fC a cycle"
 
@@ -441,14 +465,46 @@ while point lt 3
 
     * Step to the side that lacks a run
     if (found eq 0) & (repeat lt 0)
-      if (trials ge 1) & ((point gt 0) | (trials ge 2))
+      let full_pair = 0
+      if trials ge 1
+        let full_pair = trial_full[trials]*trial_full[trials - 1]
+      end
+      if full_pair gt 0
         let rise = trial_charge[trials] - trial_charge[trials - 1]
         let run_length = trial_phase[trials] - trial_phase[trials - 1]
         if (abs(run_length) gt 1p) & (rise*run_length gt 0)
           let slope = rise/run_length
         end
       end
-      let estimate = held_phase - trial_charge[trials]/slope
+
+      * Take the slope of the first full run after probes from the probes' estimate, which placed it
+      * A probe's own error goes into that slope, so it moves the slope by 10% at most.
+      let after_probe = 0
+      if probes_place & (trials ge 1)
+        let after_probe = trial_full[trials]*(1 - trial_full[trials - 1])
+      end
+      if after_probe gt 0
+        let run_length = held_phase - estimate
+        if (abs(run_length) gt 3p) & (trial_charge[trials]*run_length gt 0)
+          let probe_slope = trial_charge[trials]/run_length
+          let low_slope = 0.9*slope
+          let high_slope = 1.1*slope
+          let slope = probe_slope
+          if probe_slope lt low_slope
+            let slope = low_slope
+          end
+          if probe_slope gt high_slope
+            let slope = high_slope
+          end
+        end
+      end
+
+      * Scale a probe's charge by what the probes at 1.15 V read against the full runs there
+      let divisor = slope
+      if (trial_full[trials] eq 0) & (point gt 0)
+        let divisor = probe_scale*slope
+      end
+      let estimate = held_phase - trial_charge[trials]/divisor
       if below lt 0
         let phase = estimate - step
       else
@@ -457,6 +513,29 @@ while point lt 3
       if (below ge 0) & (above ge 0)
         if estimate - trial_phase[below] gt trial_phase[above] - estimate
           let phase = estimate - step
+        end
+      end
+
+      * Take the zero of the line through two probes, or probe again at 1.15 V when the first lay far from it
+      if probes_place & (trial_full[trials] eq 0)
+        let probe_pair = 0
+        if trials ge 1
+          let probe_pair = 1 - trial_full[trials - 1]
+        end
+        if probe_pair gt 0
+          let rise = trial_charge[trials] - trial_charge[trials - 1]
+          let run_length = trial_phase[trials] - trial_phase[trials - 1]
+          if (abs(run_length) gt 1p) & (rise*run_length gt 0)
+            let estimate = held_phase - trial_charge[trials]*run_length/rise
+            let phase = estimate - step
+          end
+        else
+          if (point eq 0) & (abs(held_phase - estimate) gt 2.5p)
+            let phase = estimate
+            let settle_cycles = probe_settle
+            let read_cycles = probe_read
+            let probing = 1
+          end
         end
       end
     end
@@ -468,14 +547,36 @@ while point lt 3
   let rise = trial_charge[above] - trial_charge[below]
   let gains[point] = rise/span
   let offsets[point] = trial_phase[below] - trial_charge[below]*span/rise
+  * Take the supply currents and the ripple at the balance point from the bracketing runs
+  * The ripple of a held run changes with its phase, from 0.32 mV 6 ps below balance to 0.19 mV 6 ps above it at
+  * slow, so it is interpolated to the balance point and not taken from the nearer run.
   if point eq 0
-    let nearest = below
-    if abs(trial_charge[above]) lt abs(trial_charge[below])
-      let nearest = above
+    let share = (offsets[0] - trial_phase[below])/span
+    let lock[0] = trial_vcca[below] + share*(trial_vcca[above] - trial_vcca[below])
+    let lock[1] = trial_vdd[below] + share*(trial_vdd[above] - trial_vdd[below])
+    let lock[2] = trial_ripple[below] + share*(trial_ripple[above] - trial_ripple[below])
+  end
+
+  * Compare the probes at 1.15 V with the line of its full runs
+  * Probes that lie within 3 ps of the balance point read too little charge to tell.
+  if probes_place & (point eq 0)
+    let scale_sum = 0
+    let scale_count = 0
+    let index = 0
+    while index lt trials
+      let distance = trial_phase[index] - offsets[0]
+      if (trial_full[index] eq 0) & (abs(distance) gt 3p)
+        let scale_sum = scale_sum + trial_charge[index]/(gains[0]*distance)
+        let scale_count = scale_count + 1
+      end
+      let index = index + 1
     end
-    let lock[0] = trial_vcca[nearest]
-    let lock[1] = trial_vdd[nearest]
-    let lock[2] = trial_ripple[nearest]
+    if scale_count gt 0
+      let probe_scale = scale_sum/scale_count
+    end
+    if (probe_scale lt 0.3) | (probe_scale gt 1.2)
+      let probe_scale = 1
+    end
   end
 
   let error_ps = 1e12*offsets[point]
