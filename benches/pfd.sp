@@ -44,8 +44,9 @@ let confirmed = 0
 let miss_seen = 0
 
 * Measure in lock
+* The run ends just past the last window it reads, at 8.95 ns.
 echo "pfd: lock run"
-tran 2p 10.5n
+tran 2p 9n
 meas tran up_rise_at when v(up)=half rise=4
 meas tran up_fall_at when v(up)=half fall=4
 meas tran dn_rise_at when v(dn)=half rise=4
@@ -143,13 +144,14 @@ let gain_near_lock = ($late_area - $early_area)/40e-12
 echo "gain_near_lock = $&gain_near_lock"
 
 * Check the sign with ref 10% fast
+* The average is taken over five whole beat periods of 20 ns, after the first.
 echo "pfd: ref at 550 MHz, fb at 500 MHz"
 alterparam skew = 0
 alterparam ref_period = 1.81818n
 reset
-tran 36p 300n 0 36p
+tran 36p 120n 0 36p
 let difference = v(up) - v(dn)
-meas tran ref_fast_average avg difference from=20n to=300n
+meas tran ref_fast_average avg difference from=20n to=120n
 let ref_fast_sign = 0
 if ref_fast_average gt 0.01*supply
   let ref_fast_sign = 1
@@ -166,9 +168,9 @@ echo "pfd: ref at 500 MHz, fb at 550 MHz"
 alterparam ref_period = 2n
 alterparam fb_period = 1.81818n
 reset
-tran 36p 300n 0 36p
+tran 36p 120n 0 36p
 let difference = v(up) - v(dn)
-meas tran fb_fast_average avg difference from=20n to=300n
+meas tran fb_fast_average avg difference from=20n to=120n
 let fb_fast_sign = 0
 if fb_fast_average gt 0.01*supply
   let fb_fast_sign = 1
