@@ -87,3 +87,41 @@ The pump bench now holds fb at each phase (see the note on the pump bench sweep 
 Run again in pairs, the sweep's deck and the held deck that signoff wrote for the same corner side by side on one core each, the held bench took 61.5 s against 47.7 s at tt (1.29 times) and 77.9 s against 55.6 s at slow (1.40 times).
 
 The 20 mismatch samples at slow took 1473 s of processor time, 52 to 92 s a run, and 1545 s with the nominal run, against 1140 s before (1.36 times). The runs that repeat a held run or take a third side cost the most. The three 48-cycle runs add about 12 minutes of processor time to the sign-off, once for each corner.
+
+## Where a held run's time goes
+
+Every held run is bound by its 8 ps step cap. A 9-cycle run at slow took 2548 time points, 2179 of them at the cap, and 88% of its time went to loading the devices, so a run's time follows its simulated length. KLU in place of the default solver saved 4%. Of the 7.2 s that such a run takes alone on a core, about 0.5 s go to the reset, the operating point, the oxide list and the measures, and the spur's linearize and fit only run at 1.15 V.
+
+A default run at slow held fb at 7 to 11 phases, 9 in most: the probe, two runs at each voltage and a repeat at most voltages. In the fresh-clone run of commit 022001f, 19 of the 21 runs at slow (nominal and samples) repeated a run at 1.15 V, 19 at 1.745 V and 4 at 0.555 V. At 1.15 V the probe lands near 17 ps where 5 ps is aimed, because fb reaches the detector pin about 12 ps later when its edge comes near the reference edge than in the converter run, where it comes 38 ps after it, and the probe's short hold reads its charge about 15% low. Both leave the first estimate 1 to 4 ps high. At 1.745 V the first estimate is the balance point at 1.15 V, about 2 ps above the one at 1.745 V at slow. Each repeat moved its balance point by 0.05 to 0.39 ps (0.89 ps once), so the 2 mV rule stays.
+
+These were tried and not kept:
+
+| Change, at slow unless named | Run time | Effect on the figures |
+|---|---|---|
+| step cap 12 ps in place of 8 ps | 24% shorter | balance points 0.35 to 0.43 ps lower, slopes 1 to 4% lower, low ratio 0.957 in place of 0.940 |
+| step cap 16 ps | 33% shorter | as above or more |
+| one read cycle in place of two, over a period ending 0.5 ns after the reference edge, which ends each run 3 ns earlier | 6% shorter | the window then cuts the pulse current, which runs at up to 150 uA until about 0.6 ns after the edge, the balance points at slow moved by -0.14 to -0.17 ps, and the 48-cycle low ratio at tt fell from 0.852 to 0.799 |
+
+The converter run now ends at 6 ns in place of 8 ns, since the fb edge at about 5 ns is the last thing it reads. The delay it gives is the same to the last digit, and so is every figure.
+
+## Probes for the short holds
+
+With the default hold, each tuning voltage now starts with a probe of 3 settling cycles and one read cycle, 8.6 ns against 18.6 ns for a full run, started at the tuning voltage. Started there, a probe reads its charge scaled down by its short settling, to about 0.83 of the full runs' slope at slow, by nearly the same factor at any phase, so the zero of a line through two probes stays in place. At 1.15 V a second probe goes to the first one's estimate when the two lie more than 2.5 ps apart, and the zero of the line through both places the full runs, so the first probe's landing 12 ps late no longer matters. At the other voltages the probe's charge is divided by the slope at 1.15 V times the scale that the probes at 1.15 V read against the full runs there. The first full run goes 6 ps below the estimate and the second 6 ps above it, with the slope of the first against the estimate, held within 10% of the slope used to place it. At fast the probes read 0.2 to 0.4 fC more than that scale gives, and the 10% bound keeps that error from doubling in the second run's start.
+
+The 48-cycle runs never repeat, so they keep their single 5-cycle probe and their placement. The 48-cycle run at slow gave a low ratio of 0.878766 and a high ratio of 0.991997, the same as before to the last digit.
+
+The ripple and the supply currents are now interpolated to the balance point from the two bracketing runs. The ripple of a held run changes with its phase, from 0.32 mV 6 ps below balance to 0.19 mV 6 ps above it at slow, and the nearer run now lies further from balance than a repeated run did, so taking the nearer run's ripple moved the spur at slow from -86.3 to -88.8 dBc. Interpolated, it reads -86.3 dBc.
+
+Each pair below ran side by side on one core each, the deck before this round against the final one, from the decks that signoff writes for the corner or sample, on a machine shared with other simulations. The balance points are at 0.555, 1.15 and 1.745 V in ps.
+
+| Run | Transients, before and after | Time before, s | Time after, s | static_phase_error_ps, before and after | Balance points after |
+|---|---|---|---|---|---|
+| slow | 10, 11 | 87.9 | 75.9 | 5.687, 5.694 | -5.69, -0.75, -2.96 |
+| tt | 8, 11 | 54.2 | 63.9 | 11.573, 11.578 | 5.82, 11.01, 11.58 |
+| fast | 9, 11 | 57.7 | 63.2 | 16.033, 16.059 | 9.21, 15.26, 16.06 |
+| slow, sample 3 | 10, 11 | 80.2 | 70.3 | 5.697, 5.636 | 0.47, 5.64, 3.57 |
+| slow, sample 8 | 12, 11 | 82.4 | 61.2 | 15.113, 15.133 | -15.13, -10.55, -12.83 |
+| slow, sample 11 | 11, 11 | 78.0 | 67.3 | 8.847, 8.777 | 4.31, 8.78, 6.86 |
+| slow, sample 13 | 12, 11 | 84.4 | 66.2 | 6.968, 7.018 | -7.02, -1.72, -6.00 |
+
+Every balance point moved by 0.15 ps at most. Only the run at fast repeated a full run, once at 1.745 V. The spur at slow reads -86.28 dBc against -86.26 dBc, and the oxide figure is the same at every corner. At tt and fast, where the old search seldom repeated, the three extra probes cost 5 to 10 s. Over the fresh-clone run of commit 022001f, in which the 21 runs at slow held fb at 7 to 11 phases, the new search takes about 10% less simulated time on those runs (152 ns a run against 132 to 207 ns, 169 ns in most).

@@ -46,3 +46,25 @@ The table gives the ngspice time that each bench prints. The earlier design and 
 | Sum | 1022.8 | 1172.7 | 1139.6 | 231216, 215256 |
 
 From the time points and the cost of a point, the range bench now takes about 9% and the Kvco bench about 4% more processor time than before, about 75 s over both benches at three corners and both temperatures. The model and loop benches also carry the core, where the 21 devices are a smaller share of each deck.
+
+## Runs at -40 C
+
+Both benches take about twice as long at -40 C as at 125 C, with the same number of transients. Each run is bound by the truncation error and not by its 1.25 ps step cap. At fast, code 25 and 1.15 V, a 0.6 ns run took 1425 time points at -40 C and 615 at 125 C, where the cap alone would allow 480. The median step at -40 C is 0.5 ps over the whole run and not only during start-up. Taking the divider or the buffer out of the deck left 1464 and 1492 points, so the steps are set by the core's own devices at reltol 1e-4, which the slow corner needs to start (see the note on the slow VCO time step).
+
+The frequencies follow that step. On the same point at -40 C, read over 8 periods after 0.3 ns at 0.555 and 0.725 V, trtol=14 took 27% less time and read 3.8 and 4.1 MHz low, and trtol=28 took 38% less and read 8.7 and 9.2 MHz low. Kvco between the two points fell from 171.0 to 169.0 and 168.1 MHz/V. Both are beyond what the Kvco rows can absorb (0.5 MHz/V), so the tolerances stay.
+
+The Kvco bench's sweep points used to run to a fixed 1.0 ns, 0.1 to 0.2 ns past the ninth rise that they read. Each now stops 9.5 periods of the lowest frequency expected at it after the 0.3 ns settle: 3% below the band's frequency at 1.15 V for the first point and 1% below the point before for the others. A point whose last rise falls past that end runs again to 1.0 ns. The simulation up to the end is the same, so every figure that a row reads is the same to the last digit.
+
+The table gives each run of `signoff sim signoff/pll16g.toml vco_kvco --corner C -j 2`, both temperatures side by side, on a machine shared with other simulations, before and after the change. The Kvco figures, the lock code and the lock voltage are the same in every pair, and only core_current_ma, an average up to the end of the run, moved (by 0.005 mA at fast and -40 C).
+
+| Corner, temperature | Kvco, MHz/V | Before, s | After, s |
+|---|---|---|---|
+| fast, -40 C | 159.9 to 189.6 | 70.1 | 66.7 |
+| fast, 125 C | 157.6 to 183.7 | 35.3 | 34.6 |
+| tt, -40 C | 145.3 to 187.6 | 65.3 | 61.1 |
+| tt, 125 C | 140.7 to 178.2 | 33.3 | 29.3 |
+| slow, -40 C | 133.7 to 172.0 | 69.8 | 69.4 |
+| slow, 125 C | 130.1 to 170.6 | 34.8 | 35.6 |
+| Sum | | 308.6 | 296.7 |
+
+The range bench has no such slack. Its band edges stop at 0.55 ns, within a few picoseconds of the fifth rise at the lowest band edge of the walk, and its two extremes need 0.6 ns at the slow corner's 14.0 GHz. Its runs took 146.4, 97.4, 140.8, 76.0, 119.6 and 62.3 s in the same order of corners and temperatures, 642.5 s in all, with fmin, fmax, the overlap and the bank oxide as in the recorded sign-off run.
