@@ -547,6 +547,7 @@ while point lt 3
   let rise = trial_charge[above] - trial_charge[below]
   let gains[point] = rise/span
   let offsets[point] = trial_phase[below] - trial_charge[below]*span/rise
+
   * Take the supply currents and the ripple at the balance point from the bracketing runs
   * The ripple of a held run changes with its phase, from 0.32 mV 6 ps below balance to 0.19 mV 6 ps above it at
   * slow, so it is interpolated to the balance point and not taken from the nearer run.

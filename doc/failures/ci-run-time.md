@@ -64,11 +64,11 @@ The run still fits the 240 minutes that a 2-core machine allows, but it is 33 mi
 
 ## Block bench cuts after commit 022001f
 
-The block benches were cut where no row reads the part cut, with the figures of every row kept (pump-bench-run-time.md, vco-bench-run-time.md). Each bench ran on this machine before and after, side by side or in the same load, and the last column scales the change to that bench's wall time in the fresh-clone run of commit 022001f.
+The block benches were cut where no row reads the part cut, with the figures of every row kept (pump-bench-run-time.md, vco-bench-run-time.md). Each bench ran on this machine before and after, which other simulations shared, and the last column scales the change to that bench's wall time in the fresh-clone run of commit 022001f.
 
 | Bench | Cut | Before, s | After, s | Estimate for that run, s |
 |---|---|---|---|---|
-| pump, default hold | probes place the full runs, converter run 6 ns | 7 runs: 525.0 | 7 runs: 468.0 | about -200 of 1783 |
+| pump, default hold | probes place the full runs, converter run 6 ns | 7 runs: 524.8 | 7 runs: 468.0 | about -200 of 1783 |
 | pump, 48-cycle hold | converter run 6 ns | | | about -2 of 714 |
 | vco_kvco | each sweep point stops after its last rise | 6 runs: 308.6 | 6 runs: 296.7 | about -37 of 960 |
 | pfd | lock run to 9 ns, sign runs over five beat periods | 3 corners: 89.9 | 3 corners: 60.3 | about -63 of 190 |
