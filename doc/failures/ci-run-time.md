@@ -73,4 +73,4 @@ The block benches were cut where no row reads the part cut, with the figures of 
 | vco_kvco | each sweep point stops after its last rise | 6 runs: 308.6 | 6 runs: 296.7 | about -37 of 960 |
 | pfd | lock run to 9 ns, sign runs over five beat periods | 3 corners: 89.9 | 3 corners: 60.3 | about -63 of 190 |
 
-That is about 300 s, well short of the 2600 s by which the run of commit 022001f exceeded the one of commit 11669a1. The pump's held runs are bound by their step cap, so their time follows their simulated length, and the hold, the two read cycles, the read window and the step cap all move the rows' figures when they are cut. The VCO runs at -40 C are bound by the truncation error, and looser tolerances move Kvco by 2 MHz/V.
+That is about 300 s, well short of the 32.6 minutes (1956 s) of processor time by which the run of commit 022001f exceeded the one of commit 11669a1. The pump's held runs are bound by their step cap, so their time follows their simulated length, and the hold, the two read cycles, the read window and the step cap all move the rows' figures when they are cut. The VCO runs at -40 C are bound by the truncation error, and looser tolerances move Kvco by 2 MHz/V.
