@@ -125,3 +125,5 @@ Each pair below ran side by side on one core each, the deck before this round ag
 | slow, sample 13 | 12, 11 | 84.4 | 66.2 | 6.968, 7.018 | -7.02, -1.72, -6.00 |
 
 Every balance point moved by 0.15 ps at most. Only the run at fast repeated a full run, once at 1.745 V. The spur at slow reads -86.28 dBc against -86.26 dBc, and the oxide figure is the same at every corner. At tt and fast, where the old search seldom repeated, the three extra probes cost 5 to 10 s. Over the fresh-clone run of commit 022001f, in which the 21 runs at slow held fb at 7 to 11 phases, the new search takes about 10% less simulated time on those runs (152 ns a run against 132 to 207 ns, 169 ns in most).
+
+Run with `signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 2`, all 20 samples held fb at 10 phases (11 transients with the converter run) and none repeated a full run. Every sample's figure lay within 0.15 ps of the fresh-clone run's, and static_phase_error, the mean plus 3 sigma, reads 18.756 ps against 18.722 ps. The 20 runs take 3040 ns of simulated time against 3444 ns in that fresh-clone run, 12% less.
