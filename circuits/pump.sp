@@ -26,16 +26,17 @@ XNb y b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * Drive a switch gate
 * All four gates use this chain, each from one PFD pin, so the up and down pairs see the same edges.
+* The down gates take a smaller last stage, which leaves the second stage less load at slow.
 * At fast the PFD pin overshoots vdd by about 90 mV for 15 ps at each falling edge. The first stage takes
 * the pin through 1.5 kohm, which filters the overshoot at its gate and slows the edge that couples into its output.
-.subckt pump_driver a y second vdd gnd
+.subckt pump_driver a y second vdd gnd output_width=22u
 XRin a input gnd rppd w=0.5u l=2.75u $ 1.5 kohm into about 12 fF
 XPa first input vdd vdd sg13_lv_pmos w=3.6u l=0.13u
 XNa first input gnd gnd sg13_lv_nmos w=1.8u l=0.13u
 XPb second first vdd vdd sg13_lv_pmos w=10u l=0.13u $ fan-out under 3, at 4 a 200 ps pulse is swallowed at slow
 XNb second first gnd gnd sg13_lv_nmos w=5u l=0.13u
-XPc y second vdd vdd sg13_lv_pmos w=22u l=0.13u $ about 0.15 pF through the level shift
-XNc y second gnd gnd sg13_lv_nmos w=11u l=0.13u
+XPc y second vdd vdd sg13_lv_pmos w={output_width} l=0.13u $ about 0.15 pF through the level shift
+XNc y second gnd gnd sg13_lv_nmos w={output_width/2} l=0.13u
 .ends pump_driver
 
 * Shift a pin onto an up gate
@@ -52,18 +53,18 @@ XCp gate gnd cap_cmim w=9u l=9u $ 121 fF, puts the balance points at slow either
 .ends pump_level_up
 
 * Shift a pin onto a down gate
-* A third resistor to ground sets the gate at 0.225 vcca plus five eighths of the driver output.
-* The restore switches in the pump hold the on level of a short pulse, and the pad trims what is left.
-* The restore output follows the kick and drives the restore switch of the other gate.
-.subckt pump_level_down a gate restore vcca vdd gnd
-XIdrive a kick second vdd gnd pump_driver
-XPr restore second vdd vdd sg13_lv_pmos w=1u l=0.13u $ small, so its edge is no faster than the kick
-XNr restore second gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+* The gate sits at 0.375 base plus five eighths of the driver output. The pump sets base so that the on level
+* is the down rail, so the off level is the rail less 0.625 vdd and the edge, which swings the same 0.625 vdd,
+* lands on the rail at every corner. The restore output follows the kick and drives the restore switch of the
+* other gate.
+.subckt pump_level_down a gate restore base vdd gnd
+XIdrive a kick second vdd gnd pump_driver output_width=18u $ 22u swallows more of a 200 ps pulse at slow
+XPr restore second vdd vdd sg13_lv_pmos w=3u l=0.13u $ turns the restore switch on within a 200 ps pulse at fast
+XNr restore second gnd gnd sg13_lv_nmos w=1.5u l=0.13u
 XRs kick gate gnd rhigh w=1u l=12.18u $ 18 kohm
-XRb vcca gate gnd rhigh w=1u l=33.65u $ 50 kohm
-XRg gate gnd gnd rhigh w=1u l=50.46u $ 75 kohm, 11 kohm in parallel as on the up side
+XRb base gate gnd rhigh w=1u l=20.2u $ 30 kohm, 11 kohm from the gate as on the up side
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
-XCp gate gnd cap_cmim w=6.5u l=6.5u $ 63 fF, centres the 10% duty charge between slow and fast
+XCp gate gnd cap_cmim w=6.2u l=6.2u $ 58 fF, centres the 10% duty charge between slow and fast
 .ends pump_level_down
 
 * Shift static bits to vcca
@@ -140,10 +141,10 @@ Cndown_wire ndown gnd 3f
 
 * Steer the down current
 * The out gate is driven from dn_n and the idle gate from dn, the mirror of the up pair, so each pair crosses where one rising and one falling chain meet.
-XSdo out gate_down_out ndown gnd sg13_hv_nmos w=40u l=0.45u $ Vgs near 1 V at 300 uA, ndown near 0.27 V at slow
+XSdo out gate_down_out ndown gnd sg13_hv_nmos w=40u l=0.45u $ Vgs near 1 V at 300 uA, 0.27 V of saturation at slow
 XSdi vbuf gate_down_idle ndown gnd sg13_hv_nmos w=40u l=0.45u
-XLdo dn_n gate_down_out restore_down_out vcca vdd gnd pump_level_down
-XLdi dn gate_down_idle restore_down_idle vcca vdd gnd pump_level_down
+XLdo dn_n gate_down_out restore_down_out down_base vdd gnd pump_level_down
+XLdi dn gate_down_idle restore_down_idle down_base vdd gnd pump_level_down
 Cgdo_wire gate_down_out gnd 5f
 Cgdi_wire gate_down_idle gnd 5f
 
@@ -151,16 +152,31 @@ Cgdi_wire gate_down_idle gnd 5f
 * The capacitive edge left a short pulse's gate up to 0.1 V above the DC on level, and ndown followed it, so the
 * out branch charged the ndown node on every short pulse (17% extra charge at 10% duty at fast). Each gate is tied
 * to one rail while the other gate's restore output is low, so both gates sit at the same on level for any pulse width.
-* Every switch is thick oxide, because the rail is 1.38 V at fast. The two that move take part of their
+* Every switch is thick oxide, because the rail reaches 1.15 V at slow. The two that move take part of their
 * channel charge from the gate they restore, and the down pads are trimmed for it.
 XRso gate_down_out restore_down_idle out_rail down_rail sg13_hv_pmos w=30u l=0.45u $ about 0.7 kohm at slow
 XRsi gate_down_idle restore_down_out idle_rail down_rail sg13_hv_pmos w=30u l=0.45u
 XRsf idle_rail force_down down_rail down_rail sg13_hv_pmos w=120u l=0.45u $ static, opens at force_down, so XNfi need not fight XRsi
 XRsd out_rail gnd down_rail down_rail sg13_hv_pmos w=120u l=0.45u $ matches XRsf in the out path
-XRrh vcca down_rail gnd rhigh w=2.25u l=79.51u $ the gate divider with its driver held high
-XRrv vdd down_rail gnd rhigh w=2.25u l=28.86u
-XRrl down_rail gnd gnd rhigh w=2.25u l=119.15u
 XCrail down_rail gnd cap_cmim w=36.5u l=36.5u $ 2 pF, about 20 mV dip per edge at slow
+
+* Set the down rail from a copy of the switch
+* A third of a down switch carries a third of the current above a resistor, so ndown sits near the resistor's
+* drop at every corner and the rail follows the switch's own Vgs.
+XPrail down_rail pbias vcca vcca sg13_hv_pmos w=48u l=2u ng=12 $ 100 uA
+XSrail down_rail down_rail rail_source gnd sg13_hv_nmos w=13.3u l=0.45u $ a third of XSdo
+XRrail rail_source gnd gnd rppd w=2u l=13.62u $ 1.8 kohm, ndown 0.19 V at slow, leaves the switch 0.1 V above saturation at 0.555 V
+
+* Servo the down gates' base onto the rail
+* The copy is a gate divider with its kick held at vdd. The dividers draw up to 43 uA from base, which the
+* amplifier's own output cannot give at useful gain, so a PMOS stage drives base.
+XRcopy_kick vdd down_copy gnd rhigh w=2.25u l=28.86u $ 18 kohm
+XRcopy_base down_base down_copy gnd rhigh w=2.25u l=47.88u $ 30 kohm
+XAbase down_copy down_rail base_gate icp pbias vcca gnd pump_amp units=1
+XPbase down_base base_gate vcca vcca sg13_hv_pmos w=10u l=1u $ 60 uA at slow with its gate 1.34 V below vcca, inside the amplifier's swing
+XNbase down_base icp gnd gnd sg13_hv_nmos w=48u l=2u ng=4 $ 33 uA, twice what the dividers return at fast
+XCbase_miller base_gate down_base cap_cmim w=25.8u l=25.8u $ 1 pF
+XCbase down_base gnd cap_cmim w=25.8u l=25.8u $ 1 pF
 
 * Hold the down source on
 * force_down has its own switch and grounds the idle gate, so the detector pins need not move.
@@ -181,19 +197,15 @@ XLui up_n gate_up_idle vcca vdd gnd pump_level_up
 Cguo_wire gate_up_out gnd 5f
 Cgui_wire gate_up_idle gnd 5f
 
-* Copy the on levels
-* Each divider is a gate's own with its driver held at the on level, for the replica switches.
+* Copy the up on level
+* The divider is an up gate's own with its driver held at the on level, for the replica switch.
 XRuh vcca up_on gnd rhigh w=2.25u l=47.88u
 XRul up_on gnd gnd rhigh w=2.25u l=28.86u
 XCuo up_on gnd cap_cmim w=18u l=18u
-XRdh vcca down_on gnd rhigh w=2.25u l=79.51u
-XRdv vdd down_on gnd rhigh w=2.25u l=28.86u
-XRdl down_on gnd gnd rhigh w=2.25u l=119.15u
-XCdo down_on gnd cap_cmim w=18u l=18u
 
 * Copy the branch at one third
 XMdr rdown icp gnd gnd sg13_hv_nmos w=144u l=2u ng=12 $ 100 uA
-XSdr vrep down_on rdown gnd sg13_hv_nmos w=13.3u l=0.45u
+XSdr vrep down_rail rdown gnd sg13_hv_nmos w=13.3u l=0.45u
 XMur rup gate_up vcca vcca sg13_hv_pmos w=160u l=1u ng=10 $ one third of XMup
 XSur vrep up_on rup rup sg13_hv_pmos w=13.3u l=0.45u
 Cvrep_wire vrep gnd 3f
