@@ -168,8 +168,9 @@ XSrail down_rail down_rail rail_source gnd sg13_hv_nmos w=13.3u l=0.45u $ a thir
 XRrail rail_source gnd gnd rppd w=2u l=13.62u $ 1.8 kohm, ndown 0.19 V at slow, leaves the switch 0.1 V above saturation at 0.555 V
 
 * Servo the down gates' base onto the rail
-* The copy is a gate divider with its kick held at vdd. The dividers draw up to 43 uA from base, which the
-* amplifier's own output cannot give at useful gain, so a PMOS stage drives base.
+* The copy is a gate divider with its kick held at vdd. The dividers draw up to 26 uA from base at slow and
+* return up to 14 uA at fast, which the amplifier's own output cannot carry at useful gain, so a PMOS stage
+* drives base.
 XRcopy_kick vdd down_copy gnd rhigh w=2.25u l=28.86u $ 18 kohm
 XRcopy_base down_base down_copy gnd rhigh w=2.25u l=47.88u $ 30 kohm
 XAbase down_copy down_rail base_gate icp pbias vcca gnd pump_amp units=1

@@ -91,16 +91,73 @@ The down rail, and with it the on level of both down gates and the gate of the r
 
 The up rows stayed within 0.01 of their earlier figures. The capacitive edge of each down gate still swings by the supply-based ratio, while the rail that the restore switches clamp it to now sits 0.1 V lower at tt and 0.21 V lower at fast, so a short down pulse carries the overshoot for most of its width. Its charge rose by 19% at tt and 36% at fast, which moved the balance points by 68 to 81 ps at fast and flattened the slope further. No down pad can take this back, because slow needs no change (0.911 already lies near the 0.9 floor, and a larger pad lowers it) while tt and fast need the charge of a short pulse cut by a fifth to a third. The edge divider would have to follow the replica as well, for example with a kick driver whose high level is the rail itself. The change was not kept, and the slope rows were not run with it at the 48-cycle hold.
 
+## Down levels and edge from one replica
+
+The fourth attempt makes the DC levels and the capacitive edge of both down gates follow the same replica. The down rail comes from a diode-connected third of a down switch (XSrail, 13.3u/0.45u) fed with 100 uA from a 12-finger PMOS copy of the amplifier tails, with its source on 1.8 kohm of rppd. Each down gate now has 18 kohm to its kick and 30 kohm to a node down_base, so it sits at 0.375 down_base plus 0.625 of the kick with 11.25 kohm of Thevenin resistance, as before. An amplifier (pump_amp with units=1) forces a copy of that divider, with its kick end held at vdd, onto the rail. It drives down_base through a 10u/1u PMOS against a 33 uA sink, because the dividers draw up to 26 uA from down_base at slow and return up to 14 uA at fast, and the amplifier's own output has too little gain into that load. The on level of both gates is then the rail at every corner, the off level is the rail less 0.625 vdd, and the capacitive edge of 0.625 vdd lands on the rail. The restore switches clamp to the same rail, and the replica switch XSdr takes it as its gate.
+
+The operating points below come from the pump alone with both sides on and its output held, on the final design. Before this change the on levels were 1.248, 1.313 and 1.379 V and ndown at 0.555 V was 0.258, 0.351 and 0.441 V at slow, tt and fast.
+
+| Corner | On level (rail), V | Off level, V | ndown at 0.555 V, V | Source saturation voltage, V | Switch Vds at 0.555 V and its saturation voltage, V |
+|---|---|---|---|---|---|
+| slow | 1.152 | 0.442 | 0.190 | 0.218 | 0.365, 0.267 |
+| tt | 1.077 | 0.331 | 0.172 | 0.180 | 0.383, 0.220 |
+| fast | 0.996 | 0.215 | 0.158 | 0.157 | 0.397, 0.193 |
+
+The switch now stays saturated at 0.555 V at every corner. The copy and the rail agree within 2 mV at slow and tt and 4 mV at fast.
+
+### Source resistor
+
+The resistor sets ndown at about 100 uA times its value. The slope at the low end at slow followed the switch's margin rather than the source's. These runs (`signoff sim signoff/pll16g.toml pump --corner slow --samples 0 -j 1`, 48-cycle holds, on a copy of the schematic with the first trim of the table further down) give the low ratio at slow for each resistor.
+
+| Resistor | ndown at 0.555 V at slow, V | Low ratio at slow |
+|---|---|---|
+| 2.6 kohm | 0.269 | 0.868 |
+| 2.3 kohm | 0.240 | 0.889 |
+| 2.0 kohm | 0.210 | 0.907 |
+| 1.8 kohm | 0.190 | 0.918 |
+
+A resistor that keeps the source saturated at slow (0.218 V at 0.555 V) leaves the switch less than 0.07 V above its own saturation voltage there, and the row is missed. At 1.8 kohm the source sits 28 mV below its saturation voltage at slow and 0.555 V, where its static current is 1.1% lower than at 1.15 V (278.7 against 282.0 uA). The 2.3 kohm resistor gave 0.997 at fast, so only slow sets the choice.
+
+### Down gate trim
+
+With the replica rail, the 30u restore switches, the 1u/0.5u restore inverter and the 63 fF pads, the 10% down ratio rose to 1.098 at tt and 1.112 at fast (0.951 at slow). Both gates still overshoot the rail by about 0.1 V on a short pulse at slow and fast. A restore switch has the rail as its gate drive, 0.33 V lower at fast than the earlier divider rail, so its restore output must fall further before it conducts, and at fast the clamp came only at the end of a 200 ps pulse. The table shows the trim. Each run is the pump_duty deck cut to its 10% duty run, on a copy of the schematic, at the corner named, and gives the 10% down ratio. The 10% up ratios stayed at 0.914, 0.949 and 0.937.
+
+| Rail resistor | Restore switches | Restore inverter | Last driver stage of the down gates | Down pad | slow | tt | fast |
+|---|---|---|---|---|---|---|---|
+| 2.3 kohm | 30u/0.45u | 1u/0.5u | 22u/11u | 63 fF | 0.951 | 1.098 | 1.112 |
+| 2.3 kohm | 45u/0.45u | 1u/0.5u | 22u/11u | 63 fF | 0.916 | 1.076 | 1.097 |
+| 2.3 kohm | 60u/0.45u | 1u/0.5u | 22u/11u | 63 fF | 0.878 | 1.039 | 1.066 |
+| 2.0 kohm | 30u/0.45u | 1u/0.5u | 22u/11u | 63 fF | 0.945 | 1.102 | 1.123 |
+| 1.8 kohm | 30u/0.45u | 2u/1u | 22u/11u | 63 fF | 0.896 | 1.041 | 1.080 |
+| 1.8 kohm | 30u/0.45u | 2u/1u | 33u/16.5u | 63 fF | 0.683 | 1.002 | 1.075 |
+| 1.8 kohm | 30u/0.45u | 2u/1u | 18u/9u | 63 fF | 0.941 | 1.053 | 1.083 |
+| 1.8 kohm | 30u/0.45u | 2u/1u | 14u/7u | 63 fF | 0.931 | 1.038 | 1.074 |
+| 1.8 kohm | 30u/0.45u | 3u/1.5u | 18u/9u | 58 fF | 0.933 | 1.040 | 1.063 |
+| 1.8 kohm | 30u/0.45u | 1u/1.5u | 18u/9u | 78 fF | 0.932 | 1.064 | 1.040 |
+
+Wider restore switches, a stronger restore inverter and a larger pad each lower slow and fast together, so none of them alone narrows the spread. The last driver stage does. Its second stage also drives the restore inverter, and with the larger last stage a 200 ps pulse is partly swallowed at slow. At 18u/9u the spread between slow and fast falls from 0.18 to 0.14. The skewed 1u/1.5u restore inverter, with a fast turn-on and a slow turn-off, centred the ratios as well, but its 7-cycle balance points at slow lay 4.5 ps above the 48-cycle ones (2.3 against -2.5 ps at 0.555 V), so some node settled for longer than a held run lasts, and it was not kept. The final design has the 3u/1.5u inverter, the 18u/9u last stage on the down gates and 58 fF down pads. The up pads stay at 121 fF.
+
+### Figures of the final design
+
+Each run is on the schematic. The pump rows come from `signoff sim signoff/pll16g.toml pump --corner C --samples 0 -j 1` (the slope rows at the 48-cycle hold), and the duty rows from `signoff sim signoff/pll16g.toml pump_duty --corner C -j 1`. The slopes are in units of 300 uA.
+
+| Row or figure | slow | tt | fast |
+|---|---|---|---|
+| pump_slope_low, 48-cycle hold | 0.937 | 0.939 | 0.948 |
+| pump_slope_high, 48-cycle hold | 1.004 | 0.981 | 0.971 |
+| slopes at 1.15, 0.555 and 1.745 V, 48-cycle hold | 1.256, 1.177, 1.262 | 1.319, 1.238, 1.294 | 1.328, 1.260, 1.290 |
+| balance points at 0.555, 1.15 and 1.745 V, 7-cycle hold, ps | -7.50, -3.92, -6.85 | 4.31, 7.31, 7.71 | 13.67, 15.93, 16.46 |
+| pump_oxide, V | 1.196 | 1.258 | 1.316 |
+| reference spur, dBc | -86.8 | -89.4 | -86.2 |
+| gain_a, uA | 378 | 403 | 384 |
+| pump_duty up 10%, 50%, 90% | 0.914, 0.999, 0.984 | 0.949, 1.002, 0.972 | 0.937, 1.004, 0.969 |
+| pump_duty down 10%, 50%, 90% | 0.931, 0.995, 0.997 | 1.039, 0.998, 0.992 | 1.049, 0.999, 0.992 |
+| static up current at 1.15 V, uA | 283.0 | 282.2 | 280.4 |
+
+The pump current at 1.15 V is 2.4 to 4.9% lower than before (290.4, 292.7 and 294.9 uA up in an operating point of the pump alone, against 283.3, 282.2 and 280.4 uA now), because the down source and its replica now run with less drain voltage and the servo matches the up current to them. The model bench's pump figures and the bandwidth rows that use them were read on the earlier design.
+
 ## Status
 
-The rows are read at held phases now (see the note on the pump bench sweep lag), and the high end meets its row at every corner. The figures below come from `signoff sim signoff/pll16g.toml pump --corner C --samples 0 -j 1` on the schematic, whose slope rows hold each phase 48 cycles. The slopes are in units of 300 uA.
+With the down levels and edge taken from one replica, both slope rows are met at every corner at the 48-cycle hold (0.937, 0.939 and 0.948 at the low end and 1.004, 0.981 and 0.971 at the high end at slow, tt and fast), and so are the duty rows. Before it, the low ratio was 0.879, 0.852 and 0.798. At fast the 48-cycle figure of the earlier design read about 0.035 above its 96-cycle one, and the slow figure about 0.01, so the margin at slow (0.037) is the one to watch. The down source at slow and 0.555 V now runs 28 mV below its saturation voltage, at a cost of 1.1% of its static current there.
 
-| Corner | Slopes at 1.15, 0.555 and 1.745 V | Low ratio | High ratio |
-|---|---|---|---|
-| slow | 1.305, 1.147, 1.295 | 0.879 | 0.992 |
-| tt | 1.376, 1.172, 1.348 | 0.852 | 0.980 |
-| fast | 1.419, 1.133, 1.380 | 0.798 | 0.973 |
-
-At fast a 96-cycle hold gives 0.763 and 0.979, so the 48-cycle low ratio there is about 0.035 above the settled one (see the note on the pump bench sweep lag). The sweep read the high ratio 0.15 to 0.22 low at slow and tt because it lagged the phase, so the high row was a bench failure and not the up switch. The low end stays short at every corner, and most at fast, where the down switch has 0.11 V across it at 0.555 V and leaves saturation. At slow the settled low ratio lies near 0.87, since the 48-cycle figure is still falling by about 0.015 every 50 ns there. Holding 10% at the low end needs the down switch to stay saturated down to 0.555 V at every corner, which its on level of 0.225 vcca + 0.625 vdd does not allow at typical and fast. An on level that follows the switch and source, set from a replica rather than from the supplies, would serve, and it means a new trim of every down pad against the duty and offset rows.
-
-The bandwidth rows take the model bench's slopes. They were read into an output held through 10 ohm, which gave 1.07 and 0.94 of the gain at vpreset at slow. The model bench now reads the points near the null into the loop filter with its zero node held, which gives 0.84 and 0.90 at slow and 0.76 and 0.92 at fast (see the note on the model bench's held output), close to this bench's held figures.
+The bandwidth rows take the model bench's slopes. They were read into an output held through 10 ohm, which gave 1.07 and 0.94 of the gain at vpreset at slow. The model bench now reads the points near the null into the loop filter with its zero node held, which gave 0.84 and 0.90 at slow and 0.76 and 0.92 at fast on the design before the replica rail (see the note on the model bench's held output), close to this bench's held figures of that design. The model bench has not been run on the replica rail.
