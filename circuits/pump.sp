@@ -64,7 +64,7 @@ XNr restore second gnd gnd sg13_lv_nmos w=1.5u l=0.13u
 XRs kick gate gnd rhigh w=1u l=12.18u $ 18 kohm
 XRb base gate gnd rhigh w=1u l=20.2u $ 30 kohm, 11 kohm from the gate as on the up side
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
-XCp gate gnd cap_cmim w=6.2u l=6.2u $ 58 fF, centres the 10% duty charge between slow and fast
+XCp gate gnd cap_cmim w=5.8u l=5.8u $ 50 fF, centres the 10% duty charge between slow and fast and the balance points at slow
 .ends pump_level_down
 
 * Shift static bits to vcca

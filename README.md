@@ -31,12 +31,12 @@ The figures below come from the schematic netlists, and for the model rows from 
 | vco_kvco_high (own) | at most 192 MHz/V | 189.6 MHz/V | fast, -40 C | Kvco bench | met |
 | vco_bank_oxide (own) | at most 1.32 V | 1.279 V (1.269 tt, 1.259 slow) | fast, 125 C | VCO range bench, bank bits at vdd | met |
 | static_phase_error | at most 25 ps | 18.7 ps (mean + 3 sigma of 20 samples) | slow | pump bench, fb held at each phase through the real converter | met |
-| reference_spur | at most -45 dBc | -86.8 dBc | slow | pump bench | met |
-| pump_slope_low (own) | 0.9 to 1.1 | 0.937 (0.939 tt, 0.948 fast) | slow | pump bench, fb held 48 cycles at each phase | met |
-| pump_slope_high (own) | 0.9 to 1.1 | 0.971 (0.981 tt, 1.004 slow) | fast | pump bench, fb held 48 cycles at each phase | met |
+| reference_spur | at most -45 dBc | -86.1 dBc | slow | pump bench | met |
+| pump_slope_low (own) | 0.9 to 1.1 | 0.923 (0.956 tt, 1.009 fast) | slow | pump bench, fb held 48 cycles at each phase | met |
+| pump_slope_high (own) | 0.9 to 1.1 | 0.915 (0.980 tt, 1.005 slow) | fast | pump bench, fb held 48 cycles at each phase | met |
 | pump_oxide (own) | at most 1.32 V | 1.316 V (1.258 tt, 1.196 slow) | fast | pump bench | met |
 | pump_duty_up_10 to _90 (own) | 0.9 to 1.1 | 0.914 (10% at slow) to 1.004 | every corner | pump duty bench | met |
-| pump_duty_down_10 to _90 (own) | 0.9 to 1.1 | 0.931 (10% at slow) to 1.049 (10% at fast) | every corner | pump duty bench | met |
+| pump_duty_down_10 to _90 (own) | 0.9 to 1.1 | 0.956 (10% at slow) to 1.071 (10% at fast) | every corner | pump duty bench | met |
 | cml2cmos_fb_edge (own) | at most 50 ps | 40.3 ps | slow | converter bench, real detector load | met |
 | cml2cmos_duty (own) | 45 to 55% | 50.5 to 51.2% | every corner | converter bench | met |
 | divider_range | at least 20 GHz | 26 GHz, the top of the sweep | every corner | divider bench | met |
@@ -62,7 +62,7 @@ The figures below come from the schematic netlists, and for the model rows from 
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
 
-The pump bench reads its balance points and charge slopes with fb held at one phase on either side of balance, into the real loop filter. The slope rows hold each phase 48 cycles and the other rows 7 (see the notes on the pump bench sweep lag and the pump charge slope). On the schematic the slope rows read 0.937, 0.939 and 0.948 at 0.555 V and 1.004, 0.981 and 0.971 at 1.745 V at slow, tt and fast. The down gates take their on level from a replica of the down switch, which keeps the switch saturated at 0.555 V at every corner (see the note on the pump charge slope). The model bench reads the settled charge near the null into the loop filter with its zero node held at each voltage. On the design before the replica rail its slope at 0.555 and 1.745 V was 0.84 and 0.90 times the one at vpreset at slow and 0.76 and 0.92 times at fast, and it has not been run on the replica rail. The bandwidth rows take the model bench's figure at each band's own lock vtune (see the note on the model bench's held output).
+The pump bench reads its balance points and charge slopes with fb held at one phase on either side of balance, into the real loop filter. The slope rows hold each phase 48 cycles and the other rows 7 (see the notes on the pump bench sweep lag and the pump charge slope). On the schematic the slope rows read 0.923, 0.956 and 1.009 at 0.555 V and 1.005, 0.980 and 0.915 at 1.745 V at slow, tt and fast. The down gates take their on level from a replica of the down switch, which keeps the switch saturated at 0.555 V at every corner (see the note on the pump charge slope). The model bench reads the settled charge near the null into the loop filter with its zero node held at each voltage. On the design before the replica rail its slope at 0.555 and 1.745 V was 0.84 and 0.90 times the one at vpreset at slow and 0.76 and 0.92 times at fast, and it has not been run on the replica rail. The bandwidth rows take the model bench's figure at each band's own lock vtune (see the note on the model bench's held output).
 
 ### The sign-off run
 

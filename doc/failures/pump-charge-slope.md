@@ -133,9 +133,10 @@ With the replica rail, the 30u restore switches, the 1u/0.5u restore inverter an
 | 1.8 kohm | 30u/0.45u | 2u/1u | 18u/9u | 63 fF | 0.941 | 1.053 | 1.083 |
 | 1.8 kohm | 30u/0.45u | 2u/1u | 14u/7u | 63 fF | 0.931 | 1.038 | 1.074 |
 | 1.8 kohm | 30u/0.45u | 3u/1.5u | 18u/9u | 58 fF | 0.933 | 1.040 | 1.063 |
+| 1.8 kohm | 30u/0.45u | 3u/1.5u | 18u/9u | 50 fF | 0.956 | 1.061 | 1.071 |
 | 1.8 kohm | 30u/0.45u | 1u/1.5u | 18u/9u | 78 fF | 0.932 | 1.064 | 1.040 |
 
-Wider restore switches, a stronger restore inverter and a larger pad each lower slow and fast together, so none of them alone narrows the spread. The last driver stage does. Its second stage also drives the restore inverter, and with the larger last stage a 200 ps pulse is partly swallowed at slow. At 18u/9u the spread between slow and fast falls from 0.18 to 0.14. The skewed 1u/1.5u restore inverter, with a fast turn-on and a slow turn-off, centred the ratios as well, but its 7-cycle balance points at slow lay 4.5 ps above the 48-cycle ones (2.3 against -2.5 ps at 0.555 V), so some node settled for longer than a held run lasts, and it was not kept. The final design has the 3u/1.5u inverter, the 18u/9u last stage on the down gates and 58 fF down pads. The up pads stay at 121 fF.
+Wider restore switches, a stronger restore inverter and a larger pad each lower slow and fast together, so none of them alone narrows the spread. The last driver stage does. Its second stage also drives the restore inverter, and with the larger last stage a 200 ps pulse is partly swallowed at slow. At 18u/9u the spread between slow and fast falls from 0.18 to 0.14. The skewed 1u/1.5u restore inverter, with a fast turn-on and a slow turn-off, centred the ratios as well, but its 7-cycle balance points at slow lay 4.5 ps above the 48-cycle ones (2.3 against -2.5 ps at 0.555 V), so some node settled for longer than a held run lasts, and it was not kept. The final design has the 3u/1.5u inverter, the 18u/9u last stage on the down gates and 50 fF down pads. With 58 fF every nominal balance point at slow lay below zero (-7.50, -3.92 and -6.85 ps at 0.555, 1.15 and 1.745 V), and 20 samples gave 24.4 ps of static phase error (see the note on the pump static phase error). The 50 fF pad gives a short down pulse more charge and moves them to -3.26, 0.62 and -2.41 ps. The up pads stay at 121 fF, because a larger one takes the 10% up ratio at slow (0.914) under 0.9.
 
 ### Figures of the final design
 
@@ -143,21 +144,23 @@ Each run is on the schematic. The pump rows come from `signoff sim signoff/pll16
 
 | Row or figure | slow | tt | fast |
 |---|---|---|---|
-| pump_slope_low, 48-cycle hold | 0.937 | 0.939 | 0.948 |
-| pump_slope_high, 48-cycle hold | 1.004 | 0.981 | 0.971 |
-| slopes at 1.15, 0.555 and 1.745 V, 48-cycle hold | 1.256, 1.177, 1.262 | 1.319, 1.238, 1.294 | 1.328, 1.260, 1.290 |
-| balance points at 0.555, 1.15 and 1.745 V, 7-cycle hold, ps | -7.50, -3.92, -6.85 | 4.31, 7.31, 7.71 | 13.67, 15.93, 16.46 |
+| pump_slope_low, 48-cycle hold | 0.923 | 0.956 | 1.009 |
+| pump_slope_high, 48-cycle hold | 1.005 | 0.980 | 0.915 |
+| slopes at 1.15, 0.555 and 1.745 V, 48-cycle hold | 1.238, 1.143, 1.244 | 1.312, 1.255, 1.285 | 1.252, 1.263, 1.145 |
+| balance points at 0.555, 1.15 and 1.745 V, 7-cycle hold, ps | -3.26, 0.62, -2.41 | 8.80, 11.70, 12.11 | 17.64, 19.84, 20.77 |
 | pump_oxide, V | 1.196 | 1.258 | 1.316 |
-| reference spur, dBc | -86.8 | -89.4 | -86.2 |
-| gain_a, uA | 378 | 403 | 384 |
+| reference spur, dBc | -86.1 | -88.2 | -87.3 |
+| gain_a, uA | 374 | 401 | 381 |
 | pump_duty up 10%, 50%, 90% | 0.914, 0.999, 0.984 | 0.949, 1.002, 0.972 | 0.937, 1.004, 0.969 |
-| pump_duty down 10%, 50%, 90% | 0.931, 0.995, 0.997 | 1.039, 0.998, 0.992 | 1.049, 0.999, 0.992 |
+| pump_duty down 10%, 50%, 90% | 0.956, 0.996, 0.995 | 1.061, 1.000, 0.991 | 1.071, 1.001, 0.991 |
 | static up current at 1.15 V, uA | 283.0 | 282.2 | 280.4 |
+
+The high ratio at fast has the least margin. With the 58 fF pad it read 0.971 there, with slopes of 1.328 and 1.290 at 1.15 and 1.745 V, against 1.252 and 1.145 now, while the balance points moved by only 4 ps, so the figure depends on where the bracketing runs fall on the curve near balance.
 
 The pump current at 1.15 V is 2.4 to 4.9% lower than before (290.4, 292.7 and 294.9 uA up in an operating point of the pump alone, against 283.3, 282.2 and 280.4 uA now), because the down source and its replica now run with less drain voltage and the servo matches the up current to them. The model bench's pump figures and the bandwidth rows that use them were read on the earlier design.
 
 ## Status
 
-With the down levels and edge taken from one replica, both slope rows are met at every corner at the 48-cycle hold (0.937, 0.939 and 0.948 at the low end and 1.004, 0.981 and 0.971 at the high end at slow, tt and fast), and so are the duty rows. Before it, the low ratio was 0.879, 0.852 and 0.798. At fast the 48-cycle figure of the earlier design read about 0.035 above its 96-cycle one, and the slow figure about 0.01, so the margin at slow (0.037) is the one to watch. The down source at slow and 0.555 V now runs 28 mV below its saturation voltage, at a cost of 1.1% of its static current there.
+With the down levels and edge taken from one replica, both slope rows are met at every corner at the 48-cycle hold (0.923, 0.956 and 1.009 at the low end and 1.005, 0.980 and 0.915 at the high end at slow, tt and fast), and so are the duty rows. Before it, the low ratio was 0.879, 0.852 and 0.798. At fast the 48-cycle figure of the earlier design read about 0.035 above its 96-cycle one, and the slow figure about 0.01, so the low end at slow (0.023 of margin) and the high end at fast (0.015) are the ones to watch. The down source at slow and 0.555 V now runs 28 mV below its saturation voltage, at a cost of 1.1% of its static current there.
 
 The bandwidth rows take the model bench's slopes. They were read into an output held through 10 ohm, which gave 1.07 and 0.94 of the gain at vpreset at slow. The model bench now reads the points near the null into the loop filter with its zero node held, which gave 0.84 and 0.90 at slow and 0.76 and 0.92 at fast on the design before the replica rail (see the note on the model bench's held output), close to this bench's held figures of that design. The model bench has not been run on the replica rail.

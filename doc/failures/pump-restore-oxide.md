@@ -71,4 +71,4 @@ The pump_duty figures (`signoff sim signoff/pll16g.toml pump_duty --corner C -j 
 
 ## Replica rail
 
-The down rail now comes from a replica of the down switch (see the note on the pump charge slope) and lies at 1.152, 1.077 and 0.996 V at slow, tt and fast, so the thick-oxide restore switches have less gate drive than on the 1.25 to 1.38 V divider rail. The restore inverters are now 3u/1.5u, the down gates' last driver stage is 18u/9u and the down pads are 58 fF, which put the 10% down ratio at 0.931, 1.039 and 1.049. The oxide row is unchanged at 1.196, 1.258 and 1.316 V.
+The down rail now comes from a replica of the down switch (see the note on the pump charge slope) and lies at 1.152, 1.077 and 0.996 V at slow, tt and fast, so the thick-oxide restore switches have less gate drive than on the 1.25 to 1.38 V divider rail. The restore inverters are now 3u/1.5u, the down gates' last driver stage is 18u/9u and the down pads are 50 fF, which put the 10% down ratio at 0.956, 1.061 and 1.071. The oxide row is unchanged at 1.196, 1.258 and 1.316 V.
