@@ -30,7 +30,7 @@ The figures below come from the schematic netlists, and for the model rows from 
 | vco_kvco_low (own) | at least 128 MHz/V | 130.1 MHz/V | slow, 125 C | Kvco bench | met |
 | vco_kvco_high (own) | at most 192 MHz/V | 189.6 MHz/V | fast, -40 C | Kvco bench | met |
 | vco_bank_oxide (own) | at most 1.32 V | 1.279 V (1.269 tt, 1.259 slow) | fast, 125 C | VCO range bench, bank bits at vdd | met |
-| static_phase_error | at most 25 ps | 18.7 ps (mean + 3 sigma of 20 samples) | slow | pump bench, fb held at each phase through the real converter | met |
+| static_phase_error | at most 25 ps | 20.8 ps (mean + 3 sigma of 20 samples) | slow | pump bench, fb held at each phase through the real converter | met |
 | reference_spur | at most -45 dBc | -86.1 dBc | slow | pump bench | met |
 | pump_slope_low (own) | 0.9 to 1.1 | 0.923 (0.956 tt, 1.009 fast) | slow | pump bench, fb held 48 cycles at each phase | met |
 | pump_slope_high (own) | 0.9 to 1.1 | 0.915 (0.980 tt, 1.005 slow) | fast | pump bench, fb held 48 cycles at each phase | met |

@@ -136,7 +136,7 @@ With the replica rail, the 30u restore switches, the 1u/0.5u restore inverter an
 | 1.8 kohm | 30u/0.45u | 3u/1.5u | 18u/9u | 50 fF | 0.956 | 1.061 | 1.071 |
 | 1.8 kohm | 30u/0.45u | 1u/1.5u | 18u/9u | 78 fF | 0.932 | 1.064 | 1.040 |
 
-Wider restore switches, a stronger restore inverter and a larger pad each lower slow and fast together, so none of them alone narrows the spread. The last driver stage does. Its second stage also drives the restore inverter, and with the larger last stage a 200 ps pulse is partly swallowed at slow. At 18u/9u the spread between slow and fast falls from 0.18 to 0.14. The skewed 1u/1.5u restore inverter, with a fast turn-on and a slow turn-off, centred the ratios as well, but its 7-cycle balance points at slow lay 4.5 ps above the 48-cycle ones (2.3 against -2.5 ps at 0.555 V), so some node settled for longer than a held run lasts, and it was not kept. The final design has the 3u/1.5u inverter, the 18u/9u last stage on the down gates and 50 fF down pads. With 58 fF every nominal balance point at slow lay below zero (-7.50, -3.92 and -6.85 ps at 0.555, 1.15 and 1.745 V), and 20 samples gave 24.4 ps of static phase error (see the note on the pump static phase error). The 50 fF pad gives a short down pulse more charge and moves them to -3.26, 0.62 and -2.41 ps. The up pads stay at 121 fF, because a larger one takes the 10% up ratio at slow (0.914) under 0.9.
+Wider restore switches, a stronger restore inverter and a larger pad each lower slow and fast together, so none of them alone narrows the spread. The last driver stage does. Its second stage also drives the restore inverter, and with the larger last stage a 200 ps pulse is partly swallowed at slow. At 18u/9u the spread between slow and fast falls from 0.18 to 0.14. The skewed 1u/1.5u restore inverter, with a fast turn-on and a slow turn-off, centred the ratios as well, but its 7-cycle balance points at slow lay 4.5 ps above the 48-cycle ones (2.3 against -2.5 ps at 0.555 V), so some node settled for longer than a held run lasts, and it was not kept. The final design has the 3u/1.5u inverter, the 18u/9u last stage on the down gates and 50 fF down pads. With 58 fF every nominal balance point at slow lay below zero (-7.50, -3.92 and -6.85 ps at 0.555, 1.15 and 1.745 V), and 20 samples gave 24.4 ps of static phase error (see the note on the pump static phase error). The 50 fF pad gives a short down pulse more charge and moves them to -3.26, 0.62 and -2.41 ps, and 20 samples then give 20.8 ps. The up pads stay at 121 fF, because a larger one takes the 10% up ratio at slow (0.914) under 0.9.
 
 ### Figures of the final design
 
@@ -158,6 +158,10 @@ Each run is on the schematic. The pump rows come from `signoff sim signoff/pll16
 The high ratio at fast has the least margin. With the 58 fF pad it read 0.971 there, with slopes of 1.328 and 1.290 at 1.15 and 1.745 V, against 1.252 and 1.145 now, while the balance points moved by only 4 ps, so the figure depends on where the bracketing runs fall on the curve near balance.
 
 The pump current at 1.15 V is 2.4 to 4.9% lower than before (290.4, 292.7 and 294.9 uA up in an operating point of the pump alone, against 283.3, 282.2 and 280.4 uA now), because the down source and its replica now run with less drain voltage and the servo matches the up current to them. The model bench's pump figures and the bandwidth rows that use them were read on the earlier design.
+
+### Run time
+
+The pump bench's 7-cycle run was timed on the design before and after this change at the same time on the same machine, with the deck that `signoff sim signoff/pll16g.toml pump --corner C --samples 0` writes and each netlist in turn. At slow both took 10 held runs, in 73.0 and 80.2 s of processor time (+9.9%). At tt the earlier design took 8 runs in 52.8 s and this one 9 runs in 68.8 s (+30%), about 7.5 against 8.5 s a run. The extra run is a repeat at 0.555 V. The bench places the first run there 5 ps below the balance point at 1.15 V, which now lies only 2.9 ps below it at tt (3.9 ps at slow and 2.2 ps at fast), so the start level misses by more than 2 mV and the run is repeated. With down_base held by a fixed source the runs took about 7% less, so most of the cost of each run is the servo of down_base. The 48-cycle runs, which were not timed side by side, took 246 s at slow and at tt against 225 and 222 s before.
 
 ## Status
 

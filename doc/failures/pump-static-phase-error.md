@@ -33,4 +33,4 @@ The sweep that gives these offsets moves fb 10 ps later every cycle, and the pum
 
 Bench repair, not a design attempt. The pump bench now holds fb at each phase and reads the balance point between two held runs of opposite charge (see the note on the pump bench sweep lag), on the design of attempt 6. The nominal slow balance points are -0.67, -5.69 and -2.87 ps at 1.15, 0.555 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 3`), the largest offsets run from 3.4 to 15.1 ps with a mean of 8.53 ps and a sigma of 3.40 ps, so mean + 3 sigma is 18.7 ps against 25 ps, and the row is met. Across the samples the offsets average -0.73, -5.83 and -2.66 ps at 1.15, 0.555 and 1.745 V. The largest offset lies at 0.555 V in 13 samples and at 1.15 V in the other 7. The offsets at 1.15 and 0.555 V now lie about 5 ps apart on average, where the sweep put them 17.5 ps apart. Holding 48 cycles in place of 7 moves the nominal balance points by +1.07, +1.04 and +0.64 ps, so the figure of the short holds is the larger one.
 
-Attempt 7. The down gates now take their on level, off level and edge from a replica of the down switch (see the note on the pump charge slope), with 58 fF down pads, 3u/1.5u restore inverters and an 18u/9u last driver stage on the down gates. The nominal slow balance points are -3.92, -7.50 and -6.85 ps at 1.15, 0.555 and 1.745 V (`signoff sim signoff/pll16g.toml pump --corner slow --samples 0 -j 1`, 7-cycle holds). Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 3`), the largest offsets run from 1.97 to 18.52 ps with a mean of 8.66 ps and a sigma of 5.26 ps, so mean + 3 sigma is 24.4 ps against 25 ps (18.7 ps before, mean 8.53 and sigma 3.40). Across the samples the offsets average -2.31, -5.99 and -5.04 ps at 1.15, 0.555 and 1.745 V, and the largest lies at 0.555 V in 10 samples. All three nominal offsets lie below zero, so a sample's common shift adds to them on one side only.
+Attempt 7. The down gates now take their on level, off level and edge from a replica of the down switch (see the note on the pump charge slope), with 3u/1.5u restore inverters and an 18u/9u last driver stage on the down gates. With 58 fF down pads the nominal slow balance points were -3.92, -7.50 and -6.85 ps at 1.15, 0.555 and 1.745 V (`signoff sim signoff/pll16g.toml pump --corner slow --samples 0 -j 1`, 7-cycle holds), all below zero, and 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 3`) gave largest offsets from 1.97 to 18.52 ps with a mean of 8.66 ps and a sigma of 5.26 ps, so mean + 3 sigma was 24.4 ps. A 50 fF down pad gives a short down pulse more charge and puts the nominal balance points at 0.62, -3.26 and -2.41 ps. Of 20 samples on that design (the same command), the largest offsets run from 2.38 to 16.96 ps with a mean of 8.19 ps and a sigma of 4.21 ps, so mean + 3 sigma is 20.8 ps against 25 ps (18.7 ps before, mean 8.53 and sigma 3.40). Across the samples the offsets average 2.19, -1.64 and -0.59 ps at 1.15, 0.555 and 1.745 V, and the largest lies at 1.15 V in 11 samples, at 0.555 V in 7 and at 1.745 V in 2. The balance points at 1.15 and 0.555 V now lie about 4 ps apart, against 5 ps before.
