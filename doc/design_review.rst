@@ -110,8 +110,8 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
    * - 20
      - The bandwidth rows used the pump gain at vpreset for every band, while the pump bench's charge slope at slow is 0.835 and 0.766 times its 1.15 V value at 0.555 and 1.745 V. A linear loop with 0.78 times the gain gives 2.63 MHz at slow, under the 3 MHz row.
      - serious
-     - The model bench measures the settled charge curve near the null at 0.555 V, vpreset and 1.745 V into the loop filter with its zero node held, the model blends the curves at the filter's voltage and gives each band's linear loop the gain at its own lock vtune. A held output through 10 ohm had hidden the loss at the low end, which comes from the pump's output conductance acting through R1 and from the down switch leaving saturation at fast. With fb held 48 cycles at each phase, the pump bench's slope at 1.745 V stays within 10 % of the one at 1.15 V at every corner, and the one at 0.555 V keeps 0.80 to 0.88 of it.
-     - bandwidth_low, bandwidth_high and peaking rows; model tests of the blended curves and gains; pump_slope_low (pending with its figure) and pump_slope_high rows.
+     - The model bench measures the settled charge curve near the null at 0.555 V, vpreset and 1.745 V into the loop filter with its zero node held, the model blends the curves at the filter's voltage and gives each band's linear loop the gain at its own lock vtune. A held output through 10 ohm had hidden the loss at the low end, which comes from the pump's output conductance acting through R1 and from the down switch leaving saturation at fast. The down gates take their on level, off level and edge from a replica of the down switch, so the switch stays saturated at 0.555 V at every corner. With fb held 48 cycles at each phase, the pump bench's slopes at 0.555 and 1.745 V stay within 10 % of the one at 1.15 V at every corner.
+     - bandwidth_low, bandwidth_high and peaking rows; model tests of the blended curves and gains; pump_slope_low and pump_slope_high rows.
    * - 21
      - The model comparison shared its oscillator with the run it checked, because loop mode replaced the model's oscillator rows by the settling run's own fit points. The fit points themselves were 27 MHz fast at slow, because the fit deck drove the bank bits from ideal sources, and the ten-cycle runs' count of 32.035 came from the kicked start of the divider and converter.
      - moderate

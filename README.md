@@ -20,7 +20,7 @@ The loop's distinguishing measures are in the first loop. The varactor is split 
 
 ## Results
 
-The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit 022001f described below.
+The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit 7fc2332 described below, except where a row names another run.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -62,11 +62,11 @@ The figures below come from the schematic netlists, and for the model rows from 
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
 
-The pump bench reads its balance points and charge slopes with fb held at one phase on either side of balance, into the real loop filter. The slope rows hold each phase 48 cycles and the other rows 7 (see the notes on the pump bench sweep lag and the pump charge slope). On the schematic the slope rows read 0.923, 0.956 and 1.009 at 0.555 V and 1.005, 0.980 and 0.915 at 1.745 V at slow, tt and fast. The down gates take their on level from a replica of the down switch, which keeps the switch saturated at 0.555 V at every corner (see the note on the pump charge slope). The model bench reads the settled charge near the null into the loop filter with its zero node held at each voltage. On the design before the replica rail its slope at 0.555 and 1.745 V was 0.84 and 0.90 times the one at vpreset at slow and 0.76 and 0.92 times at fast, and it has not been run on the replica rail. The bandwidth rows take the model bench's figure at each band's own lock vtune (see the note on the model bench's held output).
+The pump bench reads its balance points and charge slopes with fb held at one phase on either side of balance, into the real loop filter. The slope rows hold each phase 48 cycles and the other rows 7 (see the notes on the pump bench sweep lag and the pump charge slope). On the schematic the slope rows read 0.923, 0.956 and 1.009 at 0.555 V and 1.005, 0.980 and 0.915 at 1.745 V at slow, tt and fast. The down gates take their on level from a replica of the down switch, which keeps the switch saturated at 0.555 V at every corner (see the note on the pump charge slope). The model bench reads the settled charge near the null into the loop filter with its zero node held at each voltage. Its figures on the replica rail come from the fresh-clone run of commit 7fc2332. The bandwidth rows take the model bench's figure at each band's own lock vtune (see the note on the model bench's held output).
 
 ### The sign-off run
 
-`.ci/run` was run on a fresh clone of commit 022001f, with an empty HOME, on this machine's 8 cores. It passed in 1670 s (27 min 50 s) with 193.2 minutes of processor time, which the log prints at its end. The spec check ended OPEN after 1381 s with 46 of 52 items passed, and every failing row is on the pending list. The faults check passed in 256 s, with all 3 of 3 planted faults caught, and the run ended SIGNOFF OPEN. The loop bench set the end of the spec check, with 851 to 862 s a corner and 1359 to 1533 s of processor time, of which its block runs beside loop.sh took about 450 to 500 s. The model bench took 793 to 838 s a corner under the same load and 504 to 571 s of processor time. The pump bench's 26 runs took 2498 s in all. `make check` lists every run's time after the sign-off, and doc/failures/ci-run-time.md says where the time went.
+`.ci/run` was run on a fresh clone of commit 7fc2332, with an empty HOME, on this machine's 8 cores. It passed in 1642 s with 190.3 minutes of processor time, which the log prints at its end. The spec check ended OPEN after 1380 s with 47 of 52 items passed, and every failing row is on the pending list. The faults check passed in 228 s, with all 3 of 3 planted faults caught, and the run ended SIGNOFF OPEN. In that run the model bench gave bandwidth_low 3.16 MHz at slow, bandwidth_high at most 4.57 MHz and peaking at most 1.69 dB, and the loop bench gave model_agreement 4.30, 17.57 and 2.38% and settle_ns 508.1, 534.7 and 407.6 at typical, slow and fast. The processor time is still above the 160.6 minutes of the run of commit 11669a1, and doc/failures/ci-run-time.md says where the time went. `make check` lists every run's time after the sign-off.
 
 The model_agreement row at slow has little margin (18.58% against 20%). The model bench's filter points are read after 36 ns, before the pump's sense node has fully settled, so at slow they give the model a lower pump gain than the transistor loop has (see the note on the model bench's held output).
 

@@ -74,3 +74,7 @@ The block benches were cut where no row reads the part cut, with the figures of 
 | pfd | lock run to 9 ns, sign runs over five beat periods | 3 corners: 89.9 | 3 corners: 60.3 | about -63 of 190 |
 
 That is about 300 s, well short of the 32.6 minutes (1956 s) of processor time by which the run of commit 022001f exceeded the one of commit 11669a1. The pump's held runs are bound by their step cap, so their time follows their simulated length, and the hold, the two read cycles, the read window and the step cap all move the rows' figures when they are cut. The VCO runs at -40 C are bound by the truncation error, and looser tolerances move Kvco by 2 MHz/V.
+
+## Run of commit 7fc2332
+
+The fresh-clone run of commit 7fc2332 passed in 1642 s with 190.3 minutes of processor time and ended SIGNOFF OPEN, against 193.2 minutes for commit 022001f. It carries the cuts above and in the notes on the loop and model benches (the loop mode's oscillator rows at the corner's own temperature only, the oscillator deck's operating points from gmin stepping, the divider run's saved vectors), and the pump with the replica down rail, whose held runs take about 10% longer each because of the down_base servo. The loop bench took 1331 to 1489 s of processor time a corner and the model bench 521 to 576 s. The run is still 29.7 minutes over the run of commit 11669a1. The largest remaining items are the loop bench's all-transistor runs, the pump bench's 26 runs and the model bench, which the faults check runs again at every corner.
