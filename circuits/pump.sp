@@ -214,8 +214,8 @@ Cvrep_wire vrep gnd 3f
 * Sense out through a low-pass
 * A long pulse into the filter moves out by about 0.5 V within the cycle, and the servo fed from out directly
 * turned that into a 25 to 45% error of the up current, so the servo and the idle buffer see out through 20 ns.
-XRsense out out_sense gnd rhigh w=0.5u l=7.35u $ 20 kohm
-XCsense out_sense gnd cap_cmim w=25.8u l=25.8u $ 1 pF
+XRsense out out_sense gnd rhigh w=0.5u l=84.5u $ 250 kohm, 20 ns with the capacitor
+XCsense out_sense gnd cap_cmim w=7.2u l=7.2u $ 79 fF, under a fifth of C2, so the branch costs the loop little phase
 
 * Servo up to down
 * The Miller capacitor splits the poles of the amplifier and the replica PMOS, which gains about 40 dB on its own.
