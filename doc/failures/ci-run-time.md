@@ -20,7 +20,7 @@ Most of the processor time went to work that no row needed.
 
 ## Fix
 
-Each bench was cut where its figures stayed put, as given in model-bench-run-time.md and loop-run-time.md and in the comments of the block decks. Single runs at tt on a machine loaded with other runs then gave the model bench in 339 to 457 s and about 850 to 1000 s of processor time, against 2259 and 2386 s in the fresh-clone run, and the loop bench in 1110 s with 2781 s of processor time, against 3144 and 3603 s.
+Each bench was cut where its figures stayed put, as given in the notes on the model bench and loop bench run times and in the comments of the block decks. Single runs at tt on a machine loaded with other runs then gave the model bench in 339 to 457 s and about 850 to 1000 s of processor time, against 2259 and 2386 s in the fresh-clone run, and the loop bench in 1110 s with 2781 s of processor time, against 3144 and 3603 s.
 
 ## Result
 
@@ -28,13 +28,13 @@ The fresh-clone run of commit e3683b8 passed in 46 min 48 s with 311 minutes of 
 
 ## Where the time went in the run of commit 73228db
 
-The spec check ended with the loop bench, whose three corners started about 11 minutes in, after the runs of the rows listed before it, and took 1516 to 1540 s under the load of the other benches. Its settling runs set that time. The faults check reran the model bench at the three corners two at a time, 255 to 280 s each. The model bench's figures moved by up to 3% with the split detector sweep and the short oscillator reading (model-bench-run-time.md), and every loop figure stayed within 0.1 ns and 0.01 ps of the earlier run (loop-run-time.md).
+The spec check ended with the loop bench, whose three corners started about 11 minutes in, after the runs of the rows listed before it, and took 1516 to 1540 s under the load of the other benches. Its settling runs set that time. The faults check reran the model bench at the three corners two at a time, 255 to 280 s each. The model bench's figures moved by up to 3% with the split detector sweep and the short oscillator reading (see the note on the model bench run time), and every loop figure stayed within 0.1 ns and 0.01 ps of the earlier run.
 
 ## Processor time on this machine
 
 `.ci/run` now prints the processor time of the whole run, user and system time of every process that make waited for, so that a machine with fewer cores can be judged from the log. The run must end inside 120 minutes on 2 cores, so that figure must stay under 240 minutes.
 
-The benches ran about three times faster here than in the runs above. The loop bench's runs at typical took 715 s of processor time alone on a core, against 2133 s in the notes of the earlier round, and the model bench 283 s against 848 s. The fresh-clone run of commit 11669a1 took 1396 s with 160.6 minutes of processor time and ended SIGNOFF OPEN. In that run the charge curves at two more tuning voltages, the model bench's oscillator runs in loop mode and the settled fit run were added, and the window triangle, the blind-time trials, the pump bench's last sweep cycle and one cycle of the pump duty bench's reading were cut (model-bench-run-time.md, loop-run-time.md, pump-bench-run-time.md).
+The benches ran about three times faster here than in the runs above. The loop bench's runs at typical took 715 s of processor time alone on a core, against 2133 s in the notes of the earlier round, and the model bench 283 s against 848 s. The fresh-clone run of commit 11669a1 took 1396 s with 160.6 minutes of processor time and ended SIGNOFF OPEN. In that run the charge curves at two more tuning voltages, the model bench's oscillator runs in loop mode and the settled fit run were added, and the window triangle, the blind-time trials, the pump bench's last sweep cycle and one cycle of the pump duty bench's reading were cut (see the notes on the model, loop and pump bench run times).
 
 | Bench, processor time of a corner in that run | s |
 |---|---|
@@ -48,9 +48,9 @@ The loop bench's three corners started 240 to 260 s into the spec check, after t
 
 ## Settled pump reads
 
-The pump bench now holds fb at each phase and reads each balance point from a confirmed run on either side, after the pump's slow nodes have settled, and the slope rows take their own runs with 48 cycles at each phase (pump-bench-sweep-lag.md). The model bench reads its points near the null into the loop filter (model-bench-held-output.md). Both read what the sweeps and the held output had flattered, and both cost processor time. The loop bench's starting points now lie under each corner's lock point, which saves its second round of fits and its second settled run (loop-run-time.md).
+The pump bench now holds fb at each phase and reads each balance point from a confirmed run on either side, after the pump's slow nodes have settled, and the slope rows take their own runs with 48 cycles at each phase (see the note on the pump bench's lagging charge curve). The model bench reads its points near the null into the loop filter (see the note on the pump gain read into a held output). Both read what the sweeps and the held output had flattered, and both cost processor time. The loop bench's starting points now lie under each corner's lock point, which saves its second round of fits and its second settled run.
 
-The fresh-clone run of commit 022001f passed in 1670 s with 193.2 minutes of processor time and ended SIGNOFF OPEN, against 160.6 minutes for commit 11669a1. An earlier fresh-clone run of the same design without the 10 ohm at the model bench's zero node took 184.8 minutes and failed its faults check (model-bench-held-output.md). The loop bench is 2 to 4% cheaper, and the rest of the rise is in the pump and model benches.
+The fresh-clone run of commit 022001f passed in 1670 s with 193.2 minutes of processor time and ended SIGNOFF OPEN, against 160.6 minutes for commit 11669a1. An earlier fresh-clone run of the same design without the 10 ohm at the model bench's zero node took 184.8 minutes and failed its faults check. The loop bench is 2 to 4% cheaper, and the rest of the rise is in the pump and model benches.
 
 | Bench, in the two runs | Commit 11669a1 | Commit 022001f |
 |---|---|---|
@@ -64,7 +64,7 @@ The run still fits the 240 minutes that a 2-core machine allows, but it is 33 mi
 
 ## Block bench cuts after commit 022001f
 
-The block benches were cut where no row reads the part cut, with the figures of every row kept (pump-bench-run-time.md, vco-bench-run-time.md). Each bench ran on this machine before and after, which other simulations shared, and the last column scales the change to that bench's wall time in the fresh-clone run of commit 022001f.
+The block benches were cut where no row reads the part cut, with the figures of every row kept (see the notes on the pump and VCO bench run times). Each bench ran on this machine before and after, which other simulations shared, and the last column scales the change to that bench's wall time in the fresh-clone run of commit 022001f.
 
 | Bench | Cut | Before, s | After, s | Estimate for that run, s |
 |---|---|---|---|---|

@@ -40,7 +40,7 @@ The fit deck drives the bank bits through sg13g2_buf_2, as the loop decks do.
 
 A fourth oscillator run, the settled run, goes beside the three fit points at the band's estimated locked vtune and runs to 16 ns. Its frequency over the last 128 periods, less its own reading from 1.5 to 5.7 ns, is added to every fit point before the quadratic is fitted. With the ideal bit sources it moved every point by -0.66 MHz at typical, -0.61 MHz at slow and -0.70 MHz at fast.
 
-The settled run then stops at the first tank zero crossing 0.55 ns ahead of an fb edge and writes its node voltages with wrnodev. Both ten-cycle runs start from that state, with the detector, pump and filter set as before, and the reference is placed against the fb edge that the settled run gave after the snapshot. The lead must exceed the converter's delay (330 ps at slow), because the cycle table pairs the first fb edge with the divider crossing before it. No separate run finds the first fb edge any more.
+The settled run then stops at the first tank zero crossing 0.55 ns ahead of an fb edge and writes its node voltages with wrnodev. Both ten-cycle runs start from that state, with the detector, pump and filter set as before, and the reference is placed against the fb edge that the settled run gave after the snapshot. The 0.55 ns must exceed the converter's delay (330 ps at slow), because the cycle table pairs the first fb edge with the divider crossing before it. No separate run finds the first fb edge any more.
 
 A restart cannot carry the coil's current as a node voltage. With every node set from the snapshot, the operating point forces the tank and series nodes of each half-winding against each other, and the run stopped on a singular matrix. With the tank nodes set and the series nodes left free, the coil current at the start came from the tank voltage over the 2.3 Ω winding, so the tank started 27% over its amplitude and fb ran 1.0 to 1.3 ps late. The tank nodes therefore take the voltage of the coil's series node, and the series nodes are left free. The operating point then carries each half-winding's current exactly, and the tank's swing is off only by the small voltage across the inductance at the crossing. From a snapshot at 40 ns at typical, the restarted fit deck gave its first three fb edges within 0.11 ps of the uninterrupted run and its tank amplitude within 1.4%. The tuning nodes inside the oscillator are left free, so they follow the ten-cycle run's own vtune.
 

@@ -48,7 +48,7 @@ With these changes the loop bench took 1110 s at typical, 1156 s at fast and 906
 
 ## Ten-cycle runs from the settled run's state
 
-The ten-cycle runs now start from the end state of the settled run (doc/failures/loop-fit-frequency.md), which goes beside the fit points and stops 0.55 ns ahead of an fb edge. The run that found the first fb edge is gone, because the settled run gives that edge itself, and the ten-cycle runs no longer spend 2.7 ns on the oscillator's start-up. The fit deck saves only the vectors that its measures read, which took the settled run from 61 to 55 s with the same figures and the same state to every digit, since wrnodev reads the circuit and not the saved data.
+The ten-cycle runs now start from the end state of the settled run (see the note on the fitted oscillator in the loop), which goes beside the fit points and stops 0.55 ns ahead of an fb edge. The run that found the first fb edge is gone, because the settled run gives that edge itself, and the ten-cycle runs no longer spend 2.7 ns on the oscillator's start-up. The fit deck saves only the vectors that its measures read, which took the settled run from 61 to 55 s with the same figures and the same state to every digit, since wrnodev reads the circuit and not the saved data.
 
 The runs below are loop bench runs on this machine. The run before the change ran one simulation at a time (LOOP_JOBS=1) and the runs after it two (LOOP_JOBS=2), so only the processor times compare. The fast run after the change shared the machine with more of other runs, and its fit runs took 25 to 33 s.
 
@@ -72,11 +72,11 @@ The table gives each corner a vtune about 20 mV under its last lock point. It wa
 
 ## Block runs of the loop mode
 
-The loop bench ran every block run of the model bench, although it uses them only for the parameter file of the model's phase step and the figures it prints. The step reads the oscillator at the corner's own temperature, which at slow (125 C) and fast (-40 C) is one of the two oscillator runs. It runs pll_ctrl in a manual band, where the window flags are not read, so the window triangle gave it nothing. The bench now runs the oscillator at the corner's temperature alone at slow and fast, and both runs at typical, where the step takes the straight line between them. The window triangle is left out at every corner. The loop model reads rows at one temperature for that temperature only, and a file without the window thresholds for the step only (model/README.md), so a mode that needs what was left out stops with an error.
+The loop bench ran every block run of the model bench, although it uses them only for the parameter file of the model's phase step and the figures it prints. The step reads the oscillator at the corner's own temperature, which at slow (125 C) and fast (-40 C) is one of the two oscillator runs. It runs pll_ctrl in a manual band, where the window flags are not read, so the window triangle gave it nothing. The bench now runs the oscillator at the corner's temperature alone at slow and fast, and both runs at typical, where the step takes the straight line between them. The window triangle is left out at every corner. The loop model reads rows at one temperature for that temperature only, and a file without the window thresholds for the step only (see the loop model's section on the parameter file), so a mode that needs what was left out stops with an error.
 
 The blind time and the detector parts far from the null and at 0.555 and 1.745 V stay. The model applies the blind time at every detector reset of the step. The step's comparisons reach 234 ps at slow, beyond the 40 ps about the null that the parts into the filter cover, and the filter input moves by up to 0.4 V within a step, across the curves at the other two voltages.
 
-The runs below are the loop bench at one corner with `signoff sim signoff/pll16g.toml loop --corner CORNER -j 1`, schematic, before on commit 39a1226 and after on this design, while other runs kept the machine at a load of 4 to 7 on 8 cores. The slow run before had LOOP_JOBS=1 and MODEL_JOBS=1, and every other run LOOP_JOBS=2 and MODEL_JOBS=1. The oscillator runs after also take the operating point change of model-bench-run-time.md. Times are in seconds, each ngspice run's taken from its own wall time at one core, and the bench's from its last line.
+The runs below are the loop bench at one corner with `signoff sim signoff/pll16g.toml loop --corner CORNER -j 1`, schematic, before on commit 39a1226 and after on this design, while other runs kept the machine at a load of 4 to 7 on 8 cores. The slow run before had LOOP_JOBS=1 and MODEL_JOBS=1, and every other run LOOP_JOBS=2 and MODEL_JOBS=1. The oscillator runs after also take the operating point change given in the note on the model bench run time. Times are in seconds, each ngspice run's taken from its own wall time at one core, and the bench's from its last line.
 
 | Run | Slow, before | Slow, after | Fast, before | Fast, after | Typical, after |
 |---|---|---|---|---|---|
