@@ -2,7 +2,7 @@
 
 ## What was seen
 
-A 2 ns stretch of the all-transistor loop took 1633 time points and 5977 Newton iterations, 45 s at typical on a loaded machine, with 80% of it in device evaluation for about 470 kit devices (the PSP and HBT models are compiled OSDI code). A settling run of 1.3 us would take several hours a corner, against the 30 minutes that one run may take. With the two-run scheme below, the loop bench still took 3144 s at typical with 3603 s of processor time in the fresh-clone run of commit acdbcf5, because its runs followed one another and the ten-cycle runs waited for the settling run only for their start.
+A 2 ns stretch of the all-transistor loop took 1633 time points and 5977 Newton iterations, 45 s at typical on a loaded machine, with 80% of it in device evaluation for about 470 kit devices (the PSP and HBT models are compiled OSDI code). A settling run of 1.3 us would take several hours a corner, against the 30 minutes that one run may take. With the two-run scheme below, the first settling run still took 15 to 17 minutes for 1.3 us, although the loop locks near 400 ns and the lock figure needs only 300 ns of run after that (design review, row 17). In the fresh-clone run of commit acdbcf5 the loop bench still took 3144 s at typical with 3603 s of processor time, because its runs followed one another and the ten-cycle runs waited for the settling run only for their start.
 
 ## Fix
 
