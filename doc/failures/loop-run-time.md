@@ -12,7 +12,7 @@ The settling run checks its phase error every 50 ns from 800 ns on and ends once
 
 The rest of the time was cut where the figures stayed put:
 
-- The three fit points of the starting band run side by side, at a vtune about 20 mV under the corner's last lock point. The outer points are kept while they lie 0.19 V or more beyond the estimate from the middle point, so a first round is enough.
+- The three fit points of the starting band run side by side, at a vtune about 20 mV under the corner's last lock point. The outer points are kept if the middle point confirms the band and they still lie 0.19 V or more beyond its estimate, so that an estimate a few mV off the last one does not cost a second round.
 - A settled oscillator run goes beside the fit points and stops 0.55 ns ahead of an fb edge (see the note on the fitted oscillator in the loop). The ten-cycle runs start from its end state, at the fitted locked vtune and the settled phase that the loop model predicts, beside the settling run. They run again if their start lies more than 10 mV or 10 ps from the settled vtune and phase.
 - The loop decks use KLU. The lagging run took 397 s against 547 s with the same count, power, correction and cycle table to every printed digit, and the settling run 794 s against 819 s with a settling time of 512.009 ns against 511.991.
 - The loop mode runs only the block runs that its phase step reads. The oscillator runs at the corner's own temperature at slow and fast and at both at typical, and the window triangle is left out at every corner.

@@ -6,7 +6,7 @@ The first VCO bench found the band edges, the lock code and Kvco in one ngspice 
 
 ## Cause
 
-The run held every point of both jobs, and each point is slow. The runs at -40 C take about twice as long as at 125 C with the same transients, because the truncation error and not the 1.25 ps step cap sets the step. At fast, code 25 and 1.15 V, a 0.6 ns run took 1425 time points at -40 C and 615 at 125 C, where the cap alone allows 480, and the median step at -40 C was 0.5 ps over the whole run. Without the divider or the buffer it took 1464 and 1492 points, so the core's own devices set the steps at the reltol of 1e-4 that the slow corner needs to start (see the note on the slow VCO time step). Looser tolerances do not help. On the same point, read over 8 periods after 0.3 ns at 0.555 and 0.725 V, trtol=14 saved 27% and read 3.8 and 4.1 MHz low, and trtol=28 saved 38% and read 8.7 and 9.2 MHz low, which moved Kvco between the two points from 171.0 to 169.0 and 168.1 MHz/V.
+The one run held every point of the range and Kvco figures, and each point is slow. The runs at -40 C take about twice as long as at 125 C with the same transients, because the truncation error and not the 1.25 ps step cap sets the step. At fast, code 25 and 1.15 V, a 0.6 ns run took 1425 time points at -40 C and 615 at 125 C, where the cap alone allows 480, and the median step at -40 C was 0.5 ps over the whole run. Without the divider or the buffer it took 1464 and 1492 points, so the core's own devices set the steps at the reltol of 1e-4 that the slow corner needs to start (see the note on the slow VCO time step). Looser tolerances do not help. On the same point, read over 8 periods after 0.3 ns at 0.555 and 0.725 V, trtol=14 saved 27% and read 3.8 and 4.1 MHz low, and trtol=28 saved 38% and read 8.7 and 9.2 MHz low, which moved Kvco between the two points from 171.0 to 169.0 and 168.1 MHz/V.
 
 ## Fix
 
