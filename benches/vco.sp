@@ -19,17 +19,18 @@ cload_preset vpreset 0 1p
 vtune_source tune_drive 0 1.15
 rtune tune_drive vtune 1k
 
-* Bank bits through 1 kOhm drivers
+* Bank bits from the logic's buffers on vdd
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Xbuf_b0 b0 bit0_drive vdd 0 sg13g2_buf_2
 vbit0 bit0_drive 0 0
+Xbuf_b1 b1 bit1_drive vdd 0 sg13g2_buf_2
 vbit1 bit1_drive 0 0
+Xbuf_b2 b2 bit2_drive vdd 0 sg13g2_buf_2
 vbit2 bit2_drive 0 0
+Xbuf_b3 b3 bit3_drive vdd 0 sg13g2_buf_2
 vbit3 bit3_drive 0 0
+Xbuf_b4 b4 bit4_drive vdd 0 sg13g2_buf_2
 vbit4 bit4_drive 0 0
-rbit0 bit0_drive b0 1k
-rbit1 bit1_drive b1 1k
-rbit2 bit2_drive b2 1k
-rbit3 bit3_drive b3 1k
-rbit4 bit4_drive b4 1k
 
 * Oscillator
 xcoil tank_p tank_n vcca coil
