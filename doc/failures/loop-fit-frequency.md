@@ -37,4 +37,4 @@ The loop bench (`signoff sim signoff/pll16g.toml loop`) gave these figures on th
 | kvco_mhz_v | 160.5 | 161.4 | 144.1 | 136.7 | 171.5 | 174.7 |
 | Tank in cycle 2 against 16.000 GHz | -3.6 MHz | +1.6 MHz | | +1.7 MHz | | +2.0 MHz |
 
-At slow the locked vtune rose from 0.794 to 0.982 V, because the oscillator is 27 MHz slower with its bits driven as in the synthesizer, and fb in the lagging run now moves from 54.0 to 48.4 ps over cycles 2 to 10 as the loop pulls the lag back in. The bank pins have since moved in front of two inverters per bit (see the note on the VCO bank gate oxide). The model bench's oscillator deck and the Kvco bench drive them through the same buffers, and the range bench through 1 kΩ from vdd.
+At slow the locked vtune rose from 0.794 to 0.982 V, because the oscillator is 27 MHz slower with its bits driven as in the synthesizer, and fb in the lagging run now moves from 54.0 to 48.4 ps over cycles 2 to 10 as the loop pulls the lag back in. The bank pins have since moved in front of two inverters per bit (see the note on the VCO bank gate oxide). The model bench's oscillator deck, the Kvco bench and the range bench drive them through the same buffers.

@@ -13,3 +13,5 @@ Attempt 5, the third on the vco_kvco_high row, narrows every varactor slice by 2
 The range bench drove the bank bits at 1.2 V at every corner, while the logic drives them at vdd, 1.26 V at fast. It now drives them at vdd and reads the largest gate-to-node and gate-to-ground voltage of every bank switch and pull over each of its runs (row vco_bank_oxide, at most 1.32 V). `signoff sim signoff/pll16g.toml vco --corner fast -j 2` gives 1.340 V at -40 C and 1.330 V at 125 C, so the row is not met. With the bits on, the gate sits at vdd and the swing pulls the switched nodes about 80 mV below ground on every cycle, so this is a steady stress and not a single edge. The range figures at fast -40 C moved by less than 1 MHz at the band edges (fmin 15.501 GHz, fmax 18.203 GHz) and the overlap from 187.10 to 186.44 MHz. At tt the row gives 1.284 and 1.269 V at -40 and 125 C, and at slow 1.220 and 1.211 V, and fmax at 125 C stays at 16.549 GHz with an overlap of 137.2 MHz. The bank gates now take a lower on level from a rail inside the core, as the note on the VCO bank gate oxide describes, and the row is met at every corner.
 
 Since commit 8b9e0b0 the Kvco bench drives the bank bits through sg13g2_buf_2 on vdd, the logic's buffer, where it drove them from vdd through 1 kOhm. On the schematic, `signoff sim signoff/pll16g.toml vco_kvco --corner fast -j 1 --out build/docs-kvco-fast` and the same at slow and tt gave Kvco of 156.4 to 188.6 MHz/V at fast -40 C, 157.1 to 183.6 at fast 125 C, 133.7 to 172.1 at slow -40 C, 130.3 to 172.9 at slow 125 C, 144.3 to 187.5 at tt -40 C and 141.1 to 177.9 at tt 125 C, against 159.9 to 189.6, 157.6 to 183.7, 133.7 to 172.0, 130.1 to 170.6, 145.3 to 187.6 and 140.7 to 178.2 MHz/V in the same runs on commit d41e513. vco_kvco_low (130.3 MHz/V) and vco_kvco_high (188.6 MHz/V) stay met, the lock codes stayed the same and no point moved by more than 0.7 MHz. The buffers add 20 devices at nearly the same time points (8208 against 8203 at tt and 125 C). The three corners took 224.1, 199.4 and 256.0 s of processor time against 224.0, 180.1 and 190.3 s, on a machine whose other simulations move a run by 10 to 25%, and six alternate ngspice runs of one 1 ns point of the tt, 125 C deck took 6.1 to 7.3 s with the buffers against 5.5 to 6.4 s without, so the buffers cost about 12% a run.
+
+Since commit 1bf96e7 the range bench drives the bank bits through the same buffers. On the schematic, `signoff sim signoff/pll16g.toml vco --corner slow -j 1 --out build/range-slow` and the same at tt and fast, each run beside the same run on commit d41e513, took the same transients (24 to 32 a run) and moved fmin and fmax by at most 0.6 MHz. The band overlaps came to 153.5 and 133.9 MHz at slow -40 and 125 C, 159.0 and 145.1 at tt and 182.9 and 173.0 at fast, against 153.4, 134.0, 159.0, 145.4, 182.9 and 173.5 MHz. vco_bank_oxide gave 1.258 and 1.182 V at slow, 1.269 and 1.220 V at tt and 1.276 and 1.280 V at fast, within 0.4 mV of the earlier runs, and the pins read 5 to 7 mV less against ground. vco_low_edge (15.512 GHz at fast -40 C), vco_high_edge (16.559 GHz at slow 125 C), vco_band_overlap (133.9 MHz) and vco_bank_oxide (1.280 V) stay met. The deck's rusage line, which this ngspice build prints as elapsed time, gave 331.5, 167.4, 360.5, 156.3, 450.5 and 314.8 s in the order above against 307.0, 155.8, 332.5, 137.5, 407.2 and 299.4 s, 1781 s against 1639 s (9% more). The user and system time of the tt and fast runs, read from the kernel, was 340.7, 155.9, 410.4 and 288.9 s against 312.6, 137.2, 369.9 and 267.0 s. Every run shared the machine with other simulations, which made them 2 to 3 times as long as in the note on the VCO bench run time.
