@@ -24,15 +24,30 @@ XNa y a gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XNb y b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 .ends pump_nor
 
+* Gate at vdd, y = NOT((a AND enable) OR force)
+* enable and force are static, so their series devices are 20 to 30 times wider than those of a and a keeps the
+* gate and drain of a 3.6u/1.8u inverter, whose Miller kick sets the oxide figure at fast. With the input resistor
+* below, a 200 ps pulse through the chain keeps the width it had through that inverter within 2 ps at slow and fast.
+* The parallel devices only hold the output while the pin moves.
+.subckt pump_aoi a enable force y vdd gnd
+XPf high force vdd vdd sg13_lv_pmos w=114u l=0.13u
+XPa y a high vdd sg13_lv_pmos w=3.8u l=0.13u
+XPe y enable high vdd sg13_lv_pmos w=2u l=0.13u
+XNa y a low gnd sg13_lv_nmos w=1.8u l=0.13u
+XNe low enable gnd gnd sg13_lv_nmos w=36u l=0.13u
+XNf y force gnd gnd sg13_lv_nmos w=1u l=0.13u
+.ends pump_aoi
+
 * Drive a switch gate
 * All four gates use this chain, each from one PFD pin, so the up and down pairs see the same edges.
 * The down gates take a smaller last stage, which leaves the second stage less load at slow.
 * At fast the PFD pin overshoots vdd by about 90 mV for 15 ps at each falling edge. The first stage takes
-* the pin through 1.5 kohm, which filters the overshoot at its gate and slows the edge that couples into its output.
-.subckt pump_driver a y second vdd gnd output_width=22u
-XRin a input gnd rppd w=0.5u l=2.75u $ 1.5 kohm into about 12 fF
-XPa first input vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-XNa first input gnd gnd sg13_lv_nmos w=1.8u l=0.13u
+* the pin through a resistor, which filters the overshoot at its gate and slows the edge that couples into its output.
+* The pump disables a gate by its first stage, enable low for an output high and force high for an output low,
+* so all four chains keep the same gate and load.
+.subckt pump_driver a enable force y second vdd gnd output_width=22u
+XRin a input gnd rppd w=0.5u l=2.5u $ 1.4 kohm into 5.6 um of gate
+XAfirst input enable force first vdd gnd pump_aoi
 XPb second first vdd vdd sg13_lv_pmos w=10u l=0.13u $ fan-out under 3, at 4 a 200 ps pulse is swallowed at slow
 XNb second first gnd gnd sg13_lv_nmos w=5u l=0.13u
 XPc y second vdd vdd sg13_lv_pmos w={output_width} l=0.13u $ about 0.15 pF through the level shift
@@ -44,12 +59,12 @@ XNc y second gnd gnd sg13_lv_nmos w={output_width/2} l=0.13u
 * The capacitors divide the edge in about the same ratio. The switch gate charge is far from linear, so the
 * pad is trimmed for the charge of a short pulse, and the divider is kept low enough in resistance
 * (5.6 ns with the gate) that what the nonlinear charge leaves on the gate has gone within three cycles.
-.subckt pump_level_up a gate vcca vdd gnd
-XIdrive a kick second vdd gnd pump_driver
+.subckt pump_level_up a enable force gate vcca vdd gnd
+XIdrive a enable force kick second vdd gnd pump_driver
 XRs kick gate gnd rhigh w=2.25u l=28.86u $ 18 kohm, 11 kohm from the gate to either side, 65 um2 for 0.5% sigma on the on level
 XRb vcca gate gnd rhigh w=2.25u l=47.88u $ 30 kohm
 XCs kick gate cap_cmim w=15u l=15u $ 0.34 pF
-XCp gate gnd cap_cmim w=9u l=9u $ 121 fF, puts the balance points at slow either side of zero
+XCp gate gnd cap_cmim w=8.6u l=8.6u $ 111 fF, holds the 10% up charge at slow above 0.9 of ideal
 .ends pump_level_up
 
 * Shift a pin onto a down gate
@@ -57,8 +72,8 @@ XCp gate gnd cap_cmim w=9u l=9u $ 121 fF, puts the balance points at slow either
 * is the down rail, so the off level is the rail less 0.625 vdd and the edge, which swings the same 0.625 vdd,
 * lands on the rail at every corner. The restore output follows the kick and drives the restore switch of the
 * other gate.
-.subckt pump_level_down a gate restore base vdd gnd
-XIdrive a kick second vdd gnd pump_driver output_width=18u $ 22u swallows more of a 200 ps pulse at slow
+.subckt pump_level_down a enable force gate restore base vdd gnd
+XIdrive a enable force kick second vdd gnd pump_driver output_width=18u $ 22u swallows more of a 200 ps pulse at slow
 XPr restore second vdd vdd sg13_lv_pmos w=3u l=0.13u $ turns the restore switch on within a 200 ps pulse at fast
 XNr restore second gnd gnd sg13_lv_nmos w=1.5u l=0.13u
 XRs kick gate gnd rhigh w=1u l=12.18u $ 18 kohm
@@ -122,8 +137,8 @@ XIfd force_down force_n vdd gnd pump_inv
 XGup cp_en force_n up_enable_n vdd gnd pump_nand
 XIup up_enable_n up_enable vdd gnd pump_inv
 XGdn cp_en force_down down_disable vdd gnd pump_nor
+XIdn down_disable down_enable vdd gnd pump_inv
 XIpre vt_preset preset_n vdd gnd pump_inv
-XLup up_enable up_enable_n up_enable_hv up_disable_hv vcca gnd pump_shift
 XLpre vt_preset preset_n preset_hv preset_hv_n vcca gnd pump_shift
 
 * Bias the PMOS tails
@@ -132,10 +147,9 @@ XBp pbias pbias vcca vcca sg13_hv_pmos w=12u l=2u ng=3 $ 4u/2u fingers match the
 Cpbias_wire pbias gnd 5f
 
 * Sink the down current
-* The RC isolates the 36-finger gate from switching kicks and lets down_disable pull it to ground.
+* The RC isolates the 36-finger gate from switching kicks.
 XRdg icp ngate gnd rppd w=1u l=76u $ 20 kohm
 XCdg ngate gnd cap_cmim w=25.8u l=25.8u $ 1 pF
-XNdis ngate down_disable gnd gnd sg13_hv_nmos w=1u l=0.45u
 XMdn ndown ngate gnd gnd sg13_hv_nmos w=432u l=2u ng=36 $ 300 uA
 Cndown_wire ndown gnd 3f
 
@@ -143,8 +157,8 @@ Cndown_wire ndown gnd 3f
 * The out gate is driven from dn_n and the idle gate from dn, the mirror of the up pair, so each pair crosses where one rising and one falling chain meet.
 XSdo out gate_down_out ndown gnd sg13_hv_nmos w=40u l=0.45u $ Vgs near 1 V at 300 uA, 0.27 V of saturation at slow
 XSdi vbuf gate_down_idle ndown gnd sg13_hv_nmos w=40u l=0.45u
-XLdo dn_n gate_down_out restore_down_out down_base vdd gnd pump_level_down
-XLdi dn gate_down_idle restore_down_idle down_base vdd gnd pump_level_down
+XLdo dn_n vdd down_disable gate_down_out restore_down_out down_base vdd gnd pump_level_down
+XLdi dn down_enable gnd gate_down_idle restore_down_idle down_base vdd gnd pump_level_down
 Cgdo_wire gate_down_out gnd 5f
 Cgdi_wire gate_down_idle gnd 5f
 
@@ -186,15 +200,14 @@ XNfi gate_down_idle force_down gnd gnd sg13_hv_nmos w=8u l=0.45u $ against 9.4 k
 
 * Source the up current
 XMup nup gate_up vcca vcca sg13_hv_pmos w=480u l=1u ng=30 $ 300 uA
-XPen gate_up up_enable_hv vcca vcca sg13_hv_pmos w=2u l=0.45u $ outdrives the 25 uA servo output
 Cnup_wire nup gnd 3f
 Cgup_wire gate_up gnd 5f
 
 * Steer the up current
 XSuo out gate_up_out nup nup sg13_hv_pmos w=40u l=0.45u $ Vsg near 1.1 V at 300 uA, leaves XMup 0.4 V at slow, own well
 XSui vbuf gate_up_idle nup nup sg13_hv_pmos w=40u l=0.45u
-XLuo up gate_up_out vcca vdd gnd pump_level_up
-XLui up_n gate_up_idle vcca vdd gnd pump_level_up
+XLuo up up_enable gnd gate_up_out vcca vdd gnd pump_level_up
+XLui up_n vdd up_enable_n gate_up_idle vcca vdd gnd pump_level_up
 Cguo_wire gate_up_out gnd 5f
 Cgui_wire gate_up_idle gnd 5f
 
