@@ -76,7 +76,7 @@ cwindow vtune 0 5f
 
 * Start the filter and the pump's sense node where the held phase leaves them
 * A net charge Q a cycle lifts the filter input by R1 Q/T above the zero node, and the sense node follows it with
-* (R1 + 20 kohm) 1 pF, about 30 ns. Each run starts both at vsettled, the level of the charge expected at its phase.
+* (R1 + 250 kohm) 79 fF, about 21 ns. Each run starts both at vsettled, the level of the charge expected at its phase.
 .ic v(filter_in)={vsettled} v(vtune)={vsettled} v(xfilter.zero)={vstart} v(vco_tune)={vsettled}
 .ic v(xpump.out_sense)={vsettled}
 
@@ -134,30 +134,61 @@ let last = 0*vector(4)
 let converter_delay = 0
 let result = 0*vector(3)
 
-* List the thin-oxide gate pairs
-* Each gate is paired with the source and the drain of its device. The four drivers follow from their input and kick,
-* and the restore drivers close the list. The restore switches are thick oxide.
-set driver_inputs = ( xpump.xluo.xidrive.input xpump.xlui.xidrive.input xpump.xldo.xidrive.input xpump.xldi.xidrive.input )
-set driver_firsts = ( xpump.xluo.xidrive.first xpump.xlui.xidrive.first xpump.xldo.xidrive.first xpump.xldi.xidrive.first )
-set driver_seconds = ( xpump.xluo.second xpump.xlui.second xpump.xldo.second xpump.xldi.second )
-set driver_kicks = ( xpump.xluo.kick xpump.xlui.kick xpump.xldo.kick xpump.xldi.kick )
-set logic_gates = ( trim0 trim0 trim0 trim1 trim1 trim1 trim0 trim0 trim0 force_down force_down force_down )
-set logic_others = ( xpump.trim0_n vdd ground xpump.trim1_n vdd ground xpump.trim_b vdd ground xpump.force_n vdd ground )
-set logic_gates = ( $logic_gates xpump.up_enable_n xpump.up_enable_n xpump.up_enable_n vt_preset vt_preset vt_preset )
-set logic_others = ( $logic_others xpump.up_enable vdd ground xpump.preset_n vdd ground )
-set logic_gates = ( $logic_gates trim0 trim0 trim0 trim1 trim1 trim1 trim1 )
-set logic_others = ( $logic_others xpump.trim_a vdd xpump.xga.mid xpump.trim_a vdd xpump.xga.mid ground )
-set logic_gates = ( $logic_gates cp_en cp_en cp_en xpump.force_n xpump.force_n xpump.force_n xpump.force_n )
-set logic_others = ( $logic_others xpump.up_enable_n vdd xpump.xgup.mid xpump.up_enable_n vdd xpump.xgup.mid ground )
-set logic_gates = ( $logic_gates trim0 trim0 trim0 trim0 xpump.trim1_n xpump.trim1_n xpump.trim1_n )
-set logic_others = ( $logic_others xpump.xgc.mid vdd xpump.trim_c ground xpump.trim_c xpump.xgc.mid ground )
-set logic_gates = ( $logic_gates cp_en cp_en cp_en cp_en force_down force_down force_down )
-set logic_others = ( $logic_others xpump.xgdn.mid vdd xpump.down_disable ground xpump.down_disable xpump.xgdn.mid ground )
-set logic_gates = ( $logic_gates xpump.trim_a xpump.trim_a xpump.trim_b xpump.trim_b xpump.trim_c xpump.trim_c )
-set logic_others = ( $logic_others xpump.sa ground xpump.sb ground xpump.sc ground )
-set logic_gates = ( $logic_gates xpump.xldo.second xpump.xldo.second xpump.xldo.second xpump.xldi.second xpump.xldi.second xpump.xldi.second )
-set logic_others = ( $logic_others xpump.restore_down_out vdd ground xpump.restore_down_idle vdd ground )
-let logic_pairs = 58
+* List the thin-oxide devices of the pump
+* Each device is a gate, drain and source. The restore switches and every vcca device are thick oxide.
+set oxide_devices = ( xpump.trim_a xpump.sa ground xpump.trim_b xpump.sb ground xpump.trim_c xpump.sc ground )
+set oxide_devices = ( $oxide_devices trim0 xpump.trim_a vdd trim1 xpump.trim_a vdd trim0 xpump.trim_a xpump.xga.mid trim1 xpump.xga.mid ground )
+set oxide_devices = ( $oxide_devices cp_en xpump.up_enable_n vdd xpump.force_n xpump.up_enable_n vdd cp_en xpump.up_enable_n xpump.xgup.mid xpump.force_n xpump.xgup.mid ground )
+set oxide_devices = ( $oxide_devices trim0 xpump.xgc.mid vdd xpump.trim1_n xpump.trim_c xpump.xgc.mid trim0 xpump.trim_c ground xpump.trim1_n xpump.trim_c ground )
+set oxide_devices = ( $oxide_devices cp_en xpump.xgdn.mid vdd force_down xpump.down_disable xpump.xgdn.mid cp_en xpump.down_disable ground force_down xpump.down_disable ground )
+set inverter_inputs = ( trim0 trim1 trim0 force_down xpump.up_enable_n xpump.down_disable vt_preset )
+set inverter_outputs = ( xpump.trim0_n xpump.trim1_n xpump.trim_b xpump.force_n xpump.up_enable xpump.down_enable xpump.preset_n )
+let index = 1
+while index le 7
+  set gate = $inverter_inputs[$&index]
+  set output = $inverter_outputs[$&index]
+  set oxide_devices = ( $oxide_devices $gate $output vdd $gate $output ground )
+  let index = index + 1
+end
+
+* Add the four switch drivers
+* Each first stage is a gate of six devices, whose enable and force inputs differ by path.
+set driver_paths = ( xpump.xluo xpump.xlui xpump.xldo xpump.xldi )
+set driver_enables = ( xpump.up_enable vdd vdd xpump.down_enable )
+set driver_forces = ( ground xpump.up_enable_n xpump.down_disable ground )
+set driver_restores = ( none none xpump.restore_down_out xpump.restore_down_idle )
+set input_at = .xidrive.input
+set first_at = .xidrive.first
+set high_at = .xidrive.xafirst.high
+set low_at = .xidrive.xafirst.low
+set second_at = .second
+set kick_at = .kick
+let index = 1
+while index le 4
+  set path = $driver_paths[$&index]
+  set enable = $driver_enables[$&index]
+  set force = $driver_forces[$&index]
+  set input = $path$input_at
+  set first = $path$first_at
+  set high = $path$high_at
+  set low = $path$low_at
+  set second = $path$second_at
+  set kick = $path$kick_at
+  set oxide_devices = ( $oxide_devices $force $high vdd $input $first $high $enable $first $high )
+  set oxide_devices = ( $oxide_devices $input $first $low $enable $low ground $force $first ground )
+  set oxide_devices = ( $oxide_devices $first $second vdd $first $second ground $second $kick vdd $second $kick ground )
+  if index gt 2
+    set restore = $driver_restores[$&index]
+    set oxide_devices = ( $oxide_devices $second $restore vdd $second $restore ground )
+  end
+  let index = index + 1
+end
+let oxide_count = 77
+let listed = $#oxide_devices
+if listed ne 3*oxide_count
+  echo "error: the thin-oxide list holds $&listed names, not three for each of $&oxide_count devices"
+  quit 1
+end
 
 * Time the converter
 * A short run finds the delay from the divider crossing to fb at the detector, which places the first held run.
@@ -264,49 +295,33 @@ while point lt 3
     end
 
     * Track the thin-oxide stress
-    * Gate to source and gate to drain of every sg13_lv device in the pump, once the gates have settled.
+    * Gate to drain and gate to source of every thin-oxide device in the pump, once the gates have settled.
     let settled = time ge (settle_cycles*period)
-    let driver = 1
-    while driver le 4
-      set input = $driver_inputs[$&driver]
-      set kick = $driver_kicks[$&driver]
-      set first = $driver_firsts[$&driver]
-      set second = $driver_seconds[$&driver]
-      set gates = ( $input $input $input $first $first $first $second $second $second )
-      set others = ( $first vdd ground $second vdd ground $kick vdd ground )
-      let pair = 1
-      while pair le 9
-        set gate = $gates[$&pair]
-        set other = $others[$&pair]
-        let stress = -1
-        let stress = vecmax(abs(v($gate) - v($other))*settled)
-        if stress lt 0
-          echo "error: no oxide stress read from $gate to $other"
-          quit 1
-        end
-        if stress gt oxide_max_v
-          let oxide_max_v = stress
-          set oxide_pair = "$gate to $other"
-        end
-        let pair = pair + 1
-      end
-      let driver = driver + 1
-    end
-    let pair = 1
-    while pair le logic_pairs
-      set gate = $logic_gates[$&pair]
-      set other = $logic_others[$&pair]
-      let stress = -1
-      let stress = vecmax(abs(v($gate) - v($other))*settled)
-      if stress lt 0
-        echo "error: no oxide stress read from $gate to $other"
+    let device = 0
+    while device lt oxide_count
+      let at = 3*device + 1
+      set gate = $oxide_devices[$&at]
+      let at = at + 1
+      set drain = $oxide_devices[$&at]
+      let at = at + 1
+      set source = $oxide_devices[$&at]
+      let to_drain = -1
+      let to_source = -1
+      let to_drain = vecmax(abs(v($gate) - v($drain))*settled)
+      let to_source = vecmax(abs(v($gate) - v($source))*settled)
+      if (to_drain lt 0) | (to_source lt 0)
+        echo "error: no oxide stress read at the device with gate $gate and drain $drain"
         quit 1
       end
-      if stress gt oxide_max_v
-        let oxide_max_v = stress
-        set oxide_pair = "$gate to $other"
+      if to_drain gt oxide_max_v
+        let oxide_max_v = to_drain
+        set oxide_pair = "$gate to $drain"
       end
-      let pair = pair + 1
+      if to_source gt oxide_max_v
+        let oxide_max_v = to_source
+        set oxide_pair = "$gate to $source"
+      end
+      let device = device + 1
     end
 
     * Read phase and net charge of the settled cycles
