@@ -283,7 +283,7 @@ stop_background() {
 }
 trap stop_background EXIT
 
-rm -f vco_*.txt vco_*.part pump_charge*.txt pump_gain*.txt vpreset_charge.txt detector_*figures.txt detector_start_nodes.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
+rm -f vco_*.txt vco_*.part pump_charge*.txt pump_gain*.txt pump_trim*.txt vpreset_charge.txt detector_*figures.txt detector_start_nodes.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
 
 # Closed-loop runs on transistors, beside the block runs
 # loop.sh stages its own decks in the run folder and needs nothing from the runs below, so it starts
@@ -456,7 +456,7 @@ divider_code=${LOOP_CODE:-$divider_code}
 } > divider_params.spice
 
 # write the pump deck's settings
-echo ".csparam supply=$vdd" > pump_params.spice
+printf '.csparam supply=%s\n.csparam preset=%s\n' "$vdd" "$vpreset" > pump_params.spice
 
 # choose the block runs of the mode
 # The rows take the oscillator at -40 and 125 C and the window thresholds. The phase step of the loop
@@ -813,6 +813,25 @@ awk -v v="$vpreset" '
   { d = $2 - v; if (d < 0) d = -d; if (best == "" || d < best) { best = d; up = $3; down = $4 } }
   END { if (!(up > 30e-6 && down > 30e-6)) { print "model: the pump gives " up " A up and " down " A down with static inputs near " v " V" > "/dev/stderr"; exit 1 } }' pump_current.txt
 
+# Trim ratios
+# Each code's current is the mean of the up current alone and the down current, read as the up current
+# less the net current with both sources on, at vpreset. The model scales its pump by the ratio to code 0.
+grep '^pump_trim_current ' pump_currents.log > pump_trim_current.txt || true
+awk '
+  function fail(message) { print "model: " message > "/dev/stderr"; failed = 1; exit 1 }
+  NF != 4 || $2 != $2 + 0 || $3 != $3 + 0 || $4 != $4 + 0 { fail("a trim current line is garbled: " $0) }
+  { if (($2 in current) || $2 < 0 || $2 > 3 || $2 != int($2)) fail("trim code " $2 " is out of range or repeated")
+    if (!($3 > 30e-6 && $4 > 30e-6)) fail("trim code " $2 " gives " $3 " A up and " $4 " A down at vpreset")
+    current[$2] = ($3 + $4) / 2; up[$2] = $3; down[$2] = $4 }
+  END {
+    if (failed) exit 1
+    for (code = 0; code < 4; code++) if (!(code in current)) fail("the pump run gave no current for trim code " code)
+    for (code = 0; code < 4; code++) {
+      printf "model: trim code %d, up %.2f uA, down %.2f uA, ratio %.4f\n", code, up[code] * 1e6, down[code] * 1e6, current[code] / current[0] > "/dev/stderr"
+      printf "pump_trim %d %.6f\n", code, (code == 0) ? 1 : current[code] / current[0]
+    }
+  }' pump_trim_current.txt > pump_trim.txt || { echo "model: the trim currents are incomplete, see $work/pump_currents.log" >&2; exit 1; }
+
 # Collect the oscillator rows
 # The rows at -40 and 125 C are all that the model takes, a straight line in temperature between them.
 # At 27 C that line missed the direct rows by 6.1, 4.2 and 8.1 MHz at typical, slow and fast. The
@@ -869,6 +888,7 @@ fi
   awk '{ print "pump_current", $2, $3, $4 }' pump_current.txt
   cat pump_charge_sorted.txt
   cat pump_gain_sorted.txt
+  cat pump_trim.txt
   echo "pump_gain_a $pump_gain"
   echo "pump_offset_s $pump_offset"
   echo "pfd_overlap_s $pfd_overlap"
@@ -896,6 +916,7 @@ awk -v r1="$filter_r1" -v c1="$filter_c1" -v c2="$filter_c2" -v r3="$filter_r3" 
 }'
 awk -v low="$outer_low" -v high="$outer_high" '{ name = ($2 == low) ? "low" : ($2 == high) ? "high" : "" }
   name != "" { printf "pump_gain_%s_ua = %.2f\n", name, $3 * 1e6 }' pump_gain_sorted.txt
+awk '$2 > 0 { printf "pump_trim_%d_ratio = %.4f\n", $2, $3 }' pump_trim.txt
 awk -v overlap="$pfd_overlap" -v blind="$pfd_blind" -v divider="$divider_delay" -v c2c="$c2c_delay" -v preset="$vpreset" 'BEGIN {
   printf "pfd_overlap_ps = %.1f\npfd_blind_ps = %.1f\ndivider_delay_ps = %.1f\nc2c_delay_ps = %.1f\n", overlap * 1e12, blind * 1e12, divider * 1e12, c2c * 1e12
   printf "vpreset_v = %.4f\n", preset

@@ -34,12 +34,14 @@ cwire_up_n up_n 0 3f
 cwire_dn dn 0 3f
 cwire_dn_n dn_n 0 3f
 
-* control bits through 1 kOhm: pump on, no force, no preset, trim 0
+* control bits through 1 kOhm: pump on, no force, no preset, trim from its own sources
 renable_pump vdd cp_en 1k
 rforce_down force_down 0 1k
 rvt_preset vt_preset 0 1k
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
+rtrim0 trim0 trim0_level 1k
+rtrim1 trim1 trim1_level 1k
+vtrim0 trim0_level 0 0
+vtrim1 trim1_level 0 0
 
 * pump into a held output
 * The 10 ohm keeps the solver off a pure voltage source at the switch drains, and moves out by 3 mV at most.
@@ -56,7 +58,12 @@ set num_threads=1
 * Static currents against vtune, up alone and then both on
 * Idn is read as Iup less the net current with both sources on, as the pump bench does. Each set is one
 * DC sweep of the held output, which starts every point from the one before, in place of 18 operating
-* points that each reload the circuit.
+* points that each reload the circuit. After each sweep every trim code gets an operating point at
+* vpreset, with its bits set on their sources by alter, which needs no reset.
+compose trim_first values 0 1 0 1
+compose trim_second values 0 0 1 1
+let up_trim = vector(4)
+let both_trim = vector(4)
 alterparam up_low = $&supply
 alterparam up_high = $&supply
 reset
@@ -64,6 +71,23 @@ dc vout 0.3 2.0 0.1
 let up_current = i(vout)
 let up_levels = v(held)
 set up_run = $curplot
+setplot const
+let code = 0
+while code < 4
+  setplot const
+  let level = supply*trim_first[code]
+  alter @vtrim0[dc] = $&level
+  let level = supply*trim_second[code]
+  alter @vtrim1[dc] = $&level
+  alter @vout[dc] = $&preset
+  op
+  let current = i(vout)
+  set trim_run = $curplot
+  setplot const
+  let up_trim[code] = {$trim_run}.current
+  destroy $trim_run
+  let code = code + 1
+end
 alterparam down_low = $&supply
 alterparam down_high = $&supply
 reset
@@ -71,6 +95,23 @@ dc vout 0.3 2.0 0.1
 let both_current = i(vout)
 let both_levels = v(held)
 set both_run = $curplot
+setplot const
+let code = 0
+while code < 4
+  setplot const
+  let level = supply*trim_first[code]
+  alter @vtrim0[dc] = $&level
+  let level = supply*trim_second[code]
+  alter @vtrim1[dc] = $&level
+  alter @vout[dc] = $&preset
+  op
+  let current = i(vout)
+  set trim_run = $curplot
+  setplot const
+  let both_trim[code] = {$trim_run}.current
+  destroy $trim_run
+  let code = code + 1
+end
 
 * Points, printed only when both sweeps hold all 18 at the same levels
 setplot const
@@ -90,6 +131,15 @@ if count = 18 & length(both_current) = 18 & vecmax(abs(up_levels - both_levels))
   end
 else
   echo "pump: the sweeps gave $&count points, not 18 at matching levels"
+end
+
+* Trim codes at vpreset, each with the down current read as the up current less the net
+let code = 0
+while code < 4
+  let iup = up_trim[code]
+  let idn = up_trim[code] - both_trim[code]
+  echo "pump_trim_current $&code $&iup $&idn"
+  let code = code + 1
 end
 .endc
 .end

@@ -194,9 +194,12 @@ void LoopFilter::advance(double tau, double current, bool preset)
 ClosedLoop closed_loop(const Parameters& p, double kvco, double pump_gain)
 {
     // H = G / (1 + G), G = (Ip / 2 pi) Z 2 pi Kvco / (s N)
-    auto gain = [&](double hz) {
+    auto open_gain = [&](double hz) {
         std::complex<double> s(0.0, 2 * pi * hz);
-        std::complex<double> open = pump_gain * filter_impedance(p, hz) * kvco / (s * divide_ratio);
+        return pump_gain * filter_impedance(p, hz) * kvco / (s * divide_ratio);
+    };
+    auto gain = [&](double hz) {
+        std::complex<double> open = open_gain(hz);
         return std::abs(open / (1.0 + open));
     };
 
@@ -207,18 +210,24 @@ ClosedLoop closed_loop(const Parameters& p, double kvco, double pump_gain)
     int peak_index = 0;
     double peak = 0.0;
     int last_above = -1;
+    int last_open_above = -1;
     const double half_power = 1.0 / std::sqrt(2.0);
     for (int i = 0; i < points; ++i) {
-        double magnitude = gain(grid(i));
+        double hz = grid(i);
+        double magnitude = gain(hz);
         if (magnitude > peak) {
             peak = magnitude;
             peak_index = i;
         }
         if (magnitude >= half_power)
             last_above = i;
+        if (std::abs(open_gain(hz)) >= 1.0)
+            last_open_above = i;
     }
     if (last_above < 0 || last_above == points - 1)
         throw ModelError("the closed-loop response has no -3 dB point between 10 kHz and 1 GHz");
+    if (last_open_above < 0 || last_open_above == points - 1)
+        throw ModelError("the open-loop gain does not cross 1 between 10 kHz and 1 GHz");
 
     // Refine the -3 dB point by bisection
     double low = grid(last_above);
@@ -245,7 +254,58 @@ ClosedLoop closed_loop(const Parameters& p, double kvco, double pump_gain)
     }
     peak = std::max(peak, gain(0.5 * (left + right)));
 
-    return {0.5 * (low + high), std::max(0.0, 20 * std::log10(peak))};
+    // Phase margin at the unity-gain crossover, the open-loop phase taken in (-360, 0] degrees
+    double cross_low = grid(last_open_above);
+    double cross_high = grid(last_open_above + 1);
+    for (int i = 0; i < 60; ++i) {
+        double middle = std::sqrt(cross_low * cross_high);
+        if (std::abs(open_gain(middle)) >= 1.0)
+            cross_low = middle;
+        else
+            cross_high = middle;
+    }
+    double phase = std::arg(open_gain(std::sqrt(cross_low * cross_high))) * 180.0 / pi;
+    if (phase > 0)
+        phase -= 360.0;
+
+    return {0.5 * (low + high), std::max(0.0, 20 * std::log10(peak)), 180.0 + phase};
+}
+
+BandRows band_rows(const Parameters& p, const Oscillator& oscillator, double frequency, const std::vector<int>& trims)
+{
+    if (trims.empty())
+        throw ModelError("band_rows needs at least one trim code");
+    double span = p.vtune_max_v - p.vtune_min_v;
+    double low = p.vtune_min_v + 0.15 * span;
+    double high = p.vtune_max_v - 0.15 * span;
+
+    BandRows rows;
+    for (double temperature : {-40.0, 125.0}) {
+        std::vector<LoopPoint> points = loop_points(oscillator, frequency, temperature, low, high);
+        if (points.empty())
+            throw ModelError("no band holds the frequency inside the middle 70% of vtune at " +
+                             std::to_string(temperature) + " C");
+        for (int trim : trims) {
+            if (trim < 0 || trim >= static_cast<int>(p.pump_trim.size()))
+                throw ModelError("trim code " + std::to_string(trim) + " is not from 0 to 3");
+            for (const LoopPoint& point : points) {
+                double gain = pump_gain_at(p, point.vtune) * p.pump_trim[static_cast<std::size_t>(trim)];
+                rows.loops.push_back({point, trim, gain, closed_loop(p, point.kvco, gain)});
+            }
+        }
+    }
+
+    // Pick the narrowest and widest loops and the largest peaking
+    rows.narrowest = rows.loops.front();
+    rows.widest = rows.loops.front();
+    for (const BandLoop& loop : rows.loops) {
+        if (loop.response.bandwidth_hz < rows.narrowest.response.bandwidth_hz)
+            rows.narrowest = loop;
+        if (loop.response.bandwidth_hz > rows.widest.response.bandwidth_hz)
+            rows.widest = loop;
+        rows.peaking_db = std::max(rows.peaking_db, loop.response.peaking_db);
+    }
+    return rows;
 }
 
 std::vector<LoopPoint> loop_points(const Oscillator& oscillator, double frequency, double temperature_c, double low,

@@ -25,9 +25,6 @@ constexpr unsigned ctrl_register = 0x0;
 constexpr unsigned ctrl_enable_bit = 0x01;
 constexpr unsigned ctrl_manual_bit = 0x08;
 
-// Mirror fingers left by cp_trim codes 0 to 3: 12, 11, 13, 10
-constexpr double trim_gain[4] = {1.0, 12.0 / 11.0, 12.0 / 13.0, 12.0 / 10.0};
-
 // Four-point Gauss-Legendre rule on [-1, 1]
 constexpr double gauss_node[4] = {-0.86113631159405258, -0.33998104358485626, 0.33998104358485626,
                                   0.86113631159405258};
@@ -199,7 +196,7 @@ double LoopModel::Engine::pump_current() const
 
     // The pump sees the filter input node
     double volts = filter.voltage(LoopFilter::input);
-    double gain = current_scale * pump_scale * trim_gain[active.cp_trim & 3];
+    double gain = current_scale * pump_scale * parameters.pump_trim[active.cp_trim & 3];
     return gain * ((up_on ? pump.up(volts) : 0.0) - (down_on ? pump.down(volts) : 0.0));
 }
 
@@ -366,7 +363,7 @@ void LoopModel::Engine::compare(double t)
     //   q_total = k Q(error),  I_overlap = (q_total - q_pulse) / pfd_overlap_s
     if (!charge_curve.empty()) {
         double volts = filter.voltage(LoopFilter::input);
-        double gain = pump_scale * trim_gain[active.cp_trim & 3];
+        double gain = pump_scale * parameters.pump_trim[active.cp_trim & 3];
         double total = gain * charge_curve.net_charge(last_error, volts, pump.up(volts), pump.down(volts));
         overlap_current = (total - pulse_charge) / parameters.pfd_overlap_s;
     }

@@ -1,6 +1,7 @@
 // pll16g loop model
 #pragma once
 
+#include <array>
 #include <limits>
 #include <memory>
 #include <stdexcept>
@@ -63,6 +64,7 @@ struct Parameters {
     std::vector<GainPoint> pump_gain;      // none: pump_gain_a at every voltage
     double pump_gain_a = 0.0;
     double pump_offset_s = 0.0;
+    std::array<double, 4> pump_trim{};  // pump current at each cp_trim code over the current at code 0
     double pump_sense_r_ohm = 0.0;  // the pump's sense branch on the filter input, none when 0
     double pump_sense_c_f = 0.0;
     double pfd_overlap_s = 0.0;

@@ -157,6 +157,7 @@ private:
 struct ClosedLoop {
     double bandwidth_hz;
     double peaking_db;
+    double phase_margin_deg;
 };
 
 ClosedLoop closed_loop(const Parameters& parameters, double kvco_hz_per_v, double pump_gain);
@@ -171,6 +172,26 @@ struct LoopPoint {
 // Every band that reaches frequency with vtune inside [low, high]
 std::vector<LoopPoint> loop_points(const Oscillator& oscillator, double frequency, double temperature_c, double low,
                                    double high);
+
+// One band's linear loop at one trim code
+struct BandLoop {
+    LoopPoint point;
+    int trim;
+    double pump_gain;
+    ClosedLoop response;
+};
+
+// Linear loops of every band that reaches frequency with vtune in the middle 70% of its range, at -40 and
+// 125 C and each of the trim codes, with the narrowest, the widest and the largest peaking
+struct BandRows {
+    std::vector<BandLoop> loops;
+    BandLoop narrowest{};
+    BandLoop widest{};
+    double peaking_db = 0.0;
+};
+
+BandRows band_rows(const Parameters& parameters, const Oscillator& oscillator, double frequency,
+                   const std::vector<int>& trims);
 
 // Phase error of the linear loop after a start lag, at each reference rising edge
 std::vector<double> linear_step(const Parameters& parameters, double kvco_hz_per_v, double pump_gain, double lag_s,

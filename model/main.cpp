@@ -118,41 +118,16 @@ double settling_time(const std::vector<PhaseSample>& samples, double final_value
     return settle;
 }
 
-// Closed-loop bandwidth and peaking over every band that holds 16.0 GHz
-struct BandwidthRows {
-    double minimum_hz = 1e99;
-    double maximum_hz = 0.0;
-    double peaking_db = 0.0;
-    LoopPoint widest{};
-};
-
-BandwidthRows bandwidth_rows(const Parameters& p, const Oscillator& oscillator)
+// Closed-loop bandwidth, peaking and phase margin over every band that holds 16.0 GHz, at the given trim codes
+BandRows bandwidth_rows(const Parameters& p, const Oscillator& oscillator, const std::vector<int>& trims)
 {
-    double span = p.vtune_max_v - p.vtune_min_v;
-    double low = p.vtune_min_v + 0.15 * span;
-    double high = p.vtune_max_v - 0.15 * span;
-
-    BandwidthRows rows;
-    for (double temperature : {-40.0, 125.0}) {
-        std::vector<LoopPoint> points = loop_points(oscillator, target_hz, temperature, low, high);
-        if (points.empty())
-            throw ModelError("no band holds 16.0 GHz inside the middle 70% of vtune at " +
-                             std::to_string(temperature) + " C");
-        for (const LoopPoint& point : points) {
-            double gain = pump_gain_at(p, point.vtune);
-            ClosedLoop response = closed_loop(p, point.kvco, gain);
-            progress("%.0f C code %d: vtune %.3f V, Kvco %.1f MHz/V, pump gain %.1f uA, bandwidth %.3f MHz, "
-                     "peaking %.3f dB",
-                     temperature, point.code, point.vtune, point.kvco / 1e6, gain * 1e6, response.bandwidth_hz / 1e6,
-                     response.peaking_db);
-            rows.minimum_hz = std::min(rows.minimum_hz, response.bandwidth_hz);
-            if (response.bandwidth_hz > rows.maximum_hz) {
-                rows.maximum_hz = response.bandwidth_hz;
-                rows.widest = point;
-            }
-            rows.peaking_db = std::max(rows.peaking_db, response.peaking_db);
-        }
-    }
+    BandRows rows = band_rows(p, oscillator, target_hz, trims);
+    for (const BandLoop& loop : rows.loops)
+        progress("%.0f C code %d trim %d: vtune %.3f V, Kvco %.1f MHz/V, pump gain %.1f uA, bandwidth %.3f MHz, "
+                 "peaking %.3f dB, phase margin %.1f deg",
+                 loop.point.temperature_c, loop.point.code, loop.trim, loop.point.vtune, loop.point.kvco / 1e6,
+                 loop.pump_gain * 1e6, loop.response.bandwidth_hz / 1e6, loop.response.peaking_db,
+                 loop.response.phase_margin_deg);
     return rows;
 }
 
@@ -288,11 +263,14 @@ int command_rows(const Parameters& p)
     auto rising_run = std::async(std::launch::async, temperature_ramp, std::cref(p), -40.0, 125.0);
     auto falling_run = std::async(std::launch::async, temperature_ramp, std::cref(p), 125.0, -40.0);
 
-    // Linear loop over the bands
+    // Linear loop over the bands, at trim code 0 and then at every trim code
     progress("corner %s: closed-loop response of every band at 16.0 GHz", p.corner.c_str());
-    BandwidthRows bandwidth = bandwidth_rows(p, oscillator);
+    BandRows bandwidth = bandwidth_rows(p, oscillator, {0});
+    progress("corner %s: the same at every trim code, with ratios %.4f, %.4f, %.4f and %.4f", p.corner.c_str(),
+             p.pump_trim[0], p.pump_trim[1], p.pump_trim[2], p.pump_trim[3]);
+    BandRows trimmed = bandwidth_rows(p, oscillator, {0, 1, 2, 3});
     double cpu_step = 0.0;
-    double check = time_check(p, bandwidth.widest, cpu_step);
+    double check = time_check(p, bandwidth.widest.point, cpu_step);
     progress("time-domain check: event model within %.2f%% of the 50 ps step from the linear loop", check);
 
     // Lock time at both ends
@@ -305,9 +283,14 @@ int command_rows(const Parameters& p)
     RampResult falling = falling_run.get();
     progress("benchmark: 10 ms of loop took %.2f s of CPU, the 1.5 us step run %.3f s", rising.cpu, cpu_step);
 
-    figure("bandwidth_min_mhz", bandwidth.minimum_hz / 1e6);
-    figure("bandwidth_max_mhz", bandwidth.maximum_hz / 1e6);
+    figure("bandwidth_min_mhz", bandwidth.narrowest.response.bandwidth_hz / 1e6);
+    figure("bandwidth_max_mhz", bandwidth.widest.response.bandwidth_hz / 1e6);
     figure("peaking_db", bandwidth.peaking_db);
+    figure("phase_margin_low_band_deg", bandwidth.narrowest.response.phase_margin_deg);
+    figure("phase_margin_high_band_deg", bandwidth.widest.response.phase_margin_deg);
+    figure("trim_bandwidth_min_mhz", trimmed.narrowest.response.bandwidth_hz / 1e6);
+    figure("trim_bandwidth_max_mhz", trimmed.widest.response.bandwidth_hz / 1e6);
+    figure("trim_peaking_db", trimmed.peaking_db);
     figure("time_check_pct", check);
     figure("lock_us", lock * 1e6);
     figure("ramp_lol_flags", static_cast<double>(rising.lol_flags + falling.lol_flags));

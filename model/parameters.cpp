@@ -141,6 +141,7 @@ Parameters read_parameters(const std::string& path)
 
     Parameters parameters;
     std::set<std::string> seen;
+    std::array<bool, 4> trim_seen{};
     std::string line;
     int number = 0;
     while (std::getline(file, line)) {
@@ -213,6 +214,23 @@ Parameters read_parameters(const std::string& path)
             parameters.pump_charge.push_back({phase, charge, volts});
             continue;
         }
+        if (key == "pump_trim") {
+            reader.expect_count(key, words, 2);
+            double code = reader.number(key, words[1]);
+            if (code != std::floor(code) || code < 0 || code >= static_cast<double>(parameters.pump_trim.size()))
+                reader.fail("pump_trim code '" + words[1] + "' is not an integer from 0 to 3");
+            double ratio = reader.number(key, words[2]);
+            if (ratio <= 0)
+                reader.fail("pump_trim ratio must be positive");
+            if (code == 0 && ratio != 1.0)
+                reader.fail("pump_trim ratio of code 0 must be 1, since the other codes are given against it");
+            std::size_t index = static_cast<std::size_t>(code);
+            if (trim_seen[index])
+                reader.fail("pump_trim row repeated for code " + words[1]);
+            trim_seen[index] = true;
+            parameters.pump_trim[index] = ratio;
+            continue;
+        }
         if (key == "pump_gain") {
             reader.expect_count(key, words, 2);
             double volts = reader.number(key, words[1]);
@@ -270,7 +288,7 @@ Parameters read_parameters(const std::string& path)
     parameters.window_given = window_count != 0;
 
     // Every item is needed except pump_duty, which the model does not use, pump_charge, the sense branch
-    // and the window
+    // and the window, and pump_trim is checked by code below
     std::vector<std::string> needed = {"corner", "vco", "pump_current"};
     for (const Scalar& s : scalars)
         if (std::find(window_keys.begin(), window_keys.end(), s.key) == window_keys.end())
@@ -278,6 +296,11 @@ Parameters read_parameters(const std::string& path)
     for (const std::string& key : needed)
         if (!seen.count(key))
             throw ModelError(path + ": missing key '" + key + "'");
+
+    // Every trim code, because a user may set any of them
+    for (std::size_t code = 0; code < trim_seen.size(); ++code)
+        if (!trim_seen[code])
+            throw ModelError(path + ": missing pump_trim row for code " + std::to_string(code));
 
     check_consistency(path, parameters);
     return parameters;
@@ -308,6 +331,8 @@ void write_parameters(std::ostream& out, const Parameters& p)
             << text(point.net_charge) << "\n";
     for (const GainPoint& point : p.pump_gain)
         out << "pump_gain " << text(point.volts) << " " << text(point.gain) << "\n";
+    for (std::size_t code = 0; code < p.pump_trim.size(); ++code)
+        out << "pump_trim " << code << " " << text(p.pump_trim[code]) << "\n";
     for (const VcoPoint& point : p.vco)
         out << "vco " << text(point.temperature_c) << " " << point.code << " " << text(point.vtune) << " "
             << text(point.frequency) << "\n";
@@ -330,6 +355,9 @@ Parameters nominal_parameters()
     // Detector, pump, divider
     p.pump_gain_a = 300e-6;
     p.pump_offset_s = 0.0;
+
+    // Mirror diode fingers left by cp_trim codes 0 to 3: 12, 11, 13, 10
+    p.pump_trim = {1.0, 12.0 / 11.0, 12.0 / 13.0, 12.0 / 10.0};
     p.pfd_overlap_s = 200e-12;
     p.pfd_blind_s = 400e-12;
     p.divider_delay_s = 150e-12;

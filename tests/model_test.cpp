@@ -273,6 +273,131 @@ void linear_bandwidth()
     check_near("drawn filter peaking (dB)", drawn.peaking_db, 1.05, 0.05);
 }
 
+// A second-order loop, whose crossover and phase margin have a closed form
+void phase_margin_second_order()
+{
+    begin_case("phase margin of a second-order loop");
+    Parameters p = nominal_parameters();
+    p.filter_c2_f = 1e-21;
+    p.filter_c3_f = 1e-21;
+    p.tune_load_f = 0.0;
+
+    // |G| = k sqrt(1 + (w R1 C1)^2) / (w^2 C1) with k = Ip Kvco / N, so w^2 solves a quadratic
+    const double kvco = 160e6;
+    const double gain = 300e-6;
+    double k = gain * kvco / 32.0;
+    double r1 = p.filter_r1_ohm;
+    double c1 = p.filter_c1_f;
+    double b = k * k * r1 * r1;
+    double w2 = (b + std::sqrt(b * b + 4 * k * k / (c1 * c1))) / 2;
+    double expected = std::atan(std::sqrt(w2) * r1 * c1) * 180 / pi;
+    ClosedLoop loop = closed_loop(p, kvco, gain);
+    check_near("phase margin (deg)", loop.phase_margin_deg, expected, 0.01);
+
+    // Less gain crosses lower, where the zero gives less phase
+    double w2_half = (b / 4 + std::sqrt(b * b / 16 + k * k / (c1 * c1))) / 2;
+    double expected_half = std::atan(std::sqrt(w2_half) * r1 * c1) * 180 / pi;
+    check_near("phase margin at half the gain (deg)", closed_loop(p, kvco, gain / 2).phase_margin_deg, expected_half,
+               0.01);
+
+    // The full filter's C2 and C3 take phase away
+    Parameters full = nominal_parameters();
+    double third = closed_loop(full, kvco, gain).phase_margin_deg;
+    check(third < expected - 5 && third > 45, "C2 and C3 lower the margin", std::to_string(third) + " deg");
+}
+
+// Each trim code scales the pump gain of every band by its ratio
+void trim_ratio_scales_gain()
+{
+    begin_case("trim ratio scales the gain");
+    Parameters p = nominal_parameters();
+    p.pump_trim = {1.0, 1.5, 0.6, 1.2};
+    Oscillator oscillator(p);
+    BandRows rows = band_rows(p, oscillator, 16e9, {0, 1, 2, 3});
+    bool scaled = !rows.loops.empty();
+    bool same_response = true;
+    for (const BandLoop& loop : rows.loops) {
+        double expected = pump_gain_at(p, loop.point.vtune) * p.pump_trim[static_cast<std::size_t>(loop.trim)];
+        scaled = scaled && std::fabs(loop.pump_gain - expected) <= 1e-12 * expected;
+        ClosedLoop direct = closed_loop(p, loop.point.kvco, expected);
+        same_response = same_response && direct.bandwidth_hz == loop.response.bandwidth_hz &&
+                        direct.peaking_db == loop.response.peaking_db;
+    }
+    check(scaled, "gain of every band and code", std::to_string(rows.loops.size()) + " loops");
+    check(same_response, "each loop is the linear loop at the scaled gain", "");
+
+    // More current widens the loop, less narrows it and peaks more
+    check(rows.widest.trim == 1 && rows.narrowest.trim == 2, "widest at code 1, narrowest at code 2",
+          "codes " + std::to_string(rows.widest.trim) + " and " + std::to_string(rows.narrowest.trim));
+    check(rows.narrowest.response.peaking_db == rows.peaking_db, "largest peaking at the lowest gain",
+          std::to_string(rows.peaking_db) + " dB");
+
+    // The event model takes the ratio of the code that pll_ctrl sets, here over four cycles 100 ps late
+    auto charge_rate = [&](unsigned code) {
+        LoopModel model(p, 27.0);
+        Controls controls;
+        controls.bank = 13;
+        controls.pd_n = true;
+        controls.cp_en = true;
+        controls.cp_trim = code;
+        model.override_controls(controls);
+        double edge = model.set_loop_state(1.15, 100 * ps);
+        model.run_for(edge - model.time() + 8 * ns);
+        return model.vtune() - 1.15;
+    };
+    double base = charge_rate(0);
+    check_near("vtune rise at code 1 over code 0", charge_rate(1) / base, 1.5, 0.02);
+    check_near("vtune rise at code 2 over code 0", charge_rate(2) / base, 0.6, 0.02);
+}
+
+// Every worst is picked whichever way round the unequal values come
+void worst_in_both_orders()
+{
+    begin_case("worst picked in both orders");
+    Parameters p = nominal_parameters();
+    Oscillator oscillator(p);
+    for (int order = 0; order < 2; ++order) {
+        p.pump_trim = order == 0 ? std::array<double, 4>{1.0, 1.3, 0.8, 1.0} : std::array<double, 4>{1.0, 0.8, 1.3, 1.0};
+        int wide = order == 0 ? 1 : 2;
+        int narrow = order == 0 ? 2 : 1;
+        BandRows rows = band_rows(p, oscillator, 16e9, {0, 1, 2, 3});
+        double largest = 0.0;
+        double smallest = 1e99;
+        double peak = 0.0;
+        for (const BandLoop& loop : rows.loops) {
+            largest = std::max(largest, loop.response.bandwidth_hz);
+            smallest = std::min(smallest, loop.response.bandwidth_hz);
+            peak = std::max(peak, loop.response.peaking_db);
+        }
+        std::string name = order == 0 ? "codes 1 high, 2 low" : "codes 1 low, 2 high";
+        check(rows.widest.trim == wide && rows.widest.response.bandwidth_hz == largest, name + ", widest",
+              "code " + std::to_string(rows.widest.trim));
+        check(rows.narrowest.trim == narrow && rows.narrowest.response.bandwidth_hz == smallest, name + ", narrowest",
+              "code " + std::to_string(rows.narrowest.trim));
+        check(rows.peaking_db == peak, name + ", peaking", std::to_string(rows.peaking_db) + " dB");
+    }
+
+    // Over the bands, with the gain rising or falling with vtune
+    p.pump_trim = {1.0, 1.0, 1.0, 1.0};
+    for (int order = 0; order < 2; ++order) {
+        p.pump_gain = order == 0 ? std::vector<GainPoint>{{0.5, 200e-6}, {1.8, 400e-6}}
+                                 : std::vector<GainPoint>{{0.5, 400e-6}, {1.8, 200e-6}};
+        BandRows rows = band_rows(p, oscillator, 16e9, {0});
+        double low = 1e99;
+        double high = 0.0;
+        for (const BandLoop& loop : rows.loops) {
+            low = std::min(low, loop.point.vtune);
+            high = std::max(high, loop.point.vtune);
+        }
+        std::string name = order == 0 ? "gain rising with vtune" : "gain falling with vtune";
+        double widest_at = order == 0 ? high : low;
+        double narrowest_at = order == 0 ? low : high;
+        check(rows.widest.point.vtune == widest_at && rows.narrowest.point.vtune == narrowest_at, name,
+              "widest at " + std::to_string(rows.widest.point.vtune) + " V, narrowest at " +
+                  std::to_string(rows.narrowest.point.vtune) + " V");
+    }
+}
+
 // Phase error of every comparison after a start lag, in the band that holds 16 GHz nearest the middle
 std::vector<PhaseSample> step_response(const Parameters& p, double lag, double seconds)
 {
@@ -627,6 +752,10 @@ void parameter_files()
     expect_refusal(cases + "model_params_charge_mixed.txt", "must all give their voltage or none of them");
     expect_refusal(cases + "model_params_charge_split.txt", "pump_charge rows at 0.555 V must follow each other");
     expect_refusal(cases + "model_params_charge_voltage_no_null.txt", "at 1.745000 V do not span the null");
+    expect_refusal(cases + "model_params_trim_missing.txt", "missing pump_trim row for code 2");
+    expect_refusal(cases + "model_params_trim_garbled.txt", "'1.2x' is not a number for pump_trim");
+    expect_refusal(cases + "model_params_trim_code_zero.txt", "pump_trim ratio of code 0 must be 1");
+    check(small.pump_trim[3] == 1.2, "small file, trim code 3", std::to_string(small.pump_trim[3]));
     Parameters three = read_parameters(cases + "model_params_three_voltages.txt");
     check(three.pump_charge.size() == 12 && three.pump_gain.size() == 3, "file with three voltages",
           std::to_string(three.pump_charge.size()) + " charge rows, " + std::to_string(three.pump_gain.size()) +
@@ -637,6 +766,11 @@ void parameter_files()
     int status = run_program(cases + "model_params_bad_number.txt rows", output);
     check(status == 1 && output.empty(), "pllmodel on a garbled file",
           "exit " + std::to_string(status) + ", " + std::to_string(output.size()) + " bytes of figures");
+    for (const char* name : {"model_params_trim_missing.txt", "model_params_trim_garbled.txt"}) {
+        status = run_program(cases + name + " rows", output);
+        check(status == 1 && output.empty(), std::string("pllmodel on ") + name,
+              "exit " + std::to_string(status) + ", " + std::to_string(output.size()) + " bytes of figures");
+    }
     status = run_program(cases + "model_params_absent.txt step --code 3 --vtune 1 --lag-ps 1 --stop-ns 9 --out /dev/null",
                          output);
     check(status == 1 && output.empty(), "pllmodel on a missing file", "exit " + std::to_string(status));
@@ -719,6 +853,9 @@ int main(int argc, char** argv)
         open_loop_period();
         falling_vtune_edges();
         linear_bandwidth();
+        phase_margin_second_order();
+        trim_ratio_scales_gain();
+        worst_in_both_orders();
         static_offset(1.08, 1.0, 12 * ps);
         static_offset(1.0, 1.05, -30 * ps);
         static_offset(1.0, 1.0, 250 * ps);
