@@ -551,8 +551,8 @@ stage_done divider "$block_start"
 
 # Detector and pump near lock
 # fb comes through the real converter from a drive with the divider's measured levels and edge. Each
-# part settles 20 ns and then dwells at each of its points. Parts 0 and 1 sweep 12 points into the
-# output held at vpreset, from the ends to 40 ps about the nulls, part 3 finds the blind time and part 6
+# part settles and then dwells at each of its points. Parts 0 and 1 sweep 12 points into the output
+# held at vpreset, from the ends to 40 ps about the nulls, part 3 finds the blind time and part 6
 # writes an operating point. Parts 2, 4 and 5 then read four points near the null into the loop filter
 # with its zero node at vpreset, 0.555 and 1.745 V, centred on the null of the held sweep. The parts of
 # each group run side by side.
@@ -562,23 +562,35 @@ outer_high=1.745
 
 # write one part's deck, at a voltage, with its shifts about a centre, and into the filter or not
 # A point into the held output dwells 12 ns, since these points lie 40 ps or more from the null and
-# only shape the curve, and a point into the filter 36 ns, since out's mean moves with each step there.
-# The held points after the longest steps drifted by up to 1.8 fC a cycle at fast, against 2 fC allowed.
-# At fast and 0.555 V the filter slope lies 7% under a reading at 100 ns a point, and 40 ns gave 5%.
+# only shape the curve. The held points after the longest steps drifted by up to 1.8 fC a cycle at fast,
+# against 2 fC allowed. A part into the filter settles 120 ns and then takes six steps of 36 ns, of
+# which it reads the last four, because the pump's sense node follows out's mean with about 45 ns at
+# slow and its servos follow over about 100 ns. At slow its slopes lay within 2.5% of a copy that
+# settled 200 ns and held each point 150 ns.
 detector_part() {
-  local part=$1 hold=$2 centre=$3 filter_load=$4 dwell=12
-  [ "$filter_load" = 1 ] && dwell=36
-  { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$hold settle=20n dwell=${dwell}n"
+  local part=$1 hold=$2 centre=$3 filter_load=$4 settle=20 dwell=12
+  if [ "$filter_load" = 1 ]; then
+    settle=120
+    dwell=36
+  fi
+  { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$hold settle=${settle}n dwell=${dwell}n"
     echo ".param part=$part centre=$centre filter_load=$filter_load tune_load=$tune_load"
     echo ".csparam supply=$vdd"
-    echo ".csparam settle=20e-9"
+    echo ".csparam settle=${settle}e-9"
     echo ".csparam dwell=${dwell}e-9"
     echo ".csparam c2c_delay=$c2c_delay"
     echo ".csparam part=$part"
     echo ".csparam filter_load=$filter_load"
+    echo ".csparam stored_zero=$filter_c1"
+    echo ".csparam stored_in=$stored_in"
+    echo ".csparam stored_tune=$stored_tune"
   } > "detector_${part}_params.spice"
   deck_copy model_detector.sp detector_params.spice "detector_${part}_params.spice" "detector_$part.sp"
 }
+
+# capacitance on the filter input and on vtune, with their wires, for the charge stored there
+stored_in=$(awk -v c2="$filter_c2" 'BEGIN { printf "%.6g", c2 + 10e-15 }')
+stored_tune=$(awk -v c3="$filter_c3" -v load="$tune_load" 'BEGIN { printf "%.6g", c3 + load + 15e-15 }')
 
 for part in 0 1 3 6; do
   detector_part "$part" "$vpreset" 0 0

@@ -15,19 +15,19 @@ pll16g detector and pump charge against phase for the loop model
 .param m1={part == 0 ? -45p : 40p} m2={part == 0 ? -115p : 100p} m3={part == 0 ? -240p : 210p}
 + m4={part == 0 ? -330p : 280p} m5={part == 0 ? -170p : 150p} m6={part == 0 ? -75p : 65p}
 
-* four points near the null for the parts into the loop filter, 2, 4 and 5
+* six steps near the null for the parts into the loop filter, 2, 4 and 5, the last four of them read
 * Only the slope and the null are read there, so the points lie 10 ps apart within 15 ps of the shift
 * that puts fb at the null of the held sweep at vpreset, taken upwards. Taken down and then up, the
 * first point and the one after the 30 ps step back moved the slope at typical from 391 to 362 uA at
-* 0.555 V.
-.param q1={filter_load == 1 ? centre-15e-12 : m1} q2={filter_load == 1 ? centre-5e-12 : m2}
-+ q3={filter_load == 1 ? centre+5e-12 : m3} q4={filter_load == 1 ? centre+15e-12 : m4}
-+ q5={filter_load == 1 ? centre+25e-12 : m5} q6={filter_load == 1 ? centre+35e-12 : m6}
+* 0.555 V. Each step leaves the sense node and the servos a slow remainder that adds up over the steps
+* before a point, so two unread steps lead the four points and give each of them a like history.
+.param q1={filter_load == 1 ? centre-35e-12 : m1} q2={filter_load == 1 ? centre-25e-12 : m2}
++ q3={filter_load == 1 ? centre-15e-12 : m3} q4={filter_load == 1 ? centre-5e-12 : m4}
++ q5={filter_load == 1 ? centre+5e-12 : m5} q6={filter_load == 1 ? centre+15e-12 : m6}
 
 * settling shift, reached 0.5 ns into the run, before the first crossing of the drive
-* The parts into the filter settle one step below their first point, so that the first point is reached
-* by the same step as the others.
-.param start_shift={filter_load == 1 ? centre-25e-12 : 0}
+* The parts into the filter settle one step below their first step, so that every step is the same.
+.param start_shift={filter_load == 1 ? centre-45e-12 : 0}
 
 * supplies
 vsupply_vcca vcca 0 {vcca}
@@ -88,11 +88,10 @@ xpump up up_n dn dn_n cp_en force_down vt_preset trim0 trim1 icp vpreset out vcc
 cwire_out out 0 10f
 .if (filter_load == 1)
 
-* The 1 ohm breaks the loop of the ammeter with the capacitance on either side, which stopped the run
-* with a time step too small at a reference edge at slow.
-vout out ammeter 0
-rammeter ammeter filter_in 1
-xfilter filter_in vtune 0 loop_filter
+* The pump drives the filter input directly, as in the loop. Its charge is read at the zero node's
+* source and from the filter's stored charge, since a series ammeter at out formed a loop of stiff
+* capacitance that stopped the run with a time step too small at a reference edge at slow.
+xfilter out vtune 0 loop_filter
 cwire_vtune vtune 0 15f
 ctune_load vtune 0 {tune_load}
 
@@ -104,23 +103,9 @@ ctune_load vtune 0 {tune_load}
 * it does in the loop when the phase rests at that point.
 * The 10 ohm keeps the source off the bare plates of C1, whose current through an ideal source stopped
 * a run at slow with a time step too small once C1 was a quarter of its size. At 500 MHz it adds at most
-* 10 ohm to R1's 10 kohm, and it moved the points at slow by under 0.003 fC.
-vzero zero_source zero_drive {hold}
+* 10 ohm to R1's 10 kohm.
+vzero zero_source 0 {hold}
 rzero zero_source xfilter.zero 10
-
-* speed up the pump's sense node after each step
-* The zero node also takes 0.75 times out's mean, through two 1 ns poles, less the sense node, which is
-* zero once the point has settled. The sense node then follows a step four times faster than its 33 ns
-* through R1 and its own resistor. At 500 MHz the poles pass 2.5% of out's ripple, which R1 passes on
-* to out against C2 as under 0.2%. At fast and 0.555 V the slope of four points 40 ns apart lay 4% under
-* that of points 100 ns apart without it. Without it, 48 ns gave 4.5% and 32 ns 9%.
-gmean_first 0 mean_first out 0 1m
-rmean_first mean_first 0 1k
-cmean_first mean_first 0 1p
-gmean_second 0 mean_second mean_first 0 1m
-rmean_second mean_second 0 1k
-cmean_second mean_second 0 1p
-ezero zero_drive 0 mean_second xpump.out_sense 0.75
 .else
 
 * The 10 ohm keeps the solver off a pure voltage source at the switch drains, and moves out by 3 mV at most.
@@ -140,13 +125,13 @@ set num_threads=1
 let half = supply/2
 
 * Keep only the vectors that the measures read, which took 65 s in place of 68 for a part
-save v(ref) v(fb) v(up) v(dn) i(vout) v(shift) v(out)
-
-* use the default solver into the filter
-* With KLU the run into the filter stopped with a time step too small at a reference edge at slow, with
-* the 1 ohm too.
+* Into the filter the default solver is used, because with KLU the run stopped with a time step too small
+* at a reference edge at slow.
 if filter_load = 1
+  save v(ref) v(fb) v(up) v(dn) i(vzero) v(shift) v(out) v(vtune) v(xfilter.zero)
   option sparse
+else
+  save v(ref) v(fb) v(up) v(dn) i(vout) v(shift) v(out)
 end
 
 * Parts 0 and 1 each read six points into the held output, parts 2, 4 and 5 four points into the
@@ -159,8 +144,9 @@ end
 
 if part ne 3 & part ne 6
   let count = 6
+  let first_read = 0
   if filter_load = 1
-    let count = 4
+    let first_read = 2
   end
   let ends = (vector(count) + 1)*dwell + settle
   let read_cycles = 4
@@ -170,14 +156,14 @@ if part ne 3 & part ne 6
   * and the mean phase of fb against ref at the pins, both rising through vdd/2. The change from the
   * first half of that window to the second is the point's drift. Into the held output the first two
   * cycles of a dwell are left to settle. A sweep at typical with 40 ns at each of 24 shifts up to 50 ps
-  * apart put cycles 5 to 8 after a step within 0.1 fC of its last ten cycles. Into the filter each step
-  * moves out's mean by about 20 mV, which the pump's sense node, servo and idle buffer follow over about
-  * 100 ns, so the dwell is longer there.
+  * apart put cycles 5 to 8 after a step within 0.1 fC of its last ten cycles. Into the filter the
+  * charge is the zero node's current plus the change of the charge stored on C1, on C2 with the out
+  * wire, and on C3 with the tuning load.
   let stop = ends[count - 1]
   tran 5p $&stop 0 20p
   set sweep_run = $curplot
   setplot const
-  let point = 0
+  let point = first_read
   while point < count
     setplot const
     let segment_end = ends[point]
@@ -194,9 +180,46 @@ if part ne 3 & part ne 6
     let missing = 0
     let first_half = 1
     let second_half = 1
+    let first_stored = 0
+    let second_stored = 0
     let out_mean = -1
-    meas tran first_half integ i(vout) from=$window_start to=$window_middle
-    meas tran second_half integ i(vout) from=$window_middle to=$segment_end
+    if filter_load = 1
+      meas tran first_half integ i(vzero) from=$window_start to=$window_middle
+      meas tran second_half integ i(vzero) from=$window_middle to=$segment_end
+      let stored = vector(3)
+      let node = 0
+      while node < 3
+        let zero_at = -1
+        let out_at = -1
+        let tune_at = -1
+        if node = 0
+          meas tran zero_at find v(xfilter.zero) at=$window_start
+          meas tran out_at find v(out) at=$window_start
+          meas tran tune_at find v(vtune) at=$window_start
+        end
+        if node = 1
+          meas tran zero_at find v(xfilter.zero) at=$window_middle
+          meas tran out_at find v(out) at=$window_middle
+          meas tran tune_at find v(vtune) at=$window_middle
+        end
+        if node = 2
+          meas tran zero_at find v(xfilter.zero) at=$segment_end
+          meas tran out_at find v(out) at=$segment_end
+          meas tran tune_at find v(vtune) at=$segment_end
+        end
+        if zero_at < 0 | out_at < 0 | tune_at < 0
+          let missing = missing + 1
+          echo "detector: no filter node voltage in the window before $segment_end s"
+        end
+        let stored[node] = stored_zero*zero_at + stored_in*out_at + stored_tune*tune_at
+        let node = node + 1
+      end
+      let first_stored = stored[1] - stored[0]
+      let second_stored = stored[2] - stored[1]
+    else
+      meas tran first_half integ i(vout) from=$window_start to=$window_middle
+      meas tran second_half integ i(vout) from=$window_middle to=$segment_end
+    end
     meas tran out_mean avg v(out) from=$window_start to=$segment_end
     if first_half = 1 | second_half = 1
       let missing = missing + 1
@@ -242,8 +265,8 @@ if part ne 3 & part ne 6
     let shift_at = -1
     meas tran shift_at find v(shift) at=$segment_end
     let phase = phase_sum/read_cycles
-    let charge = (first_half + second_half)/read_cycles
-    let drift = (second_half - first_half)/(read_cycles/2)
+    let charge = (first_half + first_stored + second_half + second_stored)/read_cycles
+    let drift = (second_half + second_stored - first_half - first_stored)/(read_cycles/2)
 
     * Print the point only when every edge of it was found
     if missing = 0

@@ -58,12 +58,8 @@ set num_threads=1
 * Static currents against vtune, up alone and then both on
 * Idn is read as Iup less the net current with both sources on, as the pump bench does. Each set is one
 * DC sweep of the held output, which starts every point from the one before, in place of 18 operating
-* points that each reload the circuit. After each sweep every trim code gets an operating point at
-* vpreset, with its bits set on their sources by alter, which needs no reset.
-compose trim_first values 0 1 0 1
-compose trim_second values 0 0 1 1
-let up_trim = vector(4)
-let both_trim = vector(4)
+* points that each reload the circuit. After each sweep the trim bits are swept through codes 0 to 3
+* with the output at vpreset, trim1 outer and trim0 inner, so the points come in the order of the codes.
 alterparam up_low = $&supply
 alterparam up_high = $&supply
 reset
@@ -71,23 +67,10 @@ dc vout 0.3 2.0 0.1
 let up_current = i(vout)
 let up_levels = v(held)
 set up_run = $curplot
-setplot const
-let code = 0
-while code < 4
-  setplot const
-  let level = supply*trim_first[code]
-  alter @vtrim0[dc] = $&level
-  let level = supply*trim_second[code]
-  alter @vtrim1[dc] = $&level
-  alter @vout[dc] = $&preset
-  op
-  let current = i(vout)
-  set trim_run = $curplot
-  setplot const
-  let up_trim[code] = {$trim_run}.current
-  destroy $trim_run
-  let code = code + 1
-end
+alter @vout[dc] = $&preset
+dc vtrim0 0 $&supply $&supply vtrim1 0 $&supply $&supply
+let up_trim = i(vout)
+set up_trim_run = $curplot
 alterparam down_low = $&supply
 alterparam down_high = $&supply
 reset
@@ -95,23 +78,10 @@ dc vout 0.3 2.0 0.1
 let both_current = i(vout)
 let both_levels = v(held)
 set both_run = $curplot
-setplot const
-let code = 0
-while code < 4
-  setplot const
-  let level = supply*trim_first[code]
-  alter @vtrim0[dc] = $&level
-  let level = supply*trim_second[code]
-  alter @vtrim1[dc] = $&level
-  alter @vout[dc] = $&preset
-  op
-  let current = i(vout)
-  set trim_run = $curplot
-  setplot const
-  let both_trim[code] = {$trim_run}.current
-  destroy $trim_run
-  let code = code + 1
-end
+alter @vout[dc] = $&preset
+dc vtrim0 0 $&supply $&supply vtrim1 0 $&supply $&supply
+let both_trim = i(vout)
+set both_trim_run = $curplot
 
 * Points, printed only when both sweeps hold all 18 at the same levels
 setplot const
@@ -134,7 +104,14 @@ else
 end
 
 * Trim codes at vpreset, each with the down current read as the up current less the net
+setplot const
+let up_trim = {$up_trim_run}.up_trim
+let both_trim = {$both_trim_run}.both_trim
 let code = 0
+if length(up_trim) ne 4 | length(both_trim) ne 4
+  echo "pump: the trim sweeps did not give 4 points each"
+  let code = 4
+end
 while code < 4
   let iup = up_trim[code]
   let idn = up_trim[code] - both_trim[code]

@@ -8,7 +8,7 @@ Time moves from one event to the next. The events are both edges of the 500 MHz 
 
 The detector is tri-state. up rises at a rising reference edge and dn at a rising fb edge, and both are cleared pfd_overlap_s after the later of the two. An edge that arrives within pfd_blind_s after a reset is lost. The phase error of a comparison is the fb edge less the reference edge, positive when fb is late.
 
-Between events the pump current is constant. The up and down currents are read from the pump_current rows at the voltage of the filter input and scaled by one factor, so that their mean at vpreset_v equals pump_gain_a. cp_trim scales them by 12/12, 12/11, 12/13 or 12/10, after the mirror fingers of the pump. With cp_en low the detector drives no current, force_down holds the down source on, and vt_preset ties the filter input to vpreset_v through 900 Ω. With pd_n low the pump, the window and the oscillator are off.
+Between events the pump current is constant. The up and down currents are read from the pump_current rows at the voltage of the filter input and scaled by one factor, so that their mean at vpreset_v equals pump_gain_a. cp_trim scales them by the pump_trim ratio of its code, which the model bench measures on the pump at the corner (nominally 12/12, 12/11, 12/13 and 12/10, after the mirror's diode fingers). With cp_en low the detector drives no current, force_down holds the down source on, and vt_preset ties the filter input to vpreset_v through 900 Ω. With pd_n low the pump, the window and the oscillator are off.
 
 The static phase error pump_offset_s is applied as a timing offset at the detector's inputs. The pump's own up/down mismatch during the overlap already offsets the loop by
 
@@ -33,7 +33,7 @@ While only one of up and dn is high, the unscaled static current of that side fl
 
     I_overlap = (k Q(e) - q_pulse) / pfd_overlap_s
 
-where k is the cp_trim factor times the pump scale. The curves hold the static phase error at each voltage, so no edge is delayed and pump_offset_s is not used in the event loop.
+where k is the pump_trim ratio of the cp_trim code times the pump scale. The curves hold the static phase error at each voltage, so no edge is delayed and pump_offset_s is not used in the event loop.
 
 ## Filter
 
@@ -58,15 +58,15 @@ The window comparators are checked at every event. vt_hi rises above window_high
 
 ## Linearised loop
 
-The bandwidth rows use
+The bandwidth, peaking and phase margin figures use
 
     G(s) = (K(v) / 2 pi) Z(s) 2 pi Kvco / (32 s),    H = G / (1 + G)
 
-where Z is the transimpedance from the filter input current to vtune, with the sense branch when it is given, v is the vtune at which the band reaches 16.0 GHz and Kvco is the slope of f there. K(v) is the pump's gain near lock, the slope of the charge curve near its null, taken in a straight line between the pump_gain rows and level beyond the first and the last. A file without pump_gain rows gives pump_gain_a at every voltage. In lock every filter node stands at vtune, so the gain at vtune is the gain at the pump output. The -3 dB point and the peak of |H| are found on a sweep from 10 kHz to 1 GHz and refined.
+where Z is the transimpedance from the filter input current to vtune, with the sense branch when it is given, v is the vtune at which the band reaches 16.0 GHz and Kvco is the slope of f there. K(v) is the pump's gain near lock, the slope of the charge curve near its null, taken in a straight line between the pump_gain rows and level beyond the first and the last. A file without pump_gain rows gives pump_gain_a at every voltage. In lock every filter node stands at vtune, so the gain at vtune is the gain at the pump output. The trim figures multiply K(v) by the pump_trim ratio of each code. The -3 dB point, the peak of |H| and the crossover where |G| = 1 are found on a sweep from 10 kHz to 1 GHz and refined, and the phase margin is 180° plus the phase of G at the crossover.
 
 ## Parameter file
 
-The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use, pump_charge, pump_gain, the pair pump_sense_r_ohm and pump_sense_c_f, which go together, and the three window items, which also go together. A file without the window serves the step command only. pll_ctrl reads the window flags only outside a manual band, so the flags are held low there, and rows or a CTRL write that leaves the manual band is refused. Either every pump_charge row gives its voltage or none does. The rows of one voltage follow each other and must rise in phase and in charge, at least three of them, from below zero charge to above it, and they need a pfd_overlap_s above zero. A voltage may have one pump_gain row at most. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
+The file holds one item a line, with `#` comments and SI units. Every item is needed except pump_duty, which the model reads and does not use, pump_charge, pump_gain, the pair pump_sense_r_ohm and pump_sense_c_f, which go together, and the three window items, which also go together. A file without the window serves the step command only. pll_ctrl reads the window flags only outside a manual band, so the flags are held low there, and rows or a CTRL write that leaves the manual band is refused. Either every pump_charge row gives its voltage or none does. The rows of one voltage follow each other and must rise in phase and in charge, at least three of them, from below zero charge to above it, and they need a pfd_overlap_s above zero. A voltage may have one pump_gain row at most. Every trim code needs its pump_trim row, code 0 with a ratio of exactly 1, because a user may set any code. An unknown key, a missing item, an item given twice or a field that is not a number stops the program with the file and line.
 
 | Item | Meaning |
 |---|---|
@@ -79,6 +79,7 @@ The file holds one item a line, with `#` comments and SI units. Every item is ne
 | pump_charge [VOLTS] PHASE CHARGE | settled net charge per reference cycle at a phase error of fb at the detector pins, positive when fb is late, at VOLTS (vpreset_v when it is left out) |
 | pump_gain VOLTS GAIN | settled charge per unit time of phase error near the null, at VOLTS |
 | pump_gain_a | settled charge per unit time of phase error near lock at vpreset_v |
+| pump_trim CODE RATIO | pump current at cp_trim code 0 to 3 over the current at code 0, one row for each code, 1 for code 0 |
 | pump_sense_r_ohm, pump_sense_c_f | resistance and capacitance from the pump output to its sense node |
 | pump_offset_s | settled phase error, positive when fb is late |
 | pfd_overlap_s, pfd_blind_s | detector reset overlap and blind time |
@@ -100,7 +101,9 @@ PARAMS is a parameter file or `--nominal`, which takes the plan's values at 27 C
 
 | Command | Figure | Definition |
 |---|---|---|
-| rows | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db | closed-loop -3 dB bandwidth and peaking of the linearised loop over every band that reaches 16.0 GHz with vtune in the middle 70% of its range, at -40 and 125 °C, each with the pump gain at its own vtune |
+| rows | bandwidth_min_mhz, bandwidth_max_mhz, peaking_db | closed-loop -3 dB bandwidth and peaking of the linearised loop over every band that reaches 16.0 GHz with vtune in the middle 70% of its range, at -40 and 125 °C, each with the pump gain at its own vtune, at trim code 0 |
+| rows | phase_margin_low_band_deg, phase_margin_high_band_deg | phase margin of the band with the lowest and of the band with the highest bandwidth above, at trim code 0 |
+| rows | trim_bandwidth_min_mhz, trim_bandwidth_max_mhz, trim_peaking_db | the same bandwidths and peaking over every band and every trim code, with the pump gain times the code's pump_trim ratio |
 | rows | time_check_pct | largest difference between the event model and the linearised loop after the same 50 ps start lag, over 750 reference cycles in the band of the widest bandwidth, as a share of the lag |
 | rows | lock_us | from the entry to CALIBRATE until lock is flagged and the phase error stays within 10 ps of its final value, worse of starts at -40 and 125 °C |
 | rows | ramp_lol_flags | lol rising edges during a 10 ms ramp from -40 to 125 °C after calibration at -40 °C, and back after calibration at 125 °C, with track_en set and auto_recal clear |
@@ -113,7 +116,7 @@ The step command repeats the settling run of the transistor loop. pll_ctrl is fi
 
 ## Tests
 
-`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp, with and without the sense branch, and a sense branch of 1 Ω must act as that much more C2 in the linearised loop. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, curves at two voltages must blend to the known charge between them and stay level beyond them, the gain rows must give the known gain between and beyond their voltages, a file with its curve at one voltage and no gain rows must read, give pump_gain_a at every voltage, run the step command, and give exactly the step of the same curve repeated at three voltages, a steeper curve at the next voltage must move that step, the interpolation must reproduce a quadratic in temperature through three row temperatures and a straight line through two, and rows at four temperatures must be refused, rows at one temperature must hold there and be refused at another, a file without the window must read, give vt_hi low where the same file with it gives vt_hi high, and give exactly the same manual-band step, while rows and a write that turns on tracking are refused, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, give a voltage on some lines only, split one voltage's rows or miss the null at one voltage, a sense resistance without its capacitance, two of the three window items, and a file that does not exist, must be refused by the reader and by pllmodel.
+`make test` runs `build/bin/model_test`, which checks the model's equations against known answers. The filter input under a constant current is compared with the closed-form step response of C2 beside R1 and C1, and the full filter is checked for conservation of charge and for the offsets of its settled ramp, with and without the sense branch, and a sense branch of 1 Ω must act as that much more C2 in the linearised loop. The fb period at a fixed vtune must equal 32/f, and the fb edges while force_down pulls vtune must match a 0.5 ps Simpson integration of the same trajectory within 0.001 ps. The linearised loop must give the plan's 4.55 MHz within 5% and the drawn filter the 4.59 MHz and 1.05 dB of the ngspice linear loop, and a loop of R1 and C1 alone must give the phase margin of its closed form at two gains. A trim ratio must scale every band's gain and the event model's charge, and the widest and narrowest loop and the largest peaking must be picked over the trim codes with the larger ratio on either code and over the bands with the gain rising or falling with vtune. A pump with 8% more up current, one with 5% more down current and a matched one must each settle at its pump_offset_s, a charge curve that is a straight line must give the step of the gain form, to rounding at the static current and within 0.5 ps at 1.5 times it, the curve must hold its rows and go on at the static currents beyond them, curves at two voltages must blend to the known charge between them and stay level beyond them, the gain rows must give the known gain between and beyond their voltages, a file with its curve at one voltage and no gain rows must read, give pump_gain_a at every voltage, run the step command, and give exactly the step of the same curve repeated at three voltages, a steeper curve at the next voltage must move that step, the interpolation must reproduce a quadratic in temperature through three row temperatures and a straight line through two, and rows at four temperatures must be refused, rows at one temperature must hold there and be refused at another, a file without the window must read, give vt_hi low where the same file with it gives vt_hi high, and give exactly the same manual-band step, while rows and a write that turns on tracking are refused, and the parameter files in tests/cases with a misspelt key, a missing key or a number in SPICE notation, charge rows that fall back in phase, fall in charge, miss the null or lack a value, give a voltage on some lines only, split one voltage's rows or miss the null at one voltage, a sense resistance without its capacitance, two of the three window items, a missing trim code, a trim ratio that is not a number or a code 0 ratio other than 1, and a file that does not exist, must be refused by the reader and by pllmodel.
 
 ## Limits of the model
 
