@@ -120,4 +120,4 @@ The step command repeats the settling run of the transistor loop. pll_ctrl is fi
 
 ## Limits of the model
 
-The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. Without charge curves the static phase error follows pump_offset_s at every voltage. With them it follows the curves, which the model bench reads at 0.555, vpreset_v and 1.745 V, and between those voltages the blend is straight. Pump currents, the detector and the divider delay do not change with temperature. Near the null the model bench reads each curve into the loop filter with its zero node held at the curve's voltage, so the slope includes the pump's response to its own output moving by R1 times the mean current, as it does above the loop's zero. Far from the null it reads the curve at vpreset_v into an output held there, because the model adds R1 times the mean current through its own filter. The curve has no term for the pump's output conductance beyond the straight blend between voltages. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through its sense branch, which the filter holds when the file gives it. In the settling run at typical the pump's charge a cycle, less that branch's, still differs from the curve by up to 16 fC early in a 236 ps step. Noise and jitter are not modelled.
+The pump currents are taken at the start of each interval, so their dependence on vtune is followed in steps of at most 1 ns. Without charge curves the static phase error follows pump_offset_s at every voltage. With them it follows the curves, which the model bench reads at 0.555, vpreset_v and 1.745 V, and between those voltages the blend is straight. Pump currents, the detector and the divider delay do not change with temperature. Near the null the model bench reads each curve into the loop filter with its zero node held at the curve's voltage, so the slope includes the pump's response to its own output moving by R1 times the mean current, as it does above the loop's zero. Far from the null it reads the curve at vpreset_v into an output held there, because the model adds R1 times the mean current through its own filter. The curve has no term for the pump's output conductance beyond the straight blend between voltages. In the loop the pump's output moves by up to 0.4 V within a step, and the pump senses it through its sense branch, which the filter holds when the file gives it. The sense branch is the drawn resistor and capacitor, and the amplifier inputs on the sense node, which slow it from about 24 to about 45 ns at slow, are left out. While the sense node follows out, the pump's charge also moves with out less the sense node, by about 57 fC/V at slow and 1.745 V, and the model has no term for that. The gain rows are read with the sense node settled. In the settling run at typical the pump's charge a cycle, less that branch's, still differs from the curve by up to 16 fC early in a 236 ps step. Noise and jitter are not modelled.
