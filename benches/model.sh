@@ -283,7 +283,7 @@ stop_background() {
 }
 trap stop_background EXIT
 
-rm -f vco_*.txt vco_*.part pump_charge*.txt pump_gain*.txt vpreset_charge.txt detector_*figures.txt detector_start_nodes.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
+rm -f vco_*.txt vco_*.part pump_charge*.txt pump_gain*.txt pump_trim*.txt vpreset_charge.txt detector_*figures.txt detector_start_nodes.txt "$run/predicted_offset.txt" "$run/predicted_offset.txt.part"
 
 # Closed-loop runs on transistors, beside the block runs
 # loop.sh stages its own decks in the run folder and needs nothing from the runs below, so it starts
@@ -456,7 +456,7 @@ divider_code=${LOOP_CODE:-$divider_code}
 } > divider_params.spice
 
 # write the pump deck's settings
-echo ".csparam supply=$vdd" > pump_params.spice
+printf '.csparam supply=%s\n.csparam preset=%s\n' "$vdd" "$vpreset" > pump_params.spice
 
 # choose the block runs of the mode
 # The rows take the oscillator at -40 and 125 C and the window thresholds. The phase step of the loop
@@ -551,8 +551,8 @@ stage_done divider "$block_start"
 
 # Detector and pump near lock
 # fb comes through the real converter from a drive with the divider's measured levels and edge. Each
-# part settles 20 ns and then dwells at each of its points. Parts 0 and 1 sweep 12 points into the
-# output held at vpreset, from the ends to 40 ps about the nulls, part 3 finds the blind time and part 6
+# part settles and then dwells at each of its points. Parts 0 and 1 sweep 12 points into the output
+# held at vpreset, from the ends to 40 ps about the nulls, part 3 finds the blind time and part 6
 # writes an operating point. Parts 2, 4 and 5 then read four points near the null into the loop filter
 # with its zero node at vpreset, 0.555 and 1.745 V, centred on the null of the held sweep. The parts of
 # each group run side by side.
@@ -562,23 +562,35 @@ outer_high=1.745
 
 # write one part's deck, at a voltage, with its shifts about a centre, and into the filter or not
 # A point into the held output dwells 12 ns, since these points lie 40 ps or more from the null and
-# only shape the curve, and a point into the filter 36 ns, since out's mean moves with each step there.
-# The held points after the longest steps drifted by up to 1.8 fC a cycle at fast, against 2 fC allowed.
-# At fast and 0.555 V the filter slope lies 7% under a reading at 100 ns a point, and 40 ns gave 5%.
+# only shape the curve. The held points after the longest steps drifted by up to 1.8 fC a cycle at fast,
+# against 2 fC allowed. A part into the filter settles 120 ns and then takes six steps of 36 ns, of
+# which it reads the last four, because the pump's sense node follows out's mean with about 45 ns at
+# slow and its servos follow over about 100 ns. At slow its slopes lay within 2.5% of a copy that
+# settled 200 ns and held each point 150 ns.
 detector_part() {
-  local part=$1 hold=$2 centre=$3 filter_load=$4 dwell=12
-  [ "$filter_load" = 1 ] && dwell=36
-  { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$hold settle=20n dwell=${dwell}n"
+  local part=$1 hold=$2 centre=$3 filter_load=$4 settle=20 dwell=12
+  if [ "$filter_load" = 1 ]; then
+    settle=120
+    dwell=36
+  fi
+  { echo ".param div_centre=$div_centre div_half=$div_half sharp=$sharpness c2c_delay=$c2c_delay hold=$hold settle=${settle}n dwell=${dwell}n"
     echo ".param part=$part centre=$centre filter_load=$filter_load tune_load=$tune_load"
     echo ".csparam supply=$vdd"
-    echo ".csparam settle=20e-9"
+    echo ".csparam settle=${settle}e-9"
     echo ".csparam dwell=${dwell}e-9"
     echo ".csparam c2c_delay=$c2c_delay"
     echo ".csparam part=$part"
     echo ".csparam filter_load=$filter_load"
+    echo ".csparam stored_zero=$filter_c1"
+    echo ".csparam stored_in=$stored_in"
+    echo ".csparam stored_tune=$stored_tune"
   } > "detector_${part}_params.spice"
   deck_copy model_detector.sp detector_params.spice "detector_${part}_params.spice" "detector_$part.sp"
 }
+
+# capacitance on the filter input and on vtune, with their wires, for the charge stored there
+stored_in=$(awk -v c2="$filter_c2" 'BEGIN { printf "%.6g", c2 + 10e-15 }')
+stored_tune=$(awk -v c3="$filter_c3" -v load="$tune_load" 'BEGIN { printf "%.6g", c3 + load + 15e-15 }')
 
 for part in 0 1 3 6; do
   detector_part "$part" "$vpreset" 0 0
@@ -813,6 +825,25 @@ awk -v v="$vpreset" '
   { d = $2 - v; if (d < 0) d = -d; if (best == "" || d < best) { best = d; up = $3; down = $4 } }
   END { if (!(up > 30e-6 && down > 30e-6)) { print "model: the pump gives " up " A up and " down " A down with static inputs near " v " V" > "/dev/stderr"; exit 1 } }' pump_current.txt
 
+# Trim ratios
+# Each code's current is the mean of the up current alone and the down current, read as the up current
+# less the net current with both sources on, at vpreset. The model scales its pump by the ratio to code 0.
+grep '^pump_trim_current ' pump_currents.log > pump_trim_current.txt || true
+awk '
+  function fail(message) { print "model: " message > "/dev/stderr"; failed = 1; exit 1 }
+  NF != 4 || $2 != $2 + 0 || $3 != $3 + 0 || $4 != $4 + 0 { fail("a trim current line is garbled: " $0) }
+  { if (($2 in current) || $2 < 0 || $2 > 3 || $2 != int($2)) fail("trim code " $2 " is out of range or repeated")
+    if (!($3 > 30e-6 && $4 > 30e-6)) fail("trim code " $2 " gives " $3 " A up and " $4 " A down at vpreset")
+    current[$2] = ($3 + $4) / 2; up[$2] = $3; down[$2] = $4 }
+  END {
+    if (failed) exit 1
+    for (code = 0; code < 4; code++) if (!(code in current)) fail("the pump run gave no current for trim code " code)
+    for (code = 0; code < 4; code++) {
+      printf "model: trim code %d, up %.2f uA, down %.2f uA, ratio %.4f\n", code, up[code] * 1e6, down[code] * 1e6, current[code] / current[0] > "/dev/stderr"
+      printf "pump_trim %d %.6f\n", code, (code == 0) ? 1 : current[code] / current[0]
+    }
+  }' pump_trim_current.txt > pump_trim.txt || { echo "model: the trim currents are incomplete, see $work/pump_currents.log" >&2; exit 1; }
+
 # Collect the oscillator rows
 # The rows at -40 and 125 C are all that the model takes, a straight line in temperature between them.
 # At 27 C that line missed the direct rows by 6.1, 4.2 and 8.1 MHz at typical, slow and fast. The
@@ -869,6 +900,7 @@ fi
   awk '{ print "pump_current", $2, $3, $4 }' pump_current.txt
   cat pump_charge_sorted.txt
   cat pump_gain_sorted.txt
+  cat pump_trim.txt
   echo "pump_gain_a $pump_gain"
   echo "pump_offset_s $pump_offset"
   echo "pfd_overlap_s $pfd_overlap"
@@ -896,6 +928,7 @@ awk -v r1="$filter_r1" -v c1="$filter_c1" -v c2="$filter_c2" -v r3="$filter_r3" 
 }'
 awk -v low="$outer_low" -v high="$outer_high" '{ name = ($2 == low) ? "low" : ($2 == high) ? "high" : "" }
   name != "" { printf "pump_gain_%s_ua = %.2f\n", name, $3 * 1e6 }' pump_gain_sorted.txt
+awk '$2 > 0 { printf "pump_trim_%d_ratio = %.4f\n", $2, $3 }' pump_trim.txt
 awk -v overlap="$pfd_overlap" -v blind="$pfd_blind" -v divider="$divider_delay" -v c2c="$c2c_delay" -v preset="$vpreset" 'BEGIN {
   printf "pfd_overlap_ps = %.1f\npfd_blind_ps = %.1f\ndivider_delay_ps = %.1f\nc2c_delay_ps = %.1f\n", overlap * 1e12, blind * 1e12, divider * 1e12, c2c * 1e12
   printf "vpreset_v = %.4f\n", preset

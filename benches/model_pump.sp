@@ -34,12 +34,14 @@ cwire_up_n up_n 0 3f
 cwire_dn dn 0 3f
 cwire_dn_n dn_n 0 3f
 
-* control bits through 1 kOhm: pump on, no force, no preset, trim 0
+* control bits through 1 kOhm: pump on, no force, no preset, trim from its own sources
 renable_pump vdd cp_en 1k
 rforce_down force_down 0 1k
 rvt_preset vt_preset 0 1k
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
+rtrim0 trim0 trim0_level 1k
+rtrim1 trim1 trim1_level 1k
+vtrim0 trim0_level 0 0
+vtrim1 trim1_level 0 0
 
 * pump into a held output
 * The 10 ohm keeps the solver off a pure voltage source at the switch drains, and moves out by 3 mV at most.
@@ -56,7 +58,8 @@ set num_threads=1
 * Static currents against vtune, up alone and then both on
 * Idn is read as Iup less the net current with both sources on, as the pump bench does. Each set is one
 * DC sweep of the held output, which starts every point from the one before, in place of 18 operating
-* points that each reload the circuit.
+* points that each reload the circuit. After each sweep the trim bits are swept through codes 0 to 3
+* with the output at vpreset, trim1 outer and trim0 inner, so the points come in the order of the codes.
 alterparam up_low = $&supply
 alterparam up_high = $&supply
 reset
@@ -64,6 +67,10 @@ dc vout 0.3 2.0 0.1
 let up_current = i(vout)
 let up_levels = v(held)
 set up_run = $curplot
+alter @vout[dc] = $&preset
+dc vtrim0 0 $&supply $&supply vtrim1 0 $&supply $&supply
+let up_trim = i(vout)
+set up_trim_run = $curplot
 alterparam down_low = $&supply
 alterparam down_high = $&supply
 reset
@@ -71,6 +78,10 @@ dc vout 0.3 2.0 0.1
 let both_current = i(vout)
 let both_levels = v(held)
 set both_run = $curplot
+alter @vout[dc] = $&preset
+dc vtrim0 0 $&supply $&supply vtrim1 0 $&supply $&supply
+let both_trim = i(vout)
+set both_trim_run = $curplot
 
 * Points, printed only when both sweeps hold all 18 at the same levels
 setplot const
@@ -90,6 +101,22 @@ if count = 18 & length(both_current) = 18 & vecmax(abs(up_levels - both_levels))
   end
 else
   echo "pump: the sweeps gave $&count points, not 18 at matching levels"
+end
+
+* Trim codes at vpreset, each with the down current read as the up current less the net
+setplot const
+let up_trim = {$up_trim_run}.up_trim
+let both_trim = {$both_trim_run}.both_trim
+let code = 0
+if length(up_trim) ne 4 | length(both_trim) ne 4
+  echo "pump: the trim sweeps did not give 4 points each"
+  let code = 4
+end
+while code < 4
+  let iup = up_trim[code]
+  let idn = up_trim[code] - both_trim[code]
+  echo "pump_trim_current $&code $&iup $&idn"
+  let code = code + 1
 end
 .endc
 .end
