@@ -20,6 +20,6 @@ Each run below is bench model on the schematic, `signoff sim signoff/pll16g.toml
 | tt | 411.8, 439.6, 410.7 | 341.3, 420.7, 381.5 | 4.103, 3.702 | 1.456, 1.560 |
 | fast | 452.0, 525.2, 496.3 | 387.6, 511.6, 468.7 | 4.308, 3.826 | 1.638, 1.781 |
 
-lock_us, ramp_lol_flags and the ramp's vtune span did not move. With the planted fault that quarters C1 the bench at slow gave 5.07 dB of peaking against 2 dB, so the fault is still caught.
+lock_us, ramp_lol_flags and the ramp's vtune span did not move. With the planted fault that quarters C1 (tests/faults/loop_filter_c1_quarter.patch) applied to commit 861063d, the bench at slow gave 4.20 dB of peaking against 2 dB, so the fault is still caught with the settled read.
 
 These parts read each point after 20 ns of settling and 36 ns a point, with a speed-up of the pump's sense node, and so lay 4 to 9% under a settled reading. The note on the model bench's settled gain gives how they are read now.

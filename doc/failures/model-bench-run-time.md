@@ -28,7 +28,7 @@ Each run below is bench model on the schematic, `MODEL_JOBS=3 signoff sim signof
 | Corner | Bench processor time before, s | After, s | Filter parts before, s | After, s | Wall time before, s | After, s |
 |---|---|---|---|---|---|---|
 | slow | 818 | 1190 | 75, 76, 75 | 206, 201, 188 | 294 | 447 |
-| tt | TT_BEFORE | TT_AFTER | TT_PARTS_BEFORE | TT_PARTS_AFTER | TT_WALL_BEFORE | TT_WALL_AFTER |
-| fast | FAST_BEFORE | FAST_AFTER | FAST_PARTS_BEFORE | FAST_PARTS_AFTER | FAST_WALL_BEFORE | FAST_WALL_AFTER |
+| tt | 993 | 1258 | 96, 110, 99 | 174, 194, 188 | 375 | 462 |
+| fast | 1055 | 1218 | 106, 81, 86 | 168, 181, 180 | 387 | 442 |
 
-The settled filter parts (see the note on the model bench's settled gain) simulate 336 ns each in place of 164 ns, and the trim sweeps of the pump deck add about 12 s. Every other run took the same time within the machine's spread. No cut was found that pays for the filter parts without moving a figure. A 50 ps step limit in a filter part at slow and 1.745 V saved about a quarter of its time, but its slope moved by up to 4% between reads one cycle apart, and 100 ps gave no usable slope. Setting the blind-time notch with alter in place of a reset saved nothing and was not kept.
+The filter parts are listed at vpreset, 0.555 and 1.745 V. The settled parts (see the note on the model bench's settled gain) simulate 336 ns each in place of 164 ns, and the trim sweeps of the pump deck add about 12 s. Summed over the bench model, loop and fault runs of a sign-off, the three corners come to about 2400 s, or 40 processor-minutes, more than before. Every other run took the same time within the machine's spread. No cut was found that pays for the filter parts without moving a figure. A 50 ps step limit in a filter part at slow and 1.745 V saved about a quarter of its time, but its slope moved by up to 4% between reads one cycle apart, and 100 ps gave no usable slope. Setting the blind-time notch with alter in place of a reset saved nothing and was not kept.
