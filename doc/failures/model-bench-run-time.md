@@ -27,7 +27,7 @@ Each run below is bench model on the schematic, `MODEL_JOBS=3 signoff sim signof
 
 | Corner | Bench processor time before, s | After, s | Filter parts before, s | After, s | Wall time before, s | After, s |
 |---|---|---|---|---|---|---|
-| slow | 818 | 1190 | 75, 76, 75 | 206, 201, 188 | 294 | 447 |
+| slow | 818 | 1182 | 75, 76, 75 | 184, 171, 185 | 294 | 446 |
 | tt | 993 | 1258 | 96, 110, 99 | 174, 194, 188 | 375 | 462 |
 | fast | 1055 | 1218 | 106, 81, 86 | 168, 181, 180 | 387 | 442 |
 
