@@ -205,7 +205,8 @@ echo "pump_events: converter delay $&delay_ps ps to the detector pin"
 * Find the balance point at 1.15 V from two probes
 * Each probe holds fb for 9 cycles with the pump on from the tuning voltage and reads the tenth. By then fb has
 * its settled phase. Their short settling scales the charge down alike, so the zero of the line through both stays.
-* The second probe goes 6 ps past the first one's estimate, on the far side from the first.
+* The second probe goes 6 ps past the first one's estimate, on the far side from the first. The probes run without
+* a step cap, as the enable run does, because a cap moves fb by 1 to 3 ps and the enable run must meet its balance.
 let phase = 5p
 let slope = 320u
 let probe = 0
@@ -213,7 +214,7 @@ while probe lt 2
   let lead = phase + 1n - 25p - converter_delay
   alterparam lead = $&lead
   reset
-  tran 20p 20.6n 0 8p
+  tran 1n 20.6n
   if time[length(time) - 1] lt 20.6n - 1p
     echo "error: probe at 1.15 V stopped early"
     quit 1
@@ -259,34 +260,34 @@ let balance = probe_phase[1] - probe_charge[1]*run_length/rise
 let balance_ps = 1e12*balance
 echo "pump_events: balance point near $&balance_ps ps at 1.15 V"
 
-* Run the supply ramp, then the control edges
+* Run the supply ramp, the control edges and the enable window
 * The ramp brings every supply and bias up from zero over 100 ns with every control bit low, as pll_ctrl holds them
-* in reset, and raises vt_preset 50 ns later as it enters POWER_UP. The reference and the divider are still.
-* The event run starts from the operating point with the pump off and the preset on, which is the state that
-* POWER_UP and CALIBRATE leave, so only the detector and the converter need a few cycles to settle. cp_en rises
-* and vt_preset falls 21.3 ns in, and the pump then runs 500 cycles with fb at the balance point. Then both trim
-* bits step through codes 1, 2, 3 and back to 0 one clk125 cycle apart, force_down is high for 24 ns, and cp_en
-* falls with vt_preset rising.
-let enable_at = 21.3n
+* in reset. The reference and the divider are still.
+* The other two runs start from the operating point with the pump off and the preset on, which is the state that
+* POWER_UP and CALIBRATE leave, so only the detector and the converter need a few cycles to settle, and cp_en rises
+* with vt_preset falling 7.3 ns in. In the edge run both trim bits then step through codes 1, 2, 3 and back to 0
+* one clk125 cycle apart, force_down is high for 24 ns, and cp_en falls with vt_preset rising. Its 10 ps step cap
+* resolves the overshoot of each edge. In the enable run the pump runs 500 cycles with fb at the balance point. A
+* charge read to 0.05 pC needs no cap there, and without one the run takes about half the time.
+let enable_at = 7.3n
 let window_end = enable_at + 500*period
-let trim_at = window_end + 4n
+let trim_at = enable_at + 8n
 let force_at = trim_at + 32n
-let disable_at = force_at + 40n
-let event_stop = disable_at + 10n
+let disable_at = force_at + 32n
 let stage = 0
-while stage lt 2
+while stage lt 3
   if stage eq 0
     alterparam powered = 0
     alterparam clocked = 0
     alterparam tune_start = 0
     alterparam enable_from = 0
     alterparam preset_from = 0
-    alterparam preset_at = 150.3n
-    alterparam enable_at = 1
-    alterparam trim_at = 2
-    alterparam force_at = 3
-    alterparam disable_at = 4
-    let stop = 160n
+    alterparam preset_at = 1
+    alterparam enable_at = 2
+    alterparam trim_at = 3
+    alterparam force_at = 4
+    alterparam disable_at = 5
+    let stop = 120n
     reset
     tran 1n $&stop
   else
@@ -297,14 +298,23 @@ while stage lt 2
     alterparam preset_from = 1
     alterparam preset_at = 1n
     alterparam enable_at = $&enable_at
-    alterparam trim_at = $&trim_at
-    alterparam force_at = $&force_at
-    alterparam disable_at = $&disable_at
     let lead = balance + 1n - 25p - converter_delay
     alterparam lead = $&lead
-    let stop = event_stop
-    reset
-    tran 1n $&stop
+    if stage eq 1
+      alterparam trim_at = $&trim_at
+      alterparam force_at = $&force_at
+      alterparam disable_at = $&disable_at
+      let stop = disable_at + 8n
+      reset
+      tran 1n $&stop 0 10p
+    else
+      alterparam trim_at = 3
+      alterparam force_at = 4
+      alterparam disable_at = 5
+      let stop = window_end
+      reset
+      tran 1n $&stop
+    end
   end
   if time[length(time) - 1] lt stop - 1p
     echo "error: transient of stage $&stage stopped early"
@@ -349,13 +359,8 @@ while stage lt 2
   let stress = abs(v($stage_gate) - v($stage_other))
   let worst_at = 1e9*vecmax(time*(stress ge stage_max_v - 1u))
   echo "pump_events: largest stress of stage $&stage at $&worst_at ns"
-  if stage eq 0
-    let during_ramp = vecmax(stress*(time lt 150.3n))
-    set stage_event = "the supply ramp"
-    if during_ramp lt stage_max_v
-      set stage_event = "vt_preset rising after the ramp"
-    end
-  else
+  set stage_event = "the supply ramp"
+  if stage eq 1
     let before_enable = vecmax(stress*(time lt enable_at))
     let after_enable = vecmax(stress*(time ge enable_at)*(time lt trim_at))
     let after_trim = vecmax(stress*(time ge trim_at)*(time lt force_at))
@@ -374,6 +379,9 @@ while stage lt 2
       set stage_event = "the settled pump, off with the preset on"
     end
   end
+  if stage eq 2
+    set stage_event = "the 500 cycles after cp_en rises"
+  end
   if stage_max_v gt oxide_max_v
     let oxide_max_v = stage_max_v
     set oxide_pair = "$stage_gate to $stage_other"
@@ -382,8 +390,9 @@ while stage lt 2
 
   * Read the charge of the first 500 cycles after the enable edge
   * The window starts on the edge of cp_en and holds 500 whole cycles. The settled charge is 500 times the mean
-  * of the last 50 cycles, which must agree with the 50 before them within 0.1 fC a cycle.
-  if stage eq 1
+  * of the last 50 cycles. Those must agree with the 50 before them within 0.5 fC a cycle, which bounds the error of
+  * the settled charge at 0.25 pC, half the row's limit.
+  if stage eq 2
     let late_start = window_end - 100n
     let early_start = window_end - 200n
     let enable_charge = 1
@@ -397,11 +406,11 @@ while stage lt 2
       quit 1
     end
     let phase_at = vector(5)
-    let phase_at[0] = 10
-    let phase_at[1] = 12
+    let phase_at[0] = 3
+    let phase_at[1] = 5
     let phase_at[2] = 60
     let phase_at[3] = 260
-    let phase_at[4] = 510
+    let phase_at[4] = 503
     let index = 0
     while index lt 5
       let ref_at = -1
@@ -442,9 +451,9 @@ let total_pc = 1e12*result[0]
 let settled_pc = 1e12*settled_charge
 echo "pump_events: fb held at $&held_ps ps, $&total_pc pC in 500 cycles, of which the settled pump moves $&settled_pc pC"
 let phases_ps = 1e12*phases
-echo "pump_events: fb at $&phases_ps ps in cycles 10, 12, 60, 260 and 510, the enable edge just after the reference edge of cycle 11"
+echo "pump_events: fb at $&phases_ps ps in cycles 3, 5, 60, 260 and 503, the enable edge just after the reference edge of cycle 4"
 echo "pump_events: the last 50 cycles moved $&drift_fc fC a cycle more than the 50 before them"
-if abs(drift) gt 0.1f
+if abs(drift) gt 0.5f
   echo "error: the pump has not settled by the end of the enable window"
   quit 1
 end
