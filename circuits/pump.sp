@@ -25,10 +25,9 @@ XNb y b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 .ends pump_nor
 
 * Gate at vdd, y = NOT((a AND enable) OR force)
-* enable and force are static, so their series devices are 20 to 30 times wider than those of a and a keeps the
-* gate and drain of a 3.6u/1.8u inverter, whose Miller kick sets the oxide figure at fast. With the input resistor
-* below, a 200 ps pulse through the chain keeps the width it had through that inverter within 2 ps at slow and fast.
-* The parallel devices only hold the output while the pin moves.
+* enable and force are static, so their series devices are 20 to 30 times wider than those of a. a keeps close to
+* the gate and drain of the 3.6u/1.8u inverter this gate replaced, because the Miller kick at y sets the oxide
+* figure at fast. The parallel devices only hold y while the pin moves.
 .subckt pump_aoi a enable force y vdd gnd
 XPf high force vdd vdd sg13_lv_pmos w=114u l=0.13u
 XPa y a high vdd sg13_lv_pmos w=3.8u l=0.13u

@@ -6,7 +6,7 @@ The pump bench slid fb 10 ps later every cycle and fitted the cycles within 25 p
 
 ## Cause
 
-The sweep read the pump before its slow nodes had followed the phase. The net charge of a cycle lifts the filter input by R1 times the mean current, and the pump's sense node (XRsense and XCsense) follows the input. Since XCsense hangs on the filter input through 20 kohm, the pair settles with (R1 + 20 kohm) 1 pF, about 30 ns, and not with the 20 ns of the sense filter alone. At slow the idle buffer's output (vbuf) settles on the same scale, 4 to 12 mV above the sense node. A sweep of 10 ps a cycle leaves every one of these behind the phase, so the balance point comes out late and the slope flat.
+The sweep read the pump before its slow nodes had followed the phase. The net charge of a cycle lifts the filter input by R1 times the mean current, and the pump's sense node (XRsense and XCsense) follows the input. Since XCsense hung on the filter input through 20 kohm, the pair settled with (R1 + 20 kohm) 1 pF, about 30 ns, and not with the 20 ns of the sense filter alone. With the present 250 kohm into 79 fF it is (R1 + 250 kohm) 79 fF, about 21 ns. At slow the idle buffer's output (vbuf) settles on the same scale, 4 to 12 mV above the sense node. A sweep of 10 ps a cycle leaves every one of these behind the phase, so the balance point comes out late and the slope flat.
 
 Two more faults showed up once fb was held. The converter's coupling was started with gate_n 140 mV above its bias, while it settles 13 to 20 mV nearer (127, 124 and 120 mV at slow, tt and fast, against 137 to 139 mV for gate_p). That slid fb by 5 to 6 ps within the first 60 ns of every run, so no phase was held. A held run that started its filter at the tuning voltage also read slopes 11 to 22% low after 16 ns at slow, since the sense node then starts up to 12 mV from its settled level, and one run's charge moves by about 0.03 to 0.04 fC for each mV of that error.
 

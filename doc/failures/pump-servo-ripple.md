@@ -4,4 +4,4 @@ Once the pump bench drove a fixed duty into the real filter instead of a voltage
 
 A long pulse into the filter lifts out by about 0.5 V within the cycle, because C2 is only 0.45 pF. The servo amplifier and the idle buffer both read out directly, and the servo turned that swing into a shift of the up source's gate, so the up current depended on the recent pulse widths.
 
-The servo and the idle buffer now read out through 20 kohm and 1 pF, a 20 ns low-pass, which leaves a few mV of the swing. In the same runs the ratio is 0.97 at 50% and 0.93 at 90% up duty (against 300 uA), and the charge slope of the pump bench at 1.15 V is 0.98 times 300 uA.
+The servo and the idle buffer now read out through a 20 ns low-pass, which leaves a few mV of the swing. It was first 20 kohm into 1 pF, and with it the same runs gave 0.97 at 50% and 0.93 at 90% up duty (against 300 uA) and a charge slope of 0.98 times 300 uA at 1.15 V on the pump bench. That capacitor hung on the filter input beside C2 (0.45 pF) and cost the loop about 6 degrees of phase margin (design review, row 25), so the branch is now 250 kohm of rhigh into 79 fF, the same 20 ns with under a fifth of C2.
