@@ -19,7 +19,7 @@ The pump is now disabled by steering. Every source, mirror and servo stays biase
 | down out (XLdo) | dn_n | vdd | down_disable | gate low, switch off |
 | down idle (XLdi) | dn | down_enable | ground | gate high, switch on |
 
-While disabled, nup, ndown, the restore switches and down_rail sit in their idle state, and the preset drives the filter through XSp with both out switches off. force_down still disables the up side only, and its own switch XSdf with XNfi on the idle down gate pulls vtune down, with cp_en high or low. In force_down the up current flows into the idle buffer, which then rises towards nup, since the down idle switch is off.
+While disabled, nup, ndown, the restore switches and down_rail sit in their idle state, and the preset drives the filter through XSp with both out switches off. force_down still disables the up side only, and its own switch XSdf with XNfi on the idle down gate pulls vtune down, with cp_en high or low. In force_down the up current flows into the idle buffer, which then rises towards nup (1.60 V at slow), since the down idle switch is off. A copy of the pump_events deck at slow with its controls edited (not a row) pulled out from 1.15 to 0.06 V in a 24 ns force_down pulse with cp_en high and again with cp_en low and the preset off.
 
 The enable and force inputs are static, so their series devices are 20 to 30 times wider than the pin devices, and the pin devices keep the 3.6u/1.8u of the inverter they replace. An equal-drive gate with 5.2u/2.2u pin devices matched the chain's delays but raised the Miller kick at the first stage's output, which took the pump_oxide row to 1.328 V at fast.
 
@@ -33,7 +33,7 @@ The row pump_enable_charge reads the net charge into the filter over the 500 cyc
 | tt | 4.8 to 5.0 | -0.600 | -0.622 | 0.021 | -0.08 |
 | fast | 15.5 to 16.0 | -0.155 | -0.133 | -0.022 | 0.005 |
 
-The review's 6.0 pC at slow came from the old disable in the first 200 ns. fb held within 0.5 ps over the window at every corner, so the converter's coupling had settled before the edge, and within 1 ps of the probes' balance point, because the probes and the enable run both run without a step cap.
+The review's 6.0 pC at slow came from the old disable in the first 200 ns. With a 20 ps step cap on the probes and the enable run, a copy of the deck at fast gave -0.013 pC against -0.022 pC without one, and took 765 s of processor time against 514 s. fb held within 0.5 ps over the window at every corner, so the converter's coupling had settled before the edge, and within 1 ps of the probes' balance point, because the probes and the enable run both run without a step cap.
 
 The first stage with 3.8u/1.8u pin devices left 200 ps pulses at slow slightly short. The 10% up duty ratio at slow read 0.882, against 0.898 on commit d41e513, which itself had fallen from 0.914 when the sense branch went to 250 kohm into 79 fF. The up pads went from 121 to 111 fF, which gives 0.913 and moves the balance points at slow by about -4.5 ps.
 

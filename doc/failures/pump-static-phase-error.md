@@ -34,3 +34,5 @@ The sweep that gives these offsets moves fb 10 ps later every cycle, and the pum
 Bench repair, not a design attempt. The pump bench now holds fb at each phase and reads the balance point between two held runs of opposite charge (see the note on the pump bench sweep lag), on the design of attempt 6. The nominal slow balance points are -0.67, -5.69 and -2.87 ps at 1.15, 0.555 and 1.745 V. Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 3`), the largest offsets run from 3.4 to 15.1 ps with a mean of 8.53 ps and a sigma of 3.40 ps, so mean + 3 sigma is 18.7 ps against 25 ps, and the row is met. Across the samples the offsets average -0.73, -5.83 and -2.66 ps at 1.15, 0.555 and 1.745 V. The largest offset lies at 0.555 V in 13 samples and at 1.15 V in the other 7. The offsets at 1.15 and 0.555 V now lie about 5 ps apart on average, where the sweep put them 17.5 ps apart. Holding 48 cycles in place of 7 moves the nominal balance points by +1.07, +1.04 and +0.64 ps, so the figure of the short holds is the larger one.
 
 Attempt 7. The down gates now take their on level, off level and edge from a replica of the down switch (see the note on the pump charge slope), with 3u/1.5u restore inverters and an 18u/9u last driver stage on the down gates. With 58 fF down pads the nominal slow balance points were -3.92, -7.50 and -6.85 ps at 1.15, 0.555 and 1.745 V (`signoff sim signoff/pll16g.toml pump --corner slow --samples 0 -j 1`, 7-cycle holds), all below zero, and 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 3`) gave largest offsets from 1.97 to 18.52 ps with a mean of 8.66 ps and a sigma of 5.26 ps, so mean + 3 sigma was 24.4 ps. A 50 fF down pad gives a short down pulse more charge and puts the nominal balance points at 0.62, -3.26 and -2.41 ps. Of 20 samples on that design (the same command), the largest offsets run from 2.38 to 16.96 ps with a mean of 8.19 ps and a sigma of 4.21 ps, so mean + 3 sigma is 20.8 ps against 25 ps (18.7 ps before, mean 8.53 and sigma 3.40). Across the samples the offsets average 2.19, -1.64 and -0.59 ps at 1.15, 0.555 and 1.745 V, and the largest lies at 1.15 V in 11 samples, at 0.555 V in 7 and at 1.745 V in 2. The balance points at 1.15 and 0.555 V now lie about 4 ps apart, against 5 ps before.
+
+Attempt 8. The pump is now disabled by steering, with an and-or-invert first stage in each driver, and the up pads went from 121 to 111 fF to hold the 10% up duty ratio at slow above 0.9 (see the note on the pump enable charge). The smaller pad gives every short up pulse more charge, so the nominal slow balance points moved from -3.08, 0.55 and -2.60 ps to -7.61, -4.16 and -6.14 ps at 0.555, 1.15 and 1.745 V (`signoff sim signoff/pll16g.toml pump --corner slow --samples 0 -j 1`, commit aa742a0). Of 20 samples (`signoff sim signoff/pll16g.toml pump --corner slow --samples 20 -j 2`, commit aa742a0), the largest offsets run from 1.67 to 18.59 ps with a mean of 9.40 ps and a sigma of 5.19 ps, so mean + 3 sigma is 24.99 ps against 25 ps (20.8 ps on commit 262b4ed). Across the samples the offsets average -6.98, -3.50 and -5.32 ps, all below zero, and the largest lies at 0.555 V in 14 samples and at 1.15 V in 6. The row is met with no margin. A down pad about 3 fF smaller would move the balance points up by about 1.5 ps, at the cost of about 0.01 on the 10% down ratio at fast (1.080 now).
