@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of pll16g was reviewed before any circuit was designed, by working concrete cases through it and by hand arithmetic from the kit's model cards and Liberty files. A second review of the plan and the specification followed, a third read the first loop on transistors with short runs of its own (rows 13 to 17), and a fourth read the loop with pll_ctrl and the loop model, with one-core pump runs on copies of the design (rows 18 to 22). Each finding below names the case that fails, how serious it is, what the design does about it, and the bench or run that covers it. A finding whose cover is still to be built says so, and its row stands in ``signoff/pending``.
+The plan of pll16g was reviewed before any circuit was designed, by working concrete cases through it and by hand arithmetic from the kit's model cards and Liberty files. A second review of the plan and the specification followed, a third read the first loop on transistors with short runs of its own (rows 13 to 17), and a fourth read the loop with pll_ctrl and the loop model, with one-core pump runs on copies of the design (rows 18 to 22), and a fifth read the pump round, with one-core runs of the detector, converter, pump and filter through start-up and the entry to ACQUIRE (rows 23 to 26). Each finding below names the case that fails, how serious it is, what the design does about it, and the bench or run that covers it. A finding whose cover is still to be built says so, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
    * - 15
      - The pump bench read its figures within 9 ns of the operating point. At slow the charge moved per unit of phase fell from 2.27 to 1.22 times 300 uA as the pump settled, so a model fitted to the start state predicted 8.7 to 11.4 MHz of bandwidth.
      - moderate
-     - Every pump figure, and every pump figure of the model bench, is read after the gates, the servo and the buffers have settled. The model bench's detector stage reads the settled net charge against phase at 18 points from about -300 to +300 ps, which the loop model takes as a curve. The model also lacked the pump's sense branch (about 20 kOhm and 1 pF from the pump output), which the loop sees on the filter input. With both, the model came within 8.5 to 15.3 % of the recorded transistor steps, against 26.7 to 29.8 % before.
+     - Every pump figure, and every pump figure of the model bench, is read after the gates, the servo and the buffers have settled. The model bench's detector stage reads the settled net charge against phase at 18 points from about -300 to +300 ps, which the loop model takes as a curve. The model also lacked the pump's sense branch (then about 20 kOhm and 1 pF from the pump output, now 250 kOhm and 79 fF, see row 25), which the loop sees on the filter input. With both, the model came within 8.5 to 15.3 % of the recorded transistor steps, against 26.7 to 29.8 % before.
      - Bandwidth rows of the model; model_agreement row.
    * - 16
      - The ten-cycle transistor run corrected with the wrong sign at typical and fast. The detector's floating hold node started in its fired state, so up went high at once and put about 0.8 pC into the filter, the tank ran 90 MHz fast, and the loop's later pull-back read as a wrong sign.
@@ -122,3 +122,23 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
      - moderate
      - The search compares with ``gt``, and both the model bench and the detector bench keep a result only when one trial missed and one registered. The blind time now reads 383, 527 and 283 ps at typical, slow and fast.
      - The model bench stops on an unbracketed search; lock_time row; pfd_blind_time row.
+   * - 23
+     - Entering ACQUIRE pumped a large net charge into the filter. At slow, with fb at balance, 6.0 pC flowed in the first 200 ns after cp_en rose, C1 rose by 0.20 V and vtune peaked at 1.736 V, above the high threshold. While cp_en was low a disable device grounded the down source's gate and took 22 to 32 uA from icp, so every mirror ran low, and the up source's gate was pulled to vcca against its servo. The loop model switches the pump at once, so it could not see this.
+     - serious
+     - The pump is disabled by steering. The first stage of each switch driver is an and-or-invert gate that forces the four drivers into their idle states, so both currents flow into the idle branch with every source, mirror and servo biased, and nothing on icp depends on cp_en. The out switches stay off while the preset drives the filter, and force_down still pulls vtune down through its own switch.
+     - pump_enable_charge row on bench pump_events at every corner: net charge in the first 1 us after cp_en rises with vt_preset falling, less the settled pump's charge over 1 us, at most 0.5 pC.
+   * - 24
+     - The pump's oxide row was read only over the settled part of the held phases, and the pump bench never moved cp_en, force_down or vt_preset. With the control bits driven through 1 kOhm with 30 ps edges, the stress reached 1.337 V at fast just after the cp_en edge, from force_down to a middle node of the down-disable gate.
+     - moderate
+     - Bench pump_events drives every control bit through an sg13g2_buf_1 at vdd, as pll_ctrl's outputs do, and reads all 77 thin-oxide devices of the pump over a supply ramp from zero and over every edge of cp_en, vt_preset, force_down and the trim bits. The steering disable took the down-disable gate's output off the sources.
+     - pump_oxide_events row at every corner, beside pump_oxide on the held phases.
+   * - 25
+     - The pump's sense branch (20 kOhm into 1 pF) hung on the filter input beside C2 (0.45 pF). A linear loop at fast gave 60.2 degrees of phase margin with it and 65.9 without, and the pump's trim codes, which move its current by -7.7 to +20 %, were covered by no row.
+     - moderate
+     - The branch is 250 kOhm into 79 fF, the same 20 ns with under a fifth of C2. The model bench measures the current ratio of each trim code on the pump at the corner, and the model gives the bandwidth and peaking over every trim code and band and prints the phase margin of the lowest and highest band.
+     - pump_trim_bandwidth_low, pump_trim_bandwidth_high and pump_trim_peaking rows at every corner; peaking row.
+   * - 26
+     - The model bench read its charge points near the null after 36 ns, while the pump's sense node and servos follow over about 100 ns, so its gain lay 4 to 9 % low and model_agreement read 17.57 % at slow against 20 %. A source that sped up the sense node pushed out's mean about twice as far from its voltage as the loop does.
+     - moderate
+     - The speed-up source is gone and the pump drives the filter directly. Each filter part settles 120 ns and then takes six 10 ps steps of 36 ns, of which the last four are read, which at slow lies within 1.8 to 2.7 % of copies that hold each point 150 ns.
+     - model_agreement row; bandwidth_low, bandwidth_high and peaking rows.
