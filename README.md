@@ -20,23 +20,25 @@ The loop's distinguishing measures are in the first loop. The varactor is split 
 
 ## Results
 
-The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit 7fc2332 described below, except where a row names another run.
+The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit d1c0e80 described below, except where a row names another run.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | vco_low_edge | at most 15.65 GHz | 15.51 GHz | fast, -40 C | VCO range bench | met |
 | vco_high_edge | at least 16.35 GHz | 16.56 GHz | slow, 125 C | VCO range bench | met |
-| vco_band_overlap | at least 1 MHz | 134.0 MHz | slow, 125 C | VCO range bench | met |
-| vco_kvco_low (own) | at least 128 MHz/V | 130.1 MHz/V | slow, 125 C | Kvco bench | met |
-| vco_kvco_high (own) | at most 192 MHz/V | 189.6 MHz/V | fast, -40 C | Kvco bench | met |
-| vco_bank_oxide (own) | at most 1.32 V | 1.279 V (1.269 tt, 1.259 slow) | fast, 125 C | VCO range bench, bank bits at vdd | met |
-| static_phase_error | at most 25 ps | 20.8 ps (mean + 3 sigma of 20 samples) | slow | pump bench, fb held at each phase through the real converter | met |
-| reference_spur | at most -45 dBc | -86.1 dBc | slow | pump bench | met |
-| pump_slope_low (own) | 0.9 to 1.1 | 0.923 (0.956 tt, 1.009 fast) | slow | pump bench, fb held 48 cycles at each phase | met |
-| pump_slope_high (own) | 0.9 to 1.1 | 0.915 (0.980 tt, 1.005 slow) | fast | pump bench, fb held 48 cycles at each phase | met |
-| pump_oxide (own) | at most 1.32 V | 1.316 V (1.258 tt, 1.196 slow) | fast | pump bench | met |
-| pump_duty_up_10 to _90 (own) | 0.9 to 1.1 | 0.914 (10% at slow) to 1.004 | every corner | pump duty bench | met |
-| pump_duty_down_10 to _90 (own) | 0.9 to 1.1 | 0.956 (10% at slow) to 1.071 (10% at fast) | every corner | pump duty bench | met |
+| vco_band_overlap | at least 1 MHz | 133.9 MHz | slow, 125 C | VCO range bench, bank bits through the logic's buffers | met |
+| vco_kvco_low (own) | at least 128 MHz/V | 130.3 MHz/V | slow, 125 C | Kvco bench | met |
+| vco_kvco_high (own) | at most 192 MHz/V | 188.6 MHz/V | fast, -40 C | Kvco bench | met |
+| vco_bank_oxide (own) | at most 1.32 V | 1.280 V | fast, 125 C | VCO range bench | met |
+| static_phase_error | at most 25 ps | 24.99 ps (mean + 3 sigma of 20 samples) | slow | pump bench, fb held at each phase through the real converter | met |
+| reference_spur | at most -45 dBc | -85.5 dBc | slow | pump bench | met |
+| pump_slope_low (own) | 0.9 to 1.1 | 0.933 | worst corner | pump bench, fb held 48 cycles at each phase | met |
+| pump_slope_high (own) | 0.9 to 1.1 | 0.946 | worst corner | pump bench, fb held 48 cycles at each phase | met |
+| pump_oxide (own) | at most 1.32 V | 1.317 V | fast | pump bench, held phases | met |
+| pump_oxide_events (own) | at most 1.32 V | 1.318 V | fast | pump event bench, supply ramp and every control edge through sg13g2_buf_1 | met |
+| pump_enable_charge (own) | -0.5 to 0.5 pC | +0.044 pC | slow | pump event bench, first 1 us after cp_en rises less the settled charge | met |
+| pump_duty_up_10 to _90 (own) | 0.9 to 1.1 | 0.913 (10% at slow) to 0.982 | every corner | pump duty bench | met |
+| pump_duty_down_10 to _90 (own) | 0.9 to 1.1 | 0.989 to 1.080 (10% at fast) | every corner | pump duty bench | met |
 | cml2cmos_fb_edge (own) | at most 50 ps | 40.3 ps | slow | converter bench, real detector load | met |
 | cml2cmos_duty (own) | 45 to 55% | 50.5 to 51.2% | every corner | converter bench | met |
 | divider_range | at least 20 GHz | 26 GHz, the top of the sweep | every corner | divider bench | met |
@@ -45,30 +47,32 @@ The figures below come from the schematic netlists, and for the model rows from 
 | window_low_threshold, window_high_threshold | 0.555 V, 1.745 V | 0.697 V, 1.610 V | fast, slow | window bench | met |
 | window_hysteresis_low, _high (own) | 10 to 20 mV | 14.3 to 14.7 mV | slow | window bench | met |
 | pfd_overlap, pfd_blind_time (own) | 250 ps, 600 ps | 224 ps, 513 ps | slow | PFD bench | met |
-| bandwidth_low | at least 3 MHz | 3.26 MHz (3.72 tt, 3.81 fast) | slow | loop model, pump gain into the loop filter at each band's own vtune | met |
-| bandwidth_high | at most 7 MHz | 4.83 MHz (4.40 tt, 3.66 slow) | fast | loop model | met |
-| peaking | at most 2 dB | 1.79 dB (1.55 tt, 1.49 slow) | fast | loop model | met |
+| bandwidth_low | at least 3 MHz | 3.84 MHz (4.11 tt, 4.59 fast) | slow | loop model, settled pump gain at each band's own vtune | met |
+| bandwidth_high | at most 7 MHz | 5.14 MHz (4.70 tt, 4.19 slow) | fast | loop model | met |
+| peaking | at most 2 dB | 1.40 dB (1.30 tt, 1.18 slow) | fast | loop model, phase margin 66.4 to 66.7 degrees at the lowest and highest band | met |
+| pump_trim_bandwidth_low, _high (own) | 3 to 7 MHz | 3.52 MHz (slow) to 6.23 MHz (fast) | | loop model over every trim code and band, trim ratios measured on the pump | met |
+| pump_trim_peaking (own) | at most 2 dB | 1.49 dB | fast | loop model over every trim code and band | met |
 | lock_time | at most 20 us | 12.72 us | tt | loop model with pll_ctrl | met |
 | ramp_no_loss_of_lock | 0 | 0 | every corner | loop model with pll_ctrl | met |
 | ramp_tuning_low, ramp_tuning_high | 15%, 85% | 23.3% (fast), 77.1% (slow) | | loop model with pll_ctrl | met |
 | jitter | at most 1.5 ps | not estimated | | loop model, noise estimate not built | pending |
-| lock_typical | at most 1000 ns | 490.6 ns | tt | settling run, fitted oscillator and schematic blocks | met |
-| lock_every_corner | at most 1000 ns | 521.2 ns (490.6 tt, 398.9 fast) | slow | settling run | met |
-| power | at most 80 mW | 51.5 mW | tt | ten-cycle run, every block on transistors | met |
+| lock_typical | at most 1000 ns | 513.9 ns | tt | settling run, fitted oscillator and schematic blocks | met |
+| lock_every_corner | at most 1000 ns | 531.1 ns (513.9 tt, 408.2 fast) | slow | settling run | met |
+| power | at most 80 mW | 51.6 mW | tt | ten-cycle run, every block on transistors | met |
 | loop_transistor_count (own) | 31.9 to 32.1 | 32.003 (32.002 fast) | tt, slow | ten-cycle run from the settled oscillator's state | met |
 | loop_transistor_correction (own) | 1 | +1 | every corner | two ten-cycle runs at the settled phase plus and minus 50 ps | met |
-| model_agreement | at most 20% | 18.58% (4.88 tt, 6.44 fast) | slow | model on the rows' oscillator against the settling run on the same step | met |
+| model_agreement | at most 20% | 15.15% (5.89 tt, 4.52 fast) | slow | model on the rows' oscillator against the settling run on the same step | met |
 | logic_bench | 0 failures | 0 of 21 cases failed | | logic bench around the model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
 
-The pump bench reads its balance points and charge slopes with fb held at one phase on either side of balance, into the real loop filter. The slope rows hold each phase 48 cycles and the other rows 7 (see the notes on the pump bench sweep lag and the pump charge slope). On the schematic the slope rows read 0.923, 0.956 and 1.009 at 0.555 V and 1.005, 0.980 and 0.915 at 1.745 V at slow, tt and fast. The down gates take their on level from a replica of the down switch, which keeps the switch saturated at 0.555 V at every corner (see the note on the pump charge slope). The model bench reads the settled charge near the null into the loop filter with its zero node held at each voltage. Its figures on the replica rail come from the fresh-clone run of commit 7fc2332. The bandwidth rows take the model bench's figure at each band's own lock vtune (see the note on the model bench's held output).
+The pump bench reads its balance points and charge slopes with fb held at one phase on either side of balance, into the real loop filter. The slope rows hold each phase 48 cycles and the other rows 7 (see the notes on the pump bench sweep lag and the pump charge slope). While cp_en is low the pump steers both currents into its idle branch with every source and servo biased, so enabling it moves almost no charge (see the note on the pump enable charge). The pump event bench drives cp_en, vt_preset, force_down and the trim bits through kit buffers, as pll_ctrl does, and reads the oxide stress over a supply ramp and every control edge. The model bench reads the settled charge near the null into the loop filter from a settled start at 0.555 V, vpreset and 1.745 V, and measures the current of every trim code on the pump, so the bandwidth rows cover every band and trim code.
+
+static_phase_error (24.99 ps against 25 ps) and the two oxide rows at fast (1.317 and 1.318 V against 1.32 V) are met with little margin.
 
 ### The sign-off run
 
-`.ci/run` was run on a fresh clone of commit 7fc2332, with an empty HOME, on this machine's 8 cores. It passed in 1642 s with 190.3 minutes of processor time, which the log prints at its end. The spec check ended OPEN after 1380 s with 47 of 52 items passed, and every failing row is on the pending list. The faults check passed in 228 s, with all 3 of 3 planted faults caught, and the run ended SIGNOFF OPEN. In that run the model bench gave bandwidth_low 3.16 MHz at slow, bandwidth_high at most 4.57 MHz and peaking at most 1.69 dB, and the loop bench gave model_agreement 4.30, 17.57 and 2.38% and settle_ns 508.1, 534.7 and 407.6 at typical, slow and fast. The processor time is still above the 160.6 minutes of the run of commit 11669a1, and doc/failures/ci-run-time.md says where the time went. `make check` lists every run's time after the sign-off.
-
-The model_agreement row at slow has little margin (18.58% against 20%). The model bench's filter points are read after 36 ns, before the pump's sense node has fully settled, so at slow they give the model a lower pump gain than the transistor loop has (see the note on the model bench's held output).
+`.ci/run` was run on a fresh clone of commit d1c0e80, with an empty HOME, on this machine's 8 cores. It passed in 4142 s with 491.6 minutes of processor time, which the log prints at its end. The spec check ended OPEN after 3473 s with 52 of 57 items passed, and every failing row is on the pending list. The faults check passed in 615 s with all 3 of 3 planted faults caught, and the run ended SIGNOFF OPEN. The processor time is over the 240 minutes in which a 2-core machine would end the run inside 120 minutes, and doc/failures/ci-run-time.md says where it went. `make check` lists every run's time after the sign-off.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
@@ -114,7 +118,7 @@ The all-transistor loop runs at about 40 time points a second on this machine, s
 
 ## The loop model and the logic
 
-pll_ctrl (rtl/pll_ctrl.sv, described in rtl/README.md) counts fb with a Gray counter resynchronised on the falling edge of ref, searches the band by successive approximation, detects a loss of lock from a running slip count, and steps the band when vt_hi or vt_lo holds for 64 cycles. Every entry to CALIBRATE turns the pump off and the preset on and waits 64 cycles before the first count. With auto_recal set, a fourth loss of lock in a row within 65.5 us of LOCKED ends in FAILED with cal_fail. The Icarus reset test (rtl/reset_test.sh) checks every output bit for X and Z after reset, and the logic bench (rtl/logic_bench.cpp) closes pll_ctrl around the loop model on the plan's nominal parameters and runs 21 cases, among them a calibration that cannot succeed, a 4 MHz residual error with and without auto_recal, one late sample, count windows of 64 and 256, the ACQUIRE timeout, force_down with recovery, recalibration from LOCKED and from ACQUIRE, and a bank step in lock.
+pll_ctrl (rtl/pll_ctrl.sv, described in rtl/README.md) counts fb with a Gray counter resynchronised on the falling edge of ref, searches the band by successive approximation, detects a loss of lock from a running slip count, and steps the band when vt_hi or vt_lo holds for 64 cycles. Every entry to CALIBRATE turns the pump off (both currents steered into its idle branch) and the preset on and waits 64 cycles before the first count. With auto_recal set, a fourth loss of lock in a row within 65.5 us of LOCKED ends in FAILED with cal_fail. The Icarus reset test (rtl/reset_test.sh) checks every output bit for X and Z after reset, and the logic bench (rtl/logic_bench.cpp) closes pll_ctrl around the loop model on the plan's nominal parameters and runs 21 cases, among them a calibration that cannot succeed, a 4 MHz residual error with and without auto_recal, one late sample, count windows of 64 and 256, the ACQUIRE timeout, force_down with recovery, recalibration from LOCKED and from ACQUIRE, and a bank step in lock.
 
 The model (model/, described in model/README.md) advances the filter and the pump's sense branch exactly between events, finds each fb edge from the integral of the oscillator frequency, and takes its parameters from bench model, which measures the blocks at the corner: the oscillator at -40 and 125 C (code 0 and code 16 over vtune and each bank bit, every code derived from them and checked against direct runs), with a straight line in temperature between the two, which missed the rows measured at 27 C by 8.1 MHz at most, the pump's static currents, the detector and pump's settled net charge against phase with fb through the real converter, near the null into the loop filter with its zero node held at 0.555 V, vpreset and 1.745 V and far from it into an output held at vpreset, the detector's overlap and blind time, the divider delay, the window, and the filter and sense branch values read from the netlist. Each band's bandwidth and peaking use the slope of the charge curve near its null at that band's own vtune. The model's noise and jitter estimate is not built yet.
 
