@@ -1,6 +1,10 @@
 Charge pump testbench
 
 .options num_threads=1 method=trap
+* Start each operating point with gmin steps of 100
+* A plain Newton start from the .ic levels fails here after 100 iterations. Larger gmin steps cut the work of
+* every operating point and land on the same solution.
+.options noopiter gminfactor=100
 .param vstart=1.15
 .param vsettled=1.15
 .param lead=0.7n
@@ -214,7 +218,8 @@ let runs = runs + 1
 let converter_delay = result[0]
 let r1 = result[1]
 * Take the hold from the deck
-* The slope rows set 48 cycles, because after 7 the slope at 0.555 V still reads 7 to 9% high.
+* The slope rows set 40 cycles, because after 7 the slope at 0.555 V still reads 7 to 9% high. The slow nodes
+* settle with about 17 cycles, and 40 cycles read the slope ratios within 0.25% of 48.
 let pair_settle = result[2]
 if (pair_settle lt 2) | (pair_settle gt 100)
   echo "error: hold_cycles must lie from 2 to 100"
@@ -295,9 +300,10 @@ while point lt 3
     end
 
     * Track the thin-oxide stress
-    * Gate to drain and gate to source of every thin-oxide device in the pump, once the gates have settled.
+    * Gate to drain and gate to source of every thin-oxide device in the pump, once the gates have settled. Probes
+    * never enter a figure, so they are left out.
     let settled = time ge (settle_cycles*period)
-    let device = 0
+    let device = oxide_count*probing
     while device lt oxide_count
       let at = 3*device + 1
       set gate = $oxide_devices[$&at]
@@ -370,9 +376,9 @@ while point lt 3
     let trial_sign[trials] = ((positive eq read_cycles) - (negative eq read_cycles))*(1 - probing)
     let trial_full[trials] = 1 - probing
 
-    * Take the ripple and the supply currents over the last two cycles at 1.15 V
+    * Take the ripple and the supply currents over the last two cycles of a full run at 1.15 V
     * linearize makes a plot of its own, so the window is kept in vectors made before the first analysis.
-    if point eq 0
+    if (point eq 0) & (probing eq 0)
       let window_start = ref_at - 2.5n
       let window_end = ref_at + 1.5n
       let vcca_current = 1

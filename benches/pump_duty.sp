@@ -1,6 +1,10 @@
 Charge pump duty testbench
 
 .options num_threads=1 method=trap
+* Start each operating point with gmin steps of 100
+* A plain Newton start fails here after 100 iterations. Larger gmin steps cut the work of every operating point
+* and land on the same solution.
+.options noopiter gminfactor=100
 .param duty=0.1
 .param sink_up=0
 .param sink_down=0
