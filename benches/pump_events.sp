@@ -1,10 +1,6 @@
 Charge pump control event testbench
 
 .options num_threads=1 method=trap
-* Start each operating point with gmin steps of 100
-* A plain Newton start from the .ic levels fails here after 100 iterations. Larger gmin steps cut the work of
-* every operating point and land on the same solution.
-.options noopiter gminfactor=100
 .param lead=0.7n
 .param ramp=100n
 .param powered=1
