@@ -421,7 +421,9 @@ printf '.param triangle_run=0\n.csparam triangle=0\n' > window_params.spice
 simulate model_window.sp window_preset
 vpreset=$(figure vpreset_v window_preset.log)
 tune_load=$(figure tune_load_f window_preset.log)
-printf '.param triangle_run=1\n.csparam triangle=1\n' > window_params.spice
+window_ref_low=$(figure window_ref_low_v window_preset.log)
+window_ref_high=$(figure window_ref_high_v window_preset.log)
+printf '.param triangle_run=1\n.csparam triangle=1\n.csparam ref_low=%s\n.csparam ref_high=%s\n' "$window_ref_low" "$window_ref_high" > window_params.spice
 echo "model: vpreset $vpreset V, tuning load $tune_load F" >&2
 stage_done preset "$stage_start"
 
@@ -595,10 +597,22 @@ stored_tune=$(awk -v c3="$filter_c3" -v load="$tune_load" 'BEGIN { printf "%.6g"
 for part in 0 1 3 6; do
   detector_part "$part" "$vpreset" 0 0
 done
+
+# write the operating point first, since every other part starts its solution from it
+# Parts 0, 1 and 3 have the same circuit and sources at time 0 as part 6. From its operating point the
+# nine trials of the blind-time search gave the same outcomes in 36 s in place of 57 at typical.
+start_job detector_6 simulate detector_6.sp detector_6
+wait_job detector_6
+[ -s detector_start_nodes.txt ] || { echo "model: the detector's start run wrote no operating point, see $work/detector_6.log" >&2; exit 1; }
+awk '$1 == ".ic" { if ($0 ~ /nan/) bad = 1; sub(/^\.ic/, ".nodeset"); print; n++ } END { exit bad || n == 0 }' \
+  detector_start_nodes.txt > detector_nodeset.spice || {
+  echo "model: the detector's start operating point is incomplete, see $work/detector_start_nodes.txt" >&2; exit 1; }
+for part in 0 1 3; do
+  cat detector_nodeset.spice >> "detector_${part}_params.spice"
+done
 for part in 0 1; do
   start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
 done
-start_job detector_6 simulate detector_6.sp detector_6
 start_job detector_3 simulate detector_3.sp detector_3
 
 # read the charge against phase over the points of one voltage, and find the null
@@ -727,11 +741,6 @@ null_shift=$(figure null_shift_s detector_held_figures.txt)
 # At slow the operating point into 1.745 V did not converge on its own, so these parts start their
 # solution from part 6's at vpreset. The null into the filter lay within 7.2 ps of the held null at
 # each corner and voltage, and four points 10 ps apart keep three within 20 ps of a null up to 14 ps away.
-wait_job detector_6
-[ -s detector_start_nodes.txt ] || { echo "model: the detector's start run wrote no operating point, see $work/detector_6.log" >&2; exit 1; }
-awk '$1 == ".ic" { if ($0 ~ /nan/) bad = 1; sub(/^\.ic/, ".nodeset"); print; n++ } END { exit bad || n == 0 }' \
-  detector_start_nodes.txt > detector_nodeset.spice || {
-  echo "model: the detector's start operating point is incomplete, see $work/detector_start_nodes.txt" >&2; exit 1; }
 detector_part 2 "$vpreset" "$null_shift" 1
 detector_part 4 "$outer_low" "$null_shift" 1
 detector_part 5 "$outer_high" "$null_shift" 1
