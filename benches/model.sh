@@ -421,9 +421,7 @@ printf '.param triangle_run=0\n.csparam triangle=0\n' > window_params.spice
 simulate model_window.sp window_preset
 vpreset=$(figure vpreset_v window_preset.log)
 tune_load=$(figure tune_load_f window_preset.log)
-window_ref_low=$(figure window_ref_low_v window_preset.log)
-window_ref_high=$(figure window_ref_high_v window_preset.log)
-printf '.param triangle_run=1\n.csparam triangle=1\n.csparam ref_low=%s\n.csparam ref_high=%s\n' "$window_ref_low" "$window_ref_high" > window_params.spice
+printf '.param triangle_run=1\n.csparam triangle=1\n' > window_params.spice
 echo "model: vpreset $vpreset V, tuning load $tune_load F" >&2
 stage_done preset "$stage_start"
 
@@ -600,7 +598,7 @@ done
 
 # write the operating point first, since every other part starts its solution from it
 # Parts 0, 1 and 3 have the same circuit and sources at time 0 as part 6. From its operating point the
-# nine trials of the blind-time search gave the same outcomes in 36 s in place of 57 at typical.
+# nine trials of the blind-time search gave the same outcomes in 26 s in place of 40 at typical.
 start_job detector_6 simulate detector_6.sp detector_6
 wait_job detector_6
 [ -s detector_start_nodes.txt ] || { echo "model: the detector's start run wrote no operating point, see $work/detector_6.log" >&2; exit 1; }

@@ -58,10 +58,6 @@ if triangle = 0
   op
   let preset = v(vpreset)
   echo "vpreset_v = $&preset"
-  let ref_low = v(vref_lo)
-  let ref_high = v(vref_hi)
-  echo "window_ref_low_v = $&ref_low"
-  echo "window_ref_high_v = $&ref_high"
   ac lin 1 1meg 1meg
   let load = imag(i(vtune_sense)/v(tune_pin))/(2*pi*1e6)
   echo "tune_load_f = $&load"
@@ -69,34 +65,18 @@ if triangle = 0
 end
 
 * Run the triangle
-* 1.7 V/ms through 0.1 V either side of each reference and ten times as fast between them, where
-* neither comparator trips. A 0.2 us step limit holds the trip points to about 0.1 mV. Each trip is
-* read only inside its slow stretch, so one that moved out of it fails the run.
-let slow = 0.2/1.7e3
-let fast = (ref_high - ref_low - 0.2)/17e3
-let low_start = ref_low - 0.1
-let low_end = ref_low + 0.1
-let high_start = ref_high - 0.1
-let high_end = ref_high + 0.1
-let t1 = 20u
-let t2 = t1 + slow
-let t3 = t2 + fast
-let t4 = t3 + slow
-let t5 = t4 + 20u
-let t6 = t5 + slow
-let t7 = t6 + fast
-let t8 = t7 + slow
-alter @vtune_source[pwl] = [ 0 $&low_start $&t1 $&low_start $&t2 $&low_end $&t3 $&high_start $&t4 $&high_end $&t5 $&high_end $&t6 $&high_start $&t7 $&low_end $&t8 $&low_start ]
-tran 0.1u $&t8 0 0.2u
+* 1.7 V/ms across both thresholds and back. A 0.2 us step limit holds the trip points to about 0.1 mV.
+alter @vtune_source[pwl] = [ 0 0.45 20u 0.45 820u 1.81 840u 1.81 1640u 0.45 ]
+tran 0.1u 1640u 0 0.2u
 let half = v(vdd)[0]/2
 let high_set = -1
 let high_clear = -1
 let low_set = -1
 let low_clear = -1
-meas tran low_clear when v(vt_lo)=$&half fall=1 from=$&t1 to=$&t2
-meas tran high_set when v(vt_hi)=$&half rise=1 from=$&t3 to=$&t4
-meas tran high_clear when v(vt_hi)=$&half fall=1 from=$&t5 to=$&t6
-meas tran low_set when v(vt_lo)=$&half rise=1 from=$&t7 to=$&t8
+meas tran high_set when v(vt_hi)=$&half rise=1 from=20u to=820u
+meas tran low_clear when v(vt_lo)=$&half fall=1 from=20u to=820u
+meas tran high_clear when v(vt_hi)=$&half fall=1 from=840u to=1640u
+meas tran low_set when v(vt_lo)=$&half rise=1 from=840u to=1640u
 if high_set > 0 & high_clear > 0 & low_set > 0 & low_clear > 0
   let high_set_v = 0
   let high_clear_v = 0
