@@ -38,6 +38,8 @@ The figures moved as follows: pump gain 412.69 to 412.37 µA, bandwidth_low 4.10
 
 At slow and fast, `MODEL_JOBS=1 signoff sim signoff/pll16g.toml model --corner C -j 1` on commit eb126b6 was run without a paired run of d1c0e80, under a load of about 8. Against the fresh-clone run of d1c0e80 every row moved by 0.16% at most (bandwidth_high 5.13506 to 5.14292 MHz at fast, the pump gain there 480.91 to 481.92 µA), and lock_time and the ramp rows not at all. The block runs other than the oscillator took 767 s at slow and 818 s at fast, the blind time 50 and 30 s.
 
+The loop bench at slow on the same commit (`MODEL_JOBS=1 LOOP_JOBS=1 signoff sim signoff/pll16g.toml loop --corner slow -j 2`) gave model_agreement 15.15%, as in the fresh-clone run, and its block runs other than the oscillator took 817 s.
+
 ## Cuts tried and dropped
 
 The first three were run with ngspice on copies of the detector decks of the fresh-clone run of commit d1c0e80, the fourth with `pllmodel step` and `pllmeas compare` on that run's loop parameters, and the last as bench model on commit 99b4630.
