@@ -142,7 +142,13 @@ simulate() {
     exit 1
   fi
   [ ! -e "$folder/loop.data" ] || mv "$folder/loop.data" "$name.data"
-  echo "loop: $name run took $((SECONDS - start)) s" >&2
+
+  # report the run's time points and Newton iterations
+  local counts
+  counts=$(awk '$1 == "Transient" && $3 == "=" && $2 == "timepoints" { points = $4 }
+    $1 == "Transient" && $3 == "=" && $2 == "iterations" { iterations = $4 }
+    END { if (points != "" && iterations != "") printf ", %d time points and %d iterations", points, iterations }' "$name.log")
+  echo "loop: $name run took $((SECONDS - start)) s$counts" >&2
 }
 
 # run decks side by side, at most together_jobs at once, and stop all of them at the first failure

@@ -59,6 +59,9 @@ Cvt_lo vt_lo 0 3f
 * The kit leaves KLU off as unsafe for some runs. Here it gave the default solver's fb edge, count,
 * power, correction and cycle table to every printed digit.
 .options method=trap rshunt=1e10 klu
+* Skip the plain Newton solve of the operating point and go straight to gmin stepping. From the
+* settled state the plain solve never converged and cost 100 iterations, 9 s a run at typical.
+.options noopiter
 .tran 1.25p {stop_time} 0 1.25p
 
 .control
@@ -79,5 +82,6 @@ wrdata loop.data v(ref) v(fb) v(vtune) i(vvcca) i(vvdd) v(xpll.xoscillator.tank_
 + v(xpll.div32_p) v(xpll.div32_n) v(xpll.xloop.up) v(xpll.xloop.dn) v(xpll.xloop.xpump.gate_up_out)
 + v(xpll.xloop.xpump.gate_up_idle) v(xpll.xloop.xpump.gate_down_out) v(xpll.xloop.xpump.gate_down_idle)
 + v(xpll.xloop.pump_out) v(xpll.xloop.xfilter.zero)
+rusage tranpoints traniter
 .endc
 .end

@@ -157,5 +157,6 @@ if settle_from > 0
   let first_fb_ns = (fb_next - snapshot)*1e9
   print settled_freq_ghz snapshot_ns first_fb_ns
 end
+rusage tranpoints traniter
 .endc
 .end

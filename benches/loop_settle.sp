@@ -151,5 +151,6 @@ dowhile now lt stop_time - 1p
 end
 print pauses held now
 wrdata loop.data v(ref) v(fb) v(vtune) i(vvcca) i(vvdd)
+rusage tranpoints traniter
 .endc
 .end
