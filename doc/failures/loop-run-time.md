@@ -38,7 +38,7 @@ The settling run and the two ten-cycle runs make up about 80% of loop.sh's proce
 | Corner | 39a1226 | f3608bb | d1c0e80, fresh clone | 408ac56 | Figures of 408ac56 against the fresh clone |
 |---|---|---|---|---|---|
 | Typical | | 738 | 1879 | 1608 | every data file the same to the digit, settle_ns 513.920, count 32.003, power 51.6121 mW, model_agreement 5.89% |
-| Slow | 740 | 729 | 1909 | | |
-| Fast | 861 | 861 | 2328 | | |
+| Slow | 740 | 729 | 1909 | 1715 | every data file the same to the digit, settle_ns 531.096, count 32.003, power 40.5685 mW, model_agreement 15.15% |
+| Fast | 861 | 861 | 2328 | | ten-cycle runs alone on the fresh clone's fast decks with `noopiter`: the same data files to the digit, count 32.002, power 62.5688 mW, correction sign +1 |
 
-Other runs on the machine move a single run's time by 10 to 20%, so the operating point cut, about 18 s a corner, is not seen in these totals.
+The whole bench was not run at fast on commit 408ac56. Its fit and settling decks differ from commit d1c0e80 only by their closing `rusage` line, and they gave the same data files at typical and slow. Other runs on the machine move a single run's time by 10 to 20%, so the operating point cut, about 18 s a corner, is not seen in these totals.
