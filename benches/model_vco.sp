@@ -69,15 +69,20 @@ set num_threads=1
 save v(tank_p) v(tank_n) v(xcore.ladder_foot) v(vdd)
 
 * Point list
-* Code 0 over the tuning range, code 16 and code 31 at four of its voltages each, bits 0 to 3 and code
-* 15 at 1.15 V, then codes that check the derivation.
+* Code 0 over the tuning range, code 16 and code 31 at four of its voltages each, code 15 and bits 0 to 3
+* at 1.15 V, then codes that check the derivation. Code 15 goes ahead of the single bits, so that it
+* bounds their frequency from below.
 compose grid_tune values 0.3 0.47 0.64 0.81 0.98 1.15 1.32 1.49 1.66 1.83 2.0
-compose extra_code values 16 16 16 16 1 2 4 8 15 31 31 31 31 21 10 7 30
+compose extra_code values 16 16 16 16 15 1 2 4 8 31 31 31 31 21 10 7 30
 compose extra_tune values 0.3 0.64 1.15 2.0 1.15 1.15 1.15 1.15 1.15 0.3 1.15 1.66 2.0 0.64 1.66 1.83 1.83
 let grid_count = length(grid_tune)
 let total = grid_count + length(extra_code)
 let codes = vector(total)*0
 let tunes = vector(total)*0
+let frequencies = vector(total)*0
+let frequency = 0
+let bound = 0
+let stop = 0
 let index = 0
 while index < total
   if index < grid_count
@@ -125,6 +130,10 @@ end
 * Time four periods after the start-up
 * The varactor gates settle within the first 0.3 ns. Periods 4 to 8, read by 0.56 ns, gave every point
 * at typical and 27 C within 2.8 MHz of periods 4 to 12.
+* A point is never slower than one already measured with every bit of its code set and at or below its
+* tuning voltage. Its run stops 8 periods of that frequency less 2% after the start, half a period past
+* the eighth rise, in place of 0.56 ns. A point with no such bound, or whose eighth rise falls later,
+* runs to 0.56 ns, so every point reads the same rises as a 0.56 ns run.
 let point = 0
 while point < total
   setplot const
@@ -141,20 +150,65 @@ while point < total
   alter @vbit3[dc] = $&level
   let level = supply*(floor(code/16)%2)
   alter @vbit4[dc] = $&level
-  tran 1.25p 0.56n 0 1.25p
-  let differential = v(tank_p) - v(tank_n)
-  let first_rise = -1
-  let last_rise = -1
-  meas tran first_rise when differential=0 rise=4
-  meas tran last_rise when differential=0 rise=8
-  if first_rise > 0 & last_rise > first_rise
-    let frequency = 4/(last_rise - first_rise)
+
+  * Bound the frequency from the points before
+  let bound = 0
+  let index = 0
+  while index < point
+    let covers = 1
+    let bit = 1
+    while bit < 32
+      if floor(code/bit)%2 = 1 & floor(codes[index]/bit)%2 = 0
+        let covers = 0
+      end
+      let bit = bit*2
+    end
+    if covers = 1 & tunes[index] <= tune & frequencies[index] > bound
+      let bound = frequencies[index]
+    end
+    let index = index + 1
+  end
+  let stop = 0.56e-9
+  if bound > 0
+    let stop = 8/(0.98*bound)
+  end
+  if stop > 0.56e-9
+    let stop = 0.56e-9
+  end
+
+  * Run the point, and again to 0.56 ns if its eighth rise is missing
+  let frequency = 0
+  let attempt = 0
+  while attempt < 2
+    tran 1.25p $&stop 0 1.25p
+    let differential = v(tank_p) - v(tank_n)
+    let first_rise = -1
+    let last_rise = -1
+    meas tran first_rise when differential=0 rise=4
+    meas tran last_rise when differential=0 rise=8
+    let attempt = 2
+    if first_rise > 0 & last_rise > first_rise
+      let frequency = 4/(last_rise - first_rise)
+    else
+      if stop < 0.56e-9
+        echo "point at code $&code, $&tune V runs again to 0.56 ns"
+        destroy all
+        setplot const
+        let stop = 0.56e-9
+        let attempt = 1
+      end
+    end
+  end
+  if frequency > 0
     echo "vco_point $&code $&tune $&frequency"
   else
     echo "vco_failed $&code $&tune"
   end
   destroy all
+  setplot const
+  let frequencies[point] = frequency
   let point = point + 1
 end
+rusage totalcputime
 .endc
 .end

@@ -55,22 +55,38 @@ cout_n out_n 0 100f
 
 * Without rshunt and the tighter reltol, some slow-corner points stop in their first steps.
 .options num_threads=1 method=trap klu rshunt=1e9 reltol=1e-4
+* Every operating point here fails its plain Newton solve and goes on to gmin stepping, which starts
+* from zero, so noopiter goes there at once and reaches the same solution.
+.options noopiter
 
 .control
 set num_threads=1
+
+* Keep only the vectors that the reads below take
+save tank_p tank_n b0 b1 b2 b3 b4 xcore.tail xcore.tune_local xcore.tune_shifted xcore.bank_rail
+save xcore.gate_1p xcore.gate_1n xcore.gate_2p xcore.gate_2n xcore.gate_3p xcore.gate_3n
+save xcore.gate_4p xcore.gate_4n xcore.gate_5p xcore.gate_5n xcore.gate_6p xcore.gate_6n
+save xcore.gate_7p xcore.gate_7n xcore.gate_8p xcore.gate_8n xcore.gate_9p xcore.gate_9n
+save xcore.gate_10p xcore.gate_10n xcore.gate_11p xcore.gate_11n xcore.gate_12p xcore.gate_12n
+save xcore.bank_bar_0 xcore.bank_bar_1 xcore.bank_bar_2 xcore.bank_bar_3 xcore.bank_bar_4
+save xcore.bank_gate_0 xcore.bank_gate_1 xcore.bank_gate_2 xcore.bank_gate_3 xcore.bank_gate_4
+save xcore.node_0p xcore.node_0n xcore.node_1p xcore.node_1n xcore.node_2p xcore.node_2n
+save xcore.node_3p xcore.node_3n xcore.node_4p xcore.node_4n
 
 * Drive the bank bits at vdd, as the logic does
 let logic_level = @vlogic[dc]
 
 * Timing windows
-* Every point reads 4 periods after 0.2 ns. A band edge of the walk stops at 0.55 ns, and the two
-* range extremes at 0.6 ns, which leaves room for 5 rises down to 12.5 GHz. Against a 0.3 ns settle
-* with 8 periods, this window reads fmin up to 7 MHz high and fmax within 2 MHz at every corner, and
-* at fast and -40 C the band edges near 16 GHz 0.1 to 2 MHz high and the overlap 0.3 MHz low.
-let settle = 0.2n
-let periods = 4
-let edge_stop = 0.55n
-let extreme_stop = 0.6n
+* Every point reads 3 periods from the first rise after 0.12 ns, which is the third rise for any band
+* from 12.6 to 20 GHz. The first point, the lowest band, stops 4 periods of 12.5 GHz after 0.12 ns.
+* Every later point lies above it, so it stops 4 periods of that band's frequency less 2% after 0.12 ns.
+* It stops sooner, 5.8 periods after the start, when the lower of the last two points' frequencies less
+* 2% gives that. The sixth rise, the last one read, comes 5.5 periods after the start, so this holds
+* down to a point 7% below the last two. A point whose last rise falls after its stop runs again to the
+* first point's stop.
+let settle = 0.12n
+let periods = 3
+let first_stop = 0.44n
 
 * Results, made before the first tran so that they outlive each tran plot
 * A band edge of 0 has not been simulated yet, since a point that does not oscillate ends the run.
@@ -78,6 +94,8 @@ let f_low = vector(32)*0
 let f_high = vector(32)*0
 let runs = 0
 let frequency = 0
+let before_last = 0
+let recent = 0
 let stop = 0
 let last_rise = 0
 let fmin_ghz = 0
@@ -113,20 +131,40 @@ while stage < 3
   alter vtune_source dc = $&tune
 
   * Time the differential tank voltage
-  let stop = edge_stop
-  if stage = 0
-    let stop = extreme_stop
+  let stop = first_stop
+  if f_low[31] > 0
+    let stop = settle + (periods + 1)/(0.98e9*f_low[31])
+    let recent = frequency
+    if before_last > 0 & before_last < recent
+      let recent = before_last
+    end
+    if 5.8/(0.98e9*recent) < stop
+      let stop = 5.8/(0.98e9*recent)
+    end
   end
   let last_rise = periods + 1
-  tran 0.1p $&stop 0 1.25p
-  let runs = runs + 1
-  let differential = v(tank_p) - v(tank_n)
-  let span = 0
-  meas tran span trig differential val=0 td=$&settle rise=1 targ differential val=0 td=$&settle rise=$&last_rise
+  let attempt = 0
+  while attempt < 2
+    tran 0.1p $&stop 0 1.25p
+    let runs = runs + 1
+    let differential = v(tank_p) - v(tank_n)
+    let span = 0
+    meas tran span trig differential val=0 td=$&settle rise=1 targ differential val=0 td=$&settle rise=$&last_rise
+    let attempt = 2
+
+    * Run the point again to the first point's stop if its last rise came after the shortened stop
+    if span <= 0 & stop < first_stop
+      echo "code $&code, $&tune V runs again to the first point's stop"
+      destroy all
+      let stop = first_stop
+      let attempt = 1
+    end
+  end
   if span <= 0
     echo "error: no oscillation measured at code $&code, $&tune V, so the run stops here"
     quit 1
   end
+  let before_last = frequency
   let frequency = periods/span/1e9
 
   * Track varactor, bank switch and HBT stress

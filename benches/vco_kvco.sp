@@ -55,9 +55,15 @@ cout_n out_n 0 100f
 
 * Without rshunt and the tighter reltol, some slow-corner points stop in their first steps.
 .options num_threads=1 method=trap klu rshunt=1e9 reltol=1e-4
+* Every operating point here fails its plain Newton solve and goes on to gmin stepping, which starts
+* from zero, so noopiter goes there at once and reaches the same solution.
+.options noopiter
 
 .control
 set num_threads=1
+
+* Keep only the vectors that the reads below take
+save tank_p tank_n vsupply#branch
 
 * Drive the bank bits at vdd, as the logic does
 let logic_level = @vlogic[dc]
