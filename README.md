@@ -26,7 +26,7 @@ The figures below come from the schematic netlists, and for the model rows from 
 |---|---|---|---|---|---|
 | vco_low_edge | at most 15.65 GHz | 15.51 GHz | fast, -40 C | VCO range bench | met |
 | vco_high_edge | at least 16.35 GHz | 16.56 GHz | slow, 125 C | VCO range bench | met |
-| vco_band_overlap | at least 1 MHz | 133.9 MHz | slow, 125 C | VCO range bench, bank bits through the logic's buffers | met |
+| vco_band_overlap | at least 1 MHz | 132.9 MHz | slow, 125 C | VCO range bench, bank bits through the logic's buffers, read over 3 periods after 0.12 ns (`signoff sim signoff/pll16g.toml vco --corner slow -j 1` on commit ac40f33) | met |
 | vco_kvco_low (own) | at least 128 MHz/V | 130.3 MHz/V | slow, 125 C | Kvco bench | met |
 | vco_kvco_high (own) | at most 192 MHz/V | 188.6 MHz/V | fast, -40 C | Kvco bench | met |
 | vco_bank_oxide (own) | at most 1.32 V | 1.280 V | fast, 125 C | VCO range bench | met |

@@ -2,34 +2,37 @@
 
 ## What was seen
 
-The first VCO bench found the band edges, the lock code and Kvco in one ngspice run for each corner and temperature, 45 transients of 1.0 ns at reltol 1e-4 at fast and -40 C. On a clean clone that run took 15 to 17 minutes with other simulations sharing the machine, and once ran past the 30 minutes that signoff allows one run. Here `signoff sim signoff/pll16g.toml vco --corner fast --at temp=-40 -j 1` took 17 minutes 46 seconds on a shared machine.
+The first VCO bench found the band edges, the lock code and Kvco in one ngspice run for each corner and temperature, 45 transients of 1.0 ns at reltol 1e-4 at fast and -40 C. On a clean clone that run took 15 to 17 minutes with other simulations sharing the machine, and once ran past the 30 minutes that signoff allows one run. After the split described below, the range bench still took 329 s of processor time at typical and -40 C and 154 s at 125 C, the Kvco bench 137 and 69 s, and the model bench's oscillator deck 176 and 135 s, which that deck spends nine times in a sign-off (bench model, the loop bench's block runs and the faults check, at three corners).
 
 ## Cause
 
-The one run held every point of the range and Kvco figures, and each point is slow. The runs at -40 C take about twice as long as at 125 C with the same transients, because the truncation error and not the 1.25 ps step cap sets the step. At fast, code 25 and 1.15 V, a 0.6 ns run took 1425 time points at -40 C and 615 at 125 C, where the cap alone allows 480, and the median step at -40 C was 0.5 ps over the whole run. Without the divider or the buffer it took 1464 and 1492 points, so the core's own devices set the steps at the reltol of 1e-4 that the slow corner needs to start (see the note on the slow VCO time step). Looser tolerances do not help. On the same point, read over 8 periods after 0.3 ns at 0.555 and 0.725 V, trtol=14 saved 27% and read 3.8 and 4.1 MHz low, and trtol=28 saved 38% and read 8.7 and 9.2 MHz low, which moved Kvco between the two points from 171.0 to 169.0 and 168.1 MHz/V.
+The runs at -40 C take about twice as long as at 125 C with the same transients, because the truncation error and not the 1.25 ps step cap sets the step. At fast, code 25 and 1.15 V, a 0.6 ns run took 1425 time points at -40 C and 615 at 125 C, where the cap alone allows 480. Without the divider or the buffer it took 1464 and 1492 points, so the core's own devices set the steps at the reltol of 1e-4 that the slow corner needs to start (see the note on the slow VCO time step). Looser tolerances do not help. On the same point, read over 8 periods after 0.3 ns at 0.555 and 0.725 V, trtol=14 saved 27% and read 3.8 and 4.1 MHz low, which moved Kvco between the two points from 171.0 to 169.0 MHz/V. At typical and -40 C, trtol=14 read code 12 at 0.3 V 4.3 MHz low and code 13 at 2.0 V 6.9 MHz low, which moves their overlap by 1.2%. Gear integration took 3.3 times the points of trap.
+
+Every operating point of the two benches fails its plain Newton solve and then runs dynamic gmin stepping. A point's fixed cost, mostly that operating point, is about a third of a 0.55 ns point at 125 C. The range bench stopped every point at 0.55 or 0.6 ns, which leaves room for the lowest band, where a band edge near 16 GHz reads its last rise by 0.47 ns.
 
 ## Fix
 
-The bench is split in two, so that the halves run on two cores, and each keeps only the points that its rows read. At fast and -40 C the single run of 45 transients had taken 1066 s of wall time. With `signoff sim signoff/pll16g.toml vco --corner fast -j 2` and the same for vco_kvco, the range bench took 30 transients and 423 s of ngspice time and the Kvco bench 13 transients and 255 s, with the same fmin, fmax and Kvco.
+The bench is split in two, so that the halves run on two cores, and each keeps only the points that its rows read. The range bench (fmin, fmax, band overlap, bank oxide) takes the two range extremes and then walks out from the code that a straight line between them puts at 16 GHz, and it skips the far edge of the last band on each side, which no overlap uses.
 
-The range bench (fmin, fmax, band overlap, bank oxide) takes the two range extremes and then walks out from the code that a straight line between them puts at 16 GHz, and it skips the far edge of the last band on each side, which no overlap uses. Every point reads 4 periods after 0.2 ns, in 0.55 ns for a band edge and 0.6 ns for an extreme, where the first bench read 8 periods after 0.3 ns in 1.0 ns. The short window moved the overlap at fast and -40 C from 187.36 to 187.10 MHz, because the overlap is a difference of two edges that shift nearly alike. On the extremes it read fmin 1.9 to 7.4 MHz high and fmax at most 2.2 MHz high, and left the walk and the overlap as they were.
+Every range point now reads 3 periods from the first rise after 0.12 ns, the run's third rise, where it read 4 periods after 0.2 ns. The first point, the lowest band, stops at 0.44 ns. Every later point stops 4 periods of that band's frequency less 2% after 0.12 ns, or 5.8 periods of the lower of the last two points' frequencies less 2% after the start if that is sooner, and runs again to 0.44 ns if its last rise is missing. No point ran again at any corner. The frequency still drifts by a few MHz over the first nanosecond while the varactor gates settle. From 0.95 ns runs of the pair that sets the overlap at slow and 125 C, 4 periods after 0.4 ns read that overlap 2.0 MHz above the old window and the new window 1.0 MHz below it. The short window therefore reads the overlap low, on the safe side.
 
-The Kvco bench searches for the lock code at 1.15 V, stepping by the distance to 16.0 GHz over the band step, which takes two or three runs where a bisection took five. Its search reads 4 periods after 0.2 ns in 0.6 ns, which reads the bands up to 4.3 MHz high and left the lock code the same at every corner and temperature. Its 8 sweep points read 8 periods after 0.3 ns. Each stops 9.5 periods of the lowest frequency expected there after the settle (3% under the band at 1.15 V for the first point, 1% under the point before for the others), and runs again to 1.0 ns if its last rise falls later. That leaves every figure the same to the last digit.
+The Kvco bench searches for the lock code at 1.15 V in two or three runs of 4 periods after 0.2 ns, and its 8 sweep points read 8 periods after 0.3 ns, each stopped 9.5 periods of the lowest frequency expected after the settle. Its windows are left as they were. A rerun of the 8 sweep points at typical and -40 C, each to 0.95 ns, read them up to 0.5 MHz from the recorded run, which moved the largest Kvco from 187.5 to 183.4 MHz/V. The Kvco bench takes its figure from 0.17 V steps of about 27 MHz, so any change to these runs moves Kvco by more than 1%.
 
-The two inverters a bit that drive the bank gates (see the note on the VCO bank gate oxide) add 21 devices to vco_core, which cost about 15% more a time point. On a deck of the range bench's two extremes at fast and -40 C, three runs took 16.3 to 17.7 s of processor time with the earlier core and 18.7 to 19.3 s with the new one. The shorter windows pay for part of that, and the range bench takes about 9% and the Kvco bench about 4% more than before the inverters, about 75 s over both benches at three corners and both temperatures.
+Both benches now set noopiter and save only the vectors that they read. Gmin stepping starts from zero, so its solution is the same as before, and a 0.55 ns point (code 15, 0.3 V) at typical and 125 C took 2449 iterations in place of 2550, with every rise the same. The Kvco bench printed every point, Kvco, lock code and lock voltage the same as before.
+
+The model bench's oscillator deck reads rises 4 to 8 and stopped every point at 0.56 ns. Each point now stops 8 periods after the start at the highest frequency, less 2%, already measured at a code that has every bit of this one set and at or below its tuning voltage. Code 15 runs ahead of the single bits to give them such a bound. A point with no bound stops at 0.56 ns, and a point whose eighth rise is missing runs again to 0.56 ns. At typical this cut the transient time points from 13216 to 12224 at -40 C and from 13135 to 12200 at 125 C (7%), and every vco_point and vco_foot line was the same to the last digit. The paired runs took 17% less processor time, so part of that is the load.
 
 ## Figures
 
-The Kvco bench's times are from `signoff sim signoff/pll16g.toml vco_kvco --corner C -j 2`, both temperatures side by side, on the schematic and on a machine shared with other simulations, before and after the early stop of the sweep points (commit b21810a). The Kvco figures, the lock code and the lock voltage were the same in every pair. The range bench's runs on the same design took the times in the last column, with fmin, fmax, the overlap and the bank oxide as in the recorded sign-off run.
+All runs are on the schematic. The before runs are commit d1c0e80, the after runs commit ac40f33, with `signoff sim signoff/pll16g.toml vco --corner C -j 1` and the same for vco_kvco. The model bench's oscillator deck ran by itself, staged as benches/model.sh stages it, with the corner's header from the fresh-clone run. The processor times are ngspice's own, one run at a time on a machine shared with other simulations at a load of 4 to 8. The before and after runs at typical ran one after the other. The slow and fast before times are from the fresh-clone run, under a heavier load, so the accepted time points (range bench) compare them better.
 
-| Corner, temperature | Kvco, MHz/V | vco_kvco before, s | vco_kvco after, s | vco, s |
-|---|---|---|---|---|
-| fast, -40 C | 159.9 to 189.6 | 70.1 | 66.7 | 146.4 |
-| fast, 125 C | 157.6 to 183.7 | 35.3 | 34.6 | 97.4 |
-| tt, -40 C | 145.3 to 187.6 | 65.3 | 61.1 | 140.8 |
-| tt, 125 C | 140.7 to 178.2 | 33.3 | 29.3 | 76.0 |
-| slow, -40 C | 133.7 to 172.0 | 69.8 | 69.4 | 119.6 |
-| slow, 125 C | 130.1 to 170.6 | 34.8 | 35.6 | 62.3 |
-| Sum | | 308.6 | 296.7 | 642.5 |
+| Corner, temperature | vco, s | vco time points | vco_kvco, s | model oscillator deck, s | Overlap, MHz |
+|---|---|---|---|---|---|
+| tt, -40 C | 328.7 to 250.6 | 31468 to 24773 | 136.7 to 173.0 | 176.1 to 146.1 | 158.964 to 158.708 |
+| tt, 125 C | 153.6 to 104.3 | 15225 to 11556 | 69.0 to 71.7 | 134.6 to 111.2 | 145.102 to 144.525 |
+| slow, -40 C | 383.2 to 201.0 | 28910 to 20169 | SLKM40 | SLMM40 | 153.484 to 152.872 |
+| slow, 125 C | 157.7 to 124.9 | 12841 to 9260 | SLK125 | SLM125 | 133.939 to 132.880 |
+| fast, -40 C | 389.8 to 234.8 | 31759 to 22197 | FAKM40 | FAMM40 | 182.948 to 182.834 |
+| fast, 125 C | 252.7 to 157.1 | 17823 to 12861 | FAK125 | FAM125 | 172.977 to 171.848 |
 
-The range bench's band edges stop within a few picoseconds of the fifth rise at the lowest band edge of the walk, and its extremes need 0.6 ns at the slow corner's 14.0 GHz, so it has no such slack.
+At typical the range bench took 482.7 s of user time before and 354.6 s after (27% less), with 30 transients at -40 C in place of 28, because code 21 at 2.0 V read 15.6505 GHz in place of 15.6483 and so reached into 15.65 to 16.35 GHz. Over the six runs its accepted time points fell from 138026 to 100816 (27%). Against the fresh-clone run, fmin read 1.4 to 10.2 MHz higher, fmax 2.8 MHz lower to 1.8 MHz higher, the overlap at most 1.06 MHz (0.8%) lower, at slow and 125 C, and the bank oxide the same at every corner and temperature. The Kvco bench's pair ran the same points with the same time points, so its 19% rise is the machine's load.
