@@ -20,19 +20,19 @@ The Kvco bench searches for the lock code at 1.15 V in two or three runs of 4 pe
 
 Both benches now set noopiter and save only the vectors that they read. Gmin stepping starts from zero, so its solution is the same as before, and a 0.55 ns point (code 15, 0.3 V) at typical and 125 C took 2449 iterations in place of 2550, with every rise the same. The Kvco bench printed every point, Kvco, lock code and lock voltage the same as before.
 
-The model bench's oscillator deck reads rises 4 to 8 and stopped every point at 0.56 ns. Each point now stops 8 periods after the start at the highest frequency, less 2%, already measured at a code that has every bit of this one set and at or below its tuning voltage. Code 15 runs ahead of the single bits to give them such a bound. A point with no bound stops at 0.56 ns, and a point whose eighth rise is missing runs again to 0.56 ns. At typical this cut the transient time points from 13216 to 12224 at -40 C and from 13135 to 12200 at 125 C (7%), and every vco_point and vco_foot line was the same to the last digit. The paired runs took 17% less processor time, so part of that is the load.
+The model bench's oscillator deck reads rises 4 to 8 and stopped every point at 0.56 ns. Each point now stops 8 periods after the start at the highest frequency, less 2%, already measured at a code that has every bit of this one set and at or below its tuning voltage. Code 15 runs ahead of the single bits to give them such a bound. A point with no bound stops at 0.56 ns, and a point whose eighth rise is missing runs again to 0.56 ns. Over the six corners and temperatures this cut the transient time points from 79082 to 73111 (8%, from 5% at slow to 11% at fast), no point ran again, and every vco_point and vco_foot line was the same as in the fresh-clone run to the last digit. The paired runs at typical took 17% less processor time, so part of that is the load.
 
 ## Figures
 
-All runs are on the schematic. The before runs are commit d1c0e80, the after runs commit ac40f33, with `signoff sim signoff/pll16g.toml vco --corner C -j 1` and the same for vco_kvco. The model bench's oscillator deck ran by itself, staged as benches/model.sh stages it, with the corner's header from the fresh-clone run. The processor times are ngspice's own, one run at a time on a machine shared with other simulations at a load of 4 to 8. The before and after runs at typical ran one after the other. The slow and fast before times are from the fresh-clone run, under a heavier load, so the accepted time points (range bench) compare them better.
+All runs are on the schematic. The before runs are commit d1c0e80, the after runs commit ac40f33, with `signoff sim signoff/pll16g.toml vco --corner C -j 1` and the same for vco_kvco. The model bench's oscillator deck ran by itself, staged as benches/model.sh stages it, with the corner's header from the fresh-clone run. The processor times of the two benches are ngspice's own (rusage totalcputime), those of the model deck the user time of its ngspice process, one run at a time on a machine shared with other simulations at a load of 4 to 8. The before and after runs at typical ran one after the other. The slow and fast before times of the two benches are from the fresh-clone run, under a heavier load. The model deck's slow and fast before runs came after the after runs, at a load of 3 in place of 6 to 7. The accepted time points compare them better.
 
 | Corner, temperature | vco, s | vco time points | vco_kvco, s | model oscillator deck, s | Overlap, MHz |
 |---|---|---|---|---|---|
 | tt, -40 C | 328.7 to 250.6 | 31468 to 24773 | 136.7 to 173.0 | 176.1 to 146.1 | 158.964 to 158.708 |
 | tt, 125 C | 153.6 to 104.3 | 15225 to 11556 | 69.0 to 71.7 | 134.6 to 111.2 | 145.102 to 144.525 |
-| slow, -40 C | 383.2 to 201.0 | 28910 to 20169 | SLKM40 | SLMM40 | 153.484 to 152.872 |
-| slow, 125 C | 157.7 to 124.9 | 12841 to 9260 | SLK125 | SLM125 | 133.939 to 132.880 |
-| fast, -40 C | 389.8 to 234.8 | 31759 to 22197 | FAKM40 | FAMM40 | 182.948 to 182.834 |
-| fast, 125 C | 252.7 to 157.1 | 17823 to 12861 | FAK125 | FAM125 | 172.977 to 171.848 |
+| slow, -40 C | 383.2 to 201.0 | 28910 to 20169 | 559.5 to 163.0 | 129.0 to 156.2 | 153.484 to 152.872 |
+| slow, 125 C | 157.7 to 124.9 | 12841 to 9260 | 205.7 to 101.1 | 147.6 to 169.2 | 133.939 to 132.880 |
+| fast, -40 C | 389.8 to 234.8 | 31759 to 22197 | 524.5 to 210.0 | 130.6 to 178.4 | 182.948 to 182.834 |
+| fast, 125 C | 252.7 to 157.1 | 17823 to 12861 | 241.4 to 98.3 | 158.4 to 154.4 | 172.977 to 171.848 |
 
-At typical the range bench took 482.7 s of user time before and 354.6 s after (27% less), with 30 transients at -40 C in place of 28, because code 21 at 2.0 V read 15.6505 GHz in place of 15.6483 and so reached into 15.65 to 16.35 GHz. Over the six runs its accepted time points fell from 138026 to 100816 (27%). Against the fresh-clone run, fmin read 1.4 to 10.2 MHz higher, fmax 2.8 MHz lower to 1.8 MHz higher, the overlap at most 1.06 MHz (0.8%) lower, at slow and 125 C, and the bank oxide the same at every corner and temperature. The Kvco bench's pair ran the same points with the same time points, so its 19% rise is the machine's load.
+At typical the range bench took 482.7 s of user time before and 354.6 s after (27% less), with 30 transients at -40 C in place of 28, because code 21 at 2.0 V read 15.6505 GHz in place of 15.6483 and so reached into 15.65 to 16.35 GHz. Over the six runs its accepted time points fell from 138026 to 100816 (27%). Against the fresh-clone run, fmin read 1.4 to 10.2 MHz higher, fmax 2.8 MHz lower to 1.8 MHz higher, the overlap at most 1.06 MHz (0.8%) lower, at slow and 125 C, and the bank oxide the same at every corner and temperature. The Kvco bench printed every point and figure as the fresh-clone run did at every corner, and its pair at typical took the same time points, so the 19% rise there is the machine's load.
