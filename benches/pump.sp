@@ -218,8 +218,8 @@ let runs = runs + 1
 let converter_delay = result[0]
 let r1 = result[1]
 * Take the hold from the deck
-* The slope rows set 40 cycles, because after 7 the slope at 0.555 V still reads 7 to 9% high. The slow nodes
-* settle with a time constant of about 17 cycles, and 40 cycles read the slope ratios within 0.25% of 48.
+* The slope rows set 48 cycles, because after 7 the slope at 0.555 V still reads 7 to 9% high. The slow nodes
+* settle with a time constant of about 17 cycles.
 let pair_settle = result[2]
 if (pair_settle lt 2) | (pair_settle gt 100)
   echo "error: hold_cycles must lie from 2 to 100"

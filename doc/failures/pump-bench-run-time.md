@@ -16,7 +16,7 @@ Most of what remains is simulated time that a figure reads. A 7-cycle run, and e
 
 The deck was split in two. The pump bench holds the pump behind the PFD and the converter, and the pump_duty bench the two duty pumps and the static pump. Every held run of the pump bench is capped at 8 ps, and every duty run at 10 ps. The default hold starts each tuning voltage with a probe of 3 settling cycles and one read cycle.
 
-The pump and pump_duty benches now start each operating point with `noopiter gminfactor=100`. The plain Newton start never converged from the .ic levels and spent 100 iterations before gmin stepping, and gmin steps of 100 reach the same solution in about 270 iterations in place of 590. Probes no longer read the oxide stress, the ripple or the supply currents (about 1 s a probe), because no figure takes them. The slope rows hold 40 cycles in place of 48, which takes 16% off their held runs (84.6 ns in place of 100.6 ns). At slow the low ratio reads 0.9386 after 32 cycles (from the slopes of a run stopped after 0.555 V), 0.9358 after 40 and 0.9335 after 48, so the slow nodes settle with a time constant of about 17 cycles and the 48-cycle ratio itself lies about 0.003 above its settled value.
+The pump and pump_duty benches now start each operating point with `noopiter gminfactor=100`. The plain Newton start never converged from the .ic levels and spent 100 iterations before gmin stepping, and gmin steps of 100 reach the same solution in about 270 iterations in place of 590. Probes no longer read the oxide stress, the ripple or the supply currents (about 1 s a probe), because no figure takes them. The slope rows keep their 48-cycle holds. At slow the low ratio reads 0.9386 after 32 cycles (from the slopes of a run stopped after 0.555 V), 0.9358 after 40 and 0.9335 after 48, so the slow nodes settle with a time constant of about 17 cycles, and a shorter hold reads the ratios nearer 1 than the settled pump gives them.
 
 These were tried and not kept, because they moved the figures:
 
@@ -26,6 +26,7 @@ These were tried and not kept, because they moved the figures:
 | step cap 16 ps, slow | 33% shorter | as above or more |
 | one read cycle ending 0.5 ns after the reference edge | 6% shorter | the window cuts the pulse current, low ratio at tt 0.799 in place of 0.852 |
 | slope rows held 32 cycles | 33% shorter | low ratio at slow 0.9386 against 0.9335 (0.55%) |
+| slope rows held 40 cycles | 16% shorter | ratios 0.20 to 0.25% nearer 1 at slow and fast, which flatters the pump |
 | `noopiter gminfactor=100` in pump_events | about 1 s a run | the uncapped enable window took other steps, enable charge at slow 0.030 pC in place of 0.044 pC (tt unchanged) |
 | pump_duty static currents from the up duty pump with its load held by .ic, and no static pump | duty runs a third lighter | the current into a node held by .ic resolves only to 1 uA, and 2 ps later the load takes 30 uA of it |
 
@@ -36,12 +37,12 @@ Each time is the one the deck prints with `rusage totalcputime` (on this ngspice
 | Run | d1c0e80, CI | tt pair, d1c0e80 | tt pair, new | slow, new | fast, new |
 |---|---|---|---|---|---|
 | pump, 7-cycle, s | 192 / 225 / 168 | 205 | 237 | 142 | 110 |
-| pump, slope hold, s | 637 / 663 / 628 (48) | 485 (48) | 409 (40) | 421 (40) | 420 (40) |
+| pump, slope hold, s | 637 / 663 / 628 (48) | 485 (48) | 409 (40, not kept) | 421 (40, not kept) | 420 (40, not kept) |
 | pump, both runs, processor s | | (693) | (648) | (565) | (532) |
 | pump_duty, s | 294 / 298 / 295 | 147 (148) | 180 (182) | 157 (157) | 173 (175) |
 | pump_events, s | 459 / 532 / 505 | 473 (474) | unchanged | unchanged | unchanged |
 | 20 samples at slow, s | 3854 | | | 3267 (`--samples 20 -j 2`) | |
 
-The d1c0e80 column gives slow / tt / fast. On this machine the paired runs differ by 15 to 25% with the load alone (the duty runs, whose transients did not change, took 180 s against 147 s), so only the slope holds show their cut above that noise. The slope ratios after 40 cycles, with those after 48 in brackets, read 0.9358 (0.9335) and 0.9703 (0.9679) at slow, 0.9559 (0.9535) and 0.9592 (0.9592) at tt, and 0.9817 (0.9798) and 0.9456 (0.9455) at fast. With the 20 samples at slow every sample's figure equals that of d1c0e80, and static_phase_error (mean plus three sigma) reads 24.9858 ps as before.
+The d1c0e80 column gives slow / tt / fast. On this machine the paired runs differ by 15 to 25% with the load alone (the duty runs, whose transients did not change, took 180 s against 147 s), so only the 40-cycle slope holds showed their cut above that noise. The slope ratios after 40 cycles, with those after 48 in brackets, read 0.9358 (0.9335) and 0.9703 (0.9679) at slow, 0.9559 (0.9535) and 0.9592 (0.9592) at tt, and 0.9817 (0.9798) and 0.9456 (0.9455) at fast. With the 20 samples at slow every sample's figure equals that of d1c0e80, and static_phase_error (mean plus three sigma) reads 24.9858 ps as before.
 
-Counted by the work taken out (16 ns less in each of the six slope-hold runs, about 320 fewer iterations at each operating point and about 1 s a probe), the three benches should cost about 7% less processor time than in the CI run of d1c0e80, about 600 s of 8750 s. The rest is held, capped or windowed simulation that the rows read.
+The 40-cycle columns come from commit a1626a5, whose slope hold was not kept. Counted by the work taken out (about 320 fewer iterations at each operating point and about 1 s a probe), the three benches cost about 3% less processor time than in the CI run of d1c0e80, about 300 s of 8750 s. The rest is held, capped or windowed simulation that the rows read.

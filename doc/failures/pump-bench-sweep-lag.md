@@ -25,7 +25,7 @@ Every figure now comes from runs with fb held at one phase.
 
 Each held run settles for hold_cycles cycles (7 by default) and reads the mean net charge of the next two. Every cycle read must have the sign of its run for that run to count, and fb must hold within 1 ps over the cycles read. The converter's coupling now starts at 0.8 vdd - 0.138 V and 0.74 vdd + 0.196 V, its settled levels at the three corners within 2 mV.
 
-The short holds place the balance points well, because the slow nodes move little near balance, but they overstate the slope at 0.555 V by 7 to 9%. The slope rows therefore run the bench with hold_cycles = 48 (the rows' `at` key), and every other row reads the short holds. With 48 cycles the start level has decayed to about 4% of its error, so those runs are never repeated. The rows now hold 40 cycles, which read the ratios within 0.25% of 48 (see the note on the pump bench run time).
+The short holds place the balance points well, because the slow nodes move little near balance, but they overstate the slope at 0.555 V by 7 to 9%. The slope rows therefore run the bench with hold_cycles = 48 (the rows' `at` key), and every other row reads the short holds. With 48 cycles the start level has decayed to about 4% of its error, so those runs are never repeated.
 
 ## Comparison with long held runs
 
