@@ -20,13 +20,13 @@ The loop's distinguishing measures are in the first loop. The varactor is split 
 
 ## Results
 
-The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit d1c0e80 described below, except where a row names another run.
+The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit 285e679 described below.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | vco_low_edge | at most 15.65 GHz | 15.51 GHz | fast, -40 C | VCO range bench | met |
 | vco_high_edge | at least 16.35 GHz | 16.56 GHz | slow, 125 C | VCO range bench | met |
-| vco_band_overlap | at least 1 MHz | 132.9 MHz | slow, 125 C | VCO range bench, bank bits through the logic's buffers, read over 3 periods after 0.12 ns (`signoff sim signoff/pll16g.toml vco --corner slow -j 1` on commit ac40f33) | met |
+| vco_band_overlap | at least 1 MHz | 132.9 MHz | slow, 125 C | VCO range bench, bank bits through the logic's buffers | met |
 | vco_kvco_low (own) | at least 128 MHz/V | 130.3 MHz/V | slow, 125 C | Kvco bench | met |
 | vco_kvco_high (own) | at most 192 MHz/V | 188.6 MHz/V | fast, -40 C | Kvco bench | met |
 | vco_bank_oxide (own) | at most 1.32 V | 1.280 V | fast, 125 C | VCO range bench | met |
@@ -46,11 +46,11 @@ The figures below come from the schematic netlists, and for the model rows from 
 | buffer_swing | at least 300 mV | 356 mV | slow | buffer bench | met |
 | window_low_threshold, window_high_threshold | 0.555 V, 1.745 V | 0.697 V, 1.610 V | fast, slow | window bench | met |
 | window_hysteresis_low, _high (own) | 10 to 20 mV | 14.3 to 14.7 mV | slow | window bench | met |
-| pfd_overlap, pfd_blind_time (own) | 250 ps, 600 ps | 224 ps, 513 ps | slow | PFD bench | met |
+| pfd_overlap, pfd_blind_time (own) | 250 ps, 600 ps | 224 ps, 512.5 ps | slow | PFD bench | met |
 | bandwidth_low | at least 3 MHz | 3.84 MHz (4.11 tt, 4.59 fast) | slow | loop model, settled pump gain at each band's own vtune | met |
-| bandwidth_high | at most 7 MHz | 5.14 MHz (4.70 tt, 4.19 slow) | fast | loop model | met |
+| bandwidth_high | at most 7 MHz | 5.14 MHz (4.69 tt, 4.19 slow) | fast | loop model | met |
 | peaking | at most 2 dB | 1.40 dB (1.30 tt, 1.18 slow) | fast | loop model, phase margin 66.4 to 66.7 degrees at the lowest and highest band | met |
-| pump_trim_bandwidth_low, _high (own) | 3 to 7 MHz | 3.52 MHz (slow) to 6.23 MHz (fast) | | loop model over every trim code and band, trim ratios measured on the pump | met |
+| pump_trim_bandwidth_low, _high (own) | 3 to 7 MHz | 3.52 MHz (slow) to 6.24 MHz (fast) | | loop model over every trim code and band, trim ratios measured on the pump | met |
 | pump_trim_peaking (own) | at most 2 dB | 1.49 dB | fast | loop model over every trim code and band | met |
 | lock_time | at most 20 us | 12.72 us | tt | loop model with pll_ctrl | met |
 | ramp_no_loss_of_lock | 0 | 0 | every corner | loop model with pll_ctrl | met |
@@ -61,7 +61,7 @@ The figures below come from the schematic netlists, and for the model rows from 
 | power | at most 80 mW | 51.6 mW | tt | ten-cycle run, every block on transistors | met |
 | loop_transistor_count (own) | 31.9 to 32.1 | 32.003 (32.002 fast) | tt, slow | ten-cycle run from the settled oscillator's state | met |
 | loop_transistor_correction (own) | 1 | +1 | every corner | two ten-cycle runs at the settled phase plus and minus 50 ps | met |
-| model_agreement | at most 20% | 15.15% (5.89 tt, 4.52 fast) | slow | model on the rows' oscillator against the settling run on the same step | met |
+| model_agreement | at most 20% | 15.15% (6.08 tt, 4.60 fast) | slow | model on the rows' oscillator against the settling run on the same step | met |
 | logic_bench | 0 failures | 0 of 21 cases failed | | logic bench around the model | met |
 | logic_reset | 0 unknown outputs | 0 | | Icarus reset test | met |
 | bring-up, flow | | not measured | | not built yet | pending |
@@ -72,7 +72,7 @@ static_phase_error (24.99 ps against 25 ps) and the two oxide rows at fast (1.31
 
 ### The sign-off run
 
-`.ci/run` was run on a fresh clone of commit d1c0e80, with an empty HOME, on this machine's 8 cores. It passed in 4142 s with 491.6 minutes of processor time, which the log prints at its end. The spec check ended OPEN after 3473 s with 52 of 57 items passed, and every failing row is on the pending list. The faults check passed in 615 s with all 3 of 3 planted faults caught, and the run ended SIGNOFF OPEN. The processor time is over the 240 minutes in which a 2-core machine would end the run inside 120 minutes, and doc/failures/ci-run-time.md says where it went. `make check` lists every run's time after the sign-off.
+`.ci/run` was run on a fresh clone of commit 285e679, with an empty HOME, on this machine's 8 cores. It passed in 3869 s with 443.2 minutes of processor time, which the log prints at its end. The spec check ended OPEN after 3034 s with 52 of 57 items passed, and every failing row is on the pending list. The faults check passed in 784 s with all 3 of 3 planted faults caught, and the run ended SIGNOFF OPEN. The processor time is over the 240 minutes in which a 2-core machine would end the run inside 120 minutes. This machine runs the same decks about twice as slowly as the one that ran commit aaf582a in 165.5 minutes, and doc/failures/ci-run-time.md gives the measurements. `make check` lists every run's time after the sign-off.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 

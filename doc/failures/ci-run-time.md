@@ -26,20 +26,27 @@ The table gives the fresh-clone runs of `.ci/run`. The benches ran about three t
 | 11669a1 | 1396 | 160.6 | SIGNOFF OPEN | charge curves at three voltages, settled fit run |
 | 022001f | 1670 | 193.2 | SIGNOFF OPEN | pump held at each phase, model bench into the loop filter |
 | 7fc2332 | 1642 | 190.3 | SIGNOFF OPEN | block bench and loop mode cuts, replica down rail |
+| aaf582a | 1452 | 165.5 | SIGNOFF OPEN | documents only |
+| d1c0e80 | 4142 | 491.6 | SIGNOFF OPEN | steering pump disable, settled filter parts, pump event bench, on this slower machine |
+| 285e679 | 3869 | 443.2 | SIGNOFF OPEN | operating-point starts, shorter range reads, bounded oscillator stops |
 
 The rise after commit 11669a1 is in the pump and model benches, which now read the pump after its slow nodes settle. The pump bench holds fb at each phase and its slope rows take 48 cycles a phase, and the model bench reads its points near the null into the loop filter. The block bench cuts made after commit 022001f save about 300 s of the 1956 s that it added. Little more can be cut there without moving a row. The pump's held runs are bound by their step cap, and their hold, read cycles, read window and step cap all move the figures. The VCO runs at -40 C are bound by the truncation error, and looser tolerances move Kvco by 2 MHz/V.
 
 In the run of commit 7fc2332 the loop bench took 1331 to 1489 s of processor time a corner and the model bench 521 to 576 s. The run is still 29.7 minutes over the run of commit 11669a1. The largest items are the loop bench's all-transistor runs, the pump bench's 26 runs and the model bench, which the faults check runs again at every corner.
 
-## Run of commit d1c0e80
+## Runs of commits d1c0e80 and 285e679
 
-The fresh-clone run of commit d1c0e80 passed in 4142 s with 491.6 minutes of processor time and ended SIGNOFF OPEN, against 24.2 minutes and 165.5 minutes for commit aaf582a. That is over the 240 minutes that a 2-core machine allows, so this design is not yet fit for one. The spec check took 3473 s, the loop bench 1882 to 1970 s a corner and the model bench 2059 to 2180 s, while the faults check ran the model bench in 294 to 359 s a corner on a quieter machine, so most of the spec check's wall time is the load of up to 30 simulations on 8 cores.
+The fresh-clone run of commit d1c0e80 passed in 4142 s with 491.6 minutes of processor time, against 24.2 and 165.5 minutes for commit aaf582a on the machine of that run. Most of the rise is the machine. Commit aaf582a holds the benches of commit 7fc2332, and on this machine its loop bench at tt took 2223 s of processor time and its model bench 752 s (`LOOP_JOBS=3 MODEL_JOBS=1` and `MODEL_JOBS=3 signoff sim signoff/pll16g.toml BENCH --corner tt`, each beside the same run of commit d1c0e80), against 1331 to 1489 s and 521 to 576 s a corner in the CI run of commit 7fc2332 with the whole sign-off beside them. The sign-off's own load adds to that. Eight copies of the model bench's part 0 deck started together took 55 s each against 43 s for one alone, and 24 copies took 60 s. This machine runs the same decks about twice as slowly as the machine of the aaf582a run, so that run would take about 330 processor-minutes here.
 
-| Part, processor time | Commit aaf582a or before | Commit d1c0e80 |
+Paired runs on this machine give what commit d1c0e80 itself added, in processor seconds at tt.
+
+| Bench | aaf582a | d1c0e80 |
 |---|---|---|
-| loop bench, a corner | 1331 to 1489 s | 3073 to 3535 s |
-| model bench, a corner | 521 to 576 s | 1363 s at tt |
-| pump bench at tt, 7-cycle hold, alone on an idle machine | 130 s | 182 s (163 s with the new sense branch alone, commit d41e513) |
-| pump event bench, a corner | none | 460 to 532 s of wall time |
+| loop | 2223 | 2350 |
+| model | 752 | 944 |
+| pump, 7-cycle and 48-cycle runs | 129 and 500 | 172 and 535 |
+| pump_events | none | 458 |
 
-The new parts are the model bench's settled filter parts (336 ns of simulation each in place of 164 ns, three of them in every model bench and loop block run), the pump event bench and the logic buffers on the oscillator benches' bank bits. The 250 kohm sense resistor and the and-or-invert driver stages make every pump run about 40% slower on its own. The loop bench's processor time doubled under the run's load, which these parts explain only in part. The next step is to rerun the loop bench alone at one corner on commits aaf582a and d1c0e80, find what costs the rest, and cut it or the filter parts' length.
+The settled filter parts cost about 200 s in each of the nine model bench runs of a CI run. Commit 285e679 cuts what no figure reads: the pump, pump_duty and ten-cycle loop decks start their operating points with gmin steps, the pump's probes skip the oxide and ripple reads, the model bench's held parts start from part 6's operating point, the range bench reads 3 periods after 0.12 ns and stops each point from the lowest band, and the model bench's oscillator points stop at a bound on their frequency. The notes on the pump, model, loop and VCO bench run times give each cut with its figures before and after. Looser step caps, shorter settles and holds, fewer cycles and looser tolerances were tried there and dropped, because each moved a row's figure.
+
+The fresh-clone run of commit 285e679 passed in 3869 s with 443.2 minutes of processor time and ended SIGNOFF OPEN (52 of 57 spec items, 3 of 3 faults). Its loop bench took 2696 to 3024 s a corner and its model bench 1188 to 1301 s, against 3073 to 3535 s and 1363 to 1501 s for commit d1c0e80, and every row figure lies within the tolerances of the run-time notes. The run is still over the 240 minutes that a 2-core machine allows. What remains is simulated time that the rows read, and on this machine even the benches of commit aaf582a would exceed it, so the bar can be met here only with about half of the simulation that the rows now read, or on a machine as fast as that of the aaf582a run.
