@@ -584,6 +584,9 @@ detector_part() {
     echo ".csparam stored_zero=$filter_c1"
     echo ".csparam stored_in=$stored_in"
     echo ".csparam stored_tune=$stored_tune"
+    if [ "$part" != 6 ]; then
+      cat detector_nodeset.spice
+    fi
   } > "detector_${part}_params.spice"
   deck_copy model_detector.sp detector_params.spice "detector_${part}_params.spice" "detector_$part.sp"
 }
@@ -592,13 +595,10 @@ detector_part() {
 stored_in=$(awk -v c2="$filter_c2" 'BEGIN { printf "%.6g", c2 + 10e-15 }')
 stored_tune=$(awk -v c3="$filter_c3" -v load="$tune_load" 'BEGIN { printf "%.6g", c3 + load + 15e-15 }')
 
-for part in 0 1 3 6; do
-  detector_part "$part" "$vpreset" 0 0
-done
-
 # write the operating point first, since every other part starts its solution from it
 # Parts 0, 1 and 3 have the same circuit and sources at time 0 as part 6. From its operating point the
 # nine trials of the blind-time search gave the same outcomes in 26 s in place of 40 at typical.
+detector_part 6 "$vpreset" 0 0
 start_job detector_6 simulate detector_6.sp detector_6
 wait_job detector_6
 [ -s detector_start_nodes.txt ] || { echo "model: the detector's start run wrote no operating point, see $work/detector_6.log" >&2; exit 1; }
@@ -606,7 +606,7 @@ awk '$1 == ".ic" { if ($0 ~ /nan/) bad = 1; sub(/^\.ic/, ".nodeset"); print; n++
   detector_start_nodes.txt > detector_nodeset.spice || {
   echo "model: the detector's start operating point is incomplete, see $work/detector_start_nodes.txt" >&2; exit 1; }
 for part in 0 1 3; do
-  cat detector_nodeset.spice >> "detector_${part}_params.spice"
+  detector_part "$part" "$vpreset" 0 0
 done
 for part in 0 1; do
   start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
@@ -743,7 +743,6 @@ detector_part 2 "$vpreset" "$null_shift" 1
 detector_part 4 "$outer_low" "$null_shift" 1
 detector_part 5 "$outer_high" "$null_shift" 1
 for part in 2 4 5; do
-  cat detector_nodeset.spice >> "detector_${part}_params.spice"
   start_job "detector_$part" simulate "detector_$part.sp" "detector_$part"
 done
 
