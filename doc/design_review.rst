@@ -142,3 +142,8 @@ The plan of pll16g was reviewed before any circuit was designed, by working conc
      - moderate
      - The speed-up source is gone and the pump drives the filter directly. Each filter part settles 120 ns and then takes six 10 ps steps of 36 ns, of which the last four are read, which at slow lies within 1.8 to 2.7 % of copies that hold each point 150 ns.
      - model_agreement row; bandwidth_low, bandwidth_high and peaking rows.
+   * - 27
+     - Bandwidth rows pair the oscillator at -40 C with the pump at 125 C (slow); a -40 C pump's lower gain puts trim code 2 under 3 MHz.
+     - minor
+     - Documents name the pump's temperature.
+     - README's Source cells.

@@ -47,11 +47,11 @@ The figures below come from the schematic netlists, and for the model rows from 
 | window_low_threshold, window_high_threshold | 0.555 V, 1.745 V | 0.697 V, 1.610 V | fast, slow | window bench | met |
 | window_hysteresis_low, _high (own) | 10 to 20 mV | 14.3 to 14.7 mV | slow | window bench | met |
 | pfd_overlap, pfd_blind_time (own) | 250 ps, 600 ps | 224 ps, 512.5 ps | slow | PFD bench | met |
-| bandwidth_low | at least 3 MHz | 3.84 MHz (4.11 tt, 4.59 fast) | slow | loop model, settled pump gain at each band's own vtune | met |
-| bandwidth_high | at most 7 MHz | 5.14 MHz (4.69 tt, 4.19 slow) | fast | loop model | met |
-| peaking | at most 2 dB | 1.40 dB (1.30 tt, 1.18 slow) | fast | loop model, phase margin 66.4 to 66.7 degrees at the lowest and highest band | met |
-| pump_trim_bandwidth_low, _high (own) | 3 to 7 MHz | 3.52 MHz (slow) to 6.24 MHz (fast) | | loop model over every trim code and band, trim ratios measured on the pump | met |
-| pump_trim_peaking (own) | at most 2 dB | 1.49 dB | fast | loop model over every trim code and band | met |
+| bandwidth_low | at least 3 MHz | 3.84 MHz (4.11 tt, 4.59 fast) | slow | loop model, oscillator at -40 and 125 C, detector and pump at the corner's own temperature, settled pump gain at each band's own vtune | met |
+| bandwidth_high | at most 7 MHz | 5.14 MHz (4.69 tt, 4.19 slow) | fast | loop model, oscillator at -40 and 125 C, detector and pump at the corner's own temperature | met |
+| peaking | at most 2 dB | 1.40 dB (1.30 tt, 1.18 slow) | fast | loop model, oscillator at -40 and 125 C, detector and pump at the corner's own temperature, phase margin 66.4 to 66.7 degrees at the lowest and highest band | met |
+| pump_trim_bandwidth_low, _high (own) | 3 to 7 MHz | 3.52 MHz (slow) to 6.24 MHz (fast) | | loop model over every trim code and band, oscillator at -40 and 125 C, detector and pump at the corner's own temperature, trim ratios measured on the pump | met |
+| pump_trim_peaking (own) | at most 2 dB | 1.49 dB | fast | loop model over every trim code and band, oscillator at -40 and 125 C, detector and pump at the corner's own temperature | met |
 | lock_time | at most 20 us | 12.72 us | tt | loop model with pll_ctrl | met |
 | ramp_no_loss_of_lock | 0 | 0 | every corner | loop model with pll_ctrl | met |
 | ramp_tuning_low, ramp_tuning_high | 15%, 85% | 23.3% (fast), 77.1% (slow) | | loop model with pll_ctrl | met |
@@ -120,7 +120,7 @@ The all-transistor loop runs at about 40 time points a second on this machine, s
 
 pll_ctrl (rtl/pll_ctrl.sv, described in rtl/README.md) counts fb with a Gray counter resynchronised on the falling edge of ref, searches the band by successive approximation, detects a loss of lock from a running slip count, and steps the band when vt_hi or vt_lo holds for 64 cycles. Every entry to CALIBRATE turns the pump off (both currents steered into its idle branch) and the preset on and waits 64 cycles before the first count. With auto_recal set, a fourth loss of lock in a row within 65.5 us of LOCKED ends in FAILED with cal_fail. The Icarus reset test (rtl/reset_test.sh) checks every output bit for X and Z after reset, and the logic bench (rtl/logic_bench.cpp) closes pll_ctrl around the loop model on the plan's nominal parameters and runs 21 cases, among them a calibration that cannot succeed, a 4 MHz residual error with and without auto_recal, one late sample, count windows of 64 and 256, the ACQUIRE timeout, force_down with recovery, recalibration from LOCKED and from ACQUIRE, and a bank step in lock.
 
-The model (model/, described in model/README.md) advances the filter and the pump's sense branch exactly between events, finds each fb edge from the integral of the oscillator frequency, and takes its parameters from bench model, which measures the blocks at the corner: the oscillator at -40 and 125 C (code 0 and code 16 over vtune and each bank bit, every code derived from them and checked against direct runs), with a straight line in temperature between the two, which missed the rows measured at 27 C by 8.1 MHz at most, the pump's static currents, the detector and pump's settled net charge against phase with fb through the real converter, near the null into the loop filter with its zero node held at 0.555 V, vpreset and 1.745 V and far from it into an output held at vpreset, the detector's overlap and blind time, the divider delay, the window, and the filter and sense branch values read from the netlist. Each band's bandwidth and peaking use the slope of the charge curve near its null at that band's own vtune. The model's noise and jitter estimate is not built yet.
+The model (model/, described in model/README.md) advances the filter and the pump's sense branch exactly between events, finds each fb edge from the integral of the oscillator frequency, and takes its parameters from bench model, which measures the blocks at the corner: the oscillator at -40 and 125 C (code 0 and code 16 over vtune and each bank bit, every code derived from them and checked against direct runs), with a straight line in temperature between the two, which missed the rows measured at 27 C by 8.1 MHz at most, the pump's static currents, the detector and pump's settled net charge against phase with fb through the real converter, near the null into the loop filter with its zero node held at 0.555 V, vpreset and 1.745 V and far from it into an output held at vpreset, the detector's overlap and blind time, the divider delay, the window, and the filter and sense branch values read from the netlist. Each band's bandwidth and peaking use the slope of the charge curve near its null at that band's own vtune. The detector and pump are measured at the corner's own temperature only (27 C at typical, 125 C at slow and -40 C at fast), so at slow and -40 C, where the pump's gain is lower, the bandwidth lies below the table's figures, and trim code 2 fails the 3 MHz of the trim row there. The model's noise and jitter estimate is not built yet.
 
 ## Repository
 
