@@ -20,7 +20,7 @@ The loop's distinguishing measures are in the first loop. The varactor is split 
 
 ## Results
 
-The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit 285e679 described below.
+The figures below come from the schematic netlists, and for the model rows from the loop model on block figures measured at the same corner. No figure comes from an extracted layout. They are from the fresh-clone run of `.ci/run` on commit 591a3e1 described below.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -72,13 +72,13 @@ static_phase_error (24.99 ps against 25 ps) and the two oxide rows at fast (1.31
 
 ### The sign-off run
 
-`.ci/run` was run on a fresh clone of commit 285e679, with an empty HOME, on this machine's 8 cores. It passed in 3869 s with 443.2 minutes of processor time, which the log prints at its end. The spec check ended OPEN after 3034 s with 52 of 57 items passed, and every failing row is on the pending list. The faults check passed in 784 s with all 3 of 3 planted faults caught, and the run ended SIGNOFF OPEN. The processor time is over the 240 minutes in which a 2-core machine would end the run inside 120 minutes. This machine runs the same decks about twice as slowly as the one that ran commit aaf582a in 165.5 minutes, and doc/failures/ci-run-time.md gives the measurements. `make check` lists every run's time after the sign-off.
+`.ci/run` was run on a fresh clone of commit 591a3e1, with an empty HOME, on this machine's 8 cores. It passed in 1713 s with 196.3 minutes of processor time, which the log prints at its end. The spec check ended OPEN after 1355 s with 52 of 57 items passed, and every failing row is on the pending list. The faults check passed in 325 s with all 3 of 3 planted faults caught, and the run ended SIGNOFF OPEN. The processor time is under the 240 minutes in which a 2-core machine would end the run inside 120 minutes. The same benches have taken more than twice as long on a slower or busier machine, and doc/failures/ci-run-time.md gives those runs. `make check` lists every run's time after the sign-off.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plots are drawn by doc/plots/plot_results.py from the VCO bench log at tt and -40 C and the loop's settling run at tt of the fresh-clone run of commit acdbcf5 (`python3 doc/plots/plot_results.py VCO_RUN_LOG SETTLE_DATA doc/plots`, which needs matplotlib).
+The plots are drawn by doc/plots/plot_results.py from the VCO bench log at tt and -40 C and the loop's settling run at tt of the fresh-clone run of commit 591a3e1 (`python3 doc/plots/plot_results.py VCO_RUN_LOG SETTLE_DATA doc/plots`, which needs matplotlib).
 
 ## Setting up and running
 

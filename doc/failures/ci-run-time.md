@@ -29,6 +29,7 @@ The table gives the fresh-clone runs of `.ci/run`. The benches ran about three t
 | aaf582a | 1452 | 165.5 | SIGNOFF OPEN | documents only |
 | d1c0e80 | 4142 | 491.6 | SIGNOFF OPEN | steering pump disable, settled filter parts, pump event bench, on this slower machine |
 | 285e679 | 3869 | 443.2 | SIGNOFF OPEN | operating-point starts, shorter range reads, bounded oscillator stops |
+| 591a3e1 | 1713 | 196.3 | SIGNOFF OPEN | documents and the model bench's part writer only, benches as in 285e679 |
 
 The rise after commit 11669a1 is in the pump and model benches, which now read the pump after its slow nodes settle. The pump bench holds fb at each phase and its slope rows take 48 cycles a phase, and the model bench reads its points near the null into the loop filter. The block bench cuts made after commit 022001f save about 300 s of the 1956 s that it added. Little more can be cut there without moving a row. The pump's held runs are bound by their step cap, and their hold, read cycles, read window and step cap all move the figures. The VCO runs at -40 C are bound by the truncation error, and looser tolerances move Kvco by 2 MHz/V.
 
@@ -50,3 +51,7 @@ Paired runs on this machine give what commit d1c0e80 itself added, in processor 
 The settled filter parts cost about 200 s in each of the nine model bench runs of a CI run. Commit 285e679 cuts what no figure reads: the pump, pump_duty and ten-cycle loop decks start their operating points with gmin steps, the pump's probes skip the oxide and ripple reads, the model bench's held parts start from part 6's operating point, the range bench reads 3 periods after 0.12 ns and stops each point from the lowest band, and the model bench's oscillator points stop at a bound on their frequency. The notes on the pump, model, loop and VCO bench run times give each cut with its figures before and after. Looser step caps, shorter settles and holds, fewer cycles and looser tolerances were tried there and dropped, because each moved a row's figure.
 
 The fresh-clone run of commit 285e679 passed in 3869 s with 443.2 minutes of processor time and ended SIGNOFF OPEN (52 of 57 spec items, 3 of 3 faults). Its loop bench took 2696 to 3024 s a corner and its model bench 1188 to 1301 s, against 3073 to 3535 s and 1363 to 1501 s for commit d1c0e80, and every row figure lies within the tolerances of the run-time notes. The run is still over the 240 minutes that a 2-core machine allows. What remains is simulated time that the rows read, and on this machine even the benches of commit aaf582a would exceed it, so the bar can be met here only with about half of the simulation that the rows now read, or on a machine as fast as that of the aaf582a run.
+
+## Run of commit 591a3e1
+
+Commit 591a3e1 holds the benches of commit 285e679: only the documents changed, and the model bench writes each part's settings in one place, which commit 2fb420b showed gives the same part files byte for byte. Its fresh-clone run passed in 1713 s with 196.3 minutes of processor time and ended SIGNOFF OPEN (52 of 57 spec items in 1355 s, 3 of 3 faults in 325 s), with every row figure the same as in the run of commit 285e679 to the digits that the README gives. By `make times` its loop bench took 736 to 742 s a corner and its model bench 798 to 848 s, against 2696 to 3024 s and 1188 to 1301 s in the run of commit 285e679. The benches did not change, so the machine ran them faster. The processor time is under the 240 minutes that a 2-core machine allows. It depends on the machine, and a machine as slow as that of the runs of commits d1c0e80 and 285e679 would take it over again.
